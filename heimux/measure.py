@@ -1,0 +1,176 @@
+import numpy as np
+
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level on the given edge."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if not np.all(np.isfinite(v)):
+        raise ValueError(f"signal is not finite at {t[~np.isfinite(v)][0]:.6e} s")
+
+    # a sample exactly on the level counts once, as the end of its edge
+    above = v - level
+    if edge == "rise":
+        hits = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0))
+    else:
+        hits = np.flatnonzero((above[:-1] > 0) & (above[1:] <= 0))
+
+    fraction = above[hits] / (above[hits] - above[hits + 1])
+    return t[hits] + fraction * (t[hits + 1] - t[hits])
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edge(s), at least 2 are needed for a period")
+    return np.diff(edges)
+
+
+def injection_edges(ck_edges, ref_edges, latency, ratio=8):
+    """Indices of the reference edges that have a whole cycle on record, and
+    of the CK0 edge each one causes.
+
+    The caused edge is the first CK0 edge at or after tr + latency, so pass
+    the measured latency less a few ps of margin for jitter. The edge must
+    come within half a CK0 period of that time, and consecutive caused edges
+    must be ratio CK0 periods apart.
+    """
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    period = np.median(periods(ck_edges))
+
+    # first edge at or after each target
+    target = ref_edges + latency
+    caused = np.searchsorted(ck_edges, target, side="left")
+
+    # whole cycles only
+    keep = (caused >= ratio) & (caused < ck_edges.size)
+    ref_index = np.flatnonzero(keep)
+    caused = caused[keep]
+    if ref_index.size == 0:
+        raise ValueError("no reference cycle has all of its CK0 periods on record")
+
+    late = ck_edges[caused] - target[ref_index]
+    if np.any(late >= period / 2):
+        k = int(np.argmax(late >= period / 2))
+        raise ValueError(
+            f"reference edge at {ref_edges[ref_index[k]]:.6e} s: the next CK0 edge "
+            f"comes {late[k] * 1e12:.1f} ps after the latency, more than half a "
+            "period (latency too long, or no injection)"
+        )
+    gaps = np.diff(caused)
+    if np.any(gaps != ratio):
+        k = int(np.argmax(gaps != ratio))
+        raise ValueError(
+            f"reference edge at {ref_edges[ref_index[k + 1]]:.6e} s: {gaps[k]} CK0 "
+            f"periods since the previous injection, expected {ratio}"
+        )
+
+    return ref_index, caused
+
+
+def injected_periods(ck_edges, ref_edges, latency, ratio=8):
+    """Per reference cycle, the CK0 period that holds the injected edge and
+    the mean of the other ratio - 1 periods of that cycle.
+
+    latency is the delay from a reference edge to the CK0 edge it causes. The
+    other periods are those since the previous injection, so their mean is the
+    period the ring ran at while the edge now replaced was recirculating.
+    """
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    _, caused = injection_edges(ck_edges, ref_edges, latency, ratio)
+    span = periods(ck_edges)
+
+    # period k of span ends at edge k + 1
+    injected = span[caused - 1]
+    others = np.array([span[j - ratio : j - 1].mean() for j in caused])
+    return injected, others
+
+
+def phase_errors(ck_edges, ref_edges, latency, ratio=8):
+    """Per-cycle phase error in seconds, positive when the reference edge is early."""
+    injected, others = injected_periods(ck_edges, ref_edges, latency, ratio)
+    return others - injected
+
+
+def static_phase_error(errors, last=16):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < last:
+        raise ValueError(
+            f"{errors.size} cycles of phase error, the static error needs {last}"
+        )
+    return errors[-last:].mean()
+
+
+def fit_beta(errors):
+    """Fit e[k+1] - e_inf = (1 - beta)(e[k] - e_inf) over a settling segment.
+
+    Returns (beta, e_inf).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4:
+        raise ValueError(f"{errors.size} cycles to fit beta, at least 4 are needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors to fit beta are not all finite")
+
+    # regress e[k+1] on e[k]
+    now, following = errors[:-1], errors[1:]
+    design = np.column_stack([now, np.ones_like(now)])
+    (slope, intercept), *_ = np.linalg.lstsq(design, following, rcond=None)
+    residual = np.sqrt(np.mean((following - design @ (slope, intercept)) ** 2))
+
+    # pure noise spans about 5 residuals over a run, so ask for twice that
+    step = np.ptp(errors)
+    if step == 0 or step < 10 * residual:
+        raise ValueError(
+            f"phase step of {step * 1e12:.3g} ps is too small to fit beta against "
+            f"a residual of {residual * 1e12:.3g} ps"
+        )
+    beta = 1 - slope
+    if not 0 < beta < 2:
+        raise ValueError(f"fitted beta of {beta:.4g} does not settle")
+    return beta, intercept / beta
+
+
+def supply_power(t, i_supply, vdd, t_start, t_stop):
+    """Mean power drawn from a supply between two times, in watts.
+
+    ngspice reports the current of a source that delivers power as negative.
+    """
+    t = np.asarray(t, dtype=float)
+    i_supply = np.asarray(i_supply, dtype=float)
+    if t.shape != i_supply.shape or t.size < 2:
+        raise ValueError(f"time and current differ in shape: {t.shape} and {i_supply.shape}")
+    if not t_start < t_stop:
+        raise ValueError(f"empty power window from {t_start:.6e} to {t_stop:.6e} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(
+            f"power window {t_start:.6e} to {t_stop:.6e} s lies outside the record "
+            f"({t[0]:.6e} to {t[-1]:.6e} s)"
+        )
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    current = np.interp(times, t, i_supply)
+    if not np.all(np.isfinite(current)):
+        raise ValueError("supply current is not finite inside the power window")
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(times))
+    return -vdd * charge / (t_stop - t_start)
+
+
+def loop_beta(kvco, icp, cap, period, ratio=8):
+    return ratio * kvco * period**2 * icp / cap
+
+
+def bandwidth(beta, f_ref):
+    # -3 dB point of beta z^-1 / (1 - (1 - beta) z^-1)
+    if not 0 < beta <= 2 * np.sqrt(2) - 2:
+        raise ValueError(f"beta of {beta:.4g} has no -3 dB point below f_ref / 2")
+    a = 1 - beta
+    cos_w = (1 + a**2 - 2 * beta**2) / (2 * a)
+    cos_w = max(cos_w, -1.0)
+    return f_ref * np.arccos(cos_w) / (2 * np.pi)

@@ -1,0 +1,2 @@
+.subckt lfilt VCTRL VSS
+.ends

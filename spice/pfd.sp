@@ -1,0 +1,2 @@
+.subckt pfd VDD VSS REFI FBI FBEN UP UPB DN DNB
+.ends

@@ -1,0 +1,2 @@
+.subckt phsampler VDD VSS REFI FBI FBEN CKREF EARLY OUTWIN
+.ends

@@ -1,0 +1,2 @@
+.subckt refbuf VDD VSS REF_IN REFP REFN REFT CKREF
+.ends

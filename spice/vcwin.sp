@@ -1,0 +1,2 @@
+.subckt vcwin VDD VSS VCTRL VLO VHI CKREF VCLO VCHI
+.ends

@@ -1,0 +1,286 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from heimux import measure, waves
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+T_REF = 2.5e-9
+T_CK = 312.5e-12
+LATENCY = 40e-12
+
+
+def edge_train(errors, start=1e-9, lead=12, jitter=0.0, seed=1):
+    """CK0 rising edges and reference edges for a given per-cycle phase error.
+
+    Cycle k is injected at reference edge k. The ring then runs at the period
+    that makes its own edge arrive errors[k + 1] after reference edge k + 1.
+    """
+    errors = np.asarray(errors, dtype=float)
+    ref = start + T_REF * np.arange(errors.size)
+    first = ref[0] + LATENCY
+
+    # free-running lead-in sets up the first error
+    period = (T_REF + errors[0]) / 8
+    ck = list(first + errors[0] - period * np.arange(lead, 0, -1))
+
+    for k, tr in enumerate(ref):
+        ck.append(tr + LATENCY)
+        if k + 1 < errors.size:
+            period = (T_REF + errors[k + 1]) / 8
+            ck.extend(tr + LATENCY + period * np.arange(1, 8))
+
+    ck = np.array(ck)
+    if jitter:
+        ck = ck + np.random.default_rng(seed).normal(0, jitter, ck.size)
+    return ck, ref
+
+
+def test_square_wave_crossings_and_duty():
+    # 1 GHz, 40% high at half swing, 50 ps edges, samples not on the edges
+    period, high, edge = 1e-9, 0.4e-9, 50e-12
+    corners_t = [0.0]
+    corners_v = [0.0]
+    for n in range(5):
+        t0 = 0.2e-9 + n * period
+        corners_t += [t0, t0 + edge, t0 + high, t0 + high + edge]
+        corners_v += [0.0, 0.7, 0.7, 0.0]
+    t = np.arange(0, 5.3e-9, 0.7e-12)
+    v = np.interp(t, corners_t, corners_v)
+
+    rises = measure.crossings(t, v, 0.35, "rise")
+    falls = measure.crossings(t, v, 0.35, "fall")
+
+    np.testing.assert_allclose(rises, 0.225e-9 + period * np.arange(5), atol=1e-16)
+    np.testing.assert_allclose(falls, 0.625e-9 + period * np.arange(5), atol=1e-16)
+    np.testing.assert_allclose(measure.periods(rises), period, atol=1e-16)
+    duty = (falls - rises) / period
+    np.testing.assert_allclose(duty, 0.4, atol=1e-6)
+
+
+def test_crossing_off_half_swing():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([2.75])
+
+
+def test_sample_on_level_counts_once():
+    t = np.arange(5.0)
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+
+    assert list(measure.crossings(t, v, 0.5, "rise")) == [1.0]
+    assert list(measure.crossings(t, v, 0.5, "fall")) == [3.0]
+
+
+def test_crossings_reject_bad_input():
+    t = np.arange(4.0)
+
+    with pytest.raises(ValueError, match="edge must be 'rise' or 'fall'"):
+        measure.crossings(t, t, 1.5, "up")
+    with pytest.raises(ValueError, match=r"signal is not finite at 2\.0+e\+00 s"):
+        measure.crossings(t, np.array([0.0, 1.0, np.nan, 0.0]), 0.5)
+    with pytest.raises(ValueError, match="differ in shape"):
+        measure.crossings(t, t[:3], 0.5)
+
+
+def test_periods_need_two_edges():
+    with pytest.raises(ValueError, match="1 edge"):
+        measure.periods([1e-9])
+
+
+def test_injected_period_of_early_reference():
+    ck, ref = edge_train(np.full(6, 5e-12))
+
+    injected, others = measure.injected_periods(ck, ref, LATENCY)
+
+    # the ring runs 5/8 ps slow and the reference edge cuts its eighth period short
+    np.testing.assert_allclose(others, 313.125e-12, atol=1e-18)
+    np.testing.assert_allclose(injected, 308.125e-12, atol=1e-18)
+    np.testing.assert_allclose(measure.phase_errors(ck, ref, LATENCY), 5e-12, atol=1e-18)
+
+
+def test_phase_error_sign_follows_each_cycle():
+    errors = np.array([3e-12, -7e-12, 11e-12, -2e-12, 6e-12])
+    ck, ref = edge_train(errors)
+
+    np.testing.assert_allclose(measure.phase_errors(ck, ref, LATENCY), errors, atol=1e-18)
+
+
+def test_partial_cycles_are_dropped():
+    errors = np.array([1e-12, 2e-12, 3e-12, 4e-12, 5e-12])
+    ck, ref = edge_train(errors, lead=4)
+
+    # the first cycle lacks its lead-in and the last reference edge causes no edge
+    ref = np.append(ref, ref[-1] + T_REF)
+    index, caused = measure.injection_edges(ck, ref, LATENCY)
+
+    assert list(index) == [1, 2, 3, 4]
+    assert list(caused) == [12, 20, 28, 36]
+    np.testing.assert_allclose(
+        measure.phase_errors(ck, ref, LATENCY), errors[1:], atol=1e-18
+    )
+
+
+def test_caused_edge_is_first_at_or_after_latency():
+    ck, ref = edge_train(np.full(4, 5e-12))
+    expected = measure.phase_errors(ck, ref, LATENCY)
+
+    # exact latency, or short by 100 ps, picks the caused edge
+    np.testing.assert_allclose(measure.phase_errors(ck, ref, LATENCY - 100e-12), expected)
+
+    # a latency 1 fs too long misses it and must not slip a period
+    with pytest.raises(ValueError, match=r"more than half a period"):
+        measure.phase_errors(ck, ref, LATENCY + 1e-15)
+
+
+def test_missing_ring_edge_fails():
+    ck, ref = edge_train(np.full(5, 5e-12))
+    ck = np.delete(ck, 27)
+
+    with pytest.raises(ValueError, match="7 CK0 periods since the previous injection, expected 8"):
+        measure.phase_errors(ck, ref, LATENCY)
+
+
+def test_record_without_a_whole_cycle_fails():
+    ck, ref = edge_train(np.full(2, 5e-12), lead=3)
+
+    with pytest.raises(ValueError, match="no reference cycle"):
+        measure.phase_errors(ck, ref[:1], LATENCY)
+
+
+def test_static_phase_error_uses_last_cycles():
+    errors = np.concatenate([np.full(20, 9e-12), np.full(8, 1e-12), np.full(8, 3e-12)])
+
+    assert measure.static_phase_error(errors) == pytest.approx(2e-12, abs=1e-18)
+    assert measure.static_phase_error(errors, last=8) == pytest.approx(3e-12, abs=1e-18)
+    with pytest.raises(ValueError, match="15 cycles of phase error, the static error needs 16"):
+        measure.static_phase_error(errors[:15])
+
+
+@pytest.mark.parametrize("beta", [0.125, 0.25])
+def test_fit_beta_exact(beta):
+    k = np.arange(30)
+    errors = 20e-12 * (1 - beta) ** k + 3e-12
+
+    fitted, settled = measure.fit_beta(errors)
+
+    assert fitted == pytest.approx(beta, rel=1e-9)
+    assert settled == pytest.approx(3e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("beta, settled", [(0.125, 2e-12), (0.25, -4e-12)])
+def test_fit_beta_through_edges(beta, settled):
+    k = np.arange(40)
+    errors = 20e-12 * (1 - beta) ** k + settled
+    ck, ref = edge_train(errors, jitter=20e-15)
+
+    # jitter can put the caused edge a hair before the exact latency
+    fitted, offset = measure.fit_beta(measure.phase_errors(ck, ref, LATENCY - 20e-12))
+
+    assert fitted == pytest.approx(beta, rel=0.01)
+    assert offset == pytest.approx(settled, abs=0.1e-12)
+
+
+def test_fit_beta_rejects_short_segment():
+    with pytest.raises(ValueError, match="3 cycles to fit beta, at least 4"):
+        measure.fit_beta([20e-12, 17e-12, 15e-12])
+
+
+def test_fit_beta_rejects_small_step():
+    noise = np.random.default_rng(3).normal(0, 0.3e-12, 40)
+
+    with pytest.raises(ValueError, match="too small to fit beta"):
+        measure.fit_beta(2e-12 + noise)
+    with pytest.raises(ValueError, match="too small to fit beta"):
+        measure.fit_beta(np.full(10, 2e-12))
+
+
+def test_fit_beta_rejects_growing_error():
+    with pytest.raises(ValueError, match="does not settle"):
+        measure.fit_beta(1e-12 * 1.1 ** np.arange(10))
+
+
+def test_supply_power_of_ramp():
+    # i = -(1 mA + 2 mA/ns * t), windows off the sample grid
+    t = np.linspace(0, 4e-9, 81)
+    current = -(1e-3 + 2e-3 * t / 1e-9)
+
+    power = measure.supply_power(t, current, 0.7, 1.03e-9, 3.11e-9)
+
+    assert power == pytest.approx(0.7 * (1e-3 + 2e-3 * 2.07), rel=1e-12)
+
+
+def test_supply_power_of_square_current():
+    # 30% at 2 mA, 70% at 0.5 mA over whole cycles
+    t = np.arange(0, 10e-9 + 1e-13, 1e-12)
+    current = np.where((t % 1e-9) < 0.3e-9, -2e-3, -0.5e-3)
+
+    power = measure.supply_power(t, current, 0.7, 2e-9, 7e-9)
+
+    assert power == pytest.approx(0.7 * (0.3 * 2e-3 + 0.7 * 0.5e-3), rel=1e-3)
+
+
+def test_supply_power_from_ngspice():
+    data = waves.read_wrdata(CASES / "rc_wrdata.txt")
+    t, current = waves.require(data, ["time", "i(vdd)"])
+
+    assert measure.supply_power(t, current, 0.7, 100e-12, 600e-12) == pytest.approx(49e-6)
+
+
+@pytest.mark.parametrize(
+    "start, stop, message",
+    [
+        (2e-9, 2e-9, "empty power window"),
+        (3e-9, 2e-9, "empty power window"),
+        (-1e-12, 2e-9, "outside the record"),
+        (1e-9, 4.001e-9, "outside the record"),
+    ],
+)
+def test_supply_power_rejects_bad_window(start, stop, message):
+    t = np.linspace(0, 4e-9, 81)
+
+    with pytest.raises(ValueError, match=message):
+        measure.supply_power(t, -np.ones_like(t) * 1e-3, 0.7, start, stop)
+
+
+def test_supply_power_rejects_nan():
+    t = np.linspace(0, 4e-9, 81)
+    current = np.full_like(t, -1e-3)
+    current[40] = np.nan
+
+    with pytest.raises(ValueError, match="not finite inside the power window"):
+        measure.supply_power(t, current, 0.7, 1e-9, 3e-9)
+    assert measure.supply_power(t, current, 0.7, 0.0, 1e-9) == pytest.approx(0.7e-3)
+
+
+def test_loop_beta_design_point():
+    assert measure.loop_beta(2e9, 80e-6, 1e-12, T_CK) == pytest.approx(0.125)
+    assert measure.loop_beta(2e9, 160e-6, 1e-12, T_CK) == pytest.approx(0.25)
+    assert measure.loop_beta(2e9, 80e-6, 1e-12, T_CK, ratio=4) == pytest.approx(0.0625)
+
+
+@pytest.mark.parametrize("beta, expected", [(0.125, 8.52e6), (0.25, 18.45e6)])
+def test_bandwidth_is_minus_3_db(beta, expected):
+    f_ref = 400e6
+    f = measure.bandwidth(beta, f_ref)
+
+    z = np.exp(2j * np.pi * f / f_ref)
+    gain = beta / z / (1 - (1 - beta) / z)
+    assert abs(gain) ** 2 == pytest.approx(0.5, rel=1e-9)
+    assert f == pytest.approx(expected, rel=2e-3)
+
+
+def test_bandwidth_ratio():
+    ratio = measure.bandwidth(0.25, 400e6) / measure.bandwidth(0.125, 400e6)
+
+    assert ratio == pytest.approx(2.17, abs=0.01)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.1, 0.9])
+def test_bandwidth_rejects_beta(beta):
+    with pytest.raises(ValueError, match="no -3 dB point"):
+        measure.bandwidth(beta, 400e6)
