@@ -25,8 +25,8 @@ bench-%: $(STAMP)
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 behavioural:
-	@mkdir -p build/behavioural
-	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
+	@mkdir -p build/loop_behavioural
+	ngspice -b benches/loop_behavioural.sp
 
 validate:
 	signoff validate $(CONFIG)

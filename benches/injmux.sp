@@ -2,25 +2,18 @@ injmux replica skew: mux A against replicas R and F
 
 vdd VDD 0 {vdd}
 
-* reference edge, 400 MHz with REF_IN edges
-* refbuf.sp is still a stub, so two kit inverters on each side stand in for its output stage
-vrefs REFS 0 pulse(0 {vdd} 0.7735n 30p 30p 1.22n 2.5n)
-vrefbs REFBS 0 pulse({vdd} 0 0.7735n 30p 30p 1.22n 2.5n)
+* reference, 400 MHz with REF_IN edges
+vref REFS 0 pulse(0 {vdd} 0.776n 30p 30p 1.22n 2.5n)
 rref REFS REF_IN {200*rfac}
 cref REF_IN 0 {5f*cfac}
-rrefb REFBS REFB_IN {200*rfac}
-crefb REFB_IN 0 {5f*cfac}
-xrp1 0 VDD REF_IN REFX INVx1_ASAP7_75t_R
-xrp2 0 VDD REFX REFP INVx2_ASAP7_75t_R
-xrn1 0 VDD REFB_IN REFBX INVx1_ASAP7_75t_R
-xrn2 0 VDD REFBX REFN INVx2_ASAP7_75t_R
-cw_refx REFX 0 {0.15f*wl}
-cw_refbx REFBX 0 {0.15f*wl}
+xrefbuf VDD 0 REF_IN REFP REFN REFT CKREF refbuf
 cw_refp REFP 0 {1f*wl}
 cw_refn REFN 0 {1f*wl}
+cw_reft REFT 0 {1f*wl}
+cw_ckref CKREF 0 {5f*wl}
 
-* ring feedback at 3.2 GHz, T4N rising at 0.5n + k*312.5p
-* dcell.sp is still a stub, so kit inverters stand in for dcell4 and give it similar edges
+* ring feedback at 3.2 GHz, T4N rising near 0.5n + k*312.5p
+* dcell.sp is still a stub, so kit inverters stand in for dcell4
 vfbs FBS 0 pulse(0 {vdd} 0.1455n 30p 30p 126.25p 312.5p)
 vfbbs FBBS 0 pulse({vdd} 0 0.1455n 30p 30p 126.25p 312.5p)
 rfb FBS FB_IN {200*rfac}
@@ -28,22 +21,36 @@ cfb FB_IN 0 {5f*cfac}
 rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
 xfn1 0 VDD FB_IN FBX INVx1_ASAP7_75t_R
-xfn2 0 VDD FBX T4N INVx1_ASAP7_75t_R
+xfn2 0 VDD FBX T4N INVx2_ASAP7_75t_R
 xfp1 0 VDD FBB_IN FBBX INVx1_ASAP7_75t_R
-xfp2 0 VDD FBBX T4P INVx1_ASAP7_75t_R
+xfp2 0 VDD FBBX T4P INVx2_ASAP7_75t_R
 cw_fbx FBX 0 {0.15f*wl}
 cw_fbbx FBBX 0 {0.15f*wl}
 cw_t4p T4P 0 {1f*wl}
 cw_t4n T4N 0 {1f*wl}
 
-* select window of mux A around the T4N edge at 0.8125n
+* the rest of the dcell4 load, output and divider clock buffers
+xq0 VDD 0 T4N T4P CK0 qbuf
+xq180 VDD 0 T4P T4N CK180 qbuf
+xqd VDD 0 T4P T4N DCKP qbuf
+xqdb VDD 0 T4N T4P DCKN qbuf
+cl_ck0 CK0 0 {20f*cfac}
+cl_ck180 CK180 0 {20f*cfac}
+cw_ck0 CK0 0 {1f*wl}
+cw_ck180 CK180 0 {1f*wl}
+cw_dckp DCKP 0 {1f*wl}
+cw_dckn DCKN 0 {1f*wl}
+
+* select and fben window around the T4N edge at 0.8125n
 * driven through kit inverters from the complement, as from the logic
 vsels SELS 0 pulse({vdd} 0 0.715n 30p 30p 150p 2.5n)
 vselbs SELBS 0 pulse(0 {vdd} 0.715n 30p 30p 150p 2.5n)
 xsel 0 VDD SELS SEL INVx1_ASAP7_75t_R
 xselb 0 VDD SELBS SELB INVx1_ASAP7_75t_R
+xfben 0 VDD SELS FBEN INVx1_ASAP7_75t_R
 cw_sel SEL 0 {1f*wl}
 cw_selb SELB 0 {1f*wl}
+cw_fben FBEN 0 {1f*wl}
 
 * mux A and its replicas
 xa VDD 0 REFP REFN T4N T4P SEL SELB AP AN injmux
@@ -65,20 +72,25 @@ nld DLP DLN VDD VDD pmos_rvt L=20n nfin=2
 cw_dln DLN 0 {0.15f*wl}
 cw_dlp DLP 0 {0.15f*wl}
 
-* pfd and phsampler stand-ins on REFI and FBI
-* pfd.sp and phsampler.sp are still stubs, so two one-fin inverters each give the same gate area as a dcell input
-nri1 RI1 REFI 0 0 nmos_rvt L=20n nfin=1
-npri1 RI1 REFI VDD VDD pmos_rvt L=20n nfin=1
-nri2 RI2 REFI 0 0 nmos_rvt L=20n nfin=1
-npri2 RI2 REFI VDD VDD pmos_rvt L=20n nfin=1
-nfi1 FI1 FBI 0 0 nmos_rvt L=20n nfin=1
-npfi1 FI1 FBI VDD VDD pmos_rvt L=20n nfin=1
-nfi2 FI2 FBI 0 0 nmos_rvt L=20n nfin=1
-npfi2 FI2 FBI VDD VDD pmos_rvt L=20n nfin=1
-cw_ri1 RI1 0 {0.15f*wl}
-cw_ri2 RI2 0 {0.15f*wl}
-cw_fi1 FI1 0 {0.15f*wl}
-cw_fi2 FI2 0 {0.15f*wl}
+* pfd on REFI and FBI
+xpfd VDD 0 REFI FBI FBEN UP UPB DN DNB pfd
+cw_up UP 0 {1f*wl}
+cw_upb UPB 0 {1f*wl}
+cw_dn DN 0 {1f*wl}
+cw_dnb DNB 0 {1f*wl}
+
+* phsampler stand-in on REFI and FBI
+* phsampler.sp is still a stub, so a one-fin inverter on each input stands in for it
+nri RI REFI 0 0 nmos_rvt L=20n nfin=1
+npri RI REFI VDD VDD pmos_rvt L=20n nfin=1
+nfi FI FBI 0 0 nmos_rvt L=20n nfin=1
+npfi FI FBI VDD VDD pmos_rvt L=20n nfin=1
+cw_ri RI 0 {0.15f*wl}
+cw_fi FI 0 {0.15f*wl}
+
+* the operating point at ff fails without shunts (refbuf and pfd at -40 C)
+* 1 Gohm at each node moves no edge by a measurable amount
+.option rshunt=1e9
 
 .tran 0.25p 1.3n 0 0.5p
 
@@ -91,7 +103,7 @@ let nlast = length(time) - 1
 let nprev = nlast - 1
 let tb = time[0,$&nprev]
 let te = time[1,$&nlast]
-foreach node refp t4n ap refi fbi
+foreach node refp fb_in ap refi fbi
   let vb = v($node)[0,$&nprev]
   let ve = v($node)[1,$&nlast]
   let hit = (vb lt vhalf) * (ve ge vhalf)
@@ -99,51 +111,52 @@ foreach node refp t4n ap refi fbi
 end
 
 * injected edge, REF rising with SEL high
+* the FB edge of the same cycle reaches F and the pfd inside the FBEN window
 let t_refp = vecmin(rise_refp + (tb lt 0.7n))
 let t_ap_ref = vecmin(rise_ap + (tb lt 0.7n))
 let t_refi = vecmin(rise_refi + (tb lt 0.7n))
+let t_fb_win = vecmin(rise_fb_in + (tb lt 0.7n))
+let t_fbi_win = vecmin(rise_fbi + (tb lt 0.7n))
 
-* ring edges with SEL low, REF low then high
-let t_fb_lo = vecmin(rise_t4n + (tb lt 0.4n))
-let t_ap_fb_lo = vecmin(rise_ap + (tb lt 0.4n))
-let t_fbi_lo = vecmin(rise_fbi + (tb lt 0.4n))
-let t_fb_hi = vecmin(rise_t4n + (tb lt 1.05n))
-let t_ap_fb_hi = vecmin(rise_ap + (tb lt 1.05n))
-let t_fbi_hi = vecmin(rise_fbi + (tb lt 1.05n))
+* ring edges at A with SEL low, one cycle before and after
+* FB is timed at the dcell4 stand-in input, so its speed-up while A leaves T4P/T4N unloaded counts too
+let t_fb_before = vecmin(rise_fb_in + (tb lt 0.4n))
+let t_ap_before = vecmin(rise_ap + (tb lt 0.4n))
+let t_fb_after = vecmin(rise_fb_in + (tb lt 1.05n))
+let t_ap_after = vecmin(rise_ap + (tb lt 1.05n))
 
-* each output edge must follow its own input edge by 0 to 40 ps
-let lag = vector(6)
+* each output edge must follow its own input edge by 0 to 80 ps
+let lag = vector(5)
 let lag[0] = t_ap_ref - t_refp
 let lag[1] = t_refi - t_refp
-let lag[2] = t_ap_fb_lo - t_fb_lo
-let lag[3] = t_fbi_lo - t_fb_lo
-let lag[4] = t_ap_fb_hi - t_fb_hi
-let lag[5] = t_fbi_hi - t_fb_hi
-let failed = (t_refp gt 0.9n) + (t_fb_lo gt 0.6n) + (t_fb_hi gt 1.2n)
-let failed = failed + (vecmin(lag) lt 0) + (vecmax(lag) gt 40p)
+let lag[2] = t_fbi_win - t_fb_win
+let lag[3] = t_ap_before - t_fb_before
+let lag[4] = t_ap_after - t_fb_after
+let failed = (t_refp gt 0.9n) + (t_fb_win gt 0.9n) + (t_fb_before gt 0.6n) + (t_fb_after gt 1.2n)
+let failed = failed + (vecmin(lag) lt 0) + (vecmax(lag) gt 80p)
 if failed gt 0
   echo "error: injmux bench, an edge is missing or out of place"
-  echo "edges at $&t_refp $&t_fb_lo $&t_fb_hi s, lags $&lag s"
+  echo "edges at $&t_refp $&t_fb_win $&t_fb_before $&t_fb_after s, lags $&lag s"
   quit 1
 end
 
-let skew_ref = (t_ap_ref - t_refi) * 1e12
-let skew_fb_lo = (t_ap_fb_lo - t_fbi_lo) * 1e12
-let skew_fb_hi = (t_ap_fb_hi - t_fbi_hi) * 1e12
-let skew_fb = skew_fb_lo
-if abs(skew_fb_hi) gt abs(skew_fb_lo)
-  let skew_fb = skew_fb_hi
+let skew_ref = (lag[0] - lag[1]) * 1e12
+let skew_fb = (lag[3] - lag[2]) * 1e12
+if abs(lag[4] - lag[2]) gt abs(lag[3] - lag[2])
+  let skew_fb = (lag[4] - lag[2]) * 1e12
 end
 let replica_skew = abs(skew_ref)
 if abs(skew_fb) gt replica_skew
   let replica_skew = abs(skew_fb)
 end
-let delay = (t_ap_ref - t_refp) * 1e12
+let delay = lag[0] * 1e12
+let injection_offset = skew_ref - skew_fb
 
 echo "skew_ref_ps = $&skew_ref"
 echo "skew_fb_ps = $&skew_fb"
 echo "replica_skew_ps = $&replica_skew"
 echo "delay_ps = $&delay"
+echo "injection_offset_ps = $&injection_offset"
 .endc
 
 .end

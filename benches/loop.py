@@ -25,9 +25,9 @@ CYCLES = 48
 MAX_STEP = 1e-12
 FIRST_EDGE = 1.0e-9
 EDGE = 30e-12
-STEP_CYCLE = 8
+STEP_CYCLE = 12
 STEP = 20e-12
-WIDE_OFF_CYCLE = 28
+WIDE_OFF_CYCLE = 30
 ALIGN_OFF = 2.0e-9
 PUMP_ON_CYCLE = 3
 FIRST_TRACKED = 2
@@ -88,15 +88,17 @@ def deck_header(env):
         "",
         "vdd vdd 0 {vdd}",
         "vddl vddl 0 {vdd}",
-        "vss vss 0 0",
+        "",
+        "* the dynamic nodes of the divider and samplers float at the operating point without a shunt",
+        ".option rshunt=1e9",
     ]
 
 
 def instance_lines():
-    pins = ["vdd", "vss", "ref_in"] + [c.lower() for c in CONTROLS] + [o.lower() for o in OUTPUTS]
+    pins = ["vdd", "0", "ref_in"] + [c.lower() for c in CONTROLS] + [o.lower() for o in OUTPUTS]
     lines = ["xdut " + " ".join(pins) + " heimux_analog"]
     for name in ["ck0", "ck90", "ck180", "ck270"]:
-        lines.append(f"cphy_{name} {name} vss 20f")
+        lines.append(f"cphy_{name} {name} 0 20f")
     return lines
 
 
@@ -107,14 +109,14 @@ def control_lines(levels, vdd, stop):
         pin = name.lower()
         changes = [(t, 1 - level) for t, level in levels[name]]
         lines.append(f"v{pin}_n {pin}_n 0 pwl({pwl_level(changes, vdd, stop)})")
-        lines.append(f"xinv_{pin} vss vddl {pin}_n {pin} INVx1_ASAP7_75t_R")
+        lines.append(f"xinv_{pin} 0 vddl {pin}_n {pin} INVx1_ASAP7_75t_R")
     return lines
 
 
 def ref_source(rises, vdd, stop):
     return [f"vref ref_src 0 pwl({pwl_clock(rises, vdd, stop)})",
             "rref ref_src ref_in 200",
-            "cref ref_in vss 5f"]
+            "cref ref_in 0 5f"]
 
 
 def band_bits(band):
@@ -165,14 +167,16 @@ def run_ngspice(folder, deck_text, final_time):
 
 def free_run_deck(env, band, vctrl, stop=3.0e-9, step=5e-12):
     vdd = env["vdd"]
-    levels = static_levels(band, TRIM_MID, [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, 0)])
+    # parked on REF first, so the operating point has an open ring, then released by one
+    # reference edge with injection off, so the ring runs free
+    levels = static_levels(band, TRIM_MID, [(0.0, 0)], [(0.0, 0)], [(0.0, 1), (0.25e-9, 0)],
+                           [(0.0, 1), (0.2e-9, 0)])
     lines = [f"free-running line, band {band}, vctrl {vctrl:.4f}"]
     lines += deck_header(env)
-    lines += ref_source([], vdd, stop)
+    lines += ref_source([0.4e-9], vdd, stop)
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
-    lines += [f"vforce vctrl vss {vctrl:.5f}",
-              f".ic v(xdut.xline.t4p)=0 v(xdut.xline.t4n)={vdd:.4f}",
+    lines += [f"vforce vctrl 0 {vctrl:.5f}",
               f".tran 1p {stop:.4e} 0 {step:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt v(ck0)", "rusage all", ".endc", ".end", ""]
@@ -225,6 +229,7 @@ def find_lock_point(env):
 # the two transistor runs
 
 def loop_deck(env, name, band, vctrl, wide_changes, step_cycle):
+    max_step = env.get("max_step", MAX_STEP)
     vdd = env["vdd"]
     stop = CYCLES * T_REF
     rises = ref_edges(CYCLES, step_cycle, STEP)
@@ -237,7 +242,7 @@ def loop_deck(env, name, band, vctrl, wide_changes, step_cycle):
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += [f".ic v(vctrl)={vctrl:.5f}",
-              f".tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
+              f".tran 1p {stop:.4e} 0 {max_step:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt v(ck0) v(vctrl) i(vdd)", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), rises
@@ -292,6 +297,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="skip the band search")
     parser.add_argument("--vctrl", type=float, help="skip the VCTRL search")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help="trial runs only; the bench's figures are taken at 1 ps")
     args = parser.parse_args()
 
     env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
@@ -301,6 +308,7 @@ def main():
         fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(m.upper() for m in missing))
     env["dir"] = pathlib.Path(env["dir"])
     env["vdd"] = float(env["vdd"])
+    env["max_step"] = args.max_step
 
     if args.band is not None and args.vctrl is not None:
         band, vctrl, kvco = args.band, args.vctrl, float("nan")
@@ -314,8 +322,10 @@ def main():
         future_b = pool.submit(run_loop, env, "b", band, vctrl, wide_b)
         run_a, run_b = future_a.result(), future_b.result()
 
-    beta_wide, _ = measure.fit_beta(segment(run_a, STEP_CYCLE, WIDE_OFF_CYCLE))
-    beta_narrow, _ = measure.fit_beta(segment(run_b, STEP_CYCLE, CYCLES))
+    # injection takes the reference step at once, so the error is one cycle of -STEP and then a
+    # relaxation of beta * STEP, which is the segment fitted
+    beta_wide, _ = measure.fit_beta(segment(run_a, STEP_CYCLE + 1, WIDE_OFF_CYCLE))
+    beta_narrow, _ = measure.fit_beta(segment(run_b, STEP_CYCLE + 1, CYCLES))
     untrimmed = measure.static_phase_error(segment(run_a, CYCLES - LAST, CYCLES), last=LAST)
     locked_a, checks_a, freq_a = lock_verdict(env, run_a)
     locked_b, checks_b, freq_b = lock_verdict(env, run_b)

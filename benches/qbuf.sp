@@ -23,6 +23,9 @@ cw_out OUT 0 {1f*wl}
 run
 
 * sentinels catch a failed measure
+let half = 0.5 * mean(v(vdd))
+let low = 0.1 * mean(v(vdd))
+let high = 0.9 * mean(v(vdd))
 let tin_r = -1
 let tin_f = -1
 let tout_r = -1
@@ -34,13 +37,13 @@ let tf90 = -1
 let tf10 = -1
 meas tran tin_r when v(inp)=v(inn) rise=6 > /dev/null
 meas tran tin_f when v(inp)=v(inn) fall=6 > /dev/null
-meas tran tout_r when v(out)=0.35 rise=6 > /dev/null
-meas tran tout_f when v(out)=0.35 fall=6 > /dev/null
-meas tran tout_r2 when v(out)=0.35 rise=7 > /dev/null
-meas tran tr10 when v(out)=0.07 rise=6 > /dev/null
-meas tran tr90 when v(out)=0.63 rise=6 > /dev/null
-meas tran tf90 when v(out)=0.63 fall=6 > /dev/null
-meas tran tf10 when v(out)=0.07 fall=6 > /dev/null
+meas tran tout_r when v(out)=half rise=6 > /dev/null
+meas tran tout_f when v(out)=half fall=6 > /dev/null
+meas tran tout_r2 when v(out)=half rise=7 > /dev/null
+meas tran tr10 when v(out)=low rise=6 > /dev/null
+meas tran tr90 when v(out)=high rise=6 > /dev/null
+meas tran tf90 when v(out)=high fall=6 > /dev/null
+meas tran tf10 when v(out)=low fall=6 > /dev/null
 
 let bad = (tin_r lt 0) + (tin_f lt 0) + (tout_r lt 0) + (tout_f lt 0) + (tout_r2 lt 0)
 let bad = bad + (tr10 lt 0) + (tr90 lt 0) + (tf90 lt 0) + (tf10 lt 0)

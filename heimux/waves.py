@@ -85,12 +85,15 @@ def read_wrdata(path, scale="time"):
             f"{table[row, column]} is not finite"
         )
     step = np.diff(table[:, 0])
-    if np.any(step <= 0):
-        row = int(np.argmax(step <= 0)) + 1
+    if np.any(step < 0):
+        row = int(np.argmax(step < 0)) + 1
         raise ValueError(
             f"{path}: line {rows[row][0]}: {scale} {table[row, 0]:.6e} "
             f"does not increase on {table[row - 1, 0]:.6e}"
         )
+
+    # ngspice writes a breakpoint twice; the later row holds the value after it
+    table = table[np.append(step > 0, True)]
 
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 

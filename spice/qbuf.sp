@@ -12,7 +12,7 @@ Npxn XN XP VDD VDD pmos_rvt L=20n nfin=1 $ weak, little contention
 Npxp XP XN VDD VDD pmos_rvt L=20n nfin=1 $ weak, little contention
 
 * output driver
-Npo OUT XN VDD VDD pmos_rvt L=20n nfin=16 $ 25 ps rise into 21f
+Npo OUT XN VDD VDD pmos_rvt L=20n nfin=16 $ 37 ps rise into 21f
 Nno OUT XN VSS VSS nmos_rvt L=20n nfin=12 $ matches pmos edge
 
 cw_xn XN VSS {0.15f*wl}

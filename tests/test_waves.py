@@ -95,11 +95,11 @@ def test_header_only_fails(tmp_path):
         waves.read_wrdata(path)
 
 
-def test_repeated_time_fails(tmp_path):
+def test_time_going_back_after_a_repeat_fails(tmp_path):
     path = tmp_path / "repeat.txt"
-    path.write_text(" time v(ck0)\n 0 0\n 1e-12 0.1\n 1e-12 0.2\n")
+    path.write_text(" time v(ck0)\n 0 0\n 1e-12 0.1\n 1e-12 0.2\n 0.5e-12 0.3\n")
 
-    with pytest.raises(ValueError, match=r"repeat\.txt: line 4: time .* does not increase"):
+    with pytest.raises(ValueError, match=r"repeat\.txt: line 5: time .* does not increase"):
         waves.read_wrdata(path)
 
 
@@ -109,3 +109,20 @@ def test_repeated_vector_fails(tmp_path):
 
     with pytest.raises(ValueError, match=r"twice\.txt: repeated vector names: v\(a\)"):
         waves.read_wrdata(path)
+
+
+def test_repeated_breakpoint_keeps_the_later_row(tmp_path):
+    lines = (CASES / "rc_wrdata.txt").read_text().splitlines()
+    header = next(k for k, line in enumerate(lines) if "time" in line)
+    first = lines[header + 3].split()
+    repeat = " ".join([first[0], "0.5", "0.25", "-1e-05"])
+    lines.insert(header + 4, repeat)
+    path = tmp_path / "breakpoint.txt"
+    path.write_text("\n".join(lines) + "\n")
+    data = waves.read_wrdata(path)
+    original = waves.read_wrdata(CASES / "rc_wrdata.txt")
+    assert data["time"].size == original["time"].size
+    assert np.all(np.diff(data["time"]) > 0)
+    k = int(np.flatnonzero(data["time"] == float(first[0]))[0])
+    assert data["v(ck0)"][k] == 0.5
+    assert data["i(vdd)"][k] == -1e-05

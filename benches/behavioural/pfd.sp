@@ -1,0 +1,33 @@
+.subckt pfd VDD VSS REFI FBI FBEN UP UPB DN DNB
+
+* inputs, normalised to the supply and read at half swing
+brefi refi_level 0 v=v(REFI,VSS)/max(v(VDD,VSS),0.1)
+bfbi fbi_level 0 v=v(FBI,VSS)/max(v(VDD,VSS),0.1)
+bfben fben_level 0 v=v(FBEN,VSS)/max(v(VDD,VSS),0.1)
+ain [refi_level fbi_level fben_level] [refi_d fbi_d fben_d] pfd_adc
+aone one pfd_one
+
+* matched gates, ref held on
+arefgate [refi_d one] refclk pfd_gate
+afbgate [fbi_d fben_d] fbclk pfd_gate
+
+* tri-state core, both outputs high for about 25 ps before reset
+aup one refclk NULL reset up_d NULL pfd_dff
+adn one fbclk NULL reset dn_d NULL pfd_dff
+areset [up_d dn_d] reset pfd_reset
+
+* outputs
+aout [up_d dn_d] [up_level dn_level] pfd_dac
+bup UP VSS v=v(VDD,VSS)*v(up_level)
+bupb UPB VSS v=v(VDD,VSS)*(1-v(up_level))
+bdn DN VSS v=v(VDD,VSS)*v(dn_level)
+bdnb DNB VSS v=v(VDD,VSS)*(1-v(dn_level))
+
+.model pfd_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model pfd_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)
+.model pfd_one d_pullup(load=0)
+.model pfd_gate d_and(rise_delay=5p fall_delay=5p)
+.model pfd_dff d_dff(clk_delay=9p set_delay=4p reset_delay=4p rise_delay=1p fall_delay=1p ic=0)
+.model pfd_reset d_and(rise_delay=20p fall_delay=5p)
+
+.ends

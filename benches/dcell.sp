@@ -1,0 +1,127 @@
+heimux delay cell, delay and swing
+
+.param tedge=30p
+
+vdd VDD 0 {vdd}
+vctl VCTRL 0 0.35
+
+* reference-style differential drive
+vinp SP 0 pwl(0 0 0.5n 0 {0.5n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0)
+vinn SN 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+tedge} 0 1.5n 0 {1.5n+tedge} {vdd})
+rsp SP DP {200*rfac}
+rsn SN DN {200*rfac}
+csp DP 0 {5f*cfac}
+csn DN 0 {5f*cfac}
+
+* band bits through kit inverters, inputs complemented
+vb0 BI0 0 {vdd}
+vb1 BI1 0 {vdd}
+vb2 BI2 0 {vdd}
+vb3 BI3 0 {vdd}
+vb4 BI4 0 {vdd}
+xib0 0 VDD BI0 B0 INVx1_ASAP7_75t_R
+xib1 0 VDD BI1 B1 INVx1_ASAP7_75t_R
+xib2 0 VDD BI2 B2 INVx1_ASAP7_75t_R
+xib3 0 VDD BI3 B3 INVx1_ASAP7_75t_R
+xib4 0 VDD BI4 B4 INVx1_ASAP7_75t_R
+
+* driver cell, cell under test, next cell and the one after it
+xdrv VDD 0 DP DN INP INN VCTRL B0 B1 B2 B3 B4 dcell
+xdut VDD 0 INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4 dcell
+xnext VDD 0 OUTP OUTN NXP NXN VCTRL B0 B1 B2 B3 B4 dcell
+xlast VDD 0 NXP NXN LSP LSN VCTRL B0 B1 B2 B3 B4 dcell
+
+cw_inp INP 0 {1f*wl}
+cw_inn INN 0 {1f*wl}
+cw_outp OUTP 0 {1f*wl}
+cw_outn OUTN 0 {1f*wl}
+cw_nxp NXP 0 {1f*wl}
+cw_nxn NXN 0 {1f*wl}
+cw_lsp LSP 0 {1f*wl}
+cw_lsn LSN 0 {1f*wl}
+
+.control
+set noaskquit
+let failed = 0
+let delay = vector(2)
+let swing = 1
+
+let run = 0
+while run lt 2
+
+  * band 0 first with the inputs at their default, then band 31
+  if run eq 1
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vb3 dc = 0
+    alter vb4 dc = 0
+  end
+  tran 0.5p 2.5n 0 1p
+  set tranplot = $curplot
+
+  * differential crossings at the input and output, interpolated between time points
+  let n = length(time)
+  let ta = time[0,n-2]
+  let tb = time[1,n-1]
+  let ia = v(inp)[0,n-2] - v(inn)[0,n-2]
+  let ib = v(inp)[1,n-1] - v(inn)[1,n-1]
+  let oa = v(outp)[0,n-2] - v(outn)[0,n-2]
+  let ob = v(outp)[1,n-1] - v(outn)[1,n-1]
+  let icross = (ia*ib le 0)*(ia ne ib)
+  let ocross = (oa*ob le 0)*(oa ne ob)
+  let ti = ta - ia*(tb - ta)/(ib - ia + 1 - icross)
+  let to = ta - oa*(tb - ta)/(ob - oa + 1 - ocross)
+
+  * rising edge launched at 0.5 ns, falling edge at 1.5 ns
+  let irise = icross*(ta ge 0.4e-9)*(tb le 1.4e-9)
+  let orise = ocross*(ta ge 0.4e-9)*(tb le 1.4e-9)
+  let ifall = icross*(ta ge 1.4e-9)*(tb le 2.4e-9)
+  let ofall = ocross*(ta ge 1.4e-9)*(tb le 2.4e-9)
+  let counts = vector(4)
+  let counts[0] = floor(mean(irise)*length(irise) + 0.5)
+  let counts[1] = floor(mean(orise)*length(orise) + 0.5)
+  let counts[2] = floor(mean(ifall)*length(ifall) + 0.5)
+  let counts[3] = floor(mean(ofall)*length(ofall) + 0.5)
+  let result = -1
+  if (vecmin(counts) eq 1) & (vecmax(counts) eq 1)
+    let up = vecmax(orise*to) - vecmax(irise*ti)
+    let down = vecmax(ofall*to) - vecmax(ifall*ti)
+    let result = 1e12*(up + down)/2
+  end
+  let level = v(outp)
+  let settled = (time ge 0.4e-9)
+  let high = vecmax(level*settled)
+  let low = vecmin(level*settled + 1 - settled)
+  let span = high - low
+  set resultv = "$&result"
+  set swingv = "$&span"
+  setplot const
+  destroy $tranplot
+
+  let result = $resultv
+  let span = $swingv
+  if result lt 0
+    let failed = failed + 1
+    let code = 31*run
+    echo "ERROR: no single crossing pair at band $&code"
+  end
+  let delay[run] = result
+  if span lt swing
+    let swing = span
+  end
+  let run = run + 1
+end
+
+let fast = delay[0]
+let slow = delay[1]
+if failed eq 0
+  echo "delay_b0_ps = $&fast"
+  echo "delay_b31_ps = $&slow"
+  echo "swing_v = $&swing"
+else
+  echo "ERROR: dcell bench failed, no figures"
+end
+.endc
+
+.end
