@@ -27,7 +27,7 @@ FIRST_EDGE = 1.0e-9
 EDGE = 30e-12
 STEP_CYCLE = 12
 STEP = 20e-12
-WIDE_OFF_CYCLE = 30
+WIDE_OFF_CYCLE = 24
 ALIGN_OFF = 2.0e-9
 PUMP_ON_CYCLE = 3
 FIRST_TRACKED = 2
@@ -177,21 +177,27 @@ def free_run_deck(env, band, vctrl, stop=3.0e-9, step=5e-12):
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += [f"vforce vctrl 0 {vctrl:.5f}",
+              ".save v(ck0) v(ck90) v(ck180) v(ck270)",
               f".tran 1p {stop:.4e} 0 {step:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt v(ck0)", "rusage all", ".endc", ".end", ""]
+              "wrdata waves.txt v(ck0) v(ck90) v(ck180) v(ck270)", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def free_run_frequency(env, band, vctrl):
+def free_run(env, band, vctrl):
+    """Frequency and quadrature spacing error of the free-running line."""
     folder = env["dir"] / f"free_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
     data, _, _ = run_ngspice(folder, free_run_deck(env, band, vctrl), 3.0e-9)
-    waves.require(data, ["v(ck0)"])
-    edges = measure.crossings(data["time"], data["v(ck0)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > 1.0e-9]
-    if len(edges) < 4:
-        fail(f"line did not oscillate at band {band}, vctrl {vctrl:.3f} ({len(edges)} edges)")
-    return 1 / np.mean(np.diff(edges))
+    phases = waves.require(data, ["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"])
+    edges = [measure.crossings(data["time"], v, env["vdd"] / 2, "rise") for v in phases]
+    edges = [e[e > 1.0e-9] for e in edges]
+    if len(edges[0]) < 4:
+        fail(f"line did not oscillate at band {band}, vctrl {vctrl:.3f} ({len(edges[0])} edges)")
+    return 1 / np.mean(np.diff(edges[0])), measure.quadrature_spacing_error(edges)
+
+
+def free_run_frequency(env, band, vctrl):
+    return free_run(env, band, vctrl)[0]
 
 
 def find_lock_point(env):
@@ -223,7 +229,8 @@ def find_lock_point(env):
         fail(f"no VCTRL in the window gives 3.2 GHz at band {band} (best {f1 / 1e9:.3f} GHz)")
     for b in sorted(tried):
         print(f"# band {b} at {vmid:.3f} V: {tried[b] / 1e9:.3f} GHz")
-    return band, v1, kvco
+    _, quad = free_run(env, band, v1)
+    return band, v1, kvco, quad
 
 
 # the two transistor runs
@@ -231,8 +238,9 @@ def find_lock_point(env):
 def loop_deck(env, name, band, vctrl, wide_changes, step_cycle):
     max_step = env.get("max_step", MAX_STEP)
     vdd = env["vdd"]
-    stop = CYCLES * T_REF
-    rises = ref_edges(CYCLES, step_cycle, STEP)
+    cycles = env.get("cycles", CYCLES)
+    stop = cycles * T_REF
+    rises = ref_edges(cycles, step_cycle, STEP)
     pump_on = FIRST_EDGE + PUMP_ON_CYCLE * T_REF - T_REF / 2
     levels = static_levels(band, TRIM_MID, wide_changes, [(0.0, 0), (pump_on, 1)],
                            [(0.0, 1)], [(0.0, 1), (ALIGN_OFF, 0)])
@@ -242,6 +250,8 @@ def loop_deck(env, name, band, vctrl, wide_changes, step_cycle):
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += [f".ic v(vctrl)={vctrl:.5f}",
+              "* saving every node slows the run and holds gigabytes",
+              ".save v(ck0) v(vctrl) i(vdd)",
               f".tran 1p {stop:.4e} 0 {max_step:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt v(ck0) v(vctrl) i(vdd)", "rusage all", ".endc", ".end", ""]
@@ -253,7 +263,9 @@ def analyse(env, data, rises):
     t = data["time"]
     edges = measure.crossings(t, data["v(ck0)"], env["vdd"] / 2, "rise")
     # the ring runs from its first injection on, one cycle after ALIGN falls
-    latency = 0.6 * T_REF / N_DIV
+    # the injected edge reaches CK0 one line period after the reference edge plus the path delay,
+    # and the edge it replaces arrives that path delay after the reference edge
+    latency = T_REF / N_DIV
     tracked = rises[FIRST_TRACKED:]
     kept, _ = measure.injection_edges(edges, tracked, latency)
     errors = measure.phase_errors(edges, tracked, latency)
@@ -262,7 +274,8 @@ def analyse(env, data, rises):
 
 def run_loop(env, name, band, vctrl, wide_changes):
     deck, rises = loop_deck(env, name, band, vctrl, wide_changes, STEP_CYCLE)
-    data, elapsed, points = run_ngspice(env["dir"] / f"run_{name}", deck, CYCLES * T_REF)
+    data, elapsed, points = run_ngspice(env["dir"] / f"run_{name}", deck,
+                                        env.get("cycles", CYCLES) * T_REF)
     edges, cycles, errors = analyse(env, data, rises)
     return {"data": data, "elapsed": elapsed, "points": points, "edges": edges,
             "cycles": cycles, "errors": errors, "rises": rises, "deck": deck}
@@ -277,20 +290,13 @@ def segment(run, start_cycle, stop_cycle):
 
 
 def lock_verdict(env, run):
-    """Frequency within 0.1%, phase within the sampler window, and no wander over the last cycles."""
-    tail = run["errors"][-LAST:]
-    edges = run["edges"]
-    t_end = run["rises"][-1]
-    late = edges[edges > t_end - LAST * T_REF]
-    freq = 1 / np.mean(np.diff(late))
-    vctrl_end = run["data"]["v(vctrl)"][-1]
-    checks = {
-        "frequency": abs(freq / F_TARGET - 1) < 1e-3,
-        "phase": abs(np.mean(tail)) < 20e-12,
-        "wander": np.ptp(tail) < 3e-12,
-        "window": 0.25 <= vctrl_end <= env["vdd"] - 0.25,
-    }
-    return all(checks.values()), checks, freq
+    """Frequency within 0.1%, phase inside the sampler window, no wander, VCTRL in the window."""
+    t_end = CYCLES * T_REF
+    edges = run["edges"][run["edges"] > t_end - LAST * T_REF]
+    checks, frequency = measure.lock_checks(segment(run, CYCLES - LAST, CYCLES), edges, F_TARGET,
+                                            run["data"]["v(vctrl)"][-1],
+                                            (0.25, env["vdd"] - 0.25))
+    return all(checks.values()), checks, frequency
 
 
 def main():
@@ -299,6 +305,8 @@ def main():
     parser.add_argument("--vctrl", type=float, help="skip the VCTRL search")
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
                         help="trial runs only; the bench's figures are taken at 1 ps")
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help="trial runs only; the bench's figures are taken over 48 cycles")
     args = parser.parse_args()
 
     env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
@@ -309,11 +317,13 @@ def main():
     env["dir"] = pathlib.Path(env["dir"])
     env["vdd"] = float(env["vdd"])
     env["max_step"] = args.max_step
+    env["cycles"] = args.cycles
 
     if args.band is not None and args.vctrl is not None:
-        band, vctrl, kvco = args.band, args.vctrl, float("nan")
+        band, vctrl = args.band, args.vctrl
+        kvco, quad = float("nan"), free_run(env, band, vctrl)[1]
     else:
-        band, vctrl, kvco = find_lock_point(env)
+        band, vctrl, kvco, quad = find_lock_point(env)
 
     wide_a = [(0.0, 1), (FIRST_EDGE + WIDE_OFF_CYCLE * T_REF - T_REF / 2, 0)]
     wide_b = [(0.0, 0)]
@@ -345,6 +355,7 @@ def main():
     print(f"vctrl_start_v = {vctrl:.4f}")
     if np.isfinite(kvco):
         print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"quad_spacing_error_ps = {quad * 1e12:.3f}")
     print(f"locked = {int(locked_a and locked_b)}")
     print(f"phase_error_untrimmed_ps = {untrimmed * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")

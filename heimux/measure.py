@@ -174,3 +174,54 @@ def bandwidth(beta, f_ref):
     cos_w = (1 + a**2 - 2 * beta**2) / (2 * a)
     cos_w = max(cos_w, -1.0)
     return f_ref * np.arccos(cos_w) / (2 * np.pi)
+
+
+def quadrature_spacing_error(phase_edges):
+    """Worst deviation of the intervals CK0->CK90->CK180->CK270->CK0 from a quarter period.
+
+    phase_edges holds the rising edges of the four phases in order. Each CK0 edge that has a
+    following edge of every later phase and a next CK0 edge is used.
+    """
+    if len(phase_edges) != 4:
+        raise ValueError(f"{len(phase_edges)} phases given, quadrature needs 4")
+    ck0 = np.asarray(phase_edges[0], dtype=float)
+    if ck0.size < 2:
+        raise ValueError("fewer than 2 CK0 edges, no period to divide")
+    worst = 0.0
+    used = 0
+    for start, stop in zip(ck0[:-1], ck0[1:]):
+        times = [start]
+        for edges in phase_edges[1:]:
+            edges = np.asarray(edges, dtype=float)
+            later = edges[(edges > times[-1]) & (edges < stop)]
+            if later.size == 0:
+                break
+            times.append(later[0])
+        else:
+            quarter = (stop - start) / 4
+            intervals = np.diff(times + [stop])
+            worst = max(worst, np.max(np.abs(intervals - quarter)))
+            used += 1
+    if used == 0:
+        raise ValueError("no CK0 period holds one edge of each later phase in order")
+    return worst
+
+
+def lock_checks(errors, ck_edges, f_target, vctrl, window, phase_limit=20e-12, wander_limit=3e-12,
+                frequency_tolerance=1e-3):
+    """The four conditions of a held lock over the last cycles of a run.
+
+    errors are the per-cycle phase errors of those cycles, ck_edges the CK0 rising edges over
+    the same span, vctrl the control voltage at the end and window its (low, high) limits.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise ValueError(f"{errors.size} cycles of phase error, a held lock needs at least 2")
+    frequency = 1 / np.mean(periods(ck_edges))
+    low, high = window
+    return {
+        "frequency": abs(frequency / f_target - 1) < frequency_tolerance,
+        "phase": abs(np.mean(errors)) < phase_limit,
+        "wander": np.ptp(errors) < wander_limit,
+        "window": low <= vctrl <= high,
+    }, frequency

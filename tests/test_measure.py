@@ -284,3 +284,83 @@ def test_bandwidth_ratio():
 def test_bandwidth_rejects_beta(beta):
     with pytest.raises(ValueError, match="no -3 dB point"):
         measure.bandwidth(beta, 400e6)
+
+
+def quadrature_edges(period, offsets, cycles=6):
+    base = np.arange(cycles) * period
+    return [base + (k * period / 4 + offsets[k]) for k in range(4)]
+
+
+def test_quadrature_ideal_spacing_has_no_error():
+    edges = quadrature_edges(312.5e-12, [0, 0, 0, 0])
+    assert measure.quadrature_spacing_error(edges) == pytest.approx(0, abs=1e-18)
+
+
+def test_quadrature_error_finds_the_worse_interval_in_either_order():
+    late_ck90 = quadrature_edges(312.5e-12, [0, 2e-12, 0, -0.5e-12])
+    late_ck270 = quadrature_edges(312.5e-12, [0, -0.5e-12, 0, 2e-12])
+    # CK90 2 ps late makes 0->90 long and 90->180 short by 2 ps
+    assert measure.quadrature_spacing_error(late_ck90) == pytest.approx(2.5e-12, rel=1e-6)
+    assert measure.quadrature_spacing_error(late_ck270) == pytest.approx(2.0e-12, rel=1e-6)
+
+
+def test_quadrature_swapped_phases_are_caught():
+    edges = quadrature_edges(312.5e-12, [0, 0, 0, 0])
+    # CK270 taken for CK90: no CK0 period then holds the phases in order
+    swapped = [edges[0], edges[3], edges[2], edges[1]]
+    with pytest.raises(ValueError, match="no CK0 period holds"):
+        measure.quadrature_spacing_error(swapped)
+    # CK180 and CK90 exchanged: every period fails the same way
+    with pytest.raises(ValueError, match="no CK0 period holds"):
+        measure.quadrature_spacing_error([edges[0], edges[2], edges[1], edges[3]])
+
+
+def test_quadrature_needs_four_phases_and_edges():
+    edges = quadrature_edges(312.5e-12, [0, 0, 0, 0])
+    with pytest.raises(ValueError, match="quadrature needs 4"):
+        measure.quadrature_spacing_error(edges[:3])
+    with pytest.raises(ValueError, match="no CK0 period holds"):
+        measure.quadrature_spacing_error([edges[0], [], edges[2], edges[3]])
+
+
+def held_lock(period=312.5e-12, cycles=16, error=5e-12, vctrl=0.35):
+    edges = np.arange(8 * cycles + 1) * period
+    errors = np.full(cycles, error)
+    return errors, edges, vctrl
+
+
+def test_lock_checks_pass_on_a_held_lock():
+    errors, edges, vctrl = held_lock()
+    checks, frequency = measure.lock_checks(errors, edges, 3.2e9, vctrl, (0.25, 0.45))
+    assert all(checks.values())
+    assert frequency == pytest.approx(3.2e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("frequency", {"period": 312.5e-12 * 1.002}),
+    ("phase", {"error": 25e-12}),
+    ("phase", {"error": -25e-12}),
+    ("window", {"vctrl": 0.46}),
+    ("window", {"vctrl": 0.24}),
+])
+def test_lock_checks_fail_each_condition_alone(name, change):
+    errors, edges, vctrl = held_lock(**change)
+    checks, _ = measure.lock_checks(errors, edges, 3.2e9, vctrl, (0.25, 0.45))
+    assert not checks[name]
+    assert all(ok for key, ok in checks.items() if key != name)
+
+
+def test_lock_checks_catch_wander_in_either_direction():
+    errors, edges, vctrl = held_lock()
+    rising = errors + np.linspace(0, 4e-12, errors.size)
+    falling = errors - np.linspace(0, 4e-12, errors.size)
+    for wander in (rising, falling):
+        checks, _ = measure.lock_checks(wander, edges, 3.2e9, vctrl, (0.25, 0.45))
+        assert not checks["wander"]
+        assert checks["phase"]
+
+
+def test_lock_checks_need_cycles():
+    _, edges, vctrl = held_lock()
+    with pytest.raises(ValueError, match="held lock needs at least 2"):
+        measure.lock_checks([1e-12], edges, 3.2e9, vctrl, (0.25, 0.45))
