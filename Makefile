@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop line signoff validate behavioural bench-% clean
+.PHONY: all test loop line signoff validate behavioural swap bench-% clean
 
 all: test signoff
 
@@ -37,3 +37,7 @@ signoff: $(STAMP)
 
 clean:
 	rm -rf build
+
+swap: $(STAMP)
+	@mkdir -p build/swap
+	$(PYTHON) benches/swap.py | tee build/swap/result.md

@@ -6,16 +6,14 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import measure, netlist, waves  # noqa: E402
+from heimux import measure, netlist, ngspice, waves  # noqa: E402
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -139,26 +137,7 @@ def static_levels(band, trim, wide, pump_en, inj_en, align_changes):
 
 
 def run_ngspice(folder, deck_text, final_time):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(deck_text)
-    log = folder / "run.log"
-    start = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    elapsed = time.monotonic() - start
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} in {folder}")
-    for pattern in [r"\berror\b", r"timestep too small", r"aborted", r"singular matrix"]:
-        match = re.search(pattern, text, re.IGNORECASE)
-        if match:
-            line = text[max(0, text.rfind("\n", 0, match.start())):text.find("\n", match.end())]
-            fail(f"ngspice reported '{line.strip()}' in {log}")
-    data = waves.read_wrdata(folder / "waves.txt")
-    if data["time"][-1] < final_time * 0.999:
-        fail(f"run in {folder} stopped at {data['time'][-1]:.4e} s, before {final_time:.4e} s")
+    data, elapsed, text = ngspice.run(folder, deck_text, final_time)
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     return data, elapsed, int(points.group(1)) if points else None
 
@@ -339,7 +318,7 @@ def main():
     untrimmed = measure.static_phase_error(segment(run_a, CYCLES - LAST, CYCLES), last=LAST)
     locked_a, checks_a, freq_a = lock_verdict(env, run_a)
     locked_b, checks_b, freq_b = lock_verdict(env, run_b)
-    t_stop = CYCLES * T_REF
+    t_stop = run_b["data"]["time"][-1]
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
                                  t_stop - LAST * T_REF, t_stop)
     devices = netlist.count_devices(run_a["deck"], [env["netlist"], ROOT / "spice" / "dline.sp",
@@ -376,6 +355,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, FileNotFoundError) as error:
+    except (BenchError, ngspice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,8 +4,6 @@
 import concurrent.futures
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import time
 
@@ -14,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import measure, mismatch, waves  # noqa: E402
+from heimux import measure, mismatch, ngspice, waves  # noqa: E402
 
 SEEDS = range(1, 21)
 WORKERS = 2
@@ -164,8 +162,8 @@ def deck(env, netlist, lead, times):
         "cw_outwin outwin 0 {1f*wl}",
         "",
         "* refbuf and pfd find no operating point at ff without shunts",
-        "* gmin stepping always fails on this deck before source stepping succeeds, so skip it to save 5 s a run",
-        ".option rshunt=1e9 gminsteps=0",
+        "* gmin stepping is kept although it usually fails first, because some seeds need it",
+        ".option rshunt=1e9",
         "",
         f".tran 0.25p {stop:.4e} 0 {env['max_step']:.4e}",
         ".control",
@@ -181,24 +179,8 @@ def deck(env, netlist, lead, times):
 
 
 def run_ngspice(folder, text, stop):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    log = folder / "run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {log}")
-    for pattern in [r"\berror\b", r"timestep too small", r"aborted", r"singular matrix"]:
-        match = re.search(pattern, output, re.IGNORECASE)
-        if match:
-            start = output.rfind("\n", 0, match.start()) + 1
-            fail(f"ngspice reported '{output[start:output.find(chr(10), match.end())].strip()}' in {log}")
-    data = waves.read_wrdata(folder / "waves.txt")
+    data, _, _ = ngspice.run(folder, text, stop)
     waves.require(data, PROBES)
-    if data["time"][-1] < stop * 0.999:
-        fail(f"run in {folder} stopped at {data['time'][-1]:.4e} s")
     return data
 
 
@@ -337,6 +319,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, mismatch.MismatchError, ValueError, KeyError, FileNotFoundError) as error:
+    except (BenchError, ngspice.SimulationError, mismatch.MismatchError, ValueError, KeyError,
+            FileNotFoundError) as error:
         print(f"residue bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,7 +22,7 @@ was eased for any of them.
      - high
      - Align state: SEL parked on REF, div8 held statically in its post-injection state, released
        by the next REFT edge with FBEN low for that cycle.
-     - div8 bench at every corner (``align_hold``, ``reft_release``, ``fben_quiet``). The loop
+     - div8 bench at every corner (``align_hold``, ``reft_release``, ``fben_ok``). The loop
        bench starts both transistor runs through the same release. The model's cold starts from
        eight divider phases are not built yet (pending ``model``).
    * - R2

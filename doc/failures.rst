@@ -108,3 +108,82 @@ Measure echoes read as figures
 Operating point NaN with a VSS source
    A ``vss VSS 0 0`` source in a bench made the BSIM-CMG operating point NaN. Benches tie VSS to
    node 0.
+
+Divider
+-------
+
+Window node stalled at 0.25 V
+   The latch input of the window decode starts to fall as soon as DIVPH0 rises, which cut the
+   discharge short. That latch node got a weak L = 60 nm pull-down and the window stack was
+   strengthened.
+
+SEL rose 54 ps ahead of the edge with real loads
+   The driver chain, clock gate, window stack and precharge devices were resized, which centres
+   the window at about -86 ps and +87 ps around the T4N edge at tt.
+
+Loop
+----
+
+Operating point of the whole macro failed
+   With the ring closed and the divider clock static, the divider's dynamic nodes have no DC path,
+   and gmin and source stepping both failed. Behavioural stand-ins placed one block at a time
+   showed the divider alone to be the cause. The loop runs now start parked on REF under ALIGN,
+   so the ring is open at the operating point, and carry ``.option rshunt=1e9``. That shunt leaks
+   0.35 nA from a node at mid rail, which moves a 1 fF dynamic node by 0.1 mV in one line period.
+
+Phase error read from the wrong CK0 edge
+   The CK0 edge caused by an injection comes one line period plus the path delay after the
+   reference edge, and the edge it replaces comes the path delay after it. A latency of 0.6 of a
+   line period picked neither reliably. The latency is now one line period, which lies between
+   the two for any path delay under half a period.
+
+Repeated time rows in ngspice output
+   ngspice writes a breakpoint twice, with the value after the breakpoint second. The waveform
+   reader rejected these files as time not increasing. It now keeps the later row and still
+   rejects time that goes back.
+
+Open at the corners
+-------------------
+
+These were found by running the block benches once at ss and ff. They are not mended in this
+cut and stand on the pending list where a row depends on them.
+
+Operating point at -40 C
+   At ff the operating points of the pump, bias, divider and residue benches fail with every node
+   NaN. They converge at -20 C and above, and at -40 C with ``.option rshunt=1e9``, which points to
+   nodes held only by leakage that is too small when cold.
+
+Transient aborts at REF_IN and in the divider clock buffer at ff
+   At ff the first reference edge stops the free-running line runs of the loop bench with
+   "timestep too small" at node ``ref_in``, and the div8 bench stops inside the qbuf that makes the
+   divider clock. The last run of the line bench stops the same way at its stop time.
+
+Line bench at ss
+   At the slow end of the ss range a run of the line bench holds under two periods, so four points
+   found no period and the bench stopped. The runs need to be longer at the slow bands.
+
+Band gap at ss
+   The ss window is 0.25 V to 0.415 V, so band 0 spans only about 6% and the step from band 0 to
+   band 1 is about 7%, which leaves a gap between them.
+
+Phase sampler at ss
+   The OUTWIN window edges move beyond the bench's 40 ps search range at ss, and the EARLY
+   decision moves to about 1.7 ps.
+
+Pump headroom at ss
+   At VCTRL = 0.45 V and VDD = 0.665 V the charge leg runs out of headroom and its 2x current
+   falls from 162 to 140 uA. The bench's top point lies 35 mV above the ss window.
+
+Divider select window off centre
+   The window is -86 and +87 ps about the T4N edge at tt but -61 and +118 ps at ss.
+
+Divider hold on entry to ALIGN
+   The clock gate of the divider has no pull-down from ``park``, to stay within 64 devices. If
+   ALIGN rises while CKN is low, the counter clock floats high until CKN next rises, up to
+   1.25 ns with the ring parked, and DIVPH2 sat near 0.5 V for that time. The hold is static
+   from the next CKN edge on. One more device closes it.
+
+Residue that trim cannot see
+   Without mismatch the residue bench finds 3.2 ps of injection offset and 7.1 ps of arbiter
+   offset, because dcell4's rising edge is about 28 ps slower than its falling one and only the
+   FB path carries it. Mismatch adds a sigma of about 6.5 ps at tt.

@@ -1,0 +1,43 @@
+import re
+import subprocess
+import time
+
+from . import waves
+
+# ngspice can exit 0 after an aborted run, so its log is read as well
+FAILURES = [r"\berror\b", r"timestep too small", r"aborted", r"singular matrix"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def check_log(text, source):
+    for pattern in FAILURES:
+        match = re.search(pattern, text, re.IGNORECASE)
+        if match:
+            start = text.rfind("\n", 0, match.start()) + 1
+            end = text.find("\n", match.end())
+            line = text[start:end if end >= 0 else len(text)].strip()
+            raise SimulationError(f"ngspice reported '{line}' in {source}")
+
+
+def run(folder, deck_text, final_time):
+    """Run one deck in its own folder; return its waves.txt, the wall time and the log text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    log = folder / "run.log"
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    elapsed = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    check_log(text, log)
+    data = waves.read_wrdata(folder / "waves.txt")
+    if data["time"][-1] < final_time * 0.999:
+        raise SimulationError(
+            f"run in {folder} stopped at {data['time'][-1]:.4e} s, before {final_time:.4e} s")
+    return data, elapsed, text

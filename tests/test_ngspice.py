@@ -1,0 +1,31 @@
+import re
+
+import pytest
+
+from heimux import ngspice
+
+CLEAN = """Circuit: heimux closed loop, run a
+Initial Transient Solution
+No. of Data Rows : 120412
+Total analysis time (seconds) = 2551.2
+"""
+
+
+def test_clean_log_passes():
+    ngspice.check_log(CLEAN, "run.log")
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 4.335e-10, timestep = 6.25e-24: trouble with node "ref_in"',
+    "Error: measure  d  trig(TRIG) : bad syntax",
+    "run simulation(s) aborted",
+    "Warning: singular matrix:  check node xdut.xdiv.pre0",
+])
+def test_failure_lines_are_reported_whole(line):
+    with pytest.raises(ngspice.SimulationError, match="reported '" + re.escape(line[:20])):
+        ngspice.check_log(CLEAN + line + "\nNote: Simulation executed\n", "run.log")
+
+
+def test_failure_on_the_last_line_without_newline():
+    with pytest.raises(ngspice.SimulationError, match="in run.log$"):
+        ngspice.check_log(CLEAN + "run simulation(s) aborted", "run.log")

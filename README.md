@@ -33,7 +33,37 @@ in the loop run the testbench drives the logic's outputs itself, each through a 
 Every figure below comes from the schematic (pre-layout netlists of spice/ with stated wire loads,
 no extraction), at tt (0.70 V, 25 C), and names the bench that made it.
 
-RESULTS_TABLE
+Loop figures are from one run of the loop bench at tt (`make loop`), two transistor runs side by
+side from the band and VCTRL that the bench found for 3.2 GHz (band 9, 0.365 V): run A at mid trim
+code with a 20 ps reference phase step at 2x, then 1x from cycle 24; run B with the same step at 1x.
+Line figures are from one run of the line bench at tt (`make line`). The loop run first stopped on
+an error in its power window, after both transistor runs had finished, and its figures were
+then taken from the same waveforms with the window mended.
+
+| Figure | Value | Run |
+|---|---|---|
+| Lock held (frequency within 0.1%, phase within 20 ps, wander under 3 ps over the last 16 cycles, VCTRL in the window) | yes, in both runs | loop, runs A and B |
+| Static phase error before trim, 1x, mid trim code | 6.5 ps | loop, run A, last 16 cycles |
+| Loop gain β at 2x (design 0.25) | 0.259 | loop, run A, fit over cycles 13 to 23 |
+| Loop gain β at 1x (design 0.125) | 0.135 | loop, run B, fit over cycles 13 to 47 |
+| Ratio of β, 2x over 1x | 1.92 | loop, runs A and B |
+| Power of the analog macro in lock at 3.2 GHz | 0.56 mW | loop, run B, last 16 cycles |
+| Quadrature spacing error without mismatch | 0.59 ps | loop, free-running line at the lock point |
+| Transistors in each run | 460 | loop |
+| Reference cycles in each run | 48 | loop |
+| Run time of each run at a 1 ps maximum step | 2436 s (A), 2407 s (B), about 120,600 time points | loop |
+| Lowest frequency over the bands and the window | 1.62 GHz | line |
+| Highest frequency over the bands and the window | 5.11 GHz | line |
+| Least overlap of adjacent bands | 20.2% | line |
+| Line gain at the 3.2 GHz point (band 9, 0.354 V) | 1.68 GHz/V, within 17.8% over the window | line |
+
+The phase step is absorbed by injection at once, so each run shows one cycle of about -20 ps and
+then a relaxation of β times the step, which is the segment fitted. The static phase error after
+trim is not measured yet, because the trim search belongs to the logic. Random jitter is not
+estimated yet. A fixed-seed mismatch run of mux A, its replicas, the PFD and the sampler (the
+residue bench) finds 27 ps at worst of static error that the trim cannot see, against a budget of
+1 ps. It is the largest open item of the analog design (Design failures, Residue that trim cannot
+see).
 
 ## Tools
 
