@@ -22,8 +22,7 @@ ORDER = ["lfilt", "bias", "cpump", "vcwin", "pfd", "phsampler", "refbuf", "qbuf"
          "dcell", "div8"]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
 CYCLES = 20
-STEP_CYCLE = 10
-WIDE_OFF_CYCLE = 14
+STEP_CYCLE = 8
 HELD = 6
 
 
@@ -63,14 +62,17 @@ def cells(folder, swapped, inverter):
     return path
 
 
-def swap_run(step, band, vctrl, inverter, top):
+def swap_run(step, inverter, top):
     swapped = ORDER[:step]
+    # the behavioural line is tuned to 3.2 GHz at band 16, the transistor line at band 9
+    band, vctrl = (9, 0.365) if "dcell" in swapped else (16, 0.349)
     folder = top / f"swap_{step:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     env = {"header": header(folder), "netlist": cells(folder, swapped, inverter), "dir": folder,
            "vdd": 0.7, "cycles": CYCLES, "max_step": loop.MAX_STEP}
-    wide = [(0.0, 1), (loop.FIRST_EDGE + WIDE_OFF_CYCLE * loop.T_REF - loop.T_REF / 2, 0)]
+    # 2x throughout, so a 20-cycle run settles from the step
+    wide = [(0.0, 1)]
     deck, rises = loop.loop_deck(env, f"swap {step}", band, vctrl, wide, STEP_CYCLE)
     try:
         data, elapsed, _ = loop.run_ngspice(folder / "run", deck, CYCLES * loop.T_REF)
@@ -80,7 +82,7 @@ def swap_run(step, band, vctrl, inverter, top):
         checks, _ = measure.lock_checks(held, late, loop.F_TARGET, data["v(vctrl)"][-1],
                                         (0.25, 0.45))
         verdict = "held" if all(checks.values()) else \
-            "lost (" + ", ".join(k for k, ok in checks.items() if not ok) + ")"
+            "not held (" + ", ".join(k for k, ok in checks.items() if not ok) + ")"
         trace = " ".join(f"{e * 1e12:.1f}" for e in errors)
         return step, swapped, verdict, np.mean(held) * 1e12, elapsed, trace
     except (loop.BenchError, ngspice.SimulationError, ValueError, FileNotFoundError) as error:
@@ -89,8 +91,6 @@ def swap_run(step, band, vctrl, inverter, top):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=9)
-    parser.add_argument("--vctrl", type=float, default=0.365)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "build" / "swap"))
     args = parser.parse_args()
@@ -99,9 +99,7 @@ def main():
     inverter = kit_inverter()
     steps = range(len(ORDER) + 1)
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(swap_run, steps, [args.band] * len(steps),
-                                [args.vctrl] * len(steps), [inverter] * len(steps),
-                                [top] * len(steps)))
+        results = list(pool.map(swap_run, steps, [inverter] * len(steps), [top] * len(steps)))
 
     print("| Transistor blocks | Lock over the last 6 cycles | Mean error (ps) | Run time (s) |")
     print("|---|---|---|---|")

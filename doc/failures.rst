@@ -142,6 +142,17 @@ Repeated time rows in ngspice output
    reader rejected these files as time not increasing. It now keeps the later row and still
    rejects time that goes back.
 
+Stand-ins stopped the mixed runs
+   Each stand-in output was an ideal B source on the pin. Once the transistor pump was in the loop,
+   every mixed run stopped with "timestep too small" on a stand-in output. A 100 ohm resistor
+   behind each output let those runs finish. With the transistor mux or delay cell next to the
+   stand-in divider the operating point is still NaN, which is not resolved.
+
+Swap runs at the wrong band
+   The stand-in line runs at 3.2 GHz at band 16, the transistor line at band 9, and the first swap
+   runs used band 9 for both, so the stand-in ring ran at 4.4 GHz and never locked. The band and
+   VCTRL now follow the kind of delay cell in the run.
+
 Open at the corners
 -------------------
 

@@ -39,14 +39,22 @@ aout [sel_d fben_d q0 q1 q2 q3] [sel_level fben_level ph0_level ph1_level ph2_le
 
 * align with inj_en also parks sel directly, so that the line is open while the operating point is found
 bpark park 0 v=0.25*(1+tanh((v(ALIGN,VSS)-0.5*v(VDD,VSS))/0.02))*(1+tanh((v(INJ_EN,VSS)-0.5*v(VDD,VSS))/0.02))
-bsel SEL VSS v=v(VDD,VSS)*(1-(1-v(park))*(1-v(sel_level)))
-bselb SELB VSS v=v(VDD,VSS)*(1-v(park))*(1-v(sel_level))
+* 100 ohm behind each output, so a transistor load never sees an ideal source
+bsel sel_drive VSS v=v(VDD,VSS)*(1-(1-v(park))*(1-v(sel_level)))
+rsel_out sel_drive SEL 100
+bselb selb_drive VSS v=v(VDD,VSS)*(1-v(park))*(1-v(sel_level))
+rselb_out selb_drive SELB 100
 
-bfben FBEN VSS v=v(VDD,VSS)*v(fben_level)
-bph0 DIVPH0 VSS v=v(VDD,VSS)*v(ph0_level)
-bph1 DIVPH1 VSS v=v(VDD,VSS)*v(ph1_level)
-bph2 DIVPH2 VSS v=v(VDD,VSS)*v(ph2_level)
-bph3 DIVPH3 VSS v=v(VDD,VSS)*v(ph3_level)
+bfben fben_drive VSS v=v(VDD,VSS)*v(fben_level)
+rfben_out fben_drive FBEN 100
+bph0 ph0_drive VSS v=v(VDD,VSS)*v(ph0_level)
+rph0_out ph0_drive DIVPH0 100
+bph1 ph1_drive VSS v=v(VDD,VSS)*v(ph1_level)
+rph1_out ph1_drive DIVPH1 100
+bph2 ph2_drive VSS v=v(VDD,VSS)*v(ph2_level)
+rph2_out ph2_drive DIVPH2 100
+bph3 ph3_drive VSS v=v(VDD,VSS)*v(ph3_level)
+rph3_out ph3_drive DIVPH3 100
 
 .model div8_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model div8_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=15p t_fall=15p)

@@ -18,10 +18,15 @@ areset [up_d dn_d] reset pfd_reset
 
 * outputs
 aout [up_d dn_d] [up_level dn_level] pfd_dac
-bup UP VSS v=v(VDD,VSS)*v(up_level)
-bupb UPB VSS v=v(VDD,VSS)*(1-v(up_level))
-bdn DN VSS v=v(VDD,VSS)*v(dn_level)
-bdnb DNB VSS v=v(VDD,VSS)*(1-v(dn_level))
+* 100 ohm behind each output, so a transistor load never sees an ideal source
+bup up_drive VSS v=v(VDD,VSS)*v(up_level)
+rup_out up_drive UP 100
+bupb upb_drive VSS v=v(VDD,VSS)*(1-v(up_level))
+rupb_out upb_drive UPB 100
+bdn dn_drive VSS v=v(VDD,VSS)*v(dn_level)
+rdn_out dn_drive DN 100
+bdnb dnb_drive VSS v=v(VDD,VSS)*(1-v(dn_level))
+rdnb_out dnb_drive DNB 100
 
 .model pfd_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model pfd_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)

@@ -27,8 +27,11 @@ aoutwinq outwin_raw ckref_d NULL NULL outwin_d NULL phsampler_retime
 
 * outputs
 aout [early_d outwin_d] [early_level outwin_level] phsampler_dac
-bearly EARLY VSS v=v(VDD,VSS)*v(early_level)
-boutwin OUTWIN VSS v=v(VDD,VSS)*v(outwin_level)
+* 100 ohm behind each output, so a transistor load never sees an ideal source
+bearly early_drive VSS v=v(VDD,VSS)*v(early_level)
+rearly_out early_drive EARLY 100
+boutwin outwin_drive VSS v=v(VDD,VSS)*v(outwin_level)
+routwin_out outwin_drive OUTWIN 100
 
 .model phsampler_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model phsampler_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=15p t_fall=15p)

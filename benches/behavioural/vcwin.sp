@@ -12,8 +12,11 @@ ahigh high ckref_d NULL NULL vchi_d NULL vcwin_dff
 
 * outputs
 aout [vclo_d vchi_d] [vclo_level vchi_level] vcwin_dac
-bvclo VCLO VSS v=v(VDD,VSS)*v(vclo_level)
-bvchi VCHI VSS v=v(VDD,VSS)*v(vchi_level)
+* 100 ohm behind each output, so a transistor load never sees an ideal source
+bvclo vclo_drive VSS v=v(VDD,VSS)*v(vclo_level)
+rvclo_out vclo_drive VCLO 100
+bvchi vchi_drive VSS v=v(VDD,VSS)*v(vchi_level)
+rvchi_out vchi_drive VCHI 100
 
 .model vcwin_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model vcwin_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=15p t_fall=15p)

@@ -33,12 +33,12 @@ in the loop run the testbench drives the logic's outputs itself, each through a 
 Every figure below comes from the schematic (pre-layout netlists of spice/ with stated wire loads,
 no extraction), at tt (0.70 V, 25 C), and names the bench that made it.
 
-Loop figures are from one run of the loop bench at tt (`make loop`), two transistor runs side by
-side from the band and VCTRL that the bench found for 3.2 GHz (band 9, 0.365 V): run A at mid trim
-code with a 20 ps reference phase step at 2x, then 1x from cycle 24; run B with the same step at 1x.
-Line figures are from one run of the line bench at tt (`make line`). The loop run first stopped on
-an error in its power window, after both transistor runs had finished, and its figures were
-then taken from the same waveforms with the window mended.
+Loop figures are from the loop bench at tt in one whole `signoff run` (as `.ci/run` makes it): two
+transistor runs side by side from the band and VCTRL that the bench found for 3.2 GHz (band 9,
+0.365 V). Run A starts at mid trim code with a 20 ps reference phase step at 2x and drops to 1x
+at cycle 24; run B has the same step at 1x. An earlier run of the loop bench alone
+(`make loop`) gave the same figures to the last printed digit; its power window was mended after
+that run, and its power was read again from its waveforms. Line figures are from the line bench at tt in the same signoff run.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -51,7 +51,7 @@ then taken from the same waveforms with the window mended.
 | Quadrature spacing error without mismatch | 0.59 ps | loop, free-running line at the lock point |
 | Transistors in each run | 460 | loop |
 | Reference cycles in each run | 48 | loop |
-| Run time of each run at a 1 ps maximum step | 2436 s (A), 2407 s (B), about 120,600 time points | loop |
+| Run time of each run at a 1 ps maximum step | 2602 s (A), 2538 s (B) beside the other benches; 2436 s and 2407 s alone; about 120,600 time points | loop |
 | Lowest frequency over the bands and the window | 1.62 GHz | line |
 | Highest frequency over the bands and the window | 5.11 GHz | line |
 | Least overlap of adjacent bands | 20.2% | line |
@@ -84,7 +84,8 @@ The project needs, on the PATH:
 | `make line` | runs the delay-line tuning bench at tt |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
 | `make behavioural` | runs the closed loop on behavioural stand-ins, no transistor models needed |
-| `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
+| `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time |
+| `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner (about 47 min on 8 cores, set by the two loop runs) |
 | `CORNER=ss make loop` | any bench target at another corner |
 
 ## Layout of the repository
@@ -96,4 +97,4 @@ The project needs, on the PATH:
 | heimux/ | Python measurement code used by the benches |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the record of the loop bring-up |
