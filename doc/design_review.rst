@@ -22,24 +22,25 @@ was eased for any of them.
      - high
      - Align state: SEL parked on REF, div8 held statically in its post-injection state, released
        by the next REFT edge with FBEN low for that cycle.
-     - div8 bench at every corner (``align_hold``, ``reft_release``, ``fben_ok``). The loop
-       bench starts both transistor runs through the same release. The model's cold starts from
+     - div8 bench (``align_hold``, ``reft_release``, ``fben_ok``), met at tt and ss; at ff the
+       bench finds no operating point and the rows are on the pending list. The loop bench starts
+       both transistor runs through the same release. The model's cold starts from
        eight divider phases are not built yet (pending ``model``).
    * - R2
      - A plain twisted ring keeps an illegal 8-state cycle in which the select window opens three
        times a reference period.
      - high
      - Stage 2 takes Q1 and (Q0 or Q2), so every illegal state returns within five clocks.
-     - div8 bench: 16 starting states by ``.ic`` (``states_recovered``, ``max_recovery_clocks``) at
-       every corner. The logic's discard of illegal DIVPH codes is not built yet (pending ``logic``).
+     - div8 bench: 16 starting states by ``.ic`` (``states_recovered``, ``max_recovery_clocks``),
+       met at tt and ss, pending at ff as for R1. The logic's discard of illegal DIVPH codes is not built yet (pending ``logic``).
    * - R3
      - With the PFD and sampler on taps ahead of mux A, an asymmetry of A's two paths survives trim
        as 3.5 to 11 ps of static error.
      - high
      - Replica muxes R and F with A's driver and load feed the PFD and samplers. EARLY comes from a
        symmetric arbiter.
-     - injmux bench (``replica_skew_ps``, ``injection_offset_ps``) at every corner. Loop run A
-       measures the untrimmed static error at CK0. The trimmed error needs the trim search of the
+     - injmux bench (``replica_skew_ps``, ``injection_offset_ps``), the offset within 0.3 ps at
+       every corner. Loop run A measures the untrimmed static error at CK0. The trimmed error needs the trim search of the
        logic (pending ``phase_error_trimmed``).
    * - R4
      - A transistor run through acquisition and trim needs 169 to 229 cycles, 60 to 90 minutes a
@@ -68,8 +69,9 @@ was eased for any of them.
        in Acquire.
      - medium
      - OUTWIN window at least 20 ps at every corner, 25 ps nominal.
-     - phsampler bench (``window_ps``) at every corner. The logic case with a 16 ps offset is not
-       built yet (pending ``logic``).
+     - phsampler bench (``window_ps``): 32 ps at tt and 22 ps at ff; at ss the window lies beyond
+       the bench's search and the row is pending. The logic case with a 16 ps offset is not built
+       yet (pending ``logic``).
    * - R8
      - Switching to 2x after four flags makes the adaptive lock time 0.53 to 0.56 of the narrow
        one.
@@ -82,8 +84,10 @@ was eased for any of them.
      - medium
      - dcell2 carries the same loads as dcell4: a dummy injmux and two dummy divider clock buffers
        (spice/dline.sp).
-     - The loads are in the netlist that every line and loop run uses. The quad bench is not built
-       yet (pending ``quad``).
+     - The loads are in the netlist that every line and loop run uses. The loop bench measures the
+       quadrature spacing of the loaded line at its lock point without mismatch
+       (``quad_spacing_error_ps``, 0.59 ps at tt). The quad bench with mismatch is not built yet
+       (pending ``quad``).
    * - C1
      - Keeping the nearer of the last two bands tried can leave the ring almost a full band step
        off, a first error of 112 ps against a select window of about 80 ps.
@@ -98,5 +102,6 @@ was eased for any of them.
      - high
      - A fixed-seed mismatch bench of mux A, R, F, the PFD and the sampler measures that residue
        at every corner.
-     - residue bench (``residue_worst_ps``, 20 seeds). It is far over its budget today; the row
-       is open on the pending list with its figure.
+     - residue bench (``residue_worst_ps``, 20 seeds at every corner): 27.2 ps at worst at tt
+       against 1 ps, most of it present without mismatch. The row is open on the pending list with
+       its figure.
