@@ -321,8 +321,9 @@ def main():
     t_stop = run_b["data"]["time"][-1]
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
                                  t_stop - LAST * T_REF, t_stop)
-    devices = netlist.count_devices(run_a["deck"], [env["netlist"], ROOT / "spice" / "dline.sp",
-                                                     ROOT / "spice" / "heimux_analog.sp"])
+    libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
+    for run in (run_a, run_b):
+        run["devices"] = netlist.count_devices(run["deck"], libraries)
 
     for name, checks in (("a", checks_a), ("b", checks_b)):
         failed = [k for k, ok in checks.items() if not ok]
@@ -344,8 +345,8 @@ def main():
     print(f"frequency_a_ghz = {freq_a / 1e9:.5f}")
     print(f"frequency_b_ghz = {freq_b / 1e9:.5f}")
     for name, run in (("a", run_a), ("b", run_b)):
-        print(f"devices_{name} = {devices}")
-        print(f"cycles_{name} = {CYCLES}")
+        print(f"devices_{name} = {run['devices']}")
+        print(f"cycles_{name} = {len(run['rises'])}")
         print(f"runtime_{name}_s = {run['elapsed']:.0f}")
         if run["points"]:
             print(f"timepoints_{name} = {run['points']}")
