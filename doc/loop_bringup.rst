@@ -36,10 +36,10 @@ Transistor loop
 ---------------
 
 The loop bench (``make loop``) runs every block as transistors, 460 devices with the kit inverters
-that stand for the logic's outputs. Its figures are in the README. The same script, run outside
-signoff with the ss models and header, found band 3 at 0.349 V and held lock in both runs, with an
-untrimmed static phase error of 3.5 ps, β of 0.225 at 2x and 0.132 at 1x, and 0.46 mW. At ff its
-first free-running run stops with "timestep too small" at REF_IN.
+that stand for the logic's outputs. Its figures are in the README. In the same whole signoff run
+the bench at ss found band 3 at 0.349 V and held lock in both runs, with an untrimmed static phase
+error of 3.5 ps, β of 0.225 at 2x and 0.132 at 1x, and 0.46 mW. At ff its first free-running run
+stops with "timestep too small" at REF_IN.
 
 Blocks swapped one at a time
 ----------------------------
