@@ -20,7 +20,8 @@ from heimux import measure, ngspice  # noqa: E402
 # slow analog parts first, the ring and divider last
 ORDER = ["lfilt", "bias", "cpump", "vcwin", "pfd", "phsampler", "refbuf", "qbuf", "injmux",
          "dcell", "div8"]
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT = KIT_ROOT / "netlist/asap7sc7p5t_28_R.sp"
 CYCLES = 20
 STEP_CYCLE = 8
 HELD = 6
@@ -42,13 +43,11 @@ def kit_inverter():
 def header(folder):
     path = folder / "header.spice"
     path.write_text("\n".join([
-        "* tt", ".include " + str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                                 / "asap7/models/ngspice/7nm_TT.pm"),
+        "* tt", f".include {KIT_ROOT / 'models/ngspice/7nm_TT.pm'}",
         ".temp 25", ".param vdd=0.7", ".param rfac=1.0", ".param cfac=1.0", ".param wl=1.0", ""]))
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-        "osdi " + str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                      / "asap7/models/osdi/bsimcmg.osdi"), ""]))
+        f"osdi {KIT_ROOT / 'models/osdi/bsimcmg.osdi'}", ""]))
     return path
 
 
