@@ -1,0 +1,394 @@
+import dataclasses
+import json
+import math
+import pathlib
+
+import control
+import numpy as np
+
+# legal cycle of the divide-by-8, one state a line period
+JOHNSON = (0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000)
+
+
+# sampled loop
+
+def loop_gain(kvco, icp, cap, period, ratio=8):
+    return ratio * kvco * period**2 * icp / cap
+
+
+def loop_gain_from_slope(kvco, slope, cap, period, ratio=8):
+    # slope is the pump's charge per comparison over phase error, in A
+    return ratio * kvco * period**2 * slope / cap
+
+
+def closed_loop(beta, f_ref):
+    # beta z^-1 / (1 - (1 - beta) z^-1)
+    return control.tf([beta], [1, -(1 - beta)], 1 / f_ref)
+
+
+def bandwidth(beta, f_ref):
+    # -3 dB point of the closed loop
+    a = 1 - beta
+    cos_w = (1 + a**2 - 2 * beta**2) / (2 * a)
+    if not -1 <= cos_w <= 1:
+        raise ValueError(f"beta = {beta} has no -3 dB point below the Nyquist frequency")
+    return f_ref * np.arccos(cos_w) / (2 * np.pi)
+
+
+def jitter_transfer(beta, f_ref, edge=7, ratio=8):
+    """Reference phase to the phase of output edge `edge` after each injection.
+
+    Injection puts the injected edge on the reference edge x[k] at once, and
+    the line then runs at the period set by the loop, so edge i of cycle k sits
+    at x[k] + (i / N) p[k], where p is N times the period deviation. The pump
+    moves p by beta times the error of the recirculated edge,
+
+        p[k] = p[k-1] - beta (x[k-1] + p[k-1] - x[k]),
+
+    so P/X = beta (1 - z^-1) / (1 - (1 - beta) z^-1) and, with a = i / N,
+
+        H(z) = 1 + a beta (1 - z^-1) / (1 - (1 - beta) z^-1)
+             = ((1 + a beta) z - (1 - beta + a beta)) / (z - (1 - beta)).
+
+    H(1) = 1, and at the Nyquist frequency |H| = 1 + 2 a beta / (2 - beta),
+    which is the peaking that the direct path of the injected edge brings.
+    """
+    a = edge / ratio
+    return control.tf([1 + a * beta, -(1 - beta + a * beta)], [1, -(1 - beta)], 1 / f_ref)
+
+
+def peaking_db(system, points=4001):
+    w = np.linspace(0, np.pi, points)
+    response = control.frequency_response(system, w / system.dt)
+    return 20 * np.log10(np.max(np.abs(response.complex.ravel())))
+
+
+def pump_slope(errors, charges, span):
+    """Least-squares slope of the charge per comparison against phase error
+    within +-span, as a positive gain in A (UP, a positive error, removes charge)."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    inside = np.abs(errors) <= span
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two pump points within +-{span * 1e12:.1f} ps")
+    slope = np.polyfit(errors[inside], charges[inside], 1)[0]
+    return -slope
+
+
+# parameters of the macro
+
+def geometric_bands(f_mid=3.2e9, mid=16, step=0.04, bands=32):
+    # a higher band adds capacitance and slows the ring
+    return [f_mid * (1 + step) ** (mid - b) for b in range(bands)]
+
+
+def linear_pump(current, offset, errors):
+    return [current * (offset - e) for e in errors]
+
+
+PUMP_ERRORS = [e * 1e-12 for e in (-300, -150, -40, -10, -5, -2, -1, 0, 1, 2, 5, 10, 40, 150, 300)]
+
+
+@dataclasses.dataclass
+class MacroParameters:
+    ref_hz: float = 400e6
+    ratio: int = 8
+    band_hz: list = dataclasses.field(default_factory=geometric_bands)
+    kvco_hz_per_v: list = dataclasses.field(default_factory=lambda: [2e9] * 32)
+    cap_f: float = 1e-12
+    pump_error_s: list = dataclasses.field(default_factory=lambda: list(PUMP_ERRORS))
+    pump_charge_narrow_c: list = dataclasses.field(
+        default_factory=lambda: linear_pump(80e-6, 8e-12, PUMP_ERRORS))
+    pump_charge_wide_c: list = dataclasses.field(
+        default_factory=lambda: linear_pump(160e-6, 8e-12, PUMP_ERRORS))
+    trim_charge_narrow_c: float = 80e-6 * 0.5e-12
+    trim_charge_wide_c: float = 160e-6 * 0.5e-12
+    trim_mid: int = 32
+    residue_s: float = 1e-12
+    arbiter_offset_s: float = 0.0
+    arbiter_noise_s: float = 0.3e-12
+    select_early_s: float = 90e-12
+    select_late_s: float = 90e-12
+    outwin_early_s: float = 25e-12
+    outwin_late_s: float = 25e-12
+    vlo_v: float = 0.25
+    vmid_v: float = 0.35
+    vhi_v: float = 0.45
+    vdd_v: float = 0.70
+    preset_tau_s: float = 2.5e-9
+    bias_settle_s: float = 80e-9
+    seed: int = 1
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            values = value if isinstance(value, list) else [value]
+            for item in values:
+                if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                    raise ValueError(f"parameter {field.name} holds {item!r}, not a finite number")
+        for name in ("ratio", "trim_mid", "seed"):
+            if not isinstance(getattr(self, name), int):
+                raise ValueError(f"parameter {name} must be an integer")
+        if len(self.band_hz) != 32 or len(self.kvco_hz_per_v) != 32:
+            raise ValueError("band_hz and kvco_hz_per_v need one value for each of the 32 bands")
+        points = len(self.pump_error_s)
+        if points < 2 or any(len(getattr(self, n)) != points
+                             for n in ("pump_charge_narrow_c", "pump_charge_wide_c")):
+            raise ValueError("the pump tables need at least two points, the same number in each mode")
+        if np.any(np.diff(self.pump_error_s) <= 0):
+            raise ValueError("pump_error_s must increase")
+        for name in ("ref_hz", "cap_f", "preset_tau_s", "bias_settle_s", "select_early_s",
+                     "select_late_s", "outwin_early_s", "outwin_late_s"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"parameter {name} must be positive")
+        if min(self.band_hz) <= 0:
+            raise ValueError("every band frequency must be positive")
+        if not 0 < self.vlo_v < self.vmid_v < self.vhi_v < self.vdd_v:
+            raise ValueError("the window must satisfy 0 < VLO < VMID < VHI < VDD")
+
+    def line_period(self):
+        return 1 / (self.ratio * self.ref_hz)
+
+    def pump_charge(self, error, wide):
+        table = self.pump_charge_wide_c if wide else self.pump_charge_narrow_c
+        return extrapolate(error, self.pump_error_s, table)
+
+    def pump_gain(self, wide, span=5e-12):
+        table = self.pump_charge_wide_c if wide else self.pump_charge_narrow_c
+        return pump_slope(self.pump_error_s, table, span)
+
+    def beta(self, band, wide, span=5e-12):
+        return loop_gain_from_slope(self.kvco_hz_per_v[band], self.pump_gain(wide, span),
+                                    self.cap_f, self.line_period(), self.ratio)
+
+    def untrimmed_offset(self, wide):
+        # static error seen by the PFD at mid trim code, from the zero-error charge
+        return self.pump_charge(0.0, wide) / self.pump_gain(wide)
+
+    def trim_step(self, wide):
+        charge = self.trim_charge_wide_c if wide else self.trim_charge_narrow_c
+        return charge / self.pump_gain(wide)
+
+
+def extrapolate(x, xs, ys):
+    # linear inside the table, its end slopes beyond it
+    if x < xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x > xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return float(np.interp(x, xs, ys))
+
+
+def save_parameters(params, path):
+    pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
+
+
+def load_parameters(path):
+    path = pathlib.Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise ValueError(f"{path} does not hold an object of parameters")
+    names = {field.name for field in dataclasses.fields(MacroParameters)}
+    missing = sorted(names - data.keys())
+    unknown = sorted(data.keys() - names)
+    if missing or unknown:
+        raise ValueError(f"{path}: missing {missing}, unknown {unknown}")
+    return MacroParameters(**data)
+
+
+def mode_figures(params, band):
+    """beta, bandwidth and peaking of both modes and the jitter transfer peaking at one band."""
+    figures = {}
+    for mode, wide in (("narrow", False), ("wide", True)):
+        beta = params.beta(band, wide)
+        figures[f"beta_{mode}"] = beta
+        figures[f"bw_{mode}_hz"] = bandwidth(beta, params.ref_hz)
+        figures[f"peaking_{mode}_db"] = peaking_db(closed_loop(beta, params.ref_hz))
+    figures["jtf_peaking_db"] = peaking_db(jitter_transfer(figures["beta_narrow"], params.ref_hz))
+    return figures
+
+
+# the macro, one reference cycle a step
+
+@dataclasses.dataclass
+class MacroOutputs:
+    divph: int
+    early: int
+    outwin: int
+    vclo: int
+    vchi: int
+    vctrl: float
+    phase_error_s: float
+    line_hz: float
+    injected: bool
+
+
+class Macro:
+    """The analog macro seen from the logic, stepped once a reference cycle.
+
+    The ring phase is counted in line periods since the last window edge of
+    div8 (the recirculated edge that FBEN passes). At each reference edge the
+    nearest window edge gives the phase error, positive when the recirculated
+    edge is late. Inside the select window the reference edge is injected and
+    the phase restarts from it. Outside it the ring runs on uninjected, and
+    the tri-state PFD still compares every reference edge with every window
+    edge, so the pump then acts as in a plain PLL with the PFD's frequency
+    detection. The PFD and arbiter see the feedback residue_s later than CK0.
+    """
+
+    def __init__(self, params, vctrl=None, divider_phase=None):
+        self.p = params
+        self.ref_hz = params.ref_hz
+        self.freq_scale = 1.0
+        self.leak_a = 0.0
+        self.vctrl = params.vmid_v if vctrl is None else vctrl
+        self.rng = np.random.default_rng(params.seed)
+        self.phase = self.rng.uniform(0, 8) if divider_phase is None else divider_phase % 8
+        self.parked = False
+        self.lookahead = False
+        self.bias_time = 0.0
+        self.now = 0.0
+        self.up_since = None
+        self.dn_since = None
+        self.pulse_charge = 0.0
+
+    def line_hz(self, band):
+        f = self.freq_scale * self.p.band_hz[band] - self.p.kvco_hz_per_v[band] * (self.vctrl - self.p.vmid_v)
+        return max(f, 0.05 * self.p.band_hz[band])
+
+    def nearest_error(self, phase, f):
+        wrapped = (phase + 4) % 8 - 4
+        return -wrapped / f
+
+    def step(self, band, trim, wide, pump_en, preset, inj_en, align, bias_en):
+        p = self.p
+        period = 1 / self.ref_hz
+        start = self.now
+        end = start + period
+        f = self.line_hz(band)
+
+        # bias current ramps after enable
+        self.bias_time = self.bias_time + period if bias_en else 0.0
+        tau = p.bias_settle_s / math.log(100)
+        scale = 1 - math.exp(-self.bias_time / tau)
+        active = bool(pump_en) and scale > 0
+        charge = 0.0
+        compared = False
+        injected = False
+        error = 0.0
+
+        if align:
+            # ring and divider parked on REF, FBEN low
+            self.parked = True
+            self.phase = 0.0
+            self.clear_pfd()
+        elif self.parked:
+            # the ring waits for this reference edge, which is the first injection
+            self.parked = False
+            self.phase = 0.0
+            self.clear_pfd()
+            injected = bool(inj_en)
+        else:
+            # window edges during this reference period
+            first = math.floor(self.phase / 8) + 1
+            last = math.floor((self.phase + f * period) / 8)
+            times = [start + (8 * m - self.phase) / f for m in range(first, last + 1)]
+            if self.lookahead and times:
+                times = times[1:]
+            self.lookahead = False
+            for t in times:
+                charge += self.feedback_edge(t + p.residue_s, wide, active)
+
+            # reference edge, then the window edge nearest to it
+            self.phase = (self.phase + f * period) % 8
+            error = self.nearest_error(self.phase, f)
+            charge += self.reference_edge(end, wide, active)
+            if error > 0 and self.up_since == end:
+                charge += self.feedback_edge(end + error + p.residue_s, wide, active)
+                self.lookahead = True
+            charge += self.open_pulse(end, wide, active)
+            compared = True
+
+            if inj_en and -p.select_late_s <= error <= p.select_early_s:
+                injected = True
+                self.phase = 0.0
+                self.lookahead = False
+
+        # trim, leakage, preset
+        if compared and active:
+            code_charge = p.trim_charge_wide_c if wide else p.trim_charge_narrow_c
+            charge -= (trim - p.trim_mid) * code_charge
+        self.vctrl += (scale * charge + self.leak_a * period) / p.cap_f
+        if preset:
+            self.vctrl = p.vmid_v + (self.vctrl - p.vmid_v) * math.exp(-period / p.preset_tau_s)
+        self.vctrl = min(max(self.vctrl, 0.0), p.vdd_v)
+
+        # detector outputs of this comparison
+        early = outwin = 0
+        if compared:
+            seen = error + p.residue_s
+            noise = p.arbiter_noise_s * self.rng.standard_normal()
+            early = int(seen + p.arbiter_offset_s + noise > 0)
+            outwin = int(seen > p.outwin_early_s or seen < -p.outwin_late_s)
+
+        self.now = end
+        return MacroOutputs(
+            divph=JOHNSON[int(self.phase) % 8],
+            early=early,
+            outwin=outwin,
+            vclo=int(self.vctrl < p.vlo_v),
+            vchi=int(self.vctrl > p.vhi_v),
+            vctrl=self.vctrl,
+            phase_error_s=error,
+            line_hz=f,
+            injected=injected,
+        )
+
+    # tri-state PFD: REF sets UP, a window edge sets DN, both reset it
+
+    def clear_pfd(self):
+        self.up_since = None
+        self.dn_since = None
+        self.pulse_charge = 0.0
+        self.lookahead = False
+
+    def reference_edge(self, t, wide, active):
+        if self.dn_since is not None:
+            return self.close_pulse(self.dn_since - t, wide, active)
+        if self.up_since is None:
+            self.up_since = t
+        return 0.0
+
+    def feedback_edge(self, t, wide, active):
+        if self.up_since is not None:
+            return self.close_pulse(t - self.up_since, wide, active)
+        if self.dn_since is None:
+            self.dn_since = t
+        return 0.0
+
+    def close_pulse(self, width, wide, active):
+        charge = self.p.pump_charge(width, wide) - self.pulse_charge if active else 0.0
+        self.up_since = None
+        self.dn_since = None
+        self.pulse_charge = 0.0
+        return charge
+
+    def open_pulse(self, t, wide, active):
+        # a pulse still open at the reference edge delivers its charge so far
+        # now, at the table's outer slope, and the rest when it closes
+        since = self.up_since if self.up_since is not None else self.dn_since
+        if since is None or since >= t or not active:
+            return 0.0
+        width = t - since if self.up_since is not None else since - t
+        if abs(width) <= max(abs(self.p.pump_error_s[0]), self.p.pump_error_s[-1]):
+            return 0.0
+        so_far = self.p.pump_charge(width, wide)
+        charge = so_far - self.pulse_charge
+        self.pulse_charge = so_far
+        return charge
