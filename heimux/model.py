@@ -247,6 +247,7 @@ class Macro:
         self.ref_hz = params.ref_hz
         self.freq_scale = 1.0
         self.leak_a = 0.0
+        self.reference_delay_s = 0.0
         self.vctrl = params.vmid_v if vctrl is None else vctrl
         self.rng = np.random.default_rng(params.seed)
         self.phase = self.rng.uniform(0, 8) if divider_phase is None else divider_phase % 8
@@ -268,7 +269,10 @@ class Macro:
 
     def step(self, band, trim, wide, pump_en, preset, inj_en, align, bias_en):
         p = self.p
-        period = 1 / self.ref_hz
+
+        # a reference phase step lengthens one period
+        period = 1 / self.ref_hz + self.reference_delay_s
+        self.reference_delay_s = 0.0
         start = self.now
         end = start + period
         f = self.line_hz(band)

@@ -264,3 +264,15 @@ def test_window_comparators_preset_and_bias():
     start_injected(macro)
     outputs = run(macro, 5, inj_en=1, pump_en=1, bias_en=0)
     assert all(o.vctrl == 0.35 for o in outputs)
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_reference_phase_step_is_absorbed_by_injection(step):
+    macro = model.Macro(quiet_parameters())
+    start_injected(macro)
+    run(macro, 5, inj_en=1, pump_en=1)
+    macro.reference_delay_s = step
+    errors = np.array([o.phase_error_s for o in run(macro, 6, inj_en=1, pump_en=1)])
+    # one cycle of -step, then beta times the step relaxing at 1 - beta
+    assert errors[0] == pytest.approx(-step, rel=1e-6)
+    np.testing.assert_allclose(errors[1:], 0.125 * step * 0.875 ** np.arange(5), rtol=0.01)
