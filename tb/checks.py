@@ -1,0 +1,194 @@
+import math
+
+import numpy as np
+
+STATES = ("reset", "search", "align", "acquire", "locked", "trim", "track", "fail")
+CKREF_S = 2.5e-9
+
+
+def state_code(name):
+    return STATES.index(name)
+
+
+def nearest_band(params, freq_scale):
+    target = params.ratio * params.ref_hz
+    return int(np.argmin([abs(math.log(freq_scale * f / target)) for f in params.band_hz]))
+
+
+def band_position_scale(params, position):
+    """freq_scale that puts the target at a fractional band position at VMID."""
+    low = int(math.floor(position))
+    low = min(max(low, 0), len(params.band_hz) - 2)
+    fraction = position - low
+    f_low, f_high = params.band_hz[low], params.band_hz[low + 1]
+    f = f_low * (f_high / f_low) ** fraction
+    return params.ratio * params.ref_hz / f
+
+
+def lock_cycle(states):
+    """First cycle after Locked, the end of cold start; None if never reached."""
+    locked = state_code("locked")
+    for n in range(1, len(states)):
+        if states[n - 1] == locked and states[n] != locked:
+            return n
+    return None
+
+
+def settle_cycles(errors_ps, start, tolerance_ps):
+    """Cycles from start until the error stays within tolerance of its final value."""
+    errors = np.asarray(errors_ps[start:], dtype=float)
+    if errors.size < 32:
+        return None
+    final = np.mean(errors[-16:])
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance_ps)
+    if outside.size and outside[-1] >= errors.size - 16:
+        return None
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def visits(states, name, after=0):
+    code = state_code(name)
+    return any(s == code for s in states[after:])
+
+
+def evaluate(case, raw, params):
+    """Check one case's trace against its expectations; return the result record."""
+    trace = raw["trace"]
+    states = trace["state"]
+    expect = case.get("expect", {})
+    reasons = []
+    measures = {}
+
+    if raw["unknown"]:
+        first = raw["unknown"][0]
+        reasons.append(f"unknown output {','.join(first['outputs']) or 'state'} at cycle {first['cycle']}")
+    if not states:
+        reasons.append("no cycle was simulated")
+        return finish(case, raw, reasons, measures)
+
+    lock = lock_cycle(states)
+    measures["lock_cycle"] = lock
+    measures["lock_us"] = None if lock is None else lock * CKREF_S * 1e6
+    measures["state"] = STATES[states[-1]]
+    measures["cal_fail"] = trace["cal_fail"][-1]
+    measures["band"] = trace["band"][-1]
+    measures["trim"] = trace["trim"][-1]
+
+    if "state" in expect and measures["state"] != expect["state"]:
+        reasons.append(f"ends in {measures['state']}, expected {expect['state']}")
+    if "cal_fail" in expect and measures["cal_fail"] != expect["cal_fail"]:
+        reasons.append(f"CAL_FAIL {measures['cal_fail']}, expected {expect['cal_fail']}")
+    if "band" in expect and measures["band"] != expect["band"]:
+        reasons.append(f"band {measures['band']}, expected {expect['band']}")
+    if "trim" in expect and measures["trim"] != expect["trim"]:
+        reasons.append(f"trim {measures['trim']}, expected {expect['trim']}")
+    if expect.get("nearest_band"):
+        nearest = nearest_band(params, trace["freq_scale"][-1])
+        measures["nearest_band"] = nearest
+        if measures["band"] != nearest:
+            reasons.append(f"band {measures['band']}, the nearest is {nearest}")
+    if "lock_by" in expect:
+        if lock is None:
+            reasons.append("never left Locked")
+        elif lock > expect["lock_by"]:
+            reasons.append(f"locked at cycle {lock}, after {expect['lock_by']}")
+    for name in expect.get("reaches", []):
+        if not visits(states, name):
+            reasons.append(f"never reached {name}")
+    for name in expect.get("never", []):
+        if visits(states, name):
+            reasons.append(f"entered {name}")
+    if "sequence" in expect:
+        codes = [state_code(name) for name in expect["sequence"]]
+        k = 0
+        for s in states:
+            if k < len(codes) and s == codes[k]:
+                k += 1
+        if k < len(codes):
+            reasons.append(f"state sequence stopped before {expect['sequence'][k]}")
+    if "error_ps" in expect:
+        target, tolerance = expect["error_ps"]
+        tail = np.mean(trace["error_ps"][-32:])
+        measures["error_ps"] = float(tail)
+        if abs(tail - target) > tolerance:
+            reasons.append(f"phase error {tail:.2f} ps, expected {target} +- {tolerance} ps")
+    if "boost" in expect:
+        reasons += check_boost(trace, expect["boost"])
+    if "reset_levels" in expect:
+        reasons += check_reset_levels(trace)
+    reasons += check_reads(case, raw["reads"])
+    if "hold_state" in expect:
+        first, name = expect["hold_state"]
+        left = [n for n in range(first, len(states)) if states[n] != state_code(name)]
+        if left:
+            reasons.append(f"left {name} at cycle {left[0]}")
+    if "wide_always" in expect:
+        first, value = expect["wide_always"]
+        other = [n for n in range(first, len(states)) if trace["wide"][n] != value]
+        if other:
+            reasons.append(f"WIDE was {trace['wide'][other[0]]} at cycle {other[0]}")
+    if "settle_after" in expect:
+        start, tolerance = expect["settle_after"]
+        settled = settle_cycles(trace["error_ps"], start, tolerance)
+        measures["settle_cycles"] = settled
+        if settled is None:
+            reasons.append(f"error did not settle within {tolerance} ps after cycle {start}")
+        elif "settle_by" in expect and settled > expect["settle_by"]:
+            reasons.append(f"settled in {settled} cycles, more than {expect['settle_by']}")
+    return finish(case, raw, reasons, measures)
+
+
+def check_reads(case, reads):
+    """Each read event's expected value, masked, against the reads in the order issued."""
+    issued = [e["read"] for e in sorted(case.get("events", []), key=lambda e: e["cycle"]) if "read" in e]
+    if len(reads) != len(issued):
+        return [f"{len(reads)} register reads came back of {len(issued)} issued"]
+    reasons = []
+    for read, got in zip(issued, reads):
+        if "expect" not in read:
+            continue
+        mask = read.get("mask", 0xFF)
+        if got["data"] is None or got["data"] & mask != read["expect"] & mask:
+            reasons.append(f"register {read['addr']} read {got['data']} at cycle {got['cycle']}, "
+                           f"expected {read['expect']:#04x} under mask {mask:#04x}")
+    return reasons
+
+
+def check_boost(trace, after):
+    """2x on the cycle after the first OUTWIN flag in Track, 1x again after 16 clean cycles."""
+    track = state_code("track")
+    flags = [n for n in range(after, len(trace["state"]) - 1)
+             if trace["state"][n] == track and trace["outwin"][n]]
+    if not flags:
+        return ["no OUTWIN flag in Track"]
+    first = flags[0]
+    if trace["wide"][first] != 0:
+        return [f"already at 2x when the first flag came at cycle {first}"]
+    if trace["wide"][first + 1] != 1:
+        return [f"still at 1x on the cycle after the first flag (cycle {first})"]
+    last = flags[-1]
+    back = last + 18
+    if back >= len(trace["wide"]):
+        return ["the run ended before 16 clean cycles after the last flag"]
+    if trace["wide"][back] != 0 or any(trace["wide"][n] == 0 for n in range(first + 1, last + 16)):
+        return [f"2x did not hold from cycle {first + 1} to 16 clean cycles after cycle {last}"]
+    return []
+
+
+def check_reset_levels(trace):
+    # while reset is asserted the macro must see the pump off, VCTRL preset and no injection
+    reasons = []
+    for n, held in enumerate(trace["rst_n"]):
+        if held == 0 and n + 1 < len(trace["rst_n"]):
+            levels = {name: trace[name][n + 1] for name in ("pump_en", "preset", "inj_en", "align", "bias_en")}
+            if levels != {"pump_en": 0, "preset": 1, "inj_en": 0, "align": 0, "bias_en": 0}:
+                reasons.append(f"outputs under reset at cycle {n + 1}: {levels}")
+                break
+    if 0 not in trace["rst_n"]:
+        reasons.append("reset was never asserted")
+    return reasons
+
+
+def finish(case, raw, reasons, measures):
+    return {"name": case["name"], "passed": not reasons, "reasons": reasons, **measures,
+            "stopped": raw.get("stopped")}
