@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop line signoff validate behavioural swap bench-% clean
+.PHONY: all test loop line logic signoff validate behavioural swap bench-% clean
 
 all: test signoff
 
@@ -20,6 +20,9 @@ loop: $(STAMP)
 
 line: $(STAMP)
 	signoff sim $(CONFIG) line --corner $(CORNER)
+
+logic: $(STAMP)
+	signoff sim $(CONFIG) logic --corner tt
 
 bench-%: $(STAMP)
 	signoff sim $(CONFIG) $* --corner $(CORNER)

@@ -1,0 +1,7 @@
+module latch (
+  input  logic en,
+  input  logic d,
+  output logic q
+);
+  always_comb if (en) q = d;
+endmodule
