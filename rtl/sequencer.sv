@@ -78,8 +78,8 @@ module sequencer (
   assign lost_phase = flags >= 5'd4;
   assign lost_rail  = rail_now && rail == 4'd7;
 
-  // a failed round searches again from another band, because a trial band
-  // more than half a reference period fast per cycle aliases in DIVPH
+  // a failed round searches again from another band, because DIVPH sampled
+  // once a cycle aliases for a trial band more than 3 states a cycle fast
   logic [4:0] center_next;
   assign center_next = rounds == 2'd0 ? 5'd24 : 5'd8;
 

@@ -190,6 +190,9 @@ def main():
     if all(c is not None for c in cold):
         print(f"cold_lock_cycles = {max(cold)}")
         print(f"cold_lock_us = {max(cold) * checks.CKREF_S * 1e6:.3f}")
+    gaps = [r["lock_cycle"] for r in results if r["name"].startswith("gap_")]
+    if all(c is not None for c in gaps):
+        print(f"gap_lock_cycles_worst = {max(gaps)}")
     steps = {r["name"]: r.get("settle_cycles") for r in results if r["name"].startswith("step_")}
     if all(steps.values()):
         print(f"settle_adaptive_cycles = {steps['step_adaptive']}")

@@ -1,0 +1,389 @@
+Logic
+=====
+
+The logic starts the loop, finds the band, trims the pump balance and watches for loss of lock. It
+is synthesisable SystemVerilog in rtl/, one module a file, with heimux_logic at the top. It runs on
+CKREF (400 MHz) with an active-low asynchronous reset, and every output to the analog macro comes
+from a flip-flop, so no decode glitch reaches the macro. DIVPH is asynchronous and passes a
+two-flop synchroniser. EARLY, OUTWIN, VCLO and VCHI are retimed to CKREF by the analog blocks and
+are used as they come.
+
+.. list-table:: Ports of heimux_logic
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ckref, rst_n
+     - in
+     - clock and active-low reset
+   * - divph[3:0]
+     - in
+     - Johnson phase of div8, asynchronous
+   * - early, outwin, vclo, vchi
+     - in
+     - arbiter, lock window and VCTRL window, retimed to CKREF
+   * - band[4:0], trim[5:0]
+     - out
+     - capacitor band of the line and pump balance code
+   * - wide, pump_en, preset, inj_en, align, bias_en
+     - out
+     - 2x pump current, pump on, VCTRL held at VMID, injection, SEL parked on REF, bias on
+   * - addr[2:0], wdata[7:0], we, rdata[7:0]
+     - in, out
+     - synchronous register port, rdata one cycle after addr
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (code)
+     - Outputs
+     - Exit
+   * - Reset (0)
+     - pump off, PRESET, bias on
+     - after 32 cycles to Band search
+   * - Band search (1)
+     - pump off, PRESET, ring free, band under trial
+     - search done, to Align
+   * - Align (2)
+     - pump off, PRESET, ALIGN and INJ_EN
+     - after 2 cycles to Acquire; the next REFT edge is the first injection
+   * - Acquire (3)
+     - pump on at 2x, injection
+     - 32 cycles in a row without OUTWIN to Locked. VCLO or VCHI, or 64 cycles without such a
+       run, to Band search as a failed round
+   * - Locked (4)
+     - pump on at 1x, injection
+     - after 16 cycles to Trim, or to Track if the trim is overridden or was already found
+   * - Trim (5)
+     - pump on at 1x, injection, code under trial
+     - search done, to Track
+   * - Track (6)
+     - pump on at 1x, 2x from the first OUTWIN flag until 16 clean cycles
+     - OUTWIN in 4 of the last 16 cycles to Acquire. VCLO or VCHI for 8 cycles in a row to Band
+       search
+   * - Fail (7)
+     - pump off, PRESET, no injection, last good band
+     - a restart through the mode register, or reset
+
+Locked and Trim leave on loss of lock by the same rules as Track, and a trim that is cut short
+keeps the previous code. Three failed rounds in a row set CAL_FAIL and go to Fail. The count of
+failed rounds clears when Locked is reached. A trim search that saturates sets CAL_FAIL, keeps the
+previous code and goes on to Track, since the loop is locked with its untrimmed offset. After a
+loss of lock the loop relocks without a new trim search. A restart or reset runs calibration
+again.
+
+In fixed narrow mode the pump stays at 1x in every state, and in fixed wide mode at 2x.
+
+Band search
+-----------
+
+Each trial band runs the ring free at VMID for 4 cycles to settle and then reads DIVPH over 32
+reference cycles. The drift is the sum of the phase steps between successive legal codes, each
+wrapped to -4 to +3 Johnson states. A positive drift means the ring is fast, so the next trial
+goes to a higher band (more capacitance). An illegal code is skipped, and the next legal code
+then spans both cycles. At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a
+4% band step is about 10 states.
+
+The trials start at band 16 and step by 8, 4, 2 and 1 in the measured direction, clamped at bands
+0 and 31. When the step of 1 points to a band not yet tried (this happens only at band 0), that
+band is tried as well. The band kept is the one with the smallest measured drift of all those
+tried, so both neighbours of the target are compared. A search takes 5 trials (190 cycles), or 6
+at the band 0 end.
+
+DIVPH is sampled once a reference cycle, so a trial band more than 3 states a cycle fast (37%)
+reads as slow. At 4% steps that is the first trial at band 16 with the target above band 25. Such
+a search ends on a band that Acquire cannot lock, and the retry rounds start at band 24 and then
+at band 8, from which every later trial lies within the measurable range.
+
+With the band overridden, the search measures that band alone and keeps it.
+
+Trim search
+-----------
+
+The trim searches the 6-bit balance code for a 50% rate of EARLY, from the most significant bit
+down. Each trial code settles for 32 cycles (the error falls by 0.875\ :sup:`32`) and EARLY is then
+counted over 32 cycles. More than 16 counts mean the recirculated edge is still late, and the bit
+is kept, because a higher code sinks more current from VCTRL. A full search takes 6 trials (384
+cycles). If every bit was cleared, code 0 is tried last to tell a balance between codes 0 and 1
+from a trim that saturates. The trim saturates when it ends at code 63 with EARLY still above 50%,
+or at code 0 with EARLY at or below 50%.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - STATUS
+     - read
+     - [2:0] state, [3] locked (Locked, Trim or Track), [4] CAL_FAIL, [5] WIDE, [7:6] failed
+       rounds
+   * - 1
+     - BAND
+     - read
+     - [4:0] band driven to the macro
+   * - 2
+     - TRIM
+     - read
+     - [5:0] trim code driven to the macro
+   * - 3
+     - MODE
+     - read, write
+     - [1:0] mode (0 adaptive, 1 fixed narrow, 2 fixed wide, 3 adaptive), [7] restart on write,
+       reads 0
+   * - 4
+     - BAND_OVR
+     - read, write
+     - [4:0] band, [7] override enable
+   * - 5
+     - TRIM_OVR
+     - read, write
+     - [5:0] trim code, [7] override enable
+   * - 6
+     - DRIFT
+     - read
+     - drift of the band kept by the last search, Johnson states over 32 cycles, two's
+       complement
+   * - 7
+     - LOSSES
+     - read
+     - exits from Locked, Trim or Track on loss of lock, saturating at 255
+
+Writes to read-only addresses are ignored. Every register resets to 0 except the override codes
+(band 16, trim 32). A write to MODE takes effect on the next cycle, and a write during Reset
+sets the mode before the pump is first enabled.
+
+Synthesis
+---------
+
+``tests/test_rtl.py`` reads rtl/ with Yosys read_slang, synthesises it to generic cells and fails
+on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1269
+generic cells, of which 241 are flip-flops.
+
+Loop model
+----------
+
+heimux/model.py holds the sampled model of the loop and a per-cycle model of the analog macro.
+Injection resets the line phase each reference cycle, so the error of the recirculated edge obeys
+e[k+1] = (1 - β)·e[k] with β = N·Kvco·T²·G/C, where G is the slope of the pump's measured charge
+per comparison against phase error (Icp for an ideal pump). The closed loop is
+T(z) = β·z⁻¹/(1 - (1 - β)·z⁻¹). The reference-to-output jitter transfer of the edge a fraction a
+of a reference period after injection is H(z) = 1 + a·β(1 - z⁻¹)/(1 - (1 - β)·z⁻¹), because the
+injected edge follows the reference directly. Its peaking, 1 + 2aβ/(2 - β) at the Nyquist
+frequency, is reported for the last edge before injection (a = 7/8).
+
+The per-cycle model is stepped once a CKREF cycle with the logic's outputs and returns DIVPH,
+EARLY, OUTWIN, VCLO and VCHI, with VCTRL, the phase error at CK0, the line frequency and whether
+the cycle injected. It keeps the ring phase in line periods since the last window edge of div8.
+Inside the select window the reference edge is injected and the phase restarts from it. Outside
+the window the ring runs on uninjected, and the tri-state PFD compares every reference edge with
+every window edge, so the pump acts as in a plain PLL with frequency detection (a ring near twice
+the target is slowed, not locked as a harmonic). The pump's charge for each PFD pulse is read from
+its table, with the end slopes beyond it. Under ALIGN the ring and divider are parked, and the
+edge after release injects without a comparison (FBEN low). EARLY carries Gaussian noise from the
+fixed seed, so its rate is 50% where the arbiter sees no error.
+
+Every parameter is in the dataclass MacroParameters, whose defaults are the design values.
+``save_parameters`` and ``load_parameters`` write and read them as JSON. A file that is missing,
+not JSON, lacks a key, has an unknown key or holds a value out of range is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Design value
+     - Meaning
+   * - ref_hz
+     - Hz
+     - 400e6
+     - reference frequency
+   * - ratio
+     -
+     - 8
+     - line cycles a reference cycle
+   * - band_hz
+     - Hz
+     - 3.2e9 × 1.04\ :sup:`16 - b`
+     - line frequency of each of the 32 bands at VMID
+   * - kvco_hz_per_v
+     - Hz/V
+     - 2e9
+     - line gain of each band where the loop sits (the ring speeds up as VCTRL falls)
+   * - cap_f
+     - F
+     - 1e-12
+     - capacitance on VCTRL
+   * - pump_error_s
+     - s
+     - -300 to 300 ps, 15 points
+     - phase errors of the pump tables (positive: recirculated edge late)
+   * - pump_charge_narrow_c, pump_charge_wide_c
+     - C
+     - 80 µA and 160 µA times (8 ps - error)
+     - charge into VCTRL per comparison at 1x and 2x; its value at zero error sets the untrimmed
+       offset
+   * - trim_charge_narrow_c, trim_charge_wide_c
+     - C
+     - 4e-17, 8e-17
+     - charge taken from VCTRL per code above trim_mid, at 1x and 2x (0.5 ps a code)
+   * - trim_mid
+     -
+     - 32
+     - balance code
+   * - residue_s
+     - s
+     - 1e-12
+     - how much later the PFD and arbiter see the feedback than CK0 does
+   * - arbiter_offset_s
+     - s
+     - 0
+     - offset of the EARLY arbiter
+   * - arbiter_noise_s
+     - s
+     - 0.3e-12
+     - rms phase noise of the arbiter's decision
+   * - select_early_s, select_late_s
+     - s
+     - 90e-12
+     - select window for a reference ahead of and behind the recirculated edge
+   * - outwin_early_s, outwin_late_s
+     - s
+     - 25e-12
+     - OUTWIN window on the same two sides
+   * - vlo_v, vmid_v, vhi_v, vdd_v
+     - V
+     - 0.25, 0.35, 0.45, 0.70
+     - VCTRL window, preset level and rail
+   * - preset_tau_s
+     - s
+     - 2.5e-9
+     - time constant of PRESET
+   * - bias_settle_s
+     - s
+     - 80e-9
+     - time for the pump current to reach 99% after BIAS_EN
+   * - seed
+     -
+     - 1
+     - seed of the divider's start phase and the arbiter noise
+
+Logic bench
+-----------
+
+``make logic`` runs ``python3 tb/logic_bench.py`` through ``signoff sim``. It builds rtl/ once with
+Icarus and runs every case in one cocotb simulation around the per-cycle model at design values.
+Each case starts with 4 cycles of reset, and its cycles are counted from the release. A second
+simulation leaves the macro inputs undriven, holds reset for 4 cycles and counts the outputs with
+an X or Z bit under reset and 40 cycles after it. The bench prints a line per case and the figures
+``failures`` (cases with a failed check) and ``unknown_outputs``. A case that fails is counted and
+stays in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+   * - cold_phase_0 to 7
+     - cold start with a random divider phase when injection starts and VCTRL from 0.2 to 0.5 V.
+       Lock by cycle 800 (2 µs), nearest band, no CAL_FAIL, trimmed error within 0.75 ps of the
+       residue
+   * - rail_low, rail_high
+     - the ring drifts 10% in Track until VCTRL passes VLO or VHI, then Band search, relock on the
+       nearest band
+   * - wrong_band
+     - band overridden 6 bands off. CAL_FAIL after three rounds, Fail, trim kept at 32
+   * - band_beyond_range
+     - target faster than band 0. CAL_FAIL, Fail
+   * - untrimmable_offset
+     - 40 ps untrimmed offset, beyond OUTWIN. CAL_FAIL, Fail, never Locked
+   * - trim_saturates
+     - 20 ps untrimmed offset. Trim saturates, CAL_FAIL, code kept at 32, Track
+   * - restart_after_fail
+     - after wrong_band, override off and restart. Relock on the nearest band with CAL_FAIL clear
+   * - offset_16ps
+     - 16 ps untrimmed offset still leaves Acquire and reaches Trim
+   * - boost_first_flag
+     - a 40 ps reference phase step in Track. 2x on the cycle after the first OUTWIN flag, 1x after
+       16 clean cycles, Track held
+   * - three_flags_hold, four_flags_acquire
+     - three flags in 16 cycles hold Track, four go to Acquire and relock
+   * - reset_in_track
+     - reset for 3 cycles in Track. Pump off, PRESET, no injection and bias off under reset, then a
+       new cold start to the nearest band
+   * - registers
+     - writes and reads of every register, read-only addresses unchanged, status in Track
+   * - band_override, trim_override
+     - an overridden band locks, an overridden trim skips Trim and gives the expected error
+   * - mode_narrow, mode_wide
+     - WIDE stays 0, or 1, through cold start and an OUTWIN flag in Track
+   * - illegal_divph
+     - illegal codes on every 7th cycle and a burst of the whole illegal cycle during Band search.
+       Nearest band kept
+   * - gap_B_25, gap_B_75
+     - the target a quarter and three quarters of the way from band B to B + 1, for every gap. The
+       band kept after lock is the nearest
+   * - step_adaptive, step_narrow
+     - a 3% reference frequency step in Track, adaptive and fixed narrow. Settled within 1 ps
+
+The run of ``signoff sim signoff/heimux.toml logic --corner tt`` on this release gave the figures
+below. They come from the model at design values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0 of 90 cases
+   * - unknown_outputs
+     - 0
+   * - Cold start to the end of Locked, 3.2 GHz at band 16
+     - 272 cycles, 0.68 µs (reset 32, band search 190, align 2, acquire 32, locked 16)
+   * - Worst cold start over the band gaps
+     - 469 cycles, 1.17 µs (target above band 25, second round)
+   * - Settling within 1 ps after a 3% step, adaptive and fixed narrow
+     - 17 and 34 cycles, ratio 0.50
+
+Cases for other benches
+-----------------------
+
+tb/runner.py builds the RTL once (``LogicBench()``) and runs a list of cases with
+``run_cases(parameters, cases, trace=False)``, where parameters is a JSON file or a
+MacroParameters. It returns a record per case with passed, reasons, lock_cycle, lock_us, the final
+state, band, trim and CAL_FAIL, settle_cycles where asked, and the per-cycle trace when trace is
+set. A case is data, and tb/cases.py has helpers for cold starts, band positions and frequency
+steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - name, cycles
+     - unique name and the number of cycles after reset
+   * - params
+     - changes to the parameters for this case
+   * - start
+     - vctrl, divider_phase, injection_phase (set when INJ_EN or ALIGN first rises, unless ALIGN
+       parks the divider) and freq_scale (a factor on every band frequency)
+   * - mode
+     - value written to MODE at cycle 0
+   * - stop_at
+     - state code at which the case ends early
+   * - events
+     - at a cycle: set (ref_hz, freq_scale or leak_a of the macro), ramp with ramp_cycles,
+       phase_step_s (a later reference edge), write, read with an expected value and mask,
+       reset for a number of cycles, divph (codes that replace the macro's)
+   * - expect
+     - state, cal_fail, band, trim, nearest_band, lock_by, reaches, never, sequence, hold_state,
+       error_ps, wide_always, boost, reset_levels, settle_after
