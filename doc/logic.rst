@@ -166,8 +166,8 @@ Synthesis
 ---------
 
 ``tests/test_rtl.py`` reads rtl/ with Yosys read_slang, synthesises it to generic cells and fails
-on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1269
-generic cells, of which 241 are flip-flops.
+on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1298
+generic cells, of which 242 are flip-flops.
 
 Loop model
 ----------
