@@ -1,125 +1,231 @@
 .subckt div8 VDD VSS CKP CKN REFT INJ_EN ALIGN SEL SELB FBEN DIVPH0 DIVPH1 DIVPH2 DIVPH3
 
-* release latch
-* arm follows ALIGN low only while REFT is low, so park can fall on the next REFT rise and no earlier
-Nar1 armtop ALIGN VDD VDD pmos_rvt L=20n nfin=1 $ min, slow path
-Nar2 arm REFT armtop VDD pmos_rvt L=20n nfin=1 $ min, slow path
-Nar3 arm ALIGN VSS VSS nmos_rvt L=20n nfin=1 $ min, clears at once
-Npk1 park arm VDD VDD pmos_rvt L=20n nfin=1 $ min, sets at once
-Npk2 park arm parkfoot VSS nmos_rvt L=20n nfin=1 $ min, release edge
-Npk3 parkfoot REFT VSS VSS nmos_rvt L=20n nfin=1 $ min, release edge
+* slvt throughout, for speed and because a node cut off between two off rvt pmos devices is left
+* numerically floating at -40 C, which makes the operating point fail
 
-* gated counter clock
-* CKP is not used. The gate takes CKN, so clock rises with CKP while park is low.
-* park has no pull-down leg here to save two devices. CKN pulls clock low every cycle and the hold devices keep the state anyway.
-Nck1 clocktop park VDD VDD pmos_rvt L=20n nfin=4 $ stacked, drives clock net
-Nck2 clock CKN clocktop VDD pmos_rvt L=20n nfin=4 $ stacked, drives clock net
-Nck3 clock CKN VSS VSS nmos_rvt L=20n nfin=2 $ clock net fall
-Nft foot clock VSS VSS nmos_lvt L=20n nfin=6 $ shared by five stacks
+* release latches
+* arm clears with ALIGN and sets only while REFT is low, and park, set with ALIGN, clears on the next
+* REFT rise with arm set, so the first REFT rise after ALIGN falls releases the divider
+Nar1 arm ALIGN VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nar2 arm REFT armmid VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nar3 armmid armb VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nar4 armtop ALIGN VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nar5 arm REFT armtop VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nar6 arm armb armtop VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nar7 armb arm VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nar8 armb arm VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Npk1 park arm parkmid VSS nmos_slvt L=20n nfin=2 $ release edge
+Npk2 parkmid REFT VSS VSS nmos_slvt L=20n nfin=2 $ release edge
+Npk3 parkmid parkb VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Npk4 park arm VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Npk5 parktop REFT VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Npk6 park parkb parktop VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Npk7 parkb park VSS VSS nmos_slvt L=20n nfin=2 $ five slave gates and the window
+Npk8 parkb park VDD VDD pmos_slvt L=20n nfin=2 $ five slave gates and the window
 
-* stage 0
-Na01 lat0top DIVPH3 VDD VDD pmos_rvt L=20n nfin=2 $ series pair
-Na02 lat0 clock lat0top VDD pmos_rvt L=20n nfin=2 $ series pair
-Na03 lat0 DIVPH3 VSS VSS nmos_rvt L=20n nfin=2 $ input pull-down
-Nb01 pre0 clock VDD VDD pmos_rvt L=20n nfin=1 $ precharge, half period
-Nb02 pre0 lat0 foot VSS nmos_rvt L=20n nfin=2 $ fast evaluate
-Nc01 DIVPH0 pre0 VDD VDD pmos_rvt L=20n nfin=2 $ output rise
-Nc02 DIVPH0 clock out0mid VSS nmos_rvt L=20n nfin=2 $ series pair
-Nc03 out0mid pre0 VSS VSS nmos_rvt L=20n nfin=2 $ series pair
+* stage 0, takes not Q3, held at 0 while parked
+Nd01 next0 DIVPH3 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nd02 next0 park VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nd03 next0top DIVPH3 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nd04 next0 park next0top VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm01 next0 CKP master0 VSS nmos_slvt L=20n nfin=1 $ master pass gate
+Nm02 next0 CKN master0 VDD pmos_slvt L=20n nfin=1 $ master pass gate
+Nm03 master0b master0 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nm04 master0b master0 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm05 master0f master0b VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Nm06 master0f master0b VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Nm07 master0f CKN master0 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Nm08 master0f CKP master0 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns01 master0b CKN slave0 VSS nmos_slvt L=20n nfin=1 $ slave pass gate
+Ns02 master0b CKP slave0 VDD pmos_slvt L=20n nfin=1 $ slave pass gate
+Ns03 DIVPH0 slave0 VSS VSS nmos_slvt L=20n nfin=1 $ drives the logic input and stage 1
+Ns04 DIVPH0 park VSS VSS nmos_slvt L=20n nfin=1 $ forces 0 while parked
+Ns05 slave0top park VDD VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns06 DIVPH0 slave0 slave0top VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns07 slave0f DIVPH0 VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Ns08 slave0f DIVPH0 VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Ns09 slave0f CKP slave0 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns10 slave0f CKN slave0 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
 
 * stage 1
-* lat1 is also a window input and starts to fall as soon as DIVPH0 rises, so its pull-down is kept weak
-Na11 lat1top DIVPH0 VDD VDD pmos_rvt L=20n nfin=2 $ series pair
-Na12 lat1 clock lat1top VDD pmos_rvt L=20n nfin=2 $ series pair
-Na13 lat1 DIVPH0 VSS VSS nmos_rvt L=60n nfin=1 $ weak, holds window open
-Nb11 pre1 clock VDD VDD pmos_rvt L=20n nfin=1 $ precharge, half period
-Nb12 pre1 lat1 foot VSS nmos_rvt L=20n nfin=2 $ fast evaluate
-Nc11 out1 pre1 VDD VDD pmos_rvt L=20n nfin=2 $ output rise
-Nc12 out1 clock out1mid VSS nmos_rvt L=20n nfin=2 $ series pair
-Nc13 out1mid pre1 VSS VSS nmos_rvt L=20n nfin=2 $ series pair
+Nm11 DIVPH0 CKP master1 VSS nmos_slvt L=20n nfin=1 $ master pass gate
+Nm12 DIVPH0 CKN master1 VDD pmos_slvt L=20n nfin=1 $ master pass gate
+Nm13 master1b master1 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nm14 master1b master1 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm15 master1f master1b VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Nm16 master1f master1b VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Nm17 master1f CKN master1 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Nm18 master1f CKP master1 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns11 master1b CKN slave1 VSS nmos_slvt L=20n nfin=1 $ slave pass gate
+Ns12 master1b CKP slave1 VDD pmos_slvt L=20n nfin=1 $ slave pass gate
+Ns13 DIVPH1 slave1 VSS VSS nmos_slvt L=20n nfin=1 $ drives the logic input and stage 2
+Ns14 DIVPH1 park VSS VSS nmos_slvt L=20n nfin=1 $ forces 0 while parked
+Ns15 slave1top park VDD VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns16 DIVPH1 slave1 slave1top VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns17 slave1f DIVPH1 VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Ns18 slave1f DIVPH1 VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Ns19 slave1f CKP slave1 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns20 slave1f CKN slave1 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
 
-* stage 2, next Q2 = Q1 and (Q0 or Q2)
-* lat1 and lat3 carry not Q0 and not Q2 while clock is low. The correction leg is ratioed against
-* the pull-up and only conducts in illegal states, which saves two devices.
-Na21 lat2top out1 VDD VDD pmos_rvt L=20n nfin=1 $ weak, loses to correction
-Na22 lat2 clock lat2top VDD pmos_rvt L=20n nfin=1 $ weak, loses to correction
-Na23 lat2 out1 VSS VSS nmos_rvt L=20n nfin=2 $ input pull-down
-Na24 lat2 lat1 corrmid VSS nmos_rvt L=20n nfin=2 $ correction, beats pull-up
-Na25 corrmid lat3 VSS VSS nmos_rvt L=20n nfin=2 $ correction, beats pull-up
-Nb21 pre2 clock VDD VDD pmos_rvt L=20n nfin=1 $ precharge, half period
-Nb22 pre2 lat2 foot VSS nmos_rvt L=20n nfin=2 $ fast evaluate
-Nc21 DIVPH2 pre2 VDD VDD pmos_rvt L=20n nfin=2 $ output rise
-Nc22 DIVPH2 clock out2mid VSS nmos_rvt L=20n nfin=2 $ series pair
-Nc23 out2mid pre2 VSS VSS nmos_rvt L=20n nfin=2 $ series pair
+* stage 2, takes Q1 and (Q0 or Q2), so every illegal state returns to the cycle
+Nd21 next2 slave1f VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nd22 next2 slave0f next2mid VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nd23 next2mid slave2f VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nd24 next2top slave1f VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nd25 next2 slave0f next2top VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nd26 next2 slave2f next2top VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm21 next2 CKP master2 VSS nmos_slvt L=20n nfin=1 $ master pass gate
+Nm22 next2 CKN master2 VDD pmos_slvt L=20n nfin=1 $ master pass gate
+Nm23 master2b master2 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nm24 master2b master2 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm25 master2f master2b VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Nm26 master2f master2b VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Nm27 master2f CKN master2 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Nm28 master2f CKP master2 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns21 master2b CKN slave2 VSS nmos_slvt L=20n nfin=1 $ slave pass gate
+Ns22 master2b CKP slave2 VDD pmos_slvt L=20n nfin=1 $ slave pass gate
+Ns23 DIVPH2 slave2 VSS VSS nmos_slvt L=20n nfin=1 $ drives the logic input and stage 3
+Ns24 DIVPH2 park VSS VSS nmos_slvt L=20n nfin=1 $ forces 0 while parked
+Ns25 slave2top park VDD VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns26 DIVPH2 slave2 slave2top VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns27 slave2f DIVPH2 VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Ns28 slave2f DIVPH2 VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Ns29 slave2f CKP slave2 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns30 slave2f CKN slave2 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
 
 * stage 3
-Na31 lat3top DIVPH2 VDD VDD pmos_rvt L=20n nfin=2 $ series pair
-Na32 lat3 clock lat3top VDD pmos_rvt L=20n nfin=2 $ series pair
-Na33 lat3 DIVPH2 VSS VSS nmos_rvt L=20n nfin=2 $ input pull-down
-Nb31 pre3 clock VDD VDD pmos_rvt L=20n nfin=1 $ precharge, half period
-Nb32 pre3 lat3 foot VSS nmos_rvt L=20n nfin=2 $ fast evaluate
-Nc31 out3 pre3 VDD VDD pmos_rvt L=20n nfin=2 $ output rise
-Nc32 out3 clock out3mid VSS nmos_rvt L=20n nfin=2 $ series pair
-Nc33 out3mid pre3 VSS VSS nmos_rvt L=20n nfin=2 $ series pair
+Nm31 DIVPH2 CKP master3 VSS nmos_slvt L=20n nfin=1 $ master pass gate
+Nm32 DIVPH2 CKN master3 VDD pmos_slvt L=20n nfin=1 $ master pass gate
+Nm33 master3b master3 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
+Nm34 master3b master3 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Nm35 master3f master3b VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Nm36 master3f master3b VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Nm37 master3f CKN master3 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Nm38 master3f CKP master3 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns31 master3b CKN slave3 VSS nmos_slvt L=20n nfin=1 $ slave pass gate
+Ns32 master3b CKP slave3 VDD pmos_slvt L=20n nfin=1 $ slave pass gate
+Ns33 DIVPH3 slave3 VSS VSS nmos_slvt L=20n nfin=1 $ drives the logic input and stage 0
+Ns34 DIVPH3 park VSS VSS nmos_slvt L=20n nfin=1 $ forces 0 while parked
+Ns35 slave3top park VDD VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns36 DIVPH3 slave3 slave3top VDD pmos_slvt L=20n nfin=2 $ series pair, drives the logic input
+Ns37 slave3f DIVPH3 VSS VSS nmos_slvt L=20n nfin=1 $ keeper inverter
+Ns38 slave3f DIVPH3 VDD VDD pmos_slvt L=20n nfin=1 $ keeper inverter
+Ns39 slave3f CKP slave3 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
+Ns40 slave3f CKN slave3 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
 
-* odd stages inverted
-* stages 1 and 3 store the complement, so DIVPH1 and DIVPH3 are buffered and DIVPH3 also closes the ring
-Ni11 DIVPH1 out1 VDD VDD pmos_rvt L=20n nfin=2 $ drives logic wire
-Ni12 DIVPH1 out1 VSS VSS nmos_rvt L=20n nfin=2 $ drives logic wire
-Ni31 DIVPH3 out3 VDD VDD pmos_rvt L=20n nfin=2 $ drives wire and stage 0
-Ni32 DIVPH3 out3 VSS VSS nmos_rvt L=20n nfin=2 $ drives wire and stage 0
+* window enable in state 1000
+Ng1 gateb DIVPH3 gatemid1 VSS nmos_slvt L=20n nfin=2 $ stack of three
+Ng2 gatemid1 slave2f gatemid2 VSS nmos_slvt L=20n nfin=2 $ stack of three
+Ng3 gatemid2 INJ_EN VSS VSS nmos_slvt L=20n nfin=2 $ stack of three
+Ng4 gateb DIVPH3 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Ng5 gateb slave2f VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Ng6 gateb INJ_EN VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
+Ng7 gate gateb VSS VSS nmos_slvt L=20n nfin=2 $ two stack gates
+Ng8 gate gateb VDD VDD pmos_slvt L=20n nfin=2 $ two stack gates
 
-* hold in state 0001
-Nh0 DIVPH0 arm VDD VDD pmos_rvt L=20n nfin=1 $ static hold only
-Nh1 out1 arm VDD VDD pmos_rvt L=20n nfin=1 $ static hold only
-Nh2 DIVPH2 park VSS VSS nmos_rvt L=20n nfin=1 $ static hold only
-Nh3 out3 arm VDD VDD pmos_rvt L=20n nfin=1 $ static hold only
+* timeout, CKN delayed
+* clockd rises slowly after CKN rises and falls at once after CKN falls, so it only flags a CKN high
+* phase that has outlasted the timeout
+Nt1 clockdb CKN VSS VSS nmos_rvt L=350n nfin=1 $ long channel, slow fall sets the timeout
+Nt2 clockdb CKN VDD VDD pmos_slvt L=20n nfin=1 $ fast reset when CKN falls
+Nt3 clockd clockdb VSS VSS nmos_slvt L=20n nfin=1 $ fast reset when CKN falls
+Nt4 clockd clockdb VDD VDD pmos_rvt L=350n nfin=1 $ long channel, slow rise sets the timeout
 
-* window in state 0001
-Nw1 windowb clock VDD VDD pmos_rvt L=20n nfin=1 $ weak, sets window close
-Nw2 windowb lat1 winmid1 VSS nmos_rvt L=20n nfin=4 $ four-high stack, sets window open
-Nw3 winmid1 lat0 winmid2 VSS nmos_rvt L=20n nfin=4 $ four-high stack, sets window open
-Nw4 winmid2 INJ_EN foot VSS nmos_rvt L=20n nfin=4 $ four-high stack, sets window open
+* select window
+* SEL rises on the CKN fall and SELB falls on the CKP rise in state 1000. Unless parked, SEL falls on
+* the next CKN rise and SELB rises on the next CKP fall once REFT is high, or SEL falls when the timeout
+* runs out and SELB follows it. Each edge that sets the width comes straight from a clock, so the
+* window is as wide as the clock path allows.
+Nw01 SEL CKN selclose VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw02 selclose REFT selfoot VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw03 selclose clockd selfoot VSS nmos_slvt L=20n nfin=2 $ timeout only
+Nw04 selclose SELB selfoot VSS nmos_slvt L=20n nfin=2 $ holds SEL low
+Nw05 SEL gateb selhold VSS nmos_slvt L=20n nfin=1 $ holds SEL low
+Nw06 selhold SELB selfoot VSS nmos_slvt L=20n nfin=1 $ holds SEL low
+Nw07 selfoot parkb VSS VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw08 SEL parkb VDD VDD pmos_slvt L=20n nfin=2 $ parks SEL
+Nw09 selopen CKN VDD VDD pmos_slvt L=20n nfin=8 $ opening edge, stacked pair
+Nw10 SEL gateb selopen VDD pmos_slvt L=20n nfin=8 $ opening edge, stacked pair
+Nw11 SEL SELB selopen VDD pmos_slvt L=20n nfin=2 $ holds SEL high
+Nw12 selwait1 SELB VDD VDD pmos_slvt L=20n nfin=1 $ holds SEL high
+Nw13 selwait2 REFT selwait1 VDD pmos_slvt L=20n nfin=1 $ holds SEL high
+Nw14 SEL clockd selwait2 VDD pmos_slvt L=20n nfin=1 $ holds SEL high
+Nw15 reftb REFT VSS VSS nmos_slvt L=20n nfin=1 $ min, two gates
+Nw16 reftb REFT VDD VDD pmos_slvt L=20n nfin=2 $ sets the SELB closing edge after a late REFT
+Nw17 SELB park VSS VSS nmos_slvt L=20n nfin=2 $ parks SELB
+Nw18 SELB CKP selbopen VSS nmos_slvt L=20n nfin=6 $ opening edge, stacked pair
+Nw19 selbopen gate VSS VSS nmos_slvt L=20n nfin=6 $ opening edge, stacked pair
+Nw20 selbopen SEL VSS VSS nmos_slvt L=20n nfin=2 $ holds SELB low
+Nw21 SELB reftb selbwait VSS nmos_slvt L=20n nfin=1 $ holds SELB low
+Nw22 selbwait SEL VSS VSS nmos_slvt L=20n nfin=1 $ holds SELB low
+Nw23 selbtop park VDD VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw24 selbclose CKP selbtop VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw25 SELB reftb selbclose VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
+Nw26 SELB SEL selbclose VDD pmos_slvt L=20n nfin=2 $ holds SELB high
+Nw27 selbhold SEL selbtop VDD pmos_slvt L=20n nfin=1 $ holds SELB high
+Nw28 SELB gate selbhold VDD pmos_slvt L=20n nfin=1 $ holds SELB high
 
-* output drivers
-Nf1 FBEN windowb VDD VDD pmos_rvt L=20n nfin=4 $ drives pfd and sampler
-Nf2 FBEN windowb VSS VSS nmos_rvt L=20n nfin=2 $ drives pfd and sampler
-Nn1 selbtop park VDD VDD pmos_rvt L=20n nfin=3 $ stacked pair, sets SEL fall
-Nn2 SELB FBEN selbtop VDD pmos_rvt L=20n nfin=3 $ stacked pair, sets SEL fall
-Nn3 SELB FBEN VSS VSS nmos_rvt L=20n nfin=4 $ sets SEL rise
-Nn4 SELB park VSS VSS nmos_rvt L=20n nfin=1 $ static park only
-Ns1 SEL SELB VDD VDD pmos_rvt L=20n nfin=5 $ drives mux select
-Ns2 SEL SELB VSS VSS nmos_rvt L=20n nfin=4 $ drives mux select
+* feedback enable, the window in state 1000 only
+Nf1 FBEN SELB VSS VSS nmos_slvt L=20n nfin=1 $ drives pfd and sampler
+Nf2 FBEN gateb VSS VSS nmos_slvt L=20n nfin=1 $ drives pfd and sampler
+Nf3 fbentop gateb VDD VDD pmos_slvt L=20n nfin=3 $ series pair, drives pfd and sampler
+Nf4 FBEN SELB fbentop VDD pmos_slvt L=20n nfin=3 $ series pair, drives pfd and sampler
 
-cw_armtop armtop VSS {0.15f*wl}
 cw_arm arm VSS {0.15f*wl}
+cw_armb armb VSS {0.15f*wl}
+cw_armmid armmid VSS {0.15f*wl}
+cw_armtop armtop VSS {0.15f*wl}
 cw_park park VSS {0.15f*wl}
-cw_parkfoot parkfoot VSS {0.15f*wl}
-cw_clocktop clocktop VSS {0.15f*wl}
-cw_clock clock VSS {0.15f*wl}
-cw_foot foot VSS {0.15f*wl}
-cw_lat0top lat0top VSS {0.15f*wl}
-cw_lat1top lat1top VSS {0.15f*wl}
-cw_lat2top lat2top VSS {0.15f*wl}
-cw_lat3top lat3top VSS {0.15f*wl}
-cw_lat0 lat0 VSS {0.15f*wl}
-cw_lat1 lat1 VSS {0.15f*wl}
-cw_lat2 lat2 VSS {0.15f*wl}
-cw_lat3 lat3 VSS {0.15f*wl}
-cw_corrmid corrmid VSS {0.15f*wl}
-cw_pre0 pre0 VSS {0.15f*wl}
-cw_pre1 pre1 VSS {0.15f*wl}
-cw_pre2 pre2 VSS {0.15f*wl}
-cw_pre3 pre3 VSS {0.15f*wl}
-cw_out0mid out0mid VSS {0.15f*wl}
-cw_out1mid out1mid VSS {0.15f*wl}
-cw_out2mid out2mid VSS {0.15f*wl}
-cw_out3mid out3mid VSS {0.15f*wl}
-cw_out1 out1 VSS {0.15f*wl}
-cw_out3 out3 VSS {0.15f*wl}
-cw_windowb windowb VSS {0.15f*wl}
-cw_winmid1 winmid1 VSS {0.15f*wl}
-cw_winmid2 winmid2 VSS {0.15f*wl}
+cw_parkb parkb VSS {0.15f*wl}
+cw_parkmid parkmid VSS {0.15f*wl}
+cw_parktop parktop VSS {0.15f*wl}
+cw_next0 next0 VSS {0.15f*wl}
+cw_next0top next0top VSS {0.15f*wl}
+cw_next2 next2 VSS {0.15f*wl}
+cw_next2mid next2mid VSS {0.15f*wl}
+cw_next2top next2top VSS {0.15f*wl}
+cw_master0 master0 VSS {0.15f*wl}
+cw_master0b master0b VSS {0.15f*wl}
+cw_master0f master0f VSS {0.15f*wl}
+cw_slave0 slave0 VSS {0.15f*wl}
+cw_slave0f slave0f VSS {0.15f*wl}
+cw_slave0top slave0top VSS {0.15f*wl}
+cw_master1 master1 VSS {0.15f*wl}
+cw_master1b master1b VSS {0.15f*wl}
+cw_master1f master1f VSS {0.15f*wl}
+cw_slave1 slave1 VSS {0.15f*wl}
+cw_slave1f slave1f VSS {0.15f*wl}
+cw_slave1top slave1top VSS {0.15f*wl}
+cw_master2 master2 VSS {0.15f*wl}
+cw_master2b master2b VSS {0.15f*wl}
+cw_master2f master2f VSS {0.15f*wl}
+cw_slave2 slave2 VSS {0.15f*wl}
+cw_slave2f slave2f VSS {0.15f*wl}
+cw_slave2top slave2top VSS {0.15f*wl}
+cw_master3 master3 VSS {0.15f*wl}
+cw_master3b master3b VSS {0.15f*wl}
+cw_master3f master3f VSS {0.15f*wl}
+cw_slave3 slave3 VSS {0.15f*wl}
+cw_slave3f slave3f VSS {0.15f*wl}
+cw_slave3top slave3top VSS {0.15f*wl}
+cw_gateb gateb VSS {0.15f*wl}
+cw_gate gate VSS {0.15f*wl}
+cw_gatemid1 gatemid1 VSS {0.15f*wl}
+cw_gatemid2 gatemid2 VSS {0.15f*wl}
+cw_clockdb clockdb VSS {0.15f*wl}
+cw_clockd clockd VSS {0.15f*wl}
+cw_selclose selclose VSS {0.15f*wl}
+cw_selfoot selfoot VSS {0.15f*wl}
+cw_selhold selhold VSS {0.15f*wl}
+cw_selopen selopen VSS {0.15f*wl}
+cw_selwait1 selwait1 VSS {0.15f*wl}
+cw_selwait2 selwait2 VSS {0.15f*wl}
+cw_reftb reftb VSS {0.15f*wl}
+cw_selbopen selbopen VSS {0.15f*wl}
+cw_selbwait selbwait VSS {0.15f*wl}
 cw_selbtop selbtop VSS {0.15f*wl}
+cw_selbclose selbclose VSS {0.15f*wl}
+cw_selbhold selbhold VSS {0.15f*wl}
+cw_fbentop fbentop VSS {0.15f*wl}
 
 .ends
