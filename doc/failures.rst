@@ -121,6 +121,62 @@ SEL rose 54 ps ahead of the edge with real loads
    The driver chain, clock gate, window stack and precharge devices were resized, which centres
    the window at about -86 ps and +87 ps around the T4N edge at tt.
 
+Dynamic divider held by a shunt
+   The first divider was a TSPC counter with a ratioed correction leg and dynamic window nodes.
+   It found its operating point only with ``.option rshunt=3e10`` and a nodeset, and at ff
+   (-40 C) not at all. It was replaced by a static master-slave Johnson counter of complementary
+   gates, in which every latch is held by its own keeper. ALIGN forces the slaves to 0000 and
+   stage 0 takes 0 while parked, so the divider holds 0000 without a gated clock.
+
+Divider hold on entry to ALIGN
+   The clock gate of the first divider had no pull-down from ``park``. When ALIGN rose with CKN
+   low, the counter clock floated high for up to 1.25 ns and DIVPH2 sat near 0.5 V. The static
+   divider has no clock gate, and its outputs are at a rail from 0.3 ns after ALIGN rises, which
+   the div8 bench checks.
+
+Window closed after the ring's next edge
+   A window fixed at about 110 ps on each side cannot serve an early reference edge, because
+   injection brings the ring's next opposite edge forward by as much as the reference was early.
+   A reference 60 ps early moves that edge to 96 ps after the T4N edge, and mux A would hold the
+   falling edge of the ring until SEL fell at 110 ps. SEL now falls on the CKN rise once REFT is
+   high, so the window closes one gate after the edge that injection replaces. A reference that
+   is late keeps the window open until a timeout.
+
+Divider select window off centre
+   The window of the first divider was -86 and +87 ps about the T4N edge at tt and -61 and
+   +118 ps at ss. SEL and SELB now open on the CKN fall and the CKP rise and close on the next
+   CKN rise and CKP fall, each through one gate. The div8 bench at tt gives 128.5 ps on the early
+   side and 175.5 ps on the late side, and at ss 120.8 and 251.2 ps (schematic).
+
+SEL and SELB one gate apart
+   With SELB made from SEL by a second gate, every window edge waited for that gate, and the
+   early side was 114 ps at ss. Both now switch in one gate from the clocks.
+
+Timeout flagged a stale clock phase at ss
+   The first timeout was CKN delayed by two long-channel inverters. At ss that delay was longer
+   than the 156 ps low phase of CKN, so the delayed copy was still high when CKN rose again and
+   every window closed at the T4N edge, leaving 31.6 ps on the late side. The timeout now rises
+   slowly and falls at once after CKN falls, so it only flags a high phase of CKN that outlasts
+   it.
+
+Timeout closed the parked window
+   With the timeout gated by ``arm``, the parked window closed in the half cycle before the
+   release, because ``arm`` sets when REFT falls and the parked ring then holds CKN high for
+   over 1 ns. A latch ``park``, set with ALIGN and cleared by the REFT rise that releases the
+   divider, now gates the timeout, the window and the forcing of the slaves.
+
+Operating point at -40 C
+   A node cut off between two off rvt or lvt pmos devices, as in a NOR gate with both inputs
+   high, is left numerically floating at -40 C. In a trial with three such NOR gates one of those
+   nodes settled at -16 kV, and with six the operating point failed. The divider uses slvt
+   devices, whose leakage defines such nodes.
+
+Loaded states failed the operating point
+   Pinning the storage nodes of the slaves with ``.ic`` made the operating point fail for some
+   of the 16 states at ff, and other choices of pinned nodes failed at tt. The div8 bench pins
+   the four master storage nodes and ``park`` with CKN high at t = 0, so that the slaves follow,
+   which converges for all 16 states at every corner.
+
 Loop
 ----
 
@@ -185,14 +241,11 @@ Pump headroom at ss
    At VCTRL = 0.45 V and VDD = 0.665 V the charge leg runs out of headroom and its 2x current
    falls from 162 to 140 uA. The bench's top point lies 35 mV above the ss window.
 
-Divider select window off centre
-   The window is -86 and +87 ps about the T4N edge at tt but -61 and +118 ps at ss.
-
-Divider hold on entry to ALIGN
-   The clock gate of the divider has no pull-down from ``park``, to stay within 64 devices. If
-   ALIGN rises while CKN is low, the counter clock floats high until CKN next rises, up to
-   1.25 ns with the ring parked, and DIVPH2 sat near 0.5 V for that time. The hold is static
-   from the next CKN edge on. One more device closes it.
+Divider bench at -40 C
+   The pfd and the phsampler that FBEN drives in the div8 bench each fail their operating point
+   at ff with static inputs, so the bench gives no figure at ff. In a trial run with the two
+   blocks replaced by the transistors that FBEN drives in them, the bench meets every divider
+   row at ff, and the same replacement leaves every figure at tt unchanged.
 
 Residue that trim cannot see
    Without mismatch the residue bench finds 3.2 ps of injection offset and 7.1 ps of arbiter
