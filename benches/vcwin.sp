@@ -1,13 +1,15 @@
 vcwin bench
 
 vdd VDD 0 {vdd}
+vddw VDDW 0 {vdd}
 
-* window references
-* spice/bias.sp has no devices yet, so the references are sources behind a ladder-like impedance
-vlo SLO 0 0.25
-vhi SHI 0 0.45
-rlo SLO VLO {10k*rfac}
-rhi SHI VHI {10k*rfac}
+* window references from the bias block, its IBIAS loaded as by the pump's reference diode
+xben 0 VDD 0 BIAS_EN INVx1_ASAP7_75t_R
+xbias VDD 0 CKREF BIAS_EN IBIAS VMID VLO VHI bias
+Nload IBIAS IBIAS VDD VDD pmos_slvt L=40n nfin=20
+cw_bias_en BIAS_EN 0 {1f*wl}
+cw_ibias IBIAS 0 {1f*wl}
+cw_vmid VMID 0 {1f*wl}
 cw_vlo VLO 0 {1f*wl}
 cw_vhi VHI 0 {1f*wl}
 
@@ -21,14 +23,17 @@ cw_ckref CKREF 0 {1f*wl}
 * a current source charges the loop capacitor, so VCTRL is high impedance and shows every kickback step
 * the current follows cfac so the ramps stay in place at every corner
 * slow ramps of about 1 mV a clock across each threshold, with a flat stretch at 0.35 V for the kickback
+* vitest and vsense split the current between the comparator's input and the filter
 vrest SREST 0 0.21
-rrest SREST VCTRL {10g*rfac}
-clf VCTRL 0 {1p*cfac}
+rrest SREST VFILT {10g*rfac}
+clf VFILT 0 {1p*cfac}
+vsense VCTRL VFILT 0
+vitest VIN VCTRL 0
 cw_vctrl VCTRL 0 {1f*wl}
-ivc 0 VCTRL pwl(0 0 10n 0 10.01n {0.4u*cfac} 210n {0.4u*cfac} 210.01n {6u*cfac} 220n {6u*cfac} 220.01n 0
+ivc 0 VIN pwl(0 0 10n 0 10.01n {0.4u*cfac} 210n {0.4u*cfac} 210.01n {6u*cfac} 220n {6u*cfac} 220.01n 0
 + 240n 0 240.01n {6u*cfac} 250n {6u*cfac} 250.01n {0.4u*cfac} 450n {0.4u*cfac} 450.01n 0)
 
-xw VDD 0 VCTRL VLO VHI CKREF VCLO VCHI vcwin
+xw VDDW 0 VCTRL VLO VHI CKREF VCLO VCHI vcwin
 
 * logic loads
 xlo 0 VDD VCLO VCLOL INVx1_ASAP7_75t_R
@@ -87,10 +92,32 @@ else
       let offset = err_hi
     end
     let kickback = 1e3 * (kick_max - kick_min)
-    echo "vlo_trip_v = $&vctrl_lo"
-    echo "vhi_trip_v = $&vctrl_hi"
-    echo "offset_mv = $&offset"
-    echo "kickback_mv = $&kickback"
+
+    * load on VCTRL over four clock cycles of the fast ramp, and the comparator's supply
+    let qin = 1
+    let qfilt = 1
+    let va = -1
+    let vb = -1
+    let pw = 1
+    meas tran qin integ i(vitest) from=210.5n to=220.5n > /dev/null
+    meas tran qfilt integ i(vsense) from=210.5n to=220.5n > /dev/null
+    meas tran va find v(vctrl) at=210.5n > /dev/null
+    meas tran vb find v(vctrl) at=220.5n > /dev/null
+    meas tran pw avg i(vddw) from=400n to=450n > /dev/null
+    if qin eq 1 or qfilt eq 1 or va lt 0 or vb le va or pw eq 1
+      echo "error: vcwin load or supply measure failed"
+    else
+      let vctrl_cap_ff = 1e15 * (qin - qfilt) / (vb - va)
+      let vcwin_power_uw = -1e6 * pw * v(vdd)[0]
+      echo "vlo_trip_v = $&vctrl_lo"
+      echo "vhi_trip_v = $&vctrl_hi"
+      echo "vlo_v = $&vlo_ref"
+      echo "vhi_v = $&vhi_ref"
+      echo "offset_mv = $&offset"
+      echo "kickback_mv = $&kickback"
+      echo "vctrl_cap_ff = $&vctrl_cap_ff"
+      echo "vcwin_power_uw = $&vcwin_power_uw"
+    end
   end
 end
 .endc
