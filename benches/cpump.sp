@@ -18,7 +18,8 @@ vddp VDDP 0 {vdd}
 vddb VDDB 0 {vdd}
 
 * reference clock, rising with the reference edge of each slot
-vck cksrc 0 pulse(0 {vdd} 1n 30p 30p 1220p 2500p)
+* It leads by 20 ps so that no breakpoint of the shifted table falls on one of its own.
+vck cksrc 0 pulse(0 {vdd} 0.98n 30p 30p 1220p 2500p)
 rck cksrc CKREF {200*rfac}
 cck CKREF 0 {5f*cfac}
 
