@@ -4,7 +4,9 @@ vdd VDD 0 {vdd}
 vddb VDDB 0 {vdd}
 
 * reference clock
-vck cksrc 0 pulse(0 {vdd} 500p 30p 30p 1220p 2500p)
+* It starts after the enable. With the ladder off, VLO, VHI and the preset VCTRL all sit near VDD,
+* and the vcwin latch cannot resolve equal inputs.
+vck cksrc 0 pulse(0 {vdd} 5.5n 30p 30p 1220p 2500p)
 rck cksrc CKREF {200*rfac}
 cck CKREF 0 {5f*cfac}
 

@@ -62,6 +62,74 @@ Up and down currents 10% apart
 Unbalanced mid trim code
    At code 32 the trim left about 1 ps of offset. The trim reference diode went from 32 to 36 fins.
 
+Dump node swung by 0.35 V
+   While only UP or only DN was on, 80 or 160 uA entered the dump node against a buffer with a
+   20 uA tail, so the node ran from 0.01 to 0.68 V around a VCTRL of 0.35 V and the charge per
+   comparison was 73 to 116% of Icp times the window. Balance legs now take the other side's
+   current out of the dump node for the length of each pulse, a 300 fF capacitor holds the rest,
+   and the buffer tail is 40 uA. The worst excursion is 15 mV over every window up to 150 ps.
+
+Balance legs as copies of the current legs
+   The first balance legs were copies of the current legs switched in their source. In weak
+   inversion the drop of the source switch cost them half their current at 2x. They now run in
+   strong inversion from their own diodes, with the switch in the drain.
+
+Steering edges moved nref by 30 mV
+   Each steering edge coupled into nref and IBIAS through the large current legs, so the leg
+   currents dipped for about 10 ps at every edge. Both gate lines carry 200 fF.
+
+Leg node charge dumped into VCTRL
+   The dump and output switches of a side took their gates from two pfd outputs whose edges did not
+   line up, so both were off for a few ps and the leg node charged by 80 mV before it reached VCTRL.
+   Each side now drives its output switch from one pfd output and its dump switch one stage later,
+   so a pulse starts make-before-break and ends by handing the leg node to the dump node.
+
+Zero-error charge of 0.32 fC
+   A nand on the sink side and a nor on the source side gave different delays to the two output
+   switches. Each side now passes one nmos and one pmos edge, which tracks over the corners.
+
+Bias current ripple of 130%
+   The servo followed the 25 mV ramp of the sense node within each cycle, so IBIAS, and with it the
+   pump current, ran from 4.5 to 17.5 uA over a reference period and the charge of a comparison
+   depended on where in the cycle it fell. The servo now reads the top of each ramp through a
+   sample and hold, and a 4 uA tail with a 20 kohm source resistor on the output device keeps the
+   sampled loop a decade below the reference rate. The ripple is 0.2 to 1.3%.
+
+Bias rang for 100 ns at ff
+   With the sample and hold and the first loop gain, the bias rang at -40 C and settled in 120 ns.
+   The tail went to L = 200 nm and the zero was moved to 30 kohm and 500 fF.
+
+Operating point at -40 C
+   With CKREF at rest the sense node had no DC path, so the bias and every bench that holds it
+   found no operating point at ff. A 3.3 Mohm bleeder takes 1% of the current, and a 20 Mohm
+   resistor is the DC path of the hold node. The pfd's reset node between two off devices has no
+   DC path either, so the pump bench holds it at ground while the operating point is found.
+
+Trim dac 40% strong at 125 C
+   The dac diode on slvt devices sat at 50 mV, where its drain voltage still limits a
+   subthreshold current, so each leg fin carried 40% more than a diode fin and code 32 left 5 ps
+   of offset at ss. The dac moved to rvt devices, whose diode sits above 4 kT/q.
+
+Trim step halved at 2x
+   The trim was a fixed current, so its step in time halved at 2x. The dac reference and the fixed
+   source now double with WIDE, and both pump legs carry the same switch in their source, so the
+   pump doubles exactly as the trim does. The two steps agree within 2.3%.
+
+2x current at VHI at ss
+   The enable transmission gate and 20-fin steering switches left the 2x source legs short of
+   headroom at VHI at ss. PUMP_EN now gates the local drivers, the transmission gate is gone and
+   the steering switches have 30 fins. The legs hold 2x within 5% up to 0.225 V below VDD.
+
+Preset too slow for the reset
+   A 4-fin preset device took the filter to VMID in about 30 ns and pulled VMID with it, so the bias
+   settled in 78 ns at ss. The device has 12 fins, and the bias settles in 56 to 68 ns.
+
+Charge per comparison 11 to 14% high at 10 ps (open)
+   Between 10 and 150 ps the charge grows by Icp times the window within 1%, but a one-sided window
+   of 10 ps carries about 1 ps of extra charge over the overlap alone, in both modes and at every
+   corner. The pfd's pulse-width difference grows about 10% faster than the phase error near zero
+   (its bench gives a gain error of 10.5% at tt), and the pump follows it.
+
 PFD and phase sampler
 ---------------------
 
@@ -97,6 +165,10 @@ REFP/REFN skew at ss
 Low threshold offset of 3.5 mV in vcwin
    The low comparator's input pair sits at 0.25 V, subthreshold for rvt devices, so the latch's
    loading shifted its trip point. The low pair moved to lvt devices.
+
+vcwin latch stopped coarse steps
+   At a 10 or 20 ps step the comparator latch stopped the simulator at a CKREF edge, so vcwin could
+   not share the pump bench's coarse run. Its load on VCTRL is measured in its own bench.
 
 Benches
 -------
