@@ -1,11 +1,5 @@
 cpump bench
 
-* Two transient runs share one stimulus table. Run A (69 slots of 2.5 ns, 20 ps steps) settles the
-* bias, then measures the trim at codes 0 and 63 in both modes, the steady currents at VMID, VLO and
-* VHI through one long pfd window of each sign, and the capacitance on VCTRL. Run B (38 windows of
-* 1.25 ns, 1 ps steps) replays the table from 172.5 ns on, starting from run A's bias state, with one
-* comparison through the pfd in each window. Even windows compare at the rising edge of CKREF and
-* odd ones at its falling edge, so each takes the idle charge of its own parity as its baseline.
 .param shift=0
 .param vlow=0.25
 .param vmid_h=0.35
