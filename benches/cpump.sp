@@ -154,7 +154,7 @@ cfb fba 0 {5f*cfac}
 xiref 0 VDD refa REFI INVx1_ASAP7_75t_R
 xifb 0 VDD fba FBI INVx1_ASAP7_75t_R
 
-* logic levels, each pin through a kit inverter fed with its complement
+* logic levels through kit inverters fed with their complements
 xihigh 0 VDD 0 HIGH INVx1_ASAP7_75t_R
 xipre 0 VDD VDD PRESET INVx1_ASAP7_75t_R
 xiwide 0 VDD wides WIDE INVx1_ASAP7_75t_R
