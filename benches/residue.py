@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Static phase error that the pump trim cannot see, over mismatch seeds (signoff command bench "residue")."""
+"""Static phase error that the pump trim cannot see, over mismatch seeds (signoff command bench "residue").
+
+Another command bench runs the seeds beside its own transistor runs through run(), from the
+benches folder on its path:
+
+    import residue
+    results, figures = residue.run(header, cells, folder, vdd, seeds=residue.SEEDS, workers=2)
+"""
 
 import concurrent.futures
 import os
@@ -10,26 +17,41 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 from heimux import measure, mismatch, ngspice, waves  # noqa: E402
 
-SEEDS = range(1, 21)
-WORKERS = 2
-RUNS = 8
-SEARCH = 24e-12
+SEEDS = tuple(range(1, 21))
+WORKERS = 3
 MAX_STEP = 1e-12
+BRACKET = 0.1e-12
+SEARCH = 30e-12
+RUNS = 10
 
 PERIOD = 312.5e-12
 EDGE = 30e-12
 FIRST_FALL = 20e-12
 REF_DELAY = 20e-12
-SEL_DELAY = -40e-12
-STOP_DELAY = 132e-12
+SEL_DELAY = 0.0
+RING_STOP_DELAY = 260e-12
+STOP_DELAY = 160e-12
+ARBITER_TIME = 50e-12
+FIRST_STEP = 1e-12
+LINEAR = 0.15
+SLOPE = 0.18e12
 
 COPIES = [("refbuf", "refbuf_m"), ("injmux", "injmux_a"), ("injmux", "injmux_r"),
-          ("injmux", "injmux_f"), ("pfd", "pfd_m"), ("phsampler", "phsampler_m")]
-PROBES = ["v(refp)", "v(fb_in)", "v(ap)", "v(refi)", "v(fbi)", "v(xph.xr)", "v(xph.xf)", "v(d1p)", "v(d1n)"]
+          ("injmux", "injmux_f"), ("receiver", "receiver_r"), ("receiver", "receiver_f"),
+          ("pfd", "pfd_m"), ("phsampler", "phsampler_m")]
+PROBES = ["v(refp)", "v(refn)", "v(t4p)", "v(t4n)", "v(ap)", "v(an)", "v(refip)", "v(refin)",
+          "v(fbip)", "v(fbin)", "v(refi)", "v(fbi)", "v(d1p)", "v(d1n)", "v(xph.xr)", "v(xph.xf)"]
+
+
+# REF low, FB high with A parked on it, so t4n, ap, d1p and d2p are high
+START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "b0": 0, "b4": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
+         "d1n": 0, "d2p": 1, "d2n": 0, "refip": 0, "refin": 1, "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1,
+         "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
 
 
 class BenchError(RuntimeError):
@@ -44,16 +66,16 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def timing(with_ring_edge):
+def timing(with_ring_edge, settle=STOP_DELAY):
     """Source times of a run, all from the rise of the FB source that meets the reference.
 
     The FB source falls once before each rise it makes, so that dcell4 and the muxes leave their
-    operating point before the measured edges.
+    starting state before the measured edges.
     """
     rises = 2 if with_ring_edge else 1
     window = FIRST_FALL + (rises - 0.5) * PERIOD
     return {"fb": [window - k * PERIOD for k in reversed(range(rises))], "window": window,
-            "ref": window + REF_DELAY, "sel": window + SEL_DELAY, "stop": window + STOP_DELAY}
+            "ref": window + REF_DELAY, "sel": window + SEL_DELAY, "stop": window + settle}
 
 
 def clock_points(rises, vdd, inverted, stop):
@@ -137,19 +159,28 @@ def deck(env, netlist, lead, times):
         "",
         "* mux A and its replicas, each with its own draw",
         "xa vdd 0 refp refn t4n t4p sel selb ap an injmux_a",
-        "xr vdd 0 refp refn 0 vdd vdd 0 refi refin injmux_r",
-        "xf vdd 0 0 vdd t4n t4p 0 vdd fbi fbin injmux_f",
+        "xr vdd 0 refp refn 0 vdd vdd 0 refip refin injmux_r",
+        "xf vdd 0 0 vdd t4n t4p 0 vdd fbip fbin injmux_f",
         "cw_ap ap 0 {1f*wl}",
         "cw_an an 0 {1f*wl}",
-        "cw_refi refi 0 {1f*wl}",
+        "cw_refip refip 0 {1f*wl}",
         "cw_refin refin 0 {1f*wl}",
-        "cw_fbi fbi 0 {1f*wl}",
+        "cw_fbip fbip 0 {1f*wl}",
         "cw_fbin fbin 0 {1f*wl}",
         "",
-        "* dcell1 as the load of A",
+        "* dcell1 as the load of A, with dcell2 behind it",
         "xd1 vdd 0 ap an d1p d1n vctrl b0 b0 b0 b0 b4 dcell",
+        "xd2 vdd 0 d1p d1n d2p d2n vctrl b0 b0 b0 b0 b4 dcell",
         "cw_d1p d1p 0 {1f*wl}",
         "cw_d1n d1n 0 {1f*wl}",
+        "cw_d2p d2p 0 {1f*wl}",
+        "cw_d2n d2n 0 {1f*wl}",
+        "",
+        "* receivers as the loads of R and F",
+        "xrr vdd 0 refip refin refi receiver_r",
+        "xrf vdd 0 fbip fbin fbi receiver_f",
+        "cw_refi refi 0 {1f*wl}",
+        "cw_fbi fbi 0 {1f*wl}",
         "",
         "* phase detection on refi and fbi",
         "xpfd vdd 0 refi fbi fben up upb dn dnb pfd_m",
@@ -161,11 +192,11 @@ def deck(env, netlist, lead, times):
         "cw_early early 0 {1f*wl}",
         "cw_outwin outwin 0 {1f*wl}",
         "",
-        "* refbuf and pfd find no operating point at ff without shunts",
-        "* gmin stepping is kept although it usually fails first, because some seeds need it",
-        ".option rshunt=1e9",
+        "* start from these levels without an operating point, which fails at -40 C in every form that",
+        "* ngspice offers; the runs settle within one ring period of the start, well before the window",
+        ".ic " + " ".join(f"v({node})={vdd * level:.4f}" for node, level in START.items()),
         "",
-        f".tran 0.25p {stop:.4e} 0 {env['max_step']:.4e}",
+        f".tran 0.25p {stop:.4e} 0 {env['max_step']:.4e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -178,117 +209,182 @@ def deck(env, netlist, lead, times):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, text, stop):
-    data, _, _ = ngspice.run(folder, text, stop)
-    waves.require(data, PROBES)
-    return data
-
-
-def first_rise(data, probe, after, vdd, reference=None):
-    signal = data[probe] - (data[reference] if reference else vdd / 2)
-    edges = measure.crossings(data["time"], signal, 0.0, "rise")
+def crossing(data, plus, minus, after, edge="rise"):
+    """First crossing of two probes after a time, so the edge that a differential pair acts on."""
+    edges = measure.crossings(data["time"], data[plus] - data[minus], 0.0, edge)
     edges = edges[edges > after]
     if edges.size == 0:
-        fail(f"no rising edge of {probe} after {after * 1e12:.0f} ps")
+        fail(f"no {edge} of {plus} over {minus} after {after * 1e12:.0f} ps")
     return edges[0]
 
 
-def evaluate(env, folder, netlist, lead, with_ring_edge=False):
-    vdd = env["vdd"]
-    times = timing(with_ring_edge)
-    data = run_ngspice(folder, deck(env, netlist, lead, times), times["stop"])
+def level_rise(data, probe, after, level):
+    edges = measure.crossings(data["time"], data[probe], level, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        fail(f"no rise of {probe} after {after * 1e12:.0f} ps")
+    return edges[0]
 
-    # window edges, SEL high
+
+def evaluate(env, folder, netlist, lead, with_ring_edge=False, settle=STOP_DELAY):
+    """One run: the lags of A, R and F, the decision of the arbiter and its imbalance.
+
+    Every lag runs from the edge at the input pair to the edge at the output pair, and the edge of
+    A that counts is the one that dcell1 acts on, the crossing of AP and AN.
+    """
+    times = timing(with_ring_edge, settle)
+    data, _, _ = ngspice.run(folder, deck(env, netlist, lead, times), times["stop"])
+    waves.require(data, PROBES)
+    vdd = env["vdd"]
+
+    # injected cycle, SEL high, REF through A and R, FB through F
     after = times["sel"] + EDGE
-    refp = first_rise(data, "v(refp)", after, vdd)
-    fb_window = first_rise(data, "v(fb_in)", after, vdd)
-    refi = first_rise(data, "v(refi)", after, vdd)
-    fbi = first_rise(data, "v(fbi)", after, vdd)
-    lags = {"R": refi - refp, "F": fbi - fb_window}
+    refp = crossing(data, "v(refp)", "v(refn)", after)
+    fb_window = crossing(data, "v(t4n)", "v(t4p)", after)
+    refip = crossing(data, "v(refip)", "v(refin)", after)
+    fbip = crossing(data, "v(fbip)", "v(fbin)", after)
+    lags = {"R": refip - refp, "F": fbip - fb_window,
+            "A from REF": crossing(data, "v(ap)", "v(an)", after) - refp,
+            "dcell1 from REF": crossing(data, "v(d1p)", "v(d1n)", after) - refp}
 
     # ring edge through A one cycle earlier, SEL low
     if with_ring_edge:
-        fb_before = first_rise(data, "v(fb_in)", 0.0, vdd)
-        ap_before = first_rise(data, "v(ap)", fb_before - 5e-12, vdd)
-        ap_ref = first_rise(data, "v(ap)", after, vdd)
-        lags["A from REF"] = ap_ref - refp
-        lags["A from FB"] = ap_before - fb_before
+        fb_before = crossing(data, "v(t4n)", "v(t4p)", 0.0)
+        ap_before = crossing(data, "v(ap)", "v(an)", fb_before - 5e-12)
         if ap_before > times["sel"]:
             fail(f"{folder}: the ring edge through A comes after SEL rises")
+        lags["A from FB"] = ap_before - fb_before
+        lags["dcell1 from FB"] = crossing(data, "v(d1p)", "v(d1n)", fb_before) - fb_before
     for name, lag in lags.items():
-        if not 0 < lag < 80e-12:
-            fail(f"{folder}: lag of {name} is {lag * 1e12:.1f} ps, outside 0 to 80 ps")
-
-    # the same two edges of A at the differential output of dcell1
-    if with_ring_edge:
-        lags["dcell1 from REF"] = first_rise(data, "v(d1p)", after, vdd, "v(d1n)") - refp
-        lags["dcell1 from FB"] = first_rise(data, "v(d1p)", fb_before, vdd, "v(d1n)") - fb_before
-        for name in ("dcell1 from REF", "dcell1 from FB"):
-            if not 0 < lags[name] < 150e-12:
-                fail(f"{folder}: lag of {name} is {lags[name] * 1e12:.1f} ps, outside 0 to 150 ps")
+        limit = 150e-12 if name.startswith("dcell1") else 80e-12
+        if not 0 < lag < limit:
+            fail(f"{folder}: lag of {name} is {lag * 1e12:.1f} ps, outside 0 to {limit * 1e12:.0f} ps")
 
     # arbiter decision, xr falls when refi wins
     # near the flip the latch can still be regenerating at the end of the run, and the sign of xr - xf
     # already fixes its outcome, so only a pair that never left precharge is an error
-    xr = data["v(xph.xr)"][-1]
-    xf = data["v(xph.xf)"][-1]
-    if min(xr, xf) > 0.9 * vdd:
-        fail(f"{folder}: arbiter did not evaluate (xr {xr:.3f} V, xf {xf:.3f} V)")
-    result = {"lead": lead, "phase": refi - fbi, "early": xr < xf, "balanced": abs(xr - xf) < 0.01 * vdd}
-    if with_ring_edge:
-        result["injection"] = (lags["A from REF"] - lags["R"]) - (lags["A from FB"] - lags["F"])
-        result["injection_d1"] = (lags["dcell1 from REF"] - lags["R"]) - (lags["dcell1 from FB"] - lags["F"])
-    return result
+    xr = data["v(xph.xr)"]
+    xf = data["v(xph.xf)"]
+    if min(xr[-1], xf[-1]) > 0.9 * vdd:
+        fail(f"{folder}: arbiter did not decide within {times['stop'] * 1e12:.0f} ps "
+             f"(xr {xr[-1]:.3f} V, xf {xf[-1]:.3f} V)")
+    arrival = max(level_rise(data, "v(refi)", after, vdd / 2), level_rise(data, "v(fbi)", after, vdd / 2))
+    return {"lead": lead, "phase": refip - fbip, "early": bool(xr[-1] < xf[-1]), "lags": lags,
+            "imbalance": imbalance(data["time"], xr, xf, vdd, after), "arrival": arrival - times["window"]}
+
+
+def imbalance(t, xr, xf, vdd, after):
+    """xf - xr as a share of VDD where the pair's mean falls through 0.6 VDD, or None.
+
+    Near the flip this grows in proportion to the lead beyond the flip, positive where refi wins,
+    so it serves the search as a slope.
+    """
+    mean = (xr + xf) / 2 - 0.6 * vdd
+    falls = np.flatnonzero((t[1:] > after) & (mean[:-1] >= 0) & (mean[1:] < 0))
+    if falls.size == 0:
+        return None
+    k = falls[0]
+    share = mean[k] / (mean[k] - mean[k + 1])
+    difference = xf - xr
+    return float(difference[k] + share * (difference[k + 1] - difference[k])) / vdd
+
+
+def search(env, folder, netlist, first):
+    """The two runs that bracket the flip of EARLY within BRACKET of reference lead.
+
+    Secant steps on imbalance() find the flip once two runs lie in its linear range; the decisions
+    alone keep the bracket, so a poor step costs a run and never a wrong answer.
+    """
+    settle = first["arrival"] + max(ARBITER_TIME, 0.5 * first["arrival"])
+    runs = []
+    low = high = None
+    lead = first["phase"]
+    for count in range(1, RUNS + 1):
+        result = evaluate(env, folder / f"run_{count}", netlist, lead, settle=settle)
+        runs.append(result)
+        if result["early"]:
+            high = result if high is None or result["lead"] < high["lead"] else high
+        else:
+            low = result if low is None or result["lead"] > low["lead"] else low
+        if low is not None and high is not None and high["lead"] - low["lead"] <= BRACKET:
+            return low, high, count
+        if abs(result["lead"] - first["phase"]) > SEARCH:
+            break
+        lead = next_lead(runs, low, high)
+    fail(f"{folder}: EARLY did not flip within {SEARCH * 1e12:.0f} ps and {RUNS} runs of the replica "
+         "outputs crossing together")
+
+
+def secant(runs):
+    linear = [r for r in runs if r["imbalance"] is not None and abs(r["imbalance"]) < LINEAR]
+    if not linear:
+        return None
+    if len(linear) == 1:
+        return linear[0]["lead"] - linear[0]["imbalance"] / SLOPE
+    a, b = sorted(linear, key=lambda r: abs(r["imbalance"]))[:2]
+    if a["imbalance"] == b["imbalance"]:
+        return None
+    return a["lead"] - a["imbalance"] * (b["lead"] - a["lead"]) / (b["imbalance"] - a["imbalance"])
+
+
+def next_lead(runs, low, high):
+    guard = 0.45 * BRACKET
+    estimate = secant(runs)
+    if low is not None and high is not None:
+        # just beside the estimate, on the side of the wider gap, so that one more run can close it
+        width = high["lead"] - low["lead"]
+        if estimate is None or width <= 3 * BRACKET:
+            return (low["lead"] + high["lead"]) / 2
+        estimate = min(max(estimate, low["lead"] + guard), high["lead"] - guard)
+        if estimate - low["lead"] > high["lead"] - estimate:
+            return estimate - guard
+        return estimate + guard
+
+    # one side only, towards the flip: the secant estimate a little beyond, else a doubling step
+    last = runs[-1]
+    direction = -1 if last["early"] else 1
+    if estimate is not None and (estimate - last["lead"]) * direction > 0:
+        return estimate + direction * guard
+    return last["lead"] + direction * FIRST_STEP * 2 ** (len(runs) - 1)
 
 
 def run_seed(env, seed):
+    start = time.monotonic()
     folder = env["dir"] / f"seed_{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = mismatch.mismatched_netlist(env["cells"], COPIES, seed)
     netlist = folder / "cells_mismatch.sp"
     netlist.write_text(text)
 
-    # injection offset, and the lead at which refi and fbi cross together
-    result = evaluate(env, folder / "run_0", netlist, 0.0, with_ring_edge=True)
-    injection = result["injection"]
-    injection_d1 = result["injection_d1"]
-    lower = result["phase"] - SEARCH
-    upper = result["phase"] + SEARCH
+    # the ring edge through A, once, then the flip of EARLY with the lags of the injected cycle
+    first = evaluate(env, folder / "run_0", netlist, 0.0, with_ring_edge=True, settle=RING_STOP_DELAY)
+    low, high, count = search(env, folder, netlist, first)
 
-    # bisection of the reference lead for the flip of EARLY
-    low = high = None
-    for step in range(1, RUNS):
-        result = evaluate(env, folder / f"run_{step}", netlist, (lower + upper) / 2)
-        if result["balanced"]:
-            low = high = result
-            break
-        if result["early"]:
-            upper, high = result["lead"], result
-        else:
-            lower, low = result["lead"], result
-    if low is None or high is None:
-        fail(f"seed {seed}: EARLY did not flip within {SEARCH * 1e12:.0f} ps of refi and fbi crossing together")
+    def offset(stage):
+        return np.mean([(r["lags"][stage + " from REF"] - r["lags"]["R"])
+                        - (first["lags"][stage + " from FB"] - r["lags"]["F"]) for r in (low, high)])
 
     arbiter = (low["phase"] + high["phase"]) / 2
+    injection = offset("A")
     return {"seed": seed, "injection": injection, "arbiter": arbiter, "residue": injection + arbiter,
-            "residue_d1": injection_d1 + arbiter, "bracket": abs(low["phase"] - high["phase"])}
+            "residue_d1": offset("dcell1") + arbiter, "bracket": abs(low["phase"] - high["phase"]),
+            "runs": count + 1, "seconds": time.monotonic() - start}
 
 
-def main():
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
-           "dir": os.environ.get("SIGNOFF_DIR"), "vdd": os.environ.get("SIGNOFF_VDD")}
-    missing = [key for key, value in env.items() if not value]
-    if missing:
-        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(m.upper() for m in missing))
-    env["dir"] = pathlib.Path(env["dir"]).resolve()
-    env["vdd"] = float(env["vdd"])
-    env["header"] = str(pathlib.Path(env["header"]).resolve())
-    env["cells"] = pathlib.Path(env["netlist"]).read_text()
-    env["max_step"] = float(os.environ.get("RESIDUE_MAX_STEP", MAX_STEP))
-    seeds = [int(s) for s in os.environ.get("RESIDUE_SEEDS", "").split()] or list(SEEDS)
+def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_STEP):
+    """Residue of each seed at one corner, and the bench's figures.
 
+    header and folder are paths, cells is the text of a netlist that holds every cell of COPIES,
+    dcell, qbuf and the kit inverter. Returns the per-seed results in the order of seeds and a dict
+    of figures in ps and s.
+    """
+    env = {"header": str(pathlib.Path(header).resolve()), "cells": cells,
+           "dir": pathlib.Path(folder).resolve(), "vdd": float(vdd), "max_step": float(max_step)}
+    seeds = list(seeds)
+    if not seeds:
+        fail("no seeds to run")
     start = time.monotonic()
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(workers)))
     futures = [pool.submit(run_seed, env, seed) for seed in seeds]
     try:
         results = [future.result() for future in futures]
@@ -296,23 +392,51 @@ def main():
         pool.shutdown(cancel_futures=True)
     elapsed = time.monotonic() - start
 
-    columns = ["injection", "arbiter", "residue", "residue_d1", "bracket"]
-    table = ["seed " + " ".join(f"{name}_ps" for name in columns)]
-    for result in results:
-        table.append(f"{result['seed']} " + " ".join(f"{result[name] * 1e12:.3f}" for name in columns))
-    (env["dir"] / "residue_seeds.txt").write_text("\n".join(table) + "\n")
-
     residues = np.array([result["residue"] for result in results])
-    worst = int(np.argmax(np.abs(residues)))
     at_dcell1 = np.array([result["residue_d1"] for result in results])
-    print(f"residue_worst_ps = {abs(residues[worst]) * 1e12:.3f}")
-    print(f"residue_sigma_ps = {np.std(residues, ddof=1) * 1e12:.3f}")
-    print(f"residue_mean_ps = {np.mean(residues) * 1e12:.3f}")
-    print(f"seeds = {len(results)}")
-    print(f"worst_seed = {results[worst]['seed']}")
-    print(f"residue_dcell1_worst_ps = {np.max(np.abs(at_dcell1)) * 1e12:.3f}")
-    print(f"residue_dcell1_sigma_ps = {np.std(at_dcell1, ddof=1) * 1e12:.3f}")
-    print(f"runtime_s = {elapsed:.0f}")
+    worst = int(np.argmax(np.abs(residues)))
+    spread = (lambda values: float(np.std(values, ddof=1))) if len(results) > 1 else (lambda values: 0.0)
+    figures = {
+        "residue_worst_ps": abs(residues[worst]) * 1e12,
+        "residue_sigma_ps": spread(residues) * 1e12,
+        "residue_mean_ps": float(np.mean(residues)) * 1e12,
+        "seeds": len(results),
+        "worst_seed": results[worst]["seed"],
+        "residue_dcell1_worst_ps": float(np.max(np.abs(at_dcell1))) * 1e12,
+        "residue_dcell1_sigma_ps": spread(at_dcell1) * 1e12,
+        "injection_sigma_ps": spread([r["injection"] for r in results]) * 1e12,
+        "arbiter_sigma_ps": spread([r["arbiter"] for r in results]) * 1e12,
+        "bracket_worst_ps": max(r["bracket"] for r in results) * 1e12,
+        "runs_per_seed": float(np.mean([r["runs"] for r in results])),
+        "seed_time_s": float(np.mean([r["seconds"] for r in results])),
+        "runtime_s": elapsed,
+    }
+    return results, figures
+
+
+def write_table(path, results):
+    columns = ["injection", "arbiter", "residue", "residue_d1", "bracket"]
+    table = ["seed " + " ".join(f"{name}_ps" for name in columns) + " runs seconds"]
+    for result in results:
+        table.append(f"{result['seed']} " + " ".join(f"{result[name] * 1e12:.3f}" for name in columns)
+                     + f" {result['runs']} {result['seconds']:.1f}")
+    pathlib.Path(path).write_text("\n".join(table) + "\n")
+
+
+def main():
+    names = ["header", "netlist", "dir", "vdd"]
+    values = {name: os.environ.get("SIGNOFF_" + name.upper()) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(m.upper() for m in missing))
+    seeds = [int(s) for s in os.environ.get("RESIDUE_SEEDS", "").split()] or list(SEEDS)
+    max_step = float(os.environ.get("RESIDUE_MAX_STEP", MAX_STEP))
+    cells = pathlib.Path(values["netlist"]).read_text()
+
+    results, figures = run(values["header"], cells, values["dir"], values["vdd"], seeds, WORKERS, max_step)
+    write_table(pathlib.Path(values["dir"]) / "residue_seeds.txt", results)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

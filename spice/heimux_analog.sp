@@ -8,9 +8,11 @@ xref VDD VSS REF_IN REFP REFN REFT CKREF refbuf
 * ring
 xline VDD VSS REFP REFN SEL SELB VCTRL BAND0 BAND1 BAND2 BAND3 BAND4 T2P T2N T4P T4N dline
 
-* replicas of mux A, one held on each input
-xr VDD VSS REFP REFN VSS VDD VDD VSS REFI REFIN injmux
-xf VDD VSS VSS VDD T4N T4P VSS VDD FBI FBIN injmux
+* replicas of mux A, one held on each input, each into the input pair that loads A
+xr VDD VSS REFP REFN VSS VDD VDD VSS REFIP REFIN injmux
+xf VDD VSS VSS VDD T4N T4P VSS VDD FBIP FBIN injmux
+xrr VDD VSS REFIP REFIN REFI receiver
+xrf VDD VSS FBIP FBIN FBI receiver
 
 * quadrature outputs
 * CK0 rises with the edge that injection replaces
@@ -45,10 +47,12 @@ cw_t2p T2P VSS {1f*wl}
 cw_t2n T2N VSS {1f*wl}
 cw_t4p T4P VSS {1f*wl}
 cw_t4n T4N VSS {1f*wl}
-cw_refi REFI VSS {1f*wl}
+cw_refip REFIP VSS {1f*wl}
 cw_refin REFIN VSS {1f*wl}
-cw_fbi FBI VSS {1f*wl}
+cw_fbip FBIP VSS {1f*wl}
 cw_fbin FBIN VSS {1f*wl}
+cw_refi REFI VSS {1f*wl}
+cw_fbi FBI VSS {1f*wl}
 cw_dckp DCKP VSS {1f*wl}
 cw_dckn DCKN VSS {1f*wl}
 cw_fben FBEN VSS {1f*wl}

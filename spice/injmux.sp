@@ -1,30 +1,63 @@
 .subckt injmux VDD VSS INP INN FBP FBN SEL SELB OUTP OUTN
 
 * input inverters
-* every input sees the same gate load whether or not it is selected, because a select-dependent load would retime dcell4 in the injection cycle only
-Nirp RP INN VSS VSS nmos_rvt L=20n nfin=4 $ drives one pass gate
-Nirpp RP INN VDD VDD pmos_rvt L=20n nfin=4 $ equal to its nmos
-Nifp FP FBN VSS VSS nmos_rvt L=20n nfin=4 $ same as the ref inverter
-Nifpp FP FBN VDD VDD pmos_rvt L=20n nfin=4 $ equal to its nmos
-Nirn RN INP VSS VSS nmos_rvt L=20n nfin=4 $ drives one pass gate
-Nirnp RN INP VDD VDD pmos_rvt L=20n nfin=4 $ equal to its nmos
-Nifn FN FBP VSS VSS nmos_rvt L=20n nfin=4 $ same as the fb inverter
-Nifnp FN FBP VDD VDD pmos_rvt L=20n nfin=4 $ equal to its nmos
+* each input drives one inverter whatever SEL is, so dcell4 sees the same load in the injected cycle
+Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=8 $ input load near the old mux
+Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=8 $ equal to its nmos
+Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=8 $ same as the inp side
+Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=8 $ same as the inp side
+Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=8 $ same as the ref side
+Nfpp FPB FBP VDD VDD pmos_slvt L=20n nfin=8 $ same as the ref side
+Nfnn FNB FBN VSS VSS nmos_slvt L=20n nfin=8 $ same as the ref side
+Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=8 $ same as the ref side
 
-* select
-Nprp OUTP SEL RP VSS nmos_rvt L=20n nfin=6 $ outruns the keeper
-Npfp OUTP SELB FP VSS nmos_rvt L=20n nfin=6 $ same as the ref pass
-Nprn OUTN SEL RN VSS nmos_rvt L=20n nfin=6 $ outruns the keeper
-Npfn OUTN SELB FN VSS nmos_rvt L=20n nfin=6 $ same as the ref pass
+* select latch, sp is a nand of the selected input and sn
+* sp or sn rises on the later input edge and the other falls after it, so the pair switches in
+* the same order and with the same edges for REF and for the skewed, slow edges of dcell4
+Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=12 $ sets sp, two inverter gates
+Nspr2 SP SELB spr VDD pmos_slvt L=20n nfin=12 $ select next to the output
+Nspf1 spf FPB VDD VDD pmos_slvt L=20n nfin=12 $ same as the ref side
+Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=12 $ same as the ref side
+Nsph SP SN VDD VDD pmos_slvt L=20n nfin=3 $ holds sp while both inputs are low
+Nsnh SP SN sph VSS nmos_slvt L=20n nfin=12 $ clears sp once sn has risen
+Nsnr2 sph SEL snr VSS nmos_slvt L=20n nfin=12 $ select
+Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=12 $ three high, so wider
+Nsnf2 sph SELB snf VSS nmos_slvt L=20n nfin=12 $ same as the ref side
+Nsnf1 snf FPB VSS VSS nmos_slvt L=20n nfin=12 $ same as the ref side
 
-* level restore
-* the nmos pass gates stop near VDD - Vt, so each output is pulled to VDD once the other one has fallen
-Nkp OUTP OUTN VDD VDD pmos_rvt L=20n nfin=2 $ weak, little contention
-Nkn OUTN OUTP VDD VDD pmos_rvt L=20n nfin=2 $ weak, little contention
+* sn, the mirror of sp
+Nrpr1 rpr RNB VDD VDD pmos_slvt L=20n nfin=12 $ same as sp
+Nrpr2 SN SELB rpr VDD pmos_slvt L=20n nfin=12 $ same as sp
+Nrpf1 rpf FNB VDD VDD pmos_slvt L=20n nfin=12 $ same as sp
+Nrpf2 SN SEL rpf VDD pmos_slvt L=20n nfin=12 $ same as sp
+Nrph SN SP VDD VDD pmos_slvt L=20n nfin=3 $ same as sp
+Nrnh SN SP rnh VSS nmos_slvt L=20n nfin=12 $ same as sp
+Nrnr2 rnh SEL rnr VSS nmos_slvt L=20n nfin=12 $ same as sp
+Nrnr1 rnr RNB VSS VSS nmos_slvt L=20n nfin=12 $ same as sp
+Nrnf2 rnh SELB rnf VSS nmos_slvt L=20n nfin=12 $ same as sp
+Nrnf1 rnf FNB VSS VSS nmos_slvt L=20n nfin=12 $ same as sp
 
-cw_rp RP VSS {0.15f*wl}
-cw_fp FP VSS {0.15f*wl}
-cw_rn RN VSS {0.15f*wl}
-cw_fn FN VSS {0.15f*wl}
+* output inverters into dcell1
+Nopn OUTP SN VSS VSS nmos_slvt L=20n nfin=10 $ dcell1 pair and wire
+Nopp OUTP SN VDD VDD pmos_slvt L=20n nfin=10 $ dcell1 pair and wire
+Nonn OUTN SP VSS VSS nmos_slvt L=20n nfin=10 $ same as outp
+Nonp OUTN SP VDD VDD pmos_slvt L=20n nfin=10 $ same as outp
+
+cw_rpb RPB VSS {0.15f*wl}
+cw_rnb RNB VSS {0.15f*wl}
+cw_fpb FPB VSS {0.15f*wl}
+cw_fnb FNB VSS {0.15f*wl}
+cw_sp SP VSS {0.15f*wl}
+cw_sn SN VSS {0.15f*wl}
+cw_spr spr VSS {0.15f*wl}
+cw_spf spf VSS {0.15f*wl}
+cw_sph sph VSS {0.15f*wl}
+cw_snr snr VSS {0.15f*wl}
+cw_snf snf VSS {0.15f*wl}
+cw_rpr rpr VSS {0.15f*wl}
+cw_rpf rpf VSS {0.15f*wl}
+cw_rnh rnh VSS {0.15f*wl}
+cw_rnr rnr VSS {0.15f*wl}
+cw_rnf rnf VSS {0.15f*wl}
 
 .ends
