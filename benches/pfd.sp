@@ -1,11 +1,14 @@
 pfd: reset pulse, pulse widths, gain and output skew
 
-.param err1=0
-.param tr1={400p-err1}
+* phase error is the FB edge after the REF edge at the outputs of replicas F and R, so the source
+* shift sh1 moves it by sh1 from the error p0 that the run without a shift shows
+.param sh1=0
+.param tf=176.25p
+.param tr1={tf+37p-sh1}
 
 vdd VDD 0 {vdd}
 
-* reference edge, early by err1
+* reference edge
 vref REFS 0 pwl(0 0 {tr1} 0 {tr1+30p} {vdd} {tr1+1250p} {vdd} {tr1+1280p} 0)
 rref REFS REF_IN {200*rfac}
 cref REF_IN 0 {5f*cfac}
@@ -18,34 +21,55 @@ cw_ckref CKREF 0 {1f*wl}
 * other ckref loads (vcwin, bias, logic)
 cl_ckref CKREF 0 {4f*cfac}
 
-* ring feedback at 3.2 GHz from kit inverters in place of dcell4
-vfbs FBS 0 pulse(0 {vdd} 84p 30p 30p 126.25p 312.5p)
-vfbbs FBBS 0 pulse({vdd} 0 84p 30p 30p 126.25p 312.5p)
+* ring feedback at 3.2 GHz from a dcell4 at band 16 and mid window, FB source rising at tf + k*312.5p
+vfbs FBS 0 pulse({vdd} 0 20p 30p 30p 126.25p 312.5p)
+vfbbs FBBS 0 pulse(0 {vdd} 20p 30p 30p 126.25p 312.5p)
 rfb FBS FB_IN {200*rfac}
 cfb FB_IN 0 {5f*cfac}
 rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
-xfn1 0 VDD FB_IN FBX INVx1_ASAP7_75t_R
-xfn2 0 VDD FBX T4N INVx2_ASAP7_75t_R
-xfp1 0 VDD FBB_IN FBBX INVx1_ASAP7_75t_R
-xfp2 0 VDD FBBX T4P INVx2_ASAP7_75t_R
-cw_fbx FBX 0 {0.15f*wl}
-cw_fbbx FBBX 0 {0.15f*wl}
+xd3p 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
+xd3n 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+xd4 VDD 0 D3P D3N T4P T4N VCTRL B0 B0 B0 B0 B4 dcell
+vctrl VCTRL 0 {vdd/2}
+xb0 0 VDD VDD B0 INVx1_ASAP7_75t_R
+xb4 0 VDD 0 B4 INVx1_ASAP7_75t_R
+cw_d3p D3P 0 {1f*wl}
+cw_d3n D3N 0 {1f*wl}
 cw_t4p T4P 0 {1f*wl}
 cw_t4n T4N 0 {1f*wl}
+cw_b0 B0 0 {1f*wl}
+cw_b4 B4 0 {1f*wl}
+cw_vctrl VCTRL 0 {1f*wl}
+
+* the rest of the dcell4 load, output and divider clock buffers
+xq0 VDD 0 T4N T4P CK0 qbuf
+xq180 VDD 0 T4P T4N CK180 qbuf
+xqd VDD 0 T4P T4N DCKP qbuf
+xqdb VDD 0 T4N T4P DCKN qbuf
+cl_ck0 CK0 0 {20f*cfac}
+cl_ck180 CK180 0 {20f*cfac}
+cw_ck0 CK0 0 {1f*wl}
+cw_ck180 CK180 0 {1f*wl}
+cw_dckp DCKP 0 {1f*wl}
+cw_dckn DCKN 0 {1f*wl}
 
 * fben window from the logic, driven with its complement
-vfben FBENS 0 pulse({vdd} 0 0.34n 30p 30p 140p 2.5n)
+vfben FBENS 0 pulse({vdd} 0 {tf-40p} 30p 30p 220p 2.5n)
 xfben 0 VDD FBENS FBEN INVx1_ASAP7_75t_R
 cw_fben FBEN 0 {1f*wl}
 
-* replica muxes
-xr VDD 0 REFP REFN 0 VDD VDD 0 REFI REFIN injmux
-xf VDD 0 0 VDD T4N T4P 0 VDD FBI FBIN injmux
-cw_refi REFI 0 {1f*wl}
+* replica muxes and their receivers
+xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
+xf VDD 0 0 VDD T4N T4P 0 VDD FBIP FBIN injmux
+xrr VDD 0 REFIP REFIN REFI receiver
+xrf VDD 0 FBIP FBIN FBI receiver
+cw_refip REFIP 0 {1f*wl}
 cw_refin REFIN 0 {1f*wl}
-cw_fbi FBI 0 {1f*wl}
+cw_fbip FBIP 0 {1f*wl}
 cw_fbin FBIN 0 {1f*wl}
+cw_refi REFI 0 {1f*wl}
+cw_fbi FBI 0 {1f*wl}
 
 * device under test, sampler as the other load on its inputs
 xdut VDD 0 REFI FBI FBEN UP UPB DN DNB pfd
@@ -64,26 +88,29 @@ cw_logic0 LOGIC0 0 {1f*wl}
 cw_logic1 LOGIC1 0 {1f*wl}
 ibias IBIAS 0 10u
 vmid VMID 0 {vdd/2}
-xpump VDD 0 UP UPB DN DNB LOGIC0 LOGIC1 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC1 IBIAS VMID VCTRL cpump
-xfilt VCTRL 0 lfilt
+xpump VDD 0 UP UPB DN DNB LOGIC0 LOGIC1 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC0 LOGIC1 IBIAS VMID VCTRLP cpump
+xfilt VCTRLP 0 lfilt
 cw_ibias IBIAS 0 {1f*wl}
-cw_vctrl VCTRL 0 {1f*wl}
-.ic v(VCTRL)=0.35
+cw_vctrlp VCTRLP 0 {1f*wl}
 
-
-* a 1 Gohm shunt on every node lets the operating point converge without gmin stepping
-.option rshunt=1e9
+* start from these levels, REF low and FB high, without an operating point, which ngspice does not find
+* for this deck at -40 C; every node has settled long before the first edge that is measured
+.ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd}
++ v(t4p)=0 v(t4n)={vdd} v(refip)=0 v(refin)={vdd} v(fbip)={vdd} v(fbin)=0 v(refi)=0 v(fbi)={vdd}
++ v(ck0)={vdd} v(ck180)=0 v(dckp)=0 v(dckn)={vdd} v(fben)=0 v(b0)=0 v(b4)={vdd} v(vctrlp)=0.35
++ v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(logic0)=0 v(logic1)={vdd}
 
 .control
+* every vector is made here, before the first run, because a vector made after a run belongs to that
+* run's plot and is gone after the next one
 let tmax = 1p
-let vhi = 0.7
+let stop = 0.55n
 let failed = 0
+let vmid = 0.35
+let p0 = 0
+let t_r = -1
+let t_f = -1
 let errors = vector(5)
-let errors[0] = 0
-let errors[1] = 20
-let errors[2] = -20
-let errors[3] = 10
-let errors[4] = -10
 let phase = vector(5)
 let difference = vector(5)
 let up_width = vector(5)
@@ -91,15 +118,54 @@ let dn_width = vector(5)
 let overlap = 0
 let skew = 0
 let run_index = 0
+let shift = 0
+let up_rise = -1
+let up_fall = -1
+let upb_fall = -1
+let upb_rise = -1
+let dn_rise = -1
+let dn_fall = -1
+let dnb_fall = -1
+let dnb_rise = -1
+let edges = vector(10)
+let pair_skews = vector(4)
+let phase_mean = 0
+let difference_mean = 0
+let slope = 0
+let gain_error = 0
+let up_20 = 0
+let dn_20 = 0
+
+* phase error of the run without a shift, from the crossings of the replica outputs
+alterparam sh1 = 0
+reset
+tran 0.5p $&stop 0 $&tmax uic
+let vmid = mean(v(vdd)) / 2
+let t_r = -1
+let t_f = -1
+meas tran t_r when v(refip)=v(refin) rise=1 > /dev/null
+meas tran t_f when v(fbip)=v(fbin) rise=1 td=0.1n > /dev/null
+if t_r lt 0.1n or t_f lt 0.1n
+  echo "ERROR: pfd: replica edges not found without a shift"
+  quit 1
+end
+let p0 = (t_f - t_r) * 1e12
+
+let errors[0] = 0
+let errors[1] = 20
+let errors[2] = -20
+let errors[3] = 10
+let errors[4] = -10
+let run_index = 0
 while run_index lt 5
-  let shift = errors[run_index] * 1e-12
-  alterparam err1 = $&shift
+  let shift = (errors[run_index] - p0) * 1e-12
+  alterparam sh1 = $&shift
   reset
-  tran 0.5p 0.7n 0 $&tmax
+  tran 0.5p $&stop 0 $&tmax uic
 
   * each pulse edge must come after the window opens
-  let t_refi = -1
-  let t_fbi = -1
+  let t_r = -1
+  let t_f = -1
   let up_rise = -1
   let up_fall = -1
   let upb_fall = -1
@@ -108,19 +174,18 @@ while run_index lt 5
   let dn_fall = -1
   let dnb_fall = -1
   let dnb_rise = -1
-  meas tran t_refi when v(refi)=0.35 rise=1 > /dev/null
-  meas tran t_fbi when v(fbi)=0.35 rise=1 td=0.3n > /dev/null
-  meas tran up_rise when v(up)=0.35 rise=1 > /dev/null
-  meas tran up_fall when v(up)=0.35 fall=1 > /dev/null
-  meas tran upb_fall when v(upb)=0.35 fall=1 > /dev/null
-  meas tran upb_rise when v(upb)=0.35 rise=1 > /dev/null
-  meas tran dn_rise when v(dn)=0.35 rise=1 > /dev/null
-  meas tran dn_fall when v(dn)=0.35 fall=1 > /dev/null
-  meas tran dnb_fall when v(dnb)=0.35 fall=1 > /dev/null
-  meas tran dnb_rise when v(dnb)=0.35 rise=1 > /dev/null
-  let edges = vector(10)
-  let edges[0] = t_refi
-  let edges[1] = t_fbi
+  meas tran t_r when v(refip)=v(refin) rise=1 > /dev/null
+  meas tran t_f when v(fbip)=v(fbin) rise=1 td=0.1n > /dev/null
+  meas tran up_rise when v(up)=$&vmid rise=1 td=0.1n > /dev/null
+  meas tran up_fall when v(up)=$&vmid fall=1 td=0.1n > /dev/null
+  meas tran upb_fall when v(upb)=$&vmid fall=1 td=0.1n > /dev/null
+  meas tran upb_rise when v(upb)=$&vmid rise=1 td=0.1n > /dev/null
+  meas tran dn_rise when v(dn)=$&vmid rise=1 td=0.1n > /dev/null
+  meas tran dn_fall when v(dn)=$&vmid fall=1 td=0.1n > /dev/null
+  meas tran dnb_fall when v(dnb)=$&vmid fall=1 td=0.1n > /dev/null
+  meas tran dnb_rise when v(dnb)=$&vmid rise=1 td=0.1n > /dev/null
+  let edges[0] = t_r
+  let edges[1] = t_f
   let edges[2] = up_rise
   let edges[3] = up_fall
   let edges[4] = upb_fall
@@ -129,19 +194,18 @@ while run_index lt 5
   let edges[7] = dn_fall
   let edges[8] = dnb_fall
   let edges[9] = dnb_rise
-  if vecmin(edges) lt 0.3n or up_fall le up_rise or dn_fall le dn_rise or upb_rise le upb_fall or dnb_rise le dnb_fall
+  if vecmin(edges) lt 0.1n or up_fall le up_rise or dn_fall le dn_rise or upb_rise le upb_fall or dnb_rise le dnb_fall
     echo "ERROR: pfd: edge missing or out of place at $&errors[$&run_index] ps"
     let failed = 1
   end
 
-  let phase[run_index] = (t_fbi - t_refi) * 1e12
+  let phase[run_index] = (t_f - t_r) * 1e12
   let up_width[run_index] = (up_fall - up_rise) * 1e12
   let dn_width[run_index] = (dn_fall - dn_rise) * 1e12
   let difference[run_index] = up_width[run_index] - dn_width[run_index]
   if run_index eq 0
     let overlap = (min(up_fall, dn_fall) - max(up_rise, dn_rise)) * 1e12
   end
-  let pair_skews = vector(4)
   let pair_skews[0] = abs(upb_fall - up_rise)
   let pair_skews[1] = abs(upb_rise - up_fall)
   let pair_skews[2] = abs(dnb_fall - dn_rise)
@@ -170,6 +234,7 @@ if failed eq 0
   echo "up_skew_ps = $&skew"
 else
   echo "ERROR: pfd: measurement failed, no figures printed"
+  quit 1
 end
 .endc
 

@@ -9,13 +9,17 @@ cref REF_IN 0 {5f*cfac}
 
 xref VDD 0 REF_IN REFP REFN REFT CKREF refbuf
 
-* mux A parked on its reference input, and replica R
+* mux A parked on its reference input, and replica R, each into the input pair of dcell1
 xa VDD 0 REFP REFN 0 VDD VDD 0 AP AN injmux
-xr VDD 0 REFP REFN 0 VDD VDD 0 REFI REFIN injmux
+xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
+xla VDD 0 AP AN APX receiver
+xlr VDD 0 REFIP REFIN REFI receiver
 cw_ap AP 0 {1f*wl}
 cw_an AN 0 {1f*wl}
-cw_refi REFI 0 {1f*wl}
+cw_refip REFIP 0 {1f*wl}
 cw_refin REFIN 0 {1f*wl}
+cw_apx APX 0 {1f*wl}
+cw_refi REFI 0 {1f*wl}
 
 * other loads
 cdiv REFT 0 {0.5f*cfac}

@@ -19,10 +19,19 @@ Nsn3 sr REFI st VSS nmos_slvt L=20n nfin=16 $ request pair, sized for offset
 Nsn4 sf FBI st VSS nmos_slvt L=20n nfin=16 $ request pair, sized for offset
 Nsn5 st ARM VSS VSS nmos_slvt L=20n nfin=24 $ shared foot
 
-* keepers
-* while armed and before either edge, xr and xf have no other dc path
-Nsk1 XR VSS VDD VDD pmos_rvt L=40n nfin=1 $ weak against the pair
-Nsk2 XF VSS VDD VDD pmos_rvt L=40n nfin=1 $ weak against the pair
+* keepers and hold
+* xr and xf stay static while armed: undecided, each is kept high; decided, the low one is held
+* through its own inverter, since its request drops with the next edge of FBI
+Nsi1 XRB XR VDD VDD pmos_rvt L=20n nfin=1 $ keeper and hold gates
+Nsi2 XRB XR VSS VSS nmos_rvt L=20n nfin=1 $ keeper and hold gates
+Nsi3 XFB XF VDD VDD pmos_rvt L=20n nfin=1 $ same as xr
+Nsi4 XFB XF VSS VSS nmos_rvt L=20n nfin=1 $ same as xr
+Nsk1 XR XRB VDD VDD pmos_rvt L=40n nfin=1 $ weak against the pair
+Nsk2 XF XFB VDD VDD pmos_rvt L=40n nfin=1 $ weak against the pair
+Nsh1 XR XF sh1 VSS nmos_rvt L=20n nfin=1 $ holds xr low once refi has won
+Nsh2 sh1 XRB st VSS nmos_rvt L=20n nfin=1 $ off until xr has fallen
+Nsh3 XF XR sh2 VSS nmos_rvt L=20n nfin=1 $ same as xr
+Nsh4 sh2 XFB st VSS nmos_rvt L=20n nfin=1 $ same as xr
 
 * window inputs, one inverter each so refi and fbi carry equal loads
 Nbr1 RIB REFI VDD VDD pmos_rvt L=20n nfin=2 $ nand, nor and wire
@@ -35,10 +44,10 @@ Nfa1 FIRST RIB VDD VDD pmos_rvt L=20n nfin=2 $ nand
 Nfa2 FIRST FIB VDD VDD pmos_rvt L=20n nfin=2 $ nand
 Nfa3 FIRST RIB fa VSS nmos_rvt L=20n nfin=2 $ nand
 Nfa4 fa FIB VSS VSS nmos_rvt L=20n nfin=2 $ nand
-Nfd1 FIRSTB FIRST VDD VDD pmos_rvt L=60n nfin=1 $ window delay
-Nfd2 FIRSTB FIRST VSS VSS nmos_rvt L=60n nfin=1 $ window delay
-Nfd3 FIRSTD FIRSTB VDD VDD pmos_rvt L=60n nfin=1 $ window delay
-Nfd4 FIRSTD FIRSTB VSS VSS nmos_rvt L=60n nfin=1 $ window delay
+Nfd1 FIRSTB FIRST VDD VDD pmos_rvt L=80n nfin=1 $ window delay
+Nfd2 FIRSTB FIRST VSS VSS nmos_rvt L=80n nfin=1 $ window delay
+Nfd3 FIRSTD FIRSTB VDD VDD pmos_rvt L=80n nfin=1 $ window delay
+Nfd4 FIRSTD FIRSTB VSS VSS nmos_rvt L=80n nfin=1 $ window delay
 
 * second edge
 * the nor stack is split in two with the inputs in either order, so refi and fbi see equal loads
@@ -54,8 +63,16 @@ Nwp1 WO ARM VDD VDD pmos_rvt L=20n nfin=1 $ precharge
 Nwp2 WI ARM VDD VDD pmos_rvt L=20n nfin=1 $ precharge
 Nwp3 WO WI VDD VDD pmos_rvt L=20n nfin=1 $ holds the loser high
 Nwp4 WI WO VDD VDD pmos_rvt L=20n nfin=1 $ holds the loser high
-Nwk1 WO VSS VDD VDD pmos_rvt L=40n nfin=1 $ keeper, as in the sign arbiter
-Nwk2 WI VSS VDD VDD pmos_rvt L=40n nfin=1 $ keeper, as in the sign arbiter
+Nwi1 WOB WO VDD VDD pmos_rvt L=20n nfin=1 $ keeper and hold, as in the sign arbiter
+Nwi2 WOB WO VSS VSS nmos_rvt L=20n nfin=1 $ keeper and hold, as in the sign arbiter
+Nwi3 WIB WI VDD VDD pmos_rvt L=20n nfin=1 $ keeper and hold, as in the sign arbiter
+Nwi4 WIB WI VSS VSS nmos_rvt L=20n nfin=1 $ keeper and hold, as in the sign arbiter
+Nwk1 WO WOB VDD VDD pmos_rvt L=40n nfin=1 $ keeper, as in the sign arbiter
+Nwk2 WI WIB VDD VDD pmos_rvt L=40n nfin=1 $ keeper, as in the sign arbiter
+Nwh1 WO WI wh1 VSS nmos_rvt L=20n nfin=1 $ hold, as in the sign arbiter
+Nwh2 wh1 WOB wt VSS nmos_rvt L=20n nfin=1 $ hold, as in the sign arbiter
+Nwh3 WI WO wh2 VSS nmos_rvt L=20n nfin=1 $ hold, as in the sign arbiter
+Nwh4 wh2 WIB wt VSS nmos_rvt L=20n nfin=1 $ hold, as in the sign arbiter
 Nwn1 WO WI wo1 VSS nmos_rvt L=20n nfin=2 $ regeneration
 Nwn2 WI WO wi1 VSS nmos_rvt L=20n nfin=2 $ regeneration
 Nwn3 wo1 FIRSTD wt VSS nmos_rvt L=20n nfin=2 $ request
@@ -125,6 +142,10 @@ cw_xf XF VSS {0.15f*wl}
 cw_sr sr VSS {0.15f*wl}
 cw_sf sf VSS {0.15f*wl}
 cw_st st VSS {0.15f*wl}
+cw_xrb XRB VSS {0.15f*wl}
+cw_xfb XFB VSS {0.15f*wl}
+cw_sh1 sh1 VSS {0.15f*wl}
+cw_sh2 sh2 VSS {0.15f*wl}
 cw_rib RIB VSS {0.15f*wl}
 cw_fib FIB VSS {0.15f*wl}
 cw_first FIRST VSS {0.15f*wl}
@@ -139,6 +160,10 @@ cw_wi WI VSS {0.15f*wl}
 cw_wo1 wo1 VSS {0.15f*wl}
 cw_wi1 wi1 VSS {0.15f*wl}
 cw_wt wt VSS {0.15f*wl}
+cw_wob WOB VSS {0.15f*wl}
+cw_wib WIB VSS {0.15f*wl}
+cw_wh1 wh1 VSS {0.15f*wl}
+cw_wh2 wh2 VSS {0.15f*wl}
 cw_ckb CKB VSS {0.15f*wl}
 cw_em1 em1 VSS {0.15f*wl}
 cw_em EM VSS {0.15f*wl}

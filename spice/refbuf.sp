@@ -4,8 +4,8 @@
 * the always-on transmission gate stands in for an inverter delay on the REFN side
 Npi REFB REF_IN VDD VDD pmos_rvt L=20n nfin=8 $ drives three output stages
 Nni REFB REF_IN VSS VSS nmos_rvt L=20n nfin=8 $ drives three output stages
-Nnt REFD VDD REF_IN VSS nmos_rvt L=20n nfin=4 $ delay matched to refb
-Npt REFD VSS REF_IN VDD pmos_rvt L=20n nfin=2 $ 2n/1p ratio, skew flat over corners
+Nnt REFD VDD REF_IN VSS nmos_rvt L=20n nfin=3 $ delay matched to refb
+Npt REFD VSS REF_IN VDD pmos_rvt L=20n nfin=3 $ 3n/3p, skew flat over corners
 
 * mux reference drivers
 * fast edges, because the muxes' input inverters turn a slow edge and their mismatch into skew
