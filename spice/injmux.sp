@@ -2,14 +2,14 @@
 
 * input inverters
 * each input drives one inverter whatever SEL is, so dcell4 sees the same load in the injected cycle
-Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=8 $ input load near the old mux
-Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=8 $ equal to its nmos
-Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=8 $ same as the inp side
-Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=8 $ same as the inp side
-Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=8 $ same as the ref side
-Nfpp FPB FBP VDD VDD pmos_slvt L=20n nfin=8 $ same as the ref side
-Nfnn FNB FBN VSS VSS nmos_slvt L=20n nfin=8 $ same as the ref side
-Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=8 $ same as the ref side
+Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=12 $ input load near the old mux
+Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=4 $ equal to its nmos
+Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=12 $ same as the inp side
+Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=4 $ same as the inp side
+Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=12 $ same as the ref side
+Nfpp FPB FBP VDD VDD pmos_slvt L=20n nfin=4 $ same as the ref side
+Nfnn FNB FBN VSS VSS nmos_slvt L=20n nfin=12 $ same as the ref side
+Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=4 $ same as the ref side
 
 * select latch, sp is a nand of the selected input and sn
 * sp or sn rises on the later input edge and the other falls after it, so the pair switches in

@@ -15,9 +15,9 @@ Nsp3 XR XF VDD VDD pmos_slvt L=20n nfin=6 $ holds the loser high
 Nsp4 XF XR VDD VDD pmos_slvt L=20n nfin=6 $ holds the loser high
 Nsn1 XR XF sr VSS nmos_slvt L=20n nfin=12 $ regeneration, sized for offset
 Nsn2 XF XR sf VSS nmos_slvt L=20n nfin=12 $ regeneration, sized for offset
-Nsn3 sr REFI st VSS nmos_slvt L=20n nfin=16 $ request pair, sized for offset
-Nsn4 sf FBI st VSS nmos_slvt L=20n nfin=16 $ request pair, sized for offset
-Nsn5 st ARM VSS VSS nmos_slvt L=20n nfin=24 $ shared foot
+Nsn3 sr REFI st VSS nmos_slvt L=20n nfin=24 $ request pair, sized for offset
+Nsn4 sf FBI st VSS nmos_slvt L=20n nfin=24 $ request pair, sized for offset
+Nsn5 st ARM VSS VSS nmos_slvt L=20n nfin=32 $ shared foot
 
 * keepers and hold
 * xr and xf stay static while armed: undecided, each is kept high; decided, the low one is held

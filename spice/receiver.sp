@@ -8,10 +8,10 @@ Nxn XN XP VDD VDD pmos_slvt L=20n nfin=4 $ equal to the dcell latch
 Nxp XP XN VDD VDD pmos_slvt L=20n nfin=4 $ equal to the dcell latch
 
 * output and its mirror
-Non OUT XN VSS VSS nmos_slvt L=20n nfin=10 $ pfd and sampler inputs
-Nop OUT XN VDD VDD pmos_slvt L=20n nfin=10 $ pfd and sampler inputs
-Ndn DUMMY XP VSS VSS nmos_slvt L=20n nfin=10 $ loads XP like XN
-Ndp DUMMY XP VDD VDD pmos_slvt L=20n nfin=10 $ loads XP like XN
+Non OUT XN VSS VSS nmos_slvt L=20n nfin=12 $ pfd and sampler inputs
+Nop OUT XN VDD VDD pmos_slvt L=20n nfin=16 $ pfd and sampler inputs
+Ndn DUMMY XP VSS VSS nmos_slvt L=20n nfin=12 $ loads XP like XN
+Ndp DUMMY XP VDD VDD pmos_slvt L=20n nfin=16 $ loads XP like XN
 
 cw_xn XN VSS {0.15f*wl}
 cw_xp XP VSS {0.15f*wl}
