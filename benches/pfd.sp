@@ -21,7 +21,7 @@ cw_ckref CKREF 0 {1f*wl}
 * other ckref loads (vcwin, bias, logic)
 cl_ckref CKREF 0 {4f*cfac}
 
-* ring feedback at 3.2 GHz from a dcell4 at band 16 and mid window, FB source rising at tf + k*312.5p
+* ring feedback at 3.2 GHz from a dcell4 at band 16 and mid window and its tap buffer, FB source rising at tf + k*312.5p
 vfbs FBS 0 pulse({vdd} 0 20p 30p 30p 126.25p 312.5p)
 vfbbs FBBS 0 pulse(0 {vdd} 20p 30p 30p 126.25p 312.5p)
 rfb FBS FB_IN {200*rfac}
@@ -30,12 +30,15 @@ rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
 xd3p 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
 xd3n 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
-xd4 VDD 0 D3P D3N T4P T4N VCTRL B0 B0 B0 B0 B4 dcell
+xd4 VDD 0 D3P D3N D4P D4N VCTRL B0 B0 B0 B0 B4 dcell
+xt4 VDD 0 D4P D4N T4P T4N tapbuf
 vctrl VCTRL 0 {vdd/2}
 xb0 0 VDD VDD B0 INVx1_ASAP7_75t_R
 xb4 0 VDD 0 B4 INVx1_ASAP7_75t_R
 cw_d3p D3P 0 {1f*wl}
 cw_d3n D3N 0 {1f*wl}
+cw_d4p D4P 0 {1f*wl}
+cw_d4n D4N 0 {1f*wl}
 cw_t4p T4P 0 {1f*wl}
 cw_t4n T4N 0 {1f*wl}
 cw_b0 B0 0 {1f*wl}
@@ -95,7 +98,7 @@ cw_vctrlp VCTRLP 0 {1f*wl}
 
 * start from these levels, REF low and FB high, without an operating point, which ngspice does not find
 * for this deck at -40 C; every node has settled long before the first edge that is measured
-.ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd}
+.ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd} v(d4p)=0 v(d4n)={vdd}
 + v(t4p)=0 v(t4n)={vdd} v(refip)=0 v(refin)={vdd} v(fbip)={vdd} v(fbin)=0 v(refi)=0 v(fbi)={vdd}
 + v(ck0)={vdd} v(ck180)=0 v(dckp)=0 v(dckn)={vdd} v(fben)=0 v(b0)=0 v(b4)={vdd} v(vctrlp)=0.35
 + v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(logic0)=0 v(logic1)={vdd}

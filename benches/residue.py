@@ -49,7 +49,7 @@ PROBES = ["v(refp)", "v(refn)", "v(t4p)", "v(t4n)", "v(ap)", "v(an)", "v(refip)"
 
 
 # REF low, FB high with A parked on it, so t4n, ap, d1p and d2p are high
-START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "b0": 0, "b4": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
+START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "b0": 0, "b4": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "d4p": 0, "d4n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
          "d1n": 0, "d2p": 1, "d2n": 0, "refip": 0, "refin": 1, "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1,
          "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
 
@@ -121,9 +121,12 @@ def deck(env, netlist, lead, times):
         "cfbb fbb_in 0 {5f*cfac}",
         "xd3p 0 vdd fb_in d3p INVx1_ASAP7_75t_R",
         "xd3n 0 vdd fbb_in d3n INVx1_ASAP7_75t_R",
-        "xd4 vdd 0 d3p d3n t4p t4n vctrl b0 b0 b0 b0 b4 dcell",
+        "xd4 vdd 0 d3p d3n d4p d4n vctrl b0 b0 b0 b0 b4 dcell",
+        "xt4 vdd 0 d4p d4n t4p t4n tapbuf",
         "cw_d3p d3p 0 {1f*wl}",
         "cw_d3n d3n 0 {1f*wl}",
+        "cw_d4p d4p 0 {1f*wl}",
+        "cw_d4n d4n 0 {1f*wl}",
         "cw_t4p t4p 0 {1f*wl}",
         "cw_t4n t4n 0 {1f*wl}",
         "",
@@ -306,7 +309,7 @@ def search(env, folder, netlist, first):
             high = result if high is None or result["lead"] < high["lead"] else high
         else:
             low = result if low is None or result["lead"] > low["lead"] else low
-        if low is not None and high is not None and high["lead"] - low["lead"] <= BRACKET:
+        if low is not None and high is not None and abs(high["phase"] - low["phase"]) <= BRACKET:
             return low, high, count
         if abs(result["lead"] - first["phase"]) > SEARCH:
             break
