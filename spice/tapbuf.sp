@@ -8,10 +8,10 @@ Nin1 XP INN VSS VSS nmos_slvt L=20n nfin=12 $ same as the inp side
 Npn1 XP INN VDD VDD pmos_slvt L=20n nfin=4 $ same as the inp side
 
 * output inverters
-Nip2 OUTP XN VSS VSS nmos_slvt L=20n nfin=10 $ two muxes, four buffers and wire
-Npp2 OUTP XN VDD VDD pmos_slvt L=20n nfin=10 $ two muxes, four buffers and wire
-Nin2 OUTN XP VSS VSS nmos_slvt L=20n nfin=10 $ same as outp
-Npn2 OUTN XP VDD VDD pmos_slvt L=20n nfin=10 $ same as outp
+Nip2 OUTP XN VSS VSS nmos_slvt L=20n nfin=12 $ two muxes, four buffers and wire
+Npp2 OUTP XN VDD VDD pmos_slvt L=20n nfin=16 $ two muxes, four buffers and wire
+Nin2 OUTN XP VSS VSS nmos_slvt L=20n nfin=12 $ same as outp
+Npn2 OUTN XP VDD VDD pmos_slvt L=20n nfin=16 $ same as outp
 
 cw_xn XN VSS {0.15f*wl}
 cw_xp XP VSS {0.15f*wl}
