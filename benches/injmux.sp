@@ -1,7 +1,9 @@
-injmux replica skew: mux A against replicas R and F, with mux A's delay and power
+injmux replica skew: mux A against replicas R and F, with the delay and power of mux A
 
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
+vddt VDDT 0 {vdd}
+vddr VDDR 0 {vdd}
 
 * reference, 400 MHz with REF_IN edges, rising 37 ps after the FB source so that both reach A together
 vref REFS 0 pulse(0 {vdd} 0.8175n 30p 30p 1.22n 2.5n)
@@ -14,7 +16,8 @@ cw_reft REFT 0 {1f*wl}
 cw_ckref CKREF 0 {1f*wl}
 cl_ckref CKREF 0 {4f*cfac}
 
-* ring feedback at 3.2 GHz from a dcell4 at band 16 and mid window and its tap buffer, t4n rising near 0.78n + k*312.5p
+* ring feedback at 3.2 GHz from a dcell4 at band 16 and mid window and its tap buffer on its own supply,
+* t4n rising near 0.78n + k*312.5p
 vfbs FBS 0 pulse(0 {vdd} 0.1555n 30p 30p 126.25p 312.5p)
 vfbbs FBBS 0 pulse({vdd} 0 0.1555n 30p 30p 126.25p 312.5p)
 rfb FBS FB_IN {200*rfac}
@@ -24,7 +27,7 @@ cfbb FBB_IN 0 {5f*cfac}
 xd3p 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
 xd3n 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
 xd4 VDD 0 D3P D3N D4P D4N VCTRL B0 B0 B0 B0 B4 dcell
-xt4 VDD 0 D4P D4N T4P T4N tapbuf
+xt4 VDDT 0 D4P D4N T4P T4N tapbuf
 vctrl VCTRL 0 {vdd/2}
 xb0 0 VDD VDD B0 INVx1_ASAP7_75t_R
 xb4 0 VDD 0 B4 INVx1_ASAP7_75t_R
@@ -72,15 +75,15 @@ cw_refin REFIN 0 {1f*wl}
 cw_fbip FBIP 0 {1f*wl}
 cw_fbin FBIN 0 {1f*wl}
 
-* dcell1 and dcell2 behind A, receivers behind R and F
+* dcell1 and dcell2 behind A, receivers behind R and F on their own supply
 xd1 VDD 0 AP AN D1P D1N VCTRL B0 B0 B0 B0 B4 dcell
 xd2 VDD 0 D1P D1N D2P D2N VCTRL B0 B0 B0 B0 B4 dcell
 cw_d1p D1P 0 {1f*wl}
 cw_d1n D1N 0 {1f*wl}
 cw_d2p D2P 0 {1f*wl}
 cw_d2n D2N 0 {1f*wl}
-xrr VDD 0 REFIP REFIN REFI receiver
-xrf VDD 0 FBIP FBIN FBI receiver
+xrr VDDR 0 REFIP REFIN REFI receiver
+xrf VDDR 0 FBIP FBIN FBI receiver
 cw_refi REFI 0 {1f*wl}
 cw_fbi FBI 0 {1f*wl}
 
@@ -118,10 +121,11 @@ let tb = time[0,$&nprev]
 let te = time[1,$&nlast]
 let diff_ref = v(refp) - v(refn)
 let diff_fb = v(t4n) - v(t4p)
+let diff_tap = v(d4n) - v(d4p)
 let diff_a = v(ap) - v(an)
 let diff_r = v(refip) - v(refin)
 let diff_f = v(fbip) - v(fbin)
-foreach pair ref fb a r f
+foreach pair ref fb tap a r f
   let diff = diff_$pair
   let vb = diff[0,$&nprev]
   let ve = diff[1,$&nlast]
@@ -139,6 +143,7 @@ let t_f = vecmin(rise_f + (tb lt 0.72n))
 
 * ring edges at A with SEL low, one cycle before and after
 let t_fb_before = vecmin(rise_fb + (tb lt 0.4n))
+let t_tap_before = vecmin(rise_tap + (tb lt 0.35n))
 let t_a_before = vecmin(rise_a + (tb lt 0.4n))
 let t_fb_after = vecmin(rise_fb + (tb lt 1.05n))
 let t_a_after = vecmin(rise_a + (tb lt 1.05n))
@@ -150,7 +155,7 @@ let lag[1] = t_r - t_ref
 let lag[2] = t_f - t_fb_win
 let lag[3] = t_a_before - t_fb_before
 let lag[4] = t_a_after - t_fb_after
-let failed = (t_ref gt 0.95n) + (t_fb_win gt 0.95n) + (t_fb_before gt 0.7n) + (t_fb_after gt 1.3n)
+let failed = (t_tap_before gt t_fb_before) + (t_ref gt 0.95n) + (t_fb_win gt 0.95n) + (t_fb_before gt 0.7n) + (t_fb_after gt 1.3n)
 let failed = failed + (vecmin(lag) lt 0) + (vecmax(lag) gt 80p)
 if failed gt 0
   echo "error: injmux bench, an edge is missing or out of place"
@@ -158,9 +163,13 @@ if failed gt 0
   quit 1
 end
 
-* mux A's supply over one reference period, seven ring edges and one injection
+* supplies over one reference period, seven ring edges and one injection
 meas tran charge_a integ i(vdda) from=0.75n to=3.25n > /dev/null
+meas tran charge_t integ i(vddt) from=0.75n to=3.25n > /dev/null
+meas tran charge_r integ i(vddr) from=0.75n to=3.25n > /dev/null
 let power = -charge_a * 2 * vhalf / 2.5n * 1e6
+let tapbuf_power = -charge_t * 2 * vhalf / 2.5n * 1e6
+let receiver_power = -charge_r * 2 * vhalf / 2.5n * 1e6
 
 let skew_ref = (lag[0] - lag[1]) * 1e12
 let skew_fb = (lag[3] - lag[2]) * 1e12
@@ -173,6 +182,7 @@ if abs(skew_fb) gt replica_skew
 end
 let delay = lag[0] * 1e12
 let delay_fb = lag[3] * 1e12
+let delay_tap = (t_a_before - t_tap_before) * 1e12
 let injection_offset = skew_ref - skew_fb
 
 echo "skew_ref_ps = $&skew_ref"
@@ -180,7 +190,10 @@ echo "skew_fb_ps = $&skew_fb"
 echo "replica_skew_ps = $&replica_skew"
 echo "delay_ps = $&delay"
 echo "delay_fb_ps = $&delay_fb"
+echo "delay_tap_ps = $&delay_tap"
 echo "power_uw = $&power"
+echo "tapbuf_power_uw = $&tapbuf_power"
+echo "receiver_power_uw = $&receiver_power"
 echo "injection_offset_ps = $&injection_offset"
 .endc
 

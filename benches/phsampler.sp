@@ -7,6 +7,8 @@ phsampler: early offset, outwin window and re-arming
 .param tr1={tf+37p-sh1} tr2={tf+2537p-sh2} tr3={tf+5037p-sh3} tr4={tf+7537p}
 
 vdd VDD 0 {vdd}
+vdds VDDS 0 {vdd}
+vddp VDDP 0 {vdd}
 
 * reference, three cycles with their own shifts, then one edge to end the last
 vref REFS 0 pwl(0 0 {tr1} 0 {tr1+30p} {vdd} {tr1+1250p} {vdd} {tr1+1280p} 0
@@ -78,8 +80,8 @@ cw_fbin FBIN 0 {1f*wl}
 cw_refi REFI 0 {1f*wl}
 cw_fbi FBI 0 {1f*wl}
 
-* pfd on the same inputs, pump switch gates as loads
-xpfd VDD 0 REFI FBI FBEN UP UPB DN DNB pfd
+* pfd on the same inputs, pump switch gates as loads, sampler and pfd on their own supplies
+xpfd VDDP 0 REFI FBI FBEN UP UPB DN DNB pfd
 cw_up UP 0 {1f*wl}
 cw_upb UPB 0 {1f*wl}
 cw_dn DN 0 {1f*wl}
@@ -90,7 +92,7 @@ cl_dn DN 0 {2f*cfac}
 cl_dnb DNB 0 {2f*cfac}
 
 * sampler and its logic inputs
-xdut VDD 0 REFI FBI FBEN CKREF EARLY OUTWIN phsampler
+xdut VDDS 0 REFI FBI FBEN CKREF EARLY OUTWIN phsampler
 cw_early EARLY 0 {1f*wl}
 cw_outwin OUTWIN 0 {1f*wl}
 xle 0 VDD EARLY EARLYL INVx1_ASAP7_75t_R
@@ -149,6 +151,10 @@ let early_right = 0
 let outwin_right = 0
 let early_offset = 0
 let window = 0
+let charge_s = 0
+let charge_p = 0
+let power = 0
+let pfd_power = 0
 
 * phase error of the run without a shift, from the crossings of the replica outputs
 alterparam sh1 = 0
@@ -247,6 +253,11 @@ alterparam sh2 = $&shift2
 alterparam sh3 = $&shift3
 reset
 tran 0.5p 7.8n 0 $&tmax uic
+* supplies over the middle reference cycle, the comparison inside the window
+meas tran charge_s integ i(vdds) from=2.5n to=5n > /dev/null
+meas tran charge_p integ i(vddp) from=2.5n to=5n > /dev/null
+let power = -charge_s * vhi / 2.5n * 1e6
+let pfd_power = -charge_p * vhi / 2.5n * 1e6
 let outwin_valid = 1
 let expect_early[0] = 0
 let expect_early[1] = -1
@@ -291,6 +302,8 @@ if failed eq 0
   echo "outwin_late_ps = $&outwin_late"
   echo "window_ps = $&window"
   echo "outwin_valid = $&outwin_valid"
+  echo "power_uw = $&power"
+  echo "pfd_power_uw = $&pfd_power"
 else
   echo "ERROR: phsampler: measurement failed, no figures printed"
   quit 1

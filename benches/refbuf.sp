@@ -1,13 +1,14 @@
 refbuf bench
 
 vdd VDD 0 {vdd}
+vddb VDDB 0 {vdd}
 
 * reference input
 vref SRC 0 pulse(0 {vdd} 500p 30p 30p 1220p 2500p)
 rref SRC REF_IN {200*rfac}
 cref REF_IN 0 {5f*cfac}
 
-xref VDD 0 REF_IN REFP REFN REFT CKREF refbuf
+xref VDDB 0 REF_IN REFP REFN REFT CKREF refbuf
 
 * mux A parked on its reference input, and replica R, each into the input pair of dcell1
 xa VDD 0 REFP REFN 0 VDD VDD 0 AP AN injmux
@@ -47,6 +48,9 @@ meas tran tn when v(refn)=half fall=2 > /dev/null
 meas tran trt when v(reft)=half rise=2 > /dev/null
 meas tran tck when v(ckref)=half rise=2 > /dev/null
 
+meas tran charge integ i(vddb) from=2.5n to=5n > /dev/null
+let power = -charge * 2 * half / 2.5n * 1e6
+
 let bad = (tin lt 0) + (tp lt tin) + (tn lt tin) + (trt lt tin) + (tck lt tin)
 if bad > 0
   echo "error: refbuf measure failed or out of order"
@@ -59,6 +63,7 @@ else
   echo "delay_ps = $&delay"
   echo "reft_delay_ps = $&reft_delay"
   echo "ckref_delay_ps = $&ckref_delay"
+  echo "power_uw = $&power"
 end
 .endc
 
