@@ -29,6 +29,9 @@ BRACKET = 0.1e-12
 SEARCH = 30e-12
 RUNS = 10
 
+BAND = 16
+INJECTION_COPIES = ("refbuf_m", "injmux_a", "injmux_r", "injmux_f")
+
 PERIOD = 312.5e-12
 EDGE = 30e-12
 FIRST_FALL = 20e-12
@@ -49,7 +52,7 @@ PROBES = ["v(refp)", "v(refn)", "v(t4p)", "v(t4n)", "v(ap)", "v(an)", "v(refip)"
 
 
 # REF low, FB high with A parked on it, so t4n, ap, d1p and d2p are high
-START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "b0": 0, "b4": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "d4p": 0, "d4n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
+START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "blo": 0, "bhi": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "d4p": 0, "d4n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
          "d1n": 0, "d2p": 1, "d2n": 0, "refip": 0, "refin": 1, "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1,
          "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
 
@@ -92,6 +95,7 @@ def clock_points(rises, vdd, inverted, stop):
 
 def deck(env, netlist, lead, times):
     vdd = env["vdd"]
+    bits = " ".join("bhi" if (env["band"] >> bit) & 1 else "blo" for bit in range(5))
     ref = times["ref"] - lead
     stop = times["stop"]
     sel = times["sel"]
@@ -121,7 +125,7 @@ def deck(env, netlist, lead, times):
         "cfbb fbb_in 0 {5f*cfac}",
         "xd3p 0 vdd fb_in d3p INVx1_ASAP7_75t_R",
         "xd3n 0 vdd fbb_in d3n INVx1_ASAP7_75t_R",
-        "xd4 vdd 0 d3p d3n d4p d4n vctrl b0 b0 b0 b0 b4 dcell",
+        f"xd4 vdd 0 d3p d3n d4p d4n vctrl {bits} dcell",
         "xt4 vdd 0 d4p d4n t4p t4n tapbuf",
         "cw_d3p d3p 0 {1f*wl}",
         "cw_d3n d3n 0 {1f*wl}",
@@ -130,12 +134,12 @@ def deck(env, netlist, lead, times):
         "cw_t4p t4p 0 {1f*wl}",
         "cw_t4n t4n 0 {1f*wl}",
         "",
-        "* mid window and band 16, the bits through kit inverters",
-        "vctrl vctrl 0 {vdd/2}",
-        "xb0 0 vdd vdd b0 INVx1_ASAP7_75t_R",
-        "xb4 0 vdd 0 b4 INVx1_ASAP7_75t_R",
-        "cw_b0 b0 0 {1f*wl}",
-        "cw_b4 b4 0 {1f*wl}",
+        f"* band {env['band']}, the bits through kit inverters",
+        f"vctrl vctrl 0 {env['vctrl']:.4f}",
+        "xblo 0 vdd vdd blo INVx1_ASAP7_75t_R",
+        "xbhi 0 vdd 0 bhi INVx1_ASAP7_75t_R",
+        "cw_blo blo 0 {1f*wl}",
+        "cw_bhi bhi 0 {1f*wl}",
         "cw_vctrl vctrl 0 {1f*wl}",
         "",
         "* output and divider clock buffers on dcell4",
@@ -172,8 +176,8 @@ def deck(env, netlist, lead, times):
         "cw_fbin fbin 0 {1f*wl}",
         "",
         "* dcell1 as the load of A, with dcell2 behind it",
-        "xd1 vdd 0 ap an d1p d1n vctrl b0 b0 b0 b0 b4 dcell",
-        "xd2 vdd 0 d1p d1n d2p d2n vctrl b0 b0 b0 b0 b4 dcell",
+        f"xd1 vdd 0 ap an d1p d1n vctrl {bits} dcell",
+        f"xd2 vdd 0 d1p d1n d2p d2n vctrl {bits} dcell",
         "cw_d1p d1p 0 {1f*wl}",
         "cw_d1n d1n 0 {1f*wl}",
         "cw_d2p d2p 0 {1f*wl}",
@@ -298,7 +302,7 @@ def search(env, folder, netlist, first):
     Secant steps on imbalance() find the flip once two runs lie in its linear range; the decisions
     alone keep the bracket, so a poor step costs a run and never a wrong answer.
     """
-    settle = first["arrival"] + max(ARBITER_TIME, 0.5 * first["arrival"])
+    settle = short_settle(first)
     runs = []
     low = high = None
     lead = first["phase"]
@@ -316,6 +320,11 @@ def search(env, folder, netlist, first):
         lead = next_lead(runs, low, high)
     fail(f"{folder}: EARLY did not flip within {SEARCH * 1e12:.0f} ps and {RUNS} runs of the replica "
          "outputs crossing together")
+
+
+def short_settle(first):
+    """Run length after the window for runs without the ring edge, from the arrival at the arbiter."""
+    return first["arrival"] + max(ARBITER_TIME, 0.5 * first["arrival"])
 
 
 def secant(runs):
@@ -374,15 +383,22 @@ def run_seed(env, seed):
             "runs": count + 1, "seconds": time.monotonic() - start}
 
 
-def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_STEP):
+def corner_env(header, cells, folder, vdd, max_step=MAX_STEP, band=BAND, vctrl=None):
+    vdd = float(vdd)
+    return {"header": str(pathlib.Path(header).resolve()), "cells": cells,
+            "dir": pathlib.Path(folder).resolve(), "vdd": vdd, "max_step": float(max_step),
+            "band": int(band), "vctrl": vdd / 2 if vctrl is None else float(vctrl)}
+
+
+def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_STEP, band=BAND, vctrl=None):
     """Residue of each seed at one corner, and the bench's figures.
 
     header and folder are paths, cells is the text of a netlist that holds every cell of COPIES,
-    dcell, qbuf and the kit inverter. Returns the per-seed results in the order of seeds and a dict
-    of figures in ps and s.
+    dcell, tapbuf, qbuf and the kit inverter. The delay cells run at band and vctrl (mid window by
+    default), so a loop bench can pass its own lock point. Returns the per-seed results in the
+    order of seeds and a dict of figures in ps and s.
     """
-    env = {"header": str(pathlib.Path(header).resolve()), "cells": cells,
-           "dir": pathlib.Path(folder).resolve(), "vdd": float(vdd), "max_step": float(max_step)}
+    env = corner_env(header, cells, folder, vdd, max_step, band, vctrl)
     seeds = list(seeds)
     if not seeds:
         fail("no seeds to run")
@@ -417,6 +433,61 @@ def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_S
     return results, figures
 
 
+def budget(header, cells, folder, vdd, workers=WORKERS, max_step=MAX_STEP, band=BAND, vctrl=None):
+    """Residue in ps from a one-sigma threshold shift on each device of COPIES, one at a time.
+
+    A device of the reference buffer or of a mux moves the injection offset of a ring run at the
+    lead of the nominal flip. Any other device moves the flip, read from the arbiter's imbalance
+    against its slope there. Returns rows of (copy, device, nfin, L, sigma in V, ps).
+    """
+    env = corner_env(header, cells, folder, vdd, max_step, band, vctrl)
+    env["dir"].mkdir(parents=True, exist_ok=True)
+
+    def netlist(name, shifts):
+        text, draws = mismatch.shifted_netlist(cells, COPIES, shifts)
+        path = env["dir"] / f"{name}.sp"
+        path.write_text(text)
+        return path, draws
+
+    def ring_injection(result):
+        lags = result["lags"]
+        return (lags["A from REF"] - lags["R"]) - (lags["A from FB"] - lags["F"])
+
+    # nominal flip, the imbalance's slope there, and the ring run at the flip
+    nominal, draws = netlist("nominal", {})
+    first = evaluate(env, env["dir"] / "nominal_0", nominal, 0.0, with_ring_edge=True, settle=RING_STOP_DELAY)
+    low, high, _ = search(env, env["dir"] / "nominal", nominal, first)
+    flip = (low["lead"] + high["lead"]) / 2
+    settle = short_settle(first)
+    before = evaluate(env, env["dir"] / "slope_low", nominal, flip - 0.1e-12, settle=settle)
+    after = evaluate(env, env["dir"] / "slope_high", nominal, flip + 0.1e-12, settle=settle)
+    if before["imbalance"] is None or after["imbalance"] is None or after["imbalance"] == before["imbalance"]:
+        fail("no imbalance slope at the nominal flip")
+    slope = (after["imbalance"] - before["imbalance"]) / 0.2e-12
+    centre = (after["imbalance"] + before["imbalance"]) / 2
+    ring = ring_injection(evaluate(env, env["dir"] / "nominal_ring", nominal, flip, with_ring_edge=True,
+                                   settle=RING_STOP_DELAY))
+
+    def contribution(job):
+        copy, device = job
+        path, _ = netlist(f"{copy}_{device}", {copy: {device: 1.0}})
+        folder = env["dir"] / f"{copy}_{device}"
+        if copy in INJECTION_COPIES:
+            result = evaluate(env, folder, path, flip, with_ring_edge=True, settle=RING_STOP_DELAY)
+            return ring_injection(result) - ring
+        result = evaluate(env, folder, path, flip, settle=settle)
+        if result["imbalance"] is None:
+            fail(f"{folder}: no imbalance at the nominal flip")
+        return -(result["imbalance"] - centre) / slope
+
+    jobs = [(copy, draw[0]) for _, copy in COPIES for draw in draws[copy]]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        values = list(pool.map(contribution, jobs))
+    geometry = {(copy, draw[0]): draw[1:4] for copy in draws for draw in draws[copy]}
+    return [(copy, device) + tuple(geometry[(copy, device)]) + (value,)
+            for (copy, device), value in zip(jobs, values)]
+
+
 def write_table(path, results):
     columns = ["injection", "arbiter", "residue", "residue_d1", "bracket"]
     table = ["seed " + " ".join(f"{name}_ps" for name in columns) + " runs seconds"]
@@ -435,6 +506,20 @@ def main():
     seeds = [int(s) for s in os.environ.get("RESIDUE_SEEDS", "").split()] or list(SEEDS)
     max_step = float(os.environ.get("RESIDUE_MAX_STEP", MAX_STEP))
     cells = pathlib.Path(values["netlist"]).read_text()
+
+    # the budget is a design aid run by hand on a corner's run folder, and no bench figure
+    if "--budget" in sys.argv[1:]:
+        rows = budget(values["header"], cells, pathlib.Path(values["dir"]) / "budget", values["vdd"],
+                      WORKERS, max_step)
+        totals = {}
+        print("copy device nfin L_nm sigma_mv residue_ps")
+        for copy, device, nfin, length, sigma, value in rows:
+            print(f"{copy} {device} {nfin} {length * 1e9:.0f} {sigma * 1e3:.1f} {value * 1e12:+.3f}")
+            totals[copy] = totals.get(copy, 0.0) + value ** 2
+        for copy, total in totals.items():
+            print(f"{copy} {np.sqrt(total) * 1e12:.3f}")
+        print(f"sigma {np.sqrt(sum(totals.values())) * 1e12:.3f}")
+        return 0
 
     results, figures = run(values["header"], cells, values["dir"], values["vdd"], seeds, WORKERS, max_step)
     write_table(pathlib.Path(values["dir"]) / "residue_seeds.txt", results)

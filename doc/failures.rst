@@ -36,6 +36,50 @@ Shared select devices
    Sharing the select devices between the two paths gave glitches from charge sharing and 4.2 ps
    of skew. The paths were kept separate.
 
+Rising output stopped short of VDD
+   The NMOS pass gates of the first mux left a rising output near VDD - Vt until the other output
+   had fallen, and on the FB path that other output followed dcell4's slow rising edge. Mux A was
+   3.2 ps off without mismatch. The mux is now static CMOS: an inverter on each input, a select
+   latch and an inverter on each output.
+
+Output pair followed the skew of dcell4
+   A first static mux drove each output from its own input through a tristate inverter. dcell4's
+   falling output leads its rising one by about 28 ps, so AP and AN crossed while both sat near
+   VSS, and dcell1 answered the injected edge 5.2 ps later than the ring edge against 0.1 ps at the
+   crossing. In the select latch each output is a NAND of the selected input and the other output,
+   so an output falls only after the other has risen. The pair switches on the later input edge,
+   in the same order and with the same edges for REF and for the ring.
+
+Replicas on the slow edge of dcell4
+   Mux A and replica F each sensed the rising output of dcell4, about 13 mV/ps at tt, with their own
+   input inverter. One sigma of one input nmos moved the residue by 0.7 ps, and A and F together
+   gave 1.1 ps of its 1.2 ps sigma. Each tap of the line now has a buffer (tapbuf), so A and F take
+   the same sensed edge, and their input inverters see a sharp one. The two muxes then gave 0.27 ps
+   each.
+
+Budget of the residue
+   The residue sigma was budgeted device by device before the last sizing, from a one-sigma shift
+   of each threshold (``benches/residue.py --budget``). At tt, band 16 and mid window it gives
+   0.39 ps in all, against 0.44 ps over the 20 seeds:
+
+   ==========================  =======
+   Part                        ps
+   ==========================  =======
+   mux A                       0.185
+   replica R                   0.185
+   replica F                   0.197
+   receiver on R               0.138
+   receiver on F               0.130
+   sign arbiter and sampler    0.085
+   reference buffer            0.027
+   pfd                         0.026
+   ==========================  =======
+
+   No device gives more than 0.13 ps. The largest are the hold nmos of the select latch in R and F,
+   the receivers' input pair, which must equal dcell1's, and the input inverters. A's hold and
+   output devices act on both of its paths and drop out, while R's and F's do not. Scaling the
+   mux stages up together beyond 16 fins gained nothing, because their own drains load them.
+
 Charge pump and bias
 --------------------
 
@@ -80,11 +124,37 @@ False rise of EARLY after CKREF fell
 OUTWIN window too narrow at ff
    A gate delay at ff is about two thirds of its tt value, so a 25 ps window at tt gave 17 ps at
    ff in a trial run. The delay devices went to L = 80 nm, which gives 32 ps at tt and about 22 ps
-   at ff.
+   at ff. With the window taken from buffered inputs and a NAND and NOR of them, a 60 nm delay gave
+   16 ps at ff, and 80 nm gives 31, 45 and 22 ps at tt, ss and ff. A window of 25 ps at tt cannot
+   also hold 20 ps at ff, because the delay spreads by 2.0 from ff to ss.
 
 Arbiter offset of 1.6 ps
    One arbiter output drove the retiming flop and the other nothing. A matching dummy load brought
    the offset to 0.94 ps.
+
+Arbiter nodes held by leakage
+   While armed and before either edge, XR and XF had no DC path. At ss they sagged from 0.69 to
+   0.65 V in 100 ps, 17 mV apart, and ngspice found no operating point without a shunt. Each node
+   now has a weak keeper gated by its own inverter, and the retiming flops are static master-slave
+   flops in place of TSPC stages.
+
+Decision lost when FBI fell
+   With always-on keepers, the winning node lost its path to VSS once its request fell with the
+   next FB edge, so the keeper pulled it up and the arbiter flipped to the other side while still
+   armed. The low node is now held by a hold pair gated by the other node and by its own inverter,
+   and the keeper is off once its node has fallen. The window arbiter has the same pair.
+
+Arbiter offset of 7 ps without mismatch
+   R and F drove PFD and sampler gates instead of an input pair like dcell1's, and the arbiter read
+   one replica output at VDD/2, so the REF and FB edges were judged at other thresholds than dcell1
+   uses. Each replica now drives a receiver whose input pair is dcell1's (two 10-fin slvt nmos) and
+   which acts on the crossing of the pair, as dcell1 does. The offset is 0.09, 0.20 and 0.02 ps at
+   tt, ss and ff.
+
+Reset pulse of 48 ps at ss
+   The arm keepers of the PFD fought the reset stack and stretched the reset pulse to 36, 48 and
+   27 ps at tt, ss and ff. A 5-fin reset stack, a 9-fin pull-up on QBU and a longer keeper give
+   28, 37 and 21 ps.
 
 Buffers and window comparator
 -----------------------------
@@ -93,6 +163,12 @@ REFP/REFN skew at ss
    The 2n/2p transmission gate that matches the inverter in refbuf tracked the corner differently
    and gave 2.6 ps of skew at ss. A 2n/1p gate with a 5/5-fin inverter gives -0.6 to 0.6 ps over
    the three corners.
+
+Slow reference edges into the muxes
+   The 4-fin drivers of REFP and REFN gave edges slow enough that one sigma of a mux input nmos
+   moved the residue by 0.3 ps. The drivers went to 16 fins and the first inverter to 8. The
+   transmission gate then had to follow: 4n/4p gives 0.52, 0.61 and 0.46 ps of skew at tt, ss
+   and ff.
 
 Low threshold offset of 3.5 mV in vcwin
    The low comparator's input pair sits at 0.25 V, subthreshold for rvt devices, so the latch's
@@ -108,6 +184,34 @@ Measure echoes read as figures
 Operating point NaN with a VSS source
    A ``vss VSS 0 0`` source in a bench made the BSIM-CMG operating point NaN. Benches tie VSS to
    node 0.
+
+No operating point at -40 C
+   The residue, injmux, pfd and phsampler decks find no operating point at ff, even with a 1 GOhm
+   shunt on every node, and the residue deck none at tt without it. Newton reaches NaN at the nets
+   that a kit inverter or the reference buffer takes as input, and gmin stepping, source stepping
+   and the transient operating point all fail; a kit inverter driving a dcell and a qbuf is enough
+   at -35 C and below. These decks start from stated levels (``uic``). The first measured edge
+   comes after one ring period, and there the edges agree within 0.005 ps at tt with a run started
+   from an operating point. The refbuf deck finds its operating point without a shunt at every
+   corner.
+
+Residue search stopped at ss and ff
+   The residue bench bisected 24 ps around the lead at which the replica outputs crossed together,
+   eight runs of fixed length. At ss the arbiter inputs arrived after the end of the runs, and at ff
+   the operating point failed. The runs now last until the arrival measured in the seed's first run
+   plus the time the arbiter needs, and secant steps on the imbalance of the arbiter nodes reach a
+   0.1 ps bracket of the flip in three to six runs.
+
+Injected cycle measured at the wrong lead
+   The lags of the injected cycle came from the run at zero lead, where REF reached A 17 to 32 ps
+   before FB would have. dcell1 had then had less time since its last edge, and its answer at ss
+   was 0.6 ps off that of a locked ring. These lags now come from the two runs that bracket the
+   flip.
+
+Vectors lost between runs
+   A vector made by ``let`` after a run belongs to that run's plot and is gone after the next run,
+   so the searches of the pfd and phsampler decks lost their state. Every vector is made before the
+   first run.
 
 Divider
 -------
@@ -177,9 +281,6 @@ Band gap at ss
    The ss window is 0.25 V to 0.415 V, so band 0 spans only about 6% and the step from band 0 to
    band 1 is about 7%, which leaves a gap between them.
 
-Phase sampler at ss
-   The OUTWIN window edges move beyond the bench's 40 ps search range at ss, and the EARLY
-   decision moves to about 1.7 ps.
 
 Pump headroom at ss
    At VCTRL = 0.45 V and VDD = 0.665 V the charge leg runs out of headroom and its 2x current
@@ -195,6 +296,8 @@ Divider hold on entry to ALIGN
    from the next CKN edge on. One more device closes it.
 
 Residue that trim cannot see
-   Without mismatch the residue bench finds 3.2 ps of injection offset and 7.1 ps of arbiter
-   offset, because dcell4's rising edge is about 28 ps slower than its falling one and only the
-   FB path carries it. Mismatch adds a sigma of about 6.5 ps at tt.
+   Over 20 seeds, at band 16 and mid window, the residue bench gives a worst seed of 1.26 ps at
+   tt, 1.53 ps at ss and 0.91 ps at ff (sigma 0.44, 0.57 and 0.33 ps, mean within 0.09 ps), against
+   1 ps. Seed 9 is the worst at every corner. The budget under Injection mux shows no single device
+   to size, so what is left is mostly the mismatch of R's and F's own latch and output devices,
+   which A does not carry into the injected edge, and the receivers' input pairs.

@@ -82,11 +82,7 @@ def subckt_body(text, name):
     raise MismatchError(f"subcircuit {name} is not in the netlist")
 
 
-def mismatched_copy(text, name, copy_name, rng):
-    """A copy of subcircuit name, renamed, with a drawn delvtrand on every transistor.
-
-    Returns the copy's text and a list of (device, nfin, L, sigma, delvtrand).
-    """
+def _copy(text, name, copy_name, shift_of):
     body = subckt_body(text, name)
     out = []
     draws = []
@@ -103,7 +99,7 @@ def mismatched_copy(text, name, copy_name, rng):
         elif first.startswith("n"):
             nfin, length = device_geometry(line)
             sigma = sigma_vt(nfin, length)
-            shift = sigma * rng.standard_normal()
+            shift = shift_of(words[0], sigma)
             device, _, comment = line.partition("$")
             text_line = f"{device.rstrip()} delvtrand={shift:.6e}"
             out.append(f"{text_line} ${comment}" if comment else text_line)
@@ -111,6 +107,14 @@ def mismatched_copy(text, name, copy_name, rng):
         else:
             out.append(line)
     return "\n".join(out) + "\n", draws
+
+
+def mismatched_copy(text, name, copy_name, rng):
+    """A copy of subcircuit name, renamed, with a drawn delvtrand on every transistor.
+
+    Returns the copy's text and a list of (device, nfin, L, sigma, delvtrand).
+    """
+    return _copy(text, name, copy_name, lambda device, sigma: sigma * rng.standard_normal())
 
 
 def mismatched_netlist(text, copies, seed):
@@ -124,6 +128,32 @@ def mismatched_netlist(text, copies, seed):
     draws = {}
     for name, copy_name in copies:
         copy, values = mismatched_copy(text, name, copy_name, rng)
+        parts.append(copy)
+        draws[copy_name] = values
+    return "\n".join(parts), draws
+
+
+def shifted_netlist(text, copies, shifts):
+    """The netlist with a copy appended for each (block, copy name), every delvtrand zero except
+    those in shifts, a dict of copy name to {device: shift in sigmas}.
+
+    Returns the text and the (device, nfin, L, sigma, delvtrand) lists as mismatched_netlist does.
+    A copy or device in shifts that the netlist does not hold is an error.
+    """
+    names = {copy for _, copy in copies}
+    unknown = sorted(set(shifts) - names)
+    if unknown:
+        raise MismatchError(f"no copy named {', '.join(unknown)}")
+    parts = [text.rstrip() + "\n"]
+    draws = {}
+    for name, copy_name in copies:
+        wanted = {device.lower(): value for device, value in shifts.get(copy_name, {}).items()}
+        copy, values = _copy(text, name, copy_name,
+                             lambda device, sigma: sigma * wanted.get(device.lower(), 0.0))
+        found = {draw[0].lower() for draw in values}
+        missing = sorted(device for device in shifts.get(copy_name, {}) if device.lower() not in found)
+        if missing:
+            raise MismatchError(f"{copy_name} has no device {', '.join(missing)}")
         parts.append(copy)
         draws[copy_name] = values
     return "\n".join(parts), draws

@@ -96,3 +96,23 @@ def test_draws_follow_the_sigma():
     values = np.array([d[4] for d in draws["big_a"]])
     assert np.std(values) == pytest.approx(16.0e-3, rel=0.05)
     assert abs(np.mean(values)) < 1e-3
+
+
+def test_shift_lands_on_one_device_in_sigmas():
+    copies = [("pair", "pair_a"), ("pair", "pair_b")]
+    text, draws = mismatch.shifted_netlist(BLOCK, copies, {"pair_b": {"Nt": -2.0}})
+    shifts = {(copy, d[0]): d[4] for copy in draws for d in draws[copy]}
+    sigma_tail = mismatch.sigma_vt(2, 40e-9)
+    assert shifts[("pair_b", "Nt")] == pytest.approx(-2.0 * sigma_tail)
+    assert all(value == 0 for key, value in shifts.items() if key != ("pair_b", "Nt"))
+    assert f"delvtrand={-2.0 * sigma_tail:.6e}" in text[text.index(".subckt pair_b"):]
+
+
+def test_shift_of_a_missing_device_is_refused():
+    with pytest.raises(mismatch.MismatchError, match="pair_a has no device Nq"):
+        mismatch.shifted_netlist(BLOCK, [("pair", "pair_a")], {"pair_a": {"Nq": 1.0}})
+
+
+def test_shift_of_a_missing_copy_is_refused():
+    with pytest.raises(mismatch.MismatchError, match="no copy named pair_c"):
+        mismatch.shifted_netlist(BLOCK, [("pair", "pair_a")], {"pair_c": {"Nn1": 1.0}})
