@@ -5,7 +5,11 @@ Another command bench runs the seeds beside its own transistor runs through run(
 benches folder on its path:
 
     import residue
-    results, figures = residue.run(header, cells, folder, vdd, seeds=residue.SEEDS, workers=2)
+    results, figures = residue.run(header, cells, folder, vdd, seeds=residue.SEEDS, workers=2,
+                                   band=band, vctrl=vctrl)
+
+Run by hand with the same SIGNOFF_* variables and --budget, it prints what a one-sigma threshold
+shift of each device adds to the residue.
 """
 
 import concurrent.futures
@@ -52,9 +56,10 @@ PROBES = ["v(refp)", "v(refn)", "v(t4p)", "v(t4n)", "v(ap)", "v(an)", "v(refip)"
 
 
 # REF low, FB high with A parked on it, so t4n, ap, d1p and d2p are high
-START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "blo": 0, "bhi": 1, "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "d4p": 0, "d4n": 1, "t4p": 0, "t4n": 1, "ap": 1, "an": 0, "d1p": 1,
-         "d1n": 0, "d2p": 1, "d2n": 0, "refip": 0, "refin": 1, "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1,
-         "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
+START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "blo": 0, "bhi": 1,
+         "refp": 0, "refn": 1, "d3p": 0, "d3n": 1, "d4p": 0, "d4n": 1, "t4p": 0, "t4n": 1,
+         "ap": 1, "an": 0, "d1p": 1, "d1n": 0, "d2p": 1, "d2n": 0, "refip": 0, "refin": 1,
+         "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1, "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
 
 
 class BenchError(RuntimeError):

@@ -189,7 +189,7 @@ No operating point at -40 C
    The residue, injmux, pfd and phsampler decks find no operating point at ff, even with a 1 GOhm
    shunt on every node, and the residue deck none at tt without it. Newton reaches NaN at the nets
    that a kit inverter or the reference buffer takes as input, and gmin stepping, source stepping
-   and the transient operating point all fail; a kit inverter driving a dcell and a qbuf is enough
+   and the transient operating point all fail. A kit inverter driving a dcell and a qbuf is enough
    at -35 C and below. These decks start from stated levels (``uic``). The first measured edge
    comes after one ring period, and there the edges agree within 0.005 ps at tt with a run started
    from an operating point. The refbuf deck finds its operating point without a shunt at every
