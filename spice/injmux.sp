@@ -1,9 +1,9 @@
 .subckt injmux VDD VSS INP INN FBP FBN SEL SELB OUTP OUTN
 
 * input inverters
-* each input drives one inverter whatever SEL is, so dcell4 sees the same load in the injected cycle
-Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=16 $ input load near the old mux
-Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=5 $ equal to its nmos
+* each input drives one inverter whatever SEL is, so the tap buffer sees the same load in the injected cycle
+Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=16 $ senses the rising input, sized for offset
+Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=5 $ weak, the falling input edge does not time the output
 Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=16 $ same as the inp side
 Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=5 $ same as the inp side
 Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=16 $ same as the ref side
@@ -14,7 +14,7 @@ Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=5 $ same as the ref side
 * select latch, sp is a nand of the selected input and sn
 * sp or sn rises on the later input edge and the other falls after it, so the pair switches in
 * the same order and with the same edges for REF and for the skewed, slow edges of dcell4
-Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=16 $ sets sp, two inverter gates
+Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=16 $ sets sp, scaled with the stages around it
 Nspr2 SP SELB spr VDD pmos_slvt L=20n nfin=16 $ select next to the output
 Nspf1 spf FPB VDD VDD pmos_slvt L=20n nfin=16 $ same as the ref side
 Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=16 $ same as the ref side
