@@ -1,38 +1,41 @@
-heimux delay line, free-running tuning range
+heimux delay line, band frequencies over the bias window
 
 .include spice/dline.sp
 
-.param tp=1n
-.param tsel=0.3n
-
 vdd VDD 0 pwl(0 0 50p {vdd})
 
-* reference held static
+* bias block at the reference rate
+vck cksource 0 pulse(0 {vdd} 100p 30p 30p 1.22n 2.5n)
+rck cksource CKREF {200*rfac}
+cck CKREF 0 {5f*cfac}
+ven enb 0 0
+xien 0 VDD enb BIAS_EN INVx1_ASAP7_75t_R
+xbias VDD 0 CKREF BIAS_EN IBIAS VMID VLO VHI bias
+* stand-in for the reference diode of the pump
+Npref IBIAS IBIAS VDD VDD pmos_slvt L=40n nfin=20
+
+* reference held static, ring parked on it until the sweep starts
 vrefp REFP 0 pwl(0 0 50p {vdd})
 vrefn REFN 0 0
-
-* select and band bits through kit inverters, inputs complemented
-vseli SELI 0 pwl(0 0 {tsel} 0 {tsel+30p} {vdd})
-vselbi SELBI 0 pwl(0 0 50p {vdd} {tsel} {vdd} {tsel+30p} 0)
+vseli SELI 0 pwl(0 0 1 0)
+vselbi SELBI 0 pwl(0 0 50p {vdd})
 xisel 0 VDD SELI SEL INVx1_ASAP7_75t_R
 xiselb 0 VDD SELBI SELB INVx1_ASAP7_75t_R
-vb0 BI0 0 {vdd}
-vb1 BI1 0 {vdd}
-vb2 BI2 0 {vdd}
-vb3 BI3 0 {vdd}
-vb4 BI4 0 {vdd}
+
+* band bits through kit inverters, inputs complemented
+vb0 BI0 0 pwl(0 0 50p {vdd})
+vb1 BI1 0 pwl(0 0 50p {vdd})
+vb2 BI2 0 pwl(0 0 50p {vdd})
+vb3 BI3 0 pwl(0 0 50p {vdd})
+vb4 BI4 0 pwl(0 0 50p {vdd})
 xib0 0 VDD BI0 B0 INVx1_ASAP7_75t_R
 xib1 0 VDD BI1 B1 INVx1_ASAP7_75t_R
 xib2 0 VDD BI2 B2 INVx1_ASAP7_75t_R
 xib3 0 VDD BI3 B3 INVx1_ASAP7_75t_R
 xib4 0 VDD BI4 B4 INVx1_ASAP7_75t_R
 
-* control voltage steps, one plateau per point: low, mid and high end of the window, then a quarter and three quarters up
-.param vlo=0.25
-.param vhi={vdd-0.25}
-vctl VCTRL 0 pwl(0 {vlo} {tsel+tp} {vlo} {tsel+tp+20p} {(vlo+vhi)/2} {tsel+2*tp} {(vlo+vhi)/2}
-+ {tsel+2*tp+20p} {vhi} {tsel+3*tp} {vhi} {tsel+3*tp+20p} {0.75*vlo+0.25*vhi}
-+ {tsel+4*tp} {0.75*vlo+0.25*vhi} {tsel+4*tp+20p} {0.25*vlo+0.75*vhi})
+* control voltage, set from the bias window before the sweep
+vctl VCTRL 0 pwl(0 0.35 1 0.35)
 
 xline VDD 0 REFP REFN SEL SELB VCTRL B0 B1 B2 B3 B4 T2P T2N T4P T4N dline
 
@@ -55,6 +58,12 @@ cphy270 CK270 0 {20f*cfac}
 cdivp DCKP 0 {2f*cfac}
 cdivn DCKN 0 {2f*cfac}
 
+cw_ckref CKREF 0 {1f*wl}
+cw_bias_en BIAS_EN 0 {1f*wl}
+cw_ibias IBIAS 0 {1f*wl}
+cw_vmid VMID 0 {1f*wl}
+cw_vlo VLO 0 {1f*wl}
+cw_vhi VHI 0 {1f*wl}
 cw_sel SEL 0 {1f*wl}
 cw_selb SELB 0 {1f*wl}
 cw_t2p T2P 0 {1f*wl}
@@ -71,193 +80,297 @@ cw_dckp DCKP 0 {1f*wl}
 cw_dckn DCKN 0 {1f*wl}
 cw_vctrl VCTRL 0 {1f*wl}
 
-* at the default reltol or a 5 ps step the transient stops with a timestep too small on SEL or a mux pass-gate node
-* reltol=1e-4 with a 2 ps step runs clean
 .option reltol=1e-4
 
 .control
 set noaskquit
-let vsupply = 0
-let vlo = 0.25
-let tsel = 0.3e-9
-let settle = 0.15e-9
-let tmax = 2e-12
-let vpoints = vector(5)
-let flo = vector(32)*0
-let fmid = vector(32)*0
-let fhi = vector(32)*0
-let f5 = vector(5)*0
 let failed = 0
-let lockband = -1
 
-* one run per band, then one more at the lock band for the gain
-let run = 0
-while run lt 33
-  let band = run
-  let npoint = 3
-  if run eq 32
-    let band = lockband
-    let npoint = 5
-  end
-  if band lt 0
-    break
-  end
-
-  * each plateau holds more than two periods of its band
-  let tplat = 0.7e-9 + 0.031e-9*band
-  set tpv = "$&tplat"
-  alterparam tp = $tpv
-  reset
-  let bit = 0
-  let weight = 1
-  while (bit lt 5) & (run gt 0)
-    let on = floor(band/weight) - 2*floor(band/(2*weight))
-    let vin = vsupply*(1 - on)
-    set bitv = "$&bit"
-    set vinv = "$&vin"
-    alter vb$bitv dc = $vinv
-    let weight = 2*weight
-    let bit = bit + 1
-  end
-  let tstop = tsel + npoint*tplat + 25e-12
-  set tstopv = "$&tstop"
-  set tmaxv = "$&tmax"
-  tran 1p $tstopv 0 $tmaxv uic
-  set tranplot = $curplot
-
-  * the first run leaves the band inputs at their default {vdd}, and gives the supply for the rest
-  if run eq 0
-    let supply = vecmax(v(vdd))
-    set supplyv = "$&supply"
-    setplot const
-    let vsupply = $supplyv
-    let vhi = vsupply - 0.25
-    let vpoints[0] = vlo
-    let vpoints[1] = (vlo + vhi)/2
-    let vpoints[2] = vhi
-    let vpoints[3] = 0.75*vlo + 0.25*vhi
-    let vpoints[4] = 0.25*vlo + 0.75*vhi
-    setplot $tranplot
-  end
-
-  * rising crossings of T4P over T4N, interpolated between time points
-  let n = length(time)
-  let ta = time[0,n-2]
-  let tb = time[1,n-1]
-  let da = v(t4p)[0,n-2] - v(t4n)[0,n-2]
-  let db = v(t4p)[1,n-1] - v(t4n)[1,n-1]
-  let edge = (da lt 0)*(db ge 0)
-  let tx = ta - da*(tb - ta)/(db - da + 1 - edge)
-  setplot const
-
-  let point = 0
-  while point lt npoint
-    let from = tsel + point*tplat + settle
-    let to = tsel + (point + 1)*tplat
-    set fromv = "$&from"
-    set tov = "$&to"
-    setplot $tranplot
-    let rise = edge*(ta ge $fromv)*(tb le $tov)
-    let count = floor(mean(rise)*length(rise) + 0.5)
-    let freq = -1
-    if count ge 2
-      let tfirst = vecmin(rise*tx + 1 - rise)
-      let tlast = vecmax(rise*tx)
-      let freq = 1e-9*(count - 1)/(tlast - tfirst)
-    end
-    set freqv = "$&freq"
-    setplot const
-    let freq = $freqv
-    let vc = vpoints[point]
-    set bandv = "$&band"
-    set vcv = "$&vc"
-    if freq lt 0
-      let failed = failed + 1
-      echo "ERROR: no period at band $bandv vctrl $vcv"
-    end
-    echo "band $bandv vctrl $vcv freq_ghz $freqv"
-    if run lt 32
-      if point eq 0
-        let flo[band] = freq
-      end
-      if point eq 1
-        let fmid[band] = freq
-      end
-      if point eq 2
-        let fhi[band] = freq
-      end
-    else
-      let f5[point] = freq
-    end
-    let point = point + 1
-  end
-  destroy $tranplot
-
-  * lock band: 3.2 GHz inside its span, mid-window point nearest to it
-  if run eq 31
-    let best = 1e9
-    let b = 0
-    while b lt 32
-      if (flo[b] ge 3.2) & (fhi[b] le 3.2) & (abs(fmid[b] - 3.2) lt best)
-        let best = abs(fmid[b] - 3.2)
-        let lockband = b
-      end
-      let b = b + 1
-    end
-    if lockband lt 0
-      let failed = failed + 1
-      echo "ERROR: no band holds 3.2 GHz inside the window"
-    end
-  end
-  let run = run + 1
+* window from the bias block, ring parked
+save v(vdd) v(vlo) v(vmid) v(vhi)
+tran 5p 12.5n 0 5p uic
+let vsupply = -1
+let winlow = -1
+let winmid = -1
+let winhigh = -1
+let lowprev = -1
+let midprev = -1
+let highprev = -1
+meas tran vsupply avg v(vdd) from=10n to=12.5n > /dev/null
+meas tran winlow avg v(vlo) from=10n to=12.5n > /dev/null
+meas tran winmid avg v(vmid) from=10n to=12.5n > /dev/null
+meas tran winhigh avg v(vhi) from=10n to=12.5n > /dev/null
+meas tran lowprev avg v(vlo) from=7.5n to=10n > /dev/null
+meas tran midprev avg v(vmid) from=7.5n to=10n > /dev/null
+meas tran highprev avg v(vhi) from=7.5n to=10n > /dev/null
+let drift = max(abs(winlow - lowprev), max(abs(winmid - midprev), abs(winhigh - highprev)))
+set supplytext = "$&vsupply"
+set lowtext = "$&winlow"
+set midtext = "$&winmid"
+set hightext = "$&winhigh"
+set drifttext = "$&drift"
+set biasplot = $curplot
+setplot const
+destroy $biasplot
+reset
+let vsupply = $supplytext
+let winlow = $lowtext
+let winmid = $midtext
+let winhigh = $hightext
+let drift = $drifttext
+if (winlow le 0) | (winmid le winlow) | (winhigh le winmid) | (drift gt 0.5e-3)
+  let failed = failed + 1
+  echo "ERROR: bias window out of order or still moving: vlo $&winlow vmid $&winmid vhi $&winhigh drift $&drift"
 end
 
-* range and overlap
-let fmax = 0
+* sweep points: every band at the window ends and VMID, then seven points at the lock band
+let quarter = (winhigh - winlow)/4
+let vpoint = vector(3)
+let vpoint[0] = winlow
+let vpoint[1] = winmid
+let vpoint[2] = winhigh
+let fband = vector(96)*0 - 1
+let flock = vector(7)*0 - 1
+let vlock = vector(7)
+let lockband = -1
+let vguess = -1
+
+* ring released at tsel, each point held until two successive periods agree
+let tsel = 0.3e-9
+let ramp = 20e-12
+let tmax = 3e-12
+let tolerance = 2e-3
+let maxperiods = 12
+let point = 0
+let npoint = 103
+let band = 0
+let bandnow = 0
+let vnow = winlow
+let period = 0.3e-9
+let tstart = tsel + 50e-12
+let istart = 0
+let done = 0
+
+alter @vctl[pwl] = [ 0 $&winlow 1 $&winlow ]
+let t1 = tsel
+let t2 = tsel + 30e-12
+alter @vseli[pwl] = [ 0 0 $&t1 0 $&t2 $&vsupply ]
+alter @vselbi[pwl] = [ 0 0 50e-12 $&vsupply $&t1 $&vsupply $&t2 0 ]
+delete all
+save v(t4p) v(t4n)
+let tnext = tstart + 2*period
+if failed eq 0
+  stop when time > $&tnext
+  tran 10p 1u 0 $&tmax uic
+else
+  let done = 1
+end
+
+while done eq 0
+  let n = length(time)
+  let tnow = time[n-1]
+  let accept = 0
+  let count = 0
+  let tlast = tstart
+  if n - istart ge 3
+    let m = n - 1
+    let ta = time[istart,m-1]
+    let tb = time[istart+1,m]
+    let da = v(t4p)[istart,m-1] - v(t4n)[istart,m-1]
+    let db = v(t4p)[istart+1,m] - v(t4n)[istart+1,m]
+    let edge = ((da lt 0)*(db ge 0) + (da gt 0)*(db le 0))*(ta ge tstart)
+    let tx = ta - da*(tb - ta)/(db - da + 1 - edge)
+    let count = floor(mean(edge)*length(edge) + 0.5)
+  end
+  if count ge 4
+    let c4 = vecmax(edge*tx)
+    let c3 = vecmax(edge*(tx lt c4 - 1e-13)*tx)
+    let c2 = vecmax(edge*(tx lt c3 - 1e-13)*tx)
+    let c1 = vecmax(edge*(tx lt c2 - 1e-13)*tx)
+    let period = c4 - c2
+    if abs((c4 - c2) - (c3 - c1)) le tolerance*period
+      let accept = 1
+    end
+  end
+  if count ge 1
+    let tlast = vecmax(edge*tx)
+  end
+
+  if accept eq 1
+    let freq = 1e-9/period
+    if point lt 96
+      let fband[point] = freq
+    else
+      let flock[point - 96] = freq
+    end
+    echo "band $&bandnow vctrl $&vnow freq_ghz $&freq"
+    let point = point + 1
+
+    * lock band, with VMID nearest 3.2 GHz as band search leaves it, and its VCTRL for 3.2 GHz from the sweep
+    if point eq 96
+      let best = 1e9
+      let b = 0
+      while b lt 32
+        if abs(fband[3*b + 1] - 3.2) lt best
+          let best = abs(fband[3*b + 1] - 3.2)
+          let lockband = b
+        end
+        let b = b + 1
+      end
+      let flo = fband[3*lockband]
+      let fmid = fband[3*lockband + 1]
+      let fhi = fband[3*lockband + 2]
+      if lockband - 2*floor(lockband/2) eq 1
+        let flo = fband[3*lockband + 2]
+        let fhi = fband[3*lockband]
+      end
+      if (fmid le 3.2) & (flo ge 3.2)
+        let vguess = winlow + (winmid - winlow)*(flo - 3.2)/(flo - fmid)
+      end
+      if (fmid gt 3.2) & (fhi le 3.2)
+        let vguess = winmid + (winhigh - winmid)*(fmid - 3.2)/(fmid - fhi)
+      end
+      if vguess lt 0
+        let failed = failed + 1
+        echo "ERROR: band $&lockband does not reach 3.2 GHz inside the window"
+        let done = 1
+      end
+      let vlock[0] = winlow
+      let vlock[1] = winlow + quarter
+      let vlock[2] = winmid
+      let vlock[3] = winhigh - quarter
+      let vlock[4] = winhigh
+      let vlock[5] = vguess - quarter/4
+      let vlock[6] = vguess + quarter/4
+    end
+    if point ge npoint
+      let done = 1
+    end
+
+    * next point: bands in order, VCTRL up and down in turn
+    if done eq 0
+      if point lt 96
+        let band = floor(point/3)
+        let step = point - 3*band
+        if band - 2*floor(band/2) eq 1
+          let step = 2 - step
+        end
+        let vnext = vpoint[step]
+      else
+        let band = lockband
+        let vnext = vlock[point - 96]
+      end
+      let tend = tnow + ramp
+      if abs(vnext - vnow) gt 1e-6
+        alter @vctl[pwl] = [ 0 $&vnow $&tnow $&vnow $&tend $&vnext ]
+      end
+      let was = vector(5)
+      let now = vector(5)
+      let bit = 0
+      let weight = 1
+      while bit lt 5
+        let was[bit] = floor(bandnow/weight) - 2*floor(bandnow/(2*weight))
+        let now[bit] = floor(band/weight) - 2*floor(band/(2*weight))
+        let weight = 2*weight
+        let bit = bit + 1
+      end
+      let vfrom = vsupply*(1 - was)
+      let vto = vsupply*(1 - now)
+      let vf = vfrom[0]
+      let vt = vto[0]
+      if was[0] ne now[0]
+        alter @vb0[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+      end
+      let vf = vfrom[1]
+      let vt = vto[1]
+      if was[1] ne now[1]
+        alter @vb1[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+      end
+      let vf = vfrom[2]
+      let vt = vto[2]
+      if was[2] ne now[2]
+        alter @vb2[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+      end
+      let vf = vfrom[3]
+      let vt = vto[3]
+      if was[3] ne now[3]
+        alter @vb3[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+      end
+      let vf = vfrom[4]
+      let vt = vto[4]
+      if was[4] ne now[4]
+        alter @vb4[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+      end
+      let vnow = vnext
+      let bandnow = band
+      let tstart = tend + 10e-12
+      let istart = n - 1
+      let tnext = tstart + 2*period
+    end
+  else
+    let tnext = max(tlast + (4 - min(count, 3))*period*0.51 + 2e-12, tnow + period/8)
+    if tnow - tstart gt maxperiods*period
+      let failed = failed + 1
+      echo "ERROR: no steady period at band $&bandnow vctrl $&vnow"
+      let done = 1
+    end
+  end
+
+  if done eq 0
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* range and overlap over the bands and the window
 let fmin = 1e9
+let fmax = 0
 let overlap = 1e9
+let missing = 0
 let b = 0
 while b lt 32
-  let top = max(max(flo[b], fmid[b]), fhi[b])
-  let bottom = min(min(flo[b], fmid[b]), fhi[b])
-  if top gt fmax
-    let fmax = top
+  let f3 = fband[3*b,3*b+2]
+  let top = vecmax(f3)
+  let bottom = vecmin(f3)
+  if bottom le 0
+    let missing = missing + 1
   end
-  if bottom lt fmin
-    let fmin = bottom
-  end
+  let fmax = max(fmax, top)
+  let fmin = min(fmin, bottom)
   if b lt 31
-    let topnext = max(max(flo[b+1], fmid[b+1]), fhi[b+1])
-    let bottomnext = min(min(flo[b+1], fmid[b+1]), fhi[b+1])
-    let narrow = min(top - bottom, topnext - bottomnext)
+    let f3next = fband[3*b+3,3*b+5]
+    let narrow = min(top - bottom, vecmax(f3next) - vecmin(f3next))
+    let share = -100
     if narrow gt 0
-      let share = 100*(topnext - bottom)/narrow
-    else
-      let share = -100
+      let share = 100*(vecmax(f3next) - bottom)/narrow
     end
-    if share lt overlap
-      let overlap = share
-    end
+    let overlap = min(overlap, share)
   end
   let b = b + 1
 end
+if (missing gt 0) | (vecmin(flock) le 0)
+  let failed = failed + 1
+  echo "ERROR: a sweep point has no frequency"
+end
 
-* gain at the lock band over four quarters of the window, given as a positive number although the ring slows as VCTRL rises
+* gain at the lock point, and over the quarters of the window, given as positive although the ring slows as VCTRL rises
 let kvco = -1
 let spread = -1
 let vlock = -1
-if lockband ge 0
-  let quarter = (vhi - vlo)/4
-  let k1 = (f5[0] - f5[3])/quarter
-  let k2 = (f5[3] - f5[1])/quarter
-  let k3 = (f5[1] - f5[4])/quarter
-  let k4 = (f5[4] - f5[2])/quarter
-  let kvco = (f5[3] - f5[4])/(2*quarter)
-  if kvco gt 0
-    let kmax = max(max(k1, k2), max(k3, k4))
-    let kmin = min(min(k1, k2), min(k3, k4))
-    let spread = 100*max(kmax - kvco, kvco - kmin)/kvco
-    let vlock = vpoints[1] + (f5[1] - 3.2)/kvco
+let bandstep = -1
+if (failed eq 0) & (lockband ge 0)
+  let kvco = (flock[5] - flock[6])/(quarter/2)
+  let vlock = vguess - quarter/4 + (flock[5] - 3.2)/kvco
+  let slope = (flock[0,3] - flock[1,4])/quarter
+  let spread = 100*vecmax(abs(slope - kvco))/kvco
+  let fnear = fband[3*lockband + 1]
+  let bandstep = 0
+  if lockband gt 0
+    let bandstep = 100*(fband[3*lockband - 2]/fnear - 1)
+  end
+  if lockband lt 31
+    let bandstep = max(bandstep, 100*(fnear/fband[3*lockband + 4] - 1))
   end
 end
 
@@ -265,10 +378,25 @@ if (failed eq 0) & (kvco gt 0)
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_pct = $&overlap"
-  echo "lock_band = $&lockband"
-  echo "lock_vctrl_v = $&vlock"
   echo "kvco_mid_ghz_per_v = $&kvco"
   echo "kvco_spread_pct = $&spread"
+  echo "lock_band = $&lockband"
+  echo "lock_vctrl_v = $&vlock"
+  echo "band_step_pct = $&bandstep"
+  echo "vlo_v = $&winlow"
+  echo "vmid_v = $&winmid"
+  echo "vhi_v = $&winhigh"
+  let b = 0
+  while b lt 32
+    let fb = fband[3*b + 1]
+    if b lt 10
+      echo -n "band_0$&b"
+    else
+      echo -n "band_$&b"
+    end
+    echo "_ghz = $&fb"
+    let b = b + 1
+  end
 else
   echo "ERROR: line bench failed, no figures"
 end
