@@ -88,7 +88,7 @@ let failed = 0
 
 * window from the bias block, ring parked
 save v(vdd) v(vlo) v(vmid) v(vhi)
-tran 5p 12.5n 0 5p uic
+tran 5p 20n 0 5p uic
 let vsupply = -1
 let winlow = -1
 let winmid = -1
@@ -96,13 +96,13 @@ let winhigh = -1
 let lowprev = -1
 let midprev = -1
 let highprev = -1
-meas tran vsupply avg v(vdd) from=10n to=12.5n > /dev/null
-meas tran winlow avg v(vlo) from=10n to=12.5n > /dev/null
-meas tran winmid avg v(vmid) from=10n to=12.5n > /dev/null
-meas tran winhigh avg v(vhi) from=10n to=12.5n > /dev/null
-meas tran lowprev avg v(vlo) from=7.5n to=10n > /dev/null
-meas tran midprev avg v(vmid) from=7.5n to=10n > /dev/null
-meas tran highprev avg v(vhi) from=7.5n to=10n > /dev/null
+meas tran vsupply avg v(vdd) from=17.5n to=20n > /dev/null
+meas tran winlow avg v(vlo) from=17.5n to=20n > /dev/null
+meas tran winmid avg v(vmid) from=17.5n to=20n > /dev/null
+meas tran winhigh avg v(vhi) from=17.5n to=20n > /dev/null
+meas tran lowprev avg v(vlo) from=15n to=17.5n > /dev/null
+meas tran midprev avg v(vmid) from=15n to=17.5n > /dev/null
+meas tran highprev avg v(vhi) from=15n to=17.5n > /dev/null
 let drift = max(abs(winlow - lowprev), max(abs(winmid - midprev), abs(winhigh - highprev)))
 set supplytext = "$&vsupply"
 set lowtext = "$&winlow"

@@ -1,41 +1,42 @@
 .subckt dcell VDD VSS INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4
 
 * input pair and latch
-Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=10 $ 2.5x the latch, wins the fight
-Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=10 $ 2.5x the latch, wins the fight
-Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=4 $ sets the rising edge
-Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=4 $ sets the rising edge
+Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=14 $ holds the band 0 span with the fast mux at ff
+Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=14 $ holds the band 0 span with the fast mux at ff
+Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=6 $ at 8 fins and up band 0 stops tuning at 9 GHz
+Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=6 $ at 8 fins and up band 0 stops tuning at 9 GHz
 
 * control pair
-* source degeneration keeps the gain within range near the top of the window, where the pair nears threshold
-Ncp OUTP VCTRL SCP VDD pmos_slvt L=20n nfin=4 $ slvt, on across the window
-Ncn OUTN VCTRL SCN VDD pmos_slvt L=20n nfin=4 $ slvt, on across the window
-rdp VDD SCP {5k*rfac}
-rdn VDD SCN {5k*rfac}
+* A wide pair on a large resistor stays degenerated up to VHI, where a narrow one nears threshold and the gain falls 30% at ff.
+Ncp OUTP VCTRL SCP VDD pmos_slvt L=40n nfin=24 $ twice minimum length for flicker noise
+Ncn OUTN VCTRL SCN VDD pmos_slvt L=40n nfin=24 $ twice minimum length for flicker noise
+rdp VDD SCP {3k*rfac}
+rdn VDD SCN {3k*rfac}
 
 * band switches
-Nsp0 OUTP B0 CP0 VSS nmos_slvt L=20n nfin=1 $ unit switch, lsb
-Nsp1 OUTP B1 CP1 VSS nmos_slvt L=20n nfin=2 $ scaled with its capacitor
-Nsp2 OUTP B2 CP2 VSS nmos_slvt L=20n nfin=4 $ scaled with its capacitor
-Nsp3 OUTP B3 CP3 VSS nmos_slvt L=20n nfin=8 $ scaled with its capacitor
-Nsp4 OUTP B4 CP4 VSS nmos_slvt L=20n nfin=16 $ scaled with its capacitor
-Nsn0 OUTN B0 CN0 VSS nmos_slvt L=20n nfin=1 $ unit switch, lsb
-Nsn1 OUTN B1 CN1 VSS nmos_slvt L=20n nfin=2 $ scaled with its capacitor
-Nsn2 OUTN B2 CN2 VSS nmos_slvt L=20n nfin=4 $ scaled with its capacitor
-Nsn3 OUTN B3 CN3 VSS nmos_slvt L=20n nfin=8 $ scaled with its capacitor
-Nsn4 OUTN B4 CN4 VSS nmos_slvt L=20n nfin=16 $ scaled with its capacitor
+* The long switches leave part of each capacitor behind them at band 0 edges, so the step from band 0 to band 1 stays inside the band 0 span.
+Nsp0 OUTP B0 CP0 VSS nmos_slvt L=80n nfin=1 $ lsb
+Nsp1 OUTP B1 CP1 VSS nmos_slvt L=80n nfin=2 $ scaled with its capacitor
+Nsp2 OUTP B2 CP2 VSS nmos_slvt L=80n nfin=4 $ scaled with its capacitor
+Nsp3 OUTP B3 CP3 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
+Nsp4 OUTP B4 CP4 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
+Nsn0 OUTN B0 CN0 VSS nmos_slvt L=80n nfin=1 $ lsb
+Nsn1 OUTN B1 CN1 VSS nmos_slvt L=80n nfin=2 $ scaled with its capacitor
+Nsn2 OUTN B2 CN2 VSS nmos_slvt L=80n nfin=4 $ scaled with its capacitor
+Nsn3 OUTN B3 CN3 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
+Nsn4 OUTN B4 CN4 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
 
 * band capacitors
-cp0 CP0 VSS {0.36f*cfac}
-cp1 CP1 VSS {0.72f*cfac}
-cp2 CP2 VSS {1.44f*cfac}
-cp3 CP3 VSS {2.88f*cfac}
-cp4 CP4 VSS {5.76f*cfac}
-cn0 CN0 VSS {0.36f*cfac}
-cn1 CN1 VSS {0.72f*cfac}
-cn2 CN2 VSS {1.44f*cfac}
-cn3 CN3 VSS {2.88f*cfac}
-cn4 CN4 VSS {5.76f*cfac}
+cp0 CP0 VSS {0.95f*cfac}
+cp1 CP1 VSS {1.9f*cfac}
+cp2 CP2 VSS {3.8f*cfac}
+cp3 CP3 VSS {7.6f*cfac}
+cp4 CP4 VSS {15.2f*cfac}
+cn0 CN0 VSS {0.95f*cfac}
+cn1 CN1 VSS {1.9f*cfac}
+cn2 CN2 VSS {3.8f*cfac}
+cn3 CN3 VSS {7.6f*cfac}
+cn4 CN4 VSS {15.2f*cfac}
 
 * plate bleeders
 * an open switch leaves its plate with no dc path, and the operating point is then singular, so each plate is bled to VSS
