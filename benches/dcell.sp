@@ -1,24 +1,36 @@
-heimux delay cell, delay and swing
+heimux delay cell, delay and swing at the ends of the bias window
 
 .param tedge=30p
 
-vdd VDD 0 {vdd}
-vctl VCTRL 0 0.35
+vdd VDD 0 pwl(0 0 50p {vdd})
+
+* bias block at the reference rate, for the window
+vck cksource 0 pulse(0 {vdd} 100p 30p 30p 1.22n 2.5n)
+rck cksource CKREF {200*rfac}
+cck CKREF 0 {5f*cfac}
+ven enb 0 0
+xien 0 VDD enb BIAS_EN INVx1_ASAP7_75t_R
+xbias VDD 0 CKREF BIAS_EN IBIAS VMID VLO VHI bias
+* stand-in for the reference diode of the pump
+Npref IBIAS IBIAS VDD VDD pmos_slvt L=40n nfin=20
+
+* control voltage, set from the window before each run
+vctl VCTRL 0 pwl(0 0.35 1 0.35)
 
 * reference-style differential drive
 vinp SP 0 pwl(0 0 0.5n 0 {0.5n+tedge} {vdd} 1.5n {vdd} {1.5n+tedge} 0)
-vinn SN 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+tedge} 0 1.5n 0 {1.5n+tedge} {vdd})
+vinn SN 0 pwl(0 0 50p {vdd} 0.5n {vdd} {0.5n+tedge} 0 1.5n 0 {1.5n+tedge} {vdd})
 rsp SP DP {200*rfac}
 rsn SN DN {200*rfac}
 csp DP 0 {5f*cfac}
 csn DN 0 {5f*cfac}
 
 * band bits through kit inverters, inputs complemented
-vb0 BI0 0 {vdd}
-vb1 BI1 0 {vdd}
-vb2 BI2 0 {vdd}
-vb3 BI3 0 {vdd}
-vb4 BI4 0 {vdd}
+vb0 BI0 0 pwl(0 0 50p {vdd})
+vb1 BI1 0 pwl(0 0 50p {vdd})
+vb2 BI2 0 pwl(0 0 50p {vdd})
+vb3 BI3 0 pwl(0 0 50p {vdd})
+vb4 BI4 0 pwl(0 0 50p {vdd})
 xib0 0 VDD BI0 B0 INVx1_ASAP7_75t_R
 xib1 0 VDD BI1 B1 INVx1_ASAP7_75t_R
 xib2 0 VDD BI2 B2 INVx1_ASAP7_75t_R
@@ -31,6 +43,13 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4 dcell
 xnext VDD 0 OUTP OUTN NXP NXN VCTRL B0 B1 B2 B3 B4 dcell
 xlast VDD 0 NXP NXN LSP LSN VCTRL B0 B1 B2 B3 B4 dcell
 
+cw_ckref CKREF 0 {1f*wl}
+cw_bias_en BIAS_EN 0 {1f*wl}
+cw_ibias IBIAS 0 {1f*wl}
+cw_vmid VMID 0 {1f*wl}
+cw_vlo VLO 0 {1f*wl}
+cw_vhi VHI 0 {1f*wl}
+cw_vctrl VCTRL 0 {1f*wl}
 cw_inp INP 0 {1f*wl}
 cw_inn INN 0 {1f*wl}
 cw_outp OUTP 0 {1f*wl}
@@ -43,21 +62,52 @@ cw_lsn LSN 0 {1f*wl}
 .control
 set noaskquit
 let failed = 0
+
+* window from the bias block
+save v(vlo) v(vhi)
+tran 5p 20n 0 5p uic
+let winlow = -1
+let winhigh = -1
+let lowprev = -1
+let highprev = -1
+meas tran winlow avg v(vlo) from=17.5n to=20n > /dev/null
+meas tran winhigh avg v(vhi) from=17.5n to=20n > /dev/null
+meas tran lowprev avg v(vlo) from=15n to=17.5n > /dev/null
+meas tran highprev avg v(vhi) from=15n to=17.5n > /dev/null
+let drift = max(abs(winlow - lowprev), abs(winhigh - highprev))
+set lowtext = "$&winlow"
+set hightext = "$&winhigh"
+set drifttext = "$&drift"
+set biasplot = $curplot
+setplot const
+destroy $biasplot
+let winlow = $lowtext
+let winhigh = $hightext
+let drift = $drifttext
+if (winlow le 0) | (winhigh le winlow) | (drift gt 0.5e-3)
+  let failed = failed + 1
+  echo "ERROR: bias window out of order or still moving: vlo $&winlow vhi $&winhigh drift $&drift"
+end
+
+* band 0 at VLO, the fastest and most contended case, then band 31 at VHI
 let delay = vector(2)
 let swing = 1
-
 let run = 0
-while run lt 2
-
-  * band 0 first with the inputs at their default, then band 31
-  if run eq 1
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-    alter vb2 dc = 0
-    alter vb3 dc = 0
-    alter vb4 dc = 0
+while (run lt 2) & (failed eq 0)
+  reset
+  if run eq 0
+    alter @vctl[pwl] = [ 0 $&winlow 1 $&winlow ]
+  else
+    alter @vctl[pwl] = [ 0 $&winhigh 1 $&winhigh ]
+    alter @vb0[pwl] = [ 0 0 1 0 ]
+    alter @vb1[pwl] = [ 0 0 1 0 ]
+    alter @vb2[pwl] = [ 0 0 1 0 ]
+    alter @vb3[pwl] = [ 0 0 1 0 ]
+    alter @vb4[pwl] = [ 0 0 1 0 ]
   end
-  tran 0.5p 2.5n 0 1p
+  delete all
+  save v(inp) v(inn) v(outp) v(outn)
+  tran 0.5p 2.5n 0 1p uic
   set tranplot = $curplot
 
   * differential crossings at the input and output, interpolated between time points
@@ -107,9 +157,7 @@ while run lt 2
     echo "ERROR: no single crossing pair at band $&code"
   end
   let delay[run] = result
-  if span lt swing
-    let swing = span
-  end
+  let swing = min(swing, span)
   let run = run + 1
 end
 
