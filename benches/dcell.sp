@@ -64,6 +64,7 @@ set noaskquit
 let failed = 0
 
 * window from the bias block
+* the supply ramp under uic needs steps of 5 ps or less through the kit inverters
 save v(vlo) v(vhi)
 tran 5p 20n 0 5p uic
 let winlow = -1

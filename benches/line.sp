@@ -87,6 +87,8 @@ set noaskquit
 let failed = 0
 
 * window from the bias block, ring parked
+* The parked ring has no operating point at ff and a 10 ps step stops on the supply ramp in the kit inverters, so
+* both runs start from uic and this one takes 5 ps steps.
 save v(vdd) v(vlo) v(vmid) v(vhi)
 tran 5p 20n 0 5p uic
 let vsupply = -1
@@ -112,6 +114,7 @@ set drifttext = "$&drift"
 set biasplot = $curplot
 setplot const
 destroy $biasplot
+* without a reset the first stop of the sweep lies in the past of the bias run and is refused
 reset
 let vsupply = $supplytext
 let winlow = $lowtext
@@ -135,9 +138,12 @@ let vlock = vector(7)
 let lockband = -1
 let vguess = -1
 
-* ring released at tsel, each point held until two successive periods agree
+* ring released at tsel
+* Every point is a stop in one transient: the run pauses, VCTRL and the band inputs are altered to ramp from the
+* present time, and it resumes. A point is taken once two full periods half a period apart agree within 0.2%.
 let tsel = 0.3e-9
 let ramp = 20e-12
+* halving the step at ff raised band 0 by 0.2% and the least overlap from 32.5% to 34.3%, fmin and the gain moved under 0.1%
 let tmax = 3e-12
 let tolerance = 2e-3
 let maxperiods = 12
@@ -172,6 +178,8 @@ while done eq 0
   let accept = 0
   let count = 0
   let tlast = tstart
+
+  * differential crossings of T4 in both directions since the point began
   if n - istart ge 3
     let m = n - 1
     let ta = time[istart,m-1]

@@ -1,10 +1,10 @@
 .subckt dcell VDD VSS INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4
 
 * input pair and latch
-Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=14 $ holds the band 0 span with the fast mux at ff
-Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=14 $ holds the band 0 span with the fast mux at ff
-Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=6 $ at 8 fins and up band 0 stops tuning at 9 GHz
-Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=6 $ at 8 fins and up band 0 stops tuning at 9 GHz
+Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=14 $ keeps band 0 tuning with the ring near 9 GHz
+Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=14 $ keeps band 0 tuning with the ring near 9 GHz
+Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=6 $ from 8 fins up band 0 stops tuning near 9 GHz
+Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=6 $ from 8 fins up band 0 stops tuning near 9 GHz
 
 * control pair
 * A wide pair on a large resistor stays degenerated up to VHI, where a narrow one nears threshold and the gain falls 30% at ff.
