@@ -143,7 +143,7 @@ let vguess = -1
 * present time, and it resumes. A point is taken once two full periods half a period apart agree within 0.2%.
 let tsel = 0.3e-9
 let ramp = 20e-12
-* halving the step at ff raised band 0 by 0.2% and the least overlap from 32.5% to 34.3%, fmin and the gain moved under 0.1%
+* halving the step in a check at ff raised band 0 by 0.2% and the least overlap by 1.8 points, fmin and the gain moved under 0.1%
 let tmax = 3e-12
 let tolerance = 2e-3
 let maxperiods = 12
@@ -238,9 +238,9 @@ while done eq 0
       if (fmid gt 3.2) & (fhi le 3.2)
         let vguess = winmid + (winhigh - winmid)*(fmid - 3.2)/(fmid - fhi)
       end
+      * without a lock point the gain figures are left out, so their rows fail, and the sweep figures still print
       if vguess lt 0
-        let failed = failed + 1
-        echo "ERROR: band $&lockband does not reach 3.2 GHz inside the window"
+        echo "no lock point: band $&lockband does not reach 3.2 GHz inside the window"
         let done = 1
       end
       let vlock[0] = winlow
@@ -357,7 +357,7 @@ while b lt 32
   end
   let b = b + 1
 end
-if (missing gt 0) | (vecmin(flock) le 0)
+if missing gt 0
   let failed = failed + 1
   echo "ERROR: a sweep point has no frequency"
 end
@@ -367,11 +367,18 @@ let kvco = -1
 let spread = -1
 let vlock = -1
 let bandstep = -1
+if (failed eq 0) & (vguess gt 0)
+  if vecmin(flock) le 0
+    let failed = failed + 1
+    echo "ERROR: a point at the lock band has no frequency"
+  else
+    let kvco = (flock[5] - flock[6])/(quarter/2)
+    let vlock = vguess - quarter/4 + (flock[5] - 3.2)/kvco
+    let slope = (flock[0,3] - flock[1,4])/quarter
+    let spread = 100*vecmax(abs(slope - kvco))/kvco
+  end
+end
 if (failed eq 0) & (lockband ge 0)
-  let kvco = (flock[5] - flock[6])/(quarter/2)
-  let vlock = vguess - quarter/4 + (flock[5] - 3.2)/kvco
-  let slope = (flock[0,3] - flock[1,4])/quarter
-  let spread = 100*vecmax(abs(slope - kvco))/kvco
   let fnear = fband[3*lockband + 1]
   let bandstep = 0
   if lockband gt 0
@@ -382,14 +389,18 @@ if (failed eq 0) & (lockband ge 0)
   end
 end
 
-if (failed eq 0) & (kvco gt 0)
+if failed eq 0
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_pct = $&overlap"
-  echo "kvco_mid_ghz_per_v = $&kvco"
-  echo "kvco_spread_pct = $&spread"
-  echo "lock_band = $&lockband"
-  echo "lock_vctrl_v = $&vlock"
+  if kvco gt 0
+    echo "kvco_mid_ghz_per_v = $&kvco"
+    echo "kvco_spread_pct = $&spread"
+    echo "lock_band = $&lockband"
+    echo "lock_vctrl_v = $&vlock"
+  else
+    echo "no gain figures: no lock point with a positive gain"
+  end
   echo "band_step_pct = $&bandstep"
   echo "vlo_v = $&winlow"
   echo "vmid_v = $&winmid"

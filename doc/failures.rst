@@ -20,8 +20,70 @@ Gain spread of 35%
    resistor on each control device with four fins brought the spread over the window to 17.8%.
 
 Runs aborted at the stop time
-   The stop time of the line bench fell on a corner of the VCTRL steps. Each run now has a 25 ps
-   tail.
+   The stop time of the line bench fell on a corner of the VCTRL steps. A 25 ps tail on each run
+   was not enough at ff, where the last run still stopped there with "timestep too small". The
+   bench now takes every point in one transient that it pauses and resumes, and that transient
+   never reaches its stop time.
+
+Line bench short of periods at ss, and slow
+   At the slow bands of ss a plateau of the first bench held under two periods, so four points
+   had no period and the bench stopped. Its 33 transients also took over ten minutes a corner.
+   Each point is now held until two full periods, half a period apart, agree within 0.2%, so the
+   run follows the band and the corner. The bench takes 210 s at tt, 281 s at ss and 208 s
+   at ff on one core (line bench, two runs side by side).
+
+Band gap at ss
+   With the first cell, band 0 spanned 7.2% over the ss window and the step to band 1 was 6.9%,
+   which left 4.3% of overlap (line bench at ss, schematic). The control pair went to 24 fins and
+   the band switches to L = 80 nm. A long switch leaves part of its capacitor behind it on the
+   fast edges of band 0, while the slow bands still see all of it. At ss band 0 now spans 7.3%
+   and band 1 starts 4.1% below band 0 at VLO (line bench at ss, schematic).
+
+Range lost with a faster injection mux
+   In a trial ring at ff with a static CMOS mux of about 17 ps in place of the pass-gate mux, the
+   slowest band of the first cell ran at 2.87 GHz, above the 2.4 GHz limit, because the ring then
+   holds 20 to 30 ps less mux delay. The LSB capacitor went from 0.36 fF to 0.95 fF. The slowest
+   band at ff is now 1.83 GHz with the pass-gate mux (line bench) and was 2.22 GHz with the
+   trial mux (trial ring, schematic).
+
+Band 0 stopped tuning near 9 GHz
+   With 8 or 10 fins in the cross pair, or 10 in the input pair, band 0 of the trial ring with the
+   static CMOS mux at ff tuned by only 1 to 4% over the window. The lightly loaded cells (dcell1 and dcell3) get faster
+   as VCTRL rises, because less control current fights their falling output, and at band 0 that
+   cancels most of the tuning of dcell2 and dcell4. The cross pair stays at 6 fins and the input
+   pair went to 14.
+
+Gain falling at the top of the window at ff
+   With a control pair of 6 to 8 fins on 2.5 kΩ the gain over the top quarter of the window at
+   ff was 0.7 of its mid-window value, because the pair nears threshold at VHI when cold, and the
+   spread reached 28 to 30% in trial rings. A 24-fin pair at L = 40 nm on 3 kΩ stays degenerated
+   up to VHI. The spread is 8.2%, 12.3% and 13.6% at tt, ss and ff (line bench, schematic).
+
+Operating point of the parked ring at ff
+   At ff the operating point of the parked ring fails in gmin and source stepping, with or
+   without rshunt. Mux A with dcell1, dcell2 and mux B is enough to show it, while each block
+   alone converges. The line and dcell benches start from uic with a 50 ps supply ramp. Their
+   bias run takes 5 ps steps, because at 10 ps and 20 ps the supply ramp stopped with "timestep
+   too small" in a kit inverter.
+
+VLO read as zero
+   The first reading of the window gave VLO = 0 V, because a control vector named ``vlo`` replaced
+   the node vector of the same name. The bench's own vectors are named ``winlow``, ``winmid`` and
+   ``winhigh``.
+
+Bias window still moving
+   From uic, VMID (200 fF behind about 7 kΩ of ladder) settles with a time constant of 1.4 ns at
+   tt and about 2 ns at ss, and a 12.5 ns bias run still moved by 0.7 mV and 3.5 mV in its last
+   reference cycle. The bias run is now 20 ns, and the bench fails if its last two cycles differ
+   by more than 0.5 mV.
+
+Band-bit fault that was not caught
+   The first planted fault wired band bit B1 to the B2 capacitors. The line still met its overlap
+   at tt (32.7%) and ss (32.0%), because at the fast bands the long switches, more than the
+   capacitors, set what each band adds. The fault now wires B2 to the B0 capacitors, which gave
+   -28.7% at tt and -25.9% at ff. At ss the lock band of the faulty line reached 3.2 GHz nowhere
+   in the window and the bench stopped without figures, so it now leaves out only the gain figures
+   when that happens. The faulty line then gives -36.9% at ss.
 
 Injection mux
 -------------
@@ -98,6 +160,23 @@ Low threshold offset of 3.5 mV in vcwin
    The low comparator's input pair sits at 0.25 V, subthreshold for rvt devices, so the latch's
    loading shifted its trip point. The low pair moved to lvt devices.
 
+Duty error of the quadrature buffer behind a delay cell
+   Driven by RC-shaped pulses the first buffer had 0.06% of duty error, but behind a delay cell it
+   had 4.5% at tt, 6.4% at ss and 3.3% at ff. The cell's outputs fall fast and rise slowly, and
+   each input inverter switched at its own threshold instead of at the crossing. A 3-fin nmos
+   cross pair between the input inverters pulls each node down as soon as the other one rises, so
+   both edges of the output follow the fast half of the crossing. The error is now 0.08%, 0.26%
+   and 0.09% (qbuf bench, schematic), and one buffer draws 44 µW at tt.
+
+Abort in the divider clock buffer at ff
+   The div8 bench stops at ff with "timestep too small" at node ``xqd.xn``, 7.5 ps after the top
+   of its first stand-in clock edge, wherever that edge is placed. The buffer is not the cause.
+   The same deck finishes with the divider removed, or with the divider clocked from the stand-in
+   directly while both buffers drive capacitors, and the load on the buffer outputs makes no
+   difference. With the buffers moved to the end of the netlist ngspice names node ``refb``
+   instead, as it names the first node that fails to converge. The run finishes with a 1 ps step
+   or with gear integration.
+
 Benches
 -------
 
@@ -167,15 +246,8 @@ Operating point at -40 C
 Transient aborts at REF_IN and in the divider clock buffer at ff
    At ff the first reference edge stops the free-running line runs of the loop bench with
    "timestep too small" at node ``ref_in``, and the div8 bench stops inside the qbuf that makes the
-   divider clock. The last run of the line bench stops the same way at its stop time.
-
-Line bench at ss
-   At the slow end of the ss range a run of the line bench holds under two periods, so four points
-   found no period and the bench stopped. The runs need to be longer at the slow bands.
-
-Band gap at ss
-   The ss window is 0.25 V to 0.415 V, so band 0 spans only about 6% and the step from band 0 to
-   band 1 is about 7%, which leaves a gap between them.
+   divider clock, although the buffer alone finishes that run (Abort in the divider clock buffer
+   at ff).
 
 Phase sampler at ss
    The OUTWIN window edges move beyond the bench's 40 ps search range at ss, and the EARLY
