@@ -1,3 +1,4 @@
+import pathlib
 import re
 import subprocess
 import time
@@ -22,21 +23,28 @@ def check_log(text, source):
             raise SimulationError(f"ngspice reported '{line}' in {source}")
 
 
-def run(folder, deck_text, final_time):
-    """Run one deck in its own folder; return its waves.txt, the wall time and the log text."""
+def run_deck(folder, deck_text):
+    """Run one deck in its own folder and return the log text, once ngspice and its log show no failure."""
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text)
     log = folder / "run.log"
-    start = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    elapsed = time.monotonic() - start
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
     check_log(text, log)
-    data = waves.read_wrdata(folder / "waves.txt")
+    return text
+
+
+def run(folder, deck_text, final_time):
+    """Run one deck in its own folder; return its waves.txt, the wall time and the log text."""
+    start = time.monotonic()
+    text = run_deck(folder, deck_text)
+    elapsed = time.monotonic() - start
+    data = waves.read_wrdata(pathlib.Path(folder) / "waves.txt")
     if data["time"][-1] < final_time * 0.999:
         raise SimulationError(
             f"run in {folder} stopped at {data['time'][-1]:.4e} s, before {final_time:.4e} s")

@@ -117,3 +117,53 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def read_raw_ascii(path):
+    """Read an ngspice raw file written with filetype=ascii: {vector name: array}, names in lower case."""
+    path = os.fspath(path)
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path}: no such raw file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip().lower()] = value.strip()
+        index += 1
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header (not an ascii raw file?)") from None
+    if "complex" in header.get("flags", ""):
+        raise ValueError(f"{path}: complex data, only real analyses are read")
+
+    # variable list
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise ValueError(f"{path}: variable line '{line.strip()}' is out of order or garbled")
+        names.append(fields[1].lower())
+    index += 1 + count
+    if index >= len(lines) or lines[index].strip() != "Values:":
+        raise ValueError(f"{path}: no 'Values:' after {count} variables")
+
+    # values, point by point
+    numbers = [field for line in lines[index + 1:] for field in line.split()]
+    per_point = count + 1
+    if len(numbers) != points * per_point:
+        raise ValueError(f"{path}: {len(numbers)} values, the header promises {points} points of {count} "
+                         "(truncated file?)")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, per_point)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices are out of order")
+    if not np.all(np.isfinite(table[:, 1:])):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: table[:, column + 1].copy() for column, name in enumerate(names)}

@@ -126,3 +126,29 @@ def test_repeated_breakpoint_keeps_the_later_row(tmp_path):
     k = int(np.flatnonzero(data["time"] == float(first[0]))[0])
     assert data["v(ck0)"][k] == 0.5
     assert data["i(vdd)"][k] == -1e-05
+
+
+def test_raw_divider_known_values():
+    data = waves.read_raw_ascii(CASES / "divider.raw")
+
+    assert list(data) == ["time", "v(a)", "v(vdd)", "i(vdd)", "v(x1.mid)"]
+    assert data["time"].size == 51
+    # 1k over 3k in parallel with the 4k subcircuit
+    np.testing.assert_allclose(data["v(a)"], 0.7 * 12 / 19, rtol=1e-12)
+    np.testing.assert_allclose(data["v(x1.mid)"], 0.7 * 6 / 19, rtol=1e-12)
+    np.testing.assert_allclose(data["i(vdd)"], -0.7 * 7 / 19 / 1e3, rtol=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("divider_truncated.raw", "truncated"),
+    ("divider_garbled.raw", "not a number"),
+    ("rc_wrdata.txt", "no variable or point count"),
+])
+def test_raw_damaged_files_fail(name, message):
+    with pytest.raises(ValueError, match=message):
+        waves.read_raw_ascii(CASES / name)
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        waves.read_raw_ascii(tmp_path / "none.raw")
