@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor runs of Heimux at one corner (signoff command bench "loop")."""
+"""Model and closed-loop transistor runs of Heimux at one corner (signoff command benches "model" and "loop")."""
 
 import argparse
 import concurrent.futures
@@ -13,30 +13,43 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import measure, netlist, ngspice, waves  # noqa: E402
+from heimux import characterise, decks, measure, model, netlist, ngspice, waves  # noqa: E402
+from tb import cases, checks  # noqa: E402
+from tb.runner import BenchError as LogicBenchError, LogicBench  # noqa: E402
 
 F_REF = 400e6
 T_REF = 1 / F_REF
 N_DIV = 8
 F_TARGET = N_DIV * F_REF
-CYCLES = 48
-MAX_STEP = 1e-12
-FIRST_EDGE = 1.0e-9
 EDGE = 30e-12
-STEP_CYCLE = 12
-STEP = 20e-12
-WIDE_OFF_CYCLE = 24
-ALIGN_OFF = 2.0e-9
-PUMP_ON_CYCLE = 3
-FIRST_TRACKED = 2
 TRIM_MID = 32
-LAST = 16
+
+# run timing, in reference cycles
+FIRST_EDGE = 1.0e-9
+ALIGN_OFF = 2.0e-9
+FIRST_TRACKED = 2
+PUMP_ON_CYCLE = 3
+STEP_CYCLE = 6
+STEP = 20e-12
+CYCLES = {"a": 22, "b": 30}
+LAST = 12
+SETTLE_CYCLES = 16
+
+# accepted time points times devices, and the step chosen against a 1 ps run
+MAX_STEP = 1e-12
+COST_LIMIT = 30e6
 
 CONTROLS = ["BAND0", "BAND1", "BAND2", "BAND3", "BAND4",
             "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5",
             "WIDE", "PUMP_EN", "PRESET", "INJ_EN", "ALIGN", "BIAS_EN"]
 OUTPUTS = ["CK0", "CK90", "CK180", "CK270", "CKREF", "DIVPH0", "DIVPH1", "DIVPH2", "DIVPH3",
            "EARLY", "OUTWIN", "VCLO", "VCHI", "VCTRL"]
+LOGIC_INPUTS = ["v(outwin)", "v(early)", "v(vclo)", "v(vchi)"]
+
+# blocks of the macro kept in the bias settling run, and the pump inputs tied idle there
+SETTLE_BLOCKS = {"refbuf", "bias", "cpump", "lfilt", "vcwin"}
+SETTLE_TIES = {"UP": "VSS", "UPB": "VDD", "DN": "VSS", "DNB": "VDD"}
+SNAPSHOT = ("xdut.xbias.", "xdut.xcp.", "xdut.ibias", "xdut.vmid", "xdut.vlo", "xdut.vhi")
 
 
 class BenchError(RuntimeError):
@@ -46,6 +59,8 @@ class BenchError(RuntimeError):
 def fail(message):
     raise BenchError(message)
 
+
+# sources
 
 def ref_edges(cycles, step_cycle=None, step=0.0):
     rise = FIRST_EDGE + T_REF * np.arange(cycles)
@@ -77,27 +92,10 @@ def pwl_level(changes, vdd, stop):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def deck_header(env):
-    return [
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'spice' / 'dline.sp'}",
-        f".include {ROOT / 'spice' / 'heimux_analog.sp'}",
-        "",
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
-        "",
-        "* the dynamic nodes of the divider and samplers float at the operating point without a shunt",
-        ".option rshunt=1e9",
-    ]
-
-
-def instance_lines():
-    pins = ["vdd", "0", "ref_in"] + [c.lower() for c in CONTROLS] + [o.lower() for o in OUTPUTS]
-    lines = ["xdut " + " ".join(pins) + " heimux_analog"]
-    for name in ["ck0", "ck90", "ck180", "ck270"]:
-        lines.append(f"cphy_{name} {name} 0 20f")
-    return lines
+def ref_source(rises, vdd, stop):
+    return [f"vref ref_src 0 pwl({pwl_clock(rises, vdd, stop)})",
+            "rref ref_src ref_in {200*rfac}",
+            "cref ref_in 0 {5f*cfac}"]
 
 
 def control_lines(levels, vdd, stop):
@@ -111,40 +109,114 @@ def control_lines(levels, vdd, stop):
     return lines
 
 
-def ref_source(rises, vdd, stop):
-    return [f"vref ref_src 0 pwl({pwl_clock(rises, vdd, stop)})",
-            "rref ref_src ref_in 200",
-            "cref ref_in 0 5f"]
-
-
-def band_bits(band):
-    return [(band >> bit) & 1 for bit in range(5)]
-
-
-def static_levels(band, trim, wide, pump_en, inj_en, align_changes):
-    levels = {}
-    for bit, value in enumerate(band_bits(band)):
-        levels[f"BAND{bit}"] = [(0.0, value)]
-    for bit in range(6):
-        levels[f"TRIM{bit}"] = [(0.0, (trim >> bit) & 1)]
-    levels["WIDE"] = wide
-    levels["PUMP_EN"] = pump_en
-    levels["PRESET"] = [(0.0, 0)]
-    levels["INJ_EN"] = inj_en
-    levels["ALIGN"] = align_changes
-    levels["BIAS_EN"] = [(0.0, 1)]
+def static_levels(band, trim, wide, pump_en, inj_en, align, preset=None):
+    levels = {f"BAND{bit}": [(0.0, (band >> bit) & 1)] for bit in range(5)}
+    levels.update({f"TRIM{bit}": [(0.0, (trim >> bit) & 1)] for bit in range(6)})
+    levels.update({"WIDE": wide, "PUMP_EN": pump_en, "PRESET": preset or [(0.0, 0)], "INJ_EN": inj_en,
+                   "ALIGN": align, "BIAS_EN": [(0.0, 1)]})
     return levels
+
+
+def deck_header(env, analog=True):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    if analog:
+        lines += [f".include {ROOT / 'spice' / 'dline.sp'}", f".include {ROOT / 'spice' / 'heimux_analog.sp'}"]
+    lines += ["", "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}", ""]
+    return lines + [".option rshunt=1e9"]
+
+
+def port_net(port):
+    return {"VDD": "vdd", "VSS": "0"}.get(port.upper(), port.lower())
+
+
+def instance_lines():
+    pins = ["vdd", "0", "ref_in"] + [c.lower() for c in CONTROLS] + [o.lower() for o in OUTPUTS]
+    lines = ["xdut " + " ".join(pins) + " heimux_analog"]
+    for name in ["ck0", "ck90", "ck180", "ck270"]:
+        lines.append(f"cphy_{name} {name} 0 {{20f*cfac}}")
+    return lines
 
 
 def run_ngspice(folder, deck_text, final_time):
     data, elapsed, text = ngspice.run(folder, deck_text, final_time)
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    return data, elapsed, int(points.group(1)) if points else None
+    return data, elapsed, accepted_points(text)
 
 
-# free-running line inside the whole macro, to find the band and VCTRL for 3.2 GHz
+def accepted_points(log_text):
+    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    if not found:
+        fail("the log has no count of accepted time points (rusage missing?)")
+    return int(found[-1])
 
-def free_run_deck(env, band, vctrl, stop=3.0e-9, step=5e-12):
+
+# bias settled ahead of each run
+
+def settle_subckt():
+    """heimux_analog cut down to the blocks that set the bias, with the same instance and net names.
+
+    Returns the subcircuit's lines and its ports, which are those of heimux_analog that the kept
+    blocks use."""
+    text = (ROOT / "spice" / "heimux_analog.sp").read_text().replace("\n+", " ")
+    lines = [line.split() for line in text.splitlines() if line.split() and not line.lstrip().startswith("*")]
+    ports = next(words[2:] for words in lines if words[0].lower() == ".subckt")
+    kept = [words for words in lines if words[0].lower().startswith("x") and words[-1].lower() in SETTLE_BLOCKS]
+    if {words[-1].lower() for words in kept} != SETTLE_BLOCKS:
+        fail(f"heimux_analog lacks one of {', '.join(sorted(SETTLE_BLOCKS))}")
+    used = {net.upper() for words in kept for net in words[1:-1]}
+    ports = [port for port in ports if port.upper() in used]
+    body = [" ".join(words) for words in kept]
+    body += [" ".join(words) for words in lines if words[0].lower().startswith("c") and words[1].upper() in used]
+    body += [f"r_tie_{net.lower()} {net} {level} 1k" for net, level in SETTLE_TIES.items()]
+    return [".subckt heimux_settle " + " ".join(ports), *body, ".ends"], ports
+
+
+def settle_deck(env, vctrl):
+    vdd = env["vdd"]
+    cycles = SETTLE_CYCLES
+    stop = cycles * T_REF
+    # the run ends where the loop runs begin, low between two reference edges
+    rises = ref_edges(cycles)
+    levels = static_levels(0, TRIM_MID, [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)])
+    lines = ["bias and pump settling ahead of the loop runs"]
+    lines += deck_header(env)
+    subckt, ports = settle_subckt()
+    lines += subckt
+    lines += ref_source(rises, vdd, stop)
+    lines += control_lines(levels, vdd, stop)
+    lines += ["xdut " + " ".join(port_net(port) for port in ports) + " heimux_settle"]
+    lines += [f".ic v(vctrl)={vctrl:.5f}",
+              f".tran 1p {stop:.4e} {stop - 20e-12:.4e} 5p",
+              ".control", "set filetype=ascii", "run", "write settle.raw", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def settle(env, vctrl):
+    """Node voltages of the bias and pump at a reference phase that matches t = 0 of the loop runs."""
+    text, stop = settle_deck(env, vctrl)
+    folder = env["dir"] / "settle"
+    ngspice.run_deck(folder, text)
+    data = waves.read_raw_ascii(folder / "settle.raw")
+    if data["time"][-1] < stop * 0.999:
+        fail(f"the settling run stopped at {data['time'][-1]:.4e} s, before {stop:.4e} s")
+    snapshot = {}
+    for name, values in data.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in match.group(1) and match.group(1).startswith(SNAPSHOT):
+            snapshot[match.group(1)] = values[-1]
+    if not any(node.startswith("xdut.xbias.") for node in snapshot):
+        fail("the settling run holds no node of the bias block")
+    return snapshot
+
+
+def ic_lines(snapshot, vctrl):
+    lines = [f".ic v(vctrl)={vctrl:.5f}"]
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
+    return lines
+
+
+# free-running line inside the whole macro
+
+def free_run_deck(env, band, vctrl, step, stop=3.0e-9):
     vdd = env["vdd"]
     # parked on REF first, so the operating point has an open ring, then released by one
     # reference edge with injection off, so the ring runs free
@@ -152,7 +224,8 @@ def free_run_deck(env, band, vctrl, stop=3.0e-9, step=5e-12):
                            [(0.0, 1), (0.2e-9, 0)])
     lines = [f"free-running line, band {band}, vctrl {vctrl:.4f}"]
     lines += deck_header(env)
-    lines += ref_source([0.4e-9], vdd, stop)
+    lines += [f"vref ref_src 0 pwl(0 0 0.4n 0 {0.4e-9 + EDGE:.4e} {vdd:.4f} {stop:.4e} {vdd:.4f})",
+              "rref ref_src ref_in {200*rfac}", "cref ref_in 0 {5f*cfac}"]
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += [f"vforce vctrl 0 {vctrl:.5f}",
@@ -163,10 +236,10 @@ def free_run_deck(env, band, vctrl, stop=3.0e-9, step=5e-12):
     return "\n".join(lines)
 
 
-def free_run(env, band, vctrl):
+def free_run(env, band, vctrl, step):
     """Frequency and quadrature spacing error of the free-running line."""
-    folder = env["dir"] / f"free_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
-    data, _, _ = run_ngspice(folder, free_run_deck(env, band, vctrl), 3.0e-9)
+    folder = env["dir"] / f"free_b{band:02d}_v{int(round(vctrl * 1e5)):05d}"
+    data, _, _ = run_ngspice(folder, free_run_deck(env, band, vctrl, step), 3.0e-9)
     phases = waves.require(data, ["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"])
     edges = [measure.crossings(data["time"], v, env["vdd"] / 2, "rise") for v in phases]
     edges = [e[e > 1.0e-9] for e in edges]
@@ -175,65 +248,59 @@ def free_run(env, band, vctrl):
     return 1 / np.mean(np.diff(edges[0])), measure.quadrature_spacing_error(edges)
 
 
-def free_run_frequency(env, band, vctrl):
-    return free_run(env, band, vctrl)[0]
-
-
-def find_lock_point(env):
-    """Binary search of the band at mid window, then a secant search of VCTRL."""
-    vdd = env["vdd"]
-    vmid = vdd / 2
-    low, high = 0, 31
-    tried = {}
-    while low <= high:
-        band = (low + high) // 2
-        tried[band] = free_run_frequency(env, band, vmid)
-        if tried[band] > F_TARGET:
-            low = band + 1
-        else:
-            high = band - 1
-    band = min(tried, key=lambda b: abs(tried[b] - F_TARGET))
-    # secant on VCTRL inside the window
-    v0, v1 = vmid, vmid + 0.04
-    f0, f1 = tried[band], free_run_frequency(env, band, v1)
-    for _ in range(4):
-        if abs(f1 - F_TARGET) < 0.002 * F_TARGET or f1 == f0:
-            break
-        v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.25), vdd - 0.25)
-        v0, f0 = v1, f1
-        v1, f1 = v2, free_run_frequency(env, band, v2)
-    kvco = abs((f1 - f0) / (v1 - v0)) if v1 != v0 else float("nan")
-    if abs(f1 - F_TARGET) > 0.01 * F_TARGET:
-        fail(f"no VCTRL in the window gives 3.2 GHz at band {band} (best {f1 / 1e9:.3f} GHz)")
-    for b in sorted(tried):
-        print(f"# band {b} at {vmid:.3f} V: {tried[b] / 1e9:.3f} GHz")
-    _, quad = free_run(env, band, v1)
-    return band, v1, kvco, quad
+def lock_point(env, band, vctrl, step, window, pool):
+    """VCTRL for 3.2 GHz at this band and step, by secant from two free runs side by side."""
+    low, high = window
+    points = [vctrl, min(vctrl + 0.01, high)]
+    runs = list(pool.map(lambda v: free_run(env, band, v, step), points))
+    freqs = [run[0] for run in runs]
+    for _ in range(3):
+        gain = (freqs[-1] - freqs[-2]) / (points[-1] - points[-2])
+        if gain >= 0:
+            fail(f"the line's frequency does not fall as VCTRL rises at band {band}")
+        guess = points[-1] + (F_TARGET - freqs[-1]) / gain
+        if not low <= guess <= high:
+            fail(f"3.2 GHz lies at {guess:.3f} V at band {band}, outside the window {low:.3f} to {high:.3f} V")
+        points.append(guess)
+        runs.append(free_run(env, band, guess, step))
+        freqs.append(runs[-1][0])
+        if abs(freqs[-1] / F_TARGET - 1) < 2e-4:
+            return guess, -gain, runs[-1][1]
+    fail(f"no VCTRL within 0.02% of 3.2 GHz at band {band} (last {freqs[-1] / 1e9:.4f} GHz)")
 
 
 # the two transistor runs
 
-def loop_deck(env, name, band, vctrl, wide_changes, step_cycle):
-    max_step = env.get("max_step", MAX_STEP)
+def probe_nodes():
+    """The nets of heimux_analog that feed the sampler's reference and feedback inputs."""
+    text = (ROOT / "spice" / "heimux_analog.sp").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "phsampler":
+            return f"v(xdut.{words[3].lower()})", f"v(xdut.{words[4].lower()})"
+    fail("heimux_analog has no phsampler instance")
+
+
+def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot):
     vdd = env["vdd"]
-    cycles = env.get("cycles", CYCLES)
+    cycles = CYCLES[name]
     stop = cycles * T_REF
-    rises = ref_edges(cycles, step_cycle, STEP)
+    rises = ref_edges(cycles, STEP_CYCLE, STEP)
     pump_on = FIRST_EDGE + PUMP_ON_CYCLE * T_REF - T_REF / 2
-    levels = static_levels(band, TRIM_MID, wide_changes, [(0.0, 0), (pump_on, 1)],
-                           [(0.0, 1)], [(0.0, 1), (ALIGN_OFF, 0)])
+    levels = static_levels(band, trim, wide_changes, [(0.0, 0), (pump_on, 1)], [(0.0, 1)],
+                           [(0.0, 1), (ALIGN_OFF, 0)])
+    saved = ["v(ck0)", "v(vctrl)", "i(vdd)", "v(ckref)", *LOGIC_INPUTS, *probe_nodes()]
     lines = [f"heimux closed loop, run {name}"]
     lines += deck_header(env)
     lines += ref_source(rises, vdd, stop)
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
-    lines += [f".ic v(vctrl)={vctrl:.5f}",
-              "* saving every node slows the run and holds gigabytes",
-              ".save v(ck0) v(vctrl) i(vdd)",
-              f".tran 1p {stop:.4e} 0 {max_step:.4e}",
+    lines += ic_lines(snapshot, vctrl)
+    lines += ["* saving every node slows the run and holds gigabytes",
+              ".save " + " ".join(saved),
+              f".tran 1p {stop:.4e} 0 {env['max_step']:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt v(ck0) v(vctrl) i(vdd)", "rusage all", ".endc", ".end", ""]
+              "wrdata waves.txt " + " ".join(saved), "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), rises
 
 
@@ -241,9 +308,8 @@ def analyse(env, data, rises):
     waves.require(data, ["v(ck0)", "v(vctrl)", "i(vdd)"])
     t = data["time"]
     edges = measure.crossings(t, data["v(ck0)"], env["vdd"] / 2, "rise")
-    # the ring runs from its first injection on, one cycle after ALIGN falls
-    # the injected edge reaches CK0 one line period after the reference edge plus the path delay,
-    # and the edge it replaces arrives that path delay after the reference edge
+    # the injected edge reaches CK0 one line period plus the path delay after the reference edge,
+    # and the edge it replaces arrives that path delay after it
     latency = T_REF / N_DIV
     tracked = rises[FIRST_TRACKED:]
     kept, _ = measure.injection_edges(edges, tracked, latency)
@@ -251,111 +317,244 @@ def analyse(env, data, rises):
     return edges, FIRST_TRACKED + kept, np.asarray(errors)
 
 
-def run_loop(env, name, band, vctrl, wide_changes):
-    deck, rises = loop_deck(env, name, band, vctrl, wide_changes, STEP_CYCLE)
-    data, elapsed, points = run_ngspice(env["dir"] / f"run_{name}", deck,
-                                        env.get("cycles", CYCLES) * T_REF)
+def run_loop(env, name, band, vctrl, trim, wide_changes, snapshot):
+    deck, rises = loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot)
+    data, elapsed, points = run_ngspice(env["dir"] / f"run_{name}", deck, CYCLES[name] * T_REF)
     edges, cycles, errors = analyse(env, data, rises)
-    return {"data": data, "elapsed": elapsed, "points": points, "edges": edges,
-            "cycles": cycles, "errors": errors, "rises": rises, "deck": deck}
+    libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
+    return {"data": data, "elapsed": elapsed, "points": points, "edges": edges, "cycles": cycles,
+            "errors": errors, "rises": rises, "deck": deck, "name": name,
+            "devices": netlist.count_devices(deck, libraries)}
 
 
 def segment(run, start_cycle, stop_cycle):
     """Per-cycle errors of reference cycles start_cycle up to stop_cycle."""
     chosen = (run["cycles"] >= start_cycle) & (run["cycles"] < stop_cycle)
-    if not np.all(np.diff(run["cycles"][chosen]) == 1):
-        fail(f"cycles {start_cycle} to {stop_cycle} have gaps in their phase errors")
+    if not np.all(np.diff(run["cycles"][chosen]) == 1) or not np.any(chosen):
+        fail(f"run {run['name']}: cycles {start_cycle} to {stop_cycle} have gaps in their phase errors")
     return run["errors"][chosen]
 
 
-def lock_verdict(env, run):
-    """Frequency within 0.1%, phase inside the sampler window, no wander, VCTRL in the window."""
-    t_end = CYCLES * T_REF
-    edges = run["edges"][run["edges"] > t_end - LAST * T_REF]
-    checks, frequency = measure.lock_checks(segment(run, CYCLES - LAST, CYCLES), edges, F_TARGET,
-                                            run["data"]["v(vctrl)"][-1],
-                                            (0.25, env["vdd"] - 0.25))
-    return all(checks.values()), checks, frequency
+def logic_view(env, run):
+    """OUTWIN, EARLY, VCLO and VCHI as the logic's flops would take them, one per reference cycle."""
+    data = run["data"]
+    # the sampler retimes on the falling edge of CKREF, so its outputs are read just ahead of the next rise
+    times = run["rises"][1:] - 0.1e-9
+    return {name: measure.logic_levels(data["time"], data[name], times, env["vdd"]) for name in LOGIC_INPUTS}
+
+
+def arbiter_view(env, run):
+    """Phase of the sampler's reference input against its feedback input, per cycle, positive when early."""
+    ref_node, fb_node = probe_nodes()
+    data = run["data"]
+    ref = measure.crossings(data["time"], data[ref_node], env["vdd"] / 2, "rise")
+    fb = measure.crossings(data["time"], data[fb_node], env["vdd"] / 2, "rise")
+    # the feedback replica toggles only once the ring runs, from the first injection on
+    ref = ref[ref > run["rises"][FIRST_TRACKED] - T_REF / 4]
+    return measure.nearest_leads(ref, fb)
+
+
+def transistor_runs(env, band, vctrl, trim, pool):
+    snapshot = settle(env, vctrl)
+    wide_a = [(0.0, 1)]
+    wide_b = [(0.0, 0)]
+    future_a = pool.submit(run_loop, env, "a", band, vctrl, TRIM_MID, wide_a, snapshot)
+    future_b = pool.submit(run_loop, env, "b", band, vctrl, trim, wide_b, snapshot)
+    return future_a.result(), future_b.result()
+
+
+def run_figures(env, run):
+    name = run["name"]
+    cycles = CYCLES[name]
+    beta, static = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
+    edges = run["edges"][run["edges"] > (cycles - LAST) * T_REF + FIRST_EDGE]
+    checks, frequency = measure.lock_checks(segment(run, cycles - LAST, cycles), edges, F_TARGET,
+                                            run["data"]["v(vctrl)"][-1], env["window"])
+    logic = logic_view(env, run)
+    compared = slice(FIRST_TRACKED, None)
+    checks["outwin quiet"] = not np.any(logic["v(outwin)"][compared])
+    checks["vctrl window flags quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
+    return {"beta": beta, "static": static, "checks": checks, "frequency": frequency, "logic": logic}
+
+
+# model, fitted from the block decks, with the logic around it
+
+def cold_cases(params, lock_band_position):
+    """Cold starts from eight divider phases and spread VCTRL starts, at band positions across a gap."""
+    base = int(np.floor(lock_band_position))
+    positions = [lock_band_position, base + 0.25, base + 0.5, base + 0.75]
+    starts = [params.vlo_v, params.vmid_v, params.vhi_v]
+    found = []
+    for p, position in enumerate(positions):
+        scale = checks.band_position_scale(params, position)
+        for k in range(8):
+            found.append(cases.cold_start(f"cold_{p}_{k}", injection_phase=k + 0.5, vctrl=starts[(k + p) % 3],
+                                          freq_scale=scale, state="track"))
+    return found
+
+
+def band_position(params):
+    """Fractional band at which the line runs at 3.2 GHz at VMID."""
+    target = F_TARGET
+    bands = np.asarray(params.band_hz)
+    for band in range(len(bands) - 1):
+        if bands[band] >= target >= bands[band + 1]:
+            return band + np.log(bands[band] / target) / np.log(bands[band] / bands[band + 1])
+    fail(f"3.2 GHz lies outside the bands at VMID ({bands.min() / 1e9:.3f} to {bands.max() / 1e9:.3f} GHz)")
+
+
+def model_part(env, pool):
+    figures = characterise.run_decks(env, pool, ROOT)
+    params = characterise.fit(figures, env)
+    model.save_parameters(params, env["dir"] / "parameters.json")
+    return figures, params
+
+
+def logic_part(env, params):
+    """Cold starts, the lock after a 3% reference step in both modes, and the codes the logic reaches."""
+    position = band_position(params)
+    nominal = cases.cold_start("nominal", injection_phase=0.5, vctrl=params.vmid_v, state="track")
+    steps = [cases.frequency_step("step_adaptive", cases.ADAPTIVE, params=params),
+             cases.frequency_step("step_narrow", cases.NARROW, params=params)]
+    bench = LogicBench(env["dir"] / "tb")
+    results = bench.run_cases(params, [nominal, *steps, *cold_cases(params, position)])
+    return {result["name"]: result for result in results}, position
+
+
+def model_figures(params, figures, results, position):
+    lines = [f"# 3.2 GHz at VMID at band position {position:.2f}"]
+    for band, vctrl, gain in characterise.lock_bands(figures):
+        rows = model.mode_figures(params, band)
+        lines.append(f"# band {band}: 3.2 GHz at {vctrl:.4f} V, gain {gain / 1e9:.3f} GHz/V, "
+                     f"beta {rows['beta_narrow']:.4f} and {rows['beta_wide']:.4f}")
+        lines += [f"bw_narrow_mhz = {rows['bw_narrow_hz'] / 1e6:.3f}",
+                  f"bw_wide_mhz = {rows['bw_wide_hz'] / 1e6:.3f}",
+                  f"bw_ratio = {rows['bw_wide_hz'] / rows['bw_narrow_hz']:.4f}",
+                  f"peaking_narrow_db = {rows['peaking_narrow_db']:.4f}",
+                  f"peaking_wide_db = {rows['peaking_wide_db']:.4f}",
+                  f"jtf_peaking_db = {rows['jtf_peaking_db']:.4f}"]
+    cold = [result for name, result in results.items() if name.startswith("cold_")]
+    for result in cold:
+        if not result["passed"]:
+            lines.append(f"# {result['name']}: " + "; ".join(result["reasons"]))
+    locks = [result["lock_us"] for result in cold]
+    if any(lock is None for lock in locks):
+        fail(f"{sum(lock is None for lock in locks)} of {len(locks)} cold starts never left Locked "
+             f"within {cases.COLD_CYCLES} cycles")
+    lines.append(f"cold_lock_us = {max(locks):.4f}")
+    lines.append(f"cold_failures = {sum(not result['passed'] for result in cold)}")
+    settle = [results[name].get("settle_cycles") for name in ("step_adaptive", "step_narrow")]
+    if None in settle:
+        fail("the lock after a 3% reference step did not settle within 1 ps in one of the modes")
+    lines.append(f"# settling within 1 ps after a 3% step: {settle[0]} cycles adaptive, {settle[1]} fixed narrow")
+    lines.append(f"lock_ratio = {settle[0] / settle[1]:.4f}")
+    return lines
+
+
+def environment():
+    names = ["HEADER", "NETLIST", "DIR", "VDD", "CFAC"]
+    env = {name.lower(): os.environ.get(f"SIGNOFF_{name}") for name in names}
+    missing = [name for name in names if not env[name.lower()]]
+    if missing:
+        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
+    env["dir"] = pathlib.Path(env["dir"]).resolve()
+    env["vdd"] = float(env["vdd"])
+    env["cfac"] = float(env["cfac"])
+    return env
+
+
+def loop_figures(env, params, codes, pool):
+    band, trim = codes
+    window = (params.vlo_v, params.vhi_v)
+    env["window"] = window
+    guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
+    vctrl, kvco, quad = lock_point(env, band, guess, env["max_step"], window, pool)
+    run_a, run_b = transistor_runs(env, band, vctrl, trim, pool)
+    a, b = run_figures(env, run_a), run_figures(env, run_b)
+    power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
+                                 (CYCLES["b"] - LAST) * T_REF, CYCLES["b"] * T_REF)
+    arbiter = arbiter_view(env, run_a)
+
+    # the model's beta over the errors each step response runs through, at each run's own codes
+    balance_a = characterise.balance_point(params, True, TRIM_MID)
+    balance_b = characterise.balance_point(params, False, trim)
+    model_a = characterise.local_beta(params, band, True, balance_a, balance_a + a["beta"] * STEP)
+    model_b = characterise.local_beta(params, band, False, balance_b, balance_b + b["beta"] * STEP)
+    errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
+    predicted = balance_a - params.residue_s
+    step = params.trim_step(False)
+
+    lines = []
+    for name, figures in (("a", a), ("b", b)):
+        failed = [k for k, ok in figures["checks"].items() if not ok]
+        lines.append(f"# run {name}: lock checks failed: {', '.join(failed) if failed else 'none'}")
+    for run in (run_a, run_b):
+        lines.append(f"# run {run['name']} errors_ps: " + " ".join(f"{e * 1e12:.3f}" for e in run["errors"]))
+    lines.append("# run a sampler view_ps: " + " ".join(f"{e * 1e12:.3f}" for e in arbiter))
+    lines += [
+        f"band = {band}",
+        f"trim_code = {trim}",
+        f"vctrl_start_v = {vctrl:.5f}",
+        f"kvco_ghz_per_v = {kvco / 1e9:.4f}",
+        f"quad_spacing_error_ps = {quad * 1e12:.3f}",
+        f"locked = {int(all(a['checks'].values()) and all(b['checks'].values()))}",
+        f"phase_error_untrimmed_ps = {abs(a['static']) * 1e12:.3f}",
+        f"phase_error_run_b_ps = {b['static'] * 1e12:.3f}",
+        f"power_mw = {power * 1e3:.4f}",
+        f"beta_wide_fit = {a['beta']:.4f}",
+        f"beta_wide_model = {model_a:.4f}",
+        f"beta_narrow_fit = {b['beta']:.4f}",
+        f"beta_narrow_model = {model_b:.4f}",
+        f"model_error_wide_pct = {errors[0]:.3f}",
+        f"model_error_narrow_pct = {errors[1]:.3f}",
+        f"model_error_pct = {max(errors):.3f}",
+        f"untrimmed_run_a_ps = {a['static'] * 1e12:.3f}",
+        f"untrimmed_model_ps = {predicted * 1e12:.3f}",
+        f"sampler_view_a_ps = {np.mean(arbiter[-LAST:]) * 1e12:.3f}",
+        f"trim_step_ps = {step * 1e12:.4f}",
+        f"untrimmed_model_error_steps = {abs(predicted - a['static']) / step:.3f}",
+    ]
+    for run in (run_a, run_b):
+        name = run["name"]
+        lines += [f"devices_{name} = {run['devices']}", f"cycles_{name} = {len(run['rises'])}",
+                  f"timepoints_{name} = {run['points']}", f"cost_{name} = {run['devices'] * run['points']}",
+                  f"runtime_{name}_s = {run['elapsed']:.0f}"]
+    return lines, b["static"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, help="skip the band search")
-    parser.add_argument("--vctrl", type=float, help="skip the VCTRL search")
+    parser.add_argument("bench", choices=["model", "loop"])
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
-                        help="trial runs only; the bench's figures are taken at 1 ps")
-    parser.add_argument("--cycles", type=int, default=CYCLES,
-                        help="trial runs only; the bench's figures are taken over 48 cycles")
+                        help="trial runs only; the bench's figures are taken at the step chosen against 1 ps")
     args = parser.parse_args()
-
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
-           "dir": os.environ.get("SIGNOFF_DIR"), "vdd": os.environ.get("SIGNOFF_VDD")}
-    missing = [k for k, v in env.items() if not v]
-    if missing:
-        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(m.upper() for m in missing))
-    env["dir"] = pathlib.Path(env["dir"])
-    env["vdd"] = float(env["vdd"])
+    env = environment()
     env["max_step"] = args.max_step
-    env["cycles"] = args.cycles
 
-    if args.band is not None and args.vctrl is not None:
-        band, vctrl = args.band, args.vctrl
-        kvco, quad = float("nan"), free_run(env, band, vctrl)[1]
-    else:
-        band, vctrl, kvco, quad = find_lock_point(env)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        figures, params = model_part(env, pool)
+        results, position = logic_part(env, params)
+        if args.bench == "model":
+            print("\n".join(model_figures(params, figures, results, position)))
+            return 0
 
-    wide_a = [(0.0, 1), (FIRST_EDGE + WIDE_OFF_CYCLE * T_REF - T_REF / 2, 0)]
-    wide_b = [(0.0, 0)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        future_a = pool.submit(run_loop, env, "a", band, vctrl, wide_a)
-        future_b = pool.submit(run_loop, env, "b", band, vctrl, wide_b)
-        run_a, run_b = future_a.result(), future_b.result()
-
-    # injection takes the reference step at once, so the error is one cycle of -STEP and then a
-    # relaxation of beta * STEP, which is the segment fitted
-    beta_wide, _ = measure.fit_beta(segment(run_a, STEP_CYCLE + 1, WIDE_OFF_CYCLE))
-    beta_narrow, _ = measure.fit_beta(segment(run_b, STEP_CYCLE + 1, CYCLES))
-    untrimmed = measure.static_phase_error(segment(run_a, CYCLES - LAST, CYCLES), last=LAST)
-    locked_a, checks_a, freq_a = lock_verdict(env, run_a)
-    locked_b, checks_b, freq_b = lock_verdict(env, run_b)
-    t_stop = run_b["data"]["time"][-1]
-    power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
-                                 t_stop - LAST * T_REF, t_stop)
-    libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
-    for run in (run_a, run_b):
-        run["devices"] = netlist.count_devices(run["deck"], libraries)
-
-    for name, checks in (("a", checks_a), ("b", checks_b)):
-        failed = [k for k, ok in checks.items() if not ok]
-        print(f"# run {name}: lock checks failed: {', '.join(failed) if failed else 'none'}")
-    for name, run in (("a", run_a), ("b", run_b)):
-        print(f"# run {name} errors_ps: " + " ".join(f"{e * 1e12:.2f}" for e in run["errors"]))
-
-    print(f"band = {band}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    if np.isfinite(kvco):
-        print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
-    print(f"quad_spacing_error_ps = {quad * 1e12:.3f}")
-    print(f"locked = {int(locked_a and locked_b)}")
-    print(f"phase_error_untrimmed_ps = {untrimmed * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"beta_wide = {beta_wide:.4f}")
-    print(f"beta_narrow = {beta_narrow:.4f}")
-    print(f"beta_ratio = {beta_wide / beta_narrow:.3f}")
-    print(f"frequency_a_ghz = {freq_a / 1e9:.5f}")
-    print(f"frequency_b_ghz = {freq_b / 1e9:.5f}")
-    for name, run in (("a", run_a), ("b", run_b)):
-        print(f"devices_{name} = {run['devices']}")
-        print(f"cycles_{name} = {len(run['rises'])}")
-        print(f"runtime_{name}_s = {run['elapsed']:.0f}")
-        if run["points"]:
-            print(f"timepoints_{name} = {run['points']}")
+        nominal = results["nominal"]
+        if not nominal["passed"]:
+            fail("the logic did not reach Track around the model: " + "; ".join(nominal["reasons"]))
+        residue = pool.submit(residue_seeds, env)
+        lines, trimmed = loop_figures(env, params, (nominal["band"], nominal["trim"]), pool)
+        seeds = residue.result()
+    worst = max(abs(value) for value in seeds["residues"])
+    print("\n".join(lines))
+    print(f"residue_worst_ps = {worst * 1e12:.3f}")
+    print(f"phase_error_trimmed_ps = {(abs(trimmed) + worst) * 1e12:.3f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ngspice.SimulationError, ValueError, FileNotFoundError) as error:
+    except (BenchError, LogicBenchError, decks.DeckError, ngspice.SimulationError, ValueError, KeyError,
+            FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -225,3 +225,44 @@ def lock_checks(errors, ck_edges, f_target, vctrl, window, phase_limit=20e-12, w
         "wander": np.ptp(errors) < wander_limit,
         "window": low <= vctrl <= high,
     }, frequency
+
+
+def logic_levels(t, v, times, vdd):
+    """Logic level of a signal at each sample time; a level within 20% of mid rail is undecided and fails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise ValueError(f"sample times {times.min():.6e} to {times.max():.6e} s lie outside the record "
+                         f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    values = np.interp(times, t, v)
+    undecided = np.abs(values - vdd / 2) < 0.2 * vdd
+    if np.any(undecided):
+        k = int(np.argmax(undecided))
+        raise ValueError(f"level {values[k]:.3f} V at {times[k]:.6e} s is neither high nor low")
+    return values > vdd / 2
+
+
+def nearest_leads(first, second, limit=None):
+    """For each edge of first, how far it leads the nearest edge of second (positive when first is early).
+
+    limit (default: half the median spacing of second) bounds the distance; an edge of first with no
+    edge of second that near fails, because it was not compared with anything.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.size == 0 or second.size < 2:
+        raise ValueError(f"{first.size} and {second.size} edges, at least 1 and 2 are needed")
+    if limit is None:
+        limit = np.median(np.diff(second)) / 2
+    index = np.clip(np.searchsorted(second, first), 1, second.size - 1)
+    before, after = second[index - 1], second[index]
+    nearest = np.where(first - before <= after - first, before, after)
+    leads = nearest - first
+    far = np.abs(leads) > limit
+    if np.any(far):
+        k = int(np.argmax(far))
+        raise ValueError(f"edge at {first[k]:.6e} s has no partner within {limit * 1e12:.1f} ps")
+    return leads

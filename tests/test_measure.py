@@ -364,3 +364,34 @@ def test_lock_checks_need_cycles():
     _, edges, vctrl = held_lock()
     with pytest.raises(ValueError, match="held lock needs at least 2"):
         measure.lock_checks([1e-12], edges, 3.2e9, vctrl, (0.25, 0.45))
+
+
+def test_logic_levels_read_each_sample():
+    t = np.array([0.0, 1e-9, 1.01e-9, 2e-9, 2.01e-9, 3e-9])
+    v = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0])
+    levels = measure.logic_levels(t, v, [0.5e-9, 1.5e-9, 2.5e-9], 0.7)
+    assert levels.tolist() == [False, True, False]
+
+
+def test_logic_levels_fail_between_rails_and_outside_the_record():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(ValueError, match="neither high nor low"):
+        measure.logic_levels(t, np.array([0.35, 0.35]), [0.5e-9], 0.7)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.logic_levels(t, np.array([0.0, 0.0]), [2e-9], 0.7)
+
+
+def test_nearest_leads_sign_in_both_orders():
+    fb = np.arange(10) * 312.5e-12
+    early = fb[2:6] - 3e-12
+    late = fb[2:6] + 5e-12
+    np.testing.assert_allclose(measure.nearest_leads(early, fb), 3e-12, atol=1e-18)
+    np.testing.assert_allclose(measure.nearest_leads(late, fb), -5e-12, atol=1e-18)
+
+
+def test_nearest_leads_fail_without_a_partner():
+    fb = np.array([0.0, 312.5e-12, 625e-12])
+    with pytest.raises(ValueError, match="no partner"):
+        measure.nearest_leads(np.array([2e-9]), fb)
+    with pytest.raises(ValueError, match="at least"):
+        measure.nearest_leads(np.array([]), fb)

@@ -1,0 +1,157 @@
+import dataclasses
+
+import numpy as np
+
+from . import decks, model
+
+BANDS = 32
+# block decks the model is fitted from, run at the corner through its own header and cells
+DECKS = {
+    "line": "benches/line.sp",
+    "cpump": "benches/cpump.sp",
+    "div8": "benches/div8.sp",
+    "phsampler": "benches/phsampler.sp",
+    "injmux": "benches/injmux.sp",
+    "bias": "benches/bias.sp",
+}
+PUMP_WINDOWS_PS = (1, 2, 5, 10, 40, 90, 150)
+
+
+def run_decks(env, pool, root):
+    """Each block deck at the corner, side by side; {deck: {figure: value}}."""
+    def one(item):
+        name, path = item
+        text = decks.compose(root / path, env["header"], env["netlist"], root)
+        return name, decks.run(env["dir"] / "blocks" / name, text)
+
+    return dict(pool.map(one, DECKS.items()))
+
+
+def band_curves(line):
+    """Line frequency in Hz against VCTRL for every band: (voltages, [32 x 3] frequencies)."""
+    volts = np.array(decks.require(line, ["vlo_v", "vmid_v", "vhi_v"], "line"))
+    table = []
+    for band in range(BANDS):
+        names = [f"band_{band:02d}_lo_ghz", f"band_{band:02d}_ghz", f"band_{band:02d}_hi_ghz"]
+        table.append(decks.require(line, names, "line"))
+    return volts, np.array(table) * 1e9
+
+
+def lock_point(volts, freqs, target):
+    """VCTRL of target on one band's curve and the gain there (positive, the line slows as VCTRL rises),
+    or None where the band does not reach target inside the window."""
+    if not freqs.min() <= target <= freqs.max():
+        return None
+    # a parabola through the three points
+    coefficients = np.polyfit(volts, freqs, 2)
+    roots = np.roots(coefficients - np.array([0, 0, target]))
+    inside = [r.real for r in roots if abs(r.imag) < 1e-12 and volts[0] - 1e-9 <= r.real <= volts[-1] + 1e-9]
+    if len(inside) != 1:
+        return None
+    vctrl = inside[0]
+    gain = -np.polyval(np.polyder(coefficients), vctrl)
+    if gain <= 0:
+        return None
+    return vctrl, gain
+
+
+def pump_table(cpump, wide):
+    """(phase errors, charges into VCTRL) of the pump's comparisons in one mode, errors increasing.
+
+    A positive error is a reference edge ahead of the feedback edge (UP), which takes charge out of VCTRL."""
+    mode = "2x" if wide else "1x"
+    errors, charges = [0.0], [decks.require(cpump, [f"q_zero_{mode}_fc"], "cpump")[0]]
+    for window in PUMP_WINDOWS_PS:
+        up, down = decks.require(cpump, [f"q_up_{mode}_{window}ps_fc", f"q_dn_{mode}_{window}ps_fc"], "cpump")
+        errors += [window, -window]
+        charges += [up, down]
+    order = np.argsort(errors)
+    return [errors[k] * 1e-12 for k in order], [charges[k] * 1e-15 for k in order]
+
+
+def fit(figures, env):
+    """MacroParameters of the corner from the block decks' figures."""
+    line, cpump, div8 = figures["line"], figures["cpump"], figures["div8"]
+    sampler, mux, bias = figures["phsampler"], figures["injmux"], figures["bias"]
+    volts, freqs = band_curves(line)
+    target = model.MacroParameters.ref_hz * model.MacroParameters.ratio
+
+    # gain of each band at its own 3.2 GHz point, or across the window where it has none
+    gains = []
+    for band in range(BANDS):
+        point = lock_point(volts, freqs[band], target)
+        gains.append(point[1] if point else (freqs[band, 0] - freqs[band, 2]) / (volts[2] - volts[0]))
+
+    errors, narrow = pump_table(cpump, wide=False)
+    _, wide = pump_table(cpump, wide=True)
+    trim_narrow, trim_wide = decks.require(cpump, ["trim_q_1x_fc", "trim_q_2x_fc"], "cpump")
+    added = decks.require(cpump, ["c_vctrl_ff"], "cpump")[0] * 1e-15
+    vlo, vmid, vhi, settle = decks.require(bias, ["vlo_v", "vmid_v", "vhi_v", "settle_ns"], "bias")
+    early, late = decks.require(div8, ["window_early_ps", "window_late_ps"], "div8")
+    out_early, out_late, arbiter = decks.require(
+        sampler, ["outwin_early_ps", "outwin_late_ps", "early_offset_ps"], "phsampler")
+    injection = decks.require(mux, ["injection_offset_ps"], "injmux")[0]
+
+    return model.MacroParameters(
+        band_hz=[float(f) for f in freqs[:, 1]],
+        kvco_hz_per_v=[float(g) for g in gains],
+        cap_f=1e-12 * env["cfac"] + added,
+        pump_error_s=errors,
+        pump_charge_narrow_c=narrow,
+        pump_charge_wide_c=wide,
+        trim_charge_narrow_c=trim_narrow * 1e-15,
+        trim_charge_wide_c=trim_wide * 1e-15,
+        residue_s=injection * 1e-12,
+        arbiter_offset_s=arbiter * 1e-12,
+        select_early_s=early * 1e-12,
+        select_late_s=late * 1e-12,
+        outwin_early_s=out_early * 1e-12,
+        outwin_late_s=out_late * 1e-12,
+        vlo_v=vlo,
+        vmid_v=vmid,
+        vhi_v=vhi,
+        vdd_v=env["vdd"],
+        bias_settle_s=settle * 1e-9,
+    )
+
+
+def lock_bands(figures):
+    """Every band that reaches 3.2 GHz inside the window: [(band, vctrl, gain)]."""
+    volts, freqs = band_curves(figures["line"])
+    target = model.MacroParameters.ref_hz * model.MacroParameters.ratio
+    found = []
+    for band in range(BANDS):
+        point = lock_point(volts, freqs[band], target)
+        if point:
+            found.append((band, *point))
+    if not found:
+        raise decks.DeckError("no band reaches 3.2 GHz inside the window")
+    return found
+
+
+def balance_point(params, wide, trim):
+    """Phase error at the PFD at which the pump's charge per comparison, trim included, is zero."""
+    code_charge = params.trim_charge_wide_c if wide else params.trim_charge_narrow_c
+    offset = (trim - params.trim_mid) * code_charge
+    errors = np.asarray(params.pump_error_s)
+    table = np.asarray(params.pump_charge_wide_c if wide else params.pump_charge_narrow_c) - offset
+    if np.any(np.diff(table) > 0):
+        raise ValueError("the pump's charge does not fall steadily as the reference leads")
+    if not table[-1] <= 0 <= table[0]:
+        raise ValueError(f"the pump's charge does not cross zero between {errors[0] * 1e12:.0f} and "
+                         f"{errors[-1] * 1e12:.0f} ps")
+    return float(np.interp(0.0, table[::-1], errors[::-1]))
+
+
+def local_beta(params, band, wide, low, high):
+    """beta from the pump's secant slope between two phase errors at the PFD, the span that a phase-step
+    response runs through, rather than its slope about zero."""
+    if not high > low:
+        raise ValueError(f"empty span of phase error, {low * 1e12:.3f} to {high * 1e12:.3f} ps")
+    gain = -(params.pump_charge(high, wide) - params.pump_charge(low, wide)) / (high - low)
+    return model.loop_gain_from_slope(params.kvco_hz_per_v[band], gain, params.cap_f, params.line_period(),
+                                      params.ratio)
+
+
+def with_values(params, **changes):
+    return dataclasses.replace(params, **changes)

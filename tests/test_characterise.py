@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from heimux import characterise, decks, model
+
+VOLTS = np.array([0.25, 0.35, 0.45])
+
+
+def line_figures(f_mid=3.2, step=0.04, gain=2.0, lock=16):
+    """Band curves of 2 GHz/V about a geometric ladder, 3.2 GHz at VMID on the lock band."""
+    figures = {"vlo_v": 0.25, "vmid_v": 0.35, "vhi_v": 0.45}
+    for band in range(32):
+        mid = f_mid * (1 + step) ** (lock - band)
+        figures[f"band_{band:02d}_ghz"] = mid
+        figures[f"band_{band:02d}_lo_ghz"] = mid + gain * 0.1
+        figures[f"band_{band:02d}_hi_ghz"] = mid - gain * 0.1
+    return figures
+
+
+def pump_figures(offset_ps=4.0, icp_ua=80.0):
+    """A pump that is linear in phase error, zero charge at offset_ps, as a deck prints it."""
+    figures = {}
+    for mode, scale in (("1x", 1), ("2x", 2)):
+        current = icp_ua * scale * 1e-6
+        charge = lambda error_ps: current * (offset_ps - error_ps) * 1e-12 * 1e15  # noqa: E731
+        figures[f"q_zero_{mode}_fc"] = charge(0)
+        for window in characterise.PUMP_WINDOWS_PS:
+            figures[f"q_up_{mode}_{window}ps_fc"] = charge(window)
+            figures[f"q_dn_{mode}_{window}ps_fc"] = charge(-window)
+        figures[f"trim_q_{mode}_fc"] = current * 0.5e-12 * 1e15
+    figures["c_vctrl_ff"] = 50.0
+    return figures
+
+
+def all_figures():
+    return {
+        "line": line_figures(),
+        "cpump": pump_figures(),
+        "div8": {"window_early_ps": 110.0, "window_late_ps": 120.0},
+        "phsampler": {"outwin_early_ps": 24.0, "outwin_late_ps": 26.0, "early_offset_ps": 0.3},
+        "injmux": {"injection_offset_ps": -0.2},
+        "bias": {"vlo_v": 0.25, "vmid_v": 0.35, "vhi_v": 0.45, "settle_ns": 30.0},
+    }
+
+
+def test_lock_point_on_a_straight_band():
+    point = characterise.lock_point(VOLTS, np.array([3.4e9, 3.2e9, 3.0e9]), 3.3e9)
+    assert point[0] == pytest.approx(0.30)
+    assert point[1] == pytest.approx(2e9)
+
+
+def test_lock_point_on_a_curved_band_uses_the_local_gain():
+    # f = 3.2 GHz - 2 GHz/V (v - 0.35) - 10 GHz/V^2 (v - 0.35)^2
+    freqs = 3.2e9 - 2e9 * (VOLTS - 0.35) - 10e9 * (VOLTS - 0.35) ** 2
+    vctrl, gain = characterise.lock_point(VOLTS, freqs, 3.2e9)
+    assert vctrl == pytest.approx(0.35)
+    assert gain == pytest.approx(2e9)
+    vctrl, gain = characterise.lock_point(VOLTS, freqs, freqs[2])
+    assert vctrl == pytest.approx(0.45)
+    assert gain == pytest.approx(4e9)
+
+
+def test_lock_point_outside_the_band_is_none():
+    assert characterise.lock_point(VOLTS, np.array([3.4e9, 3.3e9, 3.25e9]), 3.2e9) is None
+
+
+def test_fit_reads_every_block():
+    params = characterise.fit(all_figures(), {"cfac": 1.2, "vdd": 0.7})
+    assert params.band_hz[16] == pytest.approx(3.2e9)
+    assert params.band_hz[15] > params.band_hz[16] > params.band_hz[17]
+    assert params.kvco_hz_per_v[16] == pytest.approx(2e9)
+    assert params.cap_f == pytest.approx(1.2e-12 + 50e-15)
+    assert params.select_early_s == pytest.approx(110e-12)
+    assert params.select_late_s == pytest.approx(120e-12)
+    assert params.outwin_early_s == pytest.approx(24e-12)
+    assert params.residue_s == pytest.approx(-0.2e-12)
+    assert params.arbiter_offset_s == pytest.approx(0.3e-12)
+    assert params.bias_settle_s == pytest.approx(30e-9)
+    # charge into VCTRL falls as the reference leads
+    assert np.all(np.diff(params.pump_charge_narrow_c) < 0)
+    assert params.pump_gain(False) == pytest.approx(80e-6)
+    assert params.pump_gain(True) == pytest.approx(160e-6)
+    assert params.trim_step(False) == pytest.approx(0.5e-12)
+
+
+def test_fit_fails_on_a_missing_figure():
+    figures = all_figures()
+    del figures["cpump"]["q_dn_2x_40ps_fc"]
+    with pytest.raises(decks.DeckError, match="q_dn_2x_40ps_fc"):
+        characterise.fit(figures, {"cfac": 1.0, "vdd": 0.7})
+
+
+def test_balance_point_with_trim_in_both_directions():
+    params = characterise.fit(all_figures(), {"cfac": 1.0, "vdd": 0.7})
+    assert characterise.balance_point(params, False, 32) == pytest.approx(4e-12)
+    assert characterise.balance_point(params, True, 32) == pytest.approx(4e-12)
+    # each code above 32 sinks 0.5 ps worth of charge, so the PFD balances 0.5 ps earlier
+    assert characterise.balance_point(params, False, 36) == pytest.approx(2e-12)
+    assert characterise.balance_point(params, True, 28) == pytest.approx(6e-12)
+
+
+def test_local_beta_follows_the_slope_where_the_response_runs():
+    figures = all_figures()
+    params = characterise.fit(figures, {"cfac": 1.0, "vdd": 0.7})
+    beta = characterise.local_beta(params, 16, False, 4e-12, 6.5e-12)
+    assert beta == pytest.approx(model.loop_gain(2e9, 80e-6, 1.05e-12, 312.5e-12))
+    # a pump twice as steep above 5 ps doubles beta there and not below
+    table = list(params.pump_charge_narrow_c)
+    errors = params.pump_error_s
+    steep = [q if e <= 5e-12 else q - 80e-6 * (e - 5e-12) for e, q in zip(errors, table)]
+    params = characterise.with_values(params, pump_charge_narrow_c=steep)
+    assert characterise.local_beta(params, 16, False, 10e-12, 40e-12) == pytest.approx(2 * beta)
+    assert characterise.local_beta(params, 16, False, 0.0, 5e-12) == pytest.approx(beta)
+    with pytest.raises(ValueError, match="empty span"):
+        characterise.local_beta(params, 16, False, 5e-12, 5e-12)
+
+
+def test_lock_bands_lists_only_bands_that_reach_the_target():
+    bands = characterise.lock_bands(all_figures())
+    assert [band for band, _, _ in bands] == [15, 16, 17]
+    assert bands[1][1] == pytest.approx(0.35)
