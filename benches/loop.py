@@ -281,11 +281,11 @@ def probe_nodes():
     fail("heimux_analog has no phsampler instance")
 
 
-def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot):
+def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step):
     vdd = env["vdd"]
     cycles = CYCLES[name]
     stop = cycles * T_REF
-    rises = ref_edges(cycles, STEP_CYCLE, STEP)
+    rises = ref_edges(cycles, STEP_CYCLE, step)
     pump_on = FIRST_EDGE + PUMP_ON_CYCLE * T_REF - T_REF / 2
     levels = static_levels(band, trim, wide_changes, [(0.0, 0), (pump_on, 1)], [(0.0, 1)],
                            [(0.0, 1), (ALIGN_OFF, 0)])
@@ -317,13 +317,13 @@ def analyse(env, data, rises):
     return edges, FIRST_TRACKED + kept, np.asarray(errors)
 
 
-def run_loop(env, name, band, vctrl, trim, wide_changes, snapshot):
-    deck, rises = loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot)
+def run_loop(env, name, band, vctrl, trim, wide_changes, snapshot, step):
+    deck, rises = loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step)
     data, elapsed, points = run_ngspice(env["dir"] / f"run_{name}", deck, CYCLES[name] * T_REF)
     edges, cycles, errors = analyse(env, data, rises)
     libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
     return {"data": data, "elapsed": elapsed, "points": points, "edges": edges, "cycles": cycles,
-            "errors": errors, "rises": rises, "deck": deck, "name": name,
+            "errors": errors, "rises": rises, "deck": deck, "name": name, "step": step,
             "devices": netlist.count_devices(deck, libraries)}
 
 
@@ -354,16 +354,25 @@ def arbiter_view(env, run):
     return measure.nearest_leads(ref, fb)
 
 
-def transistor_runs(env, band, vctrl, trim, pool):
+def transistor_runs(env, band, vctrl, trims, steps, pool):
+    """Run A at 2x from mid trim code and run B at 1x from the logic's code, each with its phase step."""
     snapshot = settle(env, vctrl)
-    wide_a = [(0.0, 1)]
-    wide_b = [(0.0, 0)]
-    future_a = pool.submit(run_loop, env, "a", band, vctrl, TRIM_MID, wide_a, snapshot)
-    future_b = pool.submit(run_loop, env, "b", band, vctrl, trim, wide_b, snapshot)
+    future_a = pool.submit(run_loop, env, "a", band, vctrl, trims[0], [(0.0, 1)], snapshot, steps[0])
+    future_b = pool.submit(run_loop, env, "b", band, vctrl, trims[1], [(0.0, 0)], snapshot, steps[1])
     return future_a.result(), future_b.result()
 
 
+def most_flags(flags, span=16):
+    flags = np.asarray(flags, dtype=int)
+    if flags.size < span:
+        return int(flags.sum())
+    return int(np.convolve(flags, np.ones(span, dtype=int), "valid").max())
+
+
 def run_figures(env, run):
+    """beta and the settled error from the step response, the lock checks, and whether the logic,
+    were it acting, would hold its codes: Track stays at 1x without an OUTWIN flag and leaves for
+    Acquire on four in 16 cycles, and any VCLO or VCHI sends it back to band search."""
     name = run["name"]
     cycles = CYCLES[name]
     beta, static = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
@@ -371,10 +380,14 @@ def run_figures(env, run):
     checks, frequency = measure.lock_checks(segment(run, cycles - LAST, cycles), edges, F_TARGET,
                                             run["data"]["v(vctrl)"][-1], env["window"])
     logic = logic_view(env, run)
-    compared = slice(FIRST_TRACKED, None)
-    checks["outwin quiet"] = not np.any(logic["v(outwin)"][compared])
-    checks["vctrl window flags quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"beta": beta, "static": static, "checks": checks, "frequency": frequency, "logic": logic}
+    flags = logic["v(outwin)"][FIRST_TRACKED:]
+    if name == "b":
+        checks["no outwin flag at 1x"] = not np.any(flags)
+    else:
+        checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
+    checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
+    return {"beta": beta, "static": static, "checks": checks, "frequency": frequency, "logic": logic,
+            "flags": int(np.sum(flags))}
 
 
 # model, fitted from the block decks, with the logic around it
@@ -469,17 +482,20 @@ def loop_figures(env, params, codes, pool):
     env["window"] = window
     guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
     vctrl, kvco, quad = lock_point(env, band, guess, env["max_step"], window, pool)
-    run_a, run_b = transistor_runs(env, band, vctrl, trim, pool)
+    # each step moves the reference edge away from the side on which the PFD already sits, so the
+    # error it leaves stays inside the OUTWIN window
+    balance_a = characterise.balance_point(params, True, TRIM_MID)
+    balance_b = characterise.balance_point(params, False, trim)
+    steps = [STEP if balance >= 0 else -STEP for balance in (balance_a, balance_b)]
+    run_a, run_b = transistor_runs(env, band, vctrl, (TRIM_MID, trim), steps, pool)
     a, b = run_figures(env, run_a), run_figures(env, run_b)
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
                                  (CYCLES["b"] - LAST) * T_REF, CYCLES["b"] * T_REF)
     arbiter = arbiter_view(env, run_a)
 
     # the model's beta over the errors each step response runs through, at each run's own codes
-    balance_a = characterise.balance_point(params, True, TRIM_MID)
-    balance_b = characterise.balance_point(params, False, trim)
-    model_a = characterise.local_beta(params, band, True, balance_a, balance_a + a["beta"] * STEP)
-    model_b = characterise.local_beta(params, band, False, balance_b, balance_b + b["beta"] * STEP)
+    model_a = characterise.local_beta(params, band, True, *sorted([balance_a, balance_a + a["beta"] * steps[0]]))
+    model_b = characterise.local_beta(params, band, False, *sorted([balance_b, balance_b + b["beta"] * steps[1]]))
     errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
     predicted = balance_a - params.residue_s
     step = params.trim_step(False)
@@ -487,7 +503,8 @@ def loop_figures(env, params, codes, pool):
     lines = []
     for name, figures in (("a", a), ("b", b)):
         failed = [k for k, ok in figures["checks"].items() if not ok]
-        lines.append(f"# run {name}: lock checks failed: {', '.join(failed) if failed else 'none'}")
+        lines.append(f"# run {name}: lock checks failed: {', '.join(failed) if failed else 'none'}; "
+                     f"{figures['flags']} OUTWIN flags after the first comparison")
     for run in (run_a, run_b):
         lines.append(f"# run {run['name']} errors_ps: " + " ".join(f"{e * 1e12:.3f}" for e in run["errors"]))
     lines.append("# run a sampler view_ps: " + " ".join(f"{e * 1e12:.3f}" for e in arbiter))
