@@ -43,4 +43,4 @@ clean:
 
 swap: $(STAMP)
 	@mkdir -p build/swap
-	$(PYTHON) benches/swap.py | tee build/swap/result.md
+	$(PYTHON) benches/swap.py --band $(BAND) --vctrl $(VCTRL) | tee build/swap/result.md

@@ -281,9 +281,9 @@ def probe_nodes():
     fail("heimux_analog has no phsampler instance")
 
 
-def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step):
+def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step, cycles=None):
     vdd = env["vdd"]
-    cycles = CYCLES[name]
+    cycles = cycles or CYCLES[name]
     stop = cycles * T_REF
     rises = ref_edges(cycles, STEP_CYCLE, step)
     pump_on = FIRST_EDGE + PUMP_ON_CYCLE * T_REF - T_REF / 2

@@ -23,7 +23,6 @@ ORDER = ["lfilt", "bias", "cpump", "vcwin", "pfd", "phsampler", "refbuf", "qbuf"
 KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 KIT = KIT_ROOT / "netlist/asap7sc7p5t_28_R.sp"
 CYCLES = 20
-STEP_CYCLE = 8
 HELD = 6
 
 
@@ -61,18 +60,19 @@ def cells(folder, swapped, inverter):
     return path
 
 
-def swap_run(step, inverter, top):
+def swap_run(step, inverter, top, line_point):
     swapped = ORDER[:step]
-    # the behavioural line is tuned to 3.2 GHz at band 16, the transistor line at band 9
-    band, vctrl = (9, 0.365) if "dcell" in swapped else (16, 0.349)
+    # the behavioural line is tuned to 3.2 GHz at band 16 and 0.349 V
+    band, vctrl = line_point if "dcell" in swapped else (16, 0.349)
     folder = top / f"swap_{step:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     env = {"header": header(folder), "netlist": cells(folder, swapped, inverter), "dir": folder,
-           "vdd": 0.7, "cycles": CYCLES, "max_step": loop.MAX_STEP}
-    # 2x throughout, so a 20-cycle run settles from the step
+           "vdd": 0.7, "max_step": loop.MAX_STEP}
+    # 2x throughout, so a 20-cycle run settles from the step; the bias starts from its operating point
     wide = [(0.0, 1)]
-    deck, rises = loop.loop_deck(env, f"swap {step}", band, vctrl, wide, STEP_CYCLE)
+    deck, rises = loop.loop_deck(env, f"swap {step}", band, vctrl, loop.TRIM_MID, wide, {}, loop.STEP,
+                                 cycles=CYCLES)
     try:
         data, elapsed, _ = loop.run_ngspice(folder / "run", deck, CYCLES * loop.T_REF)
         edges, cycles, errors = loop.analyse(env, data, rises)
@@ -92,13 +92,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "build" / "swap"))
+    parser.add_argument("--band", type=int, required=True, help="band of the transistor line for 3.2 GHz")
+    parser.add_argument("--vctrl", type=float, required=True, help="its VCTRL")
     args = parser.parse_args()
 
     top = pathlib.Path(args.out)
     inverter = kit_inverter()
     steps = range(len(ORDER) + 1)
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(swap_run, steps, [inverter] * len(steps), [top] * len(steps)))
+        results = list(pool.map(swap_run, steps, [inverter] * len(steps), [top] * len(steps),
+                                [(args.band, args.vctrl)] * len(steps)))
 
     print("| Transistor blocks | Lock over the last 6 cycles | Mean error (ps) | Run time (s) |")
     print("|---|---|---|---|")
