@@ -153,6 +153,17 @@ Swap runs at the wrong band
    runs used band 9 for both, so the stand-in ring ran at 4.4 GHz and never locked. The band and
    VCTRL now follow the kind of delay cell in the run.
 
+Loop gain 29% above the block figures
+   At tt the first cut's loop fitted beta = 0.135 at 1x and 0.259 at 2x, while 8 Kvco T^2 Icp / C with
+   the line bench's 1.68 GHz/V, 80 uA and 1 pF gives 0.105. Two one-off probe decks at tt on that
+   netlist, not kept in the repository, found the cause. The pump, driven by the real PFD with VCTRL
+   held at 0.36 V, delivers 1.47 Icp per ps of phase error about zero and about 1.25 Icp where the
+   loop sits, 7 to 9 ps of reference lead at which its charge per comparison crosses zero. The
+   free-running macro at band 9 gave 1.64 GHz/V at 0.36 V, 2% below the line bench's mid-window
+   figure. With those two, beta is 0.128 at 1x and 0.239 at 2x, within 5% and 8% of the fitted
+   values. The model therefore takes the pump's measured charge per comparison and its slope over
+   the errors that each step response runs through, and the line's gain at the lock point.
+
 Open at the corners
 -------------------
 
