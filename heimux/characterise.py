@@ -56,17 +56,20 @@ def lock_point(volts, freqs, target):
 
 
 def pump_table(cpump, wide):
-    """(phase errors, charges into VCTRL) of the pump's comparisons in one mode, errors increasing.
+    """(phase errors, charges into VCTRL) of one reference cycle in one mode, errors increasing.
 
-    A positive error is a reference edge ahead of the feedback edge (UP), which takes charge out of VCTRL."""
+    The deck prints the charge each comparison draws out of VCTRL above the cycle's idle charge, so
+    the charge into VCTRL over a whole cycle is minus the sum of the two. A positive error is a
+    reference edge ahead of the feedback edge (UP), which draws charge out of VCTRL."""
     mode = "2x" if wide else "1x"
-    errors, charges = [0.0], [decks.require(cpump, [f"q_zero_{mode}_fc"], "cpump")[0]]
+    zero, idle = decks.require(cpump, [f"q0_{mode}_fc", f"q_idle_{mode}_fc"], "cpump")
+    errors, drawn = [0.0], [zero]
     for window in PUMP_WINDOWS_PS:
         up, down = decks.require(cpump, [f"q_up_{mode}_{window}ps_fc", f"q_dn_{mode}_{window}ps_fc"], "cpump")
         errors += [window, -window]
-        charges += [up, down]
+        drawn += [up, down]
     order = np.argsort(errors)
-    return [errors[k] * 1e-12 for k in order], [charges[k] * 1e-15 for k in order]
+    return [errors[k] * 1e-12 for k in order], [-(drawn[k] + idle) * 1e-15 for k in order]
 
 
 def fit(figures, env):
@@ -84,8 +87,8 @@ def fit(figures, env):
 
     errors, narrow = pump_table(cpump, wide=False)
     _, wide = pump_table(cpump, wide=True)
-    trim_narrow, trim_wide = decks.require(cpump, ["trim_q_1x_fc", "trim_q_2x_fc"], "cpump")
-    added = decks.require(cpump, ["c_vctrl_ff"], "cpump")[0] * 1e-15
+    trim_narrow, trim_wide = decks.require(cpump, ["q_trim_1x_fc", "q_trim_2x_fc"], "cpump")
+    added = decks.require(cpump, ["vctrl_cap_ff"], "cpump")[0] * 1e-15
     vlo, vmid, vhi, settle = decks.require(bias, ["vlo_v", "vmid_v", "vhi_v", "settle_ns"], "bias")
     early, late = decks.require(div8, ["window_early_ps", "window_late_ps"], "div8")
     out_early, out_late, arbiter = decks.require(

@@ -13,7 +13,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+# a singular matrix met inside gmin or source stepping is retried there, and harms nothing once the
+# stepping completes
+RECOVERED = re.compile(r"singular matrix.*\n(?:\s*\n)*Note: (?:Dynamic gmin|Source|gmin) stepping completed",
+                       re.IGNORECASE)
+
+
 def check_log(text, source):
+    text = RECOVERED.sub("stepping completed", text)
     for pattern in FAILURES:
         match = re.search(pattern, text, re.IGNORECASE)
         if match:

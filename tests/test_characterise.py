@@ -17,18 +17,20 @@ def line_figures(f_mid=3.2, step=0.04, gain=2.0, lock=16):
     return figures
 
 
-def pump_figures(offset_ps=4.0, icp_ua=80.0):
-    """A pump that is linear in phase error, zero charge at offset_ps, as a deck prints it."""
+def pump_figures(offset_ps=4.0, icp_ua=80.0, idle_fc=0.3):
+    """A pump that is linear in phase error and balances at offset_ps over a whole cycle, printed as the
+    deck prints it: charge drawn out of VCTRL by each comparison above the cycle's idle charge."""
     figures = {}
     for mode, scale in (("1x", 1), ("2x", 2)):
         current = icp_ua * scale * 1e-6
-        charge = lambda error_ps: current * (offset_ps - error_ps) * 1e-12 * 1e15  # noqa: E731
-        figures[f"q_zero_{mode}_fc"] = charge(0)
+        drawn = lambda error_ps: current * (error_ps - offset_ps) * 1e-12 * 1e15 - idle_fc  # noqa: E731
+        figures[f"q0_{mode}_fc"] = drawn(0)
+        figures[f"q_idle_{mode}_fc"] = idle_fc
         for window in characterise.PUMP_WINDOWS_PS:
-            figures[f"q_up_{mode}_{window}ps_fc"] = charge(window)
-            figures[f"q_dn_{mode}_{window}ps_fc"] = charge(-window)
-        figures[f"trim_q_{mode}_fc"] = current * 0.5e-12 * 1e15
-    figures["c_vctrl_ff"] = 50.0
+            figures[f"q_up_{mode}_{window}ps_fc"] = drawn(window)
+            figures[f"q_dn_{mode}_{window}ps_fc"] = drawn(-window)
+        figures[f"q_trim_{mode}_fc"] = current * 0.5e-12 * 1e15
+    figures["vctrl_cap_ff"] = 50.0
     return figures
 
 
@@ -85,8 +87,8 @@ def test_fit_reads_every_block():
 
 def test_fit_fails_on_a_missing_figure():
     figures = all_figures()
-    del figures["cpump"]["q_dn_2x_40ps_fc"]
-    with pytest.raises(decks.DeckError, match="q_dn_2x_40ps_fc"):
+    del figures["cpump"]["q_idle_2x_fc"]
+    with pytest.raises(decks.DeckError, match="q_idle_2x_fc"):
         characterise.fit(figures, {"cfac": 1.0, "vdd": 0.7})
 
 

@@ -29,3 +29,16 @@ def test_failure_lines_are_reported_whole(line):
 def test_failure_on_the_last_line_without_newline():
     with pytest.raises(ngspice.SimulationError, match="in run.log$"):
         ngspice.check_log(CLEAN + "run simulation(s) aborted", "run.log")
+
+
+def test_singular_matrix_inside_completed_gmin_stepping_passes():
+    ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x1.a#t\n\n"
+                      "Note: Dynamic gmin stepping completed\n" + CLEAN, "run.log")
+
+
+def test_singular_matrix_without_completed_stepping_fails():
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+                          "Warning: Dynamic gmin stepping failed\n" + CLEAN, "run.log")
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log(CLEAN + "Warning: singular matrix:  check node xdut.xdiv.pre0\n", "run.log")
