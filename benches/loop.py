@@ -13,9 +13,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import characterise, decks, measure, model, netlist, ngspice, waves  # noqa: E402
+from heimux import characterise, decks, measure, mismatch, model, netlist, ngspice, waves  # noqa: E402
 from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError as LogicBenchError, LogicBench  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import residue  # noqa: E402
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -31,9 +34,10 @@ FIRST_TRACKED = 2
 PUMP_ON_CYCLE = 3
 STEP_CYCLE = 6
 STEP = 20e-12
-CYCLES = {"a": 22, "b": 30}
+CYCLES = {"a": 20, "b": 26}
 LAST = 12
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 32
+RESIDUE_WORKERS = 1
 
 # accepted time points times devices, and the step chosen against a 1 ps run
 MAX_STEP = 1e-12
@@ -47,7 +51,7 @@ OUTPUTS = ["CK0", "CK90", "CK180", "CK270", "CKREF", "DIVPH0", "DIVPH1", "DIVPH2
 LOGIC_INPUTS = ["v(outwin)", "v(early)", "v(vclo)", "v(vchi)"]
 
 # blocks of the macro kept in the bias settling run, and the pump inputs tied idle there
-SETTLE_BLOCKS = {"refbuf", "bias", "cpump", "lfilt", "vcwin"}
+SETTLE_BLOCKS = {"refbuf", "bias", "cpump"}
 SETTLE_TIES = {"UP": "VSS", "UPB": "VDD", "DN": "VSS", "DNB": "VDD"}
 SNAPSHOT = ("xdut.xbias.", "xdut.xcp.", "xdut.ibias", "xdut.vmid", "xdut.vlo", "xdut.vhi")
 
@@ -117,12 +121,13 @@ def static_levels(band, trim, wide, pump_en, inj_en, align, preset=None):
     return levels
 
 
+# the kit's devices find no operating point below about -35 C, so every run starts from stated
+# levels (uic) with the ring parked on REF, and settles before its first comparison
 def deck_header(env, analog=True):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     if analog:
         lines += [f".include {ROOT / 'spice' / 'dline.sp'}", f".include {ROOT / 'spice' / 'heimux_analog.sp'}"]
-    lines += ["", "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}", ""]
-    return lines + [".option rshunt=1e9"]
+    return lines + ["", "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}", ""]
 
 
 def port_net(port):
@@ -185,7 +190,7 @@ def settle_deck(env, vctrl):
     lines += control_lines(levels, vdd, stop)
     lines += ["xdut " + " ".join(port_net(port) for port in ports) + " heimux_settle"]
     lines += [f".ic v(vctrl)={vctrl:.5f}",
-              f".tran 1p {stop:.4e} {stop - 20e-12:.4e} 5p",
+              f".tran 1p {stop:.4e} {stop - 20e-12:.4e} 5p uic",
               ".control", "set filetype=ascii", "run", "write settle.raw", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), stop
 
@@ -230,7 +235,7 @@ def free_run_deck(env, band, vctrl, step, stop=3.0e-9):
     lines += instance_lines()
     lines += [f"vforce vctrl 0 {vctrl:.5f}",
               ".save v(ck0) v(ck90) v(ck180) v(ck270)",
-              f".tran 1p {stop:.4e} 0 {step:.4e}",
+              f".tran 1p {stop:.4e} 0 {step:.4e} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt v(ck0) v(ck90) v(ck180) v(ck270)", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -298,7 +303,7 @@ def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step, cycles
     lines += ic_lines(snapshot, vctrl)
     lines += ["* saving every node slows the run and holds gigabytes",
               ".save " + " ".join(saved),
-              f".tran 1p {stop:.4e} 0 {env['max_step']:.4e}",
+              f".tran 1p {stop:.4e} 0 {env['max_step']:.4e} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata waves.txt " + " ".join(saved), "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), rises
@@ -464,6 +469,13 @@ def model_figures(params, figures, results, position):
     return lines
 
 
+def residue_seeds(env, band, vctrl):
+    """The residue that trim cannot see, over the mismatch seeds, at this run's band and VCTRL."""
+    cells = pathlib.Path(env["netlist"]).read_text()
+    return residue.run(env["header"], cells, env["dir"] / "residue", env["vdd"], workers=RESIDUE_WORKERS,
+                       band=band, vctrl=vctrl)
+
+
 def environment():
     names = ["HEADER", "NETLIST", "DIR", "VDD", "CFAC"]
     env = {name.lower(): os.environ.get(f"SIGNOFF_{name}") for name in names}
@@ -558,12 +570,15 @@ def main():
         nominal = results["nominal"]
         if not nominal["passed"]:
             fail("the logic did not reach Track around the model: " + "; ".join(nominal["reasons"]))
-        residue = pool.submit(residue_seeds, env)
-        lines, trimmed = loop_figures(env, params, (nominal["band"], nominal["trim"]), pool)
-        seeds = residue.result()
-    worst = max(abs(value) for value in seeds["residues"])
+        band = nominal["band"]
+        guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
+        seeds = pool.submit(residue_seeds, env, band, guess)
+        lines, trimmed = loop_figures(env, params, (band, nominal["trim"]), pool)
+        _, residues = seeds.result()
+    worst = residues["residue_worst_ps"] * 1e-12
     print("\n".join(lines))
-    print(f"residue_worst_ps = {worst * 1e12:.3f}")
+    for name in ("residue_worst_ps", "residue_sigma_ps", "residue_mean_ps", "seeds", "worst_seed"):
+        print(f"{name} = {residues[name]:.4g}")
     print(f"phase_error_trimmed_ps = {(abs(trimmed) + worst) * 1e12:.3f}")
     return 0
 
@@ -571,7 +586,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, LogicBenchError, decks.DeckError, ngspice.SimulationError, ValueError, KeyError,
-            FileNotFoundError) as error:
+    except (BenchError, LogicBenchError, residue.BenchError, decks.DeckError, ngspice.SimulationError,
+            mismatch.MismatchError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
