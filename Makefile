@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop line logic signoff validate behavioural swap bench-% clean
+.PHONY: all test loop model line logic step-compare signoff validate behavioural swap bench-% clean
 
 all: test signoff
 
@@ -17,6 +17,14 @@ test: $(STAMP)
 
 loop: $(STAMP)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model: $(STAMP)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the recorded comparison that chose the loop runs' maximum step (doc/loop_bringup.rst): both steps at
+# one corner, every figure of the loop bench printed for each
+step-compare: $(STAMP)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,2e-12 | tee build/step-compare-$(CORNER).txt
 
 line: $(STAMP)
 	signoff sim $(CONFIG) line --corner $(CORNER)

@@ -39,7 +39,24 @@ xdiv VDIV 0 CKP CKN REFT INJ_EN ALIGN SEL SELB FBEN DIVPH0 DIVPH1 DIVPH2 DIVPH3 
 * loads as in the loop
 xa VDD 0 REFP REFN T4N T4P SEL SELB AP AN injmux
 xpfd VDD 0 0 0 FBEN UP UPB DN DNB pfd
-xph VDD 0 0 0 FBEN CKREF EARLY OUTWIN phsampler
+* The sampler loads FBEN and CKREF through the gates below, copied from spice/phsampler.sp: its arming nor
+* and its retiming inverter, and the nine flop gates that CKREF clocks as gate loads. The whole sampler, with REFI and
+* FBI held low here, leaves its arbiter foot held by no device, and ngspice found no operating point at tt.
+Nlam1 lam1 CKREF VDD VDD pmos_rvt L=20n nfin=2 $ arming nor, as Nam1
+Nlam2 larmb FBEN lam1 VDD pmos_rvt L=20n nfin=2 $ arming nor, as Nam2
+Nlam3 larmb CKREF 0 0 nmos_rvt L=20n nfin=1 $ arming nor, as Nam3
+Nlam4 larmb FBEN 0 0 nmos_rvt L=20n nfin=1 $ arming nor, as Nam4
+Nlck1 lckb CKREF VDD VDD pmos_rvt L=20n nfin=2 $ retiming inverter, as Nck1
+Nlck2 lckb CKREF 0 0 nmos_rvt L=20n nfin=2 $ retiming inverter, as Nck2
+Nlg1 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nem8
+Nlg2 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nes2
+Nlg3 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nom8
+Nlg4 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nos2
+Nlg5 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nem3
+Nlg6 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nes9
+Nlg7 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Ned3
+Nlg8 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nom3
+Nlg9 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nos9
 xsync0 0 VDD DIVPH0 sync0 INVx1_ASAP7_75t_R
 xsync1 0 VDD DIVPH1 sync1 INVx1_ASAP7_75t_R
 xsync2 0 VDD DIVPH2 sync2 INVx1_ASAP7_75t_R
@@ -68,8 +85,6 @@ cw_up UP 0 {1f*wl}
 cw_upb UPB 0 {1f*wl}
 cw_dn DN 0 {1f*wl}
 cw_dnb DNB 0 {1f*wl}
-cw_early EARLY 0 {1f*wl}
-cw_outwin OUTWIN 0 {1f*wl}
 
 * loaded state
 * CKN is high at t = 0, so the slaves follow the masters, and the master storage nodes and park are

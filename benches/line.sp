@@ -88,9 +88,9 @@ let failed = 0
 
 * window from the bias block, ring parked
 * The parked ring has no operating point at ff and a 10 ps step stops on the supply ramp in the kit inverters, so
-* both runs start from uic and this one takes 5 ps steps.
+* both runs start from uic. This one takes 2 ps steps: at 5 ps the bias ladder stops at ff 41 ps into the ramp.
 save v(vdd) v(vlo) v(vmid) v(vhi)
-tran 5p 20n 0 5p uic
+tran 2p 20n 0 2p uic
 let vsupply = -1
 let winlow = -1
 let winmid = -1
@@ -138,13 +138,19 @@ let vlock = vector(7)
 let lockband = -1
 let vguess = -1
 
+* The bias clock stops for the sweep, which needs only the window read above: at tt a sweep stop that fell on a
+* CKREF edge at 17.6 ns stopped the run with a timestep too small at CKREF.
+alter @vck[pulse] = [ 0 0 100p 30p 30p 1.22n 2.5n ]
+
 * ring released at tsel
 * Every point is a stop in one transient: the run pauses, VCTRL and the band inputs are altered to ramp from the
 * present time, and it resumes. A point is taken once two full periods half a period apart agree within 0.2%.
 let tsel = 0.3e-9
 let ramp = 20e-12
 * halving the step in a check at ff raised band 0 by 0.2% and the least overlap by 1.8 points, fmin and the gain moved under 0.1%
-let tmax = 3e-12
+* At 3 ps the run stopped with a timestep too small at SEL at tt (66.7 ns) and ff (1.6 ns), after Newton failed at
+* every cut of the step; at 2 ps the ff sweep finished, and so did one at 3 ps with trtol=1.
+let tmax = 2e-12
 let tolerance = 2e-3
 let maxperiods = 12
 let point = 0
@@ -172,9 +178,18 @@ else
   let done = 1
 end
 
+let tprev = -1
 while done eq 0
   let n = length(time)
   let tnow = time[n-1]
+  * a transient that aborted leaves time where it was: stop with an error rather than resume forever
+  if tnow le tprev
+    let failed = failed + 1
+    echo "ERROR: the sweep transient stopped at $&tnow s, band $&bandnow vctrl $&vnow"
+    let done = 1
+    break
+  end
+  let tprev = tnow
   let accept = 0
   let count = 0
   let tlast = tstart
@@ -268,9 +283,12 @@ while done eq 0
         let band = lockband
         let vnext = vlock[point - 96]
       end
-      let tend = tnow + ramp
+      * ramps begin a little after the present time: a breakpoint on the last accepted point stopped the run at tt
+      * and ff with a timestep too small
+      let tbegin = tnow + 2e-12
+      let tend = tbegin + ramp
       if abs(vnext - vnow) gt 1e-6
-        alter @vctl[pwl] = [ 0 $&vnow $&tnow $&vnow $&tend $&vnext ]
+        alter @vctl[pwl] = [ 0 $&vnow $&tbegin $&vnow $&tend $&vnext ]
       end
       let was = vector(5)
       let now = vector(5)
@@ -287,27 +305,27 @@ while done eq 0
       let vf = vfrom[0]
       let vt = vto[0]
       if was[0] ne now[0]
-        alter @vb0[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+        alter @vb0[pwl] = [ 0 $&vf $&tbegin $&vf $&tend $&vt ]
       end
       let vf = vfrom[1]
       let vt = vto[1]
       if was[1] ne now[1]
-        alter @vb1[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+        alter @vb1[pwl] = [ 0 $&vf $&tbegin $&vf $&tend $&vt ]
       end
       let vf = vfrom[2]
       let vt = vto[2]
       if was[2] ne now[2]
-        alter @vb2[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+        alter @vb2[pwl] = [ 0 $&vf $&tbegin $&vf $&tend $&vt ]
       end
       let vf = vfrom[3]
       let vt = vto[3]
       if was[3] ne now[3]
-        alter @vb3[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+        alter @vb3[pwl] = [ 0 $&vf $&tbegin $&vf $&tend $&vt ]
       end
       let vf = vfrom[4]
       let vt = vto[4]
       if was[4] ne now[4]
-        alter @vb4[pwl] = [ 0 $&vf $&tnow $&vf $&tend $&vt ]
+        alter @vb4[pwl] = [ 0 $&vf $&tbegin $&vf $&tend $&vt ]
       end
       let vnow = vnext
       let bandnow = band
@@ -414,6 +432,20 @@ if failed eq 0
       echo -n "band_$&b"
     end
     echo "_ghz = $&fb"
+    * the sweep runs odd bands from VHI down, so their first point is at VHI
+    let flow = fband[3*b]
+    let fhigh = fband[3*b + 2]
+    if b - 2*floor(b/2) eq 1
+      let flow = fband[3*b + 2]
+      let fhigh = fband[3*b]
+    end
+    if b lt 10
+      echo "band_0$&b""_lo_ghz = $&flow"
+      echo "band_0$&b""_hi_ghz = $&fhigh"
+    else
+      echo "band_$&b""_lo_ghz = $&flow"
+      echo "band_$&b""_hi_ghz = $&fhigh"
+    end
     let b = b + 1
   end
 else

@@ -554,11 +554,11 @@ def loop_figures(env, params, codes, pool):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["model", "loop"])
-    parser.add_argument("--max-step", type=float, default=MAX_STEP,
-                        help="trial runs only; the bench's figures are taken at the step chosen against 1 ps")
     args = parser.parse_args()
     env = environment()
-    env["max_step"] = args.max_step
+    # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
+    # MAX_STEP, the step that comparison chose
+    env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         figures, params = model_part(env, pool)
