@@ -38,7 +38,10 @@ xdiv VDIV 0 CKP CKN REFT INJ_EN ALIGN SEL SELB FBEN DIVPH0 DIVPH1 DIVPH2 DIVPH3 
 
 * loads as in the loop
 xa VDD 0 REFP REFN T4N T4P SEL SELB AP AN injmux
-xpfd VDD 0 0 0 FBEN UP UPB DN DNB pfd
+* The pfd loads FBEN through one gate, Ndq4 of spice/pfd.sp. The whole pfd, with REFI and FBI held low
+* here, failed its operating point at ff.
+Nlpfd lpfd FBEN 0 0 nmos_rvt L=20n nfin=4 $ gate load of the window gate Ndq4
+rlpfd VDD lpfd {10k*rfac}
 * The sampler loads FBEN and CKREF through the gates below, copied from spice/phsampler.sp: its arming nor
 * and its retiming inverter, and the nine flop gates that CKREF clocks as gate loads. The whole sampler, with REFI and
 * FBI held low here, leaves its arbiter foot held by no device, and ngspice found no operating point at tt.
@@ -48,15 +51,17 @@ Nlam3 larmb CKREF 0 0 nmos_rvt L=20n nfin=1 $ arming nor, as Nam3
 Nlam4 larmb FBEN 0 0 nmos_rvt L=20n nfin=1 $ arming nor, as Nam4
 Nlck1 lckb CKREF VDD VDD pmos_rvt L=20n nfin=2 $ retiming inverter, as Nck1
 Nlck2 lckb CKREF 0 0 nmos_rvt L=20n nfin=2 $ retiming inverter, as Nck2
-Nlg1 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nem8
-Nlg2 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nes2
-Nlg3 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nom8
-Nlg4 VDD CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nos2
-Nlg5 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nem3
-Nlg6 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nes9
-Nlg7 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Ned3
-Nlg8 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nom3
-Nlg9 0 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nos9
+* the flop gates paired into inverters, so no load device sits with every terminal on one rail, where its
+* internal nodes leave the matrix singular
+Nlg1 lg1 CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nem8
+Nlg2 lg1 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nem3
+Nlg3 lg2 CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nes2
+Nlg4 lg2 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nes9
+Nlg5 lg3 CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nom8
+Nlg6 lg3 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nom3
+Nlg7 lg4 CKREF VDD VDD pmos_rvt L=20n nfin=1 $ gate of Nos2
+Nlg8 lg4 CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Nos9
+Nlg9 lckb CKREF 0 0 nmos_rvt L=20n nfin=1 $ gate of Ned3, beside the retiming inverter's pull-down
 xsync0 0 VDD DIVPH0 sync0 INVx1_ASAP7_75t_R
 xsync1 0 VDD DIVPH1 sync1 INVx1_ASAP7_75t_R
 xsync2 0 VDD DIVPH2 sync2 INVx1_ASAP7_75t_R
@@ -81,16 +86,17 @@ cw_divph2 DIVPH2 0 {1f*wl}
 cw_divph3 DIVPH3 0 {1f*wl}
 cw_ap AP 0 {1f*wl}
 cw_an AN 0 {1f*wl}
-cw_up UP 0 {1f*wl}
-cw_upb UPB 0 {1f*wl}
-cw_dn DN 0 {1f*wl}
-cw_dnb DNB 0 {1f*wl}
 
 * loaded state
 * CKN is high at t = 0, so the slaves follow the masters, and the master storage nodes and park are
 * enough to set every latch
 .ic v(xdiv.master0)={c0*vdd} v(xdiv.master1)={c1*vdd} v(xdiv.master2)={c2*vdd} v(xdiv.master3)={c3*vdd}
 + v(xdiv.park)={align0*vdd}
+
+* At ff every transient stopped at T4P just after the first reference edge with the default tolerances; charge
+* and current tolerances scaled to the 0.15 fF wire caps of the stacked nodes let it finish (Design failures,
+* Divider bench at -40 C). trtol=1 gave the same figures.
+.option chgtol=1e-16 abstol=1e-13
 
 .control
 * results, made before the first run so that every run's plot can see them

@@ -85,6 +85,20 @@ Band-bit fault that was not caught
    in the window and the bench stopped without figures, so it now leaves out only the gain figures
    when that happens. The faulty line then gives -36.9% at ss.
 
+Line sweep stopped at SEL
+   Once the static CMOS mux and the tap buffers were in the line, the sweep stopped with "timestep
+   too small" at SEL, after Newton had failed at every cut of the step: at tt at 17.6 ns and, with
+   the ramps of each point moved 2 ps past the last accepted time, at 66.7 ns; at ff at 1.6 ns.
+   Gear integration stopped at 6.6 ns at ff, and replacing the select inverter by an ideal source
+   moved the stop to the select edge. With the maximum step at 2 ps instead of 3 ps the sweep
+   finishes at tt, ss and ff (line bench), as did one ff run at 3 ps with trtol=1.
+
+Aborted sweep resumed without end
+   After a transient aborted, the bench's loop called resume again and again without time moving,
+   and the run never ended. A point whose time has not moved since the last pass now stops the
+   sweep with an error, so the bench fails instead of hanging. The bias clock, which only the
+   window needs, also stops before the sweep.
+
 Injection mux
 -------------
 
@@ -498,10 +512,16 @@ Pump headroom at ss
    falls from 162 to 140 uA. The bench's top point lies 35 mV above the ss window.
 
 Divider bench at -40 C
-   The pfd and the phsampler that FBEN drives in the div8 bench each fail their operating point
-   at ff with static inputs, so the bench gives no figure at ff. In a trial run with the two
-   blocks replaced by the transistors that FBEN drives in them, the bench meets every divider
-   row at ff, and the same replacement leaves every figure at tt unchanged.
+   The pfd and the phsampler that FBEN drives in the div8 bench each failed their operating point
+   at ff with static inputs, and, once the sampler's arbiter had its foot held by no device with
+   REFI and FBI low, at tt as well. The bench now loads FBEN and CKREF with the gates that drive
+   them in the two blocks (the pfd's window gate; the sampler's arming nor, retiming inverter and
+   the nine flop gates on CKREF), and meets every divider row at tt and ss. At ff the operating
+   point then converged, but every transient stopped with "timestep too small" at T4P 0.62 ns in,
+   just after the first reference edge. A 1 ps and a 0.5 ps maximum step, gear integration,
+   reltol=1e-3 and the qbuf without its nmos cross pair did not mend it. With the charge and
+   current tolerances scaled to the 0.15 fF wire caps of the stacked nodes (chgtol=1e-16,
+   abstol=1e-13) the bench finishes at ff, and trtol=1 gives the same figures.
 
 Residue that trim cannot see
    Over 20 seeds, at band 16 and mid window, the residue bench gives a worst seed of 1.26 ps at

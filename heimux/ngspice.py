@@ -13,10 +13,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-# a singular matrix met inside gmin or source stepping is retried there, and harms nothing once the
-# stepping completes
-RECOVERED = re.compile(r"singular matrix.*\n(?:\s*\n)*Note: (?:Dynamic gmin|Source|gmin) stepping completed",
-                       re.IGNORECASE)
+# a singular matrix met at the operating point, before or inside gmin or source stepping, is retried by
+# that stepping, and harms nothing once the stepping completes
+RECOVERED = re.compile(r"(?:singular matrix.*\n(?:\s*\n)*(?:Warning: )?)+"
+                       r"(?:Note: Starting (?:dynamic gmin|source|gmin) stepping\n(?:\s*\n)*"
+                       r"(?:Warning: singular matrix.*\n(?:\s*\n)*)*)?"
+                       r"Note: (?:Dynamic gmin|Source|gmin) stepping completed", re.IGNORECASE)
 
 
 def check_log(text, source):

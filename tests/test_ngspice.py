@@ -36,9 +36,31 @@ def test_singular_matrix_inside_completed_gmin_stepping_passes():
                       "Note: Dynamic gmin stepping completed\n" + CLEAN, "run.log")
 
 
+def test_two_singular_matrices_inside_completed_gmin_stepping_pass():
+    ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node nlg9#di\n\n"
+                      "Warning: singular matrix:  check node nlg6#t\n\n"
+                      "Note: Dynamic gmin stepping completed\n" + CLEAN, "run.log")
+
+
+def test_singular_matrix_ahead_of_completed_gmin_stepping_passes():
+    ngspice.check_log("Using SPARSE 1.3 as Direct Linear Solver\nWarning: singular matrix:  check nodes n.x1.m#t "
+                      "and vdd#branch\n\nNote: Starting dynamic gmin stepping\n"
+                      "Note: Dynamic gmin stepping completed\n" + CLEAN, "run.log")
+
+
+def test_singular_matrix_ahead_of_failed_gmin_stepping_fails():
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log("Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"
+                          "Warning: Dynamic gmin stepping failed\n" + CLEAN, "run.log")
+
+
 def test_singular_matrix_without_completed_stepping_fails():
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
                           "Warning: Dynamic gmin stepping failed\n" + CLEAN, "run.log")
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+                          "Warning: singular matrix:  check node b\nWarning: Dynamic gmin stepping failed\n"
+                          + CLEAN, "run.log")
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         ngspice.check_log(CLEAN + "Warning: singular matrix:  check node xdut.xdiv.pre0\n", "run.log")
