@@ -440,11 +440,15 @@ if failed eq 0
       let fhigh = fband[3*b]
     end
     if b lt 10
-      echo "band_0$&b""_lo_ghz = $&flow"
-      echo "band_0$&b""_hi_ghz = $&fhigh"
+      echo -n "band_0$&b"
+      echo "_lo_ghz = $&flow"
+      echo -n "band_0$&b"
+      echo "_hi_ghz = $&fhigh"
     else
-      echo "band_$&b""_lo_ghz = $&flow"
-      echo "band_$&b""_hi_ghz = $&fhigh"
+      echo -n "band_$&b"
+      echo "_lo_ghz = $&flow"
+      echo -n "band_$&b"
+      echo "_hi_ghz = $&fhigh"
     end
     let b = b + 1
   end

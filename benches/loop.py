@@ -39,8 +39,9 @@ LAST = 12
 SETTLE_CYCLES = 32
 RESIDUE_WORKERS = 1
 
-# accepted time points times devices, and the step chosen against a 1 ps run
-MAX_STEP = 1e-12
+# accepted time points times devices, and the step chosen against a 1 ps run (make step-compare; Loop
+# bring-up, Maximum step)
+MAX_STEP = 2e-12
 COST_LIMIT = 30e6
 
 CONTROLS = ["BAND0", "BAND1", "BAND2", "BAND3", "BAND4",

@@ -1,4 +1,6 @@
 import dataclasses
+import pathlib
+import re
 
 import numpy as np
 
@@ -72,6 +74,35 @@ def pump_table(cpump, wide):
     return [errors[k] * 1e-12 for k in order], [-(drawn[k] + idle) * 1e-15 for k in order]
 
 
+FILTER_CAP = re.compile(r"^\s*c\w*\s+\S+\s+\S+\s+\{\s*([0-9.]+(?:e-?[0-9]+)?)\s*([fpn]?)\s*\*\s*cfac\s*\}\s*$",
+                        re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
+
+
+def filter_cap(netlist_text, cfac):
+    """Capacitance of the loop filter, read from the lfilt subcircuit of the corner's netlist."""
+    inside, total, found = False, 0.0, 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lfilt"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and words[0].lower().startswith("c"):
+            match = FILTER_CAP.match(line)
+            if not match:
+                raise decks.DeckError(f"lfilt: capacitor line not read: {line.strip()}")
+            total += float(match.group(1)) * SCALE[match.group(2).lower()] * cfac
+            found += 1
+    if not found:
+        raise decks.DeckError("the netlist has no capacitor in subcircuit lfilt")
+    return total
+
+
 def fit(figures, env):
     """MacroParameters of the corner from the block decks' figures."""
     line, cpump, div8 = figures["line"], figures["cpump"], figures["div8"]
@@ -98,7 +129,7 @@ def fit(figures, env):
     return model.MacroParameters(
         band_hz=[float(f) for f in freqs[:, 1]],
         kvco_hz_per_v=[float(g) for g in gains],
-        cap_f=1e-12 * env["cfac"] + added,
+        cap_f=filter_cap(pathlib.Path(env["netlist"]).read_text(), env["cfac"]) + added,
         pump_error_s=errors,
         pump_charge_narrow_c=narrow,
         pump_charge_wide_c=wide,

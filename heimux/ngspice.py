@@ -38,8 +38,10 @@ def run_deck(folder, deck_text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text)
     log = folder / "run.log"
+    # stdout line-buffered, as signoff runs ngspice: block-buffered, its lines were broken by those of
+    # stderr (a log held "OM = 27.000000", the tail of a "TNOM = 27.000000" that a warning had split)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:

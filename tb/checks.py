@@ -10,9 +10,23 @@ def state_code(name):
     return STATES.index(name)
 
 
+# The band search counts the divider's drift over 32 reference cycles in states of one line period, so two
+# bands whose frequency errors differ by less than one state over those cycles (1/256 of the frequency) are
+# equally near to it.
+MEASURE_CYCLES = 32
+
+
 def nearest_band(params, freq_scale):
     target = params.ratio * params.ref_hz
     return int(np.argmin([abs(math.log(freq_scale * f / target)) for f in params.band_hz]))
+
+
+def near_bands(params, freq_scale):
+    """Every band that the search cannot tell from the nearest one."""
+    target = params.ratio * params.ref_hz
+    distance = [abs(math.log(freq_scale * f / target)) for f in params.band_hz]
+    resolution = 1 / (params.ratio * MEASURE_CYCLES)
+    return [band for band, d in enumerate(distance) if d <= min(distance) + resolution]
 
 
 def band_position_scale(params, position):
@@ -85,7 +99,7 @@ def evaluate(case, raw, params):
     if expect.get("nearest_band"):
         nearest = nearest_band(params, trace["freq_scale"][-1])
         measures["nearest_band"] = nearest
-        if measures["band"] != nearest:
+        if measures["band"] not in near_bands(params, trace["freq_scale"][-1]):
             reasons.append(f"band {measures['band']}, the nearest is {nearest}")
     if "lock_by" in expect:
         if lock is None:

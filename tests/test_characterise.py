@@ -1,9 +1,16 @@
+import pathlib
+
 import numpy as np
 import pytest
 
 from heimux import characterise, decks, model
 
 VOLTS = np.array([0.25, 0.35, 0.45])
+NETLIST = pathlib.Path(__file__).parent / "cases" / "lfilt_1p.spice"
+
+
+def env(cfac=1.0):
+    return {"cfac": cfac, "vdd": 0.7, "netlist": str(NETLIST)}
 
 
 def line_figures(f_mid=3.2, step=0.04, gain=2.0, lock=16):
@@ -67,7 +74,7 @@ def test_lock_point_outside_the_band_is_none():
 
 
 def test_fit_reads_every_block():
-    params = characterise.fit(all_figures(), {"cfac": 1.2, "vdd": 0.7})
+    params = characterise.fit(all_figures(), env(1.2))
     assert params.band_hz[16] == pytest.approx(3.2e9)
     assert params.band_hz[15] > params.band_hz[16] > params.band_hz[17]
     assert params.kvco_hz_per_v[16] == pytest.approx(2e9)
@@ -89,11 +96,11 @@ def test_fit_fails_on_a_missing_figure():
     figures = all_figures()
     del figures["cpump"]["q_idle_2x_fc"]
     with pytest.raises(decks.DeckError, match="q_idle_2x_fc"):
-        characterise.fit(figures, {"cfac": 1.0, "vdd": 0.7})
+        characterise.fit(figures, env())
 
 
 def test_balance_point_with_trim_in_both_directions():
-    params = characterise.fit(all_figures(), {"cfac": 1.0, "vdd": 0.7})
+    params = characterise.fit(all_figures(), env())
     assert characterise.balance_point(params, False, 32) == pytest.approx(4e-12)
     assert characterise.balance_point(params, True, 32) == pytest.approx(4e-12)
     # each code above 32 sinks 0.5 ps worth of charge, so the PFD balances 0.5 ps earlier
@@ -103,7 +110,7 @@ def test_balance_point_with_trim_in_both_directions():
 
 def test_local_beta_follows_the_slope_where_the_response_runs():
     figures = all_figures()
-    params = characterise.fit(figures, {"cfac": 1.0, "vdd": 0.7})
+    params = characterise.fit(figures, env())
     beta = characterise.local_beta(params, 16, False, 4e-12, 6.5e-12)
     assert beta == pytest.approx(model.loop_gain(2e9, 80e-6, 1.05e-12, 312.5e-12))
     # a pump twice as steep above 5 ps doubles beta there and not below
@@ -121,3 +128,17 @@ def test_lock_bands_lists_only_bands_that_reach_the_target():
     bands = characterise.lock_bands(all_figures())
     assert [band for band, _, _ in bands] == [15, 16, 17]
     assert bands[1][1] == pytest.approx(0.35)
+
+
+def test_filter_cap_reads_the_lfilt_subcircuit_only(tmp_path):
+    assert characterise.filter_cap(NETLIST.read_text(), 1.2) == pytest.approx(1.2e-12)
+    two = tmp_path / "two.spice"
+    two.write_text(".subckt lfilt VCTRL VSS\nc1 VCTRL VSS {1.8p*cfac}\nc2 VCTRL VSS {200f * cfac}\n.ends\n")
+    assert characterise.filter_cap(two.read_text(), 1.0) == pytest.approx(2.0e-12)
+
+
+def test_filter_cap_fails_on_a_line_it_cannot_read_or_no_capacitor():
+    with pytest.raises(decks.DeckError, match="not read"):
+        characterise.filter_cap(".subckt lfilt VCTRL VSS\nc1 VCTRL VSS 1p\n.ends\n", 1.0)
+    with pytest.raises(decks.DeckError, match="no capacitor"):
+        characterise.filter_cap(".subckt lfilt VCTRL VSS\nr1 VCTRL VSS 1k\n.ends\n", 1.0)
