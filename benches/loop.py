@@ -128,7 +128,11 @@ def deck_header(env, analog=True):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     if analog:
         lines += [f".include {ROOT / 'spice' / 'dline.sp'}", f".include {ROOT / 'spice' / 'heimux_analog.sp'}"]
-    return lines + ["", "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}", ""]
+    # At a 2 ps maximum step the free-running runs stopped at the first reference edge with "timestep too
+    # small" at REF_IN, at tt and ff; charge and current tolerances scaled to the 0.15 fF wire caps of the
+    # stacked nodes let them finish, with about 15% more time points (Design failures, Runs stopped at the
+    # reference edge)
+    return lines + ["", ".option chgtol=1e-16 abstol=1e-13", "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}", ""]
 
 
 def port_net(port):

@@ -1,11 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The findings below
-are kept with the case that fails, its severity, the fix taken into the design, and the test or run
-that covers it. Where that test is not built yet, the table says so. Two further cases came from a
-second reading of the plan (C1 and C2) and are entered the same way. No limit of the specification
-was eased for any of them.
+The plan was reviewed before design work by working concrete cases through it (R1 to R9). Two
+further cases came from a second reading of the plan (C1 and C2), seven from a review of the first
+transistor loop (R10 to R16), and five from a review of the plan for the logic, the model and the
+corners (D1 to D5). Each is kept with the case that fails, its severity, the fix taken into the
+design, and the test or run that covers it with its result. No limit of the specification was
+eased for any of them.
+
+The results below name their runs. "CI run" is the whole ``signoff run`` of the release's CI on a
+clean clone (schematic, every corner); "model" means the figure comes from the sampled model fitted
+at the corner, "schematic" from a transistor simulation of the schematic. No layout is extracted.
+
+Plan review (R1 to R9)
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,93 +23,224 @@ was eased for any of them.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Covered by, and result
    * - R1
      - After band search the divider phase against REF is random, so only about 7% of first
        injections land in the select window and most cold starts never lock.
      - high
      - Align state: SEL parked on REF, div8 held statically in its post-injection state, released
        by the next REFT edge with FBEN low for that cycle.
-     - div8 bench (``align_hold``, ``reft_release``, ``fben_ok``), met at tt and ss; at ff the
-       bench finds no operating point and the rows are on the pending list. The loop bench starts
-       both transistor runs through the same release. The model's cold starts from
-       eight divider phases are not built yet (pending ``model``).
+     - div8 bench (``align_hold``, ``reft_release``, ``fben_ok``): met at tt, ss and ff
+       (schematic). Model bench: cold starts from eight divider phases at four band positions
+       across a gap and three VCTRL starts, ``cold_lock_us`` at every corner (model). Logic bench
+       ``cold_phase_0`` to ``7`` (model at design values).
    * - R2
      - A plain twisted ring keeps an illegal 8-state cycle in which the select window opens three
        times a reference period.
      - high
-     - Stage 2 takes Q1 and (Q0 or Q2), so every illegal state returns within five clocks.
-     - div8 bench: 16 starting states by ``.ic`` (``states_recovered``, ``max_recovery_clocks``),
-       met at tt and ss, pending at ff as for R1. The logic's discard of illegal DIVPH codes is not built yet (pending ``logic``).
+     - Stage 2 takes Q1 and (Q0 or Q2), so every illegal state returns within five clocks. The
+       logic passes DIVPH through two-flop synchronisers and discards illegal codes.
+     - div8 bench: 16 starting states (``states_recovered`` 16, ``max_recovery_clocks`` 5 at tt,
+       ss and ff, schematic). Logic bench case ``illegal_divph``: passed.
    * - R3
      - With the PFD and sampler on taps ahead of mux A, an asymmetry of A's two paths survives trim
        as 3.5 to 11 ps of static error.
      - high
      - Replica muxes R and F with A's driver and load feed the PFD and samplers. EARLY comes from a
        symmetric arbiter.
-     - injmux bench (``replica_skew_ps``, ``injection_offset_ps``), the offset within 0.3 ps at
-       every corner. Loop run A measures the untrimmed static error at CK0. The trimmed error needs the trim search of the
-       logic (pending ``phase_error_trimmed``).
+     - injmux bench (``injection_offset_ps`` within 0.5 ps at every corner, schematic). The loop
+       bench prints the offset the arbiter sees in run A beside the true error at CK0 (D4) and the
+       trimmed error with the residue seeds (C2).
    * - R4
      - A transistor run through acquisition and trim needs 169 to 229 cycles, 60 to 90 minutes a
        corner.
      - high
-     - Two transistor runs a corner side by side, each at most 48 reference cycles, 480 devices and
-       a 1 ps maximum step. Calibration and cold start belong to the model.
-     - The loop bench prints ``devices_a``, ``cycles_a``, ``runtime_a_s`` and the same for run B.
+     - Two transistor runs a corner side by side; calibration and cold start belong to the model.
+       The device cap of this fix was replaced under R11 and R12.
+     - Loop bench rows ``loop_cycles_a``/``_b`` (at most 48) and ``loop_cost_a``/``_b`` (at most
+       30 million device-points).
    * - R5
      - Acquire has no exit but success, so a drift to a rail, a wrong band or an untrimmable
        offset leaves the loop in Acquire with CAL_FAIL clear.
      - high
      - vcwin flags VCTRL outside the window. Acquire returns to band search after 64 cycles or on
        VCLO or VCHI. Three failed rounds set CAL_FAIL.
-     - vcwin bench (trip points). The logic bench cases are not built yet (pending ``logic``).
+     - vcwin bench (``offset_mv`` at every corner, schematic). Logic bench cases ``rail_low``,
+       ``rail_high``, ``wrong_band``, ``band_beyond_range``, ``untrimmable_offset``,
+       ``trim_saturates``: passed.
    * - R6
      - A lock point near the top of the control range leaves the control pair near threshold and
        the bandwidth at 1.3 MHz.
      - high
      - Operating window between the vcwin thresholds, Kvco within 30% of its mid-window value
        there, bandwidth judged at every lock point in the window.
-     - line bench (range and overlap over the window, ``kvco_spread_pct``). Bandwidth per band
-       needs the model (pending ``model``).
+     - line bench (``kvco_spread_pct``, range and overlap over the bias block's window at every
+       corner, schematic). The model bench prints the bandwidths and peaking at every band with
+       a 3.2 GHz point inside the window (model).
    * - R7
      - A lock window of 15 ps, narrower than the trim range, holds an untrimmed 15 to 16 ps error
        in Acquire.
      - medium
      - OUTWIN window at least 20 ps at every corner, 25 ps nominal.
-     - phsampler bench (``window_ps``): 32 ps at tt and 22 ps at ff; at ss the window lies beyond
-       the bench's search and the row is pending. The logic case with a 16 ps offset is not built
-       yet (pending ``logic``).
+     - phsampler bench (``window_ps`` at every corner, schematic). Logic bench case
+       ``offset_16ps``: passed.
    * - R8
      - Switching to 2x after four flags makes the adaptive lock time 0.53 to 0.56 of the narrow
        one.
      - medium
      - Track goes to 2x on the first OUTWIN flag.
-     - Not built yet. It needs the logic and the model's ``lock_ratio`` (pending ``model``).
+     - Logic bench case ``boost_first_flag``: passed. Model bench ``lock_ratio`` at every corner
+       (model).
    * - R9
      - dcell4 alone drives the divider clocks and replica F, so two quadrature intervals are off by
        1.5 ps before mismatch.
      - medium
      - dcell2 carries the same loads as dcell4: a dummy injmux and two dummy divider clock buffers
        (spice/dline.sp).
-     - The loads are in the netlist that every line and loop run uses. The loop bench measures the
-       quadrature spacing of the loaded line at its lock point without mismatch
-       (``quad_spacing_error_ps``, 0.59 ps at tt). The quad bench with mismatch is not built yet
-       (pending ``quad``).
+     - Loop bench ``quad_spacing_error_ps`` at its lock point without mismatch, every corner
+       (schematic). The quad bench with mismatch is not built yet.
+
+Second reading (C1, C2)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
    * - C1
      - Keeping the nearer of the last two bands tried can leave the ring almost a full band step
        off, a first error of 112 ps against a select window of about 80 ps.
      - high
-     - The band search keeps the band with the smallest measured error of all bands tried. The
-       loop bench's own search of the band for 3.2 GHz works this way.
-     - The logic is not built yet, so the rule is carried in its description and the sweep of the
-       target through every gap between bands is listed (pending ``band_search_nearest``).
+     - The band search keeps the band with the smallest measured error of all bands tried
+       (rtl/band_search.sv).
+     - Logic bench cases ``gap_B_25`` and ``gap_B_75`` for every gap between adjacent bands:
+       passed. Model bench cold starts at four band positions across the gap nearest 3.2 GHz
+       at every corner. The planted fault ``band_search_direction`` is caught by
+       ``logic_failures``.
    * - C2
      - Trim nulls what the arbiter sees through R and F, not the offset at mux A, and the loop run
        has no mismatch, so the residue that trim cannot see is never measured.
      - high
-     - A fixed-seed mismatch bench of mux A, R, F, the PFD and the sampler measures that residue
-       at every corner.
-     - residue bench (``residue_worst_ps``, 20 seeds at every corner): 27.2 ps at worst at tt
-       against 1 ps, most of it present without mismatch. The row is open on the pending list with
-       its figure.
+     - 20 fixed mismatch seeds of mux A, R, F, the receivers, the PFD and the sampler, at the band
+       and VCTRL where the loop locks, in the same script as runs A and B.
+     - Loop bench: ``residue_worst_ps`` and ``phase_error_trimmed_ps`` (run B plus the worst seed)
+       at every corner (schematic).
+
+First transistor loop (R10 to R16)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R10
+     - The residue that trim cannot see is 27 ps, and the mux is not the static CMOS of the plan.
+     - high
+     - A differential static CMOS mux with a select latch (spice/injmux.sp); R and F loaded by
+       the same receiver as A; the PFD and sampler read the edge that dcell1 acts on through
+       receivers (spice/receiver.sp); tap buffers (spice/tapbuf.sp).
+     - Loop bench, 20 seeds at the loop's own band: RESIDUE_RESULT
+   * - R11
+     - The device cap of R4 weakened the divider, which fails at ff.
+     - high
+     - Static master-slave divider without a ratioed leg or shunt; the cap replaced by the cost
+       rows.
+     - div8 rows at every corner: met at tt, ss and ff (schematic). The div8 bench loads FBEN and
+       CKREF with the gates of the pfd and sampler that they drive, and scales its tolerances to
+       its stacked nodes, so it finishes at ff (Design failures, Divider bench at -40 C).
+   * - R12
+     - CI is set by two 43-minute loop runs a corner.
+     - high
+     - Cost rows of at most 30 million device-points and 48 cycles a run; the maximum step chosen
+       from a recorded comparison against 1 ps.
+     - Loop bring-up, Maximum step: STEP_RESULT. Rows ``loop_cost_a``/``_b``: COST_RESULT.
+       .ci/run prints its elapsed time.
+   * - R13
+     - The trim current stays fixed while the pump doubles.
+     - medium
+     - The trim current follows WIDE in the pump's own 1x/2x ratio.
+     - cpump bench ``trim_step_diff_pct`` (row ``trim_step_modes``, within 10%): -1.3% at tt
+       (0.538 and 0.531 ps), schematic; every corner in the CI run.
+   * - R14
+     - The unity-gain buffer does not hold the dump node.
+     - high
+     - Balance legs that take the other side's current, a 300 fF dump capacitor and a stronger
+       buffer.
+     - cpump bench: ``dump_excursion_mv`` 9.8 mV at tt (row at most 20 mV, every corner), and the
+       charge per comparison at 1 to 150 ps in both modes. ``charge_error_pct`` is 19.7% at tt
+       against 5%: the pfd's pulse-width difference grows faster than the phase error near zero
+       (Design failures, Charge per comparison). The row is open on the pending list.
+   * - R15
+     - β from the block figures and β from the loop are 29% apart.
+     - high
+     - Cause found and recorded (Design failures, Loop gain 29% above the block figures): the
+       pump's gain where the loop sits and the line's gain at the lock point. The model takes the
+       pump's measured charge per comparison and its secant slope over the errors each step
+       response runs through.
+     - Loop bench ``beta_*_fit`` beside ``beta_*_model`` and ``model_error_pct`` (row
+       ``model_agreement``): MODEL_RESULT
+   * - R16
+     - Each loop run spends its first eleven cycles waiting for the bias.
+     - medium
+     - A 32-cycle run of the bias and pump ahead of runs A and B gives their initial conditions;
+       the step comes at cycle 6; the static error is the fitted asymptote of the step response.
+     - Loop bench per-cycle errors of both runs: SETTLE_RESULT
+
+Logic, model and corners (D1 to D5)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - D1
+     - The pump is characterised at errors the loop never runs at.
+     - high
+     - The cpump bench adds one-sided windows of 1, 2 and 5 ps in both modes; the model takes β
+       from the secant over the errors that each step response spans.
+     - cpump bench ``q_up_*``/``q_dn_*`` at 1 to 150 ps; ``model_agreement`` as for R15.
+   * - D2
+     - Four definitions of the VCTRL window.
+     - high
+     - One window: VLO, VMID and VHI from the bias block at each corner, used by the line, cpump
+       and vcwin benches, the model and the loop's lock check.
+     - bias rows ``bias_vlo``, ``bias_window``, ``bias_headroom`` at every corner; the line bench
+       prints the window it swept (tt 0.252/0.352/0.451 V, ss 0.240/0.334/0.429 V, ff
+       0.264/0.369/0.474 V, schematic).
+   * - D3
+     - At ss the first injection can miss the select window.
+     - high
+     - div8 rows for both half-widths of the select window at each corner, at least half that
+       corner's band step near the lock band plus the search resolution (9.8 ps) and half a
+       reference edge (15 ps); the model captures only inside the window it measures.
+     - div8 bench window rows (schematic): tt 120.5/190.0 ps against 88.3 ps, ss 110.2/271.7 ps
+       against 88.6 ps, ff 127.3/137.2 ps against 73.9 ps, all met. ``cold_lock`` with band
+       positions across a gap at every corner (model).
+   * - D4
+     - The trimmed figure tests the model's offset, not the trim.
+     - high
+     - Run A prints the offset the arbiter sees beside the true error at CK0 and the model's
+       predicted untrimmed error; a row holds the model within one trim step of run A.
+     - Row ``model_offset`` (``untrimmed_model_error_steps``, at most 1): OFFSET_RESULT
+   * - D5
+     - The 60-minute CI rests on a cost rate that is not the measured one.
+     - high
+     - The step comparison first; runs start settled and in lock a few cycles before the step;
+       the residue seeds run beside A and B.
+     - Loop bench prints devices, time points, their product and the run time of each run;
+       .ci/run prints its elapsed time: CI_RESULT

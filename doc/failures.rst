@@ -489,6 +489,22 @@ Loop gain 29% above the block figures
    values. The model therefore takes the pump's measured charge per comparison and its slope over
    the errors that each step response runs through, and the line's gain at the lock point.
 
+Narrow bandwidth of 18 to 21 MHz with the faster line
+   The delay cell that meets range and overlap at every corner has a gain of 2.6 to 3.3 GHz/V at
+   its lock points, against the plan's 2 GHz/V, and the pump gives about 1.25 Icp per ps of phase
+   error. With the plan's 1 pF the model bench (fitted at each corner from the block decks) gave a
+   narrow bandwidth of 18.3 to 19.3 MHz at tt and 18.6 to 20.6 MHz at ff, a wide bandwidth up to
+   51 MHz and a ratio up to 2.48, against 5 to 15 MHz, 40 MHz and 2.4. The filter is now 1.8 pF,
+   which the same fit puts at 9.5 to 10.0 MHz narrow and a ratio of 2.16 to 2.17 at tt, 6.6 to
+   7.2 MHz at ss and 9.6 to 10.6 MHz at ff, with the wide bandwidth at most 22.6 MHz.
+
+Cold starts that chose the other band of a tie
+   The model bench's cold starts at a band position halfway across a gap ended on the band just
+   below or above the one that the check called nearest: 5 of 8 at tt, 8 at ss and 6 at ff. Halfway,
+   the two bands' errors differ by less than one divider state over the 32 cycles that the band
+   search counts, so the search cannot tell them apart and keeps the first. The check now accepts
+   any band within that resolution (1/256 of the frequency) of the nearest.
+
 Open at the corners
 -------------------
 
