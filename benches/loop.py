@@ -31,11 +31,16 @@ TRIM_MID = 32
 FIRST_EDGE = 1.0e-9
 ALIGN_OFF = 2.0e-9
 FIRST_TRACKED = 2
-PUMP_ON_CYCLE = 3
-STEP_CYCLE = 6
+# The pump is enabled at cycle 5: enabled at cycle 3, the first one or two comparisons after the release
+# from Align kicked VCTRL by 2 to 5 mV at tt, ss and ff, and the runs were still relaxing from it at the
+# step (Design failures, Kick of the first comparisons). The step comes three cycles later.
+PUMP_ON_CYCLE = 5
+STEP_CYCLE = 8
 STEP = 20e-12
-CYCLES = {"a": 20, "b": 26}
-LAST = 12
+# at ff a cycle costs about 1640 accepted time points of 783 devices, so 22 cycles stay under 30 million
+CYCLES = {"a": 20, "b": 22}
+# lock is judged over each run's last cycles, from four cycles after the step on
+LAST = {"a": 8, "b": 10}
 SETTLE_CYCLES = 32
 RESIDUE_WORKERS = 1
 
@@ -386,8 +391,9 @@ def run_figures(env, run):
     name = run["name"]
     cycles = CYCLES[name]
     beta, static = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
-    edges = run["edges"][run["edges"] > (cycles - LAST) * T_REF + FIRST_EDGE]
-    checks, frequency = measure.lock_checks(segment(run, cycles - LAST, cycles), edges, F_TARGET,
+    last = LAST[name]
+    edges = run["edges"][run["edges"] > (cycles - last) * T_REF + FIRST_EDGE]
+    checks, frequency = measure.lock_checks(segment(run, cycles - last, cycles), edges, F_TARGET,
                                             run["data"]["v(vctrl)"][-1], env["window"])
     logic = logic_view(env, run)
     flags = logic["v(outwin)"][FIRST_TRACKED:]
@@ -507,7 +513,7 @@ def loop_figures(env, params, codes, pool):
     run_a, run_b = transistor_runs(env, band, vctrl, (TRIM_MID, trim), steps, pool)
     a, b = run_figures(env, run_a), run_figures(env, run_b)
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
-                                 (CYCLES["b"] - LAST) * T_REF, CYCLES["b"] * T_REF)
+                                 (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
     arbiter = arbiter_view(env, run_a)
 
     # the model's beta over the errors each step response runs through, at each run's own codes
@@ -544,7 +550,7 @@ def loop_figures(env, params, codes, pool):
         f"model_error_pct = {max(errors):.3f}",
         f"untrimmed_run_a_ps = {a['static'] * 1e12:.3f}",
         f"untrimmed_model_ps = {predicted * 1e12:.3f}",
-        f"sampler_view_a_ps = {np.mean(arbiter[-LAST:]) * 1e12:.3f}",
+        f"sampler_view_a_ps = {np.mean(arbiter[-LAST['a']:]) * 1e12:.3f}",
         f"trim_step_ps = {step * 1e12:.4f}",
         f"untrimmed_model_error_steps = {abs(predicted - a['static']) / step:.3f}",
     ]

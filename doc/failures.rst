@@ -505,27 +505,29 @@ Cold starts that chose the other band of a tie
    search counts, so the search cannot tell them apart and keeps the first. The check now accepts
    any band within that resolution (1/256 of the frequency) of the nearest.
 
-Open at the corners
--------------------
+At the corners
+--------------
 
-These were found by running the block benches once at ss and ff. They are not mended in this
-cut and stand on the pending list where a row depends on them.
+These were found by running the benches at ss and ff. Each entry says whether it is mended.
 
 Operating point at -40 C
-   At ff the operating points of the pump, bias, divider and residue benches fail with every node
-   NaN. They converge at -20 C and above, and at -40 C with ``.option rshunt=1e9``, which points to
-   nodes held only by leakage that is too small when cold.
+   At ff the operating points of the pump, bias, divider and residue benches failed with every
+   node NaN. They converged at -20 C and above, and at -40 C with ``.option rshunt=1e9``, which
+   points to nodes held only by leakage that is too small when cold. Mended without a shunt: the
+   benches start from stated levels (uic) or load only the gates that the block under test drives.
 
-Transient aborts at REF_IN and in the divider clock buffer at ff
-   At ff the first reference edge stops the free-running line runs of the loop bench with
-   "timestep too small" at node ``ref_in``, and the div8 bench stops inside the qbuf that makes the
-   divider clock, although the buffer alone finishes that run (Abort in the divider clock buffer
-   at ff).
-
+Runs stopped at the reference edge
+   At ff the first reference edge stopped the free-running runs of the loop bench with "timestep
+   too small" at REF_IN, at a 5 ps step on the first cut and, on this netlist, at a 2 ps step at
+   tt and ff as well. Newton failed at every cut of the step. Mended: with the charge and current
+   tolerances scaled to the 0.15 fF wire caps of the stacked nodes (chgtol=1e-16, abstol=1e-13) a
+   3 ns free run at tt finishes with 1723 accepted time points instead of stopping after 267, and
+   every loop deck carries these tolerances; trtol=1 alone did not help.
 
 Pump headroom at ss
-   At VCTRL = 0.45 V and VDD = 0.665 V the charge leg runs out of headroom and its 2x current
-   falls from 162 to 140 uA. The bench's top point lies 35 mV above the ss window.
+   At VCTRL = 0.45 V and VDD = 0.665 V the charge leg ran out of headroom and its 2x current fell
+   from 162 to 140 uA. The bench's top point lay 35 mV above the ss window. Mended: the cpump
+   bench takes VLO, VMID and VHI from the bias block at each corner.
 
 Divider bench at -40 C
    The pfd and the phsampler that FBEN drives in the div8 bench each failed their operating point
@@ -536,8 +538,8 @@ Divider bench at -40 C
    point then converged, but every transient stopped with "timestep too small" at T4P 0.62 ns in,
    just after the first reference edge. A 1 ps and a 0.5 ps maximum step, gear integration,
    reltol=1e-3 and the qbuf without its nmos cross pair did not mend it. With the charge and
-   current tolerances scaled to the 0.15 fF wire caps of the stacked nodes (chgtol=1e-16,
-   abstol=1e-13) the bench finishes at ff, and trtol=1 gives the same figures.
+   current tolerances of the loop decks the bench finishes at ff and meets every divider row
+   there, and trtol=1 gives the same figures.
 
 Residue that trim cannot see
    Over 20 seeds, at band 16 and mid window, the residue bench gives a worst seed of 1.26 ps at
