@@ -505,6 +505,20 @@ Cold starts that chose the other band of a tie
    search counts, so the search cannot tell them apart and keeps the first. The check now accepts
    any band within that resolution (1/256 of the frequency) of the nearest.
 
+Kick of the first comparisons
+   With the pump enabled at cycle 3, the first one or two comparisons moved VCTRL by -4.6 and -3.0
+   mV at tt, -3.0, -2.8 and -2.4 mV at ss and -4.2 mV at ff (loop runs at 2x), 10 fC or about 50 ps
+   of pump current, while the error at CK0 and at the sampler was under 2 ps. The change happened
+   at the comparison, not at the enable edge, so the pfd sees a late feedback edge in the first
+   cycles after the release from Align. The runs were still relaxing from it when the 20 ps step
+   came, so the fitted β read 0.37 to 0.50 against the model's 0.13 to 0.26, run A failed its
+   wander check at every corner, and run B at ss. Two other timings were tried. Enabling the pump
+   from t = 0, with its nodes settled enabled, gave errors near -100 ps from the start: the pfd
+   pumps before the release. Enabling it at cycle 5 instead, in a 10-cycle trial at tt without a
+   step, gave a first move of +0.7 mV and errors of 2.3 to 6.0 ps. The runs now enable the pump at
+   cycle 5 and step at cycle 8. The cause inside the pfd and divider during the first cycles
+   after Align is not found.
+
 At the corners
 --------------
 

@@ -35,11 +35,63 @@ figures are not confirmed under halving.
 Transistor loop
 ---------------
 
-The loop bench (``make loop``) runs every block as transistors, 460 devices with the kit inverters
-that stand for the logic's outputs. Its figures are in the README. In the same whole signoff run
-the bench at ss found band 3 at 0.349 V and held lock in both runs, with an untrimmed static phase
-error of 3.5 ps, β of 0.225 at 2x and 0.132 at 1x, and 0.46 mW. At ff its first free-running run
-stops with "timestep too small" at REF_IN.
+The loop bench (``make loop``) runs every block as transistors, 783 devices with the kit inverters
+that stand for the logic's outputs. It first runs the block decks at the corner, fits the model,
+runs the logic around it in cocotb, and then starts runs A and B from the band, VCTRL and trim
+code that the logic reached, with the bias and pump settled by a short run of those blocks. Its
+figures at each corner are in the README.
+
+Maximum step
+------------
+
+``make step-compare`` runs the loop bench at one corner twice, at a 1 ps and a 2 ps maximum step
+(``signoff sim ... loop --at max_step=1e-12,2e-12``), and prints every figure of both. The rule
+is that the chosen step gives the static error within 0.2 ps and both β within 3% of the 1 ps run.
+
+On the first-cut netlist (460 devices, band 9) a 2 ps step met the rule: β 0.2148 against 0.2151
+at 2x and 0.1317 against 0.1296 at 1x (1.6%), static error 4.672 against 4.634 ps and 6.878
+against 6.867 ps. 3 ps did not: β 4.6% and 5.7% low.
+
+On the repaired netlist (783 devices) the comparison was run once at tt, band 12, with the pump
+enabled at cycle 3, the step at cycle 6 and 20 and 26 cycles (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 ps
+     - 2 ps
+   * - Run A, static error (2x, mid trim)
+     - -0.853 ps
+     - -1.132 ps
+   * - Run A, fitted β
+     - 0.4388
+     - 0.4821
+   * - Run B, static error (1x, code 31)
+     - 0.055 ps
+     - 0.076 ps
+   * - Run B, fitted β
+     - 0.4063
+     - 0.4952
+   * - Accepted time points, A and B
+     - 50,380 and 65,454
+     - 28,690 and 37,307
+   * - Device-points, A and B
+     - 39.4 and 51.3 million
+     - 22.5 and 29.2 million
+   * - Run time, A and B, beside other runs
+     - 1094 and 1501 s
+     - 795 and 1084 s
+
+The 2 ps step does not meet the rule here: run A's static error is 0.28 ps off and the fitted β
+are 10% and 22% off. Neither fit measures the loop gain. Both runs were still relaxing from a kick
+of the first comparisons after the pump was enabled (Design failures, Kick of the first
+comparisons) when the step came, and at 2 ps each cycle's error carries about ±0.3 ps of step noise
+against a relaxation of β × 20 ps, about 3 ps at 1x. The first error after the step, which is
+β times the step, gives 0.153 at 1 ps and 0.151 at 2 ps for run B. The 1 ps runs cost 39 and 51
+million device-points against the bound of 30 million, so the bench keeps 2 ps, and the choice of
+step stays open on the pending list (``step_choice``). The runs now enable the pump at cycle 5 and
+step at cycle 8; the comparison was not repeated with that timing.
 
 Blocks swapped one at a time
 ----------------------------
@@ -51,7 +103,7 @@ reference step at cycle 8, and lock is judged over its last 6 cycles as in the l
 band and VCTRL are those of the stand-in line (band 16, 0.349 V) until the dcell is swapped, then
 those of the transistor line (band 9, 0.365 V).
 
-The run of ``make swap`` on this release gave:
+The run of ``make swap`` on the first-cut netlist gave (it was not repeated on the repaired netlist, and the swap script has no stand-ins yet for the receiver and tap buffer):
 
 .. list-table::
    :header-rows: 1
