@@ -32,7 +32,8 @@ Plan review (R1 to R9)
        by the next REFT edge with FBEN low for that cycle.
      - div8 bench (``align_hold``, ``reft_release``, ``fben_ok``): met at tt, ss and ff
        (schematic). Model bench: cold starts from eight divider phases at four band positions
-       across a gap and three VCTRL starts, ``cold_lock_us`` at every corner (model). Logic bench
+       across a gap and three VCTRL starts, ``cold_lock_us`` 0.69 µs at tt, ss and ff (model, CI
+       run). Logic bench
        ``cold_phase_0`` to ``7`` (model at design values).
    * - R2
      - A plain twisted ring keeps an illegal 8-state cycle in which the select window opens three
@@ -89,16 +90,17 @@ Plan review (R1 to R9)
        one.
      - medium
      - Track goes to 2x on the first OUTWIN flag.
-     - Logic bench case ``boost_first_flag``: passed. Model bench ``lock_ratio`` at every corner
-       (model).
+     - Logic bench case ``boost_first_flag``: passed. Model bench ``lock_ratio`` 0.50, 0.47 and
+       0.52 at tt, ss and ff (model, CI run; the stretch row asks for 0.5).
    * - R9
      - dcell4 alone drives the divider clocks and replica F, so two quadrature intervals are off by
        1.5 ps before mismatch.
      - medium
      - dcell2 carries the same loads as dcell4: a dummy injmux and two dummy divider clock buffers
        (spice/dline.sp).
-     - Loop bench ``quad_spacing_error_ps`` at its lock point without mismatch, every corner
-       (schematic). The quad bench with mismatch is not built yet.
+     - Loop bench ``quad_spacing_error_ps`` at its lock point without mismatch: 0.27 ps at tt and
+       0.30 ps at ss, no figure at ff (schematic, CI run). The quad bench with mismatch is not built
+       yet.
 
 Second reading (C1, C2)
 -----------------------
@@ -149,7 +151,7 @@ First transistor loop (R10 to R16)
      - A differential static CMOS mux with a select latch (spice/injmux.sp); R and F loaded by
        the same receiver as A; the PFD and sampler read the edge that dcell1 acts on through
        receivers (spice/receiver.sp); tap buffers (spice/tapbuf.sp).
-     - Loop bench, 20 seeds at the loop's own band: RESIDUE_RESULT
+     - Loop bench, 20 seeds at the loop's own band: worst seed 1.30 ps at tt and 1.62 ps at ss (sigma 0.44 and 0.56 ps), against 1 ps; no figure at ff, where run B stops. Open on the pending list (row ``residue``).
    * - R11
      - The device cap of R4 weakened the divider, which fails at ff.
      - high
@@ -163,22 +165,22 @@ First transistor loop (R10 to R16)
      - high
      - Cost rows of at most 30 million device-points and 48 cycles a run; the maximum step chosen
        from a recorded comparison against 1 ps.
-     - Loop bring-up, Maximum step: STEP_RESULT. Rows ``loop_cost_a``/``_b``: COST_RESULT.
+     - Loop bring-up, Maximum step: on the repaired netlist a 2 ps step missed the rule against 1 ps (β 10% and 22% off, run A 0.28 ps off), and 1 ps costs 39 and 51 million device-points; the bench keeps 2 ps and the choice is open on the pending list (``step_choice``). Rows ``loop_cost_a``/``_b``: 22.5 and 24.7 million at tt, 20.2 and 22.2 million at ss, 20 and 22 cycles; no figure at ff (CI run).
        .ci/run prints its elapsed time.
    * - R13
      - The trim current stays fixed while the pump doubles.
      - medium
      - The trim current follows WIDE in the pump's own 1x/2x ratio.
-     - cpump bench ``trim_step_diff_pct`` (row ``trim_step_modes``, within 10%): -1.3% at tt
-       (0.538 and 0.531 ps), schematic; every corner in the CI run.
+     - cpump bench ``trim_step_diff_pct`` (row ``trim_step_modes``, within 10%): -1.3%, +1.0% and
+       -2.3% at tt, ss and ff (schematic, CI run).
    * - R14
      - The unity-gain buffer does not hold the dump node.
      - high
      - Balance legs that take the other side's current, a 300 fF dump capacitor and a stronger
        buffer.
-     - cpump bench: ``dump_excursion_mv`` 9.8 mV at tt (row at most 20 mV, every corner), and the
-       charge per comparison at 1 to 150 ps in both modes. ``charge_error_pct`` is 19.7% at tt
-       against 5%: the pfd's pulse-width difference grows faster than the phase error near zero
+     - cpump bench: ``dump_excursion_mv`` 9.8, 15.0 and 10.4 mV at tt, ss and ff against 20 mV
+       (CI run), and the charge per comparison at 1 to 150 ps in both modes. ``charge_error_pct`` is
+       19.7%, 23.1% and 20.7% against 5%: the pfd's pulse-width difference grows faster than the phase error near zero
        (Design failures, Charge per comparison). The row is open on the pending list.
    * - R15
      - β from the block figures and β from the loop are 29% apart.
@@ -188,13 +190,13 @@ First transistor loop (R10 to R16)
        pump's measured charge per comparison and its secant slope over the errors each step
        response runs through.
      - Loop bench ``beta_*_fit`` beside ``beta_*_model`` and ``model_error_pct`` (row
-       ``model_agreement``): MODEL_RESULT
+       ``model_agreement``): 69% at tt and 815% at ss (CI run), because the fit of a first-order relaxation does not match the response after the step (Design failures, Loop gain fitted from the step response); open on the pending list.
    * - R16
      - Each loop run spends its first eleven cycles waiting for the bias.
      - medium
      - A 32-cycle run of the bias and pump ahead of runs A and B gives their initial conditions;
        the step comes at cycle 6; the static error is the fitted asymptote of the step response.
-     - Loop bench per-cycle errors of both runs: SETTLE_RESULT
+     - Loop bench per-cycle errors of both runs: the runs start from a settling run of the bias and pump and enable the pump at cycle 5; the first comparisons still kick VCTRL by up to 5 mV (Design failures, Kick of the first comparisons). The static error is the fitted asymptote: run B 0.19 ps at tt and -0.06 ps at ss (CI run).
 
 Logic, model and corners (D1 to D5)
 -----------------------------------
@@ -236,11 +238,26 @@ Logic, model and corners (D1 to D5)
      - high
      - Run A prints the offset the arbiter sees beside the true error at CK0 and the model's
        predicted untrimmed error; a row holds the model within one trim step of run A.
-     - Row ``model_offset`` (``untrimmed_model_error_steps``, at most 1): OFFSET_RESULT
+     - Row ``model_offset`` (``untrimmed_model_error_steps``, at most 1): 1.42 steps at tt (-0.25 against -0.86 ps) and 1.13 at ss (-0.68 against -1.16 ps), against 1; the arbiter saw -1.81 and -1.35 ps. Open on the pending list.
    * - D5
      - The 60-minute CI rests on a cost rate that is not the measured one.
      - high
      - The step comparison first; runs start settled and in lock a few cycles before the step;
        the residue seeds run beside A and B.
      - Loop bench prints devices, time points, their product and the run time of each run;
-       .ci/run prints its elapsed time: CI_RESULT
+       .ci/run prints its elapsed time: the clean-clone .ci/run took 3215 s, of which the spec check 2440 s and the planted faults 765 s.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
+``[[fault]]`` entry naming the row that must fail. In the CI run, ``band_search_direction``
+(logic bench, ``logic_failures``) was caught. The first ``band_bit`` patch (B2 wired to the B0
+capacitors) left the least overlap at 11.8%, 14.6% and 13.2% at tt, ss and ff, above the 10%
+limit, so it was not caught; the patch now wires B3 to the B0 capacitors, and a line bench run of
+a patched copy gave -35.5%, -54.6% and -48.1% at tt, ss and ff. The ``wide_leg_tied_off``
+patch gave a bandwidth ratio of 1.006 and 1.004 at tt and ss in the model bench, but at ff the
+cpump deck's own sanity bound (2x current above 80 uA) turned its 72 uA into an error, so the
+row had no figure there; the bound now only asks for a conducting leg, and the fault is aimed at
+the shortest bench that shows it, the cpump bench's ``pump_up_2x``: cpump bench runs of a patched
+copy gave 2x currents of 82.2, 84.3 and 73.1 uA at tt, ss and ff against 140 to 180 uA.

@@ -83,7 +83,10 @@ Band-bit fault that was not caught
    capacitors, set what each band adds. The fault now wires B2 to the B0 capacitors, which gave
    -28.7% at tt and -25.9% at ff. At ss the lock band of the faulty line reached 3.2 GHz nowhere
    in the window and the bench stopped without figures, so it now leaves out only the gain figures
-   when that happens. The faulty line then gives -36.9% at ss.
+   when that happens. The faulty line then gives -36.9% at ss. With the delay cell of this release
+   the same patch left the least overlap at 11.8%, 14.6% and 13.2% at tt, ss and ff (planted-fault
+   runs of the whole signoff run), above the 10% limit, so it was not caught. The fault now wires
+   B3 to the B0 capacitors, which leaves band 15 about 9 LSB of capacitance short of band 16.
 
 Line sweep stopped at SEL
    Once the static CMOS mux and the tap buffers were in the line, the sweep stopped with "timestep
@@ -244,11 +247,14 @@ Preset too slow for the reset
    A 4-fin preset device took the filter to VMID in about 30 ns and pulled VMID with it, so the bias
    settled in 78 ns at ss. The device has 12 fins, and the bias settles in 56 to 68 ns.
 
-Charge per comparison 11 to 14% high at 10 ps (open)
+Charge per comparison (open)
    Between 10 and 150 ps the charge grows by Icp times the window within 1%, but a one-sided window
    of 10 ps carries about 1 ps of extra charge over the overlap alone, in both modes and at every
    corner. The pfd's pulse-width difference grows about 10% faster than the phase error near zero
-   (its bench gives a gain error of 10.5% at tt), and the pump follows it.
+   (its bench gives a gain error of 10.5% at tt), and the pump follows it. The error was 11 to 14%
+   at 10 ps with the first pfd; with the pfd and receivers of this release the whole signoff run
+   gives 19.7%, 23.1% and 20.7% at tt, ss and ff. One attempt is on record for this row (the pfd's
+   reset taken from UP and DN, under PFD gain error of 22 to 35%); it stays on the pending list.
 
 PFD and phase sampler
 ---------------------
@@ -519,6 +525,21 @@ Kick of the first comparisons
    cycle 5 and step at cycle 8. The cause inside the pfd and divider during the first cycles
    after Align is not found.
 
+Loop gain fitted from the step response (open)
+   The loop bench fits β and the static error to the per-cycle error after the 20 ps step as a
+   first-order relaxation. Three runs of it have not measured the loop gain. With the pump enabled
+   at cycle 3 and the step at cycle 6 (1 ps and 2 ps at tt, 2 ps at ss and ff) the fit gave 0.42
+   to 0.50 against the model's 0.13 to 0.26, because the runs were still relaxing from the kick of
+   the first comparisons. With the pump at cycle 5 and the step at cycle 8 (whole signoff run) it
+   gave 0.424 and 0.238 at tt against 0.261 and 0.141, and 0.842 and 0.884 at ss against 0.180
+   and 0.097: at ss the error goes to about β times the step in the cycle after it and is back at
+   its static value within two cycles, much faster than the relaxation by (1 - β) a cycle that
+   the fit assumes. Read as the first error after the step over the step, the same runs give 0.26
+   at tt in run A (model 0.261), 0.29 at tt in run B (0.141, with run B still 3 ps off its static
+   value from the kick before the step), and 0.13 and 0.062 at ss (0.180 and 0.097). The row
+   model_agreement stays open; the dynamics after a step at the PFD are not yet understood well
+   enough to choose the estimator.
+
 At the corners
 --------------
 
@@ -536,7 +557,10 @@ Runs stopped at the reference edge
    tt and ff as well. Newton failed at every cut of the step. Mended: with the charge and current
    tolerances scaled to the 0.15 fF wire caps of the stacked nodes (chgtol=1e-16, abstol=1e-13) a
    3 ns free run at tt finishes with 1723 accepted time points instead of stopping after 267, and
-   every loop deck carries these tolerances; trtol=1 alone did not help.
+   every loop deck carries these tolerances; trtol=1 alone did not help. Open at ff: in the whole
+   signoff run, run B at ff (1x, 22 cycles) stopped in the same way at REF_IN 47 ns in, after the
+   free runs, the settling runs and run A had finished. That is the third attempt on record (5 ps,
+   2 ps, 2 ps with these tolerances), and lock at ff has no figure.
 
 Pump headroom at ss
    At VCTRL = 0.45 V and VDD = 0.665 V the charge leg ran out of headroom and its 2x current fell
@@ -555,8 +579,11 @@ Divider bench at -40 C
    current tolerances of the loop decks the bench finishes at ff and meets every divider row
    there, and trtol=1 gives the same figures.
 
-Residue that trim cannot see
-   Over 20 seeds, at band 16 and mid window, the residue bench gives a worst seed of 1.26 ps at
+Residue that trim cannot see (open)
+   In the whole signoff run, at the band and VCTRL where the loop locks, the loop bench's 20 seeds
+   give a worst seed of 1.30 ps at tt (band 12) and 1.62 ps at ss (band 8), sigma 0.44 and 0.56 ps,
+   and no figure at ff, where run B stops. Before, over 20 seeds at band 16 and mid window, the
+   residue bench gave a worst seed of 1.26 ps at
    tt, 1.53 ps at ss and 0.91 ps at ff (sigma 0.44, 0.57 and 0.33 ps, mean within 0.09 ps), against
    1 ps. Seed 9 is the worst at every corner. The budget under Injection mux shows no single device
    to size, so what is left is mostly the mismatch of R's and F's own latch and output devices,

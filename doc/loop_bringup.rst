@@ -103,7 +103,8 @@ reference step at cycle 8, and lock is judged over its last 6 cycles as in the l
 band and VCTRL are those of the stand-in line (band 16, 0.349 V) until the dcell is swapped, then
 those of the transistor line (band 9, 0.365 V).
 
-The run of ``make swap`` on the first-cut netlist gave (it was not repeated on the repaired netlist, and the swap script has no stand-ins yet for the receiver and tap buffer):
+The run of ``make swap`` on the first-cut netlist gave the table below. It was not repeated on
+the repaired netlist, and the swap script has no stand-ins yet for the receiver and tap buffer.
 
 .. list-table::
    :header-rows: 1

@@ -24,46 +24,51 @@ REF_IN -> refbuf ---------+--> [injmux A] -> dcell1 -> dcell2 -+-> [injmux B] ->
               lfilt (one capacitor), vcwin (VCLO, VCHI to the logic)
 ```
 
-This release holds the analog macro as a first-cut transistor design that works at the typical
-corner. The SystemVerilog logic, the loop model and the slow and fast corners are not built yet;
-in the loop run the testbench drives the logic's outputs itself, each through a kit inverter.
+This release holds the analog macro as a transistor design with the repairs of the design review,
+the SystemVerilog logic (rtl/) that calibrates it, and the sampled loop model (heimux/model.py)
+fitted at each corner from the block benches. The logic runs in cocotb around the model for cold
+start, band search and trim; the transistor loop runs start in lock from the codes the logic
+reached, with the logic's outputs driven by the testbench through kit inverters, and show from
+their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout netlists of spice/ with stated wire loads,
-no extraction), at tt (0.70 V, 25 C), and names the bench that made it.
+Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
+clean clone, and names the bench that made it. "Schematic" is a transistor simulation of the
+pre-layout netlists of spice/ with stated wire loads (no layout is extracted); "model" is the
+sampled loop model fitted at that corner from the block benches' own runs (`benches/loop.py
+model`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 
-Loop figures are from the loop bench at tt in one whole `signoff run` (as `.ci/run` makes it): two
-transistor runs side by side from the band and VCTRL that the bench found for 3.2 GHz (band 9,
-0.365 V). Run A starts at mid trim code with a 20 ps reference phase step at 2x and drops to 1x
-at cycle 24; run B has the same step at 1x. An earlier run of the loop bench alone
-(`make loop`) gave the same figures to the last printed digit; its power window was mended after
-that run, and its power was read again from its waveforms. Line figures are from the line bench at tt in the same signoff run.
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Lock held in both transistor runs | yes | yes | no figure: run B stops at REF_IN | schematic, loop bench runs A and B |
+| Band and trim code the logic reached around the model | 12, 31 | 8, 32 | no figure | model with the RTL, loop bench |
+| Static phase error, untrimmed (run A, 2x, mid code) | 0.86 ps | 1.16 ps | no figure | schematic, loop bench run A |
+| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.49 ps (0.19 + 1.30) | 1.68 ps (0.06 + 1.62) | no figure | schematic, loop bench run B and residue seeds |
+| Cold start to the end of Locked, worst of 96 starts (8 divider phases, 3 VCTRL starts, 4 band positions) | 0.69 µs | 0.69 µs | 0.69 µs | model with the RTL, model bench |
+| Narrow bandwidth, over every band with a 3.2 GHz point | 9.5 to 10.0 MHz | 6.6 to 7.2 MHz | 9.6 to 10.6 MHz | model, model bench |
+| Wide bandwidth | 20.5 to 21.7 MHz | 13.6 to 14.8 MHz | 20.5 to 22.6 MHz | model, model bench |
+| Bandwidth ratio | 2.16 to 2.17 | 2.05 to 2.06 | 2.12 to 2.15 | model, model bench |
+| Closed-loop peaking, both modes | 0.00 dB | 0.00 dB | 0.00 dB | model, model bench |
+| Reference-to-output jitter transfer peaking | 1.06 to 1.11 dB | 0.76 to 0.82 dB | 1.08 to 1.17 dB | model, model bench |
+| Lock time after a 3% step, adaptive over fixed narrow | 0.50 | 0.47 | 0.52 | model with the RTL, model bench |
+| Model agreement: β fitted from the runs against the model's β (2x, 1x) | 0.424 / 0.261 and 0.238 / 0.141: 69% | 0.842 / 0.180 and 0.884 / 0.097: 815% | no figure | schematic against model, loop bench; the fit does not measure the loop gain (Design failures, Loop gain fitted from the step response) |
+| Model's untrimmed error against run A's | -0.25 against -0.86 ps, 1.42 trim steps | -0.68 against -1.16 ps, 1.13 steps | no figure | model against schematic, loop bench |
+| Power of the analog macro in lock at 3.2 GHz | 0.96 mW | 0.81 mW | no figure | schematic, loop bench run B, last 10 cycles |
+| Quadrature spacing error without mismatch | 0.27 ps | 0.30 ps | no figure | schematic, loop bench free run at the lock point |
+| Residue that trim cannot see, worst of 20 seeds (sigma) | 1.30 ps (0.44) | 1.62 ps (0.56) | no figure | schematic, loop bench residue seeds |
+| Devices, time points and their product, runs A and B | 783; 28,683 and 31,572; 22.5 and 24.7 million | 783; 25,837 and 28,387; 20.2 and 22.2 million | no figure | schematic, loop bench |
+| Lowest and highest frequency over the bands and the window | 1.41 and 5.54 GHz | 1.05 and 4.44 GHz | 1.92 and 6.72 GHz | schematic, line bench |
+| Least overlap of adjacent bands | 64.4% | 66.8% | 59.9% | schematic, line bench |
+| Line gain spread over the window at the lock band | 7.9% | 18.8% | 16.5% | schematic, line bench |
+| Logic bench failures and unknown outputs (90 cases) | 0 and 0 | | | model at design values with the RTL, logic bench |
 
-| Figure | Value | Run |
-|---|---|---|
-| Lock held (frequency within 0.1%, phase within 20 ps, wander under 3 ps over the last 16 cycles, VCTRL in the window) | yes, in both runs | loop, runs A and B |
-| Static phase error before trim, 1x, mid trim code | 6.5 ps | loop, run A, last 16 cycles |
-| Loop gain β at 2x (design 0.25) | 0.259 | loop, run A, fit over cycles 13 to 23 |
-| Loop gain β at 1x (design 0.125) | 0.135 | loop, run B, fit over cycles 13 to 47 |
-| Ratio of β, 2x over 1x | 1.92 | loop, runs A and B |
-| Power of the analog macro in lock at 3.2 GHz | 0.56 mW | loop, run B, last 16 cycles |
-| Quadrature spacing error without mismatch | 0.59 ps | loop, free-running line at the lock point |
-| Transistors in each run | 460 | loop |
-| Reference cycles in each run | 48 | loop |
-| Run time of each run at a 1 ps maximum step | 2602 s (A), 2538 s (B) beside the other benches; 2436 s and 2407 s alone; about 120,600 time points | loop |
-| Lowest frequency over the bands and the window | 1.62 GHz | line |
-| Highest frequency over the bands and the window | 5.11 GHz | line |
-| Least overlap of adjacent bands | 20.2% | line |
-| Line gain at the 3.2 GHz point (band 9, 0.354 V) | 1.68 GHz/V, within 17.8% over the window | line |
-
-The phase step is absorbed by injection at once, so each run shows one cycle of about -20 ps and
-then a relaxation of β times the step, which is the segment fitted. The static phase error after
-trim is not measured yet, because the trim search belongs to the logic. Random jitter is not
-estimated yet. A fixed-seed mismatch run of mux A, its replicas, the PFD and the sampler (the
-residue bench) finds 27 ps at worst of static error that the trim cannot see, against a budget of
-1 ps. It is the largest open item of the analog design (Design failures, Residue that trim cannot
-see).
+The static errors are the fitted asymptotes of each run's error after its 20 ps reference step.
+Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
+the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
+error). The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
+the sampler at the loop's band and VCTRL. Random jitter is not estimated yet. The figures that
+miss their limits, and every row not built yet, are on signoff/pending.
 
 ## Tools
 
@@ -79,13 +84,16 @@ The project needs, on the PATH:
 
 | Command | Action |
 |---|---|
-| `make test` | installs the Python packages and runs the tests of the measurement code |
-| `make loop` | runs the closed-loop transistor bench at tt and prints its figures (about 30 min) |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
+| `make model` | runs the block decks at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
+| `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 35 min) |
+| `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make line` | runs the delay-line tuning bench at tt |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
+| `make step-compare` | runs the loop bench at 1 ps and 2 ps maximum step and prints both (about 40 min) |
 | `make behavioural` | runs the closed loop on behavioural stand-ins, no transistor models needed |
-| `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time |
-| `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner (about 47 min on 8 cores, set by the two loop runs) |
+| `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
+| `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
 | `CORNER=ss make loop` | any bench target at another corner |
 
 ## Layout of the repository
@@ -93,8 +101,10 @@ The project needs, on the PATH:
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
-| benches/ | ngspice decks of the blocks, the loop and residue command benches, behavioural stand-ins |
-| heimux/ | Python measurement code used by the benches |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| rtl/ | the logic, one SystemVerilog module a file |
+| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds, behavioural stand-ins |
+| heimux/ | the sampled loop model, its fit from the block decks, and the measurement code of the benches |
+| tb/ | the cocotb logic bench and the runner that closes the logic around the model |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design failures and the record of the loop bring-up |
