@@ -245,14 +245,17 @@ Logic, model and corners (D1 to D5)
      - The step comparison first; runs start settled and in lock a few cycles before the step;
        the residue seeds run beside A and B.
      - Loop bench prints devices, time points, their product and the run time of each run;
-       .ci/run prints its elapsed time: the clean-clone .ci/run took 3215 s, of which the spec check 2440 s and the planted faults 765 s.
+       .ci/run prints its elapsed time: the final clean-clone .ci/run took 3508 s (spec check 2754 s, planted faults 742 s) and ended in
+       SIGNOFF OPEN, within the 60 minutes by 92 s; an earlier run of the same benches took 3215 s.
+       The margin is thin, set by the loop bench at tt and ff and the line bench under the faults.
 
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
-``[[fault]]`` entry naming the row that must fail. In the CI run, ``band_search_direction``
-(logic bench, ``logic_failures``) was caught. The first ``band_bit`` patch (B2 wired to the B0
+``[[fault]]`` entry naming the row that must fail. In the final CI run all three were caught. In
+the earlier run, ``band_search_direction`` (logic bench, ``logic_failures``) was caught and the
+other two were not. The first ``band_bit`` patch (B2 wired to the B0
 capacitors) left the least overlap at 11.8%, 14.6% and 13.2% at tt, ss and ff, above the 10%
 limit, so it was not caught; the patch now wires B3 to the B0 capacitors, and a line bench run of
 a patched copy gave -35.5%, -54.6% and -48.1% at tt, ss and ff. The ``wide_leg_tied_off``
