@@ -44,8 +44,9 @@ LAST = {"a": 8, "b": 10}
 SETTLE_CYCLES = 32
 RESIDUE_WORKERS = 1
 
-# accepted time points times devices, and the step chosen against a 1 ps run (make step-compare; Loop
-# bring-up, Maximum step)
+# Maximum step of the loop runs. At 2 ps the repaired netlist missed the rule against a 1 ps run (make
+# step-compare; Loop bring-up, Maximum step), and 1 ps runs exceed 30 million device-points, so the choice
+# is open on the pending list.
 MAX_STEP = 2e-12
 COST_LIMIT = 30e6
 
@@ -568,7 +569,7 @@ def main():
     args = parser.parse_args()
     env = environment()
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
-    # MAX_STEP, the step that comparison chose
+    # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:

@@ -16,15 +16,19 @@ def state_code(name):
 MEASURE_CYCLES = 32
 
 
-def nearest_band(params, freq_scale):
+def band_distances(params, freq_scale):
+    """Each band's frequency error from the target, as the magnitude of its log ratio."""
     target = params.ratio * params.ref_hz
-    return int(np.argmin([abs(math.log(freq_scale * f / target)) for f in params.band_hz]))
+    return [abs(math.log(freq_scale * f / target)) for f in params.band_hz]
+
+
+def nearest_band(params, freq_scale):
+    return int(np.argmin(band_distances(params, freq_scale)))
 
 
 def near_bands(params, freq_scale):
     """Every band that the search cannot tell from the nearest one."""
-    target = params.ratio * params.ref_hz
-    distance = [abs(math.log(freq_scale * f / target)) for f in params.band_hz]
+    distance = band_distances(params, freq_scale)
     resolution = 1 / (params.ratio * MEASURE_CYCLES)
     return [band for band, d in enumerate(distance) if d <= min(distance) + resolution]
 
