@@ -31,14 +31,14 @@ TRIM_MID = 32
 FIRST_EDGE = 1.0e-9
 ALIGN_OFF = 2.0e-9
 FIRST_TRACKED = 2
-# The pump is enabled at cycle 5: enabled at cycle 3, the first one or two comparisons after the release
-# from Align kicked VCTRL by 2 to 5 mV at tt, ss and ff, and the runs were still relaxing from it at the
-# step (Design failures, Kick of the first comparisons). The step comes three cycles later.
-PUMP_ON_CYCLE = 5
-STEP_CYCLE = 8
+# The pump is enabled at cycle 3, after the first comparison that follows the release from Align, and the
+# step comes three cycles later. (Runs that began with IBIAS far from its settled level kicked VCTRL by 2
+# to 5 mV at the first comparisons; Design failures, Kick of the first comparisons.)
+PUMP_ON_CYCLE = 3
+STEP_CYCLE = 6
 STEP = 20e-12
-# at ff a cycle costs about 1640 accepted time points of 783 devices, so 22 cycles stay under 30 million
-CYCLES = {"a": 20, "b": 22}
+# at ff a cycle costs about 1640 accepted time points of 783 devices, so 20 cycles stay under 30 million
+CYCLES = {"a": 18, "b": 20}
 # lock is judged over each run's last cycles, from four cycles after the step on
 LAST = {"a": 8, "b": 10}
 SETTLE_CYCLES = 32
@@ -186,30 +186,33 @@ def settle_subckt():
     return [".subckt heimux_settle " + " ".join(ports), *body, ".ends"], ports
 
 
-def settle_deck(env, vctrl):
+def settle_deck(env, vctrl, trim, wide):
     vdd = env["vdd"]
     cycles = SETTLE_CYCLES
     stop = cycles * T_REF
     # the run ends where the loop runs begin, low between two reference edges
     rises = ref_edges(cycles)
-    levels = static_levels(0, TRIM_MID, [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)])
-    lines = ["bias and pump settling ahead of the loop runs"]
+    levels = static_levels(0, trim, [(0.0, wide)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)])
+    lines = [f"bias and pump settling ahead of a loop run at trim code {trim}, wide {wide}"]
     lines += deck_header(env)
     subckt, ports = settle_subckt()
     lines += subckt
     lines += ref_source(rises, vdd, stop)
     lines += control_lines(levels, vdd, stop)
     lines += ["xdut " + " ".join(port_net(port) for port in ports) + " heimux_settle"]
-    lines += [f".ic v(vctrl)={vctrl:.5f}",
+    # VCTRL is held where the run starts, so that the dump buffer and the pump's legs settle at that level,
+    # in the run's own mode and trim code: the cut-down macro has no filter, and VCTRL left free drifted
+    # 100 mV away at ss
+    lines += [f"vhold vctrl 0 {vctrl:.5f}",
               f".tran 1p {stop:.4e} {stop - 20e-12:.4e} 5p uic",
               ".control", "set filetype=ascii", "run", "write settle.raw", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), stop
 
 
-def settle(env, vctrl):
+def settle(env, vctrl, trim, wide):
     """Node voltages of the bias and pump at a reference phase that matches t = 0 of the loop runs."""
-    text, stop = settle_deck(env, vctrl)
-    folder = env["dir"] / "settle"
+    text, stop = settle_deck(env, vctrl, trim, wide)
+    folder = env["dir"] / f"settle_trim{trim:02d}_wide{wide}"
     ngspice.run_deck(folder, text)
     data = waves.read_raw_ascii(folder / "settle.raw")
     if data["time"][-1] < stop * 0.999:
@@ -224,8 +227,12 @@ def settle(env, vctrl):
     return snapshot
 
 
-def ic_lines(snapshot, vctrl):
-    lines = [f".ic v(vctrl)={vctrl:.5f}"]
+def ic_lines(snapshot, vctrl, vdd):
+    # Under uic a node left out of .ic starts at 0 V, the supplies too, so without their levels every
+    # capacitor to VDD began charged to the supply less its node's level: IBIAS, tied to VDD by 200 fF,
+    # rose to 1.17 V at the first step, and the pump's sources stayed off for about ten cycles (Design
+    # failures, Kick of the first comparisons)
+    lines = [f".ic v(vdd)={vdd:.4f} v(vddl)={vdd:.4f}", f".ic v(vctrl)={vctrl:.5f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
     return lines
 
@@ -311,7 +318,7 @@ def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step, cycles
     lines += ref_source(rises, vdd, stop)
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
-    lines += ic_lines(snapshot, vctrl)
+    lines += ic_lines(snapshot, vctrl, vdd)
     lines += ["* saving every node slows the run and holds gigabytes",
               ".save " + " ".join(saved),
               f".tran 1p {stop:.4e} 0 {env['max_step']:.4e} uic",
@@ -371,10 +378,14 @@ def arbiter_view(env, run):
 
 
 def transistor_runs(env, band, vctrl, trims, steps, pool):
-    """Run A at 2x from mid trim code and run B at 1x from the logic's code, each with its phase step."""
-    snapshot = settle(env, vctrl)
-    future_a = pool.submit(run_loop, env, "a", band, vctrl, trims[0], [(0.0, 1)], snapshot, steps[0])
-    future_b = pool.submit(run_loop, env, "b", band, vctrl, trims[1], [(0.0, 0)], snapshot, steps[1])
+    """Run A at 2x from mid trim code and run B at 1x from the logic's code, each with its phase step,
+    each from the bias and pump settled in its own mode and code."""
+    def one(name, trim, wide, step):
+        snapshot = settle(env, vctrl, trim, wide)
+        return run_loop(env, name, band, vctrl, trim, [(0.0, wide)], snapshot, step)
+
+    future_a = pool.submit(one, "a", trims[0], 1, steps[0])
+    future_b = pool.submit(one, "b", trims[1], 0, steps[1])
     return future_a.result(), future_b.result()
 
 
@@ -385,13 +396,41 @@ def most_flags(flags, span=16):
     return int(np.convolve(flags, np.ones(span, dtype=int), "valid").max())
 
 
-def run_figures(env, run):
+def control_steps(env, run):
+    """The sampler's view of the error at each comparison after the step, and the change of VCTRL that
+    each comparison left, from the mean over the cycle that follows it against the cycle before."""
+    data, rises = run["data"], run["rises"]
+    leads = arbiter_view(env, run)
+    if leads.size != rises.size - FIRST_TRACKED:
+        fail(f"run {run['name']}: {leads.size} sampler comparisons in {rises.size - FIRST_TRACKED} tracked cycles")
+    t, vctrl = data["time"], data["v(vctrl)"]
+    means = []
+    for rise in rises:
+        # from after the comparison and the pump's settling to just before the next reference edge
+        chosen = (t >= rise + 0.6e-9) & (t <= rise + T_REF - 0.1e-9)
+        if np.count_nonzero(chosen) < 2:
+            fail(f"run {run['name']}: no VCTRL samples in the cycle after {rise:.4e} s")
+        means.append(np.trapezoid(vctrl[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0]))
+    comparisons = np.arange(STEP_CYCLE + 1, rises.size)
+    return leads[comparisons - FIRST_TRACKED], np.diff(means)[comparisons - 1]
+
+
+def run_figures(env, run, gain):
     """beta and the settled error from the step response, the lock checks, and whether the logic,
     were it acting, would hold its codes: Track stays at 1x without an OUTWIN flag and leaves for
-    Acquire on four in 16 cycles, and any VCLO or VCHI sends it back to band search."""
+    Acquire on four in 16 cycles, and any VCLO or VCHI sends it back to band search.
+
+    beta is fitted from the change of VCTRL at each comparison after the step against the error the
+    sampler saw there, gain being the line's N T^2 Kvco measured at the lock point. The static error at
+    CK0 is the level that the errors settle to under that beta, fitted from the second cycle after the
+    step: in the first one the errors moved 1.2 to 1.4 ps further than VCTRL accounts for. The
+    first-order fit of the errors alone is printed beside them as beta_relax (Design failures, Loop
+    gain fitted from the step response)."""
     name = run["name"]
     cycles = CYCLES[name]
-    beta, static = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
+    relax, _ = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
+    beta, sampler_static = measure.fit_beta_vctrl(*control_steps(env, run), gain)
+    static, _, residual = measure.settled_error(segment(run, STEP_CYCLE + 2, cycles), beta)
     last = LAST[name]
     edges = run["edges"][run["edges"] > (cycles - last) * T_REF + FIRST_EDGE]
     checks, frequency = measure.lock_checks(segment(run, cycles - last, cycles), edges, F_TARGET,
@@ -403,8 +442,8 @@ def run_figures(env, run):
     else:
         checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
     checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"beta": beta, "static": static, "checks": checks, "frequency": frequency, "logic": logic,
-            "flags": int(np.sum(flags))}
+    return {"beta": beta, "relax": relax, "static": static, "residual": residual, "sampler_static": sampler_static,
+            "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
 # model, fitted from the block decks, with the logic around it
@@ -512,7 +551,8 @@ def loop_figures(env, params, codes, pool):
     balance_b = characterise.balance_point(params, False, trim)
     steps = [STEP if balance >= 0 else -STEP for balance in (balance_a, balance_b)]
     run_a, run_b = transistor_runs(env, band, vctrl, (TRIM_MID, trim), steps, pool)
-    a, b = run_figures(env, run_a), run_figures(env, run_b)
+    gain = N_DIV * kvco / F_TARGET ** 2
+    a, b = run_figures(env, run_a, gain), run_figures(env, run_b, gain)
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
                                  (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
     arbiter = arbiter_view(env, run_a)
@@ -544,8 +584,14 @@ def loop_figures(env, params, codes, pool):
         f"power_mw = {power * 1e3:.4f}",
         f"beta_wide_fit = {a['beta']:.4f}",
         f"beta_wide_model = {model_a:.4f}",
+        f"beta_wide_relax = {a['relax']:.4f}",
         f"beta_narrow_fit = {b['beta']:.4f}",
         f"beta_narrow_model = {model_b:.4f}",
+        f"beta_narrow_relax = {b['relax']:.4f}",
+        f"sampler_static_a_ps = {a['sampler_static'] * 1e12:.3f}",
+        f"sampler_static_b_ps = {b['sampler_static'] * 1e12:.3f}",
+        f"settle_fit_residual_a_ps = {a['residual'] * 1e12:.3f}",
+        f"settle_fit_residual_b_ps = {b['residual'] * 1e12:.3f}",
         f"model_error_wide_pct = {errors[0]:.3f}",
         f"model_error_narrow_pct = {errors[1]:.3f}",
         f"model_error_pct = {max(errors):.3f}",

@@ -136,6 +136,51 @@ def fit_beta(errors):
     return beta, intercept / beta
 
 
+def fit_beta_vctrl(leads, steps, gain):
+    """Fit the loop gain from the control voltage: each comparison moves VCTRL by steps[k], which moves
+    the next cycle's feedback edge by gain * steps[k] (gain: N T^2 Kvco, seconds per volt), and the loop
+    corrects beta of the error the comparison saw: gain * steps[k] = -beta (leads[k] - e_inf).
+
+    leads[k] is the error at comparison k, positive when the reference edge is early. Returns (beta, e_inf).
+    """
+    leads = np.asarray(leads, dtype=float)
+    moves = gain * np.asarray(steps, dtype=float)
+    if leads.shape != moves.shape:
+        raise ValueError(f"{leads.size} errors against {moves.size} control steps")
+    if leads.size < 4:
+        raise ValueError(f"{leads.size} comparisons to fit beta, at least 4 are needed")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(moves))):
+        raise ValueError("errors or control steps to fit beta are not all finite")
+    design = np.column_stack([leads, np.ones_like(leads)])
+    (slope, intercept), *_ = np.linalg.lstsq(design, moves, rcond=None)
+    residual = np.sqrt(np.mean((moves - design @ (slope, intercept)) ** 2))
+    # the errors must span several times the scatter of the moves they explain
+    span = np.ptp(leads) * abs(slope)
+    if span == 0 or span < 10 * residual:
+        raise ValueError(f"errors spanning {np.ptp(leads) * 1e12:.3g} ps are too narrow to fit beta against "
+                         f"a residual of {residual * 1e12:.3g} ps")
+    beta = -slope
+    if not 0 < beta < 2:
+        raise ValueError(f"fitted beta of {beta:.4g} does not settle")
+    return beta, intercept / beta
+
+
+def settled_error(errors, beta):
+    """The level the per-cycle errors settle to, with the loop gain known: least squares of
+    e[k] = e_inf + a (1 - beta)^k over the segment. Returns (e_inf, a, rms residual)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4:
+        raise ValueError(f"{errors.size} cycles to fit the settled error, at least 4 are needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors to fit the settled error are not all finite")
+    if not 0 < beta < 2:
+        raise ValueError(f"a loop gain of {beta:.4g} does not settle")
+    design = np.column_stack([np.ones_like(errors), (1 - beta) ** np.arange(errors.size)])
+    (settled, amplitude), *_ = np.linalg.lstsq(design, errors, rcond=None)
+    residual = np.sqrt(np.mean((errors - design @ (settled, amplitude)) ** 2))
+    return settled, amplitude, residual
+
+
 def supply_power(t, i_supply, vdd, t_start, t_stop):
     """Mean power drawn from a supply between two times, in watts.
 

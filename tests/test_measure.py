@@ -204,6 +204,78 @@ def test_fit_beta_rejects_growing_error():
         measure.fit_beta(1e-12 * 1.1 ** np.arange(10))
 
 
+@pytest.mark.parametrize("beta", [0.14, 0.26])
+def test_fit_beta_vctrl_exact(beta):
+    gain = 2.5e-9
+    settled = -1.2e-12
+    leads = settled + 6e-12 * (1 - beta) ** np.arange(12)
+    steps = -beta * (leads - settled) / gain
+
+    fitted, offset = measure.fit_beta_vctrl(leads, steps, gain)
+
+    assert fitted == pytest.approx(beta, rel=1e-9)
+    assert offset == pytest.approx(settled, abs=1e-18)
+
+
+def test_fit_beta_vctrl_through_scatter():
+    rng = np.random.default_rng(7)
+    gain, beta, settled = 2.5e-9, 0.2, 0.5e-12
+    leads = settled + 6e-12 * (1 - beta) ** np.arange(14) + rng.normal(0, 0.05e-12, 14)
+    steps = -beta * (leads - settled) / gain + rng.normal(0, 0.01e-3, 14)
+
+    fitted, offset = measure.fit_beta_vctrl(leads, steps, gain)
+
+    assert fitted == pytest.approx(beta, rel=0.1)
+    assert offset == pytest.approx(settled, abs=0.3e-12)
+
+
+def test_fit_beta_vctrl_rejects_flat_errors():
+    leads = np.full(8, 1e-12) + np.random.default_rng(1).normal(0, 0.01e-12, 8)
+    steps = np.random.default_rng(2).normal(0, 0.1e-3, 8)
+    with pytest.raises(ValueError, match="too narrow to fit beta"):
+        measure.fit_beta_vctrl(leads, steps, 2.5e-9)
+
+
+def test_fit_beta_vctrl_rejects_mismatched_and_short():
+    with pytest.raises(ValueError, match="5 errors against 4"):
+        measure.fit_beta_vctrl(np.ones(5), np.ones(4), 1.0)
+    with pytest.raises(ValueError, match="3 comparisons"):
+        measure.fit_beta_vctrl(np.ones(3), np.ones(3), 1.0)
+
+
+def test_fit_beta_vctrl_rejects_wrong_sign():
+    leads = 6e-12 * 0.8 ** np.arange(10)
+    with pytest.raises(ValueError, match="does not settle"):
+        measure.fit_beta_vctrl(leads, 0.2 * leads / 2.5e-9, 2.5e-9)
+
+
+def test_settled_error_exact():
+    errors = -0.8e-12 + 3e-12 * 0.9 ** np.arange(12)
+
+    settled, amplitude, residual = measure.settled_error(errors, 0.1)
+
+    assert settled == pytest.approx(-0.8e-12, abs=1e-20)
+    assert amplitude == pytest.approx(3e-12, rel=1e-9)
+    assert residual == pytest.approx(0, abs=1e-20)
+
+
+def test_settled_error_before_settling():
+    # two time constants into a slow response the last error is far from the level, the fit is not
+    errors = 0.5e-12 + 4e-12 * 0.9 ** np.arange(14) + np.random.default_rng(5).normal(0, 0.05e-12, 14)
+
+    settled, _, _ = measure.settled_error(errors, 0.1)
+
+    assert abs(errors[-1] - 0.5e-12) > 0.9e-12
+    assert settled == pytest.approx(0.5e-12, abs=0.15e-12)
+
+
+def test_settled_error_rejects():
+    with pytest.raises(ValueError, match="3 cycles"):
+        measure.settled_error([1, 2, 3], 0.1)
+    with pytest.raises(ValueError, match="does not settle"):
+        measure.settled_error(np.ones(6), 2.5)
+
+
 def test_supply_power_of_ramp():
     # i = -(1 mA + 2 mA/ns * t), windows off the sample grid
     t = np.linspace(0, 4e-9, 81)
