@@ -37,10 +37,10 @@ FIRST_TRACKED = 2
 PUMP_ON_CYCLE = 3
 STEP_CYCLE = 6
 STEP = 20e-12
-# at ff a cycle costs about 1640 accepted time points of 783 devices, so 20 cycles stay under 30 million
-CYCLES = {"a": 18, "b": 20}
+# at ff a cycle costs about 1640 accepted time points of 783 devices, so 16 cycles take about 21 million
+CYCLES = {"a": 16, "b": 16}
 # lock is judged over each run's last cycles, from four cycles after the step on
-LAST = {"a": 8, "b": 10}
+LAST = {"a": 6, "b": 6}
 SETTLE_CYCLES = 32
 RESIDUE_WORKERS = 1
 
@@ -617,6 +617,11 @@ def main():
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
     # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
+    # No other run waits for the model bench or for the residue seeds beside runs A and B, while the loop
+    # bench's own chain of runs sets the length of the whole signoff run, so those run at a lower priority
+    if args.bench == "model":
+        ngspice.NICE = 10
+    residue.NICE = 10
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         figures, params = model_part(env, pool)

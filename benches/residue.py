@@ -29,6 +29,8 @@ from heimux import measure, mismatch, ngspice, waves  # noqa: E402
 SEEDS = tuple(range(1, 21))
 WORKERS = 3
 MAX_STEP = 1e-12
+# scheduling priority of the seeds' runs (ngspice.run_deck); the loop bench lowers it beside its own runs
+NICE = None
 BRACKET = 0.1e-12
 SEARCH = 30e-12
 RUNS = 10
@@ -245,7 +247,7 @@ def evaluate(env, folder, netlist, lead, with_ring_edge=False, settle=STOP_DELAY
     A that counts is the one that dcell1 acts on, the crossing of AP and AN.
     """
     times = timing(with_ring_edge, settle)
-    data, _, _ = ngspice.run(folder, deck(env, netlist, lead, times), times["stop"])
+    data, _, _ = ngspice.run(folder, deck(env, netlist, lead, times), times["stop"], nice=NICE)
     waves.require(data, PROBES)
     vdd = env["vdd"]
 

@@ -32,8 +32,14 @@ def check_log(text, source):
             raise SimulationError(f"ngspice reported '{line}' in {source}")
 
 
-def run_deck(folder, deck_text):
-    """Run one deck in its own folder and return the log text, once ngspice and its log show no failure."""
+# Scheduling priority of the runs, as nice(1) takes it. A bench whose results no other run waits for may
+# lower its own so that the longest one gets the cores first; it changes nothing in any simulation.
+NICE = 0
+
+
+def run_deck(folder, deck_text, nice=None):
+    """Run one deck in its own folder and return the log text, once ngspice and its log show no failure.
+    nice, or NICE where it is not given, is the run's scheduling priority."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text)
@@ -41,7 +47,11 @@ def run_deck(folder, deck_text):
     # stdout line-buffered, as signoff runs ngspice: block-buffered, its lines were broken by those of
     # stderr (a log held "OM = 27.000000", the tail of a "TNOM = 27.000000" that a warning had split)
     with open(log, "w") as handle:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+        command = ["stdbuf", "-oL", "ngspice", "-b", "run.sp"]
+        level = NICE if nice is None else nice
+        if level:
+            command = ["nice", "-n", str(int(level))] + command
+        result = subprocess.run(command, cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
@@ -50,10 +60,10 @@ def run_deck(folder, deck_text):
     return text
 
 
-def run(folder, deck_text, final_time):
+def run(folder, deck_text, final_time, nice=None):
     """Run one deck in its own folder; return its waves.txt, the wall time and the log text."""
     start = time.monotonic()
-    text = run_deck(folder, deck_text)
+    text = run_deck(folder, deck_text, nice)
     elapsed = time.monotonic() - start
     data = waves.read_wrdata(pathlib.Path(folder) / "waves.txt")
     if data["time"][-1] < final_time * 0.999:
