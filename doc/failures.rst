@@ -94,7 +94,12 @@ Line sweep stopped at SEL
    the ramps of each point moved 2 ps past the last accepted time, at 66.7 ns; at ff at 1.6 ns.
    Gear integration stopped at 6.6 ns at ff, and replacing the select inverter by an ideal source
    moved the stop to the select edge. With the maximum step at 2 ps instead of 3 ps the sweep
-   finishes at tt, ss and ff (line bench), as did one ff run at 3 ps with trtol=1.
+   finishes at tt, ss and ff (line bench), as did one ff run at 3 ps with trtol=1. Later, to
+   shorten CI, copies of the line bench's deck were run outside signoff: at 4 ps the sweep stopped
+   with "timestep too small" 1.9 ns in at tt and 0.37 ns in at ff (ss finished), and with the loop
+   decks' charge and current tolerances as well it ran three times slower; reltol=1e-3 instead of
+   1e-4 gave 41,632 time points against 41,639 at tt, because the step stays at its maximum, with
+   every band within 0.02%. The deck keeps 2 ps and reltol=1e-4.
 
 Aborted sweep resumed without end
    After a transient aborted, the bench's loop called resume again and again without time moving,
@@ -521,13 +526,27 @@ Kick of the first comparisons
    wander check at every corner, and run B at ss. Two other timings were tried. Enabling the pump
    from t = 0, with its nodes settled enabled, gave errors near -100 ps from the start: the pfd
    pumps before the release. Enabling it at cycle 5 instead, in a 10-cycle trial at tt without a
-   step, gave a first move of +0.7 mV and errors of 2.3 to 6.0 ps. The runs now enable the pump at
-   cycle 5 and step at cycle 8. The cause inside the pfd and divider during the first cycles
-   after Align is not found.
+   step, gave a first move of +0.7 mV and errors of 2.3 to 6.0 ps, and the whole signoff run with
+   the pump at cycle 5 still showed errors of -6.5 and -9.5 ps at ss after the enable.
 
-Loop gain fitted from the step response (open)
-   The loop bench fits β and the static error to the per-cycle error after the 20 ps step as a
-   first-order relaxation. Three runs of it have not measured the loop gain. With the pump enabled
+   Mended. A copy of run A at ss that saved the pump's nodes showed the dump node 330 mV below
+   VCTRL, near 18 mV, from the first nanosecond until the enable, and IBIAS at 1.17 V, above VDD,
+   at t = 0. The runs start under uic from the settling run's levels, and a node left out of .ic
+   starts at 0 V, the supplies included. Every capacitor to VDD therefore began charged to the
+   supply less its node's level, and at the first step IBIAS, tied to VDD by 200 fF, jumped above
+   the supply; the pump's sources stayed off while the 10 uA of the bias pulled it back over about
+   ten cycles, the sink legs pulled the dump node down, and the first comparisons after the enable
+   shared the dump node's charge into VCTRL. The settling run itself also let VCTRL drift 100 mV
+   (it has no filter) and ran at 1x with mid code for both runs. The loop decks now give VDD and
+   the logic supply their levels in .ic, and each run starts from its own settling run in its mode
+   and trim code with VCTRL held at the run's start. In the same 28 ns copy with only the supply
+   levels added, the dump node stayed within 7 mV of VCTRL before the enable and the comparisons
+   after it moved VCTRL by under 0.1 mV. The runs enable the pump at cycle 3 again and step at
+   cycle 6 (signoff sim loop at ss and ff, no kick in the errors).
+
+Loop gain fitted from the step response
+   The loop bench fitted β and the static error to the per-cycle error after the 20 ps step as a
+   first-order relaxation. Three runs of it did not measure the loop gain. With the pump enabled
    at cycle 3 and the step at cycle 6 (1 ps and 2 ps at tt, 2 ps at ss and ff) the fit gave 0.42
    to 0.50 against the model's 0.13 to 0.26, because the runs were still relaxing from the kick of
    the first comparisons. With the pump at cycle 5 and the step at cycle 8 (whole signoff run) it
@@ -536,9 +555,25 @@ Loop gain fitted from the step response (open)
    its static value within two cycles, much faster than the relaxation by (1 - β) a cycle that
    the fit assumes. Read as the first error after the step over the step, the same runs give 0.26
    at tt in run A (model 0.261), 0.29 at tt in run B (0.141, with run B still 3 ps off its static
-   value from the kick before the step), and 0.13 and 0.062 at ss (0.180 and 0.097). The row
-   model_agreement stays open; the dynamics after a step at the PFD are not yet understood well
-   enough to choose the estimator.
+   value from the kick before the step), and 0.13 and 0.062 at ss (0.180 and 0.097).
+
+   With the kick mended (Kick of the first comparisons) the relaxation fit still read 0.42 and
+   0.28 at tt and 0.46 and 0.37 at ss (signoff sim, runs of 20/22 cycles at tt, 18/20 at ss).
+   The cause is the first cycle after the step. Per comparison, the change of the mean VCTRL over
+   the following cycle times the line's own N T^2 Kvco (from the bench's free runs at the lock
+   point) accounts for the change of the sampler's error to within 7% summed over the response,
+   and from the second cycle after the step on the errors at CK0 follow e_inf + a (1 - β)^k with
+   that β to 0.04 to 0.20 ps rms. The first cycle after the step lies 0.8 to 1.5 ps further out
+   than that curve, in the direction of the error, and is back on it one cycle later: the line's
+   own response to an injected edge that jumped by 20 ps, which VCTRL does not carry. That one
+   cycle, with the largest error of the segment, sets the slope of the relaxation fit. The loop bench now
+   fits β from the VCTRL change at each comparison after the step against the sampler's error
+   there, takes the static error as the level of that fit from the second cycle on, and prints
+   the relaxation fit beside them (beta_*_relax). On the same runs this gives 0.267 and 0.167 at
+   tt against the model's 0.261 and 0.139 (2% and 20%), 0.182 and 0.100 at ss against 0.189 and
+   0.102 (4% and 2%), and 0.277 and 0.171 at ff against 0.259 and 0.133 (7% and 29%); the model's
+   figures there were taken over the span of the relaxation fit, which the bench now takes from
+   the new β. The extra correction of the first cycle after a step is not in the model.
 
 At the corners
 --------------
@@ -557,10 +592,16 @@ Runs stopped at the reference edge
    tt and ff as well. Newton failed at every cut of the step. Mended: with the charge and current
    tolerances scaled to the 0.15 fF wire caps of the stacked nodes (chgtol=1e-16, abstol=1e-13) a
    3 ns free run at tt finishes with 1723 accepted time points instead of stopping after 267, and
-   every loop deck carries these tolerances; trtol=1 alone did not help. Open at ff: in the whole
-   signoff run, run B at ff (1x, 22 cycles) stopped in the same way at REF_IN 47 ns in, after the
-   free runs, the settling runs and run A had finished. That is the third attempt on record (5 ps,
-   2 ps, 2 ps with these tolerances), and lock at ff has no figure.
+   every loop deck carries these tolerances; trtol=1 alone did not help. In the whole signoff
+   run, run B at ff (1x, 22 cycles) then stopped in the same way at REF_IN 47 ns in, after the
+   free runs, the settling runs and run A had finished (5 ps, 2 ps, 2 ps with these tolerances).
+   Copies of that deck, one thread each: the same deck stopped at the same time again, and so did
+   one with itl4=40; without the two tolerances it stopped at the first reference edge, 1.05 ns
+   in; with a 1.9 ps maximum step, with xmu=0.3 and with gear integration it finished (36,786,
+   35,878 and 51,918 time points). With the supplies in the initial conditions (Kick of the first
+   comparisons) both runs at ff finish at 2 ps with the tolerances and trapezoidal integration
+   (signoff sim at ff). Without the tolerances that deck still stops at the first reference edge.
+   What made the step fail 47 ns in is not known, so a stop can come back with other codes.
 
 Pump headroom at ss
    At VCTRL = 0.45 V and VDD = 0.665 V the charge leg ran out of headroom and its 2x current fell
