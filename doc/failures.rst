@@ -575,6 +575,15 @@ Loop gain fitted from the step response
    figures there were taken over the span of the relaxation fit, which the bench now takes from
    the new β. The extra correction of the first cycle after a step is not in the model.
 
+   With the model's span taken from the new β (signoff sim, 18 and 20 cycles), the model reads
+   0.192 and 0.108 at ss (5% and 7%) and 0.267 and 0.134 at ff (4% and 28%); at tt, in the step
+   comparison's 2 ps run, 0.266 and 0.144 against 0.269 and 0.165 (1% and 14%). The miss at ff at
+   1x is the model's balance point: it puts the pump's balance at code 28 at +0.26 ps of error at
+   the sampler, while run B settles at -0.84 ps there, and between the two the slope of the pump's
+   table grows from 0.083 to 0.139 fC per ps of error. Over the span that run B runs through, from -0.84 ps, the
+   model's secant gives 0.155, 10.5% from the run. The row stays open on that offset of the model
+   at 1x.
+
 At the corners
 --------------
 

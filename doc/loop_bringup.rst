@@ -90,8 +90,49 @@ comparisons) when the step came, and at 2 ps each cycle's error carries about ±
 against a relaxation of β × 20 ps, about 3 ps at 1x. The first error after the step, which is
 β times the step, gives 0.153 at 1 ps and 0.151 at 2 ps for run B. The 1 ps runs cost 39 and 51
 million device-points against the bound of 30 million, so the bench keeps 2 ps, and the choice of
-step stays open on the pending list (``step_choice``). The runs now enable the pump at cycle 5 and
-step at cycle 8; the comparison was not repeated with that timing.
+step stays open on the pending list (``step_choice``).
+
+It was run again (``make step-compare``, tt, band 12) once the runs started with their supplies in
+the initial conditions and from settling runs in their own modes (Design failures, Kick of the
+first comparisons), with the pump enabled at cycle 3, the step at cycle 6 and 18 and 20 cycles,
+and with β fitted from the change of VCTRL at each comparison and the static error as the level
+of the errors under that β (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 ps
+     - 2 ps
+   * - Run A, static error (2x, mid trim)
+     - -0.472 ps
+     - -0.578 ps
+   * - Run A, β
+     - 0.2794
+     - 0.2692
+   * - Run B, static error (1x, code 31)
+     - -0.047 ps
+     - 0.188 ps
+   * - Run B, β
+     - 0.1670
+     - 0.1652
+   * - rms of the errors about the fitted response, A and B
+     - 0.033 and 0.013 ps
+     - 0.258 and 0.165 ps
+   * - Line gain at the lock point, from the free runs
+     - 3.293 GHz/V
+     - 3.246 GHz/V
+   * - Device-points, A and B
+     - 35.5 and 39.4 million
+     - 20.2 and 22.5 million
+
+2 ps still misses the rule, by less: β at 2x is 3.7% off and at 1x 1.1%, run A's static error
+0.11 ps and run B's 0.24 ps. Read over the first 16 cycles, as the bench now runs, run B is 0.37
+ps off and β 3.3% and 0.1%. A 2 ps step scatters each cycle's error by about 0.2 ps and puts the
+lock point 1.7 mV off (at 1 ps the line runs 0.17% faster at the same VCTRL). 1 ps runs of 16 cycles would still
+cost about 31 million device-points a run, over the bound of 30 million, and about twice the time
+of the 2 ps runs on the path that sets the length of CI. The bench keeps 2 ps; the choice stays
+open on the pending list.
 
 Blocks swapped one at a time
 ----------------------------
