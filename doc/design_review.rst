@@ -151,7 +151,7 @@ First transistor loop (R10 to R16)
      - A differential static CMOS mux with a select latch (spice/injmux.sp); R and F loaded by
        the same receiver as A; the PFD and sampler read the edge that dcell1 acts on through
        receivers (spice/receiver.sp); tap buffers (spice/tapbuf.sp).
-     - Loop bench, 20 seeds at the loop's own band: worst seed 1.30 ps at tt and 1.62 ps at ss (sigma 0.44 and 0.56 ps), against 1 ps; no figure at ff, where run B stops. Open on the pending list (row ``residue``).
+     - Loop bench, 20 seeds at the loop's own band: worst seed 1.30 ps at tt and 1.62 ps at ss (sigma 0.44 and 0.56 ps), against 1 ps, and 0.92 ps at ff (sigma 0.33 ps), met (CI run). Open on the pending list (row ``residue``).
    * - R11
      - The device cap of R4 weakened the divider, which fails at ff.
      - high
@@ -165,7 +165,7 @@ First transistor loop (R10 to R16)
      - high
      - Cost rows of at most 30 million device-points and 48 cycles a run; the maximum step chosen
        from a recorded comparison against 1 ps.
-     - Loop bring-up, Maximum step: on the repaired netlist a 2 ps step missed the rule against 1 ps (β 10% and 22% off, run A 0.28 ps off), and 1 ps costs 39 and 51 million device-points; the bench keeps 2 ps and the choice is open on the pending list (``step_choice``). Rows ``loop_cost_a``/``_b``: 22.5 and 24.7 million at tt, 20.2 and 22.2 million at ss, 20 and 22 cycles; no figure at ff (CI run).
+     - Loop bring-up, Maximum step: on the repaired netlist a 2 ps step missed the rule against 1 ps, first with kicked runs (β 10% and 22% off, run A 0.28 ps off), then with the repaired runs and β from VCTRL (β at 2x 3.7% off, run B 0.24 ps off), and 1 ps costs 35 to 51 million device-points; the bench keeps 2 ps and the choice is open on the pending list (``step_choice``). Rows ``loop_cost_a``/``_b``: 17.9 and 17.9 million at tt, 16.2 and 16.2 million at ss, 20.4 and 20.4 million at ff, 16 cycles a run, met (CI run).
        .ci/run prints its elapsed time.
    * - R13
      - The trim current stays fixed while the pump doubles.
@@ -190,13 +190,13 @@ First transistor loop (R10 to R16)
        pump's measured charge per comparison and its secant slope over the errors each step
        response runs through.
      - Loop bench ``beta_*_fit`` beside ``beta_*_model`` and ``model_error_pct`` (row
-       ``model_agreement``): 69% at tt and 815% at ss (CI run), because the fit of a first-order relaxation does not match the response after the step (Design failures, Loop gain fitted from the step response); open on the pending list.
+       ``model_agreement``), β fitted from the change of VCTRL at each comparison after the step: at 2x 0.269, 0.183 and 0.275 against the model's 0.266, 0.192 and 0.267 (1%, 5%, 3%); at 1x 0.163, 0.100 and 0.164 against 0.145, 0.108 and 0.134 (13%, 7%, 22%) at tt, ss and ff (CI run). The first-order fit of the errors alone, which read 69% and 815% in the previous release, is printed as ``beta_*_relax``; it is set by the first cycle after the step, which the line carries beyond what VCTRL accounts for (Design failures, Loop gain fitted from the step response). Open on the pending list for 1x at ff, where the model's balance point lies 1.1 ps from the run's.
    * - R16
      - Each loop run spends its first eleven cycles waiting for the bias.
      - medium
      - A 32-cycle run of the bias and pump ahead of runs A and B gives their initial conditions;
        the step comes at cycle 6; the static error is the fitted asymptote of the step response.
-     - Loop bench per-cycle errors of both runs: the runs start from a settling run of the bias and pump and enable the pump at cycle 5; the first comparisons still kick VCTRL by up to 5 mV (Design failures, Kick of the first comparisons). The static error is the fitted asymptote: run B 0.19 ps at tt and -0.06 ps at ss (CI run).
+     - Loop bench per-cycle errors of both runs: each run starts from its own settling run in its mode and trim code, with VCTRL held at the run's start, and with the supplies' levels in its initial conditions, whose absence had started IBIAS at 1.17 V and caused the kick of the first comparisons (Design failures, Kick of the first comparisons). The pump is enabled at cycle 3 and the step comes at cycle 6, with no kick in the errors. The static error is the level of the errors under the β fitted from VCTRL, from the second cycle after the step: run B 0.256, -0.531 and -0.133 ps at tt, ss and ff, to 0.04 to 0.22 ps rms about the fit (CI run).
 
 Logic, model and corners (D1 to D5)
 -----------------------------------
@@ -238,23 +238,26 @@ Logic, model and corners (D1 to D5)
      - high
      - Run A prints the offset the arbiter sees beside the true error at CK0 and the model's
        predicted untrimmed error; a row holds the model within one trim step of run A.
-     - Row ``model_offset`` (``untrimmed_model_error_steps``, at most 1): 1.42 steps at tt (-0.25 against -0.86 ps) and 1.13 at ss (-0.68 against -1.16 ps), against 1; the arbiter saw -1.81 and -1.35 ps. Open on the pending list.
+     - Row ``model_offset`` (``untrimmed_model_error_steps``, at most 1): 0.36 steps at tt (-0.25 against -0.40 ps), 0.52 at ss (-0.68 against -0.90 ps) and 0.59 at ff (-1.02 against -1.26 ps), met (CI run); the sampler saw -2.02, -1.89 and -2.63 ps over run A's last cycles. In the previous release the row read 1.42 and 1.13 steps, from kicked runs and the relaxation fit.
    * - D5
      - The 60-minute CI rests on a cost rate that is not the measured one.
      - high
      - The step comparison first; runs start settled and in lock a few cycles before the step;
        the residue seeds run beside A and B.
      - Loop bench prints devices, time points, their product and the run time of each run;
-       .ci/run prints its elapsed time: the final clean-clone .ci/run took 3508 s (spec check 2754 s, planted faults 742 s) and ended in
-       SIGNOFF OPEN, within the 60 minutes by 92 s; an earlier run of the same benches took 3215 s.
-       The margin is thin, set by the loop bench at tt and ff and the line bench under the faults.
+       .ci/run prints its elapsed time: the final clean-clone .ci/run took 3097 s (spec check 2234 s,
+       planted faults 851 s) and ended in SIGNOFF OPEN, 503 s inside the 60 minutes. The loop runs
+       are 16 cycles, and the model bench and the residue seeds run at a lower scheduling priority,
+       so that the loop bench at ff, whose chain of runs sets the end of the spec check, starts when
+       the first line bench ends (Design failures, Loop bench waiting for a free slot). The previous
+       release's run took 3508 s with run B at ff stopping early.
 
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
-``[[fault]]`` entry naming the row that must fail. In the final CI run all three were caught. In
-the earlier run, ``band_search_direction`` (logic bench, ``logic_failures``) was caught and the
+``[[fault]]`` entry naming the row that must fail. In the final CI run of this release, and in the
+run before it, all three were caught. In an earlier release's run, ``band_search_direction`` (logic bench, ``logic_failures``) was caught and the
 other two were not. The first ``band_bit`` patch (B2 wired to the B0
 capacitors) left the least overlap at 11.8%, 14.6% and 13.2% at tt, ss and ff, above the 10%
 limit, so it was not caught; the patch now wires B3 to the B0 capacitors, and a line bench run of

@@ -389,6 +389,16 @@ Vectors lost between runs
    so the searches of the pfd and phsampler decks lost their state. Every vector is made before the
    first run.
 
+Loop bench waiting for a free slot
+   signoff runs eight benches at a time in the order of the specification's rows, so the loop bench
+   at ff started only when the line bench at ff ended, 806 s into a clean-clone CI run of 3508 s,
+   and its chain of runs (the block decks, the free runs, the settling runs, runs A and B) set the
+   end of the whole run. The model bench and the residue seeds, which no other run waits for, now
+   run their ngspice at nice 10. In the next clean-clone run the loop bench at ff started at 359 s
+   and ended at 2036 s, but the model bench, held back behind every other bench, had not finished
+   after its 30 minutes at any corner, and its rows failed. It may now take 60 minutes: in the
+   final clean-clone run the spec check took 2234 s and the whole .ci/run 3097 s.
+
 Divider
 -------
 

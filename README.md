@@ -41,30 +41,30 @@ model`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| Lock held in both transistor runs | yes | yes | no figure: run B stops at REF_IN | schematic, loop bench runs A and B |
-| Band and trim code the logic reached around the model | 12, 31 | 8, 32 | no figure | model with the RTL, loop bench |
-| Static phase error, untrimmed (run A, 2x, mid code) | 0.86 ps | 1.16 ps | no figure | schematic, loop bench run A |
-| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.49 ps (0.19 + 1.30) | 1.68 ps (0.06 + 1.62) | no figure | schematic, loop bench run B and residue seeds |
+| Lock held in both transistor runs | yes | yes | yes | schematic, loop bench runs A and B |
+| Band and trim code the logic reached around the model | 12, 31 | 8, 32 | 18, 28 | model with the RTL, loop bench |
+| Static phase error, untrimmed (run A, 2x, mid code) | 0.40 ps | 0.90 ps | 1.26 ps | schematic, loop bench run A |
+| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.55 ps (0.26 + 1.30) | 2.15 ps (0.53 + 1.62) | 1.05 ps (0.13 + 0.92) | schematic, loop bench run B and residue seeds |
 | Cold start to the end of Locked, worst of 96 starts (8 divider phases, 3 VCTRL starts, 4 band positions) | 0.69 µs | 0.69 µs | 0.69 µs | model with the RTL, model bench |
-| Narrow bandwidth, over every band with a 3.2 GHz point | 9.5 to 10.0 MHz | 6.6 to 7.2 MHz | 9.6 to 10.6 MHz | model, model bench |
-| Wide bandwidth | 20.5 to 21.7 MHz | 13.6 to 14.8 MHz | 20.5 to 22.6 MHz | model, model bench |
-| Bandwidth ratio | 2.16 to 2.17 | 2.05 to 2.06 | 2.12 to 2.15 | model, model bench |
+| Narrow bandwidth, over every band with a 3.2 GHz point | 9.5 to 10.0 MHz | 6.6 to 7.2 MHz | 9.4 to 10.3 MHz | model, model bench |
+| Wide bandwidth | 20.5 to 21.7 MHz | 13.6 to 14.8 MHz | 20.2 to 22.3 MHz | model, model bench |
+| Bandwidth ratio | 2.16 to 2.17 | 2.05 to 2.06 | 2.15 to 2.17 | model, model bench |
 | Closed-loop peaking, both modes | 0.00 dB | 0.00 dB | 0.00 dB | model, model bench |
-| Reference-to-output jitter transfer peaking | 1.06 to 1.11 dB | 0.76 to 0.82 dB | 1.08 to 1.17 dB | model, model bench |
+| Reference-to-output jitter transfer peaking | 1.06 to 1.11 dB | 0.76 to 0.82 dB | 1.05 to 1.14 dB | model, model bench |
 | Lock time after a 3% step, adaptive over fixed narrow | 0.50 | 0.47 | 0.52 | model with the RTL, model bench |
-| Model agreement: β fitted from the runs against the model's β (2x, 1x) | 0.424 / 0.261 and 0.238 / 0.141: 69% | 0.842 / 0.180 and 0.884 / 0.097: 815% | no figure | schematic against model, loop bench; the fit does not measure the loop gain (Design failures, Loop gain fitted from the step response) |
-| Model's untrimmed error against run A's | -0.25 against -0.86 ps, 1.42 trim steps | -0.68 against -1.16 ps, 1.13 steps | no figure | model against schematic, loop bench |
-| Power of the analog macro in lock at 3.2 GHz | 0.96 mW | 0.81 mW | no figure | schematic, loop bench run B, last 10 cycles |
-| Quadrature spacing error without mismatch | 0.27 ps | 0.30 ps | no figure | schematic, loop bench free run at the lock point |
-| Residue that trim cannot see, worst of 20 seeds (sigma) | 1.30 ps (0.44) | 1.62 ps (0.56) | no figure | schematic, loop bench residue seeds |
-| Devices, time points and their product, runs A and B | 783; 28,683 and 31,572; 22.5 and 24.7 million | 783; 25,837 and 28,387; 20.2 and 22.2 million | no figure | schematic, loop bench |
+| Model agreement: β fitted from VCTRL in the runs against the model's β, 2x and 1x | 0.269 / 0.266 and 0.163 / 0.145: 13% | 0.183 / 0.192 and 0.100 / 0.108: 7% | 0.275 / 0.267 and 0.164 / 0.134: 22% | schematic against model, loop bench (Design failures, Loop gain fitted from the step response) |
+| Model's untrimmed error against run A's | -0.25 against -0.40 ps, 0.36 trim steps | -0.68 against -0.90 ps, 0.52 steps | -1.02 against -1.26 ps, 0.59 steps | model against schematic, loop bench |
+| Power of the analog macro in lock at 3.2 GHz | 0.96 mW | 0.81 mW | 1.20 mW | schematic, loop bench run B, last 6 cycles |
+| Quadrature spacing error without mismatch | 0.27 ps | 0.30 ps | 0.24 ps | schematic, loop bench free run at the lock point |
+| Residue that trim cannot see, worst of 20 seeds (sigma) | 1.30 ps (0.44) | 1.62 ps (0.56) | 0.92 ps (0.33) | schematic, loop bench residue seeds |
+| Devices, time points and their product, runs A and B | 783; 22,888 and 22,922; 17.9 and 17.9 million | 783; 20,672 and 20,661; 16.2 and 16.2 million | 783; 26,015 and 26,042; 20.4 and 20.4 million | schematic, loop bench, 16 cycles a run |
 | Lowest and highest frequency over the bands and the window | 1.41 and 5.54 GHz | 1.05 and 4.44 GHz | 1.92 and 6.72 GHz | schematic, line bench |
 | Least overlap of adjacent bands | 64.4% | 66.8% | 59.9% | schematic, line bench |
 | Line gain spread over the window at the lock band | 7.9% | 18.8% | 16.5% | schematic, line bench |
 | Logic bench failures and unknown outputs (90 cases) | 0 and 0 | | | model at design values with the RTL, logic bench |
 
-The static errors are the fitted asymptotes of each run's error after its 20 ps reference step.
-Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
+The static errors are the levels that each run's per-cycle errors settle to after its 20 ps
+reference step, under the loop gain fitted from the run's own VCTRL. Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
 the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
 error). The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
 the sampler at the loop's band and VCTRL. Random jitter is not estimated yet. The figures that
@@ -86,7 +86,7 @@ The project needs, on the PATH:
 |---|---|
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
 | `make model` | runs the block decks at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
-| `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 35 min) |
+| `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 30 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make line` | runs the delay-line tuning bench at tt |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
