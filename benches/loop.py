@@ -230,8 +230,8 @@ def settle(env, vctrl, trim, wide):
 def ic_lines(snapshot, vctrl, vdd):
     # Under uic a node left out of .ic starts at 0 V, the supplies too, so without their levels every
     # capacitor to VDD began charged to the supply less its node's level: IBIAS, tied to VDD by 200 fF,
-    # rose to 1.17 V at the first step, and the pump's sources stayed off for about ten cycles (Design
-    # failures, Kick of the first comparisons)
+    # rose to 1.17 V at the first step, and the pump's dump node sat near 0 V until the pump was enabled
+    # at cycle 5 (Design failures, Kick of the first comparisons)
     lines = [f".ic v(vdd)={vdd:.4f} v(vddl)={vdd:.4f}", f".ic v(vctrl)={vctrl:.5f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
     return lines

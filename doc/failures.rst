@@ -544,9 +544,9 @@ Kick of the first comparisons
    at t = 0. The runs start under uic from the settling run's levels, and a node left out of .ic
    starts at 0 V, the supplies included. Every capacitor to VDD therefore began charged to the
    supply less its node's level, and at the first step IBIAS, tied to VDD by 200 fF, jumped above
-   the supply; the pump's sources stayed off while the 10 uA of the bias pulled it back over about
-   ten cycles, the sink legs pulled the dump node down, and the first comparisons after the enable
-   shared the dump node's charge into VCTRL. The settling run itself also let VCTRL drift 100 mV
+   the supply. With the pump's sources held off while the bias pulled IBIAS back, the sink legs
+   pulled the dump node down, it was still near 18 mV when the pump was enabled at cycle 5, and
+   the first comparisons after the enable shared the dump node's charge into VCTRL. The settling run itself also let VCTRL drift 100 mV
    (it has no filter) and ran at 1x with mid code for both runs. The loop decks now give VDD and
    the logic supply their levels in .ic, and each run starts from its own settling run in its mode
    and trim code with VCTRL held at the run's start. In the same 28 ns copy with only the supply
