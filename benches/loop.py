@@ -230,8 +230,8 @@ def settle(env, vctrl, trim, wide):
 def ic_lines(snapshot, vctrl, vdd):
     # Under uic a node left out of .ic starts at 0 V, the supplies too, so without their levels every
     # capacitor to VDD began charged to the supply less its node's level: IBIAS, tied to VDD by 200 fF,
-    # rose to 1.17 V at the first step, and the pump's dump node sat near 0 V until the pump was enabled
-    # at cycle 5 (Design failures, Kick of the first comparisons)
+    # rose to 1.17 V at the first step, and in those runs the pump's dump node sat near 0 V until the pump
+    # was enabled (Design failures, Kick of the first comparisons)
     lines = [f".ic v(vdd)={vdd:.4f} v(vddl)={vdd:.4f}", f".ic v(vctrl)={vctrl:.5f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
     return lines
@@ -423,7 +423,7 @@ def run_figures(env, run, gain):
     beta is fitted from the change of VCTRL at each comparison after the step against the error the
     sampler saw there, gain being the line's N T^2 Kvco measured at the lock point. The static error at
     CK0 is the level that the errors settle to under that beta, fitted from the second cycle after the
-    step: in the first one the errors moved 1.2 to 1.4 ps further than VCTRL accounts for. The
+    step: the first one lay 0.8 to 1.5 ps further out than the response that VCTRL sets. The
     first-order fit of the errors alone is printed beside them as beta_relax (Design failures, Loop
     gain fitted from the step response)."""
     name = run["name"]
