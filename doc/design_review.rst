@@ -98,8 +98,8 @@ Plan review (R1 to R9)
      - medium
      - dcell2 carries the same loads as dcell4: a dummy injmux and two dummy divider clock buffers
        (spice/dline.sp).
-     - Loop bench ``quad_spacing_error_ps`` at its lock point without mismatch: 0.27 ps at tt and
-       0.30 ps at ss, no figure at ff (schematic, CI run). The quad bench with mismatch is not built
+     - Loop bench ``quad_spacing_error_ps`` at its lock point without mismatch: 0.27 ps at tt,
+       0.30 ps at ss and 0.24 ps at ff (schematic, CI run). The quad bench with mismatch is not built
        yet.
 
 Second reading (C1, C2)
@@ -131,7 +131,8 @@ Second reading (C1, C2)
      - 20 fixed mismatch seeds of mux A, R, F, the receivers, the PFD and the sampler, at the band
        and VCTRL where the loop locks, in the same script as runs A and B.
      - Loop bench: ``residue_worst_ps`` and ``phase_error_trimmed_ps`` (run B plus the worst seed)
-       at every corner (schematic).
+       at every corner: 1.55, 2.15 and 1.05 ps at tt, ss and ff against 3 ps, with worst seeds of
+       1.30, 1.62 and 0.92 ps (schematic, CI run).
 
 First transistor loop (R10 to R16)
 ----------------------------------

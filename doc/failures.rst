@@ -642,7 +642,8 @@ Divider bench at -40 C
 Residue that trim cannot see (open)
    In the whole signoff run, at the band and VCTRL where the loop locks, the loop bench's 20 seeds
    give a worst seed of 1.30 ps at tt (band 12) and 1.62 ps at ss (band 8), sigma 0.44 and 0.56 ps,
-   and no figure at ff, where run B stops. Before, over 20 seeds at band 16 and mid window, the
+   and 0.92 ps at ff (band 18, sigma 0.33 ps), which meets the 1 ps row there (CI run of the
+   release in which run B at ff first finished). Before, over 20 seeds at band 16 and mid window, the
    residue bench gave a worst seed of 1.26 ps at
    tt, 1.53 ps at ss and 0.91 ps at ff (sigma 0.44, 0.57 and 0.33 ps, mean within 0.09 ps), against
    1 ps. Seed 9 is the worst at every corner. The budget under Injection mux shows no single device
