@@ -396,11 +396,11 @@ def most_flags(flags, span=16):
     return int(np.convolve(flags, np.ones(span, dtype=int), "valid").max())
 
 
-def control_steps(env, run):
-    """The sampler's view of the error at each comparison after the step, and the change of VCTRL that
-    each comparison left, from the mean over the cycle that follows it against the cycle before."""
+def control_steps(run, leads):
+    """The sampler's view of the error at each comparison after the step, from leads (arbiter_view),
+    and the change of VCTRL that each comparison left, from the mean over the cycle that follows it
+    against the cycle before."""
     data, rises = run["data"], run["rises"]
-    leads = arbiter_view(env, run)
     if leads.size != rises.size - FIRST_TRACKED:
         fail(f"run {run['name']}: {leads.size} sampler comparisons in {rises.size - FIRST_TRACKED} tracked cycles")
     t, vctrl = data["time"], data["v(vctrl)"]
@@ -429,7 +429,8 @@ def run_figures(env, run, gain):
     name = run["name"]
     cycles = CYCLES[name]
     relax, _ = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
-    beta, sampler_static = measure.fit_beta_vctrl(*control_steps(env, run), gain)
+    sampler = arbiter_view(env, run)
+    beta, sampler_static = measure.fit_beta_vctrl(*control_steps(run, sampler), gain)
     static, _, residual = measure.settled_error(segment(run, STEP_CYCLE + 2, cycles), beta)
     last = LAST[name]
     edges = run["edges"][run["edges"] > (cycles - last) * T_REF + FIRST_EDGE]
@@ -442,8 +443,8 @@ def run_figures(env, run, gain):
     else:
         checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
     checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"beta": beta, "relax": relax, "static": static, "residual": residual, "sampler_static": sampler_static,
-            "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
+    return {"beta": beta, "relax": relax, "static": static, "residual": residual, "sampler": sampler,
+            "sampler_static": sampler_static, "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
 # model, fitted from the block decks, with the logic around it
@@ -555,7 +556,7 @@ def loop_figures(env, params, codes, pool):
     a, b = run_figures(env, run_a, gain), run_figures(env, run_b, gain)
     power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
                                  (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
-    arbiter = arbiter_view(env, run_a)
+    arbiter = a["sampler"]
 
     # the model's beta over the errors each step response runs through, at each run's own codes
     model_a = characterise.local_beta(params, band, True, *sorted([balance_a, balance_a + a["beta"] * steps[0]]))
