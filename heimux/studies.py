@@ -1,0 +1,264 @@
+"""Writes doc/wireload.rst and doc/crossings.rst from the recorded runs of make wireload and make crossings."""
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "heimux.toml"
+
+# the blocks that set each bench's figures
+BLOCKS = {
+    "line": "delay line (dcell, injmux, tapbuf)",
+    "quad": "delay line and qbuf",
+    "duty": "qbuf behind the delay line",
+    "model": "loop model, from the block benches",
+    "loop": "closed loop on transistors",
+}
+
+CROSSINGS = [
+    ("ss_cold", "ss at -40 C"),
+    ("ff_hot_low", "ff at 125 C and 0.665 V"),
+    ("ss_fast_passives", "ss with rfac and cfac at 0.8"),
+    ("ff_slow_passives", "ff with rfac and cfac at 1.2"),
+]
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def rows(config=CONFIG):
+    """Every [[spec]] row of the configuration and its included files, in order."""
+    found = []
+
+    def read(path):
+        data = tomllib.loads(path.read_text())
+        for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+            read(ROOT / name)
+        found.extend(data.get("spec", []))
+
+    read(config)
+    return found
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def parse_where(where):
+    words = where.split()
+    return words[0], dict(word.split("=", 1) for word in words[1:])
+
+
+def read_values(folder):
+    path = pathlib.Path(folder) / "spec" / "values.csv"
+    if not path.exists():
+        raise StudyError(f"{path} is missing: the run did not finish")
+    values = {}
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            corner, params = parse_where(line["where"])
+            values.setdefault(line["row"], []).append((corner, params, float(line["value"]), line["netlist"]))
+    return values
+
+
+def read_run(folder):
+    """The run's own record: commit, tree state, command, start and end, exit status."""
+    path = pathlib.Path(folder) / "run.txt"
+    if not path.exists():
+        raise StudyError(f"{path} is missing: the run was not made by its make target")
+    record = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(": ")
+        record[key.strip()] = value.strip()
+    for key in ("commit", "tree", "command", "started", "ended", "status"):
+        if key not in record:
+            raise StudyError(f"{path} has no {key}")
+    return record
+
+
+def failures(folder):
+    """Lines of the run's log that say a bench gave no figure."""
+    path = pathlib.Path(folder) / "sim.log"
+    if not path.exists():
+        raise StudyError(f"{path} is missing")
+    return [line.strip() for line in path.read_text().splitlines()
+            if re.search(r"exited with|not measured|gave no value|timed out|failed", line)
+            and not line.startswith("row ")]
+
+
+def margin(row, value):
+    edges = []
+    if "min" in row:
+        edges.append(value - row["min"])
+    if "max" in row:
+        edges.append(row["max"] - value)
+    return min(edges)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f">= {row['min']:g}"
+    else:
+        text = f"<= {row['max']:g}"
+    return f"{text} {unit}".strip()
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(header, body):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    return lines + [rule]
+
+
+def run_text(record, target):
+    state = "a clean tree" if record["tree"] == "clean" else "a tree with uncommitted changes"
+    return (f"the run of ``make {target}`` at commit {record['commit'][:12]} ({state}), "
+            f"{record['started']} to {record['ended']}, exit status {record['status']}")
+
+
+def wireload(folder):
+    record = read_run(folder)
+    values = read_values(folder)
+    corners = ["tt", "ss", "ff"]
+    body, missed, halved, absent = [], [], [], []
+    for row in rows():
+        bench = bench_of(row)
+        found = values.get(row["name"], [])
+        for corner in row.get("corners", corners):
+            pair = {}
+            for where, params, value, netlist in found:
+                if where == corner and set(params) == {"wl"}:
+                    pair[float(params["wl"])] = (value, netlist)
+            if not pair and bench == "logic":
+                continue
+            one, two = pair.get(1.0), pair.get(2.0)
+            if one is None or two is None:
+                absent.append(f"{row['name']} at {corner}")
+                body.append([row["name"], corner, limit_text(row), number(one[0]) if one else "none",
+                             number(two[0]) if two else "none", "", "", "", BLOCKS.get(bench, bench)])
+                continue
+            m1, m2 = margin(row, one[0]), margin(row, two[0])
+            kept = f"{100 * m2 / m1:.0f}%" if m1 > 0 else ""
+            note = " (stretch)" if row.get("stretch") else ""
+            body.append([row["name"] + note, corner, limit_text(row), number(one[0]), number(two[0]),
+                         number(m1), number(m2), kept, BLOCKS.get(bench, bench)])
+            if m2 < 0:
+                missed.append((row, corner, one[0], two[0], bench))
+            elif m1 > 0 and m2 < m1 / 2:
+                halved.append((row, corner, m1, m2, bench))
+
+    lines = ["Wire-load study", "===============", "",
+             "This file is generated by ``heimux/studies.py`` (``make wireload``) and is not edited by hand.", "",
+             "ASAP7 has no analog layout here, so every bench and the closed loop were run with every stated",
+             "wire load doubled (wl = 2) beside the same benches at wl = 1, at tt, ss and ff, in one",
+             f"run: {run_text(record, 'wireload')}. The command was ``{record['command']}``. Each figure",
+             "comes from the schematic, the model or the transistor loop as its row says, and random jitter is",
+             "not part of the study.", "",
+             "Margin is the distance to the nearer limit, in the row's unit, and a negative margin is a miss.",
+             "Kept is the margin at wl = 2 as a share of the margin at wl = 1.", ""]
+    lines += table(["Row", "Corner", "Limit", "wl = 1", "wl = 2", "Margin 1", "Margin 2", "Kept", "Set by"], body)
+    lines += ["", "Missed at wl = 2", "----------------", ""]
+    if missed:
+        for row, corner, one, two, bench in missed:
+            lines.append(f"- {row['name']} at {corner}: {number(one)} at wl = 1 and {number(two)} at wl = 2 "
+                         f"against {limit_text(row)}, set by the {BLOCKS.get(bench, bench)}.")
+    else:
+        lines.append("Every row with a figure at both loads meets its limit at wl = 2.")
+    lines += ["", "More than half the margin lost", "------------------------------", ""]
+    if halved:
+        for row, corner, m1, m2, bench in halved:
+            lines.append(f"- {row['name']} at {corner}: margin {number(m1)} at wl = 1 and {number(m2)} at "
+                         f"wl = 2, set by the {BLOCKS.get(bench, bench)}.")
+    else:
+        lines.append("No row that meets its limit at wl = 2 lost more than half its margin.")
+    lines += ["", "Without a figure", "----------------", ""]
+    if absent:
+        lines.append("These rows have no figure at one load or both: " + ", ".join(absent) + ".")
+        lines += ["The run's log says:", ""] + [f"- ``{line}``" for line in failures(folder)] or []
+    else:
+        lines.append("Every row has a figure at both loads.")
+    return "\n".join(lines) + "\n"
+
+
+def crossings(folder):
+    folder = pathlib.Path(folder)
+    records = {}
+    values = {}
+    for name, _ in CROSSINGS:
+        records[name] = read_run(folder / name)
+        values[name] = read_values(folder / name)
+    benches = set(records[CROSSINGS[0][0]]["command"].split("heimux.toml", 1)[1].split("--")[0].split())
+    body, missed, absent = [], [], []
+    for row in rows():
+        if bench_of(row) not in benches:
+            continue
+        cells = []
+        for name, _ in CROSSINGS:
+            found = values[name].get(row["name"], [])
+            if not found:
+                cells.append("none")
+                absent.append(f"{row['name']} ({name})")
+                continue
+            value = found[0][2]
+            if margin(row, value) < 0:
+                cells.append(f"{number(value)} missed")
+                missed.append((row, name, value))
+            else:
+                cells.append(number(value))
+        body.append([row["name"], limit_text(row)] + cells)
+
+    first = records[CROSSINGS[0][0]]
+    lines = ["Crossings", "=========", "",
+             "This file is generated by ``heimux/studies.py`` (``make crossings``) and is not edited by hand.", "",
+             "Each block's shortest bench was run once at the crossings of process, supply, temperature and",
+             "passives that the specification's ranges allow, beyond the tt, ss and ff corners that CI runs.",
+             f"The figures come from {run_text(first, 'crossings')}, one signoff sim for each crossing:", ""]
+    lines += [f"- {text}: ``{records[name]['command']}``" for name, text in CROSSINGS]
+    lines += ["", "Every figure is from the schematic.", ""]
+    lines += table(["Row", "Limit"] + [name for name, _ in CROSSINGS], body)
+    lines += ["", "Missed at a crossing", "--------------------", ""]
+    if missed:
+        lines += [f"- {row['name']} at {dict(CROSSINGS)[name]}: {number(value)} against {limit_text(row)}."
+                  for row, name, value in missed]
+    else:
+        lines.append("Every row with a figure meets its limit at every crossing.")
+    lines += ["", "Without a figure", "----------------", ""]
+    if absent:
+        lines.append("These rows have no figure: " + ", ".join(absent) + ". The runs' logs say:")
+        lines.append("")
+        for name, _ in CROSSINGS:
+            lines += [f"- {name}: ``{line}``" for line in failures(folder / name)]
+    else:
+        lines.append("Every row has a figure at every crossing.")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("study", choices=["wireload", "crossings"])
+    parser.add_argument("folder")
+    args = parser.parse_args()
+    try:
+        text = wireload(args.folder) if args.study == "wireload" else crossings(args.folder)
+    except (StudyError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"studies: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
