@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic step-compare signoff validate behavioural swap bench-% clean
+.PHONY: all test loop model line logic step-compare signoff validate behavioural swap wireload crossings bench-% clean
 
 all: test signoff
 
@@ -38,6 +38,14 @@ bench-%: $(STAMP)
 behavioural:
 	@mkdir -p build/loop_behavioural
 	ngspice -b benches/loop_behavioural.sp
+
+# every bench and the loop at wl = 1 and 2 at every corner, outside CI, into doc/wireload.rst
+wireload: $(STAMP)
+	$(PYTHON) -m heimux.studies wireload --run build/wireload --doc doc/wireload.rst
+
+# each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst
+crossings: $(STAMP)
+	$(PYTHON) -m heimux.studies crossings --run build/crossings --doc doc/crossings.rst
 
 validate:
 	signoff validate $(CONFIG)

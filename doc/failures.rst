@@ -252,6 +252,24 @@ Preset too slow for the reset
    A 4-fin preset device took the filter to VMID in about 30 ns and pulled VMID with it, so the bias
    settled in 78 ns at ss. The device has 12 fins, and the bias settles in 56 to 68 ns.
 
+Bias settling of 98 ns at ss
+   Once the filter grew to 1.8 pF, the bias bench settled in 78, 98 and 58 ns at tt, ss and ff
+   against 80 ns. A copy of the bench at ss that saved IBIAS, VMID and VCTRL showed two causes. The
+   preset discharges the filter from near VDD into VMID, which held VMID up to 75 mV high for tens
+   of nanoseconds, and IBIAS, which the servo sets in proportion to VMID, overshot to 10.98 uA and
+   crept back. With the preset held off, IBIAS still settled only at 93 ns, on a tail of about
+   35 ns from the servo's compensation (cgate through rzero, with the servo's gain low at ss, where
+   the gate sits 65 mV below VDD).
+
+   Three attempts were made on the bias alone (signoff sim bias at tt, ss and ff, or copies of its
+   deck). A divider of its own for the servo's reference, at the ladder's ratio, gave 63, 93 and
+   53 ns. Holding the sense node at VSS while the bias is off made ss worse (95.5 ns), because the
+   gate then starts at VDD, where the servo's gain is lowest. The divider with rzero at 50k and
+   cgate at 300f, the same zero at tt, gives 48, 75.5 and 65.5 ns. Less cgate settles faster at ss
+   but rings at ff (20k with 350f: 73 ns at ss and 103 ns at ff), so that pair is kept. Mended.
+   IBIAS is within 0.6% of its former level, and the second divider takes about 9 uW. A 300 ns run
+   of the former design showed that its IBIAS at ss had not settled at 150 ns either.
+
 Charge per comparison (open)
    Between 10 and 150 ps the charge grows by Icp times the window within 1%, but a one-sided window
    of 10 ps carries about 1 ps of extra charge over the overlap alone, in both modes and at every

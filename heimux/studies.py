@@ -1,9 +1,12 @@
 """Writes doc/wireload.rst and doc/crossings.rst from the recorded runs of make wireload and make crossings."""
 
 import argparse
+import concurrent.futures
 import csv
+import datetime
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -20,11 +23,18 @@ BLOCKS = {
 }
 
 CROSSINGS = [
-    ("ss_cold", "ss at -40 C"),
-    ("ff_hot_low", "ff at 125 C and 0.665 V"),
-    ("ss_fast_passives", "ss with rfac and cfac at 0.8"),
-    ("ff_slow_passives", "ff with rfac and cfac at 1.2"),
+    ("ss_cold", "ss at -40 C", "ss", ["temp=-40"]),
+    ("ff_hot_low", "ff at 125 C and 0.665 V", "ff", ["temp=125", "vdd=0.665"]),
+    ("ss_fast_passives", "ss with rfac and cfac at 0.8", "ss", ["rfac=0.8", "cfac=0.8"]),
+    ("ff_slow_passives", "ff with rfac and cfac at 1.2", "ff", ["rfac=1.2", "cfac=1.2"]),
 ]
+
+# every bench with corners, and the loop
+WIRELOAD_BENCHES = ["line", "dcell", "injmux", "refbuf", "qbuf", "div8", "pfd", "phsampler", "cpump", "bias",
+                    "vcwin", "quad", "duty", "model", "loop"]
+# each block's shortest bench; the receiver and tapbuf have none of their own, and lfilt is one capacitor
+BLOCK_BENCHES = ["line", "dcell", "injmux", "refbuf", "qbuf", "div8", "pfd", "phsampler", "cpump", "bias",
+                 "vcwin"]
 
 
 class StudyError(RuntimeError):
@@ -54,8 +64,44 @@ def parse_where(where):
     return words[0], dict(word.split("=", 1) for word in words[1:])
 
 
+def record_run(folder, command):
+    """Run one signoff sim into folder/sim, keeping its log and a record of the run beside it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    started = datetime.datetime.now(datetime.timezone.utc)
+    with open(folder / "sim.log", "w") as log:
+        status = subprocess.run(command + ["--out", str(folder / "sim")], cwd=ROOT, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    ended = datetime.datetime.now(datetime.timezone.utc)
+    lines = [f"commit: {commit or 'unknown'}", f"tree: {'clean' if not dirty.strip() else 'modified'}",
+             f"command: {' '.join(command)}", f"started: {started:%Y-%m-%d %H:%M} UTC",
+             f"ended: {ended:%Y-%m-%d %H:%M} UTC", f"status: {status}"]
+    (folder / "run.txt").write_text("\n".join(lines) + "\n")
+    return status
+
+
+def run_wireload(folder):
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *WIRELOAD_BENCHES, "--corner", "tt,ss,ff",
+               "--at", "wl=1,2", "-j", "8"]
+    record_run(folder, command)
+
+
+def run_crossings(folder):
+    def one(crossing):
+        name, _, corner, settings = crossing
+        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BLOCK_BENCHES, "--corner", corner, "-j", "2"]
+        for setting in settings:
+            command += ["--at", setting]
+        return record_run(pathlib.Path(folder) / name, command)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
+        list(pool.map(one, CROSSINGS))
+
+
 def read_values(folder):
-    path = pathlib.Path(folder) / "spec" / "values.csv"
+    path = pathlib.Path(folder) / "sim" / "spec" / "values.csv"
     if not path.exists():
         raise StudyError(f"{path} is missing: the run did not finish")
     values = {}
@@ -92,12 +138,13 @@ def failures(folder):
 
 
 def margin(row, value):
+    """Distance to the nearer limit, or None for a row that is only reported."""
     edges = []
     if "min" in row:
         edges.append(value - row["min"])
     if "max" in row:
         edges.append(row["max"] - value)
-    return min(edges)
+    return min(edges) if edges else None
 
 
 def limit_text(row):
@@ -106,8 +153,10 @@ def limit_text(row):
         text = f"{row['min']:g} to {row['max']:g}"
     elif "min" in row:
         text = f">= {row['min']:g}"
-    else:
+    elif "max" in row:
         text = f"<= {row['max']:g}"
+    else:
+        return "reported"
     return f"{text} {unit}".strip()
 
 
@@ -151,10 +200,16 @@ def wireload(folder):
                              number(two[0]) if two else "none", "", "", "", BLOCKS.get(bench, bench)])
                 continue
             m1, m2 = margin(row, one[0]), margin(row, two[0])
-            kept = f"{100 * m2 / m1:.0f}%" if m1 > 0 else ""
             note = " (stretch)" if row.get("stretch") else ""
+            if m1 is None:
+                body.append([row["name"] + note, corner, limit_text(row), number(one[0]), number(two[0]),
+                             "", "", "", BLOCKS.get(bench, bench)])
+                continue
+            kept = f"{100 * m2 / m1:.0f}%" if m1 > 0 else ""
             body.append([row["name"] + note, corner, limit_text(row), number(one[0]), number(two[0]),
                          number(m1), number(m2), kept, BLOCKS.get(bench, bench)])
+            if row.get("stretch"):
+                continue
             if m2 < 0:
                 missed.append((row, corner, one[0], two[0], bench))
             elif m1 > 0 and m2 < m1 / 2:
@@ -197,23 +252,27 @@ def crossings(folder):
     folder = pathlib.Path(folder)
     records = {}
     values = {}
-    for name, _ in CROSSINGS:
+    for name, *_ in CROSSINGS:
         records[name] = read_run(folder / name)
         values[name] = read_values(folder / name)
-    benches = set(records[CROSSINGS[0][0]]["command"].split("heimux.toml", 1)[1].split("--")[0].split())
+    benches = set(BLOCK_BENCHES)
     body, missed, absent = [], [], []
+    bases = {corner for _, _, corner, _ in CROSSINGS}
     for row in rows():
-        if bench_of(row) not in benches:
+        if bench_of(row) not in benches or not bases & set(row.get("corners", bases)):
             continue
         cells = []
-        for name, _ in CROSSINGS:
+        for name, _, corner, _ in CROSSINGS:
             found = values[name].get(row["name"], [])
+            if corner not in row.get("corners", [corner]):
+                cells.append("")
+                continue
             if not found:
                 cells.append("none")
                 absent.append(f"{row['name']} ({name})")
                 continue
             value = found[0][2]
-            if margin(row, value) < 0:
+            if margin(row, value) is not None and margin(row, value) < 0 and not row.get("stretch"):
                 cells.append(f"{number(value)} missed")
                 missed.append((row, name, value))
             else:
@@ -226,12 +285,13 @@ def crossings(folder):
              "Each block's shortest bench was run once at the crossings of process, supply, temperature and",
              "passives that the specification's ranges allow, beyond the tt, ss and ff corners that CI runs.",
              f"The figures come from {run_text(first, 'crossings')}, one signoff sim for each crossing:", ""]
-    lines += [f"- {text}: ``{records[name]['command']}``" for name, text in CROSSINGS]
+    lines += [f"- {name}, {text}: ``{records[name]['command']}``" for name, text, *_ in CROSSINGS]
     lines += ["", "Every figure is from the schematic.", ""]
-    lines += table(["Row", "Limit"] + [name for name, _ in CROSSINGS], body)
+    lines += table(["Row", "Limit"] + [name for name, *_ in CROSSINGS], body)
     lines += ["", "Missed at a crossing", "--------------------", ""]
     if missed:
-        lines += [f"- {row['name']} at {dict(CROSSINGS)[name]}: {number(value)} against {limit_text(row)}."
+        texts = {name: text for name, text, *_ in CROSSINGS}
+        lines += [f"- {row['name']} at {texts[name]}: {number(value)} against {limit_text(row)}."
                   for row, name, value in missed]
     else:
         lines.append("Every row with a figure meets its limit at every crossing.")
@@ -239,7 +299,7 @@ def crossings(folder):
     if absent:
         lines.append("These rows have no figure: " + ", ".join(absent) + ". The runs' logs say:")
         lines.append("")
-        for name, _ in CROSSINGS:
+        for name, *_ in CROSSINGS:
             lines += [f"- {name}: ``{line}``" for line in failures(folder / name)]
     else:
         lines.append("Every row has a figure at every crossing.")
@@ -249,14 +309,19 @@ def crossings(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("study", choices=["wireload", "crossings"])
-    parser.add_argument("folder")
+    parser.add_argument("--run", required=True, help="folder of the recorded run")
+    parser.add_argument("--doc", required=True, help="document to write")
+    parser.add_argument("--recorded", action="store_true", help="write the document from the run already there")
     args = parser.parse_args()
+    if not args.recorded:
+        (run_wireload if args.study == "wireload" else run_crossings)(args.run)
     try:
-        text = wireload(args.folder) if args.study == "wireload" else crossings(args.folder)
+        text = wireload(args.run) if args.study == "wireload" else crossings(args.run)
     except (StudyError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"studies: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(text)
+    pathlib.Path(args.doc).write_text(text)
+    print(f"wrote {args.doc} from the run in {args.run}")
     return 0
 
 
