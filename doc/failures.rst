@@ -612,6 +612,13 @@ Loop gain fitted from the step response
    model's secant gives 0.155, 10.5% from the run. The row stays open on that offset of the model
    at 1x.
 
+   Three attempts at the row are on record: the model fed with the pump's measured charge per
+   comparison and the line's gain at the lock point (Loop gain 29% above the block figures), β
+   from the VCTRL change at each comparison once the kick was mended, and the model's span taken
+   from that β. The best figure, from the clean-clone CI run of the release in which run B at ff
+   first finished, is 12.6% at tt, 7.2% at ss and 22.1% at ff (1x, 0.164 against 0.134), against
+   20%. The cause left is the model's balance point at 1x at ff.
+
 At the corners
 --------------
 
@@ -667,3 +674,10 @@ Residue that trim cannot see (open)
    1 ps. Seed 9 is the worst at every corner. The budget under Injection mux shows no single device
    to size, so what is left is mostly the mismatch of R's and F's own latch and output devices,
    which A does not carry into the injected edge, and the receivers' input pairs.
+
+   Three attempts at the residue are on record. The tap buffers ahead of A and F (Replicas on the
+   slow edge of dcell4) took the two muxes from 0.7 ps for one sigma of one input device to 0.27 ps
+   each. A dummy load on the arbiter's idle output (Arbiter offset of 1.6 ps) brought its offset
+   to 0.94 ps. With the budget at 0.39 ps sigma at tt, the mux stages scaled up together beyond 16
+   fins gained nothing, because their own drains load them (Budget of the residue). The best
+   figure is the one above, 1.30 ps at tt and 1.62 ps at ss, and the row stays open.

@@ -134,6 +134,17 @@ cost about 31 million device-points a run, over the bound of 30 million, and abo
 of the 2 ps runs on the path that sets the length of CI. The bench keeps 2 ps; the choice stays
 open on the pending list.
 
+A third attempt ran the loop bench once at tt at a 1.5 ps maximum step (``signoff sim ... loop
+--corner tt --at max_step=1.5e-12``, 16 cycles a run, schematic). Against the 1 ps run above it
+gives run A's static error -0.466 against -0.472 ps and β 0.2751 against 0.2794 (1.5%), and run
+B's static error -0.120 against -0.047 ps and β 0.1657 against 0.1670 (0.8%), so it meets the
+rule, but the 1 ps run it is held to was 18 and 20 cycles long, not 16. The runs cost 21.8 million
+device-points each, within the bound, and took 647 and 665 s beside the residue seeds. At ff the
+2 ps runs of 20.4 million device-points set the length of the whole CI run, and 1.5 ps would
+lengthen them by about a fifth, which the 60 minutes of CI do not leave room for beside the quad
+and duty benches. The bench keeps 2 ps, and the choice stays open until a 1 ps run of 16 cycles
+confirms the comparison and CI has the time.
+
 Blocks swapped one at a time
 ----------------------------
 
