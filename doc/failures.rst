@@ -276,8 +276,28 @@ Charge per comparison (open)
    corner. The pfd's pulse-width difference grows about 10% faster than the phase error near zero
    (its bench gives a gain error of 10.5% at tt), and the pump follows it. The error was 11 to 14%
    at 10 ps with the first pfd; with the pfd and receivers of this release the whole signoff run
-   gives 19.7%, 23.1% and 20.7% at tt, ss and ff. One attempt is on record for this row (the pfd's
-   reset taken from UP and DN, under PFD gain error of 22 to 35%); it stays on the pending list.
+   gives 19.7%, 23.1% and 20.7% at tt, ss and ff. The first attempt at this row took the pfd's
+   reset from UP and DN (PFD gain error of 22 to 35%).
+
+   A copy of the pfd bench that saved the pfd's inner nodes and the pump's switch gates found the
+   rest. The outputs have not reached the rail when the reset fires (UP peaks at 0.62 V at zero
+   error), and the arm node of each flop droops by 100 mV when its QB falls and recovers only in
+   about 25 ps through the long keeper. The earlier flop meets the reset with its arm node and
+   outputs higher and resets later, so the shorter pulse is 29.6 ps at zero error and 26.5 ps from
+   10 ps of error on, and the width difference runs about 1.5 to 2 ps ahead of the error at
+   10 ps. A faster reset makes it worse (5 to 9 fins in the reset stack took the extra at 10 ps
+   from 1.65 to 2.29 ps), and a slower one is held by the reset pulse row (38.3 ps at ss against
+   40 ps).
+
+   Two more attempts changed the pfd alone (signoff sim cpump and pfd at tt, ss and ff). A set
+   path twice as strong (8-fin set stack, 14-fin output drivers) with 0.3 fF from each arm node to
+   its QU or QD, which returns the charge that QB's fall couples out, gave 5.68%, 5.53% and 9.05%.
+   The reset devices at 18 fins and 0.35 fF gave 5.84%, 5.05% and 4.29%, with the pfd's gain error
+   under 1.6% and every other pump and pfd row met. Under 0.45 ps of the extra charge at 10 ps is
+   left in the pfd, and the rest is in the pump's down leg at 1x. Neither change is in this
+   release: it moves the pump's gain near lock, and so every loop figure, and the loop bench, the
+   phase sampler and the receivers have not been run with it. The row stays open, with 5.84% at tt
+   as the best figure of three attempts.
 
 PFD and phase sampler
 ---------------------
@@ -358,6 +378,26 @@ Duty error of the quadrature buffer behind a delay cell
    cross pair between the input inverters pulls each node down as soon as the other one rises, so
    both edges of the output follow the fast half of the crossing. The error is now 0.08%, 0.26%
    and 0.09% (qbuf bench, schematic), and one buffer draws 44 µW at tt.
+
+Quadrature and duty over mismatch (open)
+   The quad and duty benches (20 mismatch seeds, the loaded line free-running at 3.2 GHz, untrimmed)
+   gave a worst spacing error of 4.93 ps at ss (seed 1, 0.09 ps without mismatch) against 3 ps, and
+   a worst duty error of 2.80% at tt and 2.18% at ff against 2% (0.41% and 0.11% without mismatch;
+   signoff sim quad and duty, schematic). Seed 1 at ss with mismatch in one group of blocks at a
+   time gave 3.64 ps from the four output qbufs alone, 2.26 ps from the delay cells, 0.49 ps from
+   muxes A and B and 0.45 ps from the tap buffers. One sigma of each device of the CK0 qbuf moved
+   its rising edge by 0.78 ps for the rvt output pmos, which drives the 20 fF pin on a slow edge,
+   and 0.66 ps for the 3-fin input nmos, 1.08 ps rms in all.
+
+   Two attempts were made on the qbuf. With every device slvt and a middle inverter ahead of a
+   24/18-fin driver, one buffer's rms shift fell to 0.47 ps, but the spacing error was still
+   4.19 ps at ss (seed 13), the duty error 2.13% at tt and 2.26% at ff, and the qbuf bench's own
+   duty error rose to 1.05% at tt and 1.17% at ss against 1%. With the driver's nmos at 22 fins
+   the qbuf bench met its row (0.44%, 0.23% and 0.44%) and the duty error over the seeds was 1.49%
+   at tt and 1.82% at ff but 2.14% at ss. Neither was kept. Read straight from the line's taps, as
+   if a buffer without mismatch followed them, the worst spacing error over the seeds is 3.53 ps at
+   the differential crossing and 3.03 ps on the rising edges, so the quadrature row needs the delay
+   cells' and muxes' own matching as well as a better buffer. Both rows stay open.
 
 Abort in the divider clock buffer at ff
    The div8 bench stops at ff with "timestep too small" at node ``xqd.xn``, 7.5 ps after the top
