@@ -19,8 +19,9 @@ from heimux import measure, mismatch, ngspice, waves  # noqa: E402
 F_TARGET = 3.2e9
 SEEDS = tuple(range(1, 21))
 WORKERS = 4
-# no other bench waits for these runs, so they yield the cores to the loop bench's chain
-NICE = 10
+# These benches hold three of signoff's first eight slots, ahead of the loop bench's runs at ss and ff,
+# so they run at full priority and give their slots up early.
+NICE = 0
 
 MAX_STEP = 2e-12
 CHECK_STEP = 1e-12
@@ -30,10 +31,10 @@ SETTLE_PERIODS = 2
 MEASURE_PERIODS = 3
 PERIOD_AGREEMENT = 2e-3
 FREQUENCY_TOLERANCE = 5e-4
-# the slowest bands run near 1 GHz, so the search runs are longer and settle for a whole nanosecond
-SEARCH_BANDS = (4, 12, 20, 28)
-SEARCH_STOP = 4.2e-9
-SEARCH_SETTLE = 1.0e-9
+# the search bands run down to about 1.6 GHz at ss, so their runs are longer and settle for 0.7 ns
+SEARCH_BANDS = (6, 14, 22)
+SEARCH_STOP = 3.0e-9
+SEARCH_SETTLE = 0.7e-9
 BANDS = 32
 
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
@@ -202,7 +203,7 @@ def nominal(env, band, vctrl, step=MAX_STEP, search=False):
 
 
 def choose_band(env, pool):
-    """The band nearest 3.2 GHz at mid supply, from its neighbours' frequencies on a log scale."""
+    """The band nearest 3.2 GHz at mid supply, interpolated between searched bands on a log scale."""
     vmid = env["vdd"] / 2
     found = dict(zip(SEARCH_BANDS, pool.map(lambda b: nominal(env, b, vmid, search=True)["frequency"],
                                             SEARCH_BANDS)))
@@ -215,10 +216,8 @@ def choose_band(env, pool):
     inside = [pair for pair in pairs if pair[1][1] <= F_TARGET <= pair[0][1]]
     (b1, f1), (b2, f2) = inside[0] if inside else (pairs[0] if F_TARGET > ordered[0][1] else pairs[-1])
     guess = b1 + (b2 - b1) * math.log(f1 / F_TARGET) / math.log(f1 / f2)
-    near = sorted({min(max(int(round(guess)) + k, 0), BANDS - 1) for k in (-1, 0, 1)} - set(found))
-    found.update(zip(near, pool.map(lambda b: nominal(env, b, vmid)["frequency"], near)))
-    band = min(found, key=lambda b: abs(math.log(found[b] / F_TARGET)))
-    return band, found[band]
+    band = min(max(int(round(guess)), 0), BANDS - 1)
+    return band, found[band] if band in found else nominal(env, band, vmid)["frequency"]
 
 
 def lock_point(env, band, f_mid):

@@ -172,6 +172,10 @@ def table(header, body):
     return lines + [rule]
 
 
+def section(title, items, empty):
+    return ["", title, "-" * len(title), ""] + (items or [empty])
+
+
 def run_text(record, target):
     state = "a clean tree" if record["tree"] == "clean" else "a tree with uncommitted changes"
     return (f"the run of ``make {target}`` at commit {record['commit'][:12]} ({state}), "
@@ -225,26 +229,20 @@ def wireload(folder):
              "Margin is the distance to the nearer limit, in the row's unit, and a negative margin is a miss.",
              "Kept is the margin at wl = 2 as a share of the margin at wl = 1.", ""]
     lines += table(["Row", "Corner", "Limit", "wl = 1", "wl = 2", "Margin 1", "Margin 2", "Kept", "Set by"], body)
-    lines += ["", "Missed at wl = 2", "----------------", ""]
-    if missed:
-        for row, corner, one, two, bench in missed:
-            lines.append(f"- {row['name']} at {corner}: {number(one)} at wl = 1 and {number(two)} at wl = 2 "
-                         f"against {limit_text(row)}, set by the {BLOCKS.get(bench, bench)}.")
-    else:
-        lines.append("Every row with a figure at both loads meets its limit at wl = 2.")
-    lines += ["", "More than half the margin lost", "------------------------------", ""]
-    if halved:
-        for row, corner, m1, m2, bench in halved:
-            lines.append(f"- {row['name']} at {corner}: margin {number(m1)} at wl = 1 and {number(m2)} at "
-                         f"wl = 2, set by the {BLOCKS.get(bench, bench)}.")
-    else:
-        lines.append("No row that meets its limit at wl = 2 lost more than half its margin.")
-    lines += ["", "Without a figure", "----------------", ""]
+    lines += section("Missed at wl = 2",
+                     [f"- {row['name']} at {corner}: {number(one)} at wl = 1 and {number(two)} at wl = 2 "
+                      f"against {limit_text(row)}, set by the {BLOCKS.get(bench, bench)}."
+                      for row, corner, one, two, bench in missed],
+                     "Every row with a figure at both loads meets its limit at wl = 2.")
+    lines += section("More than half the margin lost",
+                     [f"- {row['name']} at {corner}: margin {number(m1)} at wl = 1 and {number(m2)} at "
+                      f"wl = 2, set by the {BLOCKS.get(bench, bench)}." for row, corner, m1, m2, bench in halved],
+                     "No row that meets its limit at wl = 2 lost more than half its margin.")
+    absent_text = []
     if absent:
-        lines.append("These rows have no figure at one load or both: " + ", ".join(absent) + ".")
-        lines += ["The run's log says:", ""] + [f"- ``{line}``" for line in failures(folder)] or []
-    else:
-        lines.append("Every row has a figure at both loads.")
+        absent_text = ["These rows have no figure at one load or both: " + ", ".join(absent) + ".", "",
+                       "The run's log says:", ""] + [f"- ``{line}``" for line in failures(folder)]
+    lines += section("Without a figure", absent_text, "Every row has a figure at both loads.")
     return "\n".join(lines) + "\n"
 
 
