@@ -428,7 +428,14 @@ def run_figures(env, run, gain):
     gain fitted from the step response)."""
     name = run["name"]
     cycles = CYCLES[name]
-    relax, _ = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
+    # The relaxation fit is printed for comparison only. A run whose first cycle after the step already
+    # lands near its static error leaves it nothing to fit (run B at tt with doubled wire loads moved
+    # under 1 ps after that cycle), so it is then left out with a note rather than stopping the bench.
+    try:
+        relax, _ = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
+    except ValueError as error:
+        print(f"run {name}: no relaxation fit, {error}", file=sys.stderr)
+        relax = None
     sampler = arbiter_view(env, run)
     beta, sampler_static = measure.fit_beta_vctrl(*control_steps(run, sampler), gain)
     static, _, residual = measure.settled_error(segment(run, STEP_CYCLE + 2, cycles), beta)
@@ -585,10 +592,8 @@ def loop_figures(env, params, codes, pool):
         f"power_mw = {power * 1e3:.4f}",
         f"beta_wide_fit = {a['beta']:.4f}",
         f"beta_wide_model = {model_a:.4f}",
-        f"beta_wide_relax = {a['relax']:.4f}",
         f"beta_narrow_fit = {b['beta']:.4f}",
         f"beta_narrow_model = {model_b:.4f}",
-        f"beta_narrow_relax = {b['relax']:.4f}",
         f"sampler_static_a_ps = {a['sampler_static'] * 1e12:.3f}",
         f"sampler_static_b_ps = {b['sampler_static'] * 1e12:.3f}",
         f"settle_fit_residual_a_ps = {a['residual'] * 1e12:.3f}",
@@ -602,6 +607,8 @@ def loop_figures(env, params, codes, pool):
         f"trim_step_ps = {step * 1e12:.4f}",
         f"untrimmed_model_error_steps = {abs(predicted - a['static']) / step:.3f}",
     ]
+    lines += [f"beta_{mode}_relax = {run['relax']:.4f}" for mode, run in (("wide", a), ("narrow", b))
+              if run["relax"] is not None]
     for run in (run_a, run_b):
         name = run["name"]
         lines += [f"devices_{name} = {run['devices']}", f"cycles_{name} = {len(run['rises'])}",
