@@ -30,27 +30,16 @@ Ntransfer hold1 CKREF hold2 VDD pmos_slvt L=20n nfin=1 $ small, little clock fee
 chold2 hold2 VSS {50f*cfac} $ takes 2/3 of each new sample
 rhold hold2 sense {20meg*rfac} $ DC path, 1 nA against a 50 mV ramp
 
-* servo reference
-* The servo has its own divider because the preset in cpump discharges the loop filter into VMID
-* and holds it up to 90 mV high for about 100 ns after enable. Same ratio and switch drop as the ladder.
-rref1 VDD ref {28k*rfac} $ 2x the ladder, half its current
-rref2 ref refen {28k*rfac}
-Nrefen refen BIAS_EN VSS VSS nmos_slvt L=20n nfin=20 $ half of nladderen, same 3 mV drop
-cref ref VSS {50f*cfac} $ 0.7 ns with the 14k source
-
 * servo
-Nin1 servo1 ref tail VSS nmos_slvt L=40n nfin=4 $ noninverting input
+Nin1 servo1 VMID tail VSS nmos_slvt L=40n nfin=4 $ noninverting input
 Nin2 gate hold2 tail VSS nmos_slvt L=40n nfin=4 $ matches nin1
 Nload1 servo1 servo1 VDD VDD pmos_slvt L=40n nfin=2 $ mirror load
 Nload2 gate servo1 VDD VDD pmos_slvt L=40n nfin=2 $ mirror load
 Ntail tail BIAS_EN VSS VSS nmos_rvt L=200n nfin=1 $ tail and enable in one, 4 uA keeps the loop near 25 MHz
 * The zero cancels the sense pole, both near 10 MHz. The loop samples once a cycle, so its
 * crossover stays a decade below the reference rate.
-* At ss the gate sits 65 mV below VDD and nload2 is close to triode, so the servo gain is low and
-* cgate settles through rzero in a slow tail. A smaller cgate with a larger rzero keeps the zero
-* and shortens that tail. Less cgate than this rings at ff.
-rzero gate gatezero {50k*rfac}
-cgate gatezero VSS {300f*cfac} $ 15 ns zero at tt
+rzero gate gatezero {30k*rfac}
+cgate gatezero VSS {500f*cfac}
 
 * output sink
 Nout IBIAS gate outdeg VSS nmos_lvt L=40n nfin=4 $ gate near mid rail
@@ -59,8 +48,6 @@ Noutsw outen BIAS_EN VSS VSS nmos_lvt L=20n nfin=4 $ cuts IBIAS when disabled
 
 * wiring
 cw_ladderlow ladderlow VSS {0.15f*wl}
-cw_ref ref VSS {0.15f*wl}
-cw_refen refen VSS {0.15f*wl}
 cw_sense sense VSS {0.15f*wl}
 cw_swcap swcap VSS {0.15f*wl}
 cw_hold1 hold1 VSS {0.15f*wl}
