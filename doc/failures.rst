@@ -266,9 +266,16 @@ Bias settling of 98 ns at ss
    53 ns. Holding the sense node at VSS while the bias is off made ss worse (95.5 ns), because the
    gate then starts at VDD, where the servo's gain is lowest. The divider with rzero at 50k and
    cgate at 300f, the same zero at tt, gives 48, 75.5 and 65.5 ns. Less cgate settles faster at ss
-   but rings at ff (20k with 350f: 73 ns at ss and 103 ns at ff), so that pair is kept. Mended.
-   IBIAS is within 0.6% of its former level, and the second divider takes about 9 uW. A 300 ns run
-   of the former design showed that its IBIAS at ss had not settled at 150 ns either.
+   but rings at ff (20k with 350f: 73 ns at ss and 103 ns at ff). IBIAS stayed within 0.6% of its
+   former level, and the second divider took about 9 uW. A 300 ns run of the former design showed
+   that its IBIAS at ss had not settled at 150 ns either.
+
+   The third attempt met the row but is not in this release. In the wire-load study's run at
+   wl = 1 (Wire-load study) the loop bench's untrimmed error moved from 0.90 to 1.13 ps at ss and
+   from 1.26 to 1.61 ps at ff, so the model's prediction missed it by 1.03 and 1.35 trim steps
+   against 1, and the vcwin bench, whose bias is enabled from the start, found no operating point
+   at ff. The bias went back to the single ladder and the former compensation, and the row stays
+   open at 98 ns with three attempts on record.
 
 Charge per comparison (open)
    Between 10 and 150 ps the charge grows by Icp times the window within 1%, but a one-sided window
