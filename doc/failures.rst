@@ -728,3 +728,25 @@ Residue that trim cannot see (open)
    to 0.94 ps. With the budget at 0.39 ps sigma at tt, the mux stages scaled up together beyond 16
    fins gained nothing, because their own drains load them (Budget of the residue). The best
    figure is the one above, 1.30 ps at tt and 1.62 ps at ss, and the row stays open.
+
+At doubled wire loads (open)
+   The wire-load study (make wireload, every bench and the loop at wl = 1 and wl = 2 at every
+   corner) found three rows that meet their limits at wl = 1 and miss at wl = 2. The line's highest
+   frequency at ss falls from 4.45 to 3.69 GHz against 4 GHz, because every tap and mux node carries
+   twice the wire and band 0 has no faster setting. The pfd's reset pulse at ss grows from 38.3 to
+   49.4 ps against 40 ps, since its delay chain drives wire on every stage. The model's narrow
+   bandwidth at ss falls from 6.6 to 4.0 MHz against 5 MHz, where the loop moves from band 8 to
+   band 4 and the line's gain there is lower. The line's highest frequency and the pfd's reset
+   pulse at tt keep under half their margin (43% and 28%). None of these blocks has had its margin
+   given back in this release, and they stand on the pending list as one item.
+
+At the crossings (open)
+   The crossings run (make crossings, each block's shortest bench at ss at -40 C, at ff at 125 C
+   and 0.665 V, and at ss and ff with the passives of the other extreme) was made with the bias of
+   the third attempt under Bias settling of 98 ns at ss, which is not in this release, so its bias,
+   cpump and vcwin figures are those of that bias. The pump's and the bias's currents follow the
+   passives, as the switched-capacitor bias intends, so with the passives against the transistors
+   they leave their rows: the bias gives 7.76 to 12.98 uA against 8 to 12 uA, and the pump at 1x
+   64.9 to 98.6 uA against 70 to 90 uA. The cpump and vcwin benches found no operating point at ss
+   at -40 C, and vcwin none at ff with slow passives. These stand on the pending list as one item.
+

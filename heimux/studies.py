@@ -137,6 +137,31 @@ def failures(folder):
             and not line.startswith("row ")]
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def logged_figure(folder, row, where):
+    """A row's figure as its bench printed it in one run's own log, the worst of the values printed.
+
+    signoff gives a row no value where any run of it failed, so the runs that did finish are read here.
+    """
+    bench, name = row["figure"].split(".", 1)
+    run = pathlib.Path(folder) / "sim" / "spec" / bench / where
+    for log in ("command.log", "run.log"):
+        if (run / log).exists():
+            text = (run / log).read_text(errors="replace")
+            break
+    else:
+        return None
+    found = [float(match.group(2)) for match in map(FIGURE.match, text.splitlines())
+             if match and match.group(1) == name]
+    if not found:
+        return None
+    if "min" in row or "max" in row:
+        return min(found, key=lambda value: margin(row, value))
+    return found[-1]
+
+
 def margin(row, value):
     """Distance to the nearer limit, or None for a row that is only reported."""
     edges = []
@@ -164,6 +189,12 @@ def number(value):
     return f"{value:.4g}"
 
 
+def shown(figure):
+    """A figure of the table, starred where it was read from the run's own log."""
+    value, source = figure
+    return number(value) + ("*" if source == "log" else "")
+
+
 def table(header, body):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
@@ -182,11 +213,11 @@ def run_text(record, target):
             f"{record['started']} to {record['ended']}, exit status {record['status']}")
 
 
-def wireload(folder):
+def wireload(folder, note=None):
     record = read_run(folder)
     values = read_values(folder)
     corners = ["tt", "ss", "ff"]
-    body, missed, halved, absent = [], [], [], []
+    body, missed, missed_one, halved, absent = [], [], [], [], []
     for row in rows():
         bench = bench_of(row)
         found = values.get(row["name"], [])
@@ -197,23 +228,30 @@ def wireload(folder):
                     pair[float(params["wl"])] = (value, netlist)
             if not pair and bench == "logic":
                 continue
+            for wl in (1.0, 2.0):
+                if wl not in pair:
+                    value = logged_figure(folder, row, f"{corner}_wl_{wl:.1f}")
+                    if value is not None:
+                        pair[wl] = (value, "log")
             one, two = pair.get(1.0), pair.get(2.0)
             if one is None or two is None:
                 absent.append(f"{row['name']} at {corner}")
-                body.append([row["name"], corner, limit_text(row), number(one[0]) if one else "none",
-                             number(two[0]) if two else "none", "", "", "", BLOCKS.get(bench, bench)])
+                body.append([row["name"], corner, limit_text(row), shown(one) if one else "none",
+                             shown(two) if two else "none", "", "", "", BLOCKS.get(bench, bench)])
                 continue
             m1, m2 = margin(row, one[0]), margin(row, two[0])
-            note = " (stretch)" if row.get("stretch") else ""
+            mark = " (stretch)" if row.get("stretch") else ""
             if m1 is None:
-                body.append([row["name"] + note, corner, limit_text(row), number(one[0]), number(two[0]),
+                body.append([row["name"] + mark, corner, limit_text(row), shown(one), shown(two),
                              "", "", "", BLOCKS.get(bench, bench)])
                 continue
             kept = f"{100 * m2 / m1:.0f}%" if m1 > 0 else ""
-            body.append([row["name"] + note, corner, limit_text(row), number(one[0]), number(two[0]),
+            body.append([row["name"] + mark, corner, limit_text(row), shown(one), shown(two),
                          number(m1), number(m2), kept, BLOCKS.get(bench, bench)])
             if row.get("stretch"):
                 continue
+            if m1 < 0:
+                missed_one.append((row, corner, one[0], two[0], bench))
             if m2 < 0:
                 missed.append((row, corner, one[0], two[0], bench))
             elif m1 > 0 and m2 < m1 / 2:
@@ -227,8 +265,17 @@ def wireload(folder):
              "comes from the schematic, the model or the transistor loop as its row says, and random jitter is",
              "not part of the study.", "",
              "Margin is the distance to the nearer limit, in the row's unit, and a negative margin is a miss.",
-             "Kept is the margin at wl = 2 as a share of the margin at wl = 1.", ""]
+             "Kept is the margin at wl = 2 as a share of the margin at wl = 1. A starred figure was read from",
+             "the bench's own log of that run, because signoff gives a row no value where another run of the",
+             "same row failed, and it is the worst of the values that the run printed for the row.", ""]
+    if note:
+        lines += ["The design of that commit differs from the release that carries this file:", ""]
+        lines += note.strip().splitlines() + [""]
     lines += table(["Row", "Corner", "Limit", "wl = 1", "wl = 2", "Margin 1", "Margin 2", "Kept", "Set by"], body)
+    lines += section("Missed at wl = 1",
+                     [f"- {row['name']} at {corner}: {number(one)} against {limit_text(row)}, set by the "
+                      f"{BLOCKS.get(bench, bench)}." for row, corner, one, two, bench in missed_one],
+                     "Every row with a figure at both loads meets its limit at wl = 1.")
     lines += section("Missed at wl = 2",
                      [f"- {row['name']} at {corner}: {number(one)} at wl = 1 and {number(two)} at wl = 2 "
                       f"against {limit_text(row)}, set by the {BLOCKS.get(bench, bench)}."
@@ -246,7 +293,7 @@ def wireload(folder):
     return "\n".join(lines) + "\n"
 
 
-def crossings(folder):
+def crossings(folder, note=None):
     folder = pathlib.Path(folder)
     records = {}
     values = {}
@@ -285,6 +332,9 @@ def crossings(folder):
              f"The figures come from {run_text(first, 'crossings')}, one signoff sim for each crossing:", ""]
     lines += [f"- {name}, {text}: ``{records[name]['command']}``" for name, text, *_ in CROSSINGS]
     lines += ["", "Every figure is from the schematic.", ""]
+    if note:
+        lines += ["The design of that commit differs from the release that carries this file:", ""]
+        lines += note.strip().splitlines() + [""]
     lines += table(["Row", "Limit"] + [name for name, *_ in CROSSINGS], body)
     lines += ["", "Missed at a crossing", "--------------------", ""]
     if missed:
@@ -310,11 +360,13 @@ def main():
     parser.add_argument("--run", required=True, help="folder of the recorded run")
     parser.add_argument("--doc", required=True, help="document to write")
     parser.add_argument("--recorded", action="store_true", help="write the document from the run already there")
+    parser.add_argument("--note", help="a file of sentences on how the run's commit differs from the release")
     args = parser.parse_args()
     if not args.recorded:
         (run_wireload if args.study == "wireload" else run_crossings)(args.run)
     try:
-        text = wireload(args.run) if args.study == "wireload" else crossings(args.run)
+        note = pathlib.Path(args.note).read_text() if args.note else None
+        text = wireload(args.run, note) if args.study == "wireload" else crossings(args.run, note)
     except (StudyError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"studies: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,17 @@ error). The residue seeds are mismatch samples of mux A, its replicas, the recei
 the sampler at the loop's band and VCTRL. Random jitter is not estimated yet. The figures that
 miss their limits, and every row not built yet, are on signoff/pending.
 
+## Wire loads and crossings
+
+ASAP7 has no analog layout here, so the wire-load study stands in for extraction: `make wireload`
+runs every bench and the closed loop at wl = 1 and wl = 2 at every corner and writes
+doc/wireload.rst, and `make crossings` runs each block's shortest bench at ss at -40 C, at ff at
+125 C and 0.665 V, and at each process extreme with the opposite passives, and writes
+doc/crossings.rst. Both documents name the run and commit that made them and say where that
+commit differs from this release. At wl = 2 the line's highest frequency at ss (3.69 GHz), the
+pfd's reset pulse at ss (49.4 ps) and the narrow bandwidth at ss (4.0 MHz) miss their rows, and
+those items are open on signoff/pending.
+
 ## Tools
 
 The project needs, on the PATH:
