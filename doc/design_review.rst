@@ -181,8 +181,8 @@ First transistor loop (R10 to R16)
        buffer.
      - cpump bench: ``dump_excursion_mv`` 9.8, 15.0 and 10.4 mV at tt, ss and ff against 20 mV
        (CI run), and the charge per comparison at 1 to 150 ps in both modes. ``charge_error_pct`` is
-       19.7%, 23.1% and 20.7% against 5%: the pfd's pulse-width difference grows faster than the phase error near zero
-       (Design failures, Charge per comparison). The row is open on the pending list.
+       19.7%, 23.1% and 22.3% against 5% in the last CI run (20.7% at ff in the one before): the pfd's outputs are
+       still rising when its reset fires (Design failures, Charge per comparison). The row is open on the pending list.
    * - R15
      - β from the block figures and β from the loop are 29% apart.
      - high

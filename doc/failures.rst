@@ -283,7 +283,8 @@ Charge per comparison (open)
    corner. The pfd's pulse-width difference grows about 10% faster than the phase error near zero
    (its bench gives a gain error of 10.5% at tt), and the pump follows it. The error was 11 to 14%
    at 10 ps with the first pfd; with the pfd and receivers of this release the whole signoff run
-   gives 19.7%, 23.1% and 20.7% at tt, ss and ff. The first attempt at this row took the pfd's
+   gives 19.7%, 23.1% and 20.7% at tt, ss and ff, and the next one 22.3% at ff on the same
+   netlists. The first attempt at this row took the pfd's
    reset from UP and DN (PFD gain error of 22 to 35%).
 
    A copy of the pfd bench that saved the pfd's inner nodes and the pump's switch gates found the
@@ -742,11 +743,12 @@ At doubled wire loads (open)
 
 At the crossings (open)
    The crossings run (make crossings, each block's shortest bench at ss at -40 C, at ff at 125 C
-   and 0.665 V, and at ss and ff with the passives of the other extreme) was made with the bias of
-   the third attempt under Bias settling of 98 ns at ss, which is not in this release, so its bias,
-   cpump and vcwin figures are those of that bias. The pump's and the bias's currents follow the
+   and 0.665 V, and at ss and ff with the passives of the other extreme) keeps every line,
+   divider, mux, buffer, pfd and sampler row. The pump's and the bias's currents follow the
    passives, as the switched-capacitor bias intends, so with the passives against the transistors
-   they leave their rows: the bias gives 7.76 to 12.98 uA against 8 to 12 uA, and the pump at 1x
-   64.9 to 98.6 uA against 70 to 90 uA. The cpump and vcwin benches found no operating point at ss
-   at -40 C, and vcwin none at ff with slow passives. These stand on the pending list as one item.
-
+   they leave their rows: the bias gives 7.75 to 12.99 uA against 8 to 12 uA, and the pump at 1x
+   65.2 to 98.6 uA against 70 to 90 uA. The bias settles in 85.5 ns at both of those crossings
+   against 80 ns, and at ss at -40 C its bench ends with the bias not settled or out of range. The
+   vcwin bench, whose bias is enabled from the start, finds no operating point at ss at -40 C and
+   at ff with slow passives. The charge per comparison misses at every crossing, as it does at the
+   corners. These stand on the pending list as one item.

@@ -133,7 +133,7 @@ def failures(folder):
     if not path.exists():
         raise StudyError(f"{path} is missing")
     return [line.strip() for line in path.read_text().splitlines()
-            if re.search(r"exited with|not measured|gave no value|timed out|failed", line)
+            if re.search(r"exited with|not measured|gave no value|timed out|failed|\berror:", line, re.IGNORECASE)
             and not line.startswith("row ")]
 
 

@@ -56,6 +56,8 @@ model`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 | Model's untrimmed error against run A's | -0.25 against -0.40 ps, 0.36 trim steps | -0.68 against -0.90 ps, 0.52 steps | -1.02 against -1.26 ps, 0.59 steps | model against schematic, loop bench |
 | Power of the analog macro in lock at 3.2 GHz | 0.96 mW | 0.81 mW | 1.20 mW | schematic, loop bench run B, last 6 cycles |
 | Quadrature spacing error without mismatch | 0.27 ps | 0.30 ps | 0.24 ps | schematic, loop bench free run at the lock point |
+| Quadrature spacing error over 20 mismatch seeds, untrimmed, free-running at 3.2 GHz (without mismatch) | | 4.93 ps, seed 1 (0.09 ps) | | schematic, quad bench |
+| Output duty-cycle error, worst output over the same 20 seeds (without mismatch) | 2.80% (0.41%) | 3.72% (1.07%) | 2.18% (0.11%) | schematic, duty bench |
 | Residue that trim cannot see, worst of 20 seeds (sigma) | 1.30 ps (0.44) | 1.62 ps (0.56) | 0.92 ps (0.33) | schematic, loop bench residue seeds |
 | Devices, time points and their product, runs A and B | 783; 22,888 and 22,922; 17.9 and 17.9 million | 783; 20,672 and 20,661; 16.2 and 16.2 million | 783; 26,015 and 26,042; 20.4 and 20.4 million | schematic, loop bench, 16 cycles a run |
 | Lowest and highest frequency over the bands and the window | 1.41 and 5.54 GHz | 1.05 and 4.44 GHz | 1.92 and 6.72 GHz | schematic, line bench |
@@ -67,8 +69,12 @@ The static errors are the levels that each run's per-cycle errors settle to afte
 reference step, under the loop gain fitted from the run's own VCTRL. Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
 the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
 error). The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
-the sampler at the loop's band and VCTRL. Random jitter is not estimated yet. The figures that
-miss their limits, and every row not built yet, are on signoff/pending.
+the sampler at the loop's band and VCTRL. The quad and duty benches run the line with its loads
+of the loop (replica F, the six output and divider buffers, the 20 fF pins) free-running at
+3.2 GHz at the band and VCTRL that their own search finds, with a threshold offset drawn for every
+device (sigma 1.2 mV·µm over the gate area), and hold each seed's intervals to its own period.
+Random jitter is not estimated yet. The figures that miss their limits, and every row not built
+yet, are on signoff/pending.
 
 ## Wire loads and crossings
 
@@ -104,7 +110,7 @@ The project needs, on the PATH:
 | `make step-compare` | runs the loop bench at 1 ps and 2 ps maximum step and prints both (about 40 min) |
 | `make behavioural` | runs the closed loop on behavioural stand-ins, no transistor models needed |
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
-| `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 80 min on 8 cores) |
+| `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
 | `CORNER=ss make loop` | any bench target at another corner |
