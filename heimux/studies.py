@@ -10,6 +10,8 @@ import subprocess
 import sys
 import tomllib
 
+from heimux import decks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "heimux.toml"
 
@@ -137,9 +139,6 @@ def failures(folder):
             and not line.startswith("row ")]
 
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
 def logged_figure(folder, row, where):
     """A row's figure as its bench printed it in one run's own log, the worst of the values printed.
 
@@ -153,13 +152,22 @@ def logged_figure(folder, row, where):
             break
     else:
         return None
-    found = [float(match.group(2)) for match in map(FIGURE.match, text.splitlines())
-             if match and match.group(1) == name]
-    if not found:
-        return None
+    found = []
+    for match in map(decks.FIGURE.match, text.splitlines()):
+        if match and match.group(1) == name:
+            try:
+                found.append(float(match.group(2)))
+            except ValueError:
+                continue
+    return worst(row, found) if found else None
+
+
+def worst(row, values):
+    """The value nearest a limit or beyond it, as signoff judges every value printed under a name; the
+    last one for a row that is only reported."""
     if "min" in row or "max" in row:
-        return min(found, key=lambda value: margin(row, value))
-    return found[-1]
+        return min(values, key=lambda value: margin(row, value))
+    return values[-1]
 
 
 def margin(row, value):
@@ -222,10 +230,11 @@ def wireload(folder, note=None):
         bench = bench_of(row)
         found = values.get(row["name"], [])
         for corner in row.get("corners", corners):
-            pair = {}
+            printed = {}
             for where, params, value, netlist in found:
                 if where == corner and set(params) == {"wl"}:
-                    pair[float(params["wl"])] = (value, netlist)
+                    printed.setdefault(float(params["wl"]), []).append((value, netlist))
+            pair = {wl: (worst(row, [v for v, _ in figures]), figures[0][1]) for wl, figures in printed.items()}
             if not pair and bench == "logic":
                 continue
             for wl in (1.0, 2.0):
@@ -316,7 +325,7 @@ def crossings(folder, note=None):
                 cells.append("none")
                 absent.append(f"{row['name']} ({name})")
                 continue
-            value = found[0][2]
+            value = worst(row, [v for _, _, v, _ in found])
             if margin(row, value) is not None and margin(row, value) < 0 and not row.get("stretch"):
                 cells.append(f"{number(value)} missed")
                 missed.append((row, name, value))

@@ -59,3 +59,10 @@ def test_a_run_without_values_fails(tmp_path):
     (folder / "sim" / "spec" / "values.csv").unlink()
     with pytest.raises(studies.StudyError):
         studies.wireload(folder)
+
+
+def test_wireload_takes_the_worst_of_several_values(tmp_path):
+    folder = recorded(tmp_path, "bw_narrow,tt wl=1.0,9.5,MHz,schematic\nbw_narrow,tt wl=1.0,6.0,MHz,schematic\n"
+                                "bw_narrow,tt wl=1.0,9.9,MHz,schematic\nbw_narrow,tt wl=2.0,8.0,MHz,schematic\n")
+    line = next(line for line in studies.wireload(folder).splitlines() if line.startswith("bw_narrow") and " tt " in line)
+    assert line.split()[6] == "6"
