@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import characterise, decks, measure, mismatch, model, netlist, ngspice, waves  # noqa: E402
+from heimux import bench, characterise, decks, measure, mismatch, model, netlist, ngspice, waves  # noqa: E402
 from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError as LogicBenchError, LogicBench  # noqa: E402
 
@@ -63,12 +63,8 @@ SETTLE_TIES = {"UP": "VSS", "UPB": "VDD", "DN": "VSS", "DNB": "VDD"}
 SNAPSHOT = ("xdut.xbias.", "xdut.xcp.", "xdut.ibias", "xdut.vmid", "xdut.vlo", "xdut.vhi")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def fail(message):
-    raise BenchError(message)
+BenchError = bench.BenchError
+fail = bench.fail
 
 
 # sources
@@ -535,18 +531,6 @@ def residue_seeds(env, band, vctrl):
                        band=band, vctrl=vctrl)
 
 
-def environment():
-    names = ["HEADER", "NETLIST", "DIR", "VDD", "CFAC"]
-    env = {name.lower(): os.environ.get(f"SIGNOFF_{name}") for name in names}
-    missing = [name for name in names if not env[name.lower()]]
-    if missing:
-        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    env["dir"] = pathlib.Path(env["dir"]).resolve()
-    env["vdd"] = float(env["vdd"])
-    env["cfac"] = float(env["cfac"])
-    return env
-
-
 def loop_figures(env, params, codes, pool):
     band, trim = codes
     window = (params.vlo_v, params.vhi_v)
@@ -621,7 +605,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["model", "loop"])
     args = parser.parse_args()
-    env = environment()
+    env = bench.environment(("HEADER", "NETLIST", "DIR", "VDD", "CFAC"), numbers=("VDD", "CFAC"))
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
     # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
@@ -655,9 +639,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, LogicBenchError, residue.BenchError, decks.DeckError, ngspice.SimulationError,
-            mismatch.MismatchError, ValueError, KeyError, FileNotFoundError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "loop", (LogicBenchError,))

@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import sys
 
@@ -14,7 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heimux import measure, mismatch, ngspice, waves  # noqa: E402
+from heimux import bench, measure, mismatch, ngspice, waves  # noqa: E402
+from heimux.bench import pwl  # noqa: E402
 
 F_TARGET = 3.2e9
 SEEDS = tuple(range(1, 21))
@@ -55,12 +55,8 @@ WIRES = ["refp", "refn", "sel", "selb", "t2p", "t2n", "t4p", "t4n", "fbip", "fbi
          "ck0", "ck90", "ck180", "ck270", "vctrl"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def fail(message):
-    raise BenchError(message)
+BenchError = bench.BenchError
+fail = bench.fail
 
 
 def line_instances():
@@ -98,10 +94,6 @@ def netlists(env, seed):
     else:
         text, _ = mismatch.mismatched_netlist(env["cells"], copies(instances), seed)
     return text
-
-
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
 STOP = RELEASE + (SETTLE_PERIODS + MEASURE_PERIODS + 1) / F_TARGET
@@ -241,13 +233,7 @@ def duty_error(run):
 
 
 def environment():
-    names = ["HEADER", "NETLIST", "DIR", "VDD"]
-    env = {name.lower(): os.environ.get(f"SIGNOFF_{name}") for name in names}
-    missing = [name for name in names if not env[name.lower()]]
-    if missing:
-        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(missing))
-    env["dir"] = pathlib.Path(env["dir"]).resolve()
-    env["vdd"] = float(env["vdd"])
+    env = bench.environment()
     env["cells"] = pathlib.Path(env["netlist"]).read_text()
     instances, env["line_caps"] = line_instances()
     env["instances"] = instances + LOADS
@@ -290,9 +276,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ngspice.SimulationError, mismatch.MismatchError, ValueError, KeyError,
-            FileNotFoundError) as error:
-        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'quad'} bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, sys.argv[1] if len(sys.argv) > 1 else "quad")

@@ -24,7 +24,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from heimux import measure, mismatch, ngspice, waves  # noqa: E402
+from heimux import bench, measure, mismatch, ngspice, waves  # noqa: E402
+from heimux.bench import pwl  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 WORKERS = 3
@@ -64,16 +65,8 @@ START = {"ref_in": 0, "fb_in": 1, "fbb_in": 0, "sel": 0, "selb": 1, "fben": 0, "
          "fbip": 1, "fbin": 0, "refi": 0, "fbi": 1, "ck0": 1, "ck180": 0, "dckp": 0, "dckn": 1}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def fail(message):
-    raise BenchError(message)
-
-
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+BenchError = bench.BenchError
+fail = bench.fail
 
 
 def timing(with_ring_edge, settle=STOP_DELAY):
@@ -505,11 +498,7 @@ def write_table(path, results):
 
 
 def main():
-    names = ["header", "netlist", "dir", "vdd"]
-    values = {name: os.environ.get("SIGNOFF_" + name.upper()) for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        fail("not run by signoff: missing SIGNOFF_" + ", SIGNOFF_".join(m.upper() for m in missing))
+    values = bench.environment()
     seeds = [int(s) for s in os.environ.get("RESIDUE_SEEDS", "").split()] or list(SEEDS)
     max_step = float(os.environ.get("RESIDUE_MAX_STEP", MAX_STEP))
     cells = pathlib.Path(values["netlist"]).read_text()
@@ -536,9 +525,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ngspice.SimulationError, mismatch.MismatchError, ValueError, KeyError,
-            FileNotFoundError) as error:
-        print(f"residue bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "residue")
