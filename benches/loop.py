@@ -452,7 +452,7 @@ def run_figures(env, run, gain):
 
 # model, fitted from the block decks, with the logic around it
 
-def cold_cases(params, lock_band_position):
+def cold_cases(params, lock_band_position, mode=cases.ADAPTIVE, prefix="cold"):
     """Cold starts from eight divider phases and spread VCTRL starts, at band positions across a gap."""
     base = int(np.floor(lock_band_position))
     positions = [lock_band_position, base + 0.25, base + 0.5, base + 0.75]
@@ -461,8 +461,8 @@ def cold_cases(params, lock_band_position):
     for p, position in enumerate(positions):
         scale = checks.band_position_scale(params, position)
         for k in range(8):
-            found.append(cases.cold_start(f"cold_{p}_{k}", injection_phase=k + 0.5, vctrl=starts[(k + p) % 3],
-                                          freq_scale=scale, state="track"))
+            found.append(cases.cold_start(f"{prefix}_{p}_{k}", injection_phase=k + 0.5, vctrl=starts[(k + p) % 3],
+                                          freq_scale=scale, mode=mode, state="track"))
     return found
 
 
@@ -484,13 +484,16 @@ def model_part(env, pool):
 
 
 def logic_part(env, params):
-    """Cold starts, the lock after a 3% reference step in both modes, and the codes the logic reaches."""
+    """Cold starts in both modes, the lock after a 3% reference step in both modes, and the codes the
+    logic reaches."""
     position = band_position(params)
     nominal = cases.cold_start("nominal", injection_phase=0.5, vctrl=params.vmid_v, state="track")
     steps = [cases.frequency_step("step_adaptive", cases.ADAPTIVE, params=params),
              cases.frequency_step("step_narrow", cases.NARROW, params=params)]
-    bench = LogicBench(env["dir"] / "tb")
-    results = bench.run_cases(params, [nominal, *steps, *cold_cases(params, position)])
+    # the same starts at fixed narrow bandwidth, for the comparison with adaptive bandwidth only
+    narrow = cold_cases(params, position, cases.NARROW, "narrow")
+    logic = LogicBench(env["dir"] / "tb")
+    results = logic.run_cases(params, [nominal, *steps, *cold_cases(params, position), *narrow])
     return {result["name"]: result for result in results}, position
 
 
@@ -516,10 +519,26 @@ def model_figures(params, figures, results, position):
              f"within {cases.COLD_CYCLES} cycles")
     lines.append(f"cold_lock_us = {max(locks):.4f}")
     lines.append(f"cold_failures = {sum(not result['passed'] for result in cold)}")
-    settle = [results[name].get("settle_cycles") for name in ("step_adaptive", "step_narrow")]
+
+    # fixed narrow bandwidth, printed for the comparison and judged by no row
+    narrow = [result for name, result in results.items() if name.startswith("narrow_")]
+    narrow_locks = [result["lock_us"] for result in narrow if result["lock_us"] is not None]
+    lines.append(f"# fixed narrow bandwidth: {len(narrow_locks)} of {len(narrow)} cold starts left Locked, "
+                 f"{sum(not result['passed'] for result in narrow)} failed their checks")
+    if narrow_locks:
+        lines.append(f"cold_lock_narrow_us = {max(narrow_locks):.4f}")
+
+    steps = [results[name] for name in ("step_adaptive", "step_narrow")]
+    for result in steps:
+        if not result["passed"]:
+            lines.append(f"# {result['name']}: " + "; ".join(result["reasons"]))
+    lines.append(f"step_failures = {sum(not result['passed'] for result in steps)}")
+    settle = [result.get("settle_cycles") for result in steps]
     if None in settle:
         fail("the lock after a 3% reference step did not settle within 1 ps in one of the modes")
     lines.append(f"# settling within 1 ps after a 3% step: {settle[0]} cycles adaptive, {settle[1]} fixed narrow")
+    lines.append(f"settle_adaptive_us = {settle[0] / params.ref_hz * 1e6:.4f}")
+    lines.append(f"settle_narrow_us = {settle[1] / params.ref_hz * 1e6:.4f}")
     lines.append(f"lock_ratio = {settle[0] / settle[1]:.4f}")
     return lines
 
