@@ -7,7 +7,6 @@ module band_search #(
   input  logic              start,
   input  logic              abort,
   input  logic [4:0]        center,
-  input  logic              single,
   input  logic [2:0]        phase,
   input  logic              phase_valid,
   output logic [4:0]        trial,
@@ -73,10 +72,10 @@ module band_search #(
       if (abort) step <= IDLE;
       else case (step)
         IDLE: begin
-          if (start) begin
+          if (start && !done) begin
             trial      <= center;
-            stride     <= single ? 4'd0 : 4'd8;
-            extra_done <= single;
+            stride     <= 4'd8;
+            extra_done <= 1'b0;
             tried      <= '0;
             best_size  <= '1;
             count      <= '0;

@@ -31,6 +31,8 @@ module heimux_logic (
   localparam logic [2:0] FAIL   = 3'd7;
 
   logic [3:0] divph_sync;
+  logic       vclo_sync;
+  logic       vchi_sync;
   logic [2:0] phase;
   logic       phase_valid;
 
@@ -73,6 +75,14 @@ module heimux_logic (
     .q     (divph_sync)
   );
 
+  // vcwin resolves slowly when VCTRL sits at a threshold, so its outputs are taken as asynchronous
+  sync2 #(.WIDTH(2)) window_sync2 (
+    .clk   (ckref),
+    .rst_n (rst_n),
+    .d     ({vchi, vclo}),
+    .q     ({vchi_sync, vclo_sync})
+  );
+
   johnson_phase decode (
     .code  (divph_sync),
     .phase (phase),
@@ -83,9 +93,8 @@ module heimux_logic (
     .clk         (ckref),
     .rst_n       (rst_n),
     .start       (band_start),
-    .abort       (restart),
+    .abort       (restart || band_override),
     .center      (band_center),
-    .single      (band_override),
     .phase       (phase),
     .phase_valid (phase_valid),
     .trial       (band_trial),
@@ -116,9 +125,10 @@ module heimux_logic (
     .band_override      (band_override),
     .band_override_code (band_override_code),
     .trim_override      (trim_override),
+    .trim_override_code (trim_override_code),
     .outwin             (outwin),
-    .vclo               (vclo),
-    .vchi               (vchi),
+    .vclo               (vclo_sync),
+    .vchi               (vchi_sync),
     .band_start         (band_start),
     .band_center        (band_center),
     .band_done          (band_done),

@@ -8,8 +8,9 @@ module sequencer (
   input  logic       band_override,
   input  logic [4:0] band_override_code,
   input  logic       trim_override,
+  input  logic [5:0] trim_override_code,
 
-  // analog macro, retimed to CKREF
+  // analog macro, retimed or synchronised to CKREF
   input  logic       outwin,
   input  logic       vclo,
   input  logic       vchi,
@@ -78,11 +79,6 @@ module sequencer (
   assign lost_phase = flags >= 5'd4;
   assign lost_rail  = rail_now && rail == 4'd7;
 
-  // a failed round searches again from another band, because DIVPH sampled
-  // once a cycle aliases for a trial band more than 3 states a cycle fast
-  logic [4:0] center_next;
-  assign center_next = rounds == 2'd0 ? 5'd24 : 5'd8;
-
   always_comb begin
     state_n    = state;
     timer_n    = timer + 7'd1;
@@ -93,22 +89,18 @@ module sequencer (
     rounds_n   = rounds;
     cal_fail_n = cal_fail;
     trimmed_n  = trimmed;
-    band_start = 1'b0;
-    band_center = band_override ? band_override_code : 5'd16;
     trim_start = 1'b0;
     trim_abort = 1'b0;
     count_loss = 1'b0;
 
     case (state)
       RESET: begin
-        if (timer == 7'd31) begin
-          state_n    = SEARCH;
-          band_start = 1'b1;
-        end
+        if (timer == 7'd47) state_n = SEARCH;
       end
 
+      // an override ends the search at once and keeps its band
       SEARCH: begin
-        if (band_done) state_n = ALIGN;
+        if (band_override || band_done) state_n = ALIGN;
       end
 
       ALIGN: begin
@@ -122,9 +114,7 @@ module sequencer (
             state_n    = FAIL;
             cal_fail_n = 1'b1;
           end else begin
-            state_n    = SEARCH;
-            band_start = 1'b1;
-            if (!band_override) band_center = center_next;
+            state_n = SEARCH;
           end
         end else if (clean == 6'd31 && !outwin) begin
           state_n  = LOCKED;
@@ -135,7 +125,6 @@ module sequencer (
       LOCKED, TRIM, TRACK: begin
         if (lost_rail) begin
           state_n    = SEARCH;
-          band_start = 1'b1;
           trim_abort = 1'b1;
           count_loss = 1'b1;
         end else if (lost_phase) begin
@@ -146,10 +135,17 @@ module sequencer (
           // a relock keeps the code that calibration found
           state_n    = trim_override || trimmed ? TRACK : TRIM;
           trim_start = !(trim_override || trimmed);
+        end else if (state == TRIM && trim_override) begin
+          // the loop is left untrimmed, so a release starts the search again
+          state_n    = TRACK;
+          trim_abort = 1'b1;
         end else if (state == TRIM && trim_done) begin
           state_n   = TRACK;
           trimmed_n = 1'b1;
           if (trim_saturated) cal_fail_n = 1'b1;
+        end else if (state == TRACK && !trim_override && !trimmed) begin
+          state_n    = TRIM;
+          trim_start = 1'b1;
         end
 
         // 2x from the first flag until 16 clean cycles
@@ -167,7 +163,6 @@ module sequencer (
       rounds_n   = 2'd0;
       cal_fail_n = 1'b0;
       trimmed_n  = 1'b0;
-      band_start = 1'b0;
       trim_abort = 1'b1;
     end
 
@@ -180,6 +175,14 @@ module sequencer (
       boost_n   = 1'b0;
     end
   end
+
+  // The start is held through Band search and taken whenever the search is idle and not just done,
+  // so a start that was missed cannot leave the state waiting for band_done.
+  assign band_start = state_n == SEARCH && !band_override;
+
+  // a failed round searches again from another band, because DIVPH sampled
+  // once a cycle aliases for a trial band more than 3 states a cycle fast
+  assign band_center = rounds_n == 2'd1 ? 5'd24 : rounds_n == 2'd2 ? 5'd8 : 5'd16;
 
   // outputs are registered from the next state, so no decode glitch reaches the macro
   logic pumping;
@@ -217,9 +220,11 @@ module sequencer (
       cal_fail <= cal_fail_n;
       trimmed  <= trimmed_n;
       if (count_loss && losses != 8'hff) losses <= losses + 8'd1;
-      if (state == SEARCH && band_done) band_code <= band_result;
+      if (band_override)                band_code <= band_override_code;
+      else if (state == SEARCH && band_done) band_code <= band_result;
       if (state_n == LOCKED && state != LOCKED) good_band <= band_code;
-      if (state == TRIM && trim_done && !trim_saturated) trim_code <= trim_result;
+      if (trim_override)                trim_code <= trim_override_code;
+      else if (state == TRIM && trim_done && !trim_saturated) trim_code <= trim_result;
 
       wide    <= mode == WIDE || (mode != NARROW && (state_n == ACQUIRE || (state_n == TRACK && boost_n)));
       pump_en <= pumping;

@@ -15,6 +15,9 @@ def state_code(name):
 # equally near to it.
 MEASURE_CYCLES = 32
 
+# VCLO and VCHI reach the state logic through two flops
+SYNC_CYCLES = 2
+
 
 def band_distances(params, freq_scale):
     """Each band's frequency error from the target, as the magnitude of its log ratio."""
@@ -116,6 +119,29 @@ def evaluate(case, raw, params):
     for name in expect.get("never", []):
         if visits(states, name):
             reasons.append(f"entered {name}")
+    if "never_after" in expect:
+        first, names = expect["never_after"]
+        for name in names:
+            if visits(states, name, first):
+                reasons.append(f"entered {name} after cycle {first}")
+    for cycle, name in expect.get("state_at", []):
+        if cycle >= len(states):
+            reasons.append(f"the run ended before cycle {cycle}")
+        elif states[cycle] != state_code(name):
+            reasons.append(f"in {STATES[states[cycle]]} at cycle {cycle}, expected {name}")
+    for name, first, last, value in expect.get("holds", []):
+        stop = len(trace[name]) if last is None else last + 1
+        if stop > len(trace[name]) or first >= stop:
+            reasons.append(f"the run ended before {name} could be checked from cycle {first}")
+            continue
+        other = [n for n in range(first, stop) if trace[name][n] != value]
+        if other:
+            reasons.append(f"{name} was {trace[name][other[0]]} at cycle {other[0]}, expected {value} "
+                           f"from cycle {first}")
+    if "trim_near" in expect:
+        code, tolerance = expect["trim_near"]
+        if abs(measures["trim"] - code) > tolerance:
+            reasons.append(f"trim {measures['trim']}, expected {code} +- {tolerance}")
     if "sequence" in expect:
         codes = [state_code(name) for name in expect["sequence"]]
         k = 0
@@ -135,6 +161,7 @@ def evaluate(case, raw, params):
     if "reset_levels" in expect:
         reasons += check_reset_levels(trace)
     reasons += check_reads(case, raw["reads"])
+    reasons += check_edge_captures(case, trace)
     if "hold_state" in expect:
         first, name = expect["hold_state"]
         left = [n for n in range(first, len(states)) if states[n] != state_code(name)]
@@ -169,6 +196,24 @@ def check_reads(case, reads):
         if got["data"] is None or got["data"] & mask != read["expect"] & mask:
             reasons.append(f"register {read['addr']} read {got['data']} at cycle {got['cycle']}, "
                            f"expected {read['expect']:#04x} under mask {mask:#04x}")
+    return reasons
+
+
+def check_edge_captures(case, trace):
+    """Each change of VCLO or VCHI at a clock edge reaches the state logic as the level its capture took."""
+    reasons = []
+    for event in case.get("events", []):
+        for name, entries in event.get("edge", {}).items():
+            seen = trace[f"{name}_seen"]
+            for k, (captured, _) in enumerate(entries):
+                cycle = event["cycle"] + k
+                if cycle + SYNC_CYCLES >= len(seen):
+                    reasons.append(f"the run ended before the change of {name} at cycle {cycle} was seen")
+                    break
+                if seen[cycle + SYNC_CYCLES] != captured:
+                    reasons.append(f"{name} changed at the edge of cycle {cycle} reached the state logic as "
+                                   f"{seen[cycle + SYNC_CYCLES]}, not as the captured {captured}")
+                    break
     return reasons
 
 

@@ -5,6 +5,7 @@ import pathlib
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from heimux import model
@@ -12,8 +13,10 @@ from heimux import model
 CKREF_PS = 2500
 LOGIC_OUTPUTS = ("band", "trim", "wide", "pump_en", "preset", "inj_en", "align", "bias_en")
 ALL_OUTPUTS = LOGIC_OUTPUTS + ("rdata",)
-RECORDED = LOGIC_OUTPUTS + ("state", "cal_fail", "divph", "early", "outwin", "vclo", "vchi",
-                            "vctrl", "error_ps", "line_hz", "injected", "rst_n", "freq_scale")
+MACRO_INPUTS = ("divph", "early", "outwin", "vclo", "vchi")
+EDGE_INPUTS = ("vclo", "vchi")
+RECORDED = LOGIC_OUTPUTS + MACRO_INPUTS + ("state", "cal_fail", "vclo_seen", "vchi_seen", "vctrl", "error_ps",
+                                          "line_hz", "injected", "rst_n", "freq_scale")
 
 
 def level(signal):
@@ -48,6 +51,33 @@ def apply_event(event, macro, bus, held):
         held["reset"] = event["reset"]
     if "divph" in event:
         held["divph"] = list(event["divph"]["codes"])
+    for name, entries in event.get("edge", {}).items():
+        if name not in EDGE_INPUTS:
+            raise ValueError(f"event changes {name!r} at the clock edge, only {EDGE_INPUTS} can")
+        previous = held["edge"].get(name)
+        held["edge"][name] = {"entries": [tuple(entry) for entry in entries], "first": True,
+                              "level": previous["level"] if previous else None}
+
+
+def change_at_edge(dut, name, run):
+    """One change of a window output in the time step of a rising CKREF edge.
+
+    An immediate write lands before the flops sample, a scheduled one after, so captured sets the level
+    the capturing flop takes and settled the level the pin holds until the next change.
+    """
+    captured, settled = run["entries"].pop(0)
+    level = run["level"]
+    if level is None:
+        raise ValueError(f"{name} has no level before its first change at the edge")
+    if run["first"] and captured == level == settled:
+        raise ValueError(f"the first change of {name} at the edge leaves it at {level}")
+    run["first"] = False
+    signal = getattr(dut, name)
+    if captured != level:
+        signal.value = Immediate(captured)
+    if settled != captured:
+        signal.value = settled
+    run["level"] = settled
 
 
 async def run_case(dut, base, case):
@@ -75,7 +105,7 @@ async def run_case(dut, base, case):
     trace = {name: [] for name in RECORDED}
     reads = []
     unknown = []
-    held = {"ramps": {}, "reset": 0, "divph": []}
+    held = {"ramps": {}, "reset": 0, "divph": [], "edge": {}}
     bus = []
     pending_read = None
     first_injection = True
@@ -88,6 +118,10 @@ async def run_case(dut, base, case):
         if pending_read is not None:
             reads.append({"cycle": cycle, "addr": pending_read, "data": level(dut.rdata)})
             pending_read = None
+
+        # a run of changes at the edge ends at the falling edge after its last one
+        for name in [name for name, run in held["edge"].items() if not run["entries"]]:
+            del held["edge"][name]
 
         for event in events.get(cycle, []):
             apply_event(event, macro, bus, held)
@@ -128,24 +162,22 @@ async def run_case(dut, base, case):
 
         result = macro.step(**outputs)
 
-        divph = result.divph
+        inputs = {"divph": result.divph, "early": result.early, "outwin": result.outwin,
+                  "vclo": result.vclo, "vchi": result.vchi}
         if held["divph"]:
-            divph = held["divph"].pop(0)
-        dut.divph.value = divph
-        dut.early.value = result.early
-        dut.outwin.value = result.outwin
-        dut.vclo.value = result.vclo
-        dut.vchi.value = result.vchi
+            inputs["divph"] = held["divph"].pop(0)
+        for name, run in held["edge"].items():
+            if run["level"] is not None:
+                inputs[name] = run["level"]
+        for name, value in inputs.items():
+            getattr(dut, name).value = value
 
-        for name, value in outputs.items():
+        for name, value in {**outputs, **inputs}.items():
             trace[name].append(value)
         trace["state"].append(state)
         trace["cal_fail"].append(level(dut.sequencer.cal_fail))
-        trace["divph"].append(divph)
-        trace["early"].append(result.early)
-        trace["outwin"].append(result.outwin)
-        trace["vclo"].append(result.vclo)
-        trace["vchi"].append(result.vchi)
+        trace["vclo_seen"].append(level(dut.sequencer.vclo))
+        trace["vchi_seen"].append(level(dut.sequencer.vchi))
         trace["vctrl"].append(result.vctrl)
         trace["error_ps"].append(result.phase_error_s * 1e12)
         trace["line_hz"].append(result.line_hz)
@@ -156,6 +188,13 @@ async def run_case(dut, base, case):
         if stop_at is not None and state == stop_at and stopped is None:
             stopped = cycle
             break
+
+        if held["edge"]:
+            await RisingEdge(dut.ckref)
+            for name, run in held["edge"].items():
+                if run["level"] is None:
+                    run["level"] = inputs[name]
+                change_at_edge(dut, name, run)
 
     return {"name": case["name"], "trace": trace, "reads": reads, "unknown": unknown,
             "stopped": stopped}

@@ -10,7 +10,8 @@ from heimux import model  # noqa: E402
 from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError, LogicBench  # noqa: E402
 
-TRACK_FROM = 700
+TRACK_FROM = 720
+ACQUIRE_AT = 250
 ILLEGAL = (0b0010, 0b1001, 0b0100, 0b1010, 0b1101, 0b0110, 0b1011, 0b0101)
 
 
@@ -28,6 +29,15 @@ def read(cycle, addr, expect=None, mask=0xFF):
     if expect is not None:
         access["expect"] = expect
     return {"cycle": cycle, "read": access}
+
+
+def edge(cycle, name, entries):
+    return {"cycle": cycle, "edge": {name: entries}}
+
+
+def balance_code(params):
+    return round(params.trim_mid + (params.untrimmed_offset(False) + params.arbiter_offset_s)
+                 / params.trim_step(False))
 
 
 def directed_cases(params):
@@ -102,6 +112,72 @@ def directed_cases(params):
         "name": "reset_in_track", "cycles": 1450, "events": [{"cycle": TRACK_FROM, "reset": 3}],
         "expect": {"reset_levels": True, "state": "track", "cal_fail": 0, "nearest_band": True,
                    "sequence": ["track", "reset", "search", "align", "acquire", "locked", "trim", "track"]},
+    })
+
+    # VCLO and VCHI changing at the capturing edge, each entry the level taken there and the level after it
+    settles_high = [[1, 0], [0, 1], [1, 0], [0, 1]] + [[1, 1]] * 10
+    relock = {"sequence": ["track", "search", "align", "acquire", "locked", "track"], "state": "track",
+              "never": ["fail"], "never_after": [TRACK_FROM, ["trim"]], "cal_fail": 0, "nearest_band": True}
+    found.append({"name": "vchi_edge_high", "cycles": 1300, "events": [edge(TRACK_FROM, "vchi", settles_high)],
+                  "expect": relock})
+    found.append({"name": "vchi_edge_high_taken", "cycles": 1300,
+                  "events": [edge(TRACK_FROM, "vchi", [[1, 1]] * 10)], "expect": relock})
+    found.append({"name": "vchi_edge_low", "cycles": 900,
+                  "events": [edge(TRACK_FROM, "vchi", [[1, 0]] * 7 + [[0, 1], [1, 0]] * 3 + [[0, 0]])],
+                  "expect": {"hold_state": [TRACK_FROM - 30, "track"], "cal_fail": 0}})
+    found.append({"name": "vclo_edge_high", "cycles": 1300, "events": [edge(TRACK_FROM, "vclo", settles_high)],
+                  "expect": relock})
+    found.append({"name": "vchi_edge_acquire_high", "cycles": 1100, "events": [edge(ACQUIRE_AT, "vchi", [[1, 1]])],
+                  "expect": {"sequence": ["acquire", "search", "align", "acquire", "locked", "trim", "track"],
+                             "state": "track", "never": ["fail"], "cal_fail": 0, "nearest_band": True}})
+    found.append({"name": "vchi_edge_acquire_low", "cycles": 800, "events": [edge(ACQUIRE_AT, "vchi", [[0, 1]])],
+                  "expect": {"sequence": ["acquire", "locked", "trim", "track"], "state": "track",
+                             "never_after": [ACQUIRE_AT, ["search", "fail"]], "cal_fail": 0}})
+
+    # overrides written and released in Band search, Trim and Track; the target lies between bands 16
+    # and 17, so the search keeps 16 and the overridden 17 still locks
+    between = {"freq_scale": checks.band_position_scale(params, 16.45)}
+    found.append({
+        "name": "band_override_search", "cycles": 800, "start": between,
+        "events": [write(100, 4, 0x80 | 17), write(600, 4, 17)],
+        "expect": {"state_at": [[102, "align"]], "holds": [["band", 102, None, 17]], "lock_by": 160,
+                   "sequence": ["search", "align", "acquire", "locked", "trim", "track"],
+                   "hold_state": [570, "track"], "cal_fail": 0},
+    })
+    found.append({
+        "name": "band_override_trim", "cycles": 1500, "start": between,
+        "events": [write(400, 4, 0x80 | 17), write(1300, 4, 17)],
+        "expect": {"holds": [["band", 402, None, 17]],
+                   "sequence": ["trim", "acquire", "locked", "trim", "track"],
+                   "hold_state": [1000, "track"], "never": ["fail"], "cal_fail": 0,
+                   "error_ps": [trimmed_error, 0.75]},
+    })
+    found.append({
+        "name": "band_override_track", "cycles": 1300, "start": between,
+        "events": [write(TRACK_FROM, 4, 0x80 | 17), write(1100, 4, 17)],
+        "expect": {"holds": [["band", TRACK_FROM + 2, None, 17]],
+                   "sequence": ["track", "acquire", "locked", "track"], "never_after": [TRACK_FROM, ["trim"]],
+                   "hold_state": [900, "track"], "never": ["fail"], "cal_fail": 0},
+    })
+    retrimmed = {"trim_near": [balance_code(params), 1], "error_ps": [trimmed_error, 0.75], "state": "track"}
+    found.append({
+        "name": "trim_override_search", "cycles": 1100, "events": [write(100, 5, 0x80 | 40), write(600, 5, 40)],
+        "expect": {"sequence": ["search", "align", "acquire", "locked", "track", "trim", "track"],
+                   "holds": [["trim", 102, 602, 40], ["cal_fail", 0, None, 0]], "state_at": [[602, "trim"]],
+                   **retrimmed},
+    })
+    found.append({
+        "name": "trim_override_trim", "cycles": 1100, "events": [write(400, 5, 0x80 | 40), write(600, 5, 40)],
+        "expect": {"sequence": ["locked", "trim", "track", "trim", "track"],
+                   "state_at": [[402, "track"], [602, "trim"]],
+                   "holds": [["trim", 402, 602, 40], ["cal_fail", 0, None, 0]], **retrimmed},
+    })
+    found.append({
+        "name": "trim_override_track", "cycles": 1100,
+        "events": [write(TRACK_FROM, 5, 0x80 | 40), write(900, 5, 40)],
+        "expect": {"holds": [["trim", TRACK_FROM + 2, None, 40], ["cal_fail", 0, None, 0]],
+                   "hold_state": [TRACK_FROM - 30, "track"],
+                   "error_ps": [(params.untrimmed_offset(False) - params.residue_s) * 1e12 - 4.0, 0.5]},
     })
 
     # registers, overrides and modes
