@@ -4,9 +4,11 @@ Logic
 The logic starts the loop, finds the band, trims the pump balance and watches for loss of lock. It
 is synthesisable SystemVerilog in rtl/, one module a file, with heimux_logic at the top. It runs on
 CKREF (400 MHz) with an active-low asynchronous reset, and every output to the analog macro comes
-from a flip-flop, so no decode glitch reaches the macro. DIVPH is asynchronous and passes a
-two-flop synchroniser. EARLY, OUTWIN, VCLO and VCHI are retimed to CKREF by the analog blocks and
-are used as they come.
+from a flip-flop, so no decode glitch reaches the macro. DIVPH, VCLO and VCHI pass two-flop
+synchronisers before any state logic. DIVPH is asynchronous, and vcwin resolves slowly when VCTRL
+sits at a threshold, so VCLO and VCHI can change at the CKREF edge that samples them. EARLY and
+OUTWIN are retimed by the sampler on the falling edge of CKREF and are used as they come, as
+half-cycle paths.
 
 .. list-table:: Ports of heimux_logic
    :header-rows: 1
@@ -20,9 +22,12 @@ are used as they come.
    * - divph[3:0]
      - in
      - Johnson phase of div8, asynchronous
-   * - early, outwin, vclo, vchi
+   * - early, outwin
      - in
-     - arbiter, lock window and VCTRL window, retimed to CKREF
+     - arbiter and lock window, retimed on the falling edge of CKREF
+   * - vclo, vchi
+     - in
+     - VCTRL below VLO and above VHI, asynchronous
    * - band[4:0], trim[5:0]
      - out
      - capacitor band of the line and pump balance code
@@ -44,10 +49,10 @@ States
      - Exit
    * - Reset (0)
      - pump off, PRESET, bias on
-     - after 32 cycles to Band search
+     - after 48 cycles to Band search
    * - Band search (1)
      - pump off, PRESET, ring free, band under trial
-     - search done, to Align
+     - search done, or the band overridden, to Align
    * - Align (2)
      - pump off, PRESET, ALIGN and INJ_EN
      - after 2 cycles to Acquire; the next REFT edge is the first injection
@@ -60,21 +65,22 @@ States
      - after 16 cycles to Trim, or to Track if the trim is overridden or was already found
    * - Trim (5)
      - pump on at 1x, injection, code under trial
-     - search done, to Track
+     - search done, or the trim overridden, to Track
    * - Track (6)
      - pump on at 1x, 2x from the first OUTWIN flag until 16 clean cycles
      - OUTWIN in 4 of the last 16 cycles to Acquire. VCLO or VCHI for 8 cycles in a row to Band
-       search
+       search. The trim override released on a loop that was never trimmed, to Trim
    * - Fail (7)
      - pump off, PRESET, no injection, last good band
      - a restart through the mode register, or reset
 
 Locked and Trim leave on loss of lock by the same rules as Track, and a trim that is cut short
-keeps the previous code. Three failed rounds in a row set CAL_FAIL and go to Fail. The count of
-failed rounds clears when Locked is reached. A trim search that saturates sets CAL_FAIL, keeps the
-previous code and goes on to Track, since the loop is locked with its untrimmed offset. After a
-loss of lock the loop relocks without a new trim search. A restart or reset runs calibration
-again.
+keeps the previous code. VCLO and VCHI reach the state logic two cycles after they are sampled,
+so Acquire leaves on the third edge after the pin rises and Track on the tenth. Three failed
+rounds in a row set CAL_FAIL and go to Fail. The count of failed rounds clears when Locked is
+reached. A trim search that saturates sets CAL_FAIL, keeps the previous code and goes on to
+Track, since the loop is locked with its untrimmed offset. After a loss of lock the loop relocks
+without a new trim search. A restart or reset runs calibration again.
 
 In fixed narrow mode the pump stays at 1x in every state, and in fixed wide mode at 2x.
 
@@ -88,6 +94,10 @@ goes to a higher band (more capacitance). An illegal code is skipped, and the ne
 then spans both cycles. At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a
 4% band step is about 10 states.
 
+The sequencer holds the start for as long as the next state is Band search, and the search takes
+it whenever it is idle and has not just finished. A start cannot be missed, so Band search never
+waits for a search that did not run.
+
 The trials start at band 16 and step by 8, 4, 2 and 1 in the measured direction, clamped at bands
 0 and 31. When the step of 1 points to a band not yet tried (this happens only at band 0), that
 band is tried as well. The band kept is the one with the smallest measured drift of all those
@@ -99,8 +109,6 @@ reads as slow. At 4% steps that is the first trial at band 16 with the target ab
 a search ends on a band that Acquire cannot lock, and the retry rounds start at band 24 and then
 at band 8, from which every later trial lies within the measurable range.
 
-With the band overridden, the search measures that band alone and keeps it.
-
 Trim search
 -----------
 
@@ -111,6 +119,36 @@ is kept, because a higher code sinks more current from VCTRL. A full search take
 cycles). If every bit was cleared, code 0 is tried last to tell a balance between codes 0 and 1
 from a trim that saturates. The trim saturates when it ends at code 63 with EARLY still above 50%,
 or at code 0 with EARLY at or below 50%.
+
+Overrides
+---------
+
+A write to BAND_OVR or TRIM_OVR with bit 7 set drives its code to the macro from the clock edge
+after the one that takes the write. While the override is set, the code is also stored as the
+band or trim code in use, so its release leaves the code where it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written in
+     - Band override
+     - Trim override
+   * - Band search
+     - the search ends at once, and Align follows at the overridden band
+     - the code is driven at once, and Locked goes on to Track without Trim
+   * - Trim
+     - the band is driven at once. A step of a whole band (about 4%) loses lock, and the loop
+       relocks at that band and trims again
+     - the search ends into Track without CAL_FAIL, and the loop is not marked trimmed
+   * - Track
+     - the band is driven at once. The loop relocks at that band and returns to Track without Trim
+     - the code is driven at once, and Track is held
+
+A band override also ends every later Band search as it enters, so an Acquire that fails at the
+overridden band still counts its rounds and sets CAL_FAIL after three. Releasing the band override
+starts no search, and a wrong band is found by the loss-of-lock rules. Releasing the trim override
+in Track on a loop that was never trimmed starts Trim, which ends near the balance code. On a
+trimmed loop the overridden trim code stays in use after the release.
 
 Registers
 ---------
@@ -166,8 +204,10 @@ Synthesis
 ---------
 
 ``tests/test_rtl.py`` reads rtl/ with Yosys read_slang, synthesises it to generic cells and fails
-on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1298
-generic cells, of which 242 are flip-flops.
+on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1315
+generic cells, of which 246 are flip-flops. After flattening, the same test checks that VCLO, VCHI
+and each DIVPH bit reach exactly one flip-flop and no other cell. The check is shown to fail on
+OUTWIN, which feeds the loss-of-lock logic directly.
 
 Loop model
 ----------
@@ -288,6 +328,14 @@ an X or Z bit under reset and 40 cycles after it. The bench prints a line per ca
 ``failures`` (cases with a failed check) and ``unknown_outputs``. A case that fails is counted and
 stays in the bench.
 
+The macro inputs are driven on the falling edge of CKREF, except in the cases that change VCLO or
+VCHI at a rising edge. There each change is written in the time step of the edge, either before
+the flip-flops sample (an immediate write, so the synchroniser takes the new level) or after them
+(a scheduled write, so it takes the old one). The level that the pin settles to is set apart from
+the level taken. A zero-delay simulation cannot show a metastable or split capture, so these cases
+check that the logic recovers from either outcome, and that the level taken reaches the state
+logic two cycles later.
+
 .. list-table::
    :header-rows: 1
 
@@ -322,6 +370,29 @@ stays in the bench.
        new cold start to the nearest band
    * - registers
      - writes and reads of every register, read-only addresses unchanged, status in Track
+   * - vchi_edge_high, vchi_edge_high_taken, vclo_edge_high
+     - in Track the input changes at four edges, taken alternately high and low, then stays high
+       for 10 edges (vchi_edge_high_taken: taken high at all 10 edges from the first). Band search,
+       relock on the nearest band and Track without Trim, never Fail, no CAL_FAIL
+   * - vchi_edge_low
+     - in Track, 7 runt pulses at the edge, taken high and settling low, then a change at each of
+       6 edges, taken one edge late. Never 8 edges high in a row, Track held, no CAL_FAIL
+   * - vchi_edge_acquire_high, vchi_edge_acquire_low
+     - one change in Acquire, taken high (a failed round, Band search, relock to Track, no
+       CAL_FAIL) or taken low with the pin high until the falling edge (Locked, Trim and Track
+       with no Band search)
+   * - band_override_search, band_override_trim, band_override_track
+     - target at band position 16.45, band 17 written in Band search, Trim or Track and released
+       in Track. Band 17 from the write on, Track held across the release, no CAL_FAIL. Written in
+       Band search, the search ends at once and the loop locks by cycle 160. Written in Trim, the
+       loop relocks and trims again. Written in Track, it relocks without Trim
+   * - trim_override_search, trim_override_trim
+     - trim 40 written in Band search or in Trim, released in Track at cycle 600. Track without
+       Trim (from Trim at once, without CAL_FAIL), code 40 until the release, then Trim, ending
+       within one code of the balance (48) with the trimmed error
+   * - trim_override_track
+     - trim 40 written and released in Track on a trimmed loop. Code 40 kept after the release,
+       Track held, no CAL_FAIL
    * - band_override, trim_override
      - an overridden band locks, an overridden trim skips Trim and gives the expected error
    * - mode_narrow, mode_wide
@@ -344,13 +415,13 @@ below. They come from the model at design values.
    * - Figure
      - Value
    * - failures
-     - 0 of 90 cases
+     - 0 of 102 cases
    * - unknown_outputs
      - 0
    * - Cold start to the end of Locked, 3.2 GHz at band 16
-     - 272 cycles, 0.68 µs (reset 32, band search 190, align 2, acquire 32, locked 16)
+     - 288 cycles, 0.72 µs (reset 48, band search 190, align 2, acquire 32, locked 16)
    * - Worst cold start over the band gaps
-     - 469 cycles, 1.17 µs (target above band 25, second round)
+     - 487 cycles, 1.22 µs (target above band 25, second round)
    * - Settling within 1 ps after a 3% step, adaptive and fixed narrow
      - 17 and 34 cycles, ratio 0.50
 
@@ -383,7 +454,10 @@ steps.
    * - events
      - at a cycle: set (ref_hz, freq_scale or leak_a of the macro), ramp with ramp_cycles,
        phase_step_s (a later reference edge), write, read with an expected value and mask,
-       reset for a number of cycles, divph (codes that replace the macro's)
+       reset for a number of cycles, divph (codes that replace the macro's), edge (changes of
+       vclo or vchi at the rising edges of successive cycles, each given as the level taken and
+       the level settled)
    * - expect
-     - state, cal_fail, band, trim, nearest_band, lock_by, reaches, never, sequence, hold_state,
+     - state, cal_fail, band, trim, trim_near, nearest_band, lock_by, reaches, never, never_after,
+       sequence, state_at, hold_state, holds (a traced signal at one value over a span of cycles),
        error_ps, wide_always, boost, reset_levels, settle_after

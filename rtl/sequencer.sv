@@ -136,7 +136,7 @@ module sequencer (
           state_n    = trim_override || trimmed ? TRACK : TRIM;
           trim_start = !(trim_override || trimmed);
         end else if (state == TRIM && trim_override) begin
-          // the loop is left untrimmed, so a release starts the search again
+          // the loop stays untrimmed, so releasing the override in Track starts Trim
           state_n    = TRACK;
           trim_abort = 1'b1;
         end else if (state == TRIM && trim_done) begin

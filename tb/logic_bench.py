@@ -123,7 +123,7 @@ def directed_cases(params):
     found.append({"name": "vchi_edge_high_taken", "cycles": 1300,
                   "events": [edge(TRACK_FROM, "vchi", [[1, 1]] * 10)], "expect": relock})
     found.append({"name": "vchi_edge_low", "cycles": 900,
-                  "events": [edge(TRACK_FROM, "vchi", [[1, 0]] * 7 + [[0, 1], [1, 0]] * 3 + [[0, 0]])],
+                  "events": [edge(TRACK_FROM, "vchi", [[1, 0]] * 7 + [[0, 1], [1, 0]] * 3)],
                   "expect": {"hold_state": [TRACK_FROM - 30, "track"], "cal_fail": 0}})
     found.append({"name": "vclo_edge_high", "cycles": 1300, "events": [edge(TRACK_FROM, "vclo", settles_high)],
                   "expect": relock})
