@@ -134,8 +134,8 @@ def directed_cases(params):
                   "expect": {"sequence": ["acquire", "locked", "trim", "track"], "state": "track",
                              "never_after": [ACQUIRE_AT, ["search", "fail"]], "cal_fail": 0}})
 
-    # overrides written and released in Band search, Trim and Track; the target lies between bands 16
-    # and 17, so the search keeps 16 and the overridden 17 still locks
+    # overrides written in Band search, Trim and Track, then released
+    # The target lies between bands 16 and 17, so the search keeps 16 and an override of 17 still locks.
     between = {"freq_scale": checks.band_position_scale(params, 16.45)}
     found.append({
         "name": "band_override_search", "cycles": 800, "start": between,
