@@ -381,6 +381,10 @@ logic two cycles later.
      - one change in Acquire, taken high (a failed round, Band search, relock to Track, no
        CAL_FAIL) or taken low with the pin high until the falling edge (Locked, Trim and Track
        with no Band search)
+   * - search_without_start
+     - in Track the state register is written to Band search with no start, as a split capture of
+       a raw input could leave it. The search runs, and the loop relocks on the nearest band and
+       returns to Track without Trim
    * - band_override_search, band_override_trim, band_override_track
      - target at band position 16.45, band 17 written in Band search, Trim or Track and released
        in Track. Band 17 from the write on, Track held across the release, no CAL_FAIL. Written in
@@ -415,7 +419,7 @@ below. They come from the model at design values.
    * - Figure
      - Value
    * - failures
-     - 0 of 102 cases
+     - 0 of 103 cases
    * - unknown_outputs
      - 0
    * - Cold start to the end of Locked, 3.2 GHz at band 16
@@ -456,7 +460,7 @@ steps.
        phase_step_s (a later reference edge), write, read with an expected value and mask,
        reset for a number of cycles, divph (codes that replace the macro's), edge (changes of
        vclo or vchi at the rising edges of successive cycles, each given as the level taken and
-       the level settled)
+       the level settled), upset (a state code written into the state register)
    * - expect
      - state, cal_fail, band, trim, trim_near, nearest_band, lock_by, reaches, never, never_after,
        sequence, state_at, hold_state, holds (a traced signal at one value over a span of cycles),

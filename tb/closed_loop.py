@@ -51,6 +51,8 @@ def apply_event(event, macro, bus, held):
         held["reset"] = event["reset"]
     if "divph" in event:
         held["divph"] = list(event["divph"]["codes"])
+    if "upset" in event:
+        held["upset"] = event["upset"]
     for name, entries in event.get("edge", {}).items():
         if name not in EDGE_INPUTS:
             raise ValueError(f"event changes {name!r} at the clock edge, only {EDGE_INPUTS} can")
@@ -105,7 +107,7 @@ async def run_case(dut, base, case):
     trace = {name: [] for name in RECORDED}
     reads = []
     unknown = []
-    held = {"ramps": {}, "reset": 0, "divph": [], "edge": {}}
+    held = {"ramps": {}, "reset": 0, "divph": [], "edge": {}, "upset": None}
     bus = []
     pending_read = None
     first_injection = True
@@ -171,6 +173,11 @@ async def run_case(dut, base, case):
                 inputs[name] = run["level"]
         for name, value in inputs.items():
             getattr(dut, name).value = value
+
+        # a state code written into the register, as a split capture would leave it
+        if held["upset"] is not None:
+            dut.sequencer.state.value = held["upset"]
+            held["upset"] = None
 
         for name, value in {**outputs, **inputs}.items():
             trace[name].append(value)

@@ -134,6 +134,11 @@ def directed_cases(params):
                   "expect": {"sequence": ["acquire", "locked", "trim", "track"], "state": "track",
                              "never_after": [ACQUIRE_AT, ["search", "fail"]], "cal_fail": 0}})
 
+    # Band search entered with no start, which only an upset of the state register can now do
+    found.append({"name": "search_without_start", "cycles": 1300,
+                  "events": [{"cycle": TRACK_FROM, "upset": checks.state_code("search")}],
+                  "expect": {**relock, "state_at": [[TRACK_FROM + 1, "search"]]}})
+
     # overrides written in Band search, Trim and Track, then released
     # The target lies between bands 16 and 17, so the search keeps 16 and an override of 17 still locks.
     between = {"freq_scale": checks.band_position_scale(params, 16.45)}
