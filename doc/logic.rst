@@ -146,7 +146,9 @@ band or trim code in use, so its release leaves the code where it was.
 
 A band override also ends every later Band search as it enters, so an Acquire that fails at the
 overridden band still counts its rounds and sets CAL_FAIL after three. Releasing the band override
-starts no search, and a wrong band is found by the loss-of-lock rules. Releasing the trim override
+on a loop whose band search never finished (the override ended it, or was written before it)
+starts Band search from Acquire, Locked, Trim or Track. On a searched loop the overridden band stays
+in use after the release, and a wrong band is found by the loss-of-lock rules. Releasing the trim override
 in Track on a loop that was never trimmed starts Trim, which ends near the balance code. On a
 trimmed loop the overridden trim code stays in use after the release.
 
@@ -385,11 +387,15 @@ logic two cycles later.
      - in Track the state register is written to Band search with no start, as a split capture of
        a raw input could leave it. The search runs, and the loop relocks on the nearest band and
        returns to Track without Trim
-   * - band_override_search, band_override_trim, band_override_track
-     - target at band position 16.45, band 17 written in Band search, Trim or Track and released
-       in Track. Band 17 from the write on, Track held across the release, no CAL_FAIL. Written in
-       Band search, the search ends at once and the loop locks by cycle 160. Written in Trim, the
-       loop relocks and trims again. Written in Track, it relocks without Trim
+   * - band_override_search
+     - target at band position 16.45, band 17 written in Band search and released in Track at
+       cycle 600. The search ends at once and the loop locks at band 17 by cycle 160. The search
+       never finished, so the release starts Band search, and the loop relocks on the nearest band
+       and returns to Track without Trim, with no CAL_FAIL
+   * - band_override_trim, band_override_track
+     - the same target, band 17 written in Trim or Track and released in Track. Band 17 from the
+       write on, Track held across the release, no CAL_FAIL. Written in Trim, the loop relocks and
+       trims again. Written in Track, it relocks without Trim
    * - trim_override_search, trim_override_trim
      - trim 40 written in Band search or in Trim, released in Track at cycle 600. Track without
        Trim (from Trim at once, without CAL_FAIL), code 40 until the release, then Trim, ending

@@ -65,6 +65,7 @@ module sequencer (
   logic [1:0]  rounds_n;
   logic        cal_fail_n;
   logic        trimmed, trimmed_n;
+  logic        searched, searched_n;
   logic        count_loss;
 
   // loss of lock, common to Locked, Trim and Track
@@ -89,6 +90,7 @@ module sequencer (
     rounds_n   = rounds;
     cal_fail_n = cal_fail;
     trimmed_n  = trimmed;
+    searched_n = searched;
     trim_start = 1'b0;
     trim_abort = 1'b0;
     count_loss = 1'b0;
@@ -101,6 +103,7 @@ module sequencer (
       // an override ends the search at once and keeps its band
       SEARCH: begin
         if (band_override || band_done) state_n = ALIGN;
+        if (band_done && !band_override) searched_n = 1'b1;
       end
 
       ALIGN: begin
@@ -108,7 +111,10 @@ module sequencer (
       end
 
       ACQUIRE: begin
-        if (rail_now || (timer == 7'd63 && !(clean == 6'd31 && !outwin))) begin
+        // a band override released on a loop that was never searched hands the band back to the search
+        if (!band_override && !searched) begin
+          state_n = SEARCH;
+        end else if (rail_now || (timer == 7'd63 && !(clean == 6'd31 && !outwin))) begin
           rounds_n = rounds + 2'd1;
           if (rounds == 2'd2) begin
             state_n    = FAIL;
@@ -123,7 +129,10 @@ module sequencer (
       end
 
       LOCKED, TRIM, TRACK: begin
-        if (lost_rail) begin
+        if (!band_override && !searched) begin
+          state_n    = SEARCH;
+          trim_abort = 1'b1;
+        end else if (lost_rail) begin
           state_n    = SEARCH;
           trim_abort = 1'b1;
           count_loss = 1'b1;
@@ -163,6 +172,7 @@ module sequencer (
       rounds_n   = 2'd0;
       cal_fail_n = 1'b0;
       trimmed_n  = 1'b0;
+      searched_n = 1'b0;
       trim_abort = 1'b1;
     end
 
@@ -199,6 +209,7 @@ module sequencer (
       rounds    <= '0;
       cal_fail  <= 1'b0;
       trimmed   <= 1'b0;
+      searched  <= 1'b0;
       losses    <= '0;
       band_code <= 5'd16;
       good_band <= 5'd16;
@@ -219,6 +230,7 @@ module sequencer (
       rounds   <= rounds_n;
       cal_fail <= cal_fail_n;
       trimmed  <= trimmed_n;
+      searched <= searched_n;
       if (count_loss && losses != 8'hff) losses <= losses + 8'd1;
       if (band_override)                band_code <= band_override_code;
       else if (state == SEARCH && band_done) band_code <= band_result;

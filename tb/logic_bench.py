@@ -143,11 +143,13 @@ def directed_cases(params):
     # The target lies between bands 16 and 17, so the search keeps 16 and an override of 17 still locks.
     between = {"freq_scale": checks.band_position_scale(params, 16.45)}
     found.append({
-        "name": "band_override_search", "cycles": 800, "start": between,
+        "name": "band_override_search", "cycles": 1100, "start": between,
         "events": [write(100, 4, 0x80 | 17), write(600, 4, 17)],
-        "expect": {"state_at": [[102, "align"]], "holds": [["band", 102, None, 17]], "lock_by": 160,
-                   "sequence": ["search", "align", "acquire", "locked", "trim", "track"],
-                   "hold_state": [570, "track"], "cal_fail": 0},
+        "expect": {"state_at": [[102, "align"], [570, "track"], [602, "search"]],
+                   "holds": [["band", 102, 601, 17]], "lock_by": 160,
+                   "sequence": ["search", "align", "acquire", "locked", "trim", "track",
+                                "search", "align", "acquire", "locked", "track"],
+                   "nearest_band": True, "state": "track", "never": ["fail"], "cal_fail": 0},
     })
     found.append({
         "name": "band_override_trim", "cycles": 1500, "start": between,
