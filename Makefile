@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic step-compare signoff validate behavioural swap wireload crossings bench-% clean
+.PHONY: all test loop model line logic flow layout step-compare signoff validate behavioural swap wireload crossings bench-% clean
 
 all: test signoff
 
@@ -31,6 +31,14 @@ line: $(STAMP)
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the stock OpenROAD flow into build/flow
+flow: $(STAMP)
+	$(PYTHON) flow/flow.py
+
+# doc/logic_layout.png from a fresh flow run
+layout: flow
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/asap7/heimux_logic/base/6_final.gds -rd out=doc/logic_layout.png
 
 bench-%: $(STAMP)
 	signoff sim $(CONFIG) $* --corner $(CORNER)

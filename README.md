@@ -96,6 +96,8 @@ The project needs, on the PATH:
   current verdict is `SIGNOFF OPEN`, with every unmet row on the list in signoff/pending.
 - ngspice 45 with OSDI (BSIM-CMG from the ASAP7 kit under `$PDK_ROOT`).
 - Python 3 with the packages of requirements.txt, which the make targets install.
+- The stock OpenROAD flow scripts under `$FLOW_HOME` (platform asap7), with Yosys, OpenROAD and
+  KLayout, for the logic's layout.
 
 ## Use
 
@@ -105,6 +107,8 @@ The project needs, on the PATH:
 | `make model` | runs the block decks at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
 | `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 30 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
+| `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints the flow bench's figures (about 6 min on 2 threads) |
+| `make layout` | the same, then redraws doc/logic_layout.png from the routed logic |
 | `make line` | runs the delay-line tuning bench at tt |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
 | `make step-compare` | runs the loop bench at 1 ps and 2 ps maximum step and prints both (about 40 min) |
@@ -122,8 +126,9 @@ The project needs, on the PATH:
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
 | rtl/ | the logic, one SystemVerilog module a file |
 | benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds, the quad and duty command bench (quad.py), behavioural stand-ins |
-| heimux/ | the sampled loop model, its fit from the block decks, the measurement code of the benches, and the generator of the wire-load and crossings documents (studies.py) |
+| heimux/ | the sampled loop model, its fit from the block decks, the measurement code of the benches and of the flow's reports, and the generator of the wire-load and crossings documents (studies.py) |
 | tb/ | the cocotb logic bench and the runner that closes the logic around the model |
+| flow/ | the logic's configuration and SDC for the stock OpenROAD flow, the flow bench (flow.py) with its own timing and power run, and the generator of the layout picture |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, the record of the loop bring-up, and the generated wire-load and crossings studies |
+| doc/ | design review table, design failures, the logic and its layout, the record of the loop bring-up, and the generated wire-load and crossings studies |
