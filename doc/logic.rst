@@ -169,6 +169,103 @@ Synthesis
 on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1298
 generic cells, of which 242 are flip-flops.
 
+Layout
+------
+
+The logic is placed and routed by the stock OpenROAD flow scripts of this machine
+(``$FLOW_HOME``, platform asap7) from flow/config.mk and flow/constraint.sdc. ``make flow`` runs
+flow/flow.py, which empties build/flow, takes ``rtl/*.sv`` through the flow to a routed design
+there, times the result and prints the flow bench's figures. Run by signoff, the script works in
+its own run folder instead. Synthesis reads the SystemVerilog with read_slang and maps it to the slow
+library. Placement, clock tree synthesis and the repairs after them see the slow and fast
+libraries together, with a hold margin of 20 ps. The core is sized for 40% utilisation with a
+2 µm margin and a placement density of 0.55. Every OpenROAD step runs on 2 threads, and neither
+density fill nor the grid drop analysis is run.
+
+.. list-table:: Constraints (flow/constraint.sdc, in ps and fF)
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+     - Reason
+   * - ckref
+     - clock of 2500 ps (400 MHz)
+     -
+   * - early, outwin
+     - input delay of 200 (max) and 20 (min) after the falling edge of ckref
+     - The sampler retimes them on the falling edge, so they are half-cycle paths. The delay covers
+       its flop's clock-to-Q at the slow corner and the wire to the logic.
+   * - divph, vclo, vchi
+     - false path
+     - asynchronous, each passes a two-flop synchroniser
+   * - rst_n
+     - false path
+     - asynchronous reset, so recovery and removal from the port are not timed
+   * - addr, wdata, we
+     - input delay of 1000 (max) and 50 (min)
+     - the register master in the PHY runs on CKREF and takes 40% of the cycle for its clock-to-Q
+       and route
+   * - rdata
+     - output delay of 1000 (max) and 0 (min), 5 fF load
+     - the master's route and setup
+   * - band, trim, wide, pump_en, preset, inj_en, align, bias_en
+     - output delay of 500 (max) and 0 (min), 2 fF load
+     - a kit inverter and the route to the macro, and INJ_EN and ALIGN must settle before the next
+       REFT edge in div8
+
+Every cell and net is derated by 5% (0.95 early, 1.05 late), and every input other than ckref is
+driven by a BUFx2.
+
+After the flow, flow/timing.tcl loads 6_final.odb with the flow's final SDC and its extracted
+parasitics in one OpenROAD session at three Liberty corners of the platform: slow (0.63 V, 100 C),
+fast (0.77 V, 0 C) and typical (0.70 V, 25 C). Clocks are propagated. The setup and hold slack are
+the worst of the slow and fast corners. The power is the total at the typical corner at 400 MHz,
+with every data input toggling in 10% of the CKREF cycles at 50% duty and that activity propagated
+through the logic. The route violations are the detailed router's count after its last pass plus
+the antenna violations of its final check. The script fails where the final SDC lacks the 5%
+derates, where a flow step fails, or where a report, a section of one or a value in it is missing
+or cannot be read.
+
+Note that the platform's Liberty corners are not the project's ss and ff corners (0.665 V at
+125 C and 0.735 V at -40 C).
+
+.. list-table:: Flow bench figures (run of ``make layout`` on this release)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - route_violations
+     - 0
+     - 0
+   * - setup_slack_ps
+     - 185.985 ps (slow corner, 652.264 ps at fast)
+     - at least 0
+   * - hold_slack_ps
+     - 28.195 ps (fast corner, 30.499 ps at slow)
+     - at least 0
+   * - power_mw
+     - 0.3524 mW
+     - reported
+   * - cells (fill and tap cells excluded)
+     - 1909 (242 flip-flops)
+     -
+   * - area
+     - 247 µm² (45% of a 554 µm² core)
+     -
+
+The worst setup path runs from OUTWIN through the count of loss-of-lock flags over the last 16
+cycles to the sequencer's timer, inside the half cycle that the sampler leaves. The worst hold path
+is the DIVPH synchroniser's second flop.
+
+doc/logic_layout.png is drawn from the run's 6_final.gds by flow/layout_png.py (``make layout``).
+It shows the routing layers M2 (blue), M3 (green), M4 (red), M5 (orange), M6 (violet) and M7
+(cyan). The wide M5 and M6 stripes are the power grid, and the thin M2 lines along every row are
+the cell rails.
+
+.. image:: logic_layout.png
+   :alt: routed logic
+
 Loop model
 ----------
 

@@ -76,7 +76,9 @@ def main():
 
     logs = work / "logs" / STAGE
     drc, antenna = reports.route_violations(reports.read(logs / "5_2_route.log"))
-    early, late = reports.derates(reports.read(work / "results" / STAGE / "6_final.sdc"))
+    final_sdc = reports.read(work / "results" / STAGE / "6_final.sdc")
+    early, late = reports.derates(final_sdc)
+    period = reports.clock_period(final_sdc, "ckref")
     if abs(early - (1 - DERATE)) > 1e-6 or abs(late - (1 + DERATE)) > 1e-6:
         fail(f"the final SDC derates by early {early} and late {late}, not by {DERATE:.0%}")
 
@@ -100,7 +102,8 @@ def main():
           + f"; worst at {setup_corner}, derate early {early} late {late}")
     print("# hold slack, ps: " + ", ".join(f"{corner} {value:.3f}" for corner, value in hold.items())
           + f"; worst at {hold_corner}")
-    print("# power at the typical library corner (0.70 V, 25 C) at 400 MHz, every data input toggling in "
+    print(f"# ckref period in the final SDC: {period:g} ps")
+    print("# power at the typical library corner (0.70 V, 25 C) at that clock, every data input toggling in "
           "10% of the cycles at 50% duty, propagated through the logic")
     print(f"# cells = {cells} (fill and tap cells excluded)")
     print(f"# area_um2 = {area:g} ({utilisation:g}% of the core)")

@@ -134,3 +134,11 @@ def derates(sdc):
     if set(found) != {"early", "late"}:
         fail("the SDC lacks a global early or late derate")
     return found["early"], found["late"]
+
+
+def clock_period(sdc, clock):
+    """Period of one clock in the SDC's time unit."""
+    periods = re.findall(rf"^create_clock -name {re.escape(clock)} -period ({NUMBER}) ", sdc, re.MULTILINE)
+    if len(periods) != 1:
+        fail(f"expected one clock {clock} in the SDC, found {len(periods)}")
+    return float(periods[0])

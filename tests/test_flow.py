@@ -132,3 +132,12 @@ def test_sdc_without_late_derate_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(BenchError, match="missing report"):
         reports.read(tmp_path / "6_report.log")
+
+
+def test_clock_period_of_the_final_sdc():
+    assert reports.clock_period(case("final.sdc"), "ckref") == pytest.approx(2500.0)
+
+
+def test_sdc_without_the_clock_fails():
+    with pytest.raises(BenchError, match="ckref"):
+        reports.clock_period(case("final.sdc").replace("-name ckref", "-name refclk"), "ckref")
