@@ -3,8 +3,9 @@ Logic
 
 The logic starts the loop, finds the band, trims the pump balance and watches for loss of lock. It
 is synthesisable SystemVerilog in rtl/, one module a file, with heimux_logic at the top. It runs on
-CKREF (400 MHz) with an active-low asynchronous reset, and every output to the analog macro comes
-from a flip-flop, so no decode glitch reaches the macro. DIVPH, VCLO and VCHI pass two-flop
+CKREF (400 MHz) with an active-low reset that is asserted at once and released on the second CKREF
+edge after rst_n rises (a two-flop reset synchroniser), so every flop leaves reset on the same edge.
+Every output to the analog macro comes from a flip-flop, so no decode glitch reaches the macro. DIVPH, VCLO and VCHI pass two-flop
 synchronisers before any state logic. DIVPH is asynchronous, and vcwin resolves slowly when VCTRL
 sits at a threshold, so VCLO and VCHI can change at the CKREF edge that samples them. EARLY and
 OUTWIN are retimed by the sampler on the falling edge of CKREF and are used as they come, as
@@ -199,7 +200,8 @@ Registers
      - exits from Locked, Trim or Track on loss of lock, saturating at 255
 
 Writes to read-only addresses are ignored. Every register resets to 0 except the override codes
-(band 16, trim 32). A write to MODE takes effect on the next cycle, and a write during Reset
+(band 16, trim 32). The register port takes writes from the second CKREF edge after rst_n rises,
+when the reset synchroniser releases the register block; a write before that is lost. A write to MODE takes effect on the next cycle, and a write during Reset
 sets the mode before the pump is first enabled.
 
 Synthesis
@@ -242,7 +244,8 @@ density fill nor the grid drop analysis is run.
      - asynchronous, each passes a two-flop synchroniser
    * - rst_n
      - false path
-     - asynchronous reset, so recovery and removal from the port are not timed
+     - enters only the reset synchroniser, whose output is timed to every flop by recovery and
+       removal checks
    * - addr, wdata, we
      - input delay of 1000 (max) and 50 (min)
      - the register master in the PHY runs on CKREF and takes 40% of the cycle for its clock-to-Q

@@ -67,10 +67,22 @@ module heimux_logic (
   logic [1:0] rounds;
   logic [7:0] losses;
 
+  // reset, asserted at once and released on CKREF
+  // rst_n comes from the PHY without regard to CKREF, and a release that some flops see a cycle
+  // later than others could start the sequencer in a state it never leaves
+  logic reset_n;
+
+  sync2 #(.WIDTH(1)) reset_sync2 (
+    .clk   (ckref),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (reset_n)
+  );
+
   // divider phase, asynchronous to CKREF
   sync2 #(.WIDTH(4)) divph_sync2 (
     .clk   (ckref),
-    .rst_n (rst_n),
+    .rst_n (reset_n),
     .d     (divph),
     .q     (divph_sync)
   );
@@ -78,7 +90,7 @@ module heimux_logic (
   // vcwin resolves slowly when VCTRL sits at a threshold, so its outputs are taken as asynchronous
   sync2 #(.WIDTH(2)) window_sync2 (
     .clk   (ckref),
-    .rst_n (rst_n),
+    .rst_n (reset_n),
     .d     ({vchi, vclo}),
     .q     ({vchi_sync, vclo_sync})
   );
@@ -91,7 +103,7 @@ module heimux_logic (
 
   band_search band_search (
     .clk         (ckref),
-    .rst_n       (rst_n),
+    .rst_n       (reset_n),
     .start       (band_start),
     .abort       (restart || band_override),
     .center      (band_center),
@@ -106,7 +118,7 @@ module heimux_logic (
 
   trim_search trim_search (
     .clk       (ckref),
-    .rst_n     (rst_n),
+    .rst_n     (reset_n),
     .start     (trim_start),
     .abort     (trim_abort),
     .early     (early),
@@ -119,7 +131,7 @@ module heimux_logic (
 
   sequencer sequencer (
     .clk                (ckref),
-    .rst_n              (rst_n),
+    .rst_n              (reset_n),
     .mode               (mode),
     .restart            (restart),
     .band_override      (band_override),
@@ -155,7 +167,7 @@ module heimux_logic (
 
   registers registers (
     .clk                (ckref),
-    .rst_n              (rst_n),
+    .rst_n              (reset_n),
     .addr               (addr),
     .wdata              (wdata),
     .we                 (we),
@@ -177,8 +189,8 @@ module heimux_logic (
   );
 
   // band and trim codes, registered like the other outputs
-  always_ff @(posedge ckref or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ckref or negedge reset_n) begin
+    if (!reset_n) begin
       band <= 5'd16;
       trim <= 6'd32;
     end else begin

@@ -17,6 +17,8 @@ MEASURE_CYCLES = 32
 
 # VCLO and VCHI reach the state logic through two flops
 SYNC_CYCLES = 2
+# the reset synchroniser holds the register block until the second edge after rst_n rises
+FIRST_WRITE = 2
 
 
 def band_distances(params, freq_scale):

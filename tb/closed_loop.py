@@ -9,6 +9,7 @@ from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from heimux import model
+from tb import checks
 
 CKREF_PS = 2500
 LOGIC_OUTPUTS = ("band", "trim", "wide", "pump_en", "preset", "inj_en", "align", "bias_en")
@@ -102,7 +103,8 @@ async def run_case(dut, base, case):
         await FallingEdge(dut.ckref)
     dut.rst_n.value = 1
     if mode:
-        events.setdefault(0, []).insert(0, {"cycle": 0, "write": {"addr": 3, "data": mode}})
+        write = {"cycle": checks.FIRST_WRITE, "write": {"addr": 3, "data": mode}}
+        events.setdefault(checks.FIRST_WRITE, []).insert(0, write)
 
     trace = {name: [] for name in RECORDED}
     reads = []

@@ -61,7 +61,7 @@ def directed_cases(params):
 
     # calibration that cannot succeed
     found.append({
-        "name": "wrong_band", "cycles": 600, "events": [write(0, 4, 0x80 | 22)],
+        "name": "wrong_band", "cycles": 600, "events": [write(checks.FIRST_WRITE, 4, 0x80 | 22)],
         "expect": {"state": "fail", "cal_fail": 1, "band": 22, "trim": 32, "never": ["locked"]},
     })
     found.append({
@@ -79,7 +79,7 @@ def directed_cases(params):
     })
     found.append({
         "name": "restart_after_fail", "cycles": 1300,
-        "events": [write(0, 4, 0x80 | 22), write(500, 4, 0x16), write(501, 3, 0x80)],
+        "events": [write(checks.FIRST_WRITE, 4, 0x80 | 22), write(500, 4, 0x16), write(501, 3, 0x80)],
         "expect": {"sequence": ["fail", "reset", "search", "align", "acquire", "locked", "trim", "track"],
                    "state": "track", "cal_fail": 0, "nearest_band": True},
     })
@@ -202,12 +202,12 @@ def directed_cases(params):
         "expect": {"state": "track", "cal_fail": 0},
     })
     found.append({
-        "name": "band_override", "cycles": 600, "events": [write(0, 4, 0x80 | 17)],
+        "name": "band_override", "cycles": 600, "events": [write(checks.FIRST_WRITE, 4, 0x80 | 17)],
         "start": {"freq_scale": checks.band_position_scale(params, 16.45)},
         "expect": {"band": 17, "state": "track", "cal_fail": 0, "lock_by": 160},
     })
     found.append({
-        "name": "trim_override", "cycles": 400, "events": [write(0, 5, 0x80 | 40)],
+        "name": "trim_override", "cycles": 400, "events": [write(checks.FIRST_WRITE, 5, 0x80 | 40)],
         "expect": {"trim": 40, "never": ["trim"], "state": "track",
                    "error_ps": [(params.untrimmed_offset(False) - params.residue_s) * 1e12 - 4.0, 0.5]},
     })
@@ -218,7 +218,7 @@ def directed_cases(params):
     })
     found.append({
         "name": "mode_wide", "cycles": 800, "mode": cases.WIDE,
-        "expect": {"wide_always": [3, 1], "state": "track", "cal_fail": 0,
+        "expect": {"wide_always": [checks.FIRST_WRITE + 3, 1], "state": "track", "cal_fail": 0,
                    "error_ps": [trimmed_error, 0.75]},
     })
 
