@@ -36,15 +36,17 @@ def section(found, name):
 
 
 def path_slack(text):
-    """Slack in ps of the one path that report_checks printed."""
+    """Worst slack in ps of the paths that report_checks printed, one for each path group (the clock's
+    own paths, and the recovery or removal paths of the reset)."""
     if "No paths found" in text:
         fail("no constrained path was found")
+    lines = [line for line in text.splitlines() if re.search(r"\bslack \(", line)]
     slacks = re.findall(rf"^\s*({NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$", text, re.MULTILINE)
-    if len(slacks) != 1:
-        fail(f"expected one path slack, found {len(slacks)}")
-    if not re.search(r"^Startpoint: \S", text, re.MULTILINE):
-        fail("a path report has no startpoint")
-    return float(slacks[0])
+    starts = re.findall(r"^Startpoint: \S", text, re.MULTILINE)
+    if not slacks or len(slacks) != len(lines) or len(slacks) != len(starts):
+        fail(f"expected one path slack for each path, found {len(slacks)} readable slacks in {len(lines)} slack "
+             f"lines for {len(starts)} paths")
+    return min(float(value) for value in slacks)
 
 
 def worst(values):

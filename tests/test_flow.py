@@ -51,7 +51,7 @@ def test_power_total_in_watts():
 
 def test_garbled_slack_fails():
     found = reports.sections(case("timing_garbled.rpt"))
-    with pytest.raises(BenchError, match="one path slack"):
+    with pytest.raises(BenchError, match="one path slack for each path"):
         reports.path_slack(reports.section(found, "setup fast"))
 
 
@@ -141,3 +141,21 @@ def test_clock_period_of_the_final_sdc():
 def test_sdc_without_the_clock_fails():
     with pytest.raises(BenchError, match="ckref"):
         reports.clock_period(case("final.sdc").replace("-name ckref", "-name refclk"), "ckref")
+
+
+def test_worst_of_two_path_groups_in_both_orders():
+    found = reports.sections(case("timing.rpt"))
+    clock = reports.section(found, "setup slow")
+    recovery = clock.replace("185.985   slack (MET)", "1993.407   slack (MET)").replace(
+        "Path Group: ckref", "Path Group: asynchronous")
+    assert reports.path_slack(clock + "\n" + recovery) == pytest.approx(185.985)
+    assert reports.path_slack(recovery + "\n" + clock) == pytest.approx(185.985)
+    violated = clock.replace("185.985   slack (MET)", "-12.500   slack (VIOLATED)")
+    assert reports.path_slack(recovery + "\n" + violated) == pytest.approx(-12.5)
+
+
+def test_slack_line_without_its_path_fails():
+    found = reports.sections(case("timing.rpt"))
+    clock = reports.section(found, "setup slow")
+    with pytest.raises(BenchError, match="one path slack for each path"):
+        reports.path_slack(clock + "\n         10.000   slack (MET)\n")
