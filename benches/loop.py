@@ -483,17 +483,22 @@ def model_part(env, pool):
     return figures, params
 
 
-def logic_part(env, params):
-    """Cold starts in both modes, the lock after a 3% reference step in both modes, and the codes the
-    logic reaches."""
+def logic_part(env, params, figures=True):
+    """The codes the logic reaches from a nominal cold start and, for the model's figures, cold starts in
+    both modes and the lock after a 3% reference step in both modes. The loop bench needs only the
+    codes, and its chain of runs sets the length of the whole signoff run, so it runs the nominal case
+    alone."""
     position = band_position(params)
     nominal = cases.cold_start("nominal", injection_phase=0.5, vctrl=params.vmid_v, state="track")
-    steps = [cases.frequency_step("step_adaptive", cases.ADAPTIVE, params=params),
-             cases.frequency_step("step_narrow", cases.NARROW, params=params)]
-    # the same starts at fixed narrow bandwidth, for the comparison with adaptive bandwidth only
-    narrow = cold_cases(params, position, cases.NARROW, "narrow")
+    chosen = [nominal]
+    if figures:
+        steps = [cases.frequency_step("step_adaptive", cases.ADAPTIVE, params=params),
+                 cases.frequency_step("step_narrow", cases.NARROW, params=params)]
+        # the same starts at fixed narrow bandwidth, for the comparison with adaptive bandwidth only
+        narrow = cold_cases(params, position, cases.NARROW, "narrow")
+        chosen += [*steps, *cold_cases(params, position), *narrow]
     logic = LogicBench(env["dir"] / "tb")
-    results = logic.run_cases(params, [nominal, *steps, *cold_cases(params, position), *narrow])
+    results = logic.run_cases(params, chosen)
     return {result["name"]: result for result in results}, position
 
 
@@ -636,7 +641,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         figures, params = model_part(env, pool)
-        results, position = logic_part(env, params)
+        results, position = logic_part(env, params, figures=args.bench == "model")
         if args.bench == "model":
             print("\n".join(model_figures(params, figures, results, position)))
             return 0
