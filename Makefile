@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/heimux.toml
 CORNER ?= tt
+RUN ?= build/signoff/heimux
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic step-compare signoff validate behavioural swap wireload crossings bench-% clean
+.PHONY: all test loop model line logic step-compare signoff validate behavioural swap wireload crossings datasheet bench-% clean
 
 all: test signoff
 
@@ -46,6 +47,10 @@ wireload: $(STAMP)
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst
 crossings: $(STAMP)
 	$(PYTHON) -m heimux.studies crossings --run build/crossings --doc doc/crossings.rst
+
+# the datasheet and its plots from one recorded signoff run
+datasheet: $(STAMP)
+	$(PYTHON) -m heimux.datasheet --run $(RUN) --doc doc/datasheet.rst --plots doc/
 
 validate:
 	signoff validate $(CONFIG)

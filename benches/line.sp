@@ -178,6 +178,9 @@ else
   let done = 1
 end
 
+* every accepted point also goes to tuning.txt in the run folder, for the datasheet's plot
+echo "band vctrl_v freq_ghz" > tuning.txt
+
 let tprev = -1
 while done eq 0
   let n = length(time)
@@ -227,6 +230,7 @@ while done eq 0
       let flock[point - 96] = freq
     end
     echo "band $&bandnow vctrl $&vnow freq_ghz $&freq"
+    echo "$&bandnow $&vnow $&freq" >> tuning.txt
     let point = point + 1
 
     * lock band, with VMID nearest 3.2 GHz as band search leaves it, and its VCTRL for 3.2 GHz from the sweep

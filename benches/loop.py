@@ -493,8 +493,23 @@ def logic_part(env, params):
     # the same starts at fixed narrow bandwidth, for the comparison with adaptive bandwidth only
     narrow = cold_cases(params, position, cases.NARROW, "narrow")
     logic = LogicBench(env["dir"] / "tb")
-    results = logic.run_cases(params, [nominal, *steps, *cold_cases(params, position), *narrow])
+    results = logic.run_cases(params, [nominal, *steps, *cold_cases(params, position), *narrow], trace=True)
+    write_trace(env["dir"] / "cold_start_trace.csv", results[0]["trace"])
     return {result["name"]: result for result in results}, position
+
+
+TRACE_COLUMNS = ("state", "band", "trim", "wide", "injected", "outwin", "vctrl", "error_ps", "line_hz")
+
+
+def write_trace(path, trace):
+    """The nominal cold start cycle by cycle, for the datasheet only; no bench reads it."""
+    lengths = {len(trace[name]) for name in TRACE_COLUMNS}
+    if len(lengths) != 1:
+        fail(f"the cold start trace has columns of unequal length {sorted(lengths)}")
+    lines = [",".join(("cycle",) + TRACE_COLUMNS)]
+    for cycle, values in enumerate(zip(*(trace[name] for name in TRACE_COLUMNS))):
+        lines.append(",".join([str(cycle)] + [f"{value:.6g}" for value in values]))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def model_figures(params, figures, results, position):

@@ -112,6 +112,7 @@ The project needs, on the PATH:
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the signoff run in build/signoff/heimux, or from the run folder that `RUN=` names |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
 | `CORNER=ss make loop` | any bench target at another corner |
 
@@ -122,8 +123,8 @@ The project needs, on the PATH:
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
 | rtl/ | the logic, one SystemVerilog module a file |
 | benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds, the quad and duty command bench (quad.py), behavioural stand-ins |
-| heimux/ | the sampled loop model, its fit from the block decks, the measurement code of the benches, and the generator of the wire-load and crossings documents (studies.py) |
+| heimux/ | the sampled loop model, its fit from the block decks, the measurement code of the benches, the generator of the wire-load and crossings documents (studies.py), and the datasheet's generator and plots (datasheet.py, plots.py) |
 | tb/ | the cocotb logic bench and the runner that closes the logic around the model |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, the record of the loop bring-up, and the generated wire-load and crossings studies |
+| doc/ | design review table, design failures, the record of the loop bring-up, the generated wire-load and crossings studies, and the generated datasheet with its plots |
