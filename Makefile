@@ -3,7 +3,7 @@ CONFIG := signoff/heimux.toml
 CORNER ?= tt
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic step-compare signoff validate behavioural swap wireload crossings bench-% clean
+.PHONY: all test loop model line logic step-compare jitter-check signoff validate behavioural swap wireload crossings bench-% clean
 
 all: test signoff
 
@@ -25,6 +25,13 @@ model: $(STAMP)
 # one corner, every figure of the loop bench printed for each
 step-compare: $(STAMP)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,2e-12 --out build/step-compare | tee build/step-compare-$(CORNER).txt
+
+# the recorded check of the jitter estimate's kicks (doc/jitter.rst), in the folder of a model run at tt
+MODEL_RUN ?= build/signoff/heimux/spec/model/tt
+jitter-check: $(STAMP)
+	SIGNOFF_HEADER=$(MODEL_RUN)/header.spice SIGNOFF_NETLIST=$(MODEL_RUN)/cells.spice SIGNOFF_DIR=$(MODEL_RUN) \
+	SIGNOFF_VDD=0.7 SIGNOFF_CFAC=1.0 SIGNOFF_RFAC=1.0 SIGNOFF_TEMP=25 SPICE_USERINIT_DIR=$(MODEL_RUN)/../../../spice \
+	$(PYTHON) benches/noise.py --check > build/jitter-check.txt; status=$$?; cat build/jitter-check.txt; exit $$status
 
 line: $(STAMP)
 	signoff sim $(CONFIG) line --corner $(CORNER)

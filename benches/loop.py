@@ -18,6 +18,7 @@ from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError as LogicBenchError, LogicBench  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import noise  # noqa: E402
 import residue  # noqa: E402
 
 F_REF = 400e6
@@ -620,6 +621,15 @@ def loop_figures(env, params, codes, pool):
     return lines, b["static"]
 
 
+def jitter_figures(estimate, params, results):
+    """The jitter estimate through the narrow-mode loop at the band where the logic locked the model."""
+    nominal = results["nominal"]
+    if not nominal["passed"]:
+        fail("the logic did not reach Track around the model, so the jitter estimate has no band: "
+             + "; ".join(nominal["reasons"]))
+    return noise.finish(estimate, params, nominal["band"])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["model", "loop"])
@@ -634,11 +644,19 @@ def main():
         ngspice.NICE = 10
     residue.NICE = 10
 
+    # the jitter estimate's kick and .noise runs start first, in a pool of their own at normal priority
+    estimate = None
+    if args.bench == "model" and os.environ.get("SIGNOFF_CORNER") == "tt":
+        estimate = noise.start(env)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         figures, params = model_part(env, pool)
         results, position = logic_part(env, params)
         if args.bench == "model":
-            print("\n".join(model_figures(params, figures, results, position)))
+            lines = model_figures(params, figures, results, position)
+            if estimate:
+                lines += jitter_figures(estimate, params, results)
+            print("\n".join(lines))
             return 0
 
         nominal = results["nominal"]

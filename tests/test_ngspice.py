@@ -48,6 +48,20 @@ def test_singular_matrix_ahead_of_completed_gmin_stepping_passes():
                       "Note: Dynamic gmin stepping completed\n" + CLEAN, "run.log")
 
 
+def test_singular_matrix_ahead_of_source_stepping_completed_after_failed_gmin_stepping_passes():
+    ngspice.check_log("Warning: singular matrix:  check nodes n.xq90.npo#di and n.xq90.npo#t\n\n"
+                      "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                      "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                      "Note: Starting source stepping\nNote: Source stepping completed\n" + CLEAN, "run.log")
+
+
+def test_singular_matrix_ahead_of_failed_source_stepping_fails():
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log("Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"
+                          "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                          "Warning: source stepping failed\n" + CLEAN, "run.log")
+
+
 def test_singular_matrix_ahead_of_failed_gmin_stepping_fails():
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         ngspice.check_log("Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"

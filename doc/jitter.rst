@@ -1,0 +1,128 @@
+Jitter estimate
+===============
+
+The random jitter of the 3.2 GHz outputs is estimated at tt in narrow mode from 10 kHz to 200 MHz. It
+is an estimate from the schematic and the loop model, never a measurement. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the line's sensitivity to charge is taken
+from kicked transients, the device noise from .noise at bias points taken from those transients, and
+the sum through the loop from heimux/jitter.py. The model bench (``benches/loop.py model``) runs it at
+tt only, and benches/noise.py holds the simulations.
+
+Line
+----
+
+Injection replaces the line's phase with the reference's once per reference period, so edge i of a
+reference cycle (i = 1 to 8) carries the timing noise that the line gathers over i line periods, and
+the loop corrects only the mean period. The line is the loaded line of the quad bench (the ring with
+replica F, the receiver behind it and the eight buffers on its taps, 314 devices). It free-runs at the
+band and VCTRL that its own search finds within 0.1% of 3.2 GHz, at a 1 ps maximum step.
+
+Every stage output of the first half of the ring is kicked in a transient of its own: mux A's feedback
+inverter (FPB), its select latch (SP), its output (AP), dcell1 (D1P), dcell2 (D2P), and the tap
+buffer's first inverter (XN) and output (T2P). Each run carries 20 kicks of 100 aC, a 2 ps triangular
+current pulse, a little over one period apart. Eight kicks are placed over each of the node's two
+transitions, from well before the node moves to after it settles, and the other four are spread over
+the time between them, where the sensitivity is small. The shift of the four tap crossings, read from
+half a period after each kick to the next one, gives the edge shift per unit charge h(τ) in s/C.
+Every run carries the pulses of all seven nodes, at zero charge on all but the kicked one, and the
+reference run carries them all at zero charge, so every run is stepped at the same forced time points.
+
+The partner of each node (FNB, SN, AN, D1N, D2N, XP, T2N) takes the kicked node's h half a period
+later, and its noise is read at its own bias points. The second half of the ring is a copy of the
+first, so the line's variance per period is twice the sum over the 14 nodes.
+
+At every kick phase of a node, the ring stage outputs of both halves (28 nodes) are held at the
+reference run's levels by DC sources, each through a zero-volt sense source, and every other node
+finds its DC level. The short-circuit noise current of the node is read at its sense source through a
+noiseless current-controlled voltage source by .noise from 1 kHz to 10 GHz (4 points a decade, SPARSE
+solver), and fitted as S(f) = F/f + W. Per line period and node, the white variance is
+
+.. math::
+
+   \sigma_w^2 = \frac{1}{2}\int_0^T h(\tau)^2\, W(\tau)\, d\tau
+
+and the flicker part has the one-sided PSD G²/f with G = ∫ h(τ) √F(τ) dτ.
+
+Driven edges
+------------
+
+The noise of the injected edge and of the detector comes from the same cells as the ring, so each
+driven stage is counted with the timing noise of one edge through the ring stage of the same cell or
+the nearest one, taken from the line's own kicks and noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Enters
+     - Counted as
+   * - Reference buffer (two static stages)
+     - injected edge and the edge R passes
+     - one tap-buffer edge
+   * - Mux A on REF
+     - injected edge
+     - one mux edge
+   * - Replicas R and F with their receivers
+     - detector
+     - one mux edge and one delay-cell edge each
+   * - PFD, set and reset of UP and DN
+     - detector
+     - four tap-buffer edges
+   * - Pump switch drivers, on and off of both sides
+     - detector (pump)
+     - four tap-buffer edges
+
+A receiver is a delay cell without its band capacitors, so counting it as a delay cell overstates it.
+Held-node .noise of the injection path itself was tried and dropped because the operating point of
+the path deck with its clocked blocks (pfd, sampler, pump) did not converge at its bias points.
+
+Pump and bias
+-------------
+
+The pump runs on a noiseless 10 µA IBIAS sink with VCTRL held at the line's lock point. The noise
+current into VCTRL is read with UP and DN both on (the pfd's reset overlap, measured in a transient
+of the injection path, pfd and pump around one comparison in lock) and both off. The white parts
+add over the overlap and the rest of the reference period. The flicker parts are taken as fully
+correlated, which bounds them from above. The charge per comparison is referred to timing at the
+detector by the pump's slope of charge against phase error at 1x from the cpump bench.
+
+IBIAS moves both pump currents together, so it reaches VCTRL only through the net up and down charge
+in lock. That charge is taken as the whole of the pump's charge at zero phase error at mid trim code,
+which overstates it because the trim legs follow IBIAS too. The relative noise of IBIAS is the bias
+output's current noise over its 10 µA, with the servo opened at the gate of the output device, plus
+the servo's input noise over VMID, with the servo's correction left out. It is taken as
+band-limited to half the reference rate. The sampler only sets the static trim and adds nothing.
+
+Summation
+---------
+
+Per reference cycle k the output edges are
+
+.. math::
+
+   y_i[k] = s[k] + \sum_{j \le i} p_j[k] + i\,u[k], \quad i = 1 \ldots 8
+
+with s the injected edge, p the line's period noise and u the loop's period correction. The
+detector's error is e[k] = y_8[k] - r[k+1] + n_pd[k], with r the reference edge as R sees it and n_pd
+the noise of R, F, the receivers, the pfd, the pump and the bias referred to timing, and
+u[k+1] = (1 - β) u[k] - (β/8)(e[k] - 8 u[k]). β is the narrow-mode loop gain of the model at the band
+where the logic locks it. The reference and its buffer enter both s and r. The time-averaged PSD of
+the 3.2 GHz edge sequence is (1/N²) v^H S_X v, with S_X the cross-spectral matrix of the lifted
+block vector and v_i = exp(j2πfiT). The line's period noise lifts over the eight aliases f + m·f_ref.
+The spectrum is integrated from 10 kHz to 200 MHz on a log grid of 50 points a decade, and the bench
+prints the total at 200 points a decade beside it. The wide-mode figure uses the same sources at the
+wide-mode β.
+
+Assumptions
+-----------
+
+The estimate rests on these assumptions, and every figure below carries them:
+
+- The ASAP7 model cards have no noise parameters, so BSIM-CMG's default flicker and thermal noise
+  parameters apply to every device.
+- The reference is the specification's 400 MHz CMOS clock with 30 ps edges through 200 Ω and 5 fF.
+  Its noise is the thermal noise of the 200 Ω, kT/C on the 5 fF over the slope of the edge, and the
+  generator behind it is noiseless. The figure is the jitter that Heimux adds.
+- At each bias point the held nodes sit at their transient levels and every other node at its DC
+  level, and the noise currents of different nodes are independent.
+- The driven stages are counted as the ring stages above, and IBIAS as described under Pump and bias.
