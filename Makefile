@@ -26,7 +26,8 @@ model: $(STAMP)
 step-compare: $(STAMP)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,2e-12 --out build/step-compare | tee build/step-compare-$(CORNER).txt
 
-# the recorded check of the jitter estimate's kicks (doc/jitter.rst), in the folder of a model run at tt
+# the recorded check of the jitter estimate's kicks (Jitter estimate, Check of the kicks), in the folder of a
+# model run at tt
 MODEL_RUN ?= build/signoff/heimux/spec/model/tt
 jitter-check: $(STAMP)
 	SIGNOFF_HEADER=$(MODEL_RUN)/header.spice SIGNOFF_NETLIST=$(MODEL_RUN)/cells.spice SIGNOFF_DIR=$(MODEL_RUN) \

@@ -44,7 +44,7 @@ FREQUENCY_TOLERANCE = 1e-3
 BANDS = 32
 
 # kicked runs
-# At a 1 ps step the shift of a kick reads within a few fs of a 0.5 ps run once the reference run carries
+# At 1 ps the cycle integrals of dcell2's h are within 2.1% of a 0.5 ps run, once the reference run carries
 # the same pulses at zero charge (Jitter estimate, Check of the kicks)
 KICK_STEP = 1e-12
 KICKS = 20
@@ -815,6 +815,11 @@ def figures(env, results, params, band):
     for group in GROUPS:
         lines += [f"jitter_{group}_ps = {math.sqrt(groups[group]) * 1e12:.4f}",
                   f"jitter_{group}_pct = {100 * groups[group] / total:.2f}"]
+    shares = []
+    for name, pair in RING_NODES.items():
+        variance = 2 * sum(line["nodes"][side][0] for side in pair)
+        shares.append(f"{name} {100 * variance / line['white']:.1f}%")
+    lines.append("# share of the line's white variance per period: " + ", ".join(shares))
     lines += [f"line_period_jitter_fs = {math.sqrt(line['white']) * 1e15:.2f}",
               f"line_band = {line['band']}",
               f"line_vctrl_v = {line['vctrl']:.5f}",
@@ -849,7 +854,7 @@ def finish(started, params, band):
 
 # recorded check of the kicks
 
-CHECK_NODE = "fb_inverter"
+CHECK_NODE = "dcell2"
 
 
 def cycle_integrals(phases, h, period):
@@ -859,13 +864,13 @@ def cycle_integrals(phases, h, period):
     return jitter.cycle_integral(values, period), jitter.cycle_integral(values**2, period)
 
 
-def check(env):
+def check(env, workers=3):
     """h of one node from charge q and 2q, a run without any kick source against the zero-charge
     reference, and the same node at half the step."""
     name = CHECK_NODE
     charge = KICK_CHARGE[name]
     fine = dict(env, step=env["step"] / 2)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         band = choose_band(env, pool)
         vctrl, secant = lock_point(env, band, pool)
         point = (band, vctrl)

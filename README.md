@@ -73,8 +73,13 @@ the sampler at the loop's band and VCTRL. The quad and duty benches run the line
 of the loop (replica F, the six output and divider buffers, the 20 fF pins) free-running at
 3.2 GHz at the band and VCTRL that their own search finds, with a threshold offset drawn for every
 device (sigma 1.2 mV·µm over the gate area), and hold each seed's intervals to its own period.
-Random jitter is not estimated yet. The figures that miss their limits, and every row not built
-yet, are on signoff/pending.
+Random jitter is estimated by the model bench at tt from kicked transients of the line, .noise at
+the line's bias points and the loop model (Jitter estimate). It is an estimate from the schematic with
+BSIM-CMG's default noise parameters and a noiseless reference generator, not a measurement, and it
+comes from `signoff sim signoff/heimux.toml model --corner tt` on the commit that the Jitter estimate
+names, not from the CI run above: 0.53 ps in narrow mode from 10 kHz to 200 MHz (0.55 ps in wide
+mode), 97% of its variance from the line. The figures that miss their limits, and every row not
+built yet, are on signoff/pending.
 
 ## Wire loads and crossings
 
@@ -102,7 +107,7 @@ The project needs, on the PATH:
 | Command | Action |
 |---|---|
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
-| `make model` | runs the block decks at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
+| `make model` | runs the block decks at tt, fits the model, runs the logic's cold starts around it and, at tt, the jitter estimate (about 10 min) |
 | `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 30 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make line` | runs the delay-line tuning bench at tt |
@@ -112,6 +117,7 @@ The project needs, on the PATH:
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
+| `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a model run at tt (about 10 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
 | `CORNER=ss make loop` | any bench target at another corner |
 
@@ -121,9 +127,9 @@ The project needs, on the PATH:
 |---|---|
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
 | rtl/ | the logic, one SystemVerilog module a file |
-| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds, the quad and duty command bench (quad.py), behavioural stand-ins |
+| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), behavioural stand-ins |
 | heimux/ | the sampled loop model, its fit from the block decks, the measurement code of the benches, and the generator of the wire-load and crossings documents (studies.py) |
 | tb/ | the cocotb logic bench and the runner that closes the logic around the model |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, the record of the loop bring-up, and the generated wire-load and crossings studies |
+| doc/ | design review table, design failures, the record of the loop bring-up, the jitter estimate, and the generated wire-load and crossings studies |
