@@ -126,3 +126,105 @@ The estimate rests on these assumptions, and every figure below carries them:
 - At each bias point the held nodes sit at their transient levels and every other node at its DC
   level, and the noise currents of different nodes are independent.
 - The driven stages are counted as the ring stages above, and IBIAS as described under Pump and bias.
+
+Results
+-------
+
+Every figure below comes from ``signoff sim signoff/heimux.toml model --corner tt`` on commit 6331048,
+as printed by the model bench, and is an estimate from the schematic and the loop model. The line
+ran at band 12 and VCTRL 0.36802 V (3.2004 GHz), and the model's loop gain at the band where the logic
+locks it is β = 0.1388 in narrow mode and 0.2745 in wide mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Share of the variance
+   * - Random jitter, narrow mode, 10 kHz to 200 MHz (jitter_ps)
+     - 0.533 ps
+     -
+   * - Random jitter, wide mode, same sources (jitter_wide_ps)
+     - 0.550 ps
+     -
+   * - Line (jitter_line_ps), of which thermal and flicker
+     - 0.524 ps, 0.523 and 0.016 ps
+     - 96.6%
+   * - Reference buffer and mux A (jitter_injection_ps)
+     - 0.066 ps
+     - 1.5%
+   * - Reference, 200 Ω thermal noise (jitter_reference_ps)
+     - 0.037 ps
+     - 0.5%
+   * - Replicas, receivers and pfd (jitter_detector_ps)
+     - 0.028 ps
+     - 0.3%
+   * - Pump, drivers and charge noise (jitter_pump_ps)
+     - 0.056 ps
+     - 1.1%
+   * - Bias (jitter_bias_ps)
+     - 0.0001 ps
+     - 0.0%
+   * - Line jitter per period, white (line_period_jitter_fs)
+     - 312 fs
+     -
+   * - PFD reset overlap (pfd_overlap_ps)
+     - 26.0 ps
+     -
+
+The delay cells carry most of the line's white variance per period (dcell1 35.3%, dcell2 43.6%), the
+tap buffer 10.9% and mux A 10.3%. The integral at 200 points a decade equals the one at 50 (0.5326 ps).
+The one-sided phase-noise spectrum of the 3.2 GHz outputs by source, in dBc/Hz, is written to
+jitter_spectrum.csv in the model bench's run folder for the datasheet. At 10 kHz it is -126.8 dBc/Hz,
+set by the pump's flicker noise with both switches off, which the correlated sum of its flicker parts
+bounds from above.
+
+The fits of S(f) = F/f + W leave a worst relative residual of 63.5% at the line's bias points and
+76.6% for the pump. The line's worst fits are at quiet bias points, where the noise of the free inner
+nodes reaches the held node through capacitance and lifts the spectrum above 2 GHz. 20 of the 280 line
+fits are off by more than 10%.
+
+Cost
+----
+
+The jitter runs cost 27.4 million device-points (noise_devices_points, devices times accepted time
+points over every transient) in 20 runs with 284 .noise analyses. The ring runs hold 314 devices:
+three band-search runs at a 2 ps step, three secant runs, the reference run and seven kicked runs of
+about 23 periods each at 1 ps. The path run around one comparison holds 478 devices. The run above
+used two workers for the estimate and one for the block decks, in place of the bench's four and
+three, which changes no simulation. It took 10.4 minutes in all, of which the estimate's runs took
+5.0 minutes. In CI the estimate runs on four workers at normal priority beside the rest of the model
+bench.
+
+Check of the kicks
+------------------
+
+``make jitter-check`` runs the kicked node dcell2 with charge q and 2q, a run without any kick source
+against the zero-charge reference, and the same node at a 0.5 ps step, recorded here at tt on commit
+6331048:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - h at 2q against q, rms difference over the 20 kicks against the rms of h (linearity_pct)
+     - 8.07%
+   * - Shift of one kick, rms over the cycle (kick_shift_rms_fs)
+     - 273.7 fs
+   * - Largest shift a zero-charge kick leaves against a run without kick sources (zero_charge_shift_fs)
+     - 77.9 fs
+   * - Integral of h over the cycle at 0.5 ps against 1 ps (step_h_integral_pct)
+     - -0.62%
+   * - Integral of h² over the cycle at 0.5 ps against 1 ps (step_h2_integral_pct)
+     - -2.09%
+
+The zero-charge pulses move the edges by up to 78 fs because their corners force time points, which
+is why every run carries every node's pulses and h is read against the zero-charge reference run. The
+check costs 25.3 million device-points and does not run in CI.
+
+The same check run earlier on this branch with mux A's feedback inverter (FPB), the smallest kicked
+node, as the kicked node misses the 10% rule:
+h at 2q differs from h at q by 13.5% rms, and at 0.5 ps the integral of h² over the cycle is 134%
+larger, because its sensitivity lies in a transition of about 5 ps that a 1 ps step resolves poorly.
+That node carries 1.1% of the line's variance, and the three mux nodes together 10.3%.
