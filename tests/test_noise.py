@@ -106,3 +106,25 @@ def test_reference_noise_is_kt_over_c_on_the_edge():
     env = {"rfac": 1.0, "cfac": 1.0, "vdd": 0.7, "temp": 25.0}
     expected = math.sqrt(1.380649e-23 * 298.15 / 5e-15) / (0.7 / 30e-12)
     assert math.sqrt(noise.reference_noise(env)) / expected == pytest.approx(1, rel=1e-9)
+
+
+def test_figures_of_known_sources_sum_to_the_total(tmp_path):
+    from heimux import model
+
+    nodes = {side: (1e-27, 1e-16) for pair in noise.RING_NODES.values() for side in pair}
+    fits = {"on": (1e-17, 5e-23, 0.1), "off": (1e-20, 5e-25, 0.1), "out": (2e-20, 6e-25, 0.0),
+            "servo": (3e-11, 5e-16, 0.1)}
+    results = {"line": {"white": 1e-25, "flicker": 4e-30, "nodes": nodes, "band": 12, "vctrl": 0.368,
+                        "period": T, "fit_worst": 0.2},
+               "overlap": 26e-12, "pump": (fits, 10e-6, 0.35)}
+    env = {"dir": tmp_path / "jitter", "cost": noise.Cost(), "rfac": 1.0, "cfac": 1.0, "vdd": 0.7, "temp": 25.0}
+    lines = noise.figures(env, results, model.MacroParameters(), 16)
+    values = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    shares = sum(float(values[f"jitter_{group}_pct"]) for group in noise.GROUPS)
+    assert shares == pytest.approx(100, abs=0.1)
+    parts = sum(float(values[f"jitter_{group}_ps"]) ** 2 for group in noise.GROUPS)
+    assert parts / float(values["jitter_ps"]) ** 2 == pytest.approx(1, rel=1e-3)
+    # the line alone, white and gathered over the cycle, bounds its own figure from above
+    assert float(values["jitter_line_thermal_ps"]) < math.sqrt(1e-25 * 4.5) * 1e12
+    table = np.loadtxt(tmp_path / "jitter_spectrum.csv", delimiter=",", skiprows=1)
+    assert table.shape[1] == len(noise.GROUPS) + 2 and table[0, 0] == pytest.approx(10e3)
