@@ -752,3 +752,59 @@ At the crossings (open)
    vcwin bench, whose bias is enabled from the start, finds no operating point at ss at -40 C and
    at ff with slow passives. The charge per comparison misses at every crossing, as it does at the
    corners. These stand on the pending list as one item.
+
+Logic and its layout
+--------------------
+
+Band search waiting for a start that never came
+   The sequencer entered Band search with a one-cycle start pulse, so a state change that missed
+   the pulse (a split capture of a raw VCHI, for example) left it waiting for band_done for ever.
+   VCLO and VCHI now pass a two-flop synchroniser, and the start is held for as long as the state
+   is Band search, so the search begins whenever it is idle and not done. The logic bench's
+   ``search_without_start`` case writes the state to Band search with no start and relocks.
+
+Overrides that left wrong codes
+   A trim override written during Trim left the search measuring EARLY at the forced code, so it
+   saturated and set CAL_FAIL, and a band override written during Band search stored a band that
+   was never driven. The override codes are now stored as the codes in use, Trim ends into Track on
+   a trim override, and the release of an override on a loop that was never trimmed or searched
+   starts that search.
+
+Register writes lost after the reset synchroniser
+   With a two-flop reset synchroniser in front of every flop, the register block leaves reset on
+   the second CKREF edge after rst_n rises, and the bench's writes in the first cycle (the mode and
+   the overrides of five cases) were lost, so those cases failed. The register port takes writes
+   from the second edge on, as the logic's reference says, and the bench writes there.
+
+One slack read from a report of two path groups
+   The flow bench read exactly one path from each report_checks section. The reset synchroniser
+   adds recovery and removal paths in a path group of their own, so the section held two paths and
+   the bench stopped. It now takes the worst slack of every path group, and its tests hold a
+   report of two groups in both orders.
+
+Jitter estimate
+---------------
+
+Kicks spread evenly missed the fast nodes
+   Twenty kicks spread evenly over a period put none inside the 5 to 10 ps transitions of the
+   static stages, where their whole sensitivity lies. Eight kicks now sit on each of a node's two
+   transitions and four between them.
+
+Kick pulses moved the edges with no charge
+   A kick's current pulse forces time points at its corners, and a run with pulses of zero charge
+   moved the tap edges by up to 78 fs against a run without them, against a kick shift of about
+   270 fs. Every run now carries the pulses of all seven kicked nodes, at zero charge on all but
+   one, and the reference run carries them all at zero charge.
+
+Held-node noise of the injection path did not converge
+   The .noise runs with the injection path's stage outputs held at their transient levels found no
+   operating point in the deck that also holds the pfd, the sampler and the pump. The driven
+   stages are counted as the ring stage of the same or the nearest cell instead (Jitter estimate,
+   Driven edges).
+
+Model bench starved under load
+   In a whole signoff run made while other simulations shared the machine (load near 25 on 8
+   cores), the model bench at tt, which runs at nice 10, had not finished after its 60 minutes,
+   and its rows had no figure at any corner. The jitter runs now start first at normal priority
+   inside that bench; the rest of it keeps the lower priority, and a whole run on an unloaded
+   machine is the one that counts.

@@ -223,7 +223,7 @@ The zero-charge pulses move the edges by up to 78 fs because their corners force
 is why every run carries every node's pulses and h is read against the zero-charge reference run. The
 check costs 25.3 million device-points and does not run in CI.
 
-The same check run earlier on this branch with mux A's feedback inverter (FPB), the smallest kicked
+The same check run earlier with mux A's feedback inverter (FPB), the smallest kicked
 node, as the kicked node misses the 10% rule:
 h at 2q differs from h at q by 13.5% rms, and at 0.5 ps the integral of h² over the cycle is 134%
 larger, because its sensitivity lies in a transition of about 5 ps that a 1 ps step resolves poorly.
