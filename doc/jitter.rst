@@ -130,8 +130,9 @@ The estimate rests on these assumptions, and every figure below carries them:
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/heimux.toml model --corner tt`` on commit 6331048,
-as printed by the model bench, and is an estimate from the schematic and the loop model. The line
+Every figure below comes from the model bench at tt in the release's clean-clone CI run (commit
+5ebf2ed), as printed by the bench, and is an estimate from the schematic and the loop model. The
+same figures came from ``signoff sim signoff/heimux.toml model --corner tt`` on commit 6331048. The line
 ran at band 12 and VCTRL 0.36802 V (3.2004 GHz), and the model's loop gain at the band where the logic
 locks it is β = 0.1388 in narrow mode and 0.2745 in wide mode.
 
@@ -194,7 +195,8 @@ about 23 periods each at 1 ps. The path run around one comparison holds 478 devi
 used two workers for the estimate and one for the block decks, in place of the bench's four and
 three, which changes no simulation. It took 10.4 minutes in all, of which the estimate's runs took
 5.0 minutes. In CI the estimate runs on four workers at normal priority beside the rest of the model
-bench.
+bench. In the release's clean-clone CI run its runs took 6.0 minutes from the start of the model bench
+at tt, beside the loop bench's chain at ff and the other benches of the first slots.
 
 Check of the kicks
 ------------------
