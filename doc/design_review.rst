@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by working concrete cases through it (R1 to R9). Two
 further cases came from a second reading of the plan (C1 and C2), seven from a review of the first
 transistor loop (R10 to R16), and five from a review of the plan for the logic, the model and the
-corners (D1 to D5). Each is kept with the case that fails, its severity, the fix taken into the
-design, and the test or run that covers it with its result. No limit of the specification was
+corners (D1 to D5), eight from a review of the calibrated loop at every corner (R17 to R24) and
+five from a review of the plan for matching, jitter and the flow (E1 to E5). Each is kept with the
+case that fails, its severity, the fix taken into the design, and the test or run that covers it
+with its result. R17 to R19, R23 and E1 to E3 are the next design step and are marked open. No limit of the specification was
 eased for any of them.
 
 The results below name their runs. "CI run" is the whole ``signoff run`` of the release's CI on a
@@ -253,12 +255,148 @@ Logic, model and corners (D1 to D5)
        the first line bench ends (Design failures, Loop bench waiting for a free slot). The previous
        release's run took 3508 s with run B at ff stopping early.
 
+Calibrated loop at every corner (R17 to R24)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R17
+     - The core spends a twelfth of its power budget while quadrature, duty and the residue miss.
+     - high
+     - Gate area scaled by one common factor over the line, its replicas and receivers and the
+       qbufs, as an impedance scaling.
+     - Open, the next design step. Quad, duty and residue rows in the CI run (schematic):
+       quadrature 4.93 ps at ss, duty 2.80%, 3.72% and 2.18%, residue 1.30, 1.62 and 0.92 ps;
+       analog power 0.96 mW at tt. All on the pending list.
+   * - R18
+     - At wl = 2 the line's top, the PFD's reset pulse and the narrow bandwidth at ss miss.
+     - high
+     - The scaled line, a PFD reset delay from sized devices on local nets, β at ss with room for
+       the band reached at wl = 2.
+     - Open, the next design step; ``wire_load_margin`` on the pending list with the study's
+       figures (Wire-load study).
+   * - R19
+     - The pump's charge per comparison stays 20% off, and the model misses at ff in 1x.
+     - high
+     - The PFD with the stronger set path and charge return on its arm nodes, taken into the loop,
+       and the model's slopes taken around each run's own operating point.
+     - Open, the next design step. ``pump_charge`` 19.7%, 23.1% and 22.3%, ``model_agreement``
+       22.1% at ff (CI run), on the pending list.
+   * - R20
+     - VCLO and VCHI reach the state machine without synchronisers, and a split capture can leave
+       Band search waiting for a start for ever.
+     - medium
+     - VCLO and VCHI pass a two-flop synchroniser. The start of band search is held through Band
+       search, so the search starts whenever it is idle and not done. EARLY and OUTWIN are
+       half-cycle paths from CKREF's falling edge in the flow's SDC, and VCLO, VCHI and DIVPH false
+       paths into their synchronisers. A two-flop reset synchroniser releases every flop on one
+       edge.
+     - Logic bench cases ``vchi_edge_high``, ``vchi_edge_high_taken``, ``vchi_edge_low``,
+       ``vclo_edge_high``, ``vchi_edge_acquire_high`` and ``vchi_edge_acquire_low`` (VCHI or VCLO
+       changed in the time step of a CKREF rising edge, resolving either way) and
+       ``search_without_start``: all pass, 0 failures of 103 cases (RTL, CI run). Flow bench: worst
+       setup slack 128.3 ps at the slow library, on OUTWIN's half-cycle path, hold 24.2 ps at the
+       fast one (layout of the logic, CI run).
+   * - R21
+     - Overrides of trim and band leave wrong codes: a trim override in Trim saturates the search,
+       and a band override written in Band search stores a band never driven.
+     - medium
+     - The override codes are stored as the codes in use while set. Trim ends into Track on a trim
+       override without marking the loop trimmed, and Track starts Trim when it is released on an
+       untrimmed loop. A band override ends Band search at once, and its release on a loop whose
+       search never finished starts Band search.
+     - Logic bench cases ``band_override_search``, ``band_override_trim``,
+       ``band_override_track``, ``trim_override_search``, ``trim_override_trim`` and
+       ``trim_override_track``: all pass (RTL, CI run).
+   * - R22
+     - A cold start that fails still counts as a lock time, and no row judges the failures.
+     - high
+     - Rows ``cold_failures`` and ``step_failures`` (at most 0) at every corner.
+     - Model bench: 0 failed cold starts of 32 and 0 failed 3% step cases of 2 at tt, ss and ff
+       (model with the RTL, CI run).
+   * - R23
+     - Some figures are taken away from where their rows say (the residue's VCTRL, the step checks,
+       quadrature_nominal, the model's preset time and arbiter noise, the divider's clock pins in
+       the quad bench, the loop bench's power window).
+     - medium
+     - As the finding says.
+     - Open, the next design step.
+   * - R24
+     - Reset ends before the bias settles at ss.
+     - medium
+     - Reset lasts 48 cycles.
+     - ``cold_lock`` 0.735, 0.7325 and 0.735 µs at tt, ss and ff against 2 µs (model with the RTL,
+       CI run). ``bias_settle`` is 98 ns at ss against its 80 ns row, inside the 120 ns of Reset
+       but not its own row, and stays on the pending list.
+
+Matching, jitter and the flow (E1 to E5)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - E1
+     - Scaled select gates slow SEL and SELB, so the select window and the injection offset go at
+       ss.
+     - high
+     - Every driver of a scaled gate grows with it.
+     - Open with R17, the next design step.
+   * - E2
+     - Fins × 4 with the degeneration resistors kept collapses Kvco.
+     - high
+     - The scaling divides the resistors that carry a scaled device's current by the same factor.
+     - Open with R17, the next design step.
+   * - E3
+     - The duty budget held only at tt: 1.07% at ss without mismatch.
+     - high
+     - The duty error without mismatch at most 0.3% at every corner, under a row of its own.
+     - Open, the next design step. The duty bench prints ``duty_nominal_pct`` 0.41%, 1.07% and
+       0.11% (schematic, CI run).
+   * - E4
+     - The jitter method kicked only the delay cells, and sent the sampler's noise through the
+       loop.
+     - high
+     - Every stage output of one half of the ring is kicked and its noise read at the cycle's bias
+       points; R, F, the receivers, the PFD, the pump and the bias reach the output through the
+       loop; the sampler adds nothing.
+     - Model bench at tt (Jitter estimate): 0.533 ps in narrow mode from 10 kHz to 200 MHz, an
+       estimate from the schematic's kicks and .noise through the model (CI run). The line gives
+       96.6% of the variance, of it the delay cells 79% and mux A with the tap buffer 21%. The
+       driven stages are counted as ring stages of the same cells, because the held-node .noise of
+       the injection path found no operating point.
+   * - E5
+     - The flow and the jitter runs do not fit in a 60-minute CI without a plan.
+     - high
+     - Each new bench states its cost; the kick and .noise runs start first at normal priority; the
+       loop keeps its 2 ps step unless the measured run leaves at least 6 minutes.
+     - The jitter runs cost 27.4 million device-points and took 6.0 minutes at the start of the
+       model bench at tt; the flow bench takes about 5 minutes on two threads. The loop bench now
+       runs only the nominal cold start around the model, since the cold starts and step cases are
+       the model bench's, which shortened its chain at ff. The clean-clone .ci/run took 1957 s
+       (spec check 1497 s, four planted faults 442 s), SIGNOFF OPEN. The loop keeps its 2 ps step.
+
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
-``[[fault]]`` entry naming the row that must fail. In the final CI run of this release, and in the
-run before it, all three were caught. In an earlier release's run, ``band_search_direction`` (logic bench, ``logic_failures``) was caught and the
+``[[fault]]`` entry naming the row that must fail. In the final CI run of this release all four
+were caught: ``band_search_direction`` with 59 logic bench failures, ``band_bit`` with a least
+overlap of -54.6% at ss, ``wide_leg_tied_off`` with a 2x current of 73.1 uA at ff, and
+``sdc_period_ns``, the layout's fault (the logic's SDC period written as 2.5 in place of 2500 ps),
+with a setup slack of -1302.9 ps. In the release before it the first three were caught. In an earlier release's run, ``band_search_direction`` (logic bench, ``logic_failures``) was caught and the
 other two were not. The first ``band_bit`` patch (B2 wired to the B0
 capacitors) left the least overlap at 11.8%, 14.6% and 13.2% at tt, ss and ff, above the 10%
 limit, so it was not caught; the patch now wires B3 to the B0 capacitors, and a line bench run of
