@@ -41,7 +41,6 @@ SEARCH_STOP = 2.5e-9
 SEARCH_SETTLE = 0.7e-9
 SECANT_PERIODS = 5
 FREQUENCY_TOLERANCE = 1e-3
-BANDS = 32
 
 # kicked runs
 # At 1 ps the cycle integrals of dcell2's h are within 2.1% of a 0.5 ps run, once the reference run carries
@@ -279,16 +278,7 @@ def choose_band(env, pool):
         data = run_ring(env, f"search_b{band:02d}", band, vmid, SEARCH_STEP, SEARCH_STOP)
         return 1 / running_period(data, RELEASE + SEARCH_SETTLE)
 
-    found = dict(zip(SEARCH_BANDS, pool.map(searched, SEARCH_BANDS)))
-    ordered = sorted(found.items())
-    if any(f2 >= f1 for (_, f1), (_, f2) in zip(ordered[:-1], ordered[1:])):
-        fail("the line's frequency at mid supply does not fall with the band code: " +
-             ", ".join(f"{b} {f / 1e9:.3f} GHz" for b, f in ordered))
-    pairs = list(zip(ordered[:-1], ordered[1:]))
-    inside = [pair for pair in pairs if pair[1][1] <= F_TARGET <= pair[0][1]]
-    (b1, f1), (b2, f2) = inside[0] if inside else (pairs[0] if F_TARGET > ordered[0][1] else pairs[-1])
-    guess = b1 + (b2 - b1) * math.log(f1 / F_TARGET) / math.log(f1 / f2)
-    return min(max(int(round(guess)), 0), BANDS - 1)
+    return quad.nearest_band(dict(zip(SEARCH_BANDS, pool.map(searched, SEARCH_BANDS))))
 
 
 def lock_point(env, band, pool):

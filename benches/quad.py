@@ -194,11 +194,8 @@ def nominal(env, band, vctrl, step=MAX_STEP, search=False):
     return free_run(env, tag, band, vctrl, step=step)
 
 
-def choose_band(env, pool):
-    """The band nearest 3.2 GHz at mid supply, interpolated between searched bands on a log scale."""
-    vmid = env["vdd"] / 2
-    found = dict(zip(SEARCH_BANDS, pool.map(lambda b: nominal(env, b, vmid, search=True)["frequency"],
-                                            SEARCH_BANDS)))
+def nearest_band(found):
+    """The band nearest 3.2 GHz from {band: frequency} of searched bands, interpolated on a log scale."""
     ordered = sorted(found.items())
     if any(f2 >= f1 for (_, f1), (_, f2) in zip(ordered[:-1], ordered[1:])):
         fail("the line's frequency at mid supply does not fall with the band code: " +
@@ -208,7 +205,15 @@ def choose_band(env, pool):
     inside = [pair for pair in pairs if pair[1][1] <= F_TARGET <= pair[0][1]]
     (b1, f1), (b2, f2) = inside[0] if inside else (pairs[0] if F_TARGET > ordered[0][1] else pairs[-1])
     guess = b1 + (b2 - b1) * math.log(f1 / F_TARGET) / math.log(f1 / f2)
-    band = min(max(int(round(guess)), 0), BANDS - 1)
+    return min(max(int(round(guess)), 0), BANDS - 1)
+
+
+def choose_band(env, pool):
+    """The band nearest 3.2 GHz at mid supply, and its frequency there."""
+    vmid = env["vdd"] / 2
+    found = dict(zip(SEARCH_BANDS, pool.map(lambda b: nominal(env, b, vmid, search=True)["frequency"],
+                                            SEARCH_BANDS)))
+    band = nearest_band(found)
     return band, found[band] if band in found else nominal(env, band, vmid)["frequency"]
 
 

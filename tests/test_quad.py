@@ -78,3 +78,18 @@ def test_a_missing_phase_fails():
     del data["v(ck90)"]
     with pytest.raises(KeyError):
         quad.analyse(data, VDD, "missing", quad.SETTLE)
+
+
+def test_nearest_band_between_and_beyond_the_searched_bands():
+    # a 4% step a band, 3.2 GHz at band 12.0 exactly
+    found = {band: 3.2e9 * 1.04 ** (12 - band) for band in (6, 14, 22)}
+    assert quad.nearest_band(found) == 12
+    assert quad.nearest_band({band: f * 1.04 ** 3 for band, f in found.items()}) == 15
+    # beyond the fastest searched band, on the first pair's slope, and held inside the code range
+    assert quad.nearest_band({band: f / 1.04 ** 10 for band, f in found.items()}) == 2
+    assert quad.nearest_band({band: f / 1.04 ** 20 for band, f in found.items()}) == 0
+
+
+def test_nearest_band_needs_frequency_falling_with_the_code():
+    with pytest.raises(quad.BenchError, match="does not fall"):
+        quad.nearest_band({6: 3.0e9, 14: 3.4e9, 22: 2.8e9})
