@@ -108,6 +108,7 @@ The project needs, on the PATH:
   current verdict is `SIGNOFF OPEN`, with every unmet row on the list in signoff/pending.
 - ngspice 45 with OSDI (BSIM-CMG from the ASAP7 kit under `$PDK_ROOT`).
 - Python 3 with the packages of requirements.txt, which the make targets install.
+- Icarus Verilog, which cocotb runs for the logic bench and for the logic around the model.
 - The stock OpenROAD flow scripts under `$FLOW_HOME` (platform asap7), with Yosys, OpenROAD and
   KLayout, for the logic's layout.
 
