@@ -88,6 +88,16 @@ slow and fast libraries (0.63 V at 100 C, 0.77 V at 0 C) are the kit's own and n
 corners. The figures that miss their limits, and every row not
 built yet, are on signoff/pending.
 
+## Release state
+
+`signoff run signoff/heimux.toml --release` was run once, on a clean clone of commit 44b1bb6 (the
+benches and netlists of the CI run above), with an empty HOME on 8 cores: SIGNOFF FAIL, exit 1,
+1989 s. Every other check passed, the goal total_power_mw (1.37 mW against 12 mW) among them, and
+all four planted faults were caught. The spec check failed on the six rows that are still on
+signoff/pending, because a release allows no open row: quadrature (4.93 ps at ss), duty_cycle
+(3.72% at ss), model_agreement (22.1% at ff), pump_charge (23.1% at ss), bias_settle (98 ns at ss)
+and residue (1.62 ps at ss). No release can be cut until they are met or recorded out of reach.
+
 ## Wire loads and crossings
 
 ASAP7 has no analog layout here, so the wire-load study stands in for extraction: `make wireload`
