@@ -152,14 +152,7 @@ def instance_lines():
 
 def run_ngspice(folder, deck_text, final_time):
     data, elapsed, text = ngspice.run(folder, deck_text, final_time)
-    return data, elapsed, accepted_points(text)
-
-
-def accepted_points(log_text):
-    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log_text)
-    if not found:
-        fail("the log has no count of accepted time points (rusage missing?)")
-    return int(found[-1])
+    return data, elapsed, ngspice.accepted_points(text)
 
 
 # bias settled ahead of each run

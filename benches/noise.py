@@ -207,13 +207,6 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
     return lines
 
 
-def accepted_points(text):
-    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", text)
-    if not found:
-        fail("a log has no count of accepted time points (rusage missing?)")
-    return int(found[-1])
-
-
 class Cost:
     """Device-points, runs and .noise analyses of the jitter estimate, shared by its threads."""
 
@@ -225,7 +218,7 @@ class Cost:
 
     def transient(self, devices, text):
         with self.lock:
-            self.points += devices * accepted_points(text)
+            self.points += devices * ngspice.accepted_points(text)
             self.runs += 1
 
     def noise(self, count):

@@ -71,3 +71,11 @@ def run(folder, deck_text, final_time, nice=None):
         raise SimulationError(
             f"run in {folder} stopped at {data['time'][-1]:.4e} s, before {final_time:.4e} s")
     return data, elapsed, text
+
+
+def accepted_points(log_text):
+    """Accepted time points of the last transient in a log that `rusage all` wrote."""
+    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    if not found:
+        raise SimulationError("the log has no count of accepted time points (rusage missing?)")
+    return int(found[-1])

@@ -78,3 +78,13 @@ def test_singular_matrix_without_completed_stepping_fails():
                           + CLEAN, "run.log")
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         ngspice.check_log(CLEAN + "Warning: singular matrix:  check node xdut.xdiv.pre0\n", "run.log")
+
+
+def test_accepted_points_of_the_last_run():
+    log = "Accepted timepoints = 114\nsomething\nAccepted timepoints   =  2290\n"
+    assert ngspice.accepted_points(log) == 2290
+
+
+def test_accepted_points_missing_fails():
+    with pytest.raises(ngspice.SimulationError, match="accepted time points"):
+        ngspice.accepted_points("Total elapsed time = 1.2\n")
