@@ -1,42 +1,42 @@
 .subckt dcell VDD VSS INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4
 
 * input pair and latch
-Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=14 $ keeps band 0 tuning with the ring near 9 GHz
-Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=14 $ keeps band 0 tuning with the ring near 9 GHz
-Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=6 $ from 8 fins up band 0 stops tuning near 9 GHz
-Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=6 $ from 8 fins up band 0 stops tuning near 9 GHz
+Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=56 $ keeps band 0 tuning with the ring near 9 GHz
+Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=56 $ keeps band 0 tuning with the ring near 9 GHz
+Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=24 $ from 8 fins up band 0 stops tuning near 9 GHz
+Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=24 $ from 8 fins up band 0 stops tuning near 9 GHz
 
 * control pair
 * A wide pair on a large resistor stays degenerated up to VHI, where a narrow one nears threshold and the gain falls 30% at ff.
-Ncp OUTP VCTRL SCP VDD pmos_slvt L=40n nfin=24 $ twice minimum length for flicker noise
-Ncn OUTN VCTRL SCN VDD pmos_slvt L=40n nfin=24 $ twice minimum length for flicker noise
-rdp VDD SCP {3k*rfac}
-rdn VDD SCN {3k*rfac}
+Ncp OUTP VCTRL SCP VDD pmos_slvt L=40n nfin=96 $ twice minimum length for flicker noise
+Ncn OUTN VCTRL SCN VDD pmos_slvt L=40n nfin=96 $ twice minimum length for flicker noise
+rdp VDD SCP {750*rfac}
+rdn VDD SCN {750*rfac}
 
 * band switches
 * The long switches leave part of each capacitor behind them at band 0 edges, so the step from band 0 to band 1 stays inside the band 0 span.
-Nsp0 OUTP B0 CP0 VSS nmos_slvt L=80n nfin=1 $ lsb
-Nsp1 OUTP B1 CP1 VSS nmos_slvt L=80n nfin=2 $ scaled with its capacitor
-Nsp2 OUTP B2 CP2 VSS nmos_slvt L=80n nfin=4 $ scaled with its capacitor
-Nsp3 OUTP B3 CP3 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
-Nsp4 OUTP B4 CP4 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
-Nsn0 OUTN B0 CN0 VSS nmos_slvt L=80n nfin=1 $ lsb
-Nsn1 OUTN B1 CN1 VSS nmos_slvt L=80n nfin=2 $ scaled with its capacitor
-Nsn2 OUTN B2 CN2 VSS nmos_slvt L=80n nfin=4 $ scaled with its capacitor
-Nsn3 OUTN B3 CN3 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
-Nsn4 OUTN B4 CN4 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
+Nsp0 OUTP B0 CP0 VSS nmos_slvt L=80n nfin=4 $ lsb
+Nsp1 OUTP B1 CP1 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
+Nsp2 OUTP B2 CP2 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
+Nsp3 OUTP B3 CP3 VSS nmos_slvt L=80n nfin=32 $ scaled with its capacitor
+Nsp4 OUTP B4 CP4 VSS nmos_slvt L=80n nfin=64 $ scaled with its capacitor
+Nsn0 OUTN B0 CN0 VSS nmos_slvt L=80n nfin=4 $ lsb
+Nsn1 OUTN B1 CN1 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
+Nsn2 OUTN B2 CN2 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
+Nsn3 OUTN B3 CN3 VSS nmos_slvt L=80n nfin=32 $ scaled with its capacitor
+Nsn4 OUTN B4 CN4 VSS nmos_slvt L=80n nfin=64 $ scaled with its capacitor
 
 * band capacitors
-cp0 CP0 VSS {0.95f*cfac}
-cp1 CP1 VSS {1.9f*cfac}
-cp2 CP2 VSS {3.8f*cfac}
-cp3 CP3 VSS {7.6f*cfac}
-cp4 CP4 VSS {15.2f*cfac}
-cn0 CN0 VSS {0.95f*cfac}
-cn1 CN1 VSS {1.9f*cfac}
-cn2 CN2 VSS {3.8f*cfac}
-cn3 CN3 VSS {7.6f*cfac}
-cn4 CN4 VSS {15.2f*cfac}
+cp0 CP0 VSS {3.8f*cfac}
+cp1 CP1 VSS {7.6f*cfac}
+cp2 CP2 VSS {15.2f*cfac}
+cp3 CP3 VSS {30.4f*cfac}
+cp4 CP4 VSS {60.8f*cfac}
+cn0 CN0 VSS {3.8f*cfac}
+cn1 CN1 VSS {7.6f*cfac}
+cn2 CN2 VSS {15.2f*cfac}
+cn3 CN3 VSS {30.4f*cfac}
+cn4 CN4 VSS {60.8f*cfac}
 
 * plate bleeders
 * an open switch leaves its plate with no dc path, and the operating point is then singular, so each plate is bled to VSS

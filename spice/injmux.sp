@@ -2,46 +2,46 @@
 
 * input inverters
 * each input drives one inverter whatever SEL is, so the tap buffer sees the same load in the injected cycle
-Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=16 $ senses the rising input, sized for offset
-Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=5 $ weak, the falling input edge does not time the output
-Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=16 $ same as the inp side
-Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=5 $ same as the inp side
-Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=16 $ same as the ref side
-Nfpp FPB FBP VDD VDD pmos_slvt L=20n nfin=5 $ same as the ref side
-Nfnn FNB FBN VSS VSS nmos_slvt L=20n nfin=16 $ same as the ref side
-Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=5 $ same as the ref side
+Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=64 $ senses the rising input, sized for offset
+Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=20 $ weak, the falling input edge does not time the output
+Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=64 $ same as the inp side
+Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=20 $ same as the inp side
+Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
+Nfpp FPB FBP VDD VDD pmos_slvt L=20n nfin=20 $ same as the ref side
+Nfnn FNB FBN VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
+Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=20 $ same as the ref side
 
 * select latch, sp is a nand of the selected input and sn
 * sp or sn rises on the later input edge and the other falls after it, so the pair switches in
 * the same order and with the same edges for REF and for the skewed, slow edges of dcell4
-Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=16 $ sets sp, scaled with the stages around it
-Nspr2 SP SELB spr VDD pmos_slvt L=20n nfin=16 $ select next to the output
-Nspf1 spf FPB VDD VDD pmos_slvt L=20n nfin=16 $ same as the ref side
-Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=16 $ same as the ref side
-Nsph SP SN VDD VDD pmos_slvt L=20n nfin=3 $ holds sp while both inputs are low
-Nsnh SP SN sph VSS nmos_slvt L=20n nfin=16 $ clears sp once sn has risen
-Nsnr2 sph SEL snr VSS nmos_slvt L=20n nfin=16 $ select
-Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=16 $ three high, so wider
-Nsnf2 sph SELB snf VSS nmos_slvt L=20n nfin=16 $ same as the ref side
-Nsnf1 snf FPB VSS VSS nmos_slvt L=20n nfin=16 $ same as the ref side
+Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=64 $ sets sp, scaled with the stages around it
+Nspr2 SP SELB spr VDD pmos_slvt L=20n nfin=64 $ select next to the output
+Nspf1 spf FPB VDD VDD pmos_slvt L=20n nfin=64 $ same as the ref side
+Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=64 $ same as the ref side
+Nsph SP SN VDD VDD pmos_slvt L=20n nfin=12 $ holds sp while both inputs are low
+Nsnh SP SN sph VSS nmos_slvt L=20n nfin=64 $ clears sp once sn has risen
+Nsnr2 sph SEL snr VSS nmos_slvt L=20n nfin=64 $ select
+Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=64 $ three high, so wider
+Nsnf2 sph SELB snf VSS nmos_slvt L=20n nfin=64 $ same as the ref side
+Nsnf1 snf FPB VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
 
 * sn, the mirror of sp
-Nrpr1 rpr RNB VDD VDD pmos_slvt L=20n nfin=16 $ same as sp
-Nrpr2 SN SELB rpr VDD pmos_slvt L=20n nfin=16 $ same as sp
-Nrpf1 rpf FNB VDD VDD pmos_slvt L=20n nfin=16 $ same as sp
-Nrpf2 SN SEL rpf VDD pmos_slvt L=20n nfin=16 $ same as sp
-Nrph SN SP VDD VDD pmos_slvt L=20n nfin=3 $ same as sp
-Nrnh SN SP rnh VSS nmos_slvt L=20n nfin=16 $ same as sp
-Nrnr2 rnh SEL rnr VSS nmos_slvt L=20n nfin=16 $ same as sp
-Nrnr1 rnr RNB VSS VSS nmos_slvt L=20n nfin=16 $ same as sp
-Nrnf2 rnh SELB rnf VSS nmos_slvt L=20n nfin=16 $ same as sp
-Nrnf1 rnf FNB VSS VSS nmos_slvt L=20n nfin=16 $ same as sp
+Nrpr1 rpr RNB VDD VDD pmos_slvt L=20n nfin=64 $ same as sp
+Nrpr2 SN SELB rpr VDD pmos_slvt L=20n nfin=64 $ same as sp
+Nrpf1 rpf FNB VDD VDD pmos_slvt L=20n nfin=64 $ same as sp
+Nrpf2 SN SEL rpf VDD pmos_slvt L=20n nfin=64 $ same as sp
+Nrph SN SP VDD VDD pmos_slvt L=20n nfin=12 $ same as sp
+Nrnh SN SP rnh VSS nmos_slvt L=20n nfin=64 $ same as sp
+Nrnr2 rnh SEL rnr VSS nmos_slvt L=20n nfin=64 $ same as sp
+Nrnr1 rnr RNB VSS VSS nmos_slvt L=20n nfin=64 $ same as sp
+Nrnf2 rnh SELB rnf VSS nmos_slvt L=20n nfin=64 $ same as sp
+Nrnf1 rnf FNB VSS VSS nmos_slvt L=20n nfin=64 $ same as sp
 
 * output inverters into dcell1
-Nopn OUTP SN VSS VSS nmos_slvt L=20n nfin=12 $ dcell1 pair and wire
-Nopp OUTP SN VDD VDD pmos_slvt L=20n nfin=16 $ dcell1 pair and wire
-Nonn OUTN SP VSS VSS nmos_slvt L=20n nfin=12 $ same as outp
-Nonp OUTN SP VDD VDD pmos_slvt L=20n nfin=16 $ same as outp
+Nopn OUTP SN VSS VSS nmos_slvt L=20n nfin=48 $ dcell1 pair and wire
+Nopp OUTP SN VDD VDD pmos_slvt L=20n nfin=64 $ dcell1 pair and wire
+Nonn OUTN SP VSS VSS nmos_slvt L=20n nfin=48 $ same as outp
+Nonp OUTN SP VDD VDD pmos_slvt L=20n nfin=64 $ same as outp
 
 cw_rpb RPB VSS {0.15f*wl}
 cw_rnb RNB VSS {0.15f*wl}
