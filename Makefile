@@ -25,7 +25,7 @@ model: $(STAMP)
 # the recorded comparison that chose the loop runs' maximum step (doc/loop_bringup.rst): both steps at
 # one corner, every figure of the loop bench printed for each
 step-compare: $(STAMP)
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,2e-12 --out build/step-compare | tee build/step-compare-$(CORNER).txt
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,1.5e-12 --out build/step-compare | tee build/step-compare-$(CORNER).txt
 
 # the recorded check of the jitter estimate's kicks (Jitter estimate, Check of the kicks), in the folder of a
 # model run at tt

@@ -45,10 +45,9 @@ LAST = {"a": 6, "b": 6}
 SETTLE_CYCLES = 32
 RESIDUE_WORKERS = 1
 
-# Maximum step of the loop runs. At 2 ps the repaired netlist missed the rule against a 1 ps run (make
-# step-compare; Loop bring-up, Maximum step), and 1 ps runs exceed 30 million device-points, so the choice
-# is open on the pending list.
-MAX_STEP = 2e-12
+# Maximum step of the loop runs. 2 ps missed the rule against a 1 ps run and 1.5 ps met it (make
+# step-compare; Loop bring-up, Maximum step), and CI has the few minutes it adds at ff.
+MAX_STEP = 1.5e-12
 COST_LIMIT = 30e6
 
 CONTROLS = ["BAND0", "BAND1", "BAND2", "BAND3", "BAND4",

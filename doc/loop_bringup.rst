@@ -141,9 +141,14 @@ B's static error -0.120 against -0.047 ps and β 0.1657 against 0.1670 (0.8%), s
 rule, but the 1 ps run it is held to was 18 and 20 cycles long, not 16. The runs cost 21.8 million
 device-points each, within the bound, and took 647 and 665 s beside the residue seeds. At ff the
 2 ps runs of 20.4 million device-points set the length of the whole CI run, and 1.5 ps would
-lengthen them by about a fifth, which the 60 minutes of CI do not leave room for beside the quad
-and duty benches. The bench keeps 2 ps, and the choice stays open until a 1 ps run of 16 cycles
-confirms the comparison and CI has the time.
+lengthen them by about a fifth, which the 60 minutes of CI did not then leave room for beside the
+quad and duty benches.
+
+Once the loop bench ran only the nominal cold start around the model, a clean-clone CI run took
+2096 s, so the few minutes that 1.5 ps adds at ff fit with room to spare, and the loop runs now use
+a 1.5 ps maximum step. The comparison it rests on is the one above, against the 1 ps run of 18 and
+20 cycles on the core before its scaling for matching. A 1 ps run of 16 cycles on the scaled core
+has not been run. ``make step-compare`` now runs 1 ps against 1.5 ps.
 
 Blocks swapped one at a time
 ----------------------------

@@ -134,7 +134,7 @@ The project needs, on the PATH:
 | `make layout` | the same, then redraws doc/logic_layout.png from the routed logic |
 | `make line` | runs the delay-line tuning bench at tt |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
-| `make step-compare` | runs the loop bench at 1 ps and 2 ps maximum step and prints both (about 40 min) |
+| `make step-compare` | runs the loop bench at 1 ps and 1.5 ps maximum step and prints both (about 40 min) |
 | `make behavioural` | runs the closed loop on behavioural stand-ins, no transistor models needed |
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
