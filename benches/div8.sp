@@ -16,8 +16,9 @@ vlock lock 0 PULSE(0 {vdd} 118.75p 25p 25p 131.25p 312.5p)
 vpark parked 0 PULSE(0 {vdd} {tref+143.75p} 25p 25p 1225p 2.5n)
 bringp ringp 0 V = (time > {tpark} && time < {tlock}) ? v(parked) : ((time > {tstall} && time < {tresume}) ? 0 : v(lock))
 bringn ringn 0 V = {vdd} - v(ringp)
-rringp ringp T4P {1k*rfac}
-rringn ringn T4N {1k*rfac}
+* 250 ohm for the tap buffer, which grew by four with the line
+rringp ringp T4P {250*rfac}
+rringn ringn T4N {250*rfac}
 xqd VDD 0 T4P T4N CKP qbuf
 xqdb VDD 0 T4N T4P CKN qbuf
 
@@ -38,6 +39,7 @@ xdiv VDIV 0 CKP CKN REFT INJ_EN ALIGN SEL SELB FBEN DIVPH0 DIVPH1 DIVPH2 DIVPH3 
 
 * loads as in the loop
 xa VDD 0 REFP REFN T4N T4P SEL SELB AP AN injmux
+xr VDD 0 REFP REFN 0 VDD VDD 0 RP RN injmux
 * The pfd loads FBEN through one gate, Ndq4 of spice/pfd.sp. The whole pfd, with REFI and FBI held low
 * here, failed its operating point at ff.
 Nlpfd lpfd FBEN 0 0 nmos_rvt L=20n nfin=4 $ gate load of the window gate Ndq4
@@ -86,6 +88,8 @@ cw_divph2 DIVPH2 0 {1f*wl}
 cw_divph3 DIVPH3 0 {1f*wl}
 cw_ap AP 0 {1f*wl}
 cw_an AN 0 {1f*wl}
+cw_rp RP 0 {1f*wl}
+cw_rn RN 0 {1f*wl}
 
 * loaded state
 * CKN is high at t = 0, so the slaves follow the masters, and the master storage nodes and park are

@@ -23,7 +23,8 @@ cw_apx APX 0 {1f*wl}
 cw_refi REFI 0 {1f*wl}
 
 * other loads
-cdiv REFT 0 {0.5f*cfac}
+* the divider's REFT gates take 3.5 fF of charge per volt over a rising swing at tt
+cdiv REFT 0 {3.5f*cfac}
 cck CKREF 0 {4f*cfac}
 cw_refp REFP 0 {1f*wl}
 cw_refn REFN 0 {1f*wl}

@@ -20,8 +20,8 @@ Npk3 parkmid parkb VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
 Npk4 park arm VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
 Npk5 parktop REFT VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
 Npk6 park parkb parktop VDD pmos_slvt L=20n nfin=1 $ min, static logic
-Npk7 parkb park VSS VSS nmos_slvt L=20n nfin=2 $ five slave gates and the window
-Npk8 parkb park VDD VDD pmos_slvt L=20n nfin=2 $ five slave gates and the window
+Npk7 parkb park VSS VSS nmos_slvt L=20n nfin=8 $ five slave gates and both window stacks
+Npk8 parkb park VDD VDD pmos_slvt L=20n nfin=8 $ five slave gates and both window stacks
 
 * stage 0, takes not Q3, held at 0 while parked
 Nd01 next0 DIVPH3 VSS VSS nmos_slvt L=20n nfin=1 $ min, static logic
@@ -114,56 +114,57 @@ Ns39 slave3f CKP slave3 VSS nmos_slvt L=20n nfin=1 $ keeper pass gate
 Ns40 slave3f CKN slave3 VDD pmos_slvt L=20n nfin=1 $ keeper pass gate
 
 * window enable in state 1000
-Ng1 gateb DIVPH3 gatemid1 VSS nmos_slvt L=20n nfin=2 $ stack of three
-Ng2 gatemid1 slave2f gatemid2 VSS nmos_slvt L=20n nfin=2 $ stack of three
-Ng3 gatemid2 INJ_EN VSS VSS nmos_slvt L=20n nfin=2 $ stack of three
-Ng4 gateb DIVPH3 VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
-Ng5 gateb slave2f VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
-Ng6 gateb INJ_EN VDD VDD pmos_slvt L=20n nfin=1 $ min, static logic
-Ng7 gate gateb VSS VSS nmos_slvt L=20n nfin=2 $ two stack gates
-Ng8 gate gateb VDD VDD pmos_slvt L=20n nfin=2 $ two stack gates
+Ng1 gateb DIVPH3 gatemid1 VSS nmos_slvt L=20n nfin=8 $ stack of three into the 32-fin window gates
+Ng2 gatemid1 slave2f gatemid2 VSS nmos_slvt L=20n nfin=8 $ stack of three into the 32-fin window gates
+Ng3 gatemid2 INJ_EN VSS VSS nmos_slvt L=20n nfin=8 $ stack of three into the 32-fin window gates
+Ng4 gateb DIVPH3 VDD VDD pmos_slvt L=20n nfin=4 $ gateb rises off the window, scaled with the stack
+Ng5 gateb slave2f VDD VDD pmos_slvt L=20n nfin=4 $ gateb rises off the window, scaled with the stack
+Ng6 gateb INJ_EN VDD VDD pmos_slvt L=20n nfin=4 $ gateb rises off the window, scaled with the stack
+Ng7 gate gateb VSS VSS nmos_slvt L=20n nfin=8 $ the 24-fin selb opening gate
+Ng8 gate gateb VDD VDD pmos_slvt L=20n nfin=8 $ the 24-fin selb opening gate
 
 * timeout, CKN delayed
 * clockd rises slowly after CKN rises and falls at once after CKN falls, so it only flags a CKN high
 * phase that has outlasted the timeout
-Nt1 clockdb CKN VSS VSS nmos_rvt L=350n nfin=1 $ long channel, slow fall sets the timeout
-Nt2 clockdb CKN VDD VDD pmos_slvt L=20n nfin=1 $ fast reset when CKN falls
-Nt3 clockd clockdb VSS VSS nmos_slvt L=20n nfin=1 $ fast reset when CKN falls
-Nt4 clockd clockdb VDD VDD pmos_rvt L=350n nfin=1 $ long channel, slow rise sets the timeout
+Nt1 clockdb CKN VSS VSS nmos_rvt L=350n nfin=4 $ long channel, slow fall sets the timeout, scaled with Nt4
+Nt2 clockdb CKN VDD VDD pmos_slvt L=20n nfin=4 $ fast reset when CKN falls
+Nt3 clockd clockdb VSS VSS nmos_slvt L=20n nfin=4 $ fast reset when CKN falls, drives the timeout gates
+Nt4 clockd clockdb VDD VDD pmos_rvt L=350n nfin=4 $ long channel, slow rise sets the timeout, drives the timeout gates
 
 * select window
 * SEL rises on the CKN fall and SELB falls on the CKP rise in state 1000. Unless parked, SEL falls on
 * the next CKN rise and SELB rises on the next CKP fall once REFT is high, or SEL falls when the timeout
 * runs out and SELB follows it. Each edge that sets the width comes straight from a clock, so the
-* window is as wide as the clock path allows.
-Nw01 SEL CKN selclose VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw02 selclose REFT selfoot VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw03 selclose clockd selfoot VSS nmos_slvt L=20n nfin=2 $ timeout only
-Nw04 selclose SELB selfoot VSS nmos_slvt L=20n nfin=2 $ holds SEL low
-Nw05 SEL gateb selhold VSS nmos_slvt L=20n nfin=1 $ holds SEL low
-Nw06 selhold SELB selfoot VSS nmos_slvt L=20n nfin=1 $ holds SEL low
-Nw07 selfoot parkb VSS VSS nmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw08 SEL parkb VDD VDD pmos_slvt L=20n nfin=2 $ parks SEL
-Nw09 selopen CKN VDD VDD pmos_slvt L=20n nfin=8 $ opening edge, stacked pair
-Nw10 SEL gateb selopen VDD pmos_slvt L=20n nfin=8 $ opening edge, stacked pair
-Nw11 SEL SELB selopen VDD pmos_slvt L=20n nfin=2 $ holds SEL high
-Nw12 selwait1 SELB VDD VDD pmos_slvt L=20n nfin=1 $ holds SEL high
-Nw13 selwait2 REFT selwait1 VDD pmos_slvt L=20n nfin=1 $ holds SEL high
-Nw14 SEL clockd selwait2 VDD pmos_slvt L=20n nfin=1 $ holds SEL high
-Nw15 reftb REFT VSS VSS nmos_slvt L=20n nfin=1 $ min, two gates
-Nw16 reftb REFT VDD VDD pmos_slvt L=20n nfin=2 $ sets the SELB closing edge after a late REFT
-Nw17 SELB park VSS VSS nmos_slvt L=20n nfin=2 $ parks SELB
-Nw18 SELB CKP selbopen VSS nmos_slvt L=20n nfin=6 $ opening edge, stacked pair
-Nw19 selbopen gate VSS VSS nmos_slvt L=20n nfin=6 $ opening edge, stacked pair
-Nw20 selbopen SEL VSS VSS nmos_slvt L=20n nfin=2 $ holds SELB low
-Nw21 SELB reftb selbwait VSS nmos_slvt L=20n nfin=1 $ holds SELB low
-Nw22 selbwait SEL VSS VSS nmos_slvt L=20n nfin=1 $ holds SELB low
-Nw23 selbtop park VDD VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw24 selbclose CKP selbtop VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw25 SELB reftb selbclose VDD pmos_slvt L=20n nfin=8 $ closing edge, stack of three
-Nw26 SELB SEL selbclose VDD pmos_slvt L=20n nfin=2 $ holds SELB high
-Nw27 selbhold SEL selbtop VDD pmos_slvt L=20n nfin=1 $ holds SELB high
-Nw28 SELB gate selbhold VDD pmos_slvt L=20n nfin=1 $ holds SELB high
+* window is as wide as the clock path allows. The edge stacks are sized for mux A's select gates,
+* 256 fins on each of SEL and SELB.
+Nw01 SEL CKN selclose VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw02 selclose REFT selfoot VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw03 selclose clockd selfoot VSS nmos_slvt L=20n nfin=8 $ timeout only, a quarter of the closing stack
+Nw04 selclose SELB selfoot VSS nmos_slvt L=20n nfin=8 $ holds SEL low
+Nw05 SEL gateb selhold VSS nmos_slvt L=20n nfin=4 $ holds SEL low
+Nw06 selhold SELB selfoot VSS nmos_slvt L=20n nfin=4 $ holds SEL low
+Nw07 selfoot parkb VSS VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw08 SEL parkb VDD VDD pmos_slvt L=20n nfin=8 $ parks SEL against the mux select load
+Nw09 selopen CKN VDD VDD pmos_slvt L=20n nfin=32 $ opening edge into mux A select, stacked pair
+Nw10 SEL gateb selopen VDD pmos_slvt L=20n nfin=32 $ opening edge into mux A select, stacked pair
+Nw11 SEL SELB selopen VDD pmos_slvt L=20n nfin=8 $ holds SEL high
+Nw12 selwait1 SELB VDD VDD pmos_slvt L=20n nfin=4 $ holds SEL high
+Nw13 selwait2 REFT selwait1 VDD pmos_slvt L=20n nfin=4 $ holds SEL high
+Nw14 SEL clockd selwait2 VDD pmos_slvt L=20n nfin=4 $ holds SEL high
+Nw15 reftb REFT VSS VSS nmos_slvt L=20n nfin=4 $ fast reftb fall into the 32-fin closing pmos
+Nw16 reftb REFT VDD VDD pmos_slvt L=20n nfin=8 $ sets the SELB closing edge after a late REFT
+Nw17 SELB park VSS VSS nmos_slvt L=20n nfin=8 $ parks SELB against the mux select load
+Nw18 SELB CKP selbopen VSS nmos_slvt L=20n nfin=24 $ opening edge into mux A select, stacked pair
+Nw19 selbopen gate VSS VSS nmos_slvt L=20n nfin=24 $ opening edge into mux A select, stacked pair
+Nw20 selbopen SEL VSS VSS nmos_slvt L=20n nfin=8 $ holds SELB low
+Nw21 SELB reftb selbwait VSS nmos_slvt L=20n nfin=4 $ holds SELB low
+Nw22 selbwait SEL VSS VSS nmos_slvt L=20n nfin=4 $ holds SELB low
+Nw23 selbtop park VDD VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw24 selbclose CKP selbtop VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw25 SELB reftb selbclose VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw26 SELB SEL selbclose VDD pmos_slvt L=20n nfin=8 $ holds SELB high
+Nw27 selbhold SEL selbtop VDD pmos_slvt L=20n nfin=4 $ holds SELB high
+Nw28 SELB gate selbhold VDD pmos_slvt L=20n nfin=4 $ holds SELB high
 
 * feedback enable, the window in state 1000 only
 Nf1 FBEN SELB VSS VSS nmos_slvt L=20n nfin=1 $ drives pfd and sampler
