@@ -371,6 +371,17 @@ Slow reference edges into the muxes
    transmission gate then had to follow: 4n/4p gives 0.52, 0.61 and 0.46 ps of skew at tt, ss
    and ff.
 
+Reference drivers behind the scaled muxes
+   With muxes A and R four times larger, the 16-fin REFP and REFN drivers each drove 168 fins of
+   input inverters, and the 20 to 80% rise of REFP at tt slowed from 6.1 to 16.3 ps (a copy of
+   the refbuf bench with a rise-time measure), although the skew stayed between 0.11 and 0.83 ps.
+   A slow edge turns the muxes' input mismatch into residue (Slow reference edges into the
+   muxes). The first inverter, the transmission gate and the drivers grew by four to 32, 16 and
+   64 fins. The REFT driver went from 2 to 8 fins, because the divider's larger window stacks
+   take 3.5 fF on REFT against 1.05 fF before, and the bench's REFT load went from 0.5 to 3.5 fF.
+   REFP now rises in 5.2 ps at tt. The skew is 0.53, 0.65 and 0.43 ps at tt, ss and ff, and 0.57,
+   0.70 and 0.50 ps at wl = 2 (signoff sim refbuf), and the buffer draws 9.3 uW at tt.
+
 Low threshold offset of 3.5 mV in vcwin
    The low comparator's input pair sits at 0.25 V, subthreshold for rvt devices, so the latch's
    loading shifted its trip point. The low pair moved to lvt devices.
@@ -532,6 +543,23 @@ Loaded states failed the operating point
    of the 16 states at ff, and other choices of pinned nodes failed at tt. The div8 bench pins
    the four master storage nodes and ``park`` with CKN high at t = 0, so that the slaves follow,
    which converges for all 16 states at every corner.
+
+Select window narrowed by the scaled mux
+   When mux A grew by four for matching, SEL and SELB each drove 256 fins of its select gates from
+   window stacks of 6 and 8 fins. At ss SELB closed 69.5 ps after the T4N edge and the early
+   half-width fell to 86.5 ps against 88.5 ps (div8 bench at ss with the loads below, schematic).
+   The window stacks, their hold devices and the gates that drive them (gateb, gate, parkb, reftb
+   and the timeout chain) grew by four. SELB now closes 38.0 ps after the edge, and the early
+   half-width is 125.9, 118.0 and 131.2 ps at tt, ss and ff, and 124.5, 115.9 and 130.2 ps at
+   wl = 2. Because the timeout device grew with the closing stack, the window closes sooner once
+   the timeout runs out, and the late half-width fell from 327.5 to 207.6 ps at ss. It is 149.2,
+   207.6 and 111.5 ps at tt, ss and ff, and 162.8, 229.0 and 120.1 ps at wl = 2 (signoff sim div8
+   at wl = 1 and 2, every divider row met). The divider draws 17.9 uW at tt, and its clock gates
+   now take 6.6 fF from the divider's qbufs against 2.5 fF, about 10 uW at 3.2 GHz.
+
+   The bench drives the taps through 250 ohm in place of 1 kohm, for the tap buffer that grew by
+   four, and loads REFP and REFN with replica R as well as mux A, as in the loop. With the former
+   stand-in and without R the early half-width of the unchanged divider read 83.8 ps at ss.
 
 Loop
 ----
