@@ -23,7 +23,7 @@ cw_apx APX 0 {1f*wl}
 cw_refi REFI 0 {1f*wl}
 
 * other loads
-* the divider's REFT gates take 3.5 fF of charge per volt over a rising swing at tt
+* the divider's REFT gates, 3.5 fF from their charge over a rising swing at tt
 cdiv REFT 0 {3.5f*cfac}
 cck CKREF 0 {4f*cfac}
 cw_refp REFP 0 {1f*wl}
