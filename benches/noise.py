@@ -181,8 +181,8 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
         lines += ["vdd vdd 0 {vdd}", "vrefpi refpi 0 0", "vrefni refni 0 {vdd}", "vseli seli 0 {vdd}",
                   "vselbi selbi 0 0"]
         lines += [f"vbi{bit} bi{bit} 0 {0 if (band >> bit) & 1 else vdd:.4f}" for bit in range(5)]
-    lines += ["xirefp 0 vdd refpi refp INVx1_ASAP7_75t_R", "xirefn 0 vdd refni refn INVx1_ASAP7_75t_R",
-              "xisel 0 vdd seli sel INVx1_ASAP7_75t_R", "xiselb 0 vdd selbi selb INVx1_ASAP7_75t_R"]
+    for source, net in (("refpi", "refp"), ("refni", "refn"), ("seli", "sel"), ("selbi", "selb")):
+        lines += [f"xi{net}{k} 0 vdd {source} {net} INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)]
     lines += [f"xib{bit} 0 vdd bi{bit} b{bit} INVx1_ASAP7_75t_R" for bit in range(5)]
     lines += ["", f"vctl vctrl 0 {vctrl:.5f}", ""]
     lines += instances + capacitors
@@ -564,7 +564,8 @@ def path_deck(env, band, vctrl):
              "rref refs ref_in {200*rfac}", "cref ref_in 0 {5f*cfac}",
              "rfb fbs fb_in {200*rfac}", "cfb fb_in 0 {5f*cfac}",
              "rfbb fbbs fbb_in {200*rfac}", "cfbb fbb_in 0 {5f*cfac}",
-             "xsel 0 vdd sels sel INVx1_ASAP7_75t_R", "xselb 0 vdd selbs selb INVx1_ASAP7_75t_R",
+             *[f"xsel{k} 0 vdd sels sel INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
+             *[f"xselb{k} 0 vdd selbs selb INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
              "xfben 0 vdd sels fben INVx1_ASAP7_75t_R",
              "xblo 0 vdd vdd blo INVx1_ASAP7_75t_R", "xbhi 0 vdd 0 bhi INVx1_ASAP7_75t_R",
              f"vctrl vctrl 0 {vctrl:.5f}", "vmid vmid 0 {vdd/2}", f"ibias ibias 0 {IBIAS:.4e}"]
@@ -575,8 +576,8 @@ def path_deck(env, band, vctrl):
         lines += [f"x{name} 0 vdd {'0' if level else 'vdd'} {name} INVx1_ASAP7_75t_R", f"cw_{name} {name} 0 {{1f*wl}}"]
     lines += [
         "xrefbuf vdd 0 ref_in refp refn reft ckref refbuf",
-        "xd3p 0 vdd fb_in d3p INVx1_ASAP7_75t_R",
-        "xd3n 0 vdd fbb_in d3n INVx1_ASAP7_75t_R",
+        *[f"xd3p{k} 0 vdd fb_in d3p INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
+        *[f"xd3n{k} 0 vdd fbb_in d3n INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
         f"xd4 vdd 0 d3p d3n d4p d4n vctrl {bits} dcell",
         "xt4 vdd 0 d4p d4n t4p t4n tapbuf",
         "xq0 vdd 0 t4n t4p ck0 qbuf",
