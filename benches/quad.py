@@ -50,9 +50,12 @@ LOADS = [
     ("xq270", ["vdd", "0", "t2n", "t2p", "ck270"], "qbuf"),
     ("xqd", ["vdd", "0", "t4p", "t4n", "dckp"], "qbuf"),
     ("xqdb", ["vdd", "0", "t4n", "t4p", "dckn"], "qbuf"),
+    # last, so that the draws of every other block stay those of earlier runs
+    ("xdiv", ["vdd", "0", "dckp", "dckn", "reft", "inj_en", "align", "div_sel", "div_selb", "fben",
+              "divph0", "divph1", "divph2", "divph3"], "div8"),
 ]
 WIRES = ["refp", "refn", "sel", "selb", "t2p", "t2n", "t4p", "t4n", "fbip", "fbin", "fbi", "dckp", "dckn",
-         "ck0", "ck90", "ck180", "ck270", "vctrl"]
+         "ck0", "ck90", "ck180", "ck270", "vctrl", "reft", "div_sel", "div_selb", "fben"]
 
 
 BenchError = bench.BenchError
@@ -123,6 +126,14 @@ def deck(env, netlist, band, vctrl, step, stop):
              "xisel 0 vdd seli sel INVx1_ASAP7_75t_R",
              "xiselb 0 vdd selbi selb INVx1_ASAP7_75t_R",
              "",
+             "* divider released by one reference edge, its select outputs left on their wires",
+             f"vrefti refti 0 pwl({pwl(held)})",
+             "xireft 0 vdd refti reft INVx1_ASAP7_75t_R",
+             f"vinji inji 0 pwl({pwl(low)})",
+             "xiinj 0 vdd inji inj_en INVx1_ASAP7_75t_R",
+             f"valigni aligni 0 pwl({pwl(ramp)})",
+             "xialign 0 vdd aligni align INVx1_ASAP7_75t_R",
+             "",
              f"* band {band}, the bits through kit inverters"]
     for bit in range(5):
         level = ramp if not (band >> bit) & 1 else low
@@ -132,9 +143,9 @@ def deck(env, netlist, band, vctrl, step, stop):
     for name, nets, cell in env["instances"]:
         lines.append(f"{name} {' '.join(nets)} {cell}_{name}")
     lines += env["line_caps"]
-    lines += ["", "* loads, phy pins and a stand-in for the divider's clock pins"]
+    lines += ["", "* phy pins"]
     lines += ["cphy_ck0 ck0 0 {20f*cfac}", "cphy_ck90 ck90 0 {20f*cfac}", "cphy_ck180 ck180 0 {20f*cfac}",
-              "cphy_ck270 ck270 0 {20f*cfac}", "cdivp dckp 0 {2f*cfac}", "cdivn dckn 0 {2f*cfac}"]
+              "cphy_ck270 ck270 0 {20f*cfac}"]
     lines += [f"cw_{net} {net} 0 {{1f*wl}}" for net in WIRES]
     lines += ["",
               ".save " + " ".join(PROBES),

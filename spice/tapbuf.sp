@@ -2,16 +2,25 @@
 
 * first inverters, on the slow edges of the delay cell
 * A and its replica F both take the edge from here, so the mismatch of this sensing is common to them
-Nip1 XN INP VSS VSS nmos_slvt L=20n nfin=48 $ senses the slow rising edge, sized for offset
-Npp1 XN INP VDD VDD pmos_slvt L=20n nfin=16 $ weak, the falling input edge comes early
-Nin1 XP INN VSS VSS nmos_slvt L=20n nfin=48 $ same as the inp side
-Npn1 XP INN VDD VDD pmos_slvt L=20n nfin=16 $ same as the inp side
+Nip1 XN INP VSS VSS nmos_slvt L=20n nfin=56 $ senses the slow rising edge, sized for offset and to drive the latch
+Npp1 XN INP VDD VDD pmos_slvt L=20n nfin=20 $ weak, the falling input edge comes early
+Nin1 XP INN VSS VSS nmos_slvt L=20n nfin=56 $ same as the inp side
+Npn1 XP INN VDD VDD pmos_slvt L=20n nfin=20 $ same as the inp side
+
+* latch
+* The first inverters switch at their own thresholds on the cell's unequal edges, so XN and XP alone are not
+* complementary and the skew between them (2.1% of the period at tt, 2.8% at ff) reached the output duty cycle.
+* Cross-coupled inverters hold XN and XP complementary.
+Nkn1 XN XP VSS VSS nmos_slvt L=20n nfin=8 $ weak against the first inverters
+Nkp1 XN XP VDD VDD pmos_slvt L=20n nfin=8 $ weak against the first inverters
+Nkn2 XP XN VSS VSS nmos_slvt L=20n nfin=8 $ same as xn
+Nkp2 XP XN VDD VDD pmos_slvt L=20n nfin=8 $ same as xn
 
 * output inverters
-Nip2 OUTP XN VSS VSS nmos_slvt L=20n nfin=48 $ two muxes, four buffers and wire
-Npp2 OUTP XN VDD VDD pmos_slvt L=20n nfin=64 $ two muxes, four buffers and wire
-Nin2 OUTN XP VSS VSS nmos_slvt L=20n nfin=48 $ same as outp
-Npn2 OUTN XP VDD VDD pmos_slvt L=20n nfin=64 $ same as outp
+Nip2 OUTP XN VSS VSS nmos_slvt L=20n nfin=60 $ two muxes, four buffers and wire
+Npp2 OUTP XN VDD VDD pmos_slvt L=20n nfin=80 $ two muxes, four buffers and wire
+Nin2 OUTN XP VSS VSS nmos_slvt L=20n nfin=60 $ same as outp
+Npn2 OUTN XP VDD VDD pmos_slvt L=20n nfin=80 $ same as outp
 
 cw_xn XN VSS {0.15f*wl}
 cw_xp XP VSS {0.15f*wl}
