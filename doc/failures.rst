@@ -387,25 +387,43 @@ Duty error of the quadrature buffer behind a delay cell
    both edges of the output follow the fast half of the crossing. The error is now 0.08%, 0.26%
    and 0.09% (qbuf bench, schematic), and one buffer draws 44 µW at tt.
 
-Quadrature and duty over mismatch (open)
-   The quad and duty benches (20 mismatch seeds, the loaded line free-running at 3.2 GHz, untrimmed)
-   gave a worst spacing error of 4.93 ps at ss (seed 1, 0.09 ps without mismatch) against 3 ps, and
-   a worst duty error of 2.80% at tt and 2.18% at ff against 2% (0.41% and 0.11% without mismatch;
-   signoff sim quad and duty, schematic). Seed 1 at ss with mismatch in one group of blocks at a
-   time gave 3.64 ps from the four output qbufs alone, 2.26 ps from the delay cells, 0.49 ps from
+Duty error from the tap buffers' single-ended skew
+   Without mismatch the duty error was 1.07% at ss before the core was scaled, and 0.19%, 0.57% and
+   0.38% at tt, ss and ff after (duty bench, schematic). The qbuf bench, which drove the buffer from
+   a delay cell directly, showed only a part of it. In the loaded line at ss the differential
+   crossing of every tap was within 0.04% of half the period, but T4P and T4N each stayed low for
+   longer than high, by 2.1% of the period at tt, 0.6% at ss and 2.8% at ff. The tap buffer's first
+   inverters switch at their own thresholds on the delay cell's unequal edges, so XN and XP were not
+   complementary, and the qbuf passed a third to a half of that skew to its output, by an amount
+   that moved with the corner. A cross-coupled pair of 8-fin inverters on XN and XP now holds them
+   complementary, and the tap buffer's first and output stages grew to win back part of the ring's
+   speed. With the skew gone the qbuf's own error was nearly the same at every corner and was set by
+   its output ratio and its cross nmos. The qbuf bench now drives the buffer through a tap buffer as
+   the line does. The duty error without mismatch is now 0.17%, 0.05% and 0.21% at tt, ss and ff
+   (duty bench, schematic).
+
+Quadrature and duty over mismatch
+   Before the core was scaled the quad and duty benches (20 mismatch seeds, the loaded line
+   free-running at 3.2 GHz, untrimmed) gave a worst spacing error of 4.93 ps at ss and a worst duty
+   error of 2.80%, 3.72% and 2.18% at tt, ss and ff. Seed 1 at ss with mismatch in one group of
+   blocks at a time gave 3.64 ps from the qbufs alone, 2.26 ps from the delay cells, 0.49 ps from
    muxes A and B and 0.45 ps from the tap buffers. One sigma of each device of the CK0 qbuf moved
    its rising edge by 0.78 ps for the rvt output pmos, which drives the 20 fF pin on a slow edge,
-   and 0.66 ps for the 3-fin input nmos, 1.08 ps rms in all.
+   and 0.66 ps for the 3-fin input nmos, 1.08 ps rms in all. Two attempts on the qbuf alone (every
+   device slvt with a middle inverter, and a stronger driver nmos) brought the spacing error to 4.19
+   ps and the duty error to 1.49%, 2.14% and 1.82%, and neither was kept.
 
-   Two attempts were made on the qbuf. With every device slvt and a middle inverter ahead of a
-   24/18-fin driver, one buffer's rms shift fell to 0.47 ps, but the spacing error was still
-   4.19 ps at ss (seed 13), the duty error 2.13% at tt and 2.26% at ff, and the qbuf bench's own
-   duty error rose to 1.05% at tt and 1.17% at ss against 1%. With the driver's nmos at 22 fins
-   the qbuf bench met its row (0.44%, 0.23% and 0.44%) and the duty error over the seeds was 1.49%
-   at tt and 1.82% at ff but 2.14% at ss. Neither was kept. Read straight from the line's taps, as
-   if a buffer without mismatch followed them, the worst spacing error over the seeds is 3.53 ps at
-   the differential crossing and 3.03 ps on the rising edges, so the quadrature row needs the delay
-   cells' and muxes' own matching as well as a better buffer. Both rows stay open.
+   With every device of the core four times as wide and nothing retuned, the worst spacing error at
+   ss was 2.82 ps (seed 2) and the worst duty error 1.09%, 1.78% and 1.30% at tt, ss and ff. Seed 2
+   at ss split into 1.32 ps from the qbufs, 1.45 ps from the delay cells, 0.47 ps from the muxes and
+   0.75 ps from the tap buffers. The qbuf's input stage then went to twice the minimum length and
+   every qbuf device to slvt, which also keeps its speed, and the tap buffer took the latch of the
+   entry above. The quad and duty benches now give 1.95 ps at ss (seed 1) and 0.92%, 0.79% and 0.97%
+   at tt, ss and ff. Seed 1 at ss splits into 0.37 ps from the qbufs, 1.74 ps from the delay cells,
+   0.49 ps from the muxes and 0.41 ps from the tap buffers, so the delay cells now set it. The tap
+   buffer's first inverter stays at minimum length, because it is inside the ring, and the latch and
+   the qbufs' longer input devices already slow it from 15.5 to 19.1 ps at ss, so the line runs 3.7%
+   slower at the same band and VCTRL.
 
 Abort in the divider clock buffer at ff
    The div8 bench stops at ff with "timestep too small" at node ``xqd.xn``, 7.5 ps after the top

@@ -93,3 +93,19 @@ def test_nearest_band_between_and_beyond_the_searched_bands():
 def test_nearest_band_needs_frequency_falling_with_the_code():
     with pytest.raises(quad.BenchError, match="does not fall"):
         quad.nearest_band({6: 3.0e9, 14: 3.4e9, 22: 2.8e9})
+
+
+def test_the_divider_loads_its_clock_buffers_with_its_own_devices():
+    env = {"vdd": VDD, "header": "header.spice", "instances": quad.line_instances()[0] + quad.LOADS,
+           "line_caps": []}
+    text = quad.deck(env, "cells.sp", 10, 0.35, quad.MAX_STEP, quad.STOP)
+    divider = [line.split() for line in text.splitlines() if line.split()[-1:] == ["div8_xdiv"]]
+    assert len(divider) == 1 and divider[0][3:5] == ["dckp", "dckn"]
+    assert not any(line.split()[1:2] in (["dckp"], ["dckn"]) and line.startswith("c") and "wl" not in line
+                   for line in text.splitlines())
+
+
+def test_the_divider_is_drawn_after_every_other_block():
+    copies = quad.copies(quad.line_instances()[0] + quad.LOADS)
+    assert copies[-1][0] == "div8"
+    assert [cell for cell, _ in copies].count("div8") == 1
