@@ -399,8 +399,8 @@ Duty error from the tap buffers' single-ended skew
    complementary, and the tap buffer's first and output stages grew to win back part of the ring's
    speed. With the skew gone the qbuf's own error was nearly the same at every corner and was set by
    its output ratio and its cross nmos. The qbuf bench now drives the buffer through a tap buffer as
-   the line does. The duty error without mismatch is now 0.17%, 0.05% and 0.21% at tt, ss and ff
-   (duty bench, schematic).
+   the line does, and one CK0 buffer draws 62 µW at tt there. The duty error without mismatch is now
+   0.17%, 0.05% and 0.21% at tt, ss and ff (duty bench, schematic).
 
 Quadrature and duty over mismatch
    Before the core was scaled the quad and duty benches (20 mismatch seeds, the loaded line

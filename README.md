@@ -77,7 +77,7 @@ reference step, under the loop gain fitted from the run's own VCTRL. Run A's fig
 the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
 error). The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
 the sampler at the loop's band and VCTRL. The quad and duty benches run the line with its loads
-of the loop (replica F, the six output and divider buffers, the 20 fF pins) free-running at
+of the loop (replica F, the six output and divider buffers, the divider, the 20 fF pins) free-running at
 3.2 GHz at the band and VCTRL that their own search finds, with a threshold offset drawn for every
 device (sigma 1.2 mV·µm over the gate area), and hold each seed's intervals to its own period.
 Random jitter is estimated by the model bench at tt from kicked transients of the line, .noise at
