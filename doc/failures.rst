@@ -421,9 +421,10 @@ Quadrature and duty over mismatch
    entry above. The quad and duty benches now give 1.95 ps at ss (seed 1) and 0.92%, 0.79% and 0.97%
    at tt, ss and ff. Seed 1 at ss splits into 0.37 ps from the qbufs, 1.74 ps from the delay cells,
    0.49 ps from the muxes and 0.41 ps from the tap buffers, so the delay cells now set it. The tap
-   buffer's first inverter stays at minimum length, because it is inside the ring, and the latch and
-   the qbufs' longer input devices already slow it from 15.5 to 19.1 ps at ss, so the line runs 3.7%
-   slower at the same band and VCTRL.
+   buffer is inside the ring, and the latch and the qbufs' longer input devices already slow it from
+   15.5 to 19.1 ps at ss, so the line runs 3.7% slower at the same band and VCTRL. With its first
+   inverter at twice the minimum length the line ran a further 6.6% slower at ss and the duty error
+   without mismatch rose to 0.29% there, so that inverter stays at minimum length.
 
 Abort in the divider clock buffer at ff
    The div8 bench stops at ff with "timestep too small" at node ``xqd.xn``, 7.5 ps after the top
