@@ -2,7 +2,7 @@
 
 * first inverters, on the slow edges of the delay cell
 * A and its replica F both take the edge from here, so the mismatch of this sensing is common to them
-Nip1 XN INP VSS VSS nmos_slvt L=20n nfin=56 $ senses the slow rising edge, sized for offset and to drive the latch
+Nip1 XN INP VSS VSS nmos_slvt L=20n nfin=56 $ senses the slow rising edge, sized for offset and the latch, L=40n cost 6.6% of the line's speed at ss
 Npp1 XN INP VDD VDD pmos_slvt L=20n nfin=20 $ weak, the falling input edge comes early
 Nin1 XP INN VSS VSS nmos_slvt L=20n nfin=56 $ same as the inp side
 Npn1 XP INN VDD VDD pmos_slvt L=20n nfin=20 $ same as the inp side
