@@ -8,9 +8,9 @@ Nin1 XP INN VSS VSS nmos_slvt L=20n nfin=56 $ same as the inp side
 Npn1 XP INN VDD VDD pmos_slvt L=20n nfin=20 $ same as the inp side
 
 * latch
-* The first inverters switch at their own thresholds on the cell's unequal edges, so XN and XP alone are not
-* complementary and the skew between them (2.1% of the period at tt, 2.8% at ff) reached the output duty cycle.
-* Cross-coupled inverters hold XN and XP complementary.
+* The first inverters switch at their own thresholds on the cell's unequal edges, so alone they left each output
+* low for longer than high (by 2.1% of the period at tt, 2.8% at ff) and the qbufs passed part of that to the duty
+* cycle. Cross-coupled inverters hold XN and XP complementary.
 Nkn1 XN XP VSS VSS nmos_slvt L=20n nfin=8 $ weak against the first inverters
 Nkp1 XN XP VDD VDD pmos_slvt L=20n nfin=8 $ weak against the first inverters
 Nkn2 XP XN VSS VSS nmos_slvt L=20n nfin=8 $ same as xn
