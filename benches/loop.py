@@ -565,12 +565,9 @@ def residue_seeds(env, band, vctrl):
                        band=band, vctrl=vctrl)
 
 
-def loop_figures(env, params, codes, pool):
+def loop_figures(env, params, codes, lock, pool):
     band, trim = codes
-    window = (params.vlo_v, params.vhi_v)
-    env["window"] = window
-    guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
-    vctrl, kvco, quad = lock_point(env, band, guess, env["max_step"], window, pool)
+    vctrl, kvco, quad = lock
     # each step moves the reference edge away from the side on which the PFD already sits, so the
     # error it leaves stays inside the OUTWIN window
     balance_a = characterise.balance_point(params, True, TRIM_MID)
@@ -579,8 +576,9 @@ def loop_figures(env, params, codes, pool):
     run_a, run_b = transistor_runs(env, band, vctrl, (TRIM_MID, trim), steps, pool)
     gain = N_DIV * kvco / F_TARGET ** 2
     a, b = run_figures(env, run_a, gain), run_figures(env, run_b, gain)
-    power = measure.supply_power(run_b["data"]["time"], run_b["data"]["i(vdd)"], env["vdd"],
-                                 (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
+    record = run_b["data"]["time"]
+    power_window = measure.recorded_window(record, (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
+    power = measure.supply_power(record, run_b["data"]["i(vdd)"], env["vdd"], *power_window)
     arbiter = a["sampler"]
 
     # the model's beta over the errors each step response runs through, at each run's own codes
@@ -677,9 +675,13 @@ def main():
         if not nominal["passed"]:
             fail("the logic did not reach Track around the model: " + "; ".join(nominal["reasons"]))
         band = nominal["band"]
+        env["window"] = (params.vlo_v, params.vhi_v)
         guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
-        seeds = pool.submit(residue_seeds, env, band, guess)
-        lines, trimmed = loop_figures(env, params, (band, nominal["trim"]), pool)
+        lock = lock_point(env, band, guess, env["max_step"], env["window"], pool)
+
+        # the seeds run at the measured lock point, beside runs A and B
+        seeds = pool.submit(residue_seeds, env, band, lock[0])
+        lines, trimmed = loop_figures(env, params, (band, nominal["trim"]), lock, pool)
         _, residues = seeds.result()
     worst = residues["residue_worst_ps"] * 1e-12
     print("\n".join(lines))

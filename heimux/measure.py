@@ -207,6 +207,26 @@ def supply_power(t, i_supply, vdd, t_start, t_stop):
     return -vdd * charge / (t_stop - t_start)
 
 
+def recorded_window(t, t_start, t_stop, least=0.95):
+    """The window t_start to t_stop cut to the times a record holds.
+
+    ngspice writes the last time point rounded, so a record can end a fraction of a picosecond before
+    the stop time it was given. A window that loses more than 1 - least of its length is an error.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise ValueError("the record has no usable time axis")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the record's time does not rise steadily")
+    if not t_start < t_stop:
+        raise ValueError(f"empty window from {t_start:.6e} to {t_stop:.6e} s")
+    start, stop = max(t_start, t[0]), min(t_stop, t[-1])
+    if stop - start < least * (t_stop - t_start):
+        raise ValueError(f"the record ({t[0]:.6e} to {t[-1]:.6e} s) holds under {100 * least:.0f}% of the "
+                         f"window {t_start:.6e} to {t_stop:.6e} s")
+    return start, stop
+
+
 def loop_beta(kvco, icp, cap, period, ratio=8):
     return ratio * kvco * period**2 * icp / cap
 

@@ -467,3 +467,46 @@ def test_nearest_leads_fail_without_a_partner():
         measure.nearest_leads(np.array([2e-9]), fb)
     with pytest.raises(ValueError, match="at least"):
         measure.nearest_leads(np.array([]), fb)
+
+
+def test_recorded_window_clips_a_record_that_ends_short():
+    # stop time 40.0000004 ns, written as 40 ns
+    t = np.linspace(0, 40e-9, 4001)
+    current = np.full_like(t, -1e-3)
+
+    start, stop = measure.recorded_window(t, 25e-9, 40.0000004e-9)
+
+    assert (start, stop) == (25e-9, 40e-9)
+    assert measure.supply_power(t, current, 0.7, start, stop) == pytest.approx(0.7e-3)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.supply_power(t, current, 0.7, 25e-9, 40.0000004e-9)
+
+
+def test_recorded_window_keeps_a_window_inside_the_record():
+    t = np.linspace(1e-9, 40e-9, 3901)
+
+    assert measure.recorded_window(t, 2e-9, 30e-9) == (2e-9, 30e-9)
+    assert measure.recorded_window(t, 0.9e-9, 30e-9) == (1e-9, 30e-9)
+
+
+@pytest.mark.parametrize(
+    "start, stop, message",
+    [
+        (25e-9, 42e-9, "under 95%"),
+        (0.0, 2e-9, "under 95%"),
+        (50e-9, 60e-9, "under 95%"),
+        (30e-9, 30e-9, "empty window"),
+        (30e-9, 20e-9, "empty window"),
+    ],
+)
+def test_recorded_window_fails_when_most_of_it_is_missing(start, stop, message):
+    t = np.linspace(1e-9, 40e-9, 3901)
+
+    with pytest.raises(ValueError, match=message):
+        measure.recorded_window(t, start, stop)
+
+
+@pytest.mark.parametrize("time", [[], [1e-9], [0.0, 2e-9, 1e-9, 3e-9], [0.0, np.nan, 2e-9]])
+def test_recorded_window_fails_on_a_garbled_time_axis(time):
+    with pytest.raises(ValueError, match="time"):
+        measure.recorded_window(time, 0.0, 1e-9)
