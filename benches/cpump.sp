@@ -25,7 +25,9 @@ cck CKREF 0 {5f*cfac}
 * 1 ps step, starting from run A's bias state, in windows of 1.25 ns with the reference edge 1 ns in:
 * 0-3 idle, 4-18 the comparisons at 1x, 19-22 idle at 2x, 23-37 the comparisons at 2x. Even windows
 * compare at the rising edge of CKREF and odd ones at its falling edge, so each takes the idle
-* charge of its own parity as its baseline.
+* charge of its own parity as its baseline. Run C replays it from 222.5 ns at a 20 ps step: the filter
+* held at VLO, then released with PRESET asserted for 40 ns, and the same from VHI after 10 ns for VMID to
+* recover.
 * vsteps only places time points, 2 ps apart, around the four pfd edges of run A, where the 20 ps
 * step stops the simulator. vcwin stays out of this bench because its latch needs fine steps at
 * every CKREF edge; the vcwin bench measures its load on VCTRL.
@@ -83,9 +85,14 @@ vhold vheld 0 pwl(
 + 0.000n {vmid_h} 67.500n {vmid_h} 67.530n {vlow} 72.500n {vlow} 72.530n {vhigh} 82.500n {vhigh} 82.530n {vlow}
 + 87.500n {vlow} 87.530n {vmid_h} 97.500n {vmid_h} 97.530n {vlow} 102.500n {vlow} 102.530n {vhigh} 112.500n {vhigh}
 + 112.530n {vlow} 117.500n {vlow} 117.530n {vmid_h} 127.500n {vmid_h} 127.530n {vlow} 132.500n {vlow} 132.530n {vhigh}
-+ 142.500n {vhigh} 142.530n {vlow} 147.500n {vlow} 147.530n {vmid_h} 221.500n {vmid_h}) td={shift}
++ 142.500n {vhigh} 142.530n {vlow} 147.500n {vlow} 147.530n {vmid_h} 221.500n {vmid_h}
++ 221.530n {vlow} 247.500n {vlow} 247.530n {vhigh} 317.500n {vhigh}) td={shift}
 vholdon holdon 0 pwl(
-+ 0.000n 1 155.000n 1 155.030n 0 167.500n 0 167.530n 1 221.500n 1) td={shift}
++ 0.000n 1 155.000n 1 155.030n 0 167.500n 0 167.530n 1 227.500n 1 227.530n 0 267.500n 0 267.530n 1
++ 277.500n 1 277.530n 0 317.500n 0) td={shift}
+vpresets presets 0 pwl(
++ 0.000n {vdd} 227.500n {vdd} 227.530n 0 267.500n 0 267.530n {vdd} 277.500n {vdd} 277.530n 0
++ 317.500n 0) td={shift}
 itest 0 itestp pwl(
 + 0.000n 0 157.500n 0 157.530n {itest} 162.500n {itest} 162.530n {-itest} 167.500n {-itest} 167.530n 0
 + 221.500n 0)
@@ -156,7 +163,7 @@ xifb 0 VDD fba FBI INVx1_ASAP7_75t_R
 
 * logic levels through kit inverters fed with their complements
 xihigh 0 VDD 0 HIGH INVx1_ASAP7_75t_R
-xipre 0 VDD VDD PRESET INVx1_ASAP7_75t_R
+xipre 0 VDD presets PRESET INVx1_ASAP7_75t_R
 xiwide 0 VDD wides WIDE INVx1_ASAP7_75t_R
 xitrimlo 0 VDD trimlos TRIMLO INVx1_ASAP7_75t_R
 xitrimhi 0 VDD trimhis TRIM5 INVx1_ASAP7_75t_R
@@ -169,7 +176,7 @@ vsense VCTRL VFILT 0
 xfilt VFILT 0 lfilt
 
 * hold
-* The switch holds the filter on the table's VCTRL and opens for the capacitance steps.
+* The switch holds the filter on the table's VCTRL and opens for the capacitance steps and the preset.
 shold VFILT vheld holdon 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0 ron=1 roff=1e12)
 * The test current acts in run A only, which ends before it starts again in run B's time.
@@ -594,6 +601,51 @@ else
     echo "pump_power_2x_uw = $&pump_power_2x_uw"
     echo "bias_power_uw = $&bias_power_uw"
   end
+end
+
+* run C, the approach to VMID with PRESET asserted, from VLO and from VHI
+* The time constant runs from PRESET's rise to 1/e of the starting distance from VMID, taken from VMID at
+* that instant. The filter's charge pulls the ladder's VMID towards VCTRL at once, so the approach is slow
+* and not exponential, and 1/e is where the model's preset puts it after one time constant.
+alterparam shift = -222.5n
+reset
+tran 20p 95n 0 20p
+let failed = 0
+let tend = time[length(time) - 1]
+if tend lt 94.9e-9
+  let failed = 1
+end
+let half = 0.5 * v(vdd)[0]
+let tau = vector(2)
+let k = 0
+while k lt 2
+  let lo = 4e-9 + 50e-9 * k
+  let t0 = -1
+  let vm = -1
+  let vc = -1
+  let t1 = -1
+  meas tran t0 when v(preset)=half rise=1 td=lo > /dev/null
+  meas tran vm find v(vmid) at=t0 > /dev/null
+  meas tran vc find v(vctrl) at=t0 > /dev/null
+  if t0 lt lo or vm lt 0 or vc lt 0 or abs(vc - vm) lt 0.05
+    let failed = 1
+  else
+    let level = vm + (vc - vm) * exp(-1)
+    meas tran t1 when v(vctrl)=level cross=1 td=t0 > /dev/null
+    if t1 le t0 or t1 gt t0 + 40e-9
+      let failed = 1
+    end
+    let tau[k] = t1 - t0
+  end
+  let k = k + 1
+end
+if failed ne 0
+  echo "error: cpump: the preset run stopped early, or VCTRL did not reach 1/e of its distance from VMID"
+else
+  let preset_tau_up_ns = 1e9 * tau[0]
+  let preset_tau_down_ns = 1e9 * tau[1]
+  echo "preset_tau_up_ns = $&preset_tau_up_ns"
+  echo "preset_tau_down_ns = $&preset_tau_down_ns"
 end
 .endc
 

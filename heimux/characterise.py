@@ -103,6 +103,14 @@ def filter_cap(netlist_text, cfac):
     return total
 
 
+def slowest(times, name):
+    """The longest of a block's times, once every one of them is a positive number."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)) or np.any(times <= 0):
+        raise decks.DeckError(f"{name}: {', '.join(str(t) for t in times) or 'none'} is not a set of positive times")
+    return float(times.max())
+
+
 def fit(figures, env):
     """MacroParameters of the corner from the block decks' figures."""
     line, cpump, div8 = figures["line"], figures["cpump"], figures["div8"]
@@ -120,10 +128,11 @@ def fit(figures, env):
     _, wide = pump_table(cpump, wide=True)
     trim_narrow, trim_wide = decks.require(cpump, ["q_trim_1x_fc", "q_trim_2x_fc"], "cpump")
     added = decks.require(cpump, ["vctrl_cap_ff"], "cpump")[0] * 1e-15
+    preset = decks.require(cpump, ["preset_tau_up_ns", "preset_tau_down_ns"], "cpump")
     vlo, vmid, vhi, settle = decks.require(bias, ["vlo_v", "vmid_v", "vhi_v", "settle_ns"], "bias")
     early, late = decks.require(div8, ["window_early_ps", "window_late_ps"], "div8")
-    out_early, out_late, arbiter = decks.require(
-        sampler, ["outwin_early_ps", "outwin_late_ps", "early_offset_ps"], "phsampler")
+    out_early, out_late, arbiter, noise = decks.require(
+        sampler, ["outwin_early_ps", "outwin_late_ps", "early_offset_ps", "arbiter_noise_ps"], "phsampler")
     injection = decks.require(mux, ["injection_offset_ps"], "injmux")[0]
 
     return model.MacroParameters(
@@ -137,6 +146,7 @@ def fit(figures, env):
         trim_charge_wide_c=trim_wide * 1e-15,
         residue_s=injection * 1e-12,
         arbiter_offset_s=arbiter * 1e-12,
+        arbiter_noise_s=noise * 1e-12,
         select_early_s=early * 1e-12,
         select_late_s=late * 1e-12,
         outwin_early_s=out_early * 1e-12,
@@ -146,6 +156,7 @@ def fit(figures, env):
         vhi_v=vhi,
         vdd_v=env["vdd"],
         bias_settle_s=settle * 1e-9,
+        preset_tau_s=slowest(preset, "preset time constant") * 1e-9,
     )
 
 

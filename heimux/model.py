@@ -144,6 +144,8 @@ class MacroParameters:
                      "select_late_s", "outwin_early_s", "outwin_late_s"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"parameter {name} must be positive")
+        if self.arbiter_noise_s < 0:
+            raise ValueError("parameter arbiter_noise_s must not be negative")
         if min(self.band_hz) <= 0:
             raise ValueError("every band frequency must be positive")
         if not 0 < self.vlo_v < self.vmid_v < self.vhi_v < self.vdd_v:

@@ -38,6 +38,8 @@ def pump_figures(offset_ps=4.0, icp_ua=80.0, idle_fc=0.3):
             figures[f"q_dn_{mode}_{window}ps_fc"] = drawn(-window)
         figures[f"q_trim_{mode}_fc"] = current * 0.5e-12 * 1e15
     figures["vctrl_cap_ff"] = 50.0
+    figures["preset_tau_up_ns"] = 1.1
+    figures["preset_tau_down_ns"] = 1.7
     return figures
 
 
@@ -46,7 +48,8 @@ def all_figures():
         "line": line_figures(),
         "cpump": pump_figures(),
         "div8": {"window_early_ps": 110.0, "window_late_ps": 120.0},
-        "phsampler": {"outwin_early_ps": 24.0, "outwin_late_ps": 26.0, "early_offset_ps": 0.3},
+        "phsampler": {"outwin_early_ps": 24.0, "outwin_late_ps": 26.0, "early_offset_ps": 0.3,
+                      "arbiter_noise_ps": 0.12},
         "injmux": {"injection_offset_ps": -0.2},
         "bias": {"vlo_v": 0.25, "vmid_v": 0.35, "vhi_v": 0.45, "settle_ns": 30.0},
     }
@@ -85,6 +88,8 @@ def test_fit_reads_every_block():
     assert params.residue_s == pytest.approx(-0.2e-12)
     assert params.arbiter_offset_s == pytest.approx(0.3e-12)
     assert params.bias_settle_s == pytest.approx(30e-9)
+    assert params.preset_tau_s == pytest.approx(1.7e-9)
+    assert params.arbiter_noise_s == pytest.approx(0.12e-12)
     # charge into VCTRL falls as the reference leads
     assert np.all(np.diff(params.pump_charge_narrow_c) < 0)
     assert params.pump_gain(False) == pytest.approx(80e-6)
@@ -97,6 +102,48 @@ def test_fit_fails_on_a_missing_figure():
     del figures["cpump"]["q_idle_2x_fc"]
     with pytest.raises(decks.DeckError, match="q_idle_2x_fc"):
         characterise.fit(figures, env())
+
+
+@pytest.mark.parametrize("up, down", [(2.2, 0.9), (0.9, 2.2)])
+def test_fit_takes_the_slower_preset_approach_in_either_order(up, down):
+    figures = all_figures()
+    figures["cpump"].update(preset_tau_up_ns=up, preset_tau_down_ns=down)
+    assert characterise.fit(figures, env()).preset_tau_s == pytest.approx(2.2e-9)
+
+
+@pytest.mark.parametrize("block, name", [("cpump", "preset_tau_up_ns"), ("cpump", "preset_tau_down_ns"),
+                                         ("phsampler", "arbiter_noise_ps")])
+def test_fit_fails_without_a_preset_or_noise_figure(block, name):
+    figures = all_figures()
+    del figures[block][name]
+    with pytest.raises(decks.DeckError, match=name):
+        characterise.fit(figures, env())
+
+
+@pytest.mark.parametrize("up, down", [(-1.5, 1.7), (1.1, float("nan")), (0.0, 1.7)])
+def test_fit_rejects_a_garbled_preset_time(up, down):
+    figures = all_figures()
+    figures["cpump"].update(preset_tau_up_ns=up, preset_tau_down_ns=down)
+    with pytest.raises(decks.DeckError, match="preset time constant"):
+        characterise.fit(figures, env())
+
+
+def test_fit_rejects_a_negative_arbiter_noise():
+    figures = all_figures()
+    figures["phsampler"]["arbiter_noise_ps"] = -0.1
+    with pytest.raises(ValueError, match="arbiter_noise_s must not be negative"):
+        characterise.fit(figures, env())
+
+
+def test_fit_reads_each_figure_from_the_deck_text():
+    cpump = decks.figures("preset_tau_up_ns = 1.234\npreset_tau_down_ns = 2.5e+00\n")
+    sampler = decks.figures("arbiter_noise_ps = 4.560000e-02\n")
+    figures = all_figures()
+    figures["cpump"].update(cpump)
+    figures["phsampler"].update(sampler)
+    params = characterise.fit(figures, env())
+    assert params.preset_tau_s == pytest.approx(2.5e-9)
+    assert params.arbiter_noise_s == pytest.approx(0.0456e-12)
 
 
 def test_balance_point_with_trim_in_both_directions():
