@@ -687,6 +687,7 @@ def main():
     print("\n".join(lines))
     for name in ("residue_worst_ps", "residue_sigma_ps", "residue_mean_ps", "seeds", "worst_seed"):
         print(f"{name} = {residues[name]:.4g}")
+    print(f"residue_runtime_s = {residues['runtime_s']:.0f}")
     print(f"phase_error_trimmed_ps = {(abs(trimmed) + worst) * 1e12:.3f}")
     return 0
 

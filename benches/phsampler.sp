@@ -98,6 +98,9 @@ cw_outwin OUTWIN 0 {1f*wl}
 xle 0 VDD EARLY EARLYL INVx1_ASAP7_75t_R
 xlo 0 VDD OUTWIN OUTWINL INVx1_ASAP7_75t_R
 
+* circuit temperature in kelvin, for the noise estimate
+btemp TKELVIN 0 v=temper+273.15
+
 * start from these levels, REF low and FB high, without an operating point, which ngspice does not find
 * for this deck at -40 C; every node has settled long before the first edge that is measured
 .ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd} v(d4p)=0 v(d4n)={vdd}
@@ -155,6 +158,17 @@ let charge_s = 0
 let charge_p = 0
 let power = 0
 let pfd_power = 0
+let t_low = -1
+let t_high = -1
+let t_open = -1
+let aperture = 0
+let slew = 0
+let kelvin = 0
+let gm_in = vector(2)
+let gm_n = vector(2)
+let gm_p = vector(2)
+let density = 0
+let arbiter_noise = -1
 
 * phase error of the run without a shift, from the crossings of the replica outputs
 alterparam sh1 = 0
@@ -294,6 +308,58 @@ while cycle lt 3
   let cycle = cycle + 1
 end
 
+* arbiter noise, in a run at the flip of EARLY
+* ngspice has no device noise in a transient and finds no operating point for this deck, so .noise cannot
+* run here. The thermal noise of the request, regeneration and cross pairs (4kT gm each, gamma taken as 1)
+* is referred to REFI through the request pair's gm, averaged over the race from REFI crossing 20% of the
+* supply until the mean of xr and xf falls to 0.6 VDD, integrated over that time (a bandwidth of one over
+* twice it), and turned into time by the 20% to 80% slope of REFI.
+let shift1 = (edge_errors[0] - p0) * 1e-12
+alterparam sh1 = $&shift1
+alterparam sh2 = 0
+alterparam sh3 = 0
+reset
+save all @n.xdut.nsn3[gm] @n.xdut.nsn4[gm] @n.xdut.nsn1[gm] @n.xdut.nsn2[gm] @n.xdut.nsp3[gm] @n.xdut.nsp4[gm]
+tran 0.5p $&stop 0 $&tmax uic
+let t_low = -1
+let t_high = -1
+let t_open = -1
+let level = 0.2 * vhi
+meas tran t_low when v(refi)=$&level rise=1 td=0.1n > /dev/null
+let level = 0.8 * vhi
+meas tran t_high when v(refi)=$&level rise=1 td=0.1n > /dev/null
+let race_mean = (v(xdut.xr) + v(xdut.xf)) / 2
+let level = 0.6 * vhi
+meas tran t_open when race_mean=$&level fall=1 td=$&t_low > /dev/null
+if t_low lt 0.1n or t_high le t_low or t_open le t_low
+  echo "ERROR: phsampler: the race at the flip of EARLY was not measured"
+  let failed = 1
+else
+  let aperture = t_open - t_low
+  let slew = 0.6 * vhi / (t_high - t_low)
+  let kelvin = -1
+  let g1 = -1
+  let g2 = -1
+  let g3 = -1
+  let g4 = -1
+  let g5 = -1
+  let g6 = -1
+  meas tran kelvin find v(tkelvin) at=$&t_low > /dev/null
+  meas tran g1 avg @n.xdut.nsn3[gm] from=$&t_low to=$&t_open > /dev/null
+  meas tran g2 avg @n.xdut.nsn4[gm] from=$&t_low to=$&t_open > /dev/null
+  meas tran g3 avg @n.xdut.nsn1[gm] from=$&t_low to=$&t_open > /dev/null
+  meas tran g4 avg @n.xdut.nsn2[gm] from=$&t_low to=$&t_open > /dev/null
+  meas tran g5 avg @n.xdut.nsp3[gm] from=$&t_low to=$&t_open > /dev/null
+  meas tran g6 avg @n.xdut.nsp4[gm] from=$&t_low to=$&t_open > /dev/null
+  if kelvin lt 200 or g1 le 0 or g2 le 0 or g3 lt 0 or g4 lt 0 or g5 lt 0 or g6 lt 0
+    echo "ERROR: phsampler: temperature or transconductance at the race not measured"
+    let failed = 1
+  else
+    let density = 4 * 1.380649e-23 * kelvin * ((g1 + g3 + g5) / (g1 * g1) + (g2 + g4 + g6) / (g2 * g2))
+    let arbiter_noise = sqrt(density / (2 * aperture)) / slew
+  end
+end
+
 if failed eq 0
   let early_offset = edge_errors[0]
   let window = min(outwin_early, outwin_late)
@@ -304,6 +370,10 @@ if failed eq 0
   echo "outwin_valid = $&outwin_valid"
   echo "power_uw = $&power"
   echo "pfd_power_uw = $&pfd_power"
+  let arbiter_noise_ps = 1e12 * arbiter_noise
+  let arbiter_aperture_ps = 1e12 * aperture
+  echo "arbiter_noise_ps = $&arbiter_noise_ps"
+  echo "arbiter_aperture_ps = $&arbiter_aperture_ps"
 else
   echo "ERROR: phsampler: measurement failed, no figures printed"
   quit 1
