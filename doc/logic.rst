@@ -393,7 +393,8 @@ not JSON, lacks a key, has an unknown key or holds a value out of range is refus
    * - arbiter_noise_s
      - s
      - 0.3e-12
-     - rms phase noise of the arbiter's decision
+     - rms phase noise of the arbiter's decision, estimated by the sampler bench from the thermal
+       noise of the arbiter's pairs over its race
    * - select_early_s, select_late_s
      - s
      - 90e-12
@@ -409,7 +410,8 @@ not JSON, lacks a key, has an unknown key or holds a value out of range is refus
    * - preset_tau_s
      - s
      - 2.5e-9
-     - time constant of PRESET
+     - time constant of PRESET, the slower of the cpump bench's approaches to VMID from VLO and
+       from VHI (time to 1/e of the starting distance)
    * - bias_settle_s
      - s
      - 80e-9

@@ -189,3 +189,13 @@ def test_filter_cap_fails_on_a_line_it_cannot_read_or_no_capacitor():
         characterise.filter_cap(".subckt lfilt VCTRL VSS\nc1 VCTRL VSS 1p\n.ends\n", 1.0)
     with pytest.raises(decks.DeckError, match="no capacitor"):
         characterise.filter_cap(".subckt lfilt VCTRL VSS\nr1 VCTRL VSS 1k\n.ends\n", 1.0)
+
+
+@pytest.mark.parametrize("deck, names", [
+    ("benches/cpump.sp", ["preset_tau_up_ns", "preset_tau_down_ns"]),
+    ("benches/phsampler.sp", ["arbiter_noise_ps"]),
+])
+def test_decks_print_the_preset_and_noise_figures_that_fit_reads(deck, names):
+    text = (pathlib.Path(__file__).resolve().parent.parent / deck).read_text()
+    for name in names:
+        assert text.count(f'echo "{name} = $&{name}"') == 1
