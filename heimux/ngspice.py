@@ -14,11 +14,11 @@ class SimulationError(RuntimeError):
 
 
 # a singular matrix met at the operating point, before or inside gmin or source stepping, is retried by
-# that stepping, and harms nothing once a stepping completes, even after an earlier one failed
-RECOVERED = re.compile(r"(?:singular matrix.*\n(?:\s*\n)*(?:Warning: )?)+"
-                       r"(?:Note: Starting (?:dynamic gmin|true gmin|source|gmin) stepping\n(?:\s*\n)*"
-                       r"(?:Warning: (?:singular matrix.*|(?:dynamic gmin|true gmin|gmin|source) stepping failed)"
-                       r"\n(?:\s*\n)*)*)*"
+# that stepping or the next, and harms nothing once a stepping completes, even after an earlier one failed
+RECOVERED = re.compile(r"(?:(?:Warning: )?singular matrix.*\n"
+                       r"|Note: Starting (?:dynamic gmin|true gmin|source|gmin) stepping\n"
+                       r"|Warning: (?:dynamic gmin|true gmin|gmin|source) stepping failed\n"
+                       r"|[ \t]*\n)+"
                        r"Note: (?:Dynamic gmin|True gmin|Source|gmin) stepping completed", re.IGNORECASE)
 
 

@@ -55,6 +55,20 @@ def test_singular_matrix_ahead_of_source_stepping_completed_after_failed_gmin_st
                       "Note: Starting source stepping\nNote: Source stepping completed\n" + CLEAN, "run.log")
 
 
+def test_singular_matrix_inside_failed_gmin_stepping_then_completed_source_stepping_passes():
+    ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes n.x1.nsp1#t "
+                      "and n.x1.nsn1#t\n\nWarning: Dynamic gmin stepping failed\n"
+                      "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                      "Note: Starting source stepping\nNote: Source stepping completed\n" + CLEAN, "run.log")
+
+
+def test_singular_matrix_inside_failed_gmin_stepping_then_failed_source_stepping_fails():
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n\n"
+                          "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                          "Warning: source stepping failed\n" + CLEAN, "run.log")
+
+
 def test_singular_matrix_ahead_of_failed_source_stepping_fails():
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         ngspice.check_log("Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"
