@@ -12,8 +12,12 @@ Nplb LY CKREF VDD VDD pmos_rvt L=20n nfin=2 $ beats input pair in reset
 * low output latch
 Nsl VCLO LX VDD VDD pmos_rvt L=20n nfin=2 $ must overpower latch nmos
 Nrl VCLOB LY VDD VDD pmos_rvt L=20n nfin=2 $ must overpower latch nmos
+* The pmos half of the hold gives the high output a DC path while CKREF is low. With nmos alone it
+* floated on leakage, and below -20 C no operating point was found.
 Nkl VCLO VCLOB VSS VSS nmos_rvt L=20n nfin=1 $ weak hold
 Nklb VCLOB VCLO VSS VSS nmos_rvt L=20n nfin=1 $ weak hold
+Nql VCLO VCLOB VDD VDD pmos_rvt L=20n nfin=1 $ weak hold
+Nqlb VCLOB VCLO VDD VDD pmos_rvt L=20n nfin=1 $ weak hold
 
 * high comparator, VCTRL against VHI
 Nihp HA VCTRL VSS VSS nmos_rvt L=20n nfin=2 $ rvt, less reset current
@@ -28,6 +32,8 @@ Nsh VCHI HX VDD VDD pmos_rvt L=20n nfin=2 $ must overpower latch nmos
 Nrh VCHIB HY VDD VDD pmos_rvt L=20n nfin=2 $ must overpower latch nmos
 Nkh VCHI VCHIB VSS VSS nmos_rvt L=20n nfin=1 $ weak hold
 Nkhb VCHIB VCHI VSS VSS nmos_rvt L=20n nfin=1 $ weak hold
+Nqh VCHI VCHIB VDD VDD pmos_rvt L=20n nfin=1 $ weak hold
+Nqhb VCHIB VCHI VDD VDD pmos_rvt L=20n nfin=1 $ weak hold
 
 cw_la LA VSS {0.15f*wl}
 cw_lb LB VSS {0.15f*wl}
