@@ -60,7 +60,8 @@ behavioural:
 wireload: $(STAMP)
 	$(PYTHON) -m heimux.studies wireload --run build/wireload --doc doc/wireload.rst
 
-# each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst
+# each block's shortest bench at the crossings of the specification's ranges, and the model bench at the
+# two crossings of passives against transistors, into doc/crossings.rst
 crossings: $(STAMP)
 	$(PYTHON) -m heimux.studies crossings --run build/crossings --doc doc/crossings.rst
 

@@ -31,6 +31,10 @@ CROSSINGS = [
     ("ff_slow_passives", "ff with rfac and cfac at 1.2", "ff", ["rfac=1.2", "cfac=1.2"]),
 ]
 
+# the crossings of passives against transistors, where the switched-capacitor bias moves the pump
+# current with cfac by design; the loop model runs there as well
+MODEL_CROSSINGS = ["ss_fast_passives", "ff_slow_passives"]
+
 # every bench with corners, and the loop
 WIRELOAD_BENCHES = ["line", "dcell", "injmux", "refbuf", "qbuf", "div8", "pfd", "phsampler", "cpump", "bias",
                     "vcwin", "quad", "duty", "model", "loop"]
@@ -90,16 +94,28 @@ def run_wireload(folder):
     record_run(folder, command)
 
 
-def run_crossings(folder):
-    def one(crossing):
-        name, _, corner, settings = crossing
-        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BLOCK_BENCHES, "--corner", corner, "-j", "2"]
-        for setting in settings:
-            command += ["--at", setting]
-        return record_run(pathlib.Path(folder) / name, command)
+def model_folder(name):
+    return f"{name}_model"
 
+
+def crossing_command(name, benches, jobs):
+    corner, settings = next((corner, settings) for key, _, corner, settings in CROSSINGS if key == name)
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", corner, "-j", str(jobs)]
+    for setting in settings:
+        command += ["--at", setting]
+    return command
+
+
+def run_crossings(folder):
+    folder = pathlib.Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
-        list(pool.map(one, CROSSINGS))
+        list(pool.map(lambda name: record_run(folder / name, crossing_command(name, BLOCK_BENCHES, 2)),
+                      [name for name, *_ in CROSSINGS]))
+
+    # the model bench starts up to three ngspice runs of its own, so it waits for the block benches
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(MODEL_CROSSINGS)) as pool:
+        list(pool.map(lambda name: record_run(folder / model_folder(name), crossing_command(name, ["model"], 1)),
+                      MODEL_CROSSINGS))
 
 
 def read_values(folder):
@@ -215,6 +231,19 @@ def section(title, items, empty):
     return ["", title, "-" * len(title), ""] + (items or [empty])
 
 
+def combined(records):
+    """One record for runs that must share a commit: the earliest start, the latest end, the worst status."""
+    commits = {record["commit"] for record in records}
+    if len(commits) != 1:
+        raise StudyError("the runs come from different commits: " + ", ".join(sorted(commits)))
+    statuses = [int(record["status"]) for record in records]
+    return {"commit": commits.pop(),
+            "tree": "clean" if all(record["tree"] == "clean" for record in records) else "modified",
+            "started": min(record["started"] for record in records),
+            "ended": max(record["ended"] for record in records),
+            "status": str(max(statuses, key=lambda status: (status != 0, abs(status))))}
+
+
 def run_text(record, target):
     state = "a clean tree" if record["tree"] == "clean" else "a tree with uncommitted changes"
     return (f"the run of ``make {target}`` at commit {record['commit'][:12]} ({state}), "
@@ -304,23 +333,30 @@ def wireload(folder, note=None):
 
 def crossings(folder, note=None):
     folder = pathlib.Path(folder)
-    records = {}
-    values = {}
+    records, values = {}, {}
     for name, *_ in CROSSINGS:
         records[name] = read_run(folder / name)
         values[name] = read_values(folder / name)
-    benches = set(BLOCK_BENCHES)
+    model_records, model_values = {}, {}
+    for name in MODEL_CROSSINGS:
+        model_records[name] = read_run(folder / model_folder(name))
+        model_values[name] = read_values(folder / model_folder(name))
+    record = combined(list(records.values()) + list(model_records.values()))
+
+    benches = set(BLOCK_BENCHES) | {"model"}
     body, missed, absent = [], [], []
     bases = {corner for _, _, corner, _ in CROSSINGS}
-    for row in rows():
-        if bench_of(row) not in benches or not bases & set(row.get("corners", bases)):
+    # the loop's rows after the blocks'
+    for row in sorted(rows(), key=lambda row: bench_of(row) == "model"):
+        bench = bench_of(row)
+        if bench not in benches or not bases & set(row.get("corners", bases)):
             continue
         cells = []
         for name, _, corner, _ in CROSSINGS:
-            found = values[name].get(row["name"], [])
-            if corner not in row.get("corners", [corner]):
+            if corner not in row.get("corners", [corner]) or (bench == "model" and name not in MODEL_CROSSINGS):
                 cells.append("")
                 continue
+            found = (model_values if bench == "model" else values)[name].get(row["name"], [])
             if not found:
                 cells.append("none")
                 absent.append(f"{row['name']} ({name})")
@@ -331,35 +367,42 @@ def crossings(folder, note=None):
                 missed.append((row, name, value))
             else:
                 cells.append(number(value))
-        body.append([row["name"], limit_text(row)] + cells)
+        mark = " (stretch)" if row.get("stretch") else ""
+        body.append([row["name"] + mark, limit_text(row)] + cells)
 
-    first = records[CROSSINGS[0][0]]
+    texts = {name: text for name, text, *_ in CROSSINGS}
     lines = ["Crossings", "=========", "",
              "This file is generated by ``heimux/studies.py`` (``make crossings``) and is not edited by hand.", "",
              "Each block's shortest bench was run once at the crossings of process, supply, temperature and",
              "passives that the specification's ranges allow, beyond the tt, ss and ff corners that CI runs.",
-             f"The figures come from {run_text(first, 'crossings')}, one signoff sim for each crossing:", ""]
+             "The switched-capacitor bias sets the pump current in proportion to cfac, so at the two crossings",
+             "of passives against transistors the pump current leaves its row by design and the loop gain",
+             "follows the ratio of pump current to filter capacitance. The model bench was run at those two",
+             "crossings as well, after the block benches, to show what this does to the rows of the loop.",
+             f"The figures come from {run_text(record, 'crossings')}, one signoff sim for each crossing and",
+             "one for each model run:", ""]
     lines += [f"- {name}, {text}: ``{records[name]['command']}``" for name, text, *_ in CROSSINGS]
-    lines += ["", "Every figure is from the schematic.", ""]
+    lines += [f"- {name}, the model bench: ``{model_records[name]['command']}``" for name in MODEL_CROSSINGS]
+    lines += ["", "Every figure of a block bench is from the schematic. Every figure of the model bench is from",
+              "the loop model fitted at that crossing from the block benches that its own run made, with the",
+              "logic around it for the cold starts and lock times.", ""]
     if note:
         lines += ["The design of that commit differs from the release that carries this file:", ""]
         lines += note.strip().splitlines() + [""]
     lines += table(["Row", "Limit"] + [name for name, *_ in CROSSINGS], body)
-    lines += ["", "Missed at a crossing", "--------------------", ""]
-    if missed:
-        texts = {name: text for name, text, *_ in CROSSINGS}
-        lines += [f"- {row['name']} at {texts[name]}: {number(value)} against {limit_text(row)}."
-                  for row, name, value in missed]
-    else:
-        lines.append("Every row with a figure meets its limit at every crossing.")
-    lines += ["", "Without a figure", "----------------", ""]
+    lines += section("Missed at a crossing",
+                     [f"- {row['name']} at {texts[name]}: {number(value)} against {limit_text(row)}."
+                      for row, name, value in missed],
+                     "Every row with a figure meets its limit at every crossing.")
+    logged = []
+    for name, *_ in CROSSINGS:
+        logged += [f"- {name}: ``{line}``" for line in failures(folder / name)]
+    for name in MODEL_CROSSINGS:
+        logged += [f"- {name}, model: ``{line}``" for line in failures(folder / model_folder(name))]
+    absent_text = []
     if absent:
-        lines.append("These rows have no figure: " + ", ".join(absent) + ". The runs' logs say:")
-        lines.append("")
-        for name, *_ in CROSSINGS:
-            lines += [f"- {name}: ``{line}``" for line in failures(folder / name)]
-    else:
-        lines.append("Every row has a figure at every crossing.")
+        absent_text = ["These rows have no figure: " + ", ".join(absent) + ". The runs' logs say:", ""] + logged
+    lines += section("Without a figure", absent_text, "Every row has a figure at every crossing.")
     return "\n".join(lines) + "\n"
 
 
