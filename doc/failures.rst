@@ -379,6 +379,17 @@ vcwin latch stopped coarse steps
    At a 10 or 20 ps step the comparator latch stopped the simulator at a CKREF edge, so vcwin could
    not share the pump bench's coarse run. Its load on VCTRL is measured in its own bench.
 
+No operating point in vcwin below -20 C
+   The vcwin bench found no operating point at ss at -40 C or at ff with rfac and cfac at 1.2 (ff is
+   at -40 C), and none at ss at -20 C. Copies of its deck at ss at -40 C found one once vcwin and
+   its two load inverters were removed, and none with vcwin kept and the inverters removed. While CKREF is low both comparator nodes of a side are reset
+   high, so neither set pmos of its output latch conducts, and the latch held its high output only
+   by leakage against the 1-fin nmos hold. Each hold is now a pair of cross-coupled inverters (a
+   1-fin rvt pmos beside each nmos), so both outputs have a DC level. The copies then found their
+   operating point at ss from -40 to 125 C and at ff with slow passives. The bench meets its row at
+   both crossings (0.63 and 0.80 mV), and its offset at tt, ss and ff is 0.60, 0.81 and 0.55 mV
+   against 0.44, 0.76 and 0.50 mV in the datasheet's run.
+
 Duty error of the quadrature buffer behind a delay cell
    Driven by RC-shaped pulses the first buffer had 0.06% of duty error, but behind a delay cell it
    had 4.5% at tt, 6.4% at ss and 3.3% at ff. The cell's outputs fall fast and rise slowly, and
