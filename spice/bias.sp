@@ -30,16 +30,24 @@ Ntransfer hold1 CKREF hold2 VDD pmos_slvt L=20n nfin=1 $ small, little clock fee
 chold2 hold2 VSS {50f*cfac} $ takes 2/3 of each new sample
 rhold hold2 sense {20meg*rfac} $ DC path, 1 nA against a 50 mV ramp
 
+* servo reference
+* The servo has a divider of its own at the ladder's ratio. The pump's preset pours the filter's
+* charge into VMID for up to 130 ns at ss at -40 C, and a servo on VMID carried that into IBIAS.
+r5 VDD sref {28k*rfac}
+r6 sref srefl {28k*rfac}
+Nsrefen srefl BIAS_EN VSS VSS nmos_slvt L=20n nfin=20 $ same drop as the ladder switch
+csref sref VSS {200f*cfac}
+
 * servo
-Nin1 servo1 VMID tail VSS nmos_slvt L=40n nfin=4 $ noninverting input
+Nin1 servo1 sref tail VSS nmos_slvt L=40n nfin=4 $ noninverting input
 Nin2 gate hold2 tail VSS nmos_slvt L=40n nfin=4 $ matches nin1
 Nload1 servo1 servo1 VDD VDD pmos_slvt L=40n nfin=2 $ mirror load
 Nload2 gate servo1 VDD VDD pmos_slvt L=40n nfin=2 $ mirror load
 Ntail tail BIAS_EN VSS VSS nmos_rvt L=200n nfin=1 $ tail and enable in one, 4 uA keeps the loop near 25 MHz
 * The zero cancels the sense pole, both near 10 MHz. The loop samples once a cycle, so its
 * crossover stays a decade below the reference rate.
-rzero gate gatezero {30k*rfac}
-cgate gatezero VSS {500f*cfac}
+rzero gate gatezero {50k*rfac}
+cgate gatezero VSS {300f*cfac}
 
 * output sink
 Nout IBIAS gate outdeg VSS nmos_lvt L=40n nfin=4 $ gate near mid rail
@@ -52,6 +60,8 @@ cw_sense sense VSS {0.15f*wl}
 cw_swcap swcap VSS {0.15f*wl}
 cw_hold1 hold1 VSS {0.15f*wl}
 cw_hold2 hold2 VSS {0.15f*wl}
+cw_sref sref VSS {0.15f*wl}
+cw_srefl srefl VSS {0.15f*wl}
 cw_servo1 servo1 VSS {0.15f*wl}
 cw_tail tail VSS {0.15f*wl}
 cw_gate gate VSS {0.15f*wl}
