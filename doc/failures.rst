@@ -277,6 +277,32 @@ Bias settling of 98 ns at ss
    at ff. The bias went back to the single ladder and the former compensation, and the row stays
    open at 98 ns with three attempts on record.
 
+Bias not settled at ss at -40 C
+   At the crossing of ss and -40 C the bias bench printed no figure, because IBIAS was still
+   falling at the end of its 150 ns run. A copy of the deck that saved IBIAS, VMID, VCTRL and the
+   servo's nodes showed two causes. The pump's preset device is weak at -40 C, so VCTRL took about
+   140 ns to fall from 0.61 V to VMID, and the preset current held VMID up to 55 mV high meanwhile.
+   The servo took VMID as its reference and carried the same slope into IBIAS, which fell from
+   11.5 to 10.6 uA over the last 100 ns. The output device also needs its gate within 40 mV of VDD
+   there, so the servo runs at its rail with little gain and its sampled input sat 18 mV below
+   VMID.
+
+   The servo now takes its reference from a divider of its own at the ladder's ratio (two
+   28 kohm resistors and a 20-fin enable switch with the ladder switch's drop), and the
+   compensation is rzero 50 kohm with cgate 300 fF, the third attempt of the entry above. The bias
+   bench settles in 48, 73 and 65.5 ns at tt, ss and ff (78, 98 and 58 ns before) and in 73 ns at
+   ss at -40 C, with IBIAS within 0.6% of its former level and every bias row met (signoff sim
+   bias). Copies of its deck at ff at 125 C and 0.665 V, and at ss and ff with the opposite
+   passives, settle in 53, 55.5 and 48 ns (43, 85.5 and 85.5 ns before). The bias draws 37.7 uW
+   at tt against 29.0 uW. The output device was left as it is. An slvt output device gave the
+   servo more gain and settled in 43 and 58 ns at tt and ss, but needed 80.5 ns at ss at -40 C and
+   moved IBIAS by up to 6% at ss.
+
+   This attempt was first set aside because the loop bench's untrimmed error moved away from the
+   model at ss and ff. Neither the loop bench nor the model bench at tt, ss and ff has been run
+   with it yet. The vcwin bench's missing operating point at ff in that attempt had its own cause
+   (No operating point in vcwin below -20 C).
+
 Charge per comparison (open)
    Between 10 and 150 ps the charge grows by Icp times the window within 1%, but a one-sided window
    of 10 ps carries about 1 ps of extra charge over the overlap alone, in both modes and at every
