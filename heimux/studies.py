@@ -346,7 +346,7 @@ def crossings(folder, note=None):
     benches = set(BLOCK_BENCHES) | {"model"}
     body, missed, absent = [], [], []
     bases = {corner for _, _, corner, _ in CROSSINGS}
-    # the loop's rows after the blocks'
+    # the loop's rows after the blocks
     for row in sorted(rows(), key=lambda row: bench_of(row) == "model"):
         bench = bench_of(row)
         if bench not in benches or not bases & set(row.get("corners", bases)):
