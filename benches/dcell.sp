@@ -64,9 +64,10 @@ set noaskquit
 let failed = 0
 
 * window from the bias block
-* the supply ramp under uic needs steps of 5 ps or less through the kit inverters
+* The bias run also carries the four cells and their drive, and with the cells at 56 fins a 5 ps step stopped
+* with a timestep too small at the driver's input at ff (1.54 ns). It takes 2 ps steps, as the line bench's does.
 save v(vlo) v(vhi)
-tran 5p 20n 0 5p uic
+tran 2p 20n 0 2p uic
 let winlow = -1
 let winhigh = -1
 let lowprev = -1

@@ -24,8 +24,9 @@ rfb FBS FB_IN {200*rfac}
 cfb FB_IN 0 {5f*cfac}
 rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
-xd3p 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
-xd3n 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+* stand-ins for dcell3, four times the kit inverter of the unscaled cell
+xd3p 0 VDD FB_IN D3P INVx4_ASAP7_75t_R
+xd3n 0 VDD FBB_IN D3N INVx4_ASAP7_75t_R
 xd4 VDD 0 D3P D3N D4P D4N VCTRL B0 B0 B0 B0 B4 dcell
 xt4 VDDT 0 D4P D4N T4P T4N tapbuf
 vctrl VCTRL 0 {vdd/2}
@@ -55,10 +56,11 @@ cw_dckn DCKN 0 {1f*wl}
 
 * select and fben window around the T4N edge at 0.78n
 * driven through kit inverters from the complement, as from the logic
+* the select drivers grow with the select gates of mux A, so SEL and SELB keep the edges they had at one quarter of the fins
 vsels SELS 0 pulse({vdd} 0 0.74n 30p 30p 150p 2.5n)
 vselbs SELBS 0 pulse(0 {vdd} 0.74n 30p 30p 150p 2.5n)
-xsel 0 VDD SELS SEL INVx1_ASAP7_75t_R
-xselb 0 VDD SELBS SELB INVx1_ASAP7_75t_R
+xsel 0 VDD SELS SEL INVx4_ASAP7_75t_R
+xselb 0 VDD SELBS SELB INVx4_ASAP7_75t_R
 xfben 0 VDD SELS FBEN INVx1_ASAP7_75t_R
 cw_sel SEL 0 {1f*wl}
 cw_selb SELB 0 {1f*wl}
