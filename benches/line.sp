@@ -19,8 +19,9 @@ vrefp REFP 0 pwl(0 0 50p {vdd})
 vrefn REFN 0 0
 vseli SELI 0 pwl(0 0 1 0)
 vselbi SELBI 0 pwl(0 0 50p {vdd})
-xisel 0 VDD SELI SEL INVx1_ASAP7_75t_R
-xiselb 0 VDD SELBI SELB INVx1_ASAP7_75t_R
+* select drivers four times the kit inverter, as the select gates of mux A are
+xisel 0 VDD SELI SEL INVx4_ASAP7_75t_R
+xiselb 0 VDD SELBI SELB INVx4_ASAP7_75t_R
 
 * band bits through kit inverters, inputs complemented
 vb0 BI0 0 pwl(0 0 50p {vdd})
@@ -149,8 +150,9 @@ let tsel = 0.3e-9
 let ramp = 20e-12
 * halving the step in a check at ff raised band 0 by 0.2% and the least overlap by 1.8 points, fmin and the gain moved under 0.1%
 * At 3 ps the run stopped with a timestep too small at SEL at tt (66.7 ns) and ff (1.6 ns), after Newton failed at
-* every cut of the step; at 2 ps the ff sweep finished, and so did one at 3 ps with trtol=1.
-let tmax = 2e-12
+* every cut of the step; at 2 ps the ff sweep finished, and so did one at 3 ps with trtol=1. With four times the fins
+* in the cells and muxes, 2 ps stopped the same way at ff 2.3 ns in, at the SEL driver, and 1.5 ps finished.
+let tmax = 1.5e-12
 let tolerance = 2e-3
 let maxperiods = 12
 let point = 0

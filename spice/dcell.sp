@@ -1,26 +1,26 @@
 .subckt dcell VDD VSS INP INN OUTP OUTN VCTRL B0 B1 B2 B3 B4
 
 * input pair and latch
-Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=56 $ keeps band 0 tuning with the ring near 9 GHz
-Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=56 $ keeps band 0 tuning with the ring near 9 GHz
-Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=24 $ from 8 fins up band 0 stops tuning near 9 GHz
-Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=24 $ from 8 fins up band 0 stops tuning near 9 GHz
+Nip OUTP INN VSS VSS nmos_slvt L=20n nfin=56 $ 14 fins x 4 for matching, keeps band 0 tuning
+Nin OUTN INP VSS VSS nmos_slvt L=20n nfin=56 $ 14 fins x 4 for matching, keeps band 0 tuning
+Nxp OUTP OUTN VDD VDD pmos_slvt L=20n nfin=24 $ 6 fins x 4, a stronger latch stops band 0 tuning
+Nxn OUTN OUTP VDD VDD pmos_slvt L=20n nfin=24 $ 6 fins x 4, a stronger latch stops band 0 tuning
 
 * control pair
 * A wide pair on a large resistor stays degenerated up to VHI, where a narrow one nears threshold and the gain falls 30% at ff.
-Ncp OUTP VCTRL SCP VDD pmos_slvt L=40n nfin=96 $ twice minimum length for flicker noise
-Ncn OUTN VCTRL SCN VDD pmos_slvt L=40n nfin=96 $ twice minimum length for flicker noise
-rdp VDD SCP {750*rfac}
-rdn VDD SCN {750*rfac}
+Ncp OUTP VCTRL SCP VDD pmos_slvt L=40n nfin=96 $ 24 fins x 4, twice minimum length for flicker noise
+Ncn OUTN VCTRL SCN VDD pmos_slvt L=40n nfin=96 $ 24 fins x 4, twice minimum length for flicker noise
+rdp VDD SCP {750*rfac} $ 3k / 4 with the pair, so the gain stays
+rdn VDD SCN {750*rfac} $ 3k / 4 with the pair, so the gain stays
 
 * band switches
 * The long switches leave part of each capacitor behind them at band 0 edges, so the step from band 0 to band 1 stays inside the band 0 span.
-Nsp0 OUTP B0 CP0 VSS nmos_slvt L=80n nfin=4 $ lsb
+Nsp0 OUTP B0 CP0 VSS nmos_slvt L=80n nfin=4 $ lsb, 1 fin x 4
 Nsp1 OUTP B1 CP1 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
 Nsp2 OUTP B2 CP2 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
 Nsp3 OUTP B3 CP3 VSS nmos_slvt L=80n nfin=32 $ scaled with its capacitor
 Nsp4 OUTP B4 CP4 VSS nmos_slvt L=80n nfin=64 $ scaled with its capacitor
-Nsn0 OUTN B0 CN0 VSS nmos_slvt L=80n nfin=4 $ lsb
+Nsn0 OUTN B0 CN0 VSS nmos_slvt L=80n nfin=4 $ lsb, 1 fin x 4
 Nsn1 OUTN B1 CN1 VSS nmos_slvt L=80n nfin=8 $ scaled with its capacitor
 Nsn2 OUTN B2 CN2 VSS nmos_slvt L=80n nfin=16 $ scaled with its capacitor
 Nsn3 OUTN B3 CN3 VSS nmos_slvt L=80n nfin=32 $ scaled with its capacitor

@@ -2,8 +2,8 @@
 
 * input inverters
 * each input drives one inverter whatever SEL is, so the tap buffer sees the same load in the injected cycle
-Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=64 $ senses the rising input, sized for offset
-Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=20 $ weak, the falling input edge does not time the output
+Nrpn RPB INP VSS VSS nmos_slvt L=20n nfin=64 $ senses the rising input, 16 fins x 4 for offset
+Nrpp RPB INP VDD VDD pmos_slvt L=20n nfin=20 $ 5 fins x 4, weak, the falling input edge does not time the output
 Nrnn RNB INN VSS VSS nmos_slvt L=20n nfin=64 $ same as the inp side
 Nrnp RNB INN VDD VDD pmos_slvt L=20n nfin=20 $ same as the inp side
 Nfpn FPB FBP VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
@@ -14,14 +14,14 @@ Nfnp FNB FBN VDD VDD pmos_slvt L=20n nfin=20 $ same as the ref side
 * select latch, sp is a nand of the selected input and sn
 * sp or sn rises on the later input edge and the other falls after it, so the pair switches in
 * the same order and with the same edges for REF and for the skewed, slow edges of dcell4
-Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=64 $ sets sp, scaled with the stages around it
+Nspr1 spr RPB VDD VDD pmos_slvt L=20n nfin=64 $ sets sp, 16 fins x 4 with the stages around it
 Nspr2 SP SELB spr VDD pmos_slvt L=20n nfin=64 $ select next to the output
 Nspf1 spf FPB VDD VDD pmos_slvt L=20n nfin=64 $ same as the ref side
 Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=64 $ same as the ref side
-Nsph SP SN VDD VDD pmos_slvt L=20n nfin=12 $ holds sp while both inputs are low
+Nsph SP SN VDD VDD pmos_slvt L=20n nfin=12 $ holds sp while both inputs are low, 3 fins x 4
 Nsnh SP SN sph VSS nmos_slvt L=20n nfin=64 $ clears sp once sn has risen
 Nsnr2 sph SEL snr VSS nmos_slvt L=20n nfin=64 $ select
-Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=64 $ three high, so wider
+Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=64 $ three high, so as wide as the pmos
 Nsnf2 sph SELB snf VSS nmos_slvt L=20n nfin=64 $ same as the ref side
 Nsnf1 snf FPB VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
 
@@ -38,8 +38,8 @@ Nrnf2 rnh SELB rnf VSS nmos_slvt L=20n nfin=64 $ same as sp
 Nrnf1 rnf FNB VSS VSS nmos_slvt L=20n nfin=64 $ same as sp
 
 * output inverters into dcell1
-Nopn OUTP SN VSS VSS nmos_slvt L=20n nfin=48 $ dcell1 pair and wire
-Nopp OUTP SN VDD VDD pmos_slvt L=20n nfin=64 $ dcell1 pair and wire
+Nopn OUTP SN VSS VSS nmos_slvt L=20n nfin=48 $ 12 fins x 4, dcell1's pair and the wire
+Nopp OUTP SN VDD VDD pmos_slvt L=20n nfin=64 $ 16 fins x 4, dcell1's pair and the wire
 Nonn OUTN SP VSS VSS nmos_slvt L=20n nfin=48 $ same as outp
 Nonp OUTN SP VDD VDD pmos_slvt L=20n nfin=64 $ same as outp
 
