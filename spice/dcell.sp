@@ -51,6 +51,12 @@ rn2 CN2 VSS {1meg*rfac}
 rn3 CN3 VSS {1meg*rfac}
 rn4 CN4 VSS {1meg*rfac}
 
+* output load
+* The unscaled cell's 1 fF output wire would be 4 fF scaled, and the line keeps its 1 fF wires, so each output carries
+* the other 3 fF. Without it the band step at the ss lock band was 6.3% against 5.2% and the gain 30% higher.
+cfp OUTP VSS {3f*cfac}
+cfn OUTN VSS {3f*cfac}
+
 cw_scp SCP VSS {0.15f*wl}
 cw_scn SCN VSS {0.15f*wl}
 cw_cp0 CP0 VSS {0.15f*wl}
