@@ -107,6 +107,27 @@ Aborted sweep resumed without end
    sweep with an error, so the bench fails instead of hanging. The bias clock, which only the
    window needs, also stops before the sweep.
 
+Band step and gain of the scaled line
+   With every fin of the cells, muxes and tap buffers and the band capacitors at four times their
+   unscaled value, and the degeneration at 750 Ω, the line kept its 1 fF wires, which then held a
+   quarter of their former share of each output. At ss the line ran from 1.11 to 5.27 GHz against
+   1.05 to 4.44 GHz unscaled, the lock band moved from 8 to 11, the band step there grew from 5.16%
+   to 6.29% and the gain at mid window from 2.83 to 3.67 GHz/V (line bench at ss, and a copy of its
+   deck with the unscaled cells). The larger step needs a wider select window than the divider's
+   rows were set for. An LSB capacitor of 3.2 fF in place of 3.8 fF took the step only to 5.61% in a
+   copy of the deck at ss, and would have moved fmin at ff (2.03 GHz) toward its 2.4 GHz limit. Each
+   cell output now carries 3 fF, the part of the scaled wire that the line does not have. At ss this
+   gave 1.07 to 4.72 GHz, lock band 9, a band step of 5.36% and 3.25 GHz/V, and the line bench gives
+   a step of 5.16%, 5.36% and 4.10% and a gain of 3.49, 3.25 and 3.05 GHz/V at tt, ss and ff.
+
+Scaled line stopped at ff
+   With the scaled cells the dcell bench's bias run, which also carries the four cells and their
+   drive, stopped at ff 1.54 ns in with "timestep too small" at the driver's input, at 5 ps steps. It
+   now takes 2 ps steps. The line sweep stopped at ff 2.3 ns in, at the band 1 point, with "timestep
+   too small" inside the SEL driver, both with one kit inverter and with INVx4 there. Its maximum
+   step is now 1.5 ps, at which the ff sweep finishes, and the select drivers are INVx4 (dcell and
+   line benches at ff, schematic).
+
 Injection mux
 -------------
 
@@ -163,6 +184,14 @@ Budget of the residue
    the receivers' input pair, which must equal dcell1's, and the input inverters. A's hold and
    output devices act on both of its paths and drop out, while R's and F's do not. Scaling the
    mux stages up together beyond 16 fins gained nothing, because their own drains load them.
+
+Injection offset of 1.03 ps at ss after the scaling
+   With mux A at four times its fins, its select gates carry four times the load, while the injmux
+   bench still drove SEL and SELB from one kit inverter each. The offset of the injected edge read
+   -0.21, +1.03 and -0.23 ps at tt, ss and ff, and skew_ref 2.11 ps at ss. The select stand-ins, and
+   the stand-ins for dcell3 that drive the scaled dcell4, are now INVx4, which gives -0.05, +0.16
+   and -0.06 ps with the cells' 3 fF output load (injmux bench, schematic). In the macro div8 drives
+   SEL and SELB, and its drivers must grow in the same way.
 
 Charge pump and bias
 --------------------
