@@ -56,7 +56,7 @@ cw_dckn DCKN 0 {1f*wl}
 
 * select and fben window around the T4N edge at 0.78n
 * driven through kit inverters from the complement, as from the logic
-* the select drivers grow with the select gates of mux A, so SEL and SELB keep the edges they had at one quarter of the fins
+* select drivers four times the kit inverter, as the select gates of mux A are, so SEL and SELB keep their edges
 vsels SELS 0 pulse({vdd} 0 0.74n 30p 30p 150p 2.5n)
 vselbs SELBS 0 pulse(0 {vdd} 0.74n 30p 30p 150p 2.5n)
 xsel 0 VDD SELS SEL INVx4_ASAP7_75t_R
