@@ -27,12 +27,12 @@ Nsn3 OUTN B3 CN3 VSS nmos_slvt L=80n nfin=32 $ scaled with its capacitor
 Nsn4 OUTN B4 CN4 VSS nmos_slvt L=80n nfin=64 $ scaled with its capacitor
 
 * band capacitors
-cp0 CP0 VSS {3.8f*cfac}
+cp0 CP0 VSS {3.8f*cfac} $ 0.95f x 4, sets the slowest band at ff
 cp1 CP1 VSS {7.6f*cfac}
 cp2 CP2 VSS {15.2f*cfac}
 cp3 CP3 VSS {30.4f*cfac}
 cp4 CP4 VSS {60.8f*cfac}
-cn0 CN0 VSS {3.8f*cfac}
+cn0 CN0 VSS {3.8f*cfac} $ 0.95f x 4, sets the slowest band at ff
 cn1 CN1 VSS {7.6f*cfac}
 cn2 CN2 VSS {15.2f*cfac}
 cn3 CN3 VSS {30.4f*cfac}
@@ -53,7 +53,7 @@ rn4 CN4 VSS {1meg*rfac}
 
 * output load
 * The unscaled cell's 1 fF output wire would be 4 fF scaled, and the line keeps its 1 fF wires, so each output carries
-* the other 3 fF. Without it the band step at the ss lock band was 6.3% against 5.2% and the gain 30% higher.
+* the other 3 fF. Without it the band step at the ss lock band was 6.3% against 5.2% unscaled, and the gain 30% higher.
 cfp OUTP VSS {3f*cfac}
 cfn OUTN VSS {3f*cfac}
 

@@ -21,7 +21,7 @@ Nspf2 SP SEL spf VDD pmos_slvt L=20n nfin=64 $ same as the ref side
 Nsph SP SN VDD VDD pmos_slvt L=20n nfin=12 $ holds sp while both inputs are low, 3 fins x 4
 Nsnh SP SN sph VSS nmos_slvt L=20n nfin=64 $ clears sp once sn has risen
 Nsnr2 sph SEL snr VSS nmos_slvt L=20n nfin=64 $ select
-Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=64 $ three high, so as wide as the pmos
+Nsnr1 snr RPB VSS VSS nmos_slvt L=20n nfin=64 $ three high, so wider, 16 fins x 4
 Nsnf2 sph SELB snf VSS nmos_slvt L=20n nfin=64 $ same as the ref side
 Nsnf1 snf FPB VSS VSS nmos_slvt L=20n nfin=64 $ same as the ref side
 
