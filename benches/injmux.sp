@@ -24,9 +24,11 @@ rfb FBS FB_IN {200*rfac}
 cfb FB_IN 0 {5f*cfac}
 rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
-* stand-ins for dcell3, four times the kit inverter of the unscaled cell
-xd3p 0 VDD FB_IN D3P INVx4_ASAP7_75t_R
-xd3n 0 VDD FBB_IN D3N INVx4_ASAP7_75t_R
+* stand-ins for dcell3, four times the kit inverter of the unscaled cell, as two INVx2 each for the model bench's cell list
+xd3p1 0 VDD FB_IN D3P INVx2_ASAP7_75t_R
+xd3p2 0 VDD FB_IN D3P INVx2_ASAP7_75t_R
+xd3n1 0 VDD FBB_IN D3N INVx2_ASAP7_75t_R
+xd3n2 0 VDD FBB_IN D3N INVx2_ASAP7_75t_R
 xd4 VDD 0 D3P D3N D4P D4N VCTRL B0 B0 B0 B0 B4 dcell
 xt4 VDDT 0 D4P D4N T4P T4N tapbuf
 vctrl VCTRL 0 {vdd/2}
@@ -59,8 +61,10 @@ cw_dckn DCKN 0 {1f*wl}
 * select drivers four times the kit inverter, as the select gates of mux A are, so SEL and SELB keep their edges
 vsels SELS 0 pulse({vdd} 0 0.74n 30p 30p 150p 2.5n)
 vselbs SELBS 0 pulse(0 {vdd} 0.74n 30p 30p 150p 2.5n)
-xsel 0 VDD SELS SEL INVx4_ASAP7_75t_R
-xselb 0 VDD SELBS SELB INVx4_ASAP7_75t_R
+xsel1 0 VDD SELS SEL INVx2_ASAP7_75t_R
+xsel2 0 VDD SELS SEL INVx2_ASAP7_75t_R
+xselb1 0 VDD SELBS SELB INVx2_ASAP7_75t_R
+xselb2 0 VDD SELBS SELB INVx2_ASAP7_75t_R
 xfben 0 VDD SELS FBEN INVx1_ASAP7_75t_R
 cw_sel SEL 0 {1f*wl}
 cw_selb SELB 0 {1f*wl}

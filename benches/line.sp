@@ -20,8 +20,11 @@ vrefn REFN 0 0
 vseli SELI 0 pwl(0 0 1 0)
 vselbi SELBI 0 pwl(0 0 50p {vdd})
 * select drivers four times the kit inverter, as the select gates of mux A are
-xisel 0 VDD SELI SEL INVx4_ASAP7_75t_R
-xiselb 0 VDD SELBI SELB INVx4_ASAP7_75t_R
+* They are two INVx2 each, because the model bench runs this deck with only the cells on its list.
+xisel1 0 VDD SELI SEL INVx2_ASAP7_75t_R
+xisel2 0 VDD SELI SEL INVx2_ASAP7_75t_R
+xiselb1 0 VDD SELBI SELB INVx2_ASAP7_75t_R
+xiselb2 0 VDD SELBI SELB INVx2_ASAP7_75t_R
 
 * band bits through kit inverters, inputs complemented
 vb0 BI0 0 pwl(0 0 50p {vdd})
