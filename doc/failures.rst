@@ -125,8 +125,8 @@ Scaled line stopped at ff
    drive, stopped at ff 1.54 ns in with "timestep too small" at the driver's input, at 5 ps steps. It
    now takes 2 ps steps. The line sweep stopped at ff 2.3 ns in, at the band 1 point, with "timestep
    too small" inside the SEL driver, both with one kit inverter and with INVx4 there. Its maximum
-   step is now 1.5 ps, at which the ff sweep finishes, and the select drivers are INVx4 (dcell and
-   line benches at ff, schematic).
+   step is now 1.5 ps, at which the ff sweep finishes, and each select driver is four times the kit
+   inverter (dcell and line benches at ff, schematic).
 
 Injection mux
 -------------
@@ -189,9 +189,9 @@ Injection offset of 1.03 ps at ss after the scaling
    With mux A at four times its fins, its select gates carry four times the load, while the injmux
    bench still drove SEL and SELB from one kit inverter each. The offset of the injected edge read
    -0.21, +1.03 and -0.23 ps at tt, ss and ff, and skew_ref 2.11 ps at ss. The select stand-ins, and
-   the stand-ins for dcell3 that drive the scaled dcell4, are now INVx4, which gives -0.05, +0.16
-   and -0.06 ps with the cells' 3 fF output load (injmux bench, schematic). In the macro div8 drives
-   SEL and SELB, and its drivers must grow in the same way.
+   the stand-ins for dcell3 that drive the scaled dcell4, are now four times the kit inverter (two
+   INVx2 each), which gives -0.05, +0.16 and -0.06 ps with the cells' 3 fF output load (injmux bench,
+   schematic). In the macro div8 drives SEL and SELB, and its drivers must grow in the same way.
 
 Charge pump and bias
 --------------------
