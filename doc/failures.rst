@@ -190,7 +190,7 @@ Injection offset of 1.03 ps at ss after the scaling
    bench still drove SEL and SELB from one kit inverter each. The offset of the injected edge read
    -0.21, +1.03 and -0.23 ps at tt, ss and ff, and skew_ref 2.11 ps at ss. The select stand-ins, and
    the stand-ins for dcell3 that drive the scaled dcell4, are now four times the kit inverter (two
-   INVx2 each), which gives -0.05, +0.16 and -0.06 ps with the cells' 3 fF output load (injmux bench,
+   INVx2 each), which gives -0.03, +0.16 and -0.06 ps with the cells' 3 fF output load (injmux bench,
    schematic). In the macro div8 drives SEL and SELB, and its drivers must grow in the same way.
 
 Charge pump and bias
