@@ -405,6 +405,15 @@ def control_steps(run, leads):
     return leads[comparisons - FIRST_TRACKED], np.diff(means)[comparisons - 1]
 
 
+def settled_vctrl(run):
+    """Mean VCTRL over the cycles in which lock is judged."""
+    t, vctrl = run["data"]["time"], run["data"]["v(vctrl)"]
+    chosen = t >= (CYCLES[run["name"]] - LAST[run["name"]]) * T_REF + FIRST_EDGE
+    if np.count_nonzero(chosen) < 2 or not np.all(np.isfinite(vctrl[chosen])):
+        fail(f"run {run['name']}: no settled VCTRL over its last {LAST[run['name']]} cycles")
+    return np.trapezoid(vctrl[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0])
+
+
 def run_figures(env, run, gain):
     """beta and the settled error from the step response, the lock checks, and whether the logic,
     were it acting, would hold its codes: Track stays at 1x without an OUTWIN flag and leaves for
@@ -440,7 +449,7 @@ def run_figures(env, run, gain):
     else:
         checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
     checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"beta": beta, "relax": relax, "static": static, "residual": residual, "sampler": sampler,
+    return {"run": run, "beta": beta, "relax": relax, "static": static, "residual": residual, "sampler": sampler,
             "sampler_static": sampler_static, "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
@@ -565,7 +574,18 @@ def residue_seeds(env, band, vctrl):
                        band=band, vctrl=vctrl)
 
 
-def loop_figures(env, params, codes, pool):
+def model_beta(params, curve, wide, figures, step):
+    """The model's beta where a run settles: the pump's secant from the run's settled error at the sampler
+    over the errors that its step response runs through, and the line's gain on the band's curve at the
+    run's settled VCTRL. Returns (beta, VCTRL, gain)."""
+    vctrl = settled_vctrl(figures["run"])
+    kvco = characterise.line_gain(*curve, vctrl)
+    start = figures["sampler_static"]
+    span = sorted([start, start + figures["beta"] * step])
+    return characterise.local_beta(params, kvco, wide, *span), vctrl, kvco
+
+
+def loop_figures(env, params, line, codes, pool):
     band, trim = codes
     window = (params.vlo_v, params.vhi_v)
     env["window"] = window
@@ -583,9 +603,9 @@ def loop_figures(env, params, codes, pool):
                                  (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
     arbiter = a["sampler"]
 
-    # the model's beta over the errors each step response runs through, at each run's own codes
-    model_a = characterise.local_beta(params, band, True, *sorted([balance_a, balance_a + a["beta"] * steps[0]]))
-    model_b = characterise.local_beta(params, band, False, *sorted([balance_b, balance_b + b["beta"] * steps[1]]))
+    volts, freqs = characterise.band_curves(line)
+    model_a, vctrl_a, kvco_a = model_beta(params, (volts, freqs[band]), True, a, steps[0])
+    model_b, vctrl_b, kvco_b = model_beta(params, (volts, freqs[band]), False, b, steps[1])
     errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
     predicted = balance_a - params.residue_s
     step = params.trim_step(False)
@@ -612,6 +632,10 @@ def loop_figures(env, params, codes, pool):
         f"beta_wide_model = {model_a:.4f}",
         f"beta_narrow_fit = {b['beta']:.4f}",
         f"beta_narrow_model = {model_b:.4f}",
+        f"vctrl_settled_a_v = {vctrl_a:.5f}",
+        f"vctrl_settled_b_v = {vctrl_b:.5f}",
+        f"kvco_model_a_ghz_per_v = {kvco_a / 1e9:.4f}",
+        f"kvco_model_b_ghz_per_v = {kvco_b / 1e9:.4f}",
         f"sampler_static_a_ps = {a['sampler_static'] * 1e12:.3f}",
         f"sampler_static_b_ps = {b['sampler_static'] * 1e12:.3f}",
         f"settle_fit_residual_a_ps = {a['residual'] * 1e12:.3f}",
@@ -679,7 +703,7 @@ def main():
         band = nominal["band"]
         guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
         seeds = pool.submit(residue_seeds, env, band, guess)
-        lines, trimmed = loop_figures(env, params, (band, nominal["trim"]), pool)
+        lines, trimmed = loop_figures(env, params, figures["line"], (band, nominal["trim"]), pool)
         _, residues = seeds.result()
     worst = residues["residue_worst_ps"] * 1e-12
     print("\n".join(lines))

@@ -57,6 +57,19 @@ def lock_point(volts, freqs, target):
     return vctrl, gain
 
 
+def line_gain(volts, freqs, vctrl):
+    """The line's gain on one band's curve at vctrl, in Hz/V, positive as the line slows while VCTRL rises."""
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if volts.shape != (3,) or freqs.shape != (3,) or not np.all(np.isfinite(freqs)):
+        raise ValueError("a band's curve needs three finite frequencies at VLO, VMID and VHI")
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise ValueError(f"VCTRL of {vctrl:.4f} V lies outside the band's curve, {volts[0]:.4f} to {volts[-1]:.4f} V")
+    gain = -np.polyval(np.polyder(np.polyfit(volts, freqs, 2)), vctrl)
+    if gain <= 0:
+        raise ValueError(f"the band's frequency does not fall as VCTRL rises at {vctrl:.4f} V")
+    return float(gain)
+
+
 def pump_table(cpump, wide):
     """(phase errors, charges into VCTRL) of one reference cycle in one mode, errors increasing.
 
@@ -177,14 +190,16 @@ def balance_point(params, wide, trim):
     return float(np.interp(0.0, table[::-1], errors[::-1]))
 
 
-def local_beta(params, band, wide, low, high):
-    """beta from the pump's secant slope between two phase errors at the PFD, the span that a phase-step
-    response runs through, rather than its slope about zero."""
+def local_beta(params, kvco, wide, low, high):
+    """beta = N Kvco T^2 S / C, with S the pump's secant slope between two phase errors at the PFD (the
+    span that a step response runs through, not the slope about zero) and kvco the line's gain where the
+    loop sits."""
     if not high > low:
         raise ValueError(f"empty span of phase error, {low * 1e12:.3f} to {high * 1e12:.3f} ps")
-    gain = -(params.pump_charge(high, wide) - params.pump_charge(low, wide)) / (high - low)
-    return model.loop_gain_from_slope(params.kvco_hz_per_v[band], gain, params.cap_f, params.line_period(),
-                                      params.ratio)
+    if not kvco > 0:
+        raise ValueError(f"a line gain of {kvco:.4g} Hz/V does not slow the line as VCTRL rises")
+    slope = -(params.pump_charge(high, wide) - params.pump_charge(low, wide)) / (high - low)
+    return model.loop_gain_from_slope(kvco, slope, params.cap_f, params.line_period(), params.ratio)
 
 
 def with_values(params, **changes):

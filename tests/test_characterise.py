@@ -111,17 +111,48 @@ def test_balance_point_with_trim_in_both_directions():
 def test_local_beta_follows_the_slope_where_the_response_runs():
     figures = all_figures()
     params = characterise.fit(figures, env())
-    beta = characterise.local_beta(params, 16, False, 4e-12, 6.5e-12)
+    beta = characterise.local_beta(params, 2e9, False, 4e-12, 6.5e-12)
     assert beta == pytest.approx(model.loop_gain(2e9, 80e-6, 1.05e-12, 312.5e-12))
+    assert characterise.local_beta(params, 2e9, True, 4e-12, 6.5e-12) == pytest.approx(2 * beta)
+    assert characterise.local_beta(params, 3e9, False, 4e-12, 6.5e-12) == pytest.approx(1.5 * beta)
     # a pump twice as steep above 5 ps doubles beta there and not below
     table = list(params.pump_charge_narrow_c)
     errors = params.pump_error_s
     steep = [q if e <= 5e-12 else q - 80e-6 * (e - 5e-12) for e, q in zip(errors, table)]
     params = characterise.with_values(params, pump_charge_narrow_c=steep)
-    assert characterise.local_beta(params, 16, False, 10e-12, 40e-12) == pytest.approx(2 * beta)
-    assert characterise.local_beta(params, 16, False, 0.0, 5e-12) == pytest.approx(beta)
+    assert characterise.local_beta(params, 2e9, False, 10e-12, 40e-12) == pytest.approx(2 * beta)
+    assert characterise.local_beta(params, 2e9, False, 0.0, 5e-12) == pytest.approx(beta)
     with pytest.raises(ValueError, match="empty span"):
-        characterise.local_beta(params, 16, False, 5e-12, 5e-12)
+        characterise.local_beta(params, 2e9, False, 5e-12, 5e-12)
+    with pytest.raises(ValueError, match="empty span"):
+        characterise.local_beta(params, 2e9, False, 6e-12, 5e-12)
+
+
+def test_local_beta_fails_on_a_line_gain_of_the_wrong_sign():
+    params = characterise.fit(all_figures(), env())
+    for kvco in (-2e9, 0.0, float("nan")):
+        with pytest.raises(ValueError, match="line gain"):
+            characterise.local_beta(params, kvco, False, 0.0, 5e-12)
+
+
+def test_line_gain_where_the_loop_sits():
+    # 3.4, 3.2 and 3.0 GHz at 0.25, 0.35 and 0.45 V: 2 GHz/V everywhere
+    assert characterise.line_gain(VOLTS, [3.4e9, 3.2e9, 3.0e9], 0.30) == pytest.approx(2e9)
+    # f = 3.2 GHz - 2 GHz/V (v - 0.35) - 10 GHz/V^2 (v - 0.35)^2 steepens as VCTRL rises
+    freqs = [3.2e9 - 2e9 * (v - 0.35) - 10e9 * (v - 0.35) ** 2 for v in VOLTS]
+    assert characterise.line_gain(VOLTS, freqs, 0.40) == pytest.approx(3e9)
+    assert characterise.line_gain(VOLTS, freqs, 0.30) == pytest.approx(1e9)
+
+
+def test_line_gain_fails_outside_the_curve_or_on_a_rising_band():
+    with pytest.raises(ValueError, match="outside"):
+        characterise.line_gain(VOLTS, [3.4e9, 3.2e9, 3.0e9], 0.46)
+    with pytest.raises(ValueError, match="does not fall"):
+        characterise.line_gain(VOLTS, [3.0e9, 3.2e9, 3.4e9], 0.35)
+    with pytest.raises(ValueError, match="three finite"):
+        characterise.line_gain(VOLTS, [3.4e9, float("nan"), 3.0e9], 0.35)
+    with pytest.raises(ValueError, match="three finite"):
+        characterise.line_gain(VOLTS, [3.4e9, 3.2e9], 0.35)
 
 
 def test_lock_bands_lists_only_bands_that_reach_the_target():

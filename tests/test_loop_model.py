@@ -1,0 +1,88 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from heimux import bench, model  # noqa: E402
+
+VOLTS = np.array([0.25, 0.35, 0.45])
+STRAIGHT = np.array([3.4e9, 3.2e9, 3.0e9])
+# 8 x 2 GHz/V x (312.5 ps)^2 x 80 uA / 1 pF
+BETA = 0.125
+
+
+def run(name="b", early=0.30, late=0.36, cycles=None):
+    """VCTRL at early until the last cycles of the run, at late over them."""
+    cycles = cycles or loop.CYCLES[name]
+    t = np.linspace(0, loop.FIRST_EDGE + cycles * loop.T_REF, 20001)
+    start = (cycles - loop.LAST[name]) * loop.T_REF + loop.FIRST_EDGE
+    return {"name": name, "data": {"time": t, "v(vctrl)": np.where(t >= start, late, early)}}
+
+
+def figures(settled, beta=0.125, **changes):
+    return {"run": run(**changes), "sampler_static": settled, "beta": beta}
+
+
+def kinked(above, below):
+    """A pump that balances at zero error, with one slope above and another below."""
+    errors = model.PUMP_ERRORS
+    return [-(above if e > 0 else below) * e for e in errors]
+
+
+def test_settled_vctrl_takes_the_last_cycles_only():
+    assert loop.settled_vctrl(run(early=0.30, late=0.36)) == pytest.approx(0.36, abs=1e-4)
+    assert loop.settled_vctrl(run(early=0.40, late=0.32)) == pytest.approx(0.32, abs=1e-4)
+
+
+def test_settled_vctrl_fails_on_a_short_or_broken_run():
+    short = run(cycles=loop.CYCLES["b"] - loop.LAST["b"] - 1)
+    with pytest.raises(bench.BenchError, match="no settled VCTRL"):
+        loop.settled_vctrl(short)
+    broken = run()
+    broken["data"]["v(vctrl)"][-5] = np.nan
+    with pytest.raises(bench.BenchError, match="no settled VCTRL"):
+        loop.settled_vctrl(broken)
+
+
+def test_model_beta_of_a_linear_pump_and_line():
+    params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 80e-6),
+                                   pump_charge_wide_c=kinked(160e-6, 160e-6))
+    beta, vctrl, kvco = loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(1e-12), loop.STEP)
+    assert beta == pytest.approx(BETA)
+    assert vctrl == pytest.approx(0.36, abs=1e-4)
+    assert kvco == pytest.approx(2e9)
+    assert loop.model_beta(params, (VOLTS, STRAIGHT), True, figures(1e-12), loop.STEP)[0] == pytest.approx(2 * BETA)
+
+
+def test_model_beta_takes_the_pump_slope_on_the_side_where_the_run_settles():
+    # 120 uA below zero error and 80 uA above, as a pump steeper on its late side
+    params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 120e-6))
+    curve = (VOLTS, STRAIGHT)
+    # settled at -3 ps, a step of -20 ps runs from -5.5 to -3 ps
+    assert loop.model_beta(params, curve, False, figures(-3e-12), -loop.STEP)[0] == pytest.approx(1.5 * BETA)
+    # settled at +1 ps, a step of +20 ps runs from 1 to 3.5 ps
+    assert loop.model_beta(params, curve, False, figures(1e-12), loop.STEP)[0] == pytest.approx(BETA)
+    # settled at -1 ps, a step of +20 ps runs half on each side
+    assert loop.model_beta(params, curve, False, figures(-1.25e-12), loop.STEP)[0] == pytest.approx(1.25 * BETA)
+
+
+def test_model_beta_takes_the_line_gain_at_the_settled_vctrl():
+    params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 80e-6))
+    # 2 GHz/V at VMID, growing by 20 GHz/V^2 as VCTRL rises
+    curved = np.array([3.2e9 - 2e9 * (v - 0.35) - 10e9 * (v - 0.35) ** 2 for v in VOLTS])
+    high = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.40), loop.STEP)
+    low = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.30), loop.STEP)
+    assert high[2] == pytest.approx(3e9)
+    assert high[0] == pytest.approx(1.5 * BETA)
+    assert low[0] == pytest.approx(0.5 * BETA)
+
+
+def test_model_beta_fails_on_a_run_outside_the_curve():
+    params = model.MacroParameters()
+    with pytest.raises(ValueError, match="outside"):
+        loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(0.0, late=0.50), loop.STEP)
