@@ -96,6 +96,10 @@ xfilt VCTRLP 0 lfilt
 cw_ibias IBIAS 0 {1f*wl}
 cw_vctrlp VCTRLP 0 {1f*wl}
 
+* The charge and current tolerances follow the 0.15 fF wire caps of the stacked nodes. Without them
+* the first run at ff stopped at the reference edge with "timestep too small" at REF_IN.
+.option chgtol=1e-16 abstol=1e-13
+
 * start from these levels, REF low and FB high, without an operating point, which ngspice does not find
 * for this deck at -40 C; every node has settled long before the first edge that is measured
 .ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd} v(d4p)=0 v(d4n)={vdd}
@@ -143,6 +147,10 @@ let dn_20 = 0
 alterparam sh1 = 0
 reset
 tran 0.5p $&stop 0 $&tmax uic
+if time[length(time) - 1] lt stop - 1p
+  echo "ERROR: pfd: the run without a shift stopped early"
+  quit 1
+end
 let vmid = mean(v(vdd)) / 2
 let t_r = -1
 let t_f = -1
@@ -165,6 +173,10 @@ while run_index lt 5
   alterparam sh1 = $&shift
   reset
   tran 0.5p $&stop 0 $&tmax uic
+  if time[length(time) - 1] lt stop - 1p
+    echo "ERROR: pfd: the run at $&errors[$&run_index] ps stopped early"
+    let failed = 1
+  end
 
   * each pulse edge must come after the window opens
   let t_r = -1
