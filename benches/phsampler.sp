@@ -98,6 +98,10 @@ cw_outwin OUTWIN 0 {1f*wl}
 xle 0 VDD EARLY EARLYL INVx1_ASAP7_75t_R
 xlo 0 VDD OUTWIN OUTWINL INVx1_ASAP7_75t_R
 
+* The charge and current tolerances follow the 0.15 fF wire caps of the stacked nodes. Without them
+* the first run at ff stopped at the reference edge with "timestep too small" at REF_IN.
+.option chgtol=1e-16 abstol=1e-13
+
 * start from these levels, REF low and FB high, without an operating point, which ngspice does not find
 * for this deck at -40 C; every node has settled long before the first edge that is measured
 .ic v(ref_in)=0 v(refp)=0 v(refn)={vdd} v(fb_in)={vdd} v(fbb_in)=0 v(d3p)=0 v(d3n)={vdd} v(d4p)=0 v(d4n)={vdd}
