@@ -281,14 +281,18 @@ Calibrated loop at every corner (R17 to R24)
      - The scaled line, a PFD reset delay from sized devices on local nets, β at ss with room for
        the band reached at wl = 2.
      - Open, the next design step; ``wire_load_margin`` on the pending list with the study's
-       figures (Wire-load study).
+       figures (Wire-load study). The PFD's part is mended: its reset stacks take local copies of
+       UP and DN, and ``pfd_reset_pulse`` reads 26.9, 36.8 and 20.0 ps at tt, ss and ff at wl = 1
+       and 28.2, 38.2 and 21.0 ps at wl = 2 (signoff sim pfd; Design failures, Reset pulse at doubled wire loads).
    * - R19
      - The pump's charge per comparison stays 20% off, and the model misses at ff in 1x.
      - high
      - The PFD with the stronger set path and charge return on its arm nodes, taken into the loop,
        and the model's slopes taken around each run's own operating point.
-     - Open, the next design step. ``pump_charge`` 19.7%, 23.1% and 22.3%, ``model_agreement``
-       22.1% at ff (CI run), on the pending list.
+     - ``pump_charge`` 4.65%, 6.30% and 11.7% at tt, ss and ff (signoff sim cpump), open on the
+       pending list; the rest at ff is the pump's down leg at 1x (Design failures, Charge per
+       comparison). ``model_agreement`` 3.5% at tt (0.5% at 2x) and 19.8% at ss (4.3% at 2x) with the slopes taken where each run settles (signoff sim loop); at ff the
+       loop bench stops in its line deck on this netlist, so the row there is not measured.
    * - R20
      - VCLO and VCHI reach the state machine without synchronisers, and a split capture can leave
        Band search waiting for a start for ever.

@@ -300,12 +300,29 @@ Charge per comparison (open)
    Two more attempts changed the pfd alone (signoff sim cpump and pfd at tt, ss and ff). A set
    path twice as strong (8-fin set stack, 14-fin output drivers) with 0.3 fF from each arm node to
    its QU or QD, which returns the charge that QB's fall couples out, gave 5.68%, 5.53% and 9.05%.
-   The reset devices at 18 fins and 0.35 fF gave 5.84%, 5.05% and 4.29%, with the pfd's gain error
-   under 1.6% and every other pump and pfd row met. Under 0.45 ps of the extra charge at 10 ps is
-   left in the pfd, and the rest is in the pump's down leg at 1x. Neither change is in this
-   release: it moves the pump's gain near lock, and so every loop figure, and the loop bench, the
-   phase sampler and the receivers have not been run with it. The row stays open, with 5.84% at tt
-   as the best figure of three attempts.
+   The reset pull-ups at 18 fins and 0.35 fF gave 5.84%, 5.05% and 4.29%, with the pfd's gain
+   error under 1.6% and every other pump and pfd row met.
+
+   That pfd is in this release, with the reset taken from local copies of UP and DN (Reset pulse at
+   doubled wire loads). Rebuilt on the receivers scaled by four, it gave 5.58% at tt with a reset
+   pulse of 34.2 ps, which would not hold 40 ps at ss. Three things set the charge at 10 ps
+   (signoff sim cpump at tt unless stated):
+
+   - The reset pulse. With the reset stacks at 5 fins and the copies loaded with 1.5 fF, the pulse
+     was 35.8 ps at tt and 49.4 ps at ss, and the charge error 4.96% at tt. At 8 fins and 0.75 fF
+     the pulse was 27.2 ps and the error 8.5%. A copy of that pump deck which saved the pfd's
+     outputs showed the pfd itself: at 10 ps of error the longer pulse grew by 7.6 ps and the
+     shorter one lost 2.9 ps, so the later flop reset sooner after its own edge than at zero error.
+   - The charge return. On that pfd, 0.5 fF gave 4.33% and 0.7 fF 1.68% at tt, 3.07% at ss
+     and 5.70% at ff, but with a reset pulse of 42.5 ps at ss (44.4 ps at wl = 2).
+   - The load on the copies. With none beyond the stacks and 0.8 fF of charge return, the pulse
+     is 36.8 ps at ss (38.2 ps at wl = 2) and the error 4.65% at tt, 6.30% at ss and 11.7% at ff.
+
+   At ff the 1x figures move by several percent between pfds that differ by a fraction of a
+   femtofarad (5.70%, 5.86% and 11.7% for 0.7 fF with 0.75 fF and 0.3 fF on the copies, and 0.8 fF
+   with none), while the 2x figures stay within 2.6%. The extra charge there is on the down leg at
+   1x (+11.7% at -10 ps, +0.5% at +10 ps), so it is the pump's down leg at 1x, not the pfd, that
+   holds the row at ff. The row stays open, with 4.65%, 6.30% and 11.7% at tt, ss and ff.
 
 PFD and phase sampler
 ---------------------
@@ -356,6 +373,21 @@ Reset pulse of 48 ps at ss
    The arm keepers of the PFD fought the reset stack and stretched the reset pulse to 36, 48 and
    27 ps at tt, ss and ff. A 5-fin reset stack, a 9-fin pull-up on QBU and a longer keeper give
    28, 37 and 21 ps.
+
+Reset pulse at doubled wire loads
+   The reset stacks took UP and DN, which carry the wire to the pump, so the reset pulse at ss grew
+   from 38.3 ps to 49.4 ps at wl = 2. Each flop's output now drives a second 3-fin pass gate into a
+   local node (UPR, DNR) that drives only the reset stacks. The pulse is 26.9, 36.8 and 20.0 ps at
+   tt, ss and ff, and 28.2, 38.2 and 21.0 ps at wl = 2 (signoff sim pfd --at wl=1,2). The pfd
+   bench's gain error at wl = 2 is 6.6%, 11.5% and 4.6% against -0.5%, 1.3% and -0.8% at wl = 1,
+   because the outputs that the pump sees are slower than the copies that end the pulse.
+
+PFD and sampler benches stopped at ff
+   With the receivers scaled by four, the first run of the pfd and phsampler benches at ff stopped
+   at the reference edge with "timestep too small" at REF_IN, 0.26 ns in, with this pfd and with the
+   one before it. The pfd bench still printed figures from the runs that finished. Both benches
+   now carry the tolerances of the loop decks (chgtol=1e-16, abstol=1e-13), which mended it, and
+   the pfd bench fails when a run stops before its end.
 
 Buffers and window comparator
 -----------------------------
@@ -666,6 +698,19 @@ Loop gain fitted from the step response
    from that β. The best figure, from the clean-clone CI run of the release in which run B at ff
    first finished, is 12.6% at tt, 7.2% at ss and 22.1% at ff (1x, 0.164 against 0.134), against
    20%. The cause left is the model's balance point at 1x at ff.
+
+   The model now takes its slopes where each run settles, in the same bench run. The pump's secant
+   starts at the run's own settled error at the sampler (the level of the β fit), not at the
+   model's balance point, and spans the errors of its step response, and the line's gain is the
+   slope of the band's curve from the line deck at the run's settled VCTRL (the mean over its last
+   six cycles), not at the model's 3.2 GHz point. With the pfd of this release at tt (signoff sim
+   loop, 16 cycles a run) runs A and B settle at -0.34 and -0.55 ps at the sampler and at 0.372 and
+   0.374 V, and the model gives 0.2597 and 0.1322 against 0.2584 and 0.1276 (0.5% and 3.5%).
+   At ss they settle at -0.51 and -0.80 ps and at 0.330 and 0.332 V, and the model gives 0.2182
+   and 0.1174 against 0.2089 and 0.0942 (4.3% and 19.8%), inside the row with no margin. In both
+   corners the runs start about 17 to 19 ps from their static error, and run B has not settled by
+   its last cycle (5.4 ps at CK0 at ss, 4.6 ps at tt, lock check wander). At ff the loop bench stopped in its line deck (sweep at band 1 stopped 2.3 ns in)
+   before the model was fitted, so the row at ff is not measured on this netlist.
 
 At the corners
 --------------
