@@ -33,8 +33,11 @@ rfb FBS FB_IN {200*rfac}
 cfb FB_IN 0 {5f*cfac}
 rfbb FBBS FBB_IN {200*rfac}
 cfbb FBB_IN 0 {5f*cfac}
-xd3p 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
-xd3n 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+* stand-ins for dcell3, four times the kit inverter of the unscaled cell, as two INVx2 each
+xd3p1 0 VDD FB_IN D3P INVx2_ASAP7_75t_R
+xd3p2 0 VDD FB_IN D3P INVx2_ASAP7_75t_R
+xd3n1 0 VDD FBB_IN D3N INVx2_ASAP7_75t_R
+xd3n2 0 VDD FBB_IN D3N INVx2_ASAP7_75t_R
 xd4 VDD 0 D3P D3N D4P D4N VCTRL B0 B0 B0 B0 B4 dcell
 xt4 VDD 0 D4P D4N T4P T4N tapbuf
 vctrl VCTRL 0 {vdd/2}
