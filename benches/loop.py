@@ -308,6 +308,14 @@ def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step, cycles
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += ic_lines(snapshot, vctrl, vdd)
+    # The ring's nodes start from 0 V under uic, and as they rise they kick VCTRL through the scaled control
+    # pairs' gates by about 6 mV at tt, 18 ps of error at the first comparison. VCTRL is held at the start
+    # level until one cycle after the first reference edge, well before the pump is enabled.
+    release = FIRST_EDGE + T_REF
+    lines += [f"vvctrl_start vctrl_start 0 {vctrl:.5f}",
+              f"vhold_gate hold_gate 0 pwl(0 1 {release:.4e} 1 {release + 20e-12:.4e} 0)",
+              "shold vctrl vctrl_start hold_gate 0 hold_switch",
+              ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
     lines += ["* saving every node slows the run and holds gigabytes",
               ".save " + " ".join(saved),
               f".tran 1p {stop:.4e} 0 {env['max_step']:.4e} uic",
