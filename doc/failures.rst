@@ -583,6 +583,14 @@ Vectors lost between runs
    so the searches of the pfd and phsampler decks lost their state. Every vector is made before the
    first run.
 
+Singular matrix inside a failed gmin stepping
+   With the scaled line, one bias point of the jitter estimate's .noise run found its operating
+   point only by source stepping, after dynamic and true gmin stepping had failed, and the
+   singular-matrix warning came inside the first stepping. The log check accepted a singular
+   matrix only ahead of the stepping that recovered it, so the model bench failed at tt. It now
+   accepts any run of singular-matrix and failed-stepping lines that ends in a completed stepping,
+   and still fails one that does not.
+
 Loop bench waiting for a free slot
    signoff runs eight benches at a time in the order of the specification's rows, so the loop bench
    at ff started only when the line bench at ff ended, 806 s into a clean-clone CI run of 3508 s,
@@ -764,6 +772,16 @@ Kick of the first comparisons
    levels added, the dump node stayed within 7 mV of VCTRL before the enable and the comparisons
    after it moved VCTRL by under 0.1 mV. The runs enable the pump at cycle 3 again and step at
    cycle 6 (signoff sim loop at ss and ff, no kick in the errors).
+
+Start-up kick of VCTRL through the scaled control pairs
+   With the core scaled by four, both loop runs at tt began about 19 ps from the error they
+   settled at, before the pump was enabled, and run B at 1x was still 4.6 ps away at its last
+   cycle, so the wander check failed and ``locked`` read 0 at tt and ss. Run A's VCTRL rose from
+   372.35 to 378.4 mV in the first 0.1 ns. The runs start under uic with the ring's nodes at 0 V,
+   and as those nodes rose they pulled VCTRL up through the gates of the delay cells' control
+   pairs, which are now four times as large against the same 1.8 pF filter. A switch in the loop
+   decks now holds VCTRL at the start level until one cycle after the first reference edge, two
+   cycles before the pump is enabled.
 
 Loop gain fitted from the step response
    The loop bench fitted β and the static error to the per-cycle error after the 20 ps step as a
