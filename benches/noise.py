@@ -114,11 +114,18 @@ def probe_cells(cells, wanted):
     return "\n".join(probe_cell(cells, cell, nodes) for cell, nodes in found.items())
 
 
-def ring_instances():
-    """Instances of the loaded line with the probed ones on their probe cells."""
+def ring_instances(held=False):
+    """Instances of the loaded line with the probed ones on their probe cells.
+
+    The divider is left to its clock-pin capacitors, since these decks drive none of its other inputs. In
+    the held decks of .noise every tap is held, so the qbufs behind the taps are left out as well: their
+    latches have three operating points once a held tap sits between the rails, and one bias point found
+    none."""
     instances, capacitors = quad.line_instances()
     lines = []
     for name, nets, cell in instances + quad.LOADS:
+        if cell == "div8" or (held and cell == "qbuf"):
+            continue
         if name in PROBED:
             _, nodes = PROBED[name]
             prefix = "line_" + name[len("xline_"):] + "_"
@@ -162,7 +169,7 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
     kicks: (node, [(start, charge)]) for one current source of short pulses. holds: {node: volts} for
     every held node, each through a zero-volt sense source."""
     vdd = env["vdd"]
-    instances, capacitors = ring_instances()
+    instances, capacitors = ring_instances(held=not transient)
     lines = [f"loaded line at band {band}, vctrl {vctrl:.5f}",
              f".include {env['header']}", f".include {env['netlist']}", "", env["probes"], "",
              ".option chgtol=1e-16 abstol=1e-13"]
@@ -186,8 +193,9 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
     lines += [f"xib{bit} 0 vdd bi{bit} b{bit} INVx1_ASAP7_75t_R" for bit in range(5)]
     lines += ["", f"vctl vctrl 0 {vctrl:.5f}", ""]
     lines += instances + capacitors
+    # the divider's clock gates, about 6.6 fF behind its scaled select window
     lines += ["cphy_ck0 ck0 0 {20f*cfac}", "cphy_ck90 ck90 0 {20f*cfac}", "cphy_ck180 ck180 0 {20f*cfac}",
-              "cphy_ck270 ck270 0 {20f*cfac}", "cdivp dckp 0 {2f*cfac}", "cdivn dckn 0 {2f*cfac}"]
+              "cphy_ck270 ck270 0 {20f*cfac}", "cdivp dckp 0 {6.6f*cfac}", "cdivn dckn 0 {6.6f*cfac}"]
     lines += [f"cw_{net} {net} 0 {{1f*wl}}" for net in quad.WIRES]
     for node, pulses in kicks:
         points = [(0.0, 0.0)]
