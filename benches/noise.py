@@ -69,6 +69,7 @@ SECOND_HALF = ["line_b_fpb", "line_b_fnb", "line_b_sp", "line_b_sn", "line_bp", 
 FIRST_HALF = [node for pair in RING_NODES.values() for node in pair]
 HELD = FIRST_HALF + SECOND_HALF
 TAPS = ["v(t2p)", "v(t2n)", "v(t4p)", "v(t4n)"]
+DIVIDER_NETS = {"reft", "div_sel", "div_selb", "fben"}
 SAVED = TAPS + [f"v({node})" for node in HELD if node not in ("t2p", "t2n", "t4p", "t4n")]
 
 # internal nodes brought out as ports, by instance of the loaded line
@@ -196,7 +197,8 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
     # the divider's clock gates, about 6.6 fF behind its scaled select window
     lines += ["cphy_ck0 ck0 0 {20f*cfac}", "cphy_ck90 ck90 0 {20f*cfac}", "cphy_ck180 ck180 0 {20f*cfac}",
               "cphy_ck270 ck270 0 {20f*cfac}", "cdivp dckp 0 {6.6f*cfac}", "cdivn dckn 0 {6.6f*cfac}"]
-    lines += [f"cw_{net} {net} 0 {{1f*wl}}" for net in quad.WIRES]
+    # the divider's own nets have no divider here
+    lines += [f"cw_{net} {net} 0 {{1f*wl}}" for net in quad.WIRES if net not in DIVIDER_NETS]
     for node, pulses in kicks:
         points = [(0.0, 0.0)]
         for start, charge in pulses:
