@@ -214,7 +214,25 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
                   f".tran 0.25p {stop:.4e} 0 {step:.4e} uic",
                   ".control", "run", "set wr_singlescale", "set wr_vecnames",
                   "wrdata waves.txt " + " ".join(saved), "rusage all", ".endc", ".end", ""]
-    return lines
+        return lines
+    return without_floating_capacitors(lines)
+
+
+def without_floating_capacitors(lines):
+    """The deck without capacitors on nets that nothing else touches, such as the outputs of the loads left
+    out of a held deck: the operating point of .noise finds such a net singular."""
+    touched = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() in "xvibrhe":
+            touched.update(word.lower() for word in words[1:] if "=" not in word and not word.startswith("{"))
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "c" and not {words[1].lower(), words[2].lower()} - {"0"} <= touched:
+            continue
+        kept.append(line)
+    return kept
 
 
 class Cost:

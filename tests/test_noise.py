@@ -128,3 +128,12 @@ def test_figures_of_known_sources_sum_to_the_total(tmp_path):
     assert float(values["jitter_line_thermal_ps"]) < math.sqrt(1e-25 * 4.5) * 1e12
     table = np.loadtxt(tmp_path / "jitter_spectrum.csv", delimiter=",", skiprows=1)
     assert table.shape[1] == len(noise.GROUPS) + 2 and table[0, 0] == pytest.approx(10e3)
+
+
+def test_capacitors_on_untouched_nets_are_left_out():
+    lines = ["xa vdd 0 in out inv", "cw_out out 0 {1f*wl}", "cw_lost lost 0 {1f*wl}", "cx out lost 1f",
+             "vin in 0 0", ".option x=1"]
+    kept = noise.without_floating_capacitors(lines)
+    assert "cw_out out 0 {1f*wl}" in kept
+    assert "cw_lost lost 0 {1f*wl}" not in kept and "cx out lost 1f" not in kept
+    assert "xa vdd 0 in out inv" in kept and ".option x=1" in kept
