@@ -43,7 +43,9 @@ CYCLES = {"a": 16, "b": 16}
 # lock is judged over each run's last cycles, from four cycles after the step on
 LAST = {"a": 6, "b": 6}
 SETTLE_CYCLES = 32
-RESIDUE_WORKERS = 1
+# the seeds start once the lock point is known and run at nice 10, so at the end of a whole signoff run
+# they were the last runs left; three at a time fill the cores that runs A and B leave idle
+RESIDUE_WORKERS = 3
 
 # Maximum step of the loop runs. 2 ps missed the rule against a 1 ps run and 1.5 ps met it (make
 # step-compare; Loop bring-up, Maximum step), and CI has the few minutes it adds at ff.
