@@ -272,27 +272,40 @@ Calibrated loop at every corner (R17 to R24)
      - high
      - Gate area scaled by one common factor over the line, its replicas and receivers and the
        qbufs, as an impedance scaling.
-     - Open, the next design step. Quad, duty and residue rows in the CI run (schematic):
-       quadrature 4.93 ps at ss, duty 2.80%, 3.72% and 2.18%, residue 1.30, 1.62 and 0.92 ps;
-       analog power 0.96 mW at tt. All on the pending list.
+     - Every device of the delay cells, muxes, tap buffers, replicas R and F, receivers and qbufs
+       has four times its fins, the band capacitors and switches with it, the degeneration is
+       750 Ω, and each cell output carries 3 fF for the share of the wire that the scaled line does
+       not carry. The tap buffer has a weak latch and the qbuf slvt devices at twice the minimum
+       length in its input stage. In the CI run (schematic): quadrature 1.73 ps at ss (seed 1),
+       duty 0.95%, 0.72% and 0.90% at tt, ss and ff, residue 0.51, 0.57 and 0.32 ps, all met;
+       analog power 2.99 mW at tt (loop bench run B). The split of the worst seed at ss moved from
+       3.64 ps for the qbufs, 2.26 ps for the delay cells, 0.49 ps for the muxes and 0.45 ps for the
+       tap buffers to 0.37, 1.74, 0.49 and 0.41 ps, in copies of the quad bench run before the
+       delay cell's 3 fF load (Design failures, Quadrature and duty over mismatch).
    * - R18
      - At wl = 2 the line's top, the PFD's reset pulse and the narrow bandwidth at ss miss.
      - high
      - The scaled line, a PFD reset delay from sized devices on local nets, β at ss with room for
        the band reached at wl = 2.
-     - Open, the next design step; ``wire_load_margin`` on the pending list with the study's
-       figures (Wire-load study). The PFD's part is mended: its reset stacks take local copies of
-       UP and DN, and ``pfd_reset_pulse`` reads 26.9, 36.8 and 20.0 ps at tt, ss and ff at wl = 1
-       and 28.2, 38.2 and 21.0 ps at wl = 2 (signoff sim pfd; Design failures, Reset pulse at doubled wire loads).
+     - Single bench runs at wl = 1 and 2 on the scaled blocks: the line's top at ss 4.75 and
+       4.50 GHz, the narrow bandwidth at ss 7.98 to 8.41 and 7.15 to 7.50 MHz (both before the tap
+       buffer's retune; the CI run gives 4.60 GHz and 5.98 to 6.34 MHz at wl = 1 after it), the
+       PFD's reset pulse at ss 36.8 and 38.2 ps with its reset taken from local copies of UP and DN,
+       and every div8 window row and the refbuf skew at every corner met at both loads. ``make
+       wireload`` has not been run on the scaled core, so ``wire_load_margin`` stays on the pending
+       list.
    * - R19
      - The pump's charge per comparison stays 20% off, and the model misses at ff in 1x.
      - high
      - The PFD with the stronger set path and charge return on its arm nodes, taken into the loop,
        and the model's slopes taken around each run's own operating point.
-     - ``pump_charge`` 4.65%, 6.30% and 11.7% at tt, ss and ff (signoff sim cpump), open on the
-       pending list; the rest at ff is the pump's down leg at 1x (Design failures, Charge per
-       comparison). ``model_agreement`` 3.5% at tt (0.5% at 2x) and 19.8% at ss (4.3% at 2x) with the slopes taken where each run settles (signoff sim loop); at ff the
-       loop bench stops in its line deck on this netlist, so the row there is not measured.
+     - The PFD has a doubled set path, 18-fin reset pull-ups, 0.8 fF of charge return from each arm
+       node and its reset from local copies of UP and DN. ``pump_charge`` is 4.82%, 5.89% and 10.57%
+       at tt, ss and ff (CI run), met at tt only and open on the pending list; at ff the rest is on
+       the pump's down leg at 1x. The model now takes the pump's slope from each run's settled error
+       and the line's gain at its settled VCTRL: ``model_agreement`` 6.0%, 6.5% and 17.1% (CI run),
+       met. The model's untrimmed error misses run A's by 1.49, 7.72 and 4.92 trim steps
+       (``model_offset``, open).
    * - R20
      - VCLO and VCHI reach the state machine without synchronisers, and a split capture can leave
        Band search waiting for a start for ever.
@@ -331,14 +344,23 @@ Calibrated loop at every corner (R17 to R24)
        the quad bench, the loop bench's power window).
      - medium
      - As the finding says.
-     - Open, the next design step.
+     - The residue seeds run at the lock point that the loop bench measures. Rows ``duty_step``
+       (0.002%, 0.015% and 0.001%) and ``quadrature_step`` (0.028 ps at ss) hold the step checks.
+       The ``quadrature_nominal`` row says that it comes from the free run of the whole macro at the
+       lock point. The model's preset time comes from a run of the cpump bench deck (the slower side
+       of VLO and VHI, 16 ns at tt against the former 2.5 ns default), and its arbiter noise from an
+       estimate in the phsampler deck (the pairs' thermal noise over the race, 0.010 ps at tt),
+       because ngspice finds no operating point for .noise of that deck. The quad bench's divider
+       clock is loaded by the divider's own devices. The loop bench's power window is cut to the
+       written record and fails below 95% of the asked window (CI run, all met).
    * - R24
      - Reset ends before the bias settles at ss.
      - medium
      - Reset lasts 48 cycles.
-     - ``cold_lock`` 0.735, 0.7325 and 0.735 µs at tt, ss and ff against 2 µs (model with the RTL,
-       CI run). ``bias_settle`` is 98 ns at ss against its 80 ns row, inside the 120 ns of Reset
-       but not its own row, and stays on the pending list.
+     - ``cold_lock`` 0.735, 0.7325 and 0.7375 µs at tt, ss and ff against 2 µs (model with the RTL,
+       CI run). The bias servo now takes its reference from a divider of its own, so the preset's
+       charge in VMID no longer reaches IBIAS: ``bias_settle`` 48, 73 and 65.5 ns against 80 ns
+       (CI run), met, and 73 ns at ss at -40 C (Crossings).
 
 Matching, jitter and the flow (E1 to E5)
 ----------------------------------------
@@ -357,18 +379,25 @@ Matching, jitter and the flow (E1 to E5)
        ss.
      - high
      - Every driver of a scaled gate grows with it.
-     - Open with R17, the next design step.
+     - div8's select-window stacks, the gates that drive them and refbuf's drivers grew fourfold, and so
+       did the benches' stand-ins that drive edges into scaled gates. Early and late half-widths 125.9/149.2, 118.0/207.6 and
+       131.2/111.5 ps at tt, ss and ff, each above its row; ``injection_offset`` -0.03, +0.16 and
+       -0.06 ps (signoff sim div8 and injmux; the rows are met in the CI run).
    * - E2
      - Fins × 4 with the degeneration resistors kept collapses Kvco.
      - high
      - The scaling divides the resistors that carry a scaled device's current by the same factor.
-     - Open with R17, the next design step.
+     - ``rdp`` and ``rdn`` are 750 Ω. The line bench in the CI run: 1.47 to 5.76 GHz at tt, 1.07 to
+       4.60 GHz at ss and 2.01 to 7.01 GHz at ff, least overlap 58.3%, gain spread under 11.4%, Kvco
+       at mid window 3.16, 2.83 and 2.72 GHz/V, all met.
    * - E3
      - The duty budget held only at tt: 1.07% at ss without mismatch.
      - high
      - The duty error without mismatch at most 0.3% at every corner, under a row of its own.
-     - Open, the next design step. The duty bench prints ``duty_nominal_pct`` 0.41%, 1.07% and
-       0.11% (schematic, CI run).
+     - Traced to the taps: each of T4P and T4N stayed low longer than high by 2.1%, 0.6% and 2.8% of
+       the period at tt, ss and ff, and the qbuf passed part of it on. The tap buffer's latch makes
+       its outputs complementary. Row ``duty_nominal`` (at most 0.3%): 0.21%, 0.05% and 0.16% at tt,
+       ss and ff (CI run), met (Design failures, Duty error from the tap buffers' single-ended skew).
    * - E4
      - The jitter method kicked only the delay cells, and sent the sampler's noise through the
        loop.
@@ -386,12 +415,12 @@ Matching, jitter and the flow (E1 to E5)
      - high
      - Each new bench states its cost; the kick and .noise runs start first at normal priority; the
        loop keeps its 2 ps step unless the measured run leaves at least 6 minutes.
-     - The jitter runs cost 27.4 million device-points and took 6.0 minutes at the start of the
-       model bench at tt; the flow bench takes about 5 minutes on two threads. The loop bench now
-       runs only the nominal cold start around the model, since the cold starts and step cases are
-       the model bench's, which shortened its chain at ff. The clean-clone .ci/run took 1957 s
-       (spec check 1497 s, four planted faults 442 s), SIGNOFF OPEN. The loop keeps its 2 ps step.
-
+     - The jitter runs start first at normal priority. The loop runs now use a 1.5 ps step (Loop
+       bring-up, Maximum step). In the first clean-clone CI run of this release the spec check took
+       3400 s and the whole .ci/run 4089 s, over the 60 minutes, because the residue seeds, which
+       now start once the lock point is known, ran one at a time at nice 10 and finished 13 minutes
+       after the rest, and another model bench shared the machine for its first 14 minutes. They
+       now run three at a time; the time of the final run is in the README.
 Planted faults
 --------------
 
