@@ -168,7 +168,7 @@ First transistor loop (R10 to R16)
      - high
      - Cost rows of at most 30 million device-points and 48 cycles a run; the maximum step chosen
        from a recorded comparison against 1 ps.
-     - Loop bring-up, Maximum step: on the repaired netlist a 2 ps step missed the rule against 1 ps, first with kicked runs (β 10% and 22% off, run A 0.28 ps off), then with the repaired runs and β from VCTRL (β at 2x 3.7% off, run B 0.24 ps off), and 1 ps costs 35 to 51 million device-points; the bench keeps 2 ps and the choice is open on the pending list (``step_choice``). Rows ``loop_cost_a``/``_b``: 17.9 and 17.9 million at tt, 16.2 and 16.2 million at ss, 20.4 and 20.4 million at ff, 16 cycles a run, met (CI run).
+     - Loop bring-up, Maximum step: on the repaired netlist a 2 ps step missed the rule against 1 ps, first with kicked runs (β 10% and 22% off, run A 0.28 ps off), then with the repaired runs and β from VCTRL (β at 2x 3.7% off, run B 0.24 ps off), and 1 ps costs 35 to 51 million device-points; the bench kept 2 ps until CI had room, and now runs at 1.5 ps, which met the rule against the 1 ps run. Rows ``loop_cost_a``/``_b``: 17.9 and 17.9 million at tt, 16.2 and 16.2 million at ss, 20.4 and 20.4 million at ff, 16 cycles a run, met (CI run). At 1.5 ps on the scaled core (800 devices) they are 26.4, 23.1 and 29.7 million at tt, ss and ff, met with 1% to spare at ff (CI run).
        .ci/run prints its elapsed time.
    * - R13
      - The trim current stays fixed while the pump doubles.
