@@ -601,6 +601,13 @@ Loop bench waiting for a free slot
    after its 30 minutes at any corner, and its rows failed. It may now take 60 minutes: in the
    final clean-clone run the spec check took 2234 s and the whole .ci/run 3097 s.
 
+Residue seeds last and alone
+   Once the residue seeds waited for the measured lock point, they started about 13 minutes into
+   the loop bench and ran one at a time at nice 10, behind every other bench. In the first
+   clean-clone CI run of the scaled core they took 1938, 1255 and 1992 s at tt, ss and ff and
+   finished 13 minutes after runs A and B, and the whole .ci/run took 4089 s, over its 60 minutes.
+   They now run three at a time, still at nice 10.
+
 Divider
 -------
 
