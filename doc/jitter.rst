@@ -130,11 +130,10 @@ The estimate rests on these assumptions, and every figure below carries them:
 Results
 -------
 
-Every figure below comes from the model bench at tt in the release's clean-clone CI run (commit
-5ebf2ed), as printed by the bench, and is an estimate from the schematic and the loop model. The
-same figures came from ``signoff sim signoff/heimux.toml model --corner tt`` on commit 6331048. The line
-ran at band 12 and VCTRL 0.36802 V (3.2004 GHz), and the model's loop gain at the band where the logic
-locks it is β = 0.1388 in narrow mode and 0.2745 in wide mode.
+Every figure below comes from the model bench at tt in the first clean-clone CI run of the scaled core
+(commit 0c17201), as printed by the bench, and is an estimate from the schematic and the loop model.
+The line ran at band 13 and VCTRL 0.34378 V, and the model's loop gain at the band where the logic
+locks it is β = 0.1161 in narrow mode and 0.2285 in wide mode.
 
 .. list-table::
    :header-rows: 1
@@ -143,60 +142,60 @@ locks it is β = 0.1388 in narrow mode and 0.2745 in wide mode.
      - Value
      - Share of the variance
    * - Random jitter, narrow mode, 10 kHz to 200 MHz (jitter_ps)
-     - 0.533 ps
+     - 0.272 ps
      -
    * - Random jitter, wide mode, same sources (jitter_wide_ps)
-     - 0.550 ps
+     - 0.284 ps
      -
    * - Line (jitter_line_ps), of which thermal and flicker
-     - 0.524 ps, 0.523 and 0.016 ps
-     - 96.6%
+     - 0.261 ps, 0.261 and 0.009 ps
+     - 91.9%
    * - Reference buffer and mux A (jitter_injection_ps)
-     - 0.066 ps
-     - 1.5%
+     - 0.036 ps
+     - 1.7%
    * - Reference, 200 Ω thermal noise (jitter_reference_ps)
      - 0.037 ps
-     - 0.5%
+     - 1.8%
    * - Replicas, receivers and pfd (jitter_detector_ps)
-     - 0.028 ps
-     - 0.3%
+     - 0.013 ps
+     - 0.2%
    * - Pump, drivers and charge noise (jitter_pump_ps)
-     - 0.056 ps
-     - 1.1%
+     - 0.057 ps
+     - 4.4%
    * - Bias (jitter_bias_ps)
-     - 0.0001 ps
+     - 0.0000 ps
      - 0.0%
    * - Line jitter per period, white (line_period_jitter_fs)
-     - 312 fs
+     - 156 fs
      -
    * - PFD reset overlap (pfd_overlap_ps)
-     - 26.0 ps
+     - 25.5 ps
      -
 
-The delay cells carry most of the line's white variance per period (dcell1 35.3%, dcell2 43.6%), the
-tap buffer 10.9% and mux A 10.3%. The integral at 200 points a decade equals the one at 50 (0.5326 ps).
-The one-sided phase-noise spectrum of the 3.2 GHz outputs by source, in dBc/Hz, is written to
-jitter_spectrum.csv in the model bench's run folder for the datasheet. At 10 kHz it is -126.8 dBc/Hz,
+The scaled core halves the line's jitter against the core before it (0.524 ps of 0.533 ps in all, in
+the CI run of commit 5ebf2ed), as four times the gate area at the same edge rates predicts. The delay
+cells carry most of the line's white variance per period (dcell1 34.7%, dcell2 40.0%), the tap buffer
+12.7% and mux A 12.6%. The integral at 200 points a decade equals the one at 50 (0.2722 ps). The
+one-sided phase-noise spectrum of the 3.2 GHz outputs by source, in dBc/Hz, is written to
+jitter_spectrum.csv in the model bench's run folder for the datasheet. At 10 kHz it is -127.5 dBc/Hz,
 set by the pump's flicker noise with both switches off, which the correlated sum of its flicker parts
 bounds from above.
 
-The fits of S(f) = F/f + W leave a worst relative residual of 63.5% at the line's bias points and
-76.6% for the pump. The line's worst fits are at quiet bias points, where the noise of the free inner
-nodes reaches the held node through capacitance and lifts the spectrum above 2 GHz. 20 of the 280 line
-fits are off by more than 10%.
+The fits of S(f) = F/f + W leave a worst relative residual of 62.6% at the line's bias points and
+76.4% for the pump. The line's worst fits are at quiet bias points, where the noise of the free inner
+nodes reaches the held node through capacitance and lifts the spectrum above 2 GHz. In the held decks
+of .noise the qbufs behind the taps are left out, since every tap is held and their latches left one
+bias point without an operating point (Design failures, Singular matrix inside a failed gmin stepping).
 
 Cost
 ----
 
-The jitter runs cost 27.4 million device-points (noise_devices_points, devices times accepted time
-points over every transient) in 20 runs with 284 .noise analyses. The ring runs hold 314 devices:
-three band-search runs at a 2 ps step, three secant runs, the reference run and seven kicked runs of
-about 23 periods each at 1 ps. The path run around one comparison holds 478 devices. The run above
-used two workers for the estimate and one for the block decks, in place of the bench's four and
-three, which changes no simulation. It took 10.4 minutes in all, of which the estimate's runs took
-5.0 minutes. In CI the estimate runs on four workers at normal priority beside the rest of the model
-bench. In the release's clean-clone CI run its runs took 6.0 minutes from the start of the model bench
-at tt, beside the loop bench's chain at ff and the other benches of the first slots.
+The jitter runs cost 29.8 million device-points in the CI run above (noise_devices_points, devices
+times accepted time points over every transient), against 27.4 million on the core before it, in 20
+runs with 284 .noise analyses: three band-search runs at a 2 ps step, three secant runs, the reference
+run and seven kicked runs of about 23 periods each at 1 ps, and the path run around one comparison. In
+CI the estimate runs on four workers at normal priority from the start of the model bench at tt. In the
+clean-clone CI run of commit 5ebf2ed they took 6.0 minutes; they were not timed apart in the run above.
 
 Check of the kicks
 ------------------
