@@ -89,24 +89,27 @@ built yet, are on signoff/pending.
 
 ## Release state
 
-`signoff run signoff/heimux.toml --release` was run once, on a clean clone of commit 44b1bb6 (the
-benches and netlists of the CI run above), with an empty HOME on 8 cores: SIGNOFF FAIL, exit 1,
-1989 s. Every other check passed, the goal total_power_mw (1.37 mW against 12 mW) among them, and
-all four planted faults were caught. The spec check failed on the six rows that are still on
-signoff/pending, because a release allows no open row: quadrature (4.93 ps at ss), duty_cycle
-(3.72% at ss), model_agreement (22.1% at ff), pump_charge (23.1% at ss), bias_settle (98 ns at ss)
-and residue (1.62 ps at ss). No release can be cut until they are met or recorded out of reach.
+`signoff run signoff/heimux.toml --release` was not run on this release. The last release run was on
+commit 44b1bb6 of the release before it (SIGNOFF FAIL, exit 1, 1989 s), where the six rows then on
+signoff/pending failed and every other check passed. Of those six, quadrature, duty_cycle, residue,
+bias_settle and model_agreement are now met in CI. pump_charge (met at tt, 5.89% at ss and 10.57% at
+ff) and model_offset (the model's untrimmed error, 1.49 to 7.72 trim steps against 1) are open, so a
+release run of this commit cannot pass. No release can be cut until they are met or recorded out of
+reach.
 
 ## Wire loads and crossings
 
 ASAP7 has no analog layout here, so the wire-load study stands in for extraction: `make wireload`
 runs every bench and the closed loop at wl = 1 and wl = 2 at every corner and writes
 doc/wireload.rst, and `make crossings` runs each block's shortest bench at ss at -40 C, at ff at
-125 C and 0.665 V, and at each process extreme with the opposite passives, and writes
-doc/crossings.rst. Both documents name the run and commit that made them and say where that
-commit differs from this release. At wl = 2 the line's highest frequency at ss (3.69 GHz), the
-pfd's reset pulse at ss (49.4 ps) and the narrow bandwidth at ss (4.0 MHz) miss their rows, and
-those items are open on signoff/pending.
+125 C and 0.665 V, and at each process extreme with the opposite passives, and the model bench at
+the two passive crossings, and writes doc/crossings.rst. Both documents name the run and commit that
+made them. doc/crossings.rst is from this release's blocks. doc/wireload.rst is still that of the
+release before the core was scaled: the study has not been run again, and single bench runs at
+wl = 2 on the scaled blocks (signoff/pending, wire_load_margin) stand in for it until it is. At the
+crossings every block now runs, the pump and bias currents leave their rows at the passive crossings
+by design, and the model at ff with slow passives has 8 failed cold starts of 32, open on
+signoff/pending (crossing_misses).
 
 ## Tools
 
