@@ -420,7 +420,9 @@ Matching, jitter and the flow (E1 to E5)
        3400 s and the whole .ci/run 4089 s, over the 60 minutes, because the residue seeds, which
        now start once the lock point is known, ran one at a time at nice 10 and finished 13 minutes
        after the rest, and another model bench shared the machine for its first 14 minutes. They
-       now run three at a time; the time of the final run is in the README.
+       now run three at a time, and the next clean-clone run, alone on the machine, took 3016 s
+       (spec check 2376 s, faults 619 s), SIGNOFF OPEN.
+
 Planted faults
 --------------
 
