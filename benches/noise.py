@@ -190,7 +190,7 @@ def ring_deck(env, band, vctrl, step, stop, kicks=(), saved=TAPS, transient=True
                   "vselbi selbi 0 0"]
         lines += [f"vbi{bit} bi{bit} 0 {0 if (band >> bit) & 1 else vdd:.4f}" for bit in range(5)]
     for source, net in (("refpi", "refp"), ("refni", "refn"), ("seli", "sel"), ("selbi", "selb")):
-        lines += [f"xi{net}{k} 0 vdd {source} {net} INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)]
+        lines += residue.standin(f"i{net}", source, net)
     lines += [f"xib{bit} 0 vdd bi{bit} b{bit} INVx1_ASAP7_75t_R" for bit in range(5)]
     lines += ["", f"vctl vctrl 0 {vctrl:.5f}", ""]
     lines += instances + capacitors
@@ -592,8 +592,8 @@ def path_deck(env, band, vctrl):
              "rref refs ref_in {200*rfac}", "cref ref_in 0 {5f*cfac}",
              "rfb fbs fb_in {200*rfac}", "cfb fb_in 0 {5f*cfac}",
              "rfbb fbbs fbb_in {200*rfac}", "cfbb fbb_in 0 {5f*cfac}",
-             *[f"xsel{k} 0 vdd sels sel INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
-             *[f"xselb{k} 0 vdd selbs selb INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
+             *residue.standin("sel", "sels", "sel"),
+             *residue.standin("selb", "selbs", "selb"),
              "xfben 0 vdd sels fben INVx1_ASAP7_75t_R",
              "xblo 0 vdd vdd blo INVx1_ASAP7_75t_R", "xbhi 0 vdd 0 bhi INVx1_ASAP7_75t_R",
              f"vctrl vctrl 0 {vctrl:.5f}", "vmid vmid 0 {vdd/2}", f"ibias ibias 0 {IBIAS:.4e}"]
@@ -604,8 +604,8 @@ def path_deck(env, band, vctrl):
         lines += [f"x{name} 0 vdd {'0' if level else 'vdd'} {name} INVx1_ASAP7_75t_R", f"cw_{name} {name} 0 {{1f*wl}}"]
     lines += [
         "xrefbuf vdd 0 ref_in refp refn reft ckref refbuf",
-        *[f"xd3p{k} 0 vdd fb_in d3p INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
-        *[f"xd3n{k} 0 vdd fbb_in d3n INVx1_ASAP7_75t_R" for k in range(residue.STANDIN)],
+        *residue.standin("d3p", "fb_in", "d3p"),
+        *residue.standin("d3n", "fbb_in", "d3n"),
         f"xd4 vdd 0 d3p d3n d4p d4n vctrl {bits} dcell",
         "xt4 vdd 0 d4p d4n t4p t4n tapbuf",
         "xq0 vdd 0 t4n t4p ck0 qbuf",

@@ -44,6 +44,11 @@ EDGE = 30e-12
 # kit inverters in parallel in each stand-in driver, one for each step of the core's scaling, so the scaled
 # dcell4 and select gates see edges of their former speed
 STANDIN = 4
+
+
+def standin(name, source, net):
+    """One stand-in driver: STANDIN kit inverters in parallel from source onto net."""
+    return [f"x{name}{k} 0 vdd {source} {net} INVx1_ASAP7_75t_R" for k in range(STANDIN)]
 FIRST_FALL = 20e-12
 REF_DELAY = 20e-12
 SEL_DELAY = 0.0
@@ -129,8 +134,8 @@ def deck(env, netlist, lead, times):
         "cfb fb_in 0 {5f*cfac}",
         "rfbb fbbs fbb_in {200*rfac}",
         "cfbb fbb_in 0 {5f*cfac}",
-        *[f"xd3p{k} 0 vdd fb_in d3p INVx1_ASAP7_75t_R" for k in range(STANDIN)],
-        *[f"xd3n{k} 0 vdd fbb_in d3n INVx1_ASAP7_75t_R" for k in range(STANDIN)],
+        *standin("d3p", "fb_in", "d3p"),
+        *standin("d3n", "fbb_in", "d3n"),
         f"xd4 vdd 0 d3p d3n d4p d4n vctrl {bits} dcell",
         "xt4 vdd 0 d4p d4n t4p t4n tapbuf",
         "cw_d3p d3p 0 {1f*wl}",
@@ -163,8 +168,8 @@ def deck(env, netlist, lead, times):
         "* select and fben window opening, through kit inverters from the complement",
         f"vsels sels 0 pwl({pwl([(0, vdd), (sel, vdd), (sel + EDGE, 0), (stop, 0)])})",
         f"vselbs selbs 0 pwl({pwl([(0, 0), (sel, 0), (sel + EDGE, vdd), (stop, vdd)])})",
-        *[f"xsel{k} 0 vdd sels sel INVx1_ASAP7_75t_R" for k in range(STANDIN)],
-        *[f"xselb{k} 0 vdd selbs selb INVx1_ASAP7_75t_R" for k in range(STANDIN)],
+        *standin("sel", "sels", "sel"),
+        *standin("selb", "selbs", "selb"),
         "xfben 0 vdd sels fben INVx1_ASAP7_75t_R",
         "cw_sel sel 0 {1f*wl}",
         "cw_selb selb 0 {1f*wl}",

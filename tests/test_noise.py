@@ -137,3 +137,8 @@ def test_capacitors_on_untouched_nets_are_left_out():
     assert "cw_out out 0 {1f*wl}" in kept
     assert "cw_lost lost 0 {1f*wl}" not in kept and "cx out lost 1f" not in kept
     assert "xa vdd 0 in out inv" in kept and ".option x=1" in kept
+
+
+def test_standin_driver_is_four_kit_inverters_onto_one_net():
+    lines = noise.residue.standin("d3p", "fb_in", "d3p")
+    assert lines == [f"xd3p{k} 0 vdd fb_in d3p INVx1_ASAP7_75t_R" for k in range(4)]
