@@ -153,13 +153,22 @@ vsteps steps 0 pwl(
 + 152.928n 0 152.930n 0 152.932n 0 152.934n 0 152.936n 0 152.938n 0 152.940n 0 152.942n 0 152.944n 0 152.946n 0
 + 152.948n 0 152.950n 0 152.952n 0 152.954n 0 152.956n 0 152.958n 0 152.960n 0 221.500n 0) td={shift}
 
-* reference and feedback edges
-rref refs refa {200*rfac}
-cref refa 0 {5f*cfac}
-rfb fbs fba {200*rfac}
-cfb fba 0 {5f*cfac}
-xiref 0 VDD refa REFI INVx1_ASAP7_75t_R
-xifb 0 VDD fba FBI INVx1_ASAP7_75t_R
+* reference and feedback edges, through replicas R and F and their receivers as in the macro
+* The tables fall at each edge, so a controlled source turns each one over ahead of its pad. A second
+* reference buffer stands in for the tap buffer, whose output stage it matches in strength, so the
+* two paths are alike up to the replicas' sides.
+eref refinv 0 VDD refs 1
+rref refinv REF_IN {200*rfac}
+cref REF_IN 0 {5f*cfac}
+efb fbinv 0 VDD fbs 1
+rfb fbinv FB_IN {200*rfac}
+cfb FB_IN 0 {5f*cfac}
+xrefbuf VDD 0 REF_IN REFP REFN REFT CKREFR refbuf
+xfbbuf VDD 0 FB_IN T4N T4P FBT CKREFF refbuf
+xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
+xf VDD 0 0 VDD T4N T4P 0 VDD FBIP FBIN injmux
+xrr VDD 0 REFIP REFIN REFI receiver
+xrf VDD 0 FBIP FBIN FBI receiver
 
 * logic levels through kit inverters fed with their complements
 xihigh 0 VDD 0 HIGH INVx1_ASAP7_75t_R
@@ -170,6 +179,9 @@ xitrimhi 0 VDD trimhis TRIM5 INVx1_ASAP7_75t_R
 
 * blocks
 xpfd VDD 0 REFI FBI HIGH UP UPB DN DNB pfd
+* The sampler is the other load on REFI and FBI. Its window is held open like the pfd's, so its
+* arbiter stays armed.
+xph VDD 0 REFI FBI HIGH CKREF EARLY OUTWIN phsampler
 xpump VDDP 0 UP UPB DN DNB WIDE HIGH PRESET TRIMLO TRIMLO TRIMLO TRIMLO TRIMLO TRIM5 IBIAS VMID VCTRL cpump
 xbias VDDB 0 CKREF HIGH IBIAS VMID VLO VHI bias
 vsense VCTRL VFILT 0
@@ -186,13 +198,42 @@ vitest itestp VCTRL 0
 * with CKREF at rest that matches its switched one. The operating point holds both, the bias
 * first near its typical state and before run B at run A's final state.
 .ic v(xpfd.ua)=0 v(xpfd.da)=0
+* The latches of the replicas and receivers start on the side of the resting edges, REFI and FBI low.
+.ic v(xr.sp)=0 v(xr.sn)={vdd} v(xf.sp)=0 v(xf.sn)={vdd}
+.ic v(xrr.xn)={vdd} v(xrr.xp)=0 v(xrf.xn)={vdd} v(xrf.xp)=0
+* ngspice finds no operating point for the sampler at ff (-40 C), so its nodes start at the levels
+* they take at tt, rounded to the rails.
+.ic v(xph.am1)={vdd} v(xph.arm)={vdd} v(xph.xr)={vdd} v(xph.xf)={vdd} v(xph.sr)={vdd} v(xph.sf)={vdd}
+.ic v(xph.sh1)={vdd} v(xph.sh2)={vdd} v(xph.rib)={vdd} v(xph.fib)={vdd} v(xph.firstb)={vdd} v(xph.sa1)={vdd}
+.ic v(xph.sa2)={vdd} v(xph.wo)={vdd} v(xph.wi)={vdd} v(xph.wh1)={vdd} v(xph.wh2)={vdd} v(xph.wo1)={vdd}
+.ic v(xph.wi1)={vdd} v(xph.ckb)={vdd} v(xph.em1)={vdd} v(xph.emb)={vdd} v(xph.es3)={vdd} v(xph.ed1)={vdd}
+.ic v(xph.om1)={vdd} v(xph.omb)={vdd} v(xph.os3)={vdd}
+.ic v(xph.armb)=0 v(xph.st)=0 v(xph.xrb)=0 v(xph.xfb)=0 v(xph.first)=0 v(xph.fa)=0
+.ic v(xph.firstd)=0 v(xph.second)=0 v(xph.wob)=0 v(xph.wib)=0 v(xph.wt)=0 v(xph.em)=0
+.ic v(xph.em2)=0 v(xph.em3)=0 v(xph.em4)=0 v(xph.es1)=0 v(xph.es)=0 v(xph.es2)=0
+.ic v(xph.es4)=0 v(xph.edummy)=0 v(xph.ed2)=0 v(xph.om)=0 v(xph.om2)=0 v(xph.om3)=0
+.ic v(xph.om4)=0 v(xph.os1)=0 v(xph.os)=0 v(xph.os2)=0 v(xph.os4)=0
 .ic v(xbias.sense)={ic_sense} v(xbias.swcap)={ic_swcap} v(xbias.hold1)={ic_hold1} v(xbias.hold2)={ic_hold2}
 .ic v(xbias.gatezero)={ic_gatezero} v(xbias.gate)={ic_gate}
 
 * wiring
 cw_ckref CKREF 0 {1f*wl}
+cw_refp REFP 0 {1f*wl}
+cw_refn REFN 0 {1f*wl}
+cw_reft REFT 0 {1f*wl}
+cw_ckrefr CKREFR 0 {1f*wl}
+cw_t4p T4P 0 {1f*wl}
+cw_t4n T4N 0 {1f*wl}
+cw_fbt FBT 0 {1f*wl}
+cw_ckreff CKREFF 0 {1f*wl}
+cw_refip REFIP 0 {1f*wl}
+cw_refin REFIN 0 {1f*wl}
+cw_fbip FBIP 0 {1f*wl}
+cw_fbin FBIN 0 {1f*wl}
 cw_refi REFI 0 {1f*wl}
 cw_fbi FBI 0 {1f*wl}
+cw_early EARLY 0 {1f*wl}
+cw_outwin OUTWIN 0 {1f*wl}
 cw_high HIGH 0 {1f*wl}
 cw_preset PRESET 0 {1f*wl}
 cw_wide WIDE 0 {1f*wl}

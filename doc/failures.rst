@@ -379,6 +379,25 @@ Charge per comparison (open)
    1x (+11.7% at -10 ps, +0.5% at +10 ps), so it is the pump's down leg at 1x, not the pfd, that
    holds the row at ff. The row stays open, with 4.65%, 6.30% and 11.7% at tt, ss and ff.
 
+   The cpump bench drove REFI and FBI from single kit inverters, while in the macro they come from
+   the receivers behind replicas R and F and also drive the phase sampler. The bench now takes each
+   edge through a reference buffer, a replica and a receiver (a second reference buffer stands in
+   for the tap buffer), with the sampler on both inputs. The two paths differ by less than 0.06 ps
+   at the pfd inputs at tt (0.00 ps at zero error at 1x and -0.02 ps at 2x). On the pfd and pump of
+   this release, signoff sim cpump gives:
+
+   ======  ============================  ===========================  ===========================
+   Corner  Charge error, before / after  Zero-error offset at 1x, ps  Zero-error offset at 2x, ps
+   ======  ============================  ===========================  ===========================
+   tt      4.82% / 3.94%                 0.01 / 0.09                  0.15 / 0.22
+   ss      5.89% / 5.82%                 0.38 / 0.47                  -0.19 / -0.10
+   ff      10.57% / 4.02%                -1.08 / -0.62                -0.59 / -0.82
+   ======  ============================  ===========================  ===========================
+
+   The extra charge of the down leg at 1x and -10 ps at ff fell from 10.6% to 0.3%, so it came from
+   the inverters' edges and not from the pump. The row is now held at ss, where every one-sided
+   window of 10 ps carries 4 to 6% more than its share in both modes and on both sides.
+
 PFD and phase sampler
 ---------------------
 
