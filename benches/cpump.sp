@@ -198,6 +198,8 @@ vitest itestp VCTRL 0
 * with CKREF at rest that matches its switched one. The operating point holds both, the bias
 * first near its typical state and before run B at run A's final state.
 .ic v(xpfd.ua)=0 v(xpfd.da)=0
+.ic v(xbias.sense)={ic_sense} v(xbias.swcap)={ic_swcap} v(xbias.hold1)={ic_hold1} v(xbias.hold2)={ic_hold2}
+.ic v(xbias.gatezero)={ic_gatezero} v(xbias.gate)={ic_gate}
 * The latches of the replicas and receivers start on the side of the resting edges, REFI and FBI low.
 .ic v(xr.sp)=0 v(xr.sn)={vdd} v(xf.sp)=0 v(xf.sn)={vdd}
 .ic v(xrr.xn)={vdd} v(xrr.xp)=0 v(xrf.xn)={vdd} v(xrf.xp)=0
@@ -213,8 +215,6 @@ vitest itestp VCTRL 0
 .ic v(xph.em2)=0 v(xph.em3)=0 v(xph.em4)=0 v(xph.es1)=0 v(xph.es)=0 v(xph.es2)=0
 .ic v(xph.es4)=0 v(xph.edummy)=0 v(xph.ed2)=0 v(xph.om)=0 v(xph.om2)=0 v(xph.om3)=0
 .ic v(xph.om4)=0 v(xph.os1)=0 v(xph.os)=0 v(xph.os2)=0 v(xph.os4)=0
-.ic v(xbias.sense)={ic_sense} v(xbias.swcap)={ic_swcap} v(xbias.hold1)={ic_hold1} v(xbias.hold2)={ic_hold2}
-.ic v(xbias.gatezero)={ic_gatezero} v(xbias.gate)={ic_gate}
 
 * wiring
 cw_ckref CKREF 0 {1f*wl}
