@@ -398,6 +398,41 @@ Charge per comparison (open)
    the inverters' edges and not from the pump. The row is now held at ss, where every one-sided
    window of 10 ps carries 4 to 6% more than its share in both modes and on both sides.
 
+   Copies of that deck at ss and ff that saved UP, DN, the switch gates (upi, dnbi, upbi, dni) and
+   the psrc, nsrc and dump nodes gave these width differences at half supply, less those at zero
+   error:
+
+   ======  ===========  ===========================  ===========================
+   Corner  Error, ps    UP less DN at the pfd, ps    upi less dnbi at the pump, ps
+   ======  ===========  ===========================  ===========================
+   ss      +10 / -10    +10.22 / -10.50              +10.37 / -10.34
+   ff      +10 / -10    +9.87 / -10.10               +9.99 / -10.22
+   ======  ===========  ===========================  ===========================
+
+   At ss the later pulse of each pair is 2.4 to 2.9 ps shorter than at zero error while the earlier
+   one grows by 7.6 to 7.8 ps, so most of the extra charge is already in the pulses that reach the
+   pump. The switch gates swing to the rails, psrc and nsrc are back at their idle levels within
+   each window and the dump node starts each window within 3 mV of VCTRL at 1x, so neither charge
+   sharing on the leg nodes nor a make-before-break fault of dnbi against dni shows at either
+   corner.
+
+   - Switch drivers at twice the width (upi and dnbi inverters at 12 and 16 fins): 8.24% at ss and
+     8.34% at ff. The q tables give +7.1% and +8.5% at +10 ps at 1x (signoff sim cpump --corner
+     ss, ff).
+   - Switch drivers at two thirds of the width (4 and 6 fins): 5.38% at ss and 7.92% at ff. At ff the
+     down leg at 1x carried +8.4% at -10 ps again (from the q table) and the zero-error offset at 1x moved from -0.62
+     to -2.27 ps, so at ff the down leg's charge follows the timing of dnbi against dni (signoff
+     sim cpump --corner ss, ff).
+   - The up side's driver alone at 4 and 6 fins, the down side's as released: 3.20%, 5.38% and
+     3.97% at tt, ss and ff, with every other pump row met at all three corners. At ss the worst
+     windows are +10 ps at 2x (+5.2%) and -10 ps at 1x (+5.2%, from the q tables), and the second
+     does not move with the down side's driver, because the pfd's DN pulses already differ by
+     10.50 ps there (signoff sim cpump --corner tt, ss, ff). The pump is kept as released.
+
+   The down leg no longer holds the row at ff. At ss the pfd's own width difference gives about 5%
+   on the down side at 1x, which no driver of the pump took away, so the row stays open at ss
+   with 5.82% on this pump.
+
 PFD and phase sampler
 ---------------------
 
