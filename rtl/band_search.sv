@@ -13,7 +13,7 @@ module band_search #(
   output logic              busy,
   output logic              done,
   output logic [4:0]        result,
-  output logic signed [8:0] drift
+  output logic signed [9:0] drift
 );
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, DECIDE} step_t;
@@ -25,24 +25,25 @@ module band_search #(
   logic [5:0]         count;
   logic [2:0]         last_phase;
   logic               have_last;
-  logic signed [8:0]  sum;
-  logic [8:0]         best_size;
+  logic signed [9:0]  sum;
+  logic [9:0]         best_size;
+  logic signed [3:0]  lowest;
 
-  // drift of one reference cycle, wrapped to -4..3 Johnson states
+  // drift of one reference cycle, wrapped to lowest..lowest+7 Johnson states
   logic [2:0]        advance;
-  logic signed [8:0] increment;
-  assign advance   = phase - last_phase;
-  assign increment = {{6{advance[2]}}, advance};
+  logic signed [9:0] increment;
+  assign advance   = phase - last_phase - lowest[2:0];
+  assign increment = 10'(lowest) + 10'(advance);
 
   // this trial against the best so far, and the next trial band
-  logic [8:0]  size;
+  logic [9:0]  size;
   logic        better;
   logic        fast;
   logic [5:0]  up_band;
   logic [5:0]  down_band;
   logic [4:0]  next_band;
   logic [4:0]  neighbour;
-  assign size      = sum[8] ? 9'(-sum) : 9'(sum);
+  assign size      = sum[9] ? 10'(-sum) : 10'(sum);
   assign better    = size < best_size;
   assign fast      = sum > 0;
   assign up_band   = {1'b0, trial} + {2'b0, stride};
@@ -51,6 +52,20 @@ module band_search #(
                           : (down_band[5] ? 5'd0 : down_band[4:0]);
   assign neighbour = fast ? (trial == 5'd31 ? trial : trial + 5'd1)
                           : (trial == 5'd0 ? trial : trial - 5'd1);
+
+  // window of the next trial
+  // Bands are monotonic, so a trial reached from a slow reading runs faster than the last trial and
+  // one reached from a fast reading runs slower. Its steps then lie at or above the floor of the
+  // last trial's mean step, or at or below the ceiling, which the sum over 32 cycles gives to
+  // within one state. The window stays inside -8..14, since no ring runs backwards.
+  logic signed [10:0] floor_step;
+  logic signed [10:0] window_start;
+  logic signed [3:0]  next_lowest;
+  assign floor_step   = (11'(sum) - 11'sd1) >>> 5;
+  assign window_start = fast ? ((11'(sum) + 11'sd32) >>> 5) - 11'sd7 : floor_step;
+  assign next_lowest  = window_start < -11'sd8 ? 4'b1000
+                      : window_start > 11'sd7  ? 4'b0111
+                      : window_start[3:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,6 +79,7 @@ module band_search #(
       have_last  <= 1'b0;
       sum        <= '0;
       best_size  <= '1;
+      lowest     <= 4'b1100;
       result     <= 5'd16;
       drift      <= '0;
       done       <= 1'b0;
@@ -78,6 +94,7 @@ module band_search #(
             extra_done <= 1'b0;
             tried      <= '0;
             best_size  <= '1;
+            lowest     <= 4'b1100;
             count      <= '0;
             step       <= SETTLE;
           end
@@ -112,6 +129,7 @@ module band_search #(
             drift     <= sum;
           end
           count <= '0;
+          lowest <= next_lowest;
           if (stride != 4'd0 && next_band != trial) begin
             trial  <= next_band;
             stride <= stride >> 1;

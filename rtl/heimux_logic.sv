@@ -49,7 +49,7 @@ module heimux_logic (
   logic              band_busy;
   logic              band_done;
   logic [4:0]        band_result;
-  logic signed [8:0] band_drift;
+  logic signed [9:0] band_drift;
 
   logic       trim_start;
   logic       trim_abort;

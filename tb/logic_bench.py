@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import pathlib
 import sys
 
@@ -237,6 +238,20 @@ def directed_cases(params):
     for band in range(31):
         for fraction in (0.25, 0.75):
             found.append(cases.band_position(f"gap_{band}_{int(fraction * 100)}", params, band + fraction))
+
+    # steep bands that put the first stride-8 trial beyond a -4..3 wrap, band 8 at +49% or band 24 at -61%
+    # Each must end its first search on the nearest band. The slow case stops in Align, because its 15%
+    # steps leave that band outside the select window.
+    steep = {step: dataclasses.replace(params, band_hz=model.geometric_bands(step=step)) for step in (0.065, 0.15)}
+    case = cases.band_position("far_fast_trial", steep[0.065], 14.3, lock_by=400)
+    case["params"] = {"band_hz": steep[0.065].band_hz}
+    found.append(case)
+    found.append({
+        "name": "far_slow_trial", "cycles": 400, "params": {"band_hz": steep[0.15].band_hz},
+        "start": {"freq_scale": checks.band_position_scale(steep[0.15], 17.3)},
+        "stop_at": checks.state_code("align"),
+        "expect": {"nearest_band": True, "reaches": ["align"], "never": ["acquire"]},
+    })
 
     # lock after a 3% reference step, adaptive and fixed narrow
     found.append(cases.frequency_step("step_adaptive", cases.ADAPTIVE))
