@@ -89,11 +89,25 @@ Band search
 -----------
 
 Each trial band runs the ring free at VMID for 4 cycles to settle and then reads DIVPH over 32
-reference cycles. The drift is the sum of the phase steps between successive legal codes, each
-wrapped to -4 to +3 Johnson states. A positive drift means the ring is fast, so the next trial
-goes to a higher band (more capacitance). An illegal code is skipped, and the next legal code
-then spans both cycles. At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a
-4% band step is about 10 states.
+reference cycles. The drift is the sum of the phase steps between successive legal codes. A
+positive drift means the ring is fast, so the next trial goes to a higher band (more capacitance).
+At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a 4% band step is about 10
+states.
+
+DIVPH is sampled once a reference cycle, so a step is known only modulo 8 states, and each step is
+wrapped into a window of 8 states. The first trial of a search takes the window -4 to +3, which
+holds a ring from 50% slow to 37.5% fast. Every later trial takes its window from the trial before
+it, because the bands are monotonic. A trial reached from a slow reading runs faster than that
+trial, so its window starts at floor((drift - 1)/32). A trial reached from a fast reading runs
+slower, so its window ends at ceil((drift + 1)/32). The drift over 32 cycles gives the mean step to
+within 1/32 state, so a later trial reads with the right sign and size whenever it lies less than
+5.9 states a cycle (74% of 3.2 GHz) from the trial before it. The largest such distance is the
+first stride of 8 bands, 3.0 states at tt (4% steps) and 4.1 states with the bands of ff with slow
+passives. The window start is held between -8 (a stopped ring) and +7.
+
+An illegal code is skipped, and the next legal code then spans both cycles and is wrapped into the
+same window. That is exact while twice the step lies in the window, which holds near 3.2 GHz, so on
+a trial far from it each illegal code can cost 8 states of drift.
 
 The sequencer holds the start for as long as the next state is Band search, and the search takes
 it whenever it is idle and has not just finished. A start cannot be missed, so Band search never
@@ -105,10 +119,9 @@ band is tried as well. The band kept is the one with the smallest measured drift
 tried, so both neighbours of the target are compared. A search takes 5 trials (190 cycles), or 6
 at the band 0 end.
 
-DIVPH is sampled once a reference cycle, so a trial band more than 3 states a cycle fast (37%)
-reads as slow. At 4% steps that is the first trial at band 16 with the target above band 25. Such
-a search ends on a band that Acquire cannot lock, and the retry rounds start at band 24 and then
-at band 8, from which every later trial lies within the measurable range.
+The first trial's window reads band 16 wrongly when it runs more than 3 states a cycle fast
+(37.5%), which at 4% steps is the target above band 25. Such a search ends on a band that Acquire
+cannot lock, and the retry rounds start at band 24 and then at band 8.
 
 Trim search
 -----------
@@ -208,8 +221,8 @@ Synthesis
 ---------
 
 ``tests/test_rtl.py`` reads rtl/ with Yosys read_slang, synthesises it to generic cells and fails
-on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1315
-generic cells, of which 246 are flip-flops. After flattening, the same test checks that VCLO, VCHI
+on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1400
+generic cells, of which 255 are flip-flops. After flattening, the same test checks that VCLO, VCHI
 and each DIVPH bit reach exactly one flip-flop and no other cell. The check is shown to fail on
 OUTWIN, which feeds the loss-of-lock logic directly.
 
@@ -515,6 +528,13 @@ logic two cycles later.
    * - gap_B_25, gap_B_75
      - the target a quarter and three quarters of the way from band B to B + 1, for every gap. The
        band kept after lock is the nearest
+   * - far_fast_trial
+     - bands 6.5% apart and the target at band position 14.3, so band 8, the second trial, runs
+       49% fast. The first search ends on the nearest band, and the loop locks by cycle 400
+   * - far_slow_trial
+     - bands 15% apart and the target at band position 17.3, so band 24, the second trial, runs
+       61% slow. The first search ends on the nearest band (the case stops in Align, because a
+       15% step leaves that band outside the select window)
    * - step_adaptive, step_narrow
      - a 3% reference frequency step in Track, adaptive and fixed narrow. Settled within 1 ps
 
