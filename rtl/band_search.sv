@@ -35,10 +35,24 @@ module band_search #(
   assign advance   = phase - last_phase - lowest[2:0];
   assign increment = 10'(lowest) + 10'(advance);
 
+  // window of the next trial
+  // The bands are monotonic, so a trial reached after a slow reading runs faster than the last one,
+  // and its steps are at least the floor of the last mean step, which a 32-cycle sum gives to
+  // within one state. After a fast reading they are at most the ceiling. The start is held at -8
+  // or above, since no ring runs backwards, and at 7 or below to keep the sum in 10 bits.
+  logic               fast;
+  logic signed [10:0] floor_step;
+  logic signed [10:0] window_start;
+  logic signed [3:0]  next_lowest;
+  assign floor_step   = (11'(sum) - 11'sd1) >>> 5;
+  assign window_start = fast ? ((11'(sum) + 11'sd32) >>> 5) - 11'sd7 : floor_step;
+  assign next_lowest  = window_start < -11'sd8 ? 4'b1000
+                      : window_start > 11'sd7  ? 4'b0111
+                      : window_start[3:0];
+
   // this trial against the best so far, and the next trial band
   logic [9:0]  size;
   logic        better;
-  logic        fast;
   logic [5:0]  up_band;
   logic [5:0]  down_band;
   logic [4:0]  next_band;
@@ -52,20 +66,6 @@ module band_search #(
                           : (down_band[5] ? 5'd0 : down_band[4:0]);
   assign neighbour = fast ? (trial == 5'd31 ? trial : trial + 5'd1)
                           : (trial == 5'd0 ? trial : trial - 5'd1);
-
-  // window of the next trial
-  // Bands are monotonic, so a trial reached from a slow reading runs faster than the last trial and
-  // one reached from a fast reading runs slower. Its steps then lie at or above the floor of the
-  // last trial's mean step, or at or below the ceiling, which the sum over 32 cycles gives to
-  // within one state. The window stays inside -8..14, since no ring runs backwards.
-  logic signed [10:0] floor_step;
-  logic signed [10:0] window_start;
-  logic signed [3:0]  next_lowest;
-  assign floor_step   = (11'(sum) - 11'sd1) >>> 5;
-  assign window_start = fast ? ((11'(sum) + 11'sd32) >>> 5) - 11'sd7 : floor_step;
-  assign next_lowest  = window_start < -11'sd8 ? 4'b1000
-                      : window_start > 11'sd7  ? 4'b0111
-                      : window_start[3:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
