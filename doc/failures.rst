@@ -965,6 +965,26 @@ One slack read from a report of two path groups
    the bench stopped. It now takes the worst slack of every path group, and its tests hold a
    report of two groups in both orders.
 
+Band search read a far trial backwards
+   The model bench at ff with slow passives (rfac and cfac at 1.2) failed 8 of its 32 cold starts
+   and gave a cold lock of 1.32 µs. All 8 had the target three quarters of the way across the gap
+   above the lock band. Every DIVPH step was wrapped to -4 to +3 states, which gives the right sign
+   only up to about 3.4 states a cycle (43% fast). Band 8, the second trial, ran at 4.59 GHz, 3.47
+   states a cycle fast, so about half its steps read as -4 and its drift came out slow. The search
+   went on down to band 1 and ended on a wrong band, and the second round, sent back by VCHI, ended
+   at band 15 too late for Trim to finish within 800 cycles. At tt a stride of 8 bands is about
+   37%, so the margin was small at every corner.
+
+   Mended: each trial after the first wraps its steps into a window set by the trial before it,
+   starting at the floor of its mean step after a slow reading and ending at the ceiling after a
+   fast one (Band search in the logic's reference). A trial then reads right whenever it lies less
+   than 5.9 states a cycle from the last one. The logic bench's ``far_fast_trial`` and
+   ``far_slow_trial`` cases put band 8 at 49% fast and band 24 at 61% slow, and both failed before
+   the change. tests/test_band_search.py sweeps the search alone over steep band tables.
+   ``signoff sim signoff/heimux.toml model --corner ff -j 1 --at rfac=1.2 --at cfac=1.2`` then gave
+   cold_failures 0, cold_lock_us 0.745 and lock_ratio 0.5088 (the stretch row of 0.5 is still
+   missed there, as before). TT_FIGURES
+
 Jitter estimate
 ---------------
 

@@ -547,13 +547,13 @@ below. They come from the model at design values.
    * - Figure
      - Value
    * - failures
-     - 0 of 103 cases
+     - 0 of 105 cases
    * - unknown_outputs
      - 0
    * - Cold start to the end of Locked, 3.2 GHz at band 16
-     - 288 cycles, 0.72 µs (reset 48, band search 190, align 2, acquire 32, locked 16)
+     - 290 cycles, 0.73 µs (reset 49, band search 191, align 2, acquire 32, locked 16)
    * - Worst cold start over the band gaps
-     - 487 cycles, 1.22 µs (target above band 25, second round)
+     - 489 cycles, 1.22 µs (target above band 25, second round)
    * - Settling within 1 ps after a 3% step, adaptive and fixed narrow
      - 17 and 34 cycles, ratio 0.50
 

@@ -31,23 +31,25 @@ module band_search #(
 
   // drift of one reference cycle, wrapped to lowest..lowest+7 Johnson states
   logic [2:0]        advance;
+  logic signed [4:0] states;
   logic signed [9:0] increment;
   assign advance   = phase - last_phase - lowest[2:0];
-  assign increment = 10'(lowest) + 10'(advance);
+  assign states    = 5'(lowest) + 5'(advance);
+  assign increment = 10'(states);
 
   // window of the next trial
   // The bands are monotonic, so a trial reached after a slow reading runs faster than the last one,
   // and its steps are at least the floor of the last mean step, which a 32-cycle sum gives to
   // within one state. After a fast reading they are at most the ceiling. The start is held at -8
   // or above, since no ring runs backwards, and at 7 or below to keep the sum in 10 bits.
-  logic               fast;
-  logic signed [10:0] floor_step;
-  logic signed [10:0] window_start;
-  logic signed [3:0]  next_lowest;
-  assign floor_step   = (11'(sum) - 11'sd1) >>> 5;
-  assign window_start = fast ? ((11'(sum) + 11'sd32) >>> 5) - 11'sd7 : floor_step;
-  assign next_lowest  = window_start < -11'sd8 ? 4'b1000
-                      : window_start > 11'sd7  ? 4'b0111
+  logic              fast;
+  logic signed [4:0] mean_step;
+  logic signed [5:0] window_start;
+  logic signed [3:0] next_lowest;
+  assign mean_step    = sum[9:5];
+  assign window_start = fast ? 6'(mean_step) - 6'sd6 : 6'(mean_step) - 6'(sum[4:0] == 5'd0);
+  assign next_lowest  = window_start < -6'sd8 ? 4'b1000
+                      : window_start > 6'sd7  ? 4'b0111
                       : window_start[3:0];
 
   // this trial against the best so far, and the next trial band
