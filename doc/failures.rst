@@ -983,7 +983,8 @@ Band search read a far trial backwards
    the change. tests/test_band_search.py sweeps the search alone over steep band tables.
    ``signoff sim signoff/heimux.toml model --corner ff -j 1 --at rfac=1.2 --at cfac=1.2`` then gave
    cold_failures 0, cold_lock_us 0.745 and lock_ratio 0.5088 (the stretch row of 0.5 is still
-   missed there, as before). TT_FIGURES
+   missed there, as before). ``signoff sim signoff/heimux.toml model --corner tt -j 1`` gave
+   cold_failures 0, cold_lock_us 0.735 and lock_ratio 0.4872, unchanged from the release's results.
 
 Jitter estimate
 ---------------

@@ -287,7 +287,7 @@ or cannot be read.
 Note that the platform's Liberty corners are not the project's ss and ff corners (0.665 V at
 125 C and 0.735 V at -40 C).
 
-.. list-table:: Flow bench figures (run of ``make layout`` on this release)
+.. list-table:: Flow bench figures (run of ``signoff sim signoff/heimux.toml flow`` on this release)
    :header-rows: 1
 
    * - Figure
@@ -297,24 +297,24 @@ Note that the platform's Liberty corners are not the project's ss and ff corners
      - 0
      - 0
    * - setup_slack_ps
-     - 185.985 ps (slow corner, 652.264 ps at fast)
+     - 165.114 ps (slow corner, 653.826 ps at fast)
      - at least 0
    * - hold_slack_ps
-     - 28.195 ps (fast corner, 30.499 ps at slow)
+     - 23.693 ps (fast corner, 26.936 ps at slow)
      - at least 0
    * - power_mw
-     - 0.3524 mW
+     - 0.3097 mW
      - reported
    * - cells (fill and tap cells excluded)
-     - 1909 (242 flip-flops)
+     - 2030 (255 flip-flops)
      -
    * - area
-     - 247 µm² (45% of a 554 µm² core)
+     - 258 µm² (45% of a 571 µm² core)
      -
 
 The worst setup path runs from OUTWIN through the count of loss-of-lock flags over the last 16
-cycles to the sequencer's timer, inside the half cycle that the sampler leaves. The worst hold path
-is the DIVPH synchroniser's second flop.
+cycles and the sequencer's next state to the band search's start, inside the half cycle that the
+sampler leaves. The worst hold path is the DIVPH synchroniser's second flop.
 
 doc/logic_layout.png is drawn from the run's 6_final.gds by flow/layout_png.py (``make layout``).
 It shows the routing layers M2 (blue), M3 (green), M4 (red), M5 (orange), M6 (violet) and M7
