@@ -39,8 +39,8 @@ module band_search #(
 
   // window of the next trial
   // The bands are monotonic, so a trial reached after a slow reading runs faster than the last one,
-  // and its steps are at least the floor of the last mean step, which a 32-cycle sum gives to
-  // within one state. After a fast reading they are at most the ceiling. The start is held at -8
+  // and its steps are at least the floor of the last mean step, which the 32-cycle sum gives to
+  // within 1/32 state. After a fast reading they are at most the ceiling. The start is held at -8
   // or above, since no ring runs backwards, and at 7 or below to keep the sum in 10 bits.
   logic              fast;
   logic signed [4:0] mean_step;
@@ -81,7 +81,7 @@ module band_search #(
       have_last  <= 1'b0;
       sum        <= '0;
       best_size  <= '1;
-      lowest     <= 4'b1100;
+      lowest     <= -4'sd4;
       result     <= 5'd16;
       drift      <= '0;
       done       <= 1'b0;
@@ -96,7 +96,7 @@ module band_search #(
             extra_done <= 1'b0;
             tried      <= '0;
             best_size  <= '1;
-            lowest     <= 4'b1100;
+            lowest     <= -4'sd4;
             count      <= '0;
             step       <= SETTLE;
           end
