@@ -94,6 +94,12 @@ positive drift means the ring is fast, so the next trial goes to a higher band (
 At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a 4% band step is about 10
 states.
 
+The trials start at band 16 and step by 8, 4, 2 and 1 in the measured direction, clamped at bands
+0 and 31. When the step of 1 points to a band not yet tried (this happens only at band 0), that
+band is tried as well. The band kept is the one with the smallest measured drift of all those
+tried, so both neighbours of the target are compared. A search takes 5 trials (190 cycles), or 6
+at the band 0 end.
+
 DIVPH is sampled once a reference cycle, so a step is known only modulo 8 states, and each step is
 wrapped into a window of 8 states. The first trial of a search takes the window -4 to +3, which
 holds a ring from 50% slow to 37.5% fast. Every later trial takes its window from the trial before
@@ -102,26 +108,25 @@ trial, so its window starts at floor((drift - 1)/32). A trial reached from a fas
 slower, so its window ends at ceil((drift + 1)/32). The drift over 32 cycles gives the mean step to
 within 1/32 state, so a later trial reads with the right sign and size whenever it lies less than
 5.9 states a cycle (74% of 3.2 GHz) from the trial before it. The largest such distance is the
-first stride of 8 bands, 3.0 states at tt (4% steps) and 4.1 states with the bands of ff with slow
-passives. The window start is held between -8 (a stopped ring) and +7.
+first stride of 8 bands, 3.0 states with the model's bands at tt (4% steps) and 4.1 states with
+those fitted at ff with slow passives. The window start is held between -8 (a stopped ring) and +7.
 
 An illegal code is skipped, and the next legal code then spans both cycles and is wrapped into the
 same window. That is exact while twice the step lies in the window, which holds near 3.2 GHz, so on
 a trial far from it each illegal code can cost 8 states of drift.
 
+The first trial's window misreads band 16 when it runs more than 3 states a cycle fast (37.5%),
+which at 4% steps is the target above band 25. Such a search ends on a band that Acquire cannot
+lock, and the retry rounds start at band 24 and then at band 8.
+
+tests/test_band_search.py runs the search alone around an ideal ring with four band tables (4% and
+6.5% steps, 4% up to band 16 and 12% beyond it, and steps that widen towards band 0 until a stride
+of 8 is 60%). Every target a quarter or three quarters into a gap, where the first window reads
+band 16, must end on the nearest band.
+
 The sequencer holds the start for as long as the next state is Band search, and the search takes
 it whenever it is idle and has not just finished. A start cannot be missed, so Band search never
 waits for a search that did not run.
-
-The trials start at band 16 and step by 8, 4, 2 and 1 in the measured direction, clamped at bands
-0 and 31. When the step of 1 points to a band not yet tried (this happens only at band 0), that
-band is tried as well. The band kept is the one with the smallest measured drift of all those
-tried, so both neighbours of the target are compared. A search takes 5 trials (190 cycles), or 6
-at the band 0 end.
-
-The first trial's window reads band 16 wrongly when it runs more than 3 states a cycle fast
-(37.5%), which at 4% steps is the target above band 25. Such a search ends on a band that Acquire
-cannot lock, and the retry rounds start at band 24 and then at band 8.
 
 Trim search
 -----------
