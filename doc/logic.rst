@@ -89,15 +89,10 @@ Band search
 -----------
 
 Each trial band runs the ring free at VMID for 4 cycles to settle and then reads DIVPH over 32
-reference cycles. The drift is the sum of the phase steps between successive legal codes, each
-wrapped to -4 to +3 Johnson states. A positive drift means the ring is fast, so the next trial
-goes to a higher band (more capacitance). An illegal code is skipped, and the next legal code
-then spans both cycles. At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a
-4% band step is about 10 states.
-
-The sequencer holds the start for as long as the next state is Band search, and the search takes
-it whenever it is idle and has not just finished. A start cannot be missed, so Band search never
-waits for a search that did not run.
+reference cycles. The drift is the sum of the phase steps between successive legal codes. A
+positive drift means the ring is fast, so the next trial goes to a higher band (more capacitance).
+At 3.2 GHz one Johnson state over 32 cycles is 0.39% of frequency, and a 4% band step is about 10
+states.
 
 The trials start at band 16 and step by 8, 4, 2 and 1 in the measured direction, clamped at bands
 0 and 31. When the step of 1 points to a band not yet tried (this happens only at band 0), that
@@ -105,10 +100,33 @@ band is tried as well. The band kept is the one with the smallest measured drift
 tried, so both neighbours of the target are compared. A search takes 5 trials (190 cycles), or 6
 at the band 0 end.
 
-DIVPH is sampled once a reference cycle, so a trial band more than 3 states a cycle fast (37%)
-reads as slow. At 4% steps that is the first trial at band 16 with the target above band 25. Such
-a search ends on a band that Acquire cannot lock, and the retry rounds start at band 24 and then
-at band 8, from which every later trial lies within the measurable range.
+DIVPH is sampled once a reference cycle, so a step is known only modulo 8 states, and each step is
+wrapped into a window of 8 states. The first trial of a search takes the window -4 to +3, which
+holds a ring from 50% slow to 37.5% fast. Every later trial takes its window from the trial before
+it, because the bands are monotonic. A trial reached from a slow reading runs faster than that
+trial, so its window starts at floor((drift - 1)/32). A trial reached from a fast reading runs
+slower, so its window ends at ceil((drift + 1)/32). The drift over 32 cycles gives the mean step to
+within 1/32 state, so a later trial reads with the right sign and size whenever it lies less than
+5.9 states a cycle (74% of 3.2 GHz) from the trial before it. The largest such distance is the
+first stride of 8 bands, 3.0 states with the model's bands at tt (4% steps) and 4.1 states with
+those fitted at ff with slow passives. The window start is held between -8 (a stopped ring) and +7.
+
+An illegal code is skipped, and the next legal code then spans both cycles and is wrapped into the
+same window. That is exact while twice the step lies in the window, which holds near 3.2 GHz, so on
+a trial far from it each illegal code can cost 8 states of drift.
+
+The first trial's window misreads band 16 when it runs more than 3 states a cycle fast (37.5%),
+which at 4% steps is the target above band 25. Such a search ends on a band that Acquire cannot
+lock, and the retry rounds start at band 24 and then at band 8.
+
+tests/test_band_search.py runs the search alone around an ideal ring with four band tables (4% and
+6.5% steps, 4% up to band 16 and 12% beyond it, and steps that widen towards band 0 until a stride
+of 8 is 60%). Every target a quarter or three quarters into a gap, where the first window reads
+band 16, must end on the nearest band.
+
+The sequencer holds the start for as long as the next state is Band search, and the search takes
+it whenever it is idle and has not just finished. A start cannot be missed, so Band search never
+waits for a search that did not run.
 
 Trim search
 -----------
@@ -208,8 +226,8 @@ Synthesis
 ---------
 
 ``tests/test_rtl.py`` reads rtl/ with Yosys read_slang, synthesises it to generic cells and fails
-on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1315
-generic cells, of which 246 are flip-flops. After flattening, the same test checks that VCLO, VCHI
+on any latch, logic loop or problem that ``check`` finds. The run on this release gave 1400
+generic cells, of which 255 are flip-flops. After flattening, the same test checks that VCLO, VCHI
 and each DIVPH bit reach exactly one flip-flop and no other cell. The check is shown to fail on
 OUTWIN, which feeds the loss-of-lock logic directly.
 
@@ -274,7 +292,7 @@ or cannot be read.
 Note that the platform's Liberty corners are not the project's ss and ff corners (0.665 V at
 125 C and 0.735 V at -40 C).
 
-.. list-table:: Flow bench figures (run of ``make layout`` on this release)
+.. list-table:: Flow bench figures (run of ``signoff sim signoff/heimux.toml flow`` on this release)
    :header-rows: 1
 
    * - Figure
@@ -284,24 +302,24 @@ Note that the platform's Liberty corners are not the project's ss and ff corners
      - 0
      - 0
    * - setup_slack_ps
-     - 185.985 ps (slow corner, 652.264 ps at fast)
+     - 165.114 ps (slow corner, 653.826 ps at fast)
      - at least 0
    * - hold_slack_ps
-     - 28.195 ps (fast corner, 30.499 ps at slow)
+     - 23.693 ps (fast corner, 26.936 ps at slow)
      - at least 0
    * - power_mw
-     - 0.3524 mW
+     - 0.3097 mW
      - reported
    * - cells (fill and tap cells excluded)
-     - 1909 (242 flip-flops)
+     - 2030 (255 flip-flops)
      -
    * - area
-     - 247 µm² (45% of a 554 µm² core)
+     - 258 µm² (45% of a 571 µm² core)
      -
 
 The worst setup path runs from OUTWIN through the count of loss-of-lock flags over the last 16
-cycles to the sequencer's timer, inside the half cycle that the sampler leaves. The worst hold path
-is the DIVPH synchroniser's second flop.
+cycles and the sequencer's next state to the band search's start, inside the half cycle that the
+sampler leaves. The worst hold path is the DIVPH synchroniser's second flop.
 
 doc/logic_layout.png is drawn from the run's 6_final.gds by flow/layout_png.py (``make layout``).
 It shows the routing layers M2 (blue), M3 (green), M4 (red), M5 (orange), M6 (violet) and M7
@@ -515,6 +533,13 @@ logic two cycles later.
    * - gap_B_25, gap_B_75
      - the target a quarter and three quarters of the way from band B to B + 1, for every gap. The
        band kept after lock is the nearest
+   * - far_fast_trial
+     - bands 6.5% apart and the target at band position 14.3, so band 8, the second trial, runs
+       49% fast. The first search ends on the nearest band, and the loop locks by cycle 400
+   * - far_slow_trial
+     - bands 15% apart and the target at band position 17.3, so band 24, the second trial, runs
+       61% slow. The first search ends on the nearest band (the case stops in Align, because a
+       15% step leaves that band outside the select window)
    * - step_adaptive, step_narrow
      - a 3% reference frequency step in Track, adaptive and fixed narrow. Settled within 1 ps
 
@@ -527,13 +552,13 @@ below. They come from the model at design values.
    * - Figure
      - Value
    * - failures
-     - 0 of 103 cases
+     - 0 of 105 cases
    * - unknown_outputs
      - 0
    * - Cold start to the end of Locked, 3.2 GHz at band 16
-     - 288 cycles, 0.72 µs (reset 48, band search 190, align 2, acquire 32, locked 16)
+     - 290 cycles, 0.73 µs (reset 49, band search 191, align 2, acquire 32, locked 16)
    * - Worst cold start over the band gaps
-     - 487 cycles, 1.22 µs (target above band 25, second round)
+     - 489 cycles, 1.22 µs (target above band 25, second round)
    * - Settling within 1 ps after a 3% step, adaptive and fixed narrow
      - 17 and 34 cycles, ratio 0.50
 

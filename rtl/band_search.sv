@@ -13,7 +13,7 @@ module band_search #(
   output logic              busy,
   output logic              done,
   output logic [4:0]        result,
-  output logic signed [8:0] drift
+  output logic signed [9:0] drift
 );
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, DECIDE} step_t;
@@ -25,24 +25,41 @@ module band_search #(
   logic [5:0]         count;
   logic [2:0]         last_phase;
   logic               have_last;
-  logic signed [8:0]  sum;
-  logic [8:0]         best_size;
+  logic signed [9:0]  sum;
+  logic [9:0]         best_size;
+  logic signed [3:0]  lowest;
 
-  // drift of one reference cycle, wrapped to -4..3 Johnson states
+  // drift of one reference cycle, wrapped to lowest..lowest+7 Johnson states
   logic [2:0]        advance;
-  logic signed [8:0] increment;
-  assign advance   = phase - last_phase;
-  assign increment = {{6{advance[2]}}, advance};
+  logic signed [4:0] states;
+  logic signed [9:0] increment;
+  assign advance   = phase - last_phase - lowest[2:0];
+  assign states    = 5'(lowest) + 5'(advance);
+  assign increment = 10'(states);
+
+  // window of the next trial
+  // The bands are monotonic, so a trial reached after a slow reading runs faster than the last one,
+  // and its steps are at least the floor of the last mean step, which the 32-cycle sum gives to
+  // within 1/32 state. After a fast reading they are at most the ceiling. The start is held at -8
+  // or above, since no ring runs backwards, and at 7 or below to keep the sum in 10 bits.
+  logic              fast;
+  logic signed [4:0] mean_step;
+  logic signed [5:0] window_start;
+  logic signed [3:0] next_lowest;
+  assign mean_step    = sum[9:5];
+  assign window_start = fast ? 6'(mean_step) - 6'sd6 : 6'(mean_step) - 6'(sum[4:0] == 5'd0);
+  assign next_lowest  = window_start < -6'sd8 ? 4'b1000
+                      : window_start > 6'sd7  ? 4'b0111
+                      : window_start[3:0];
 
   // this trial against the best so far, and the next trial band
-  logic [8:0]  size;
+  logic [9:0]  size;
   logic        better;
-  logic        fast;
   logic [5:0]  up_band;
   logic [5:0]  down_band;
   logic [4:0]  next_band;
   logic [4:0]  neighbour;
-  assign size      = sum[8] ? 9'(-sum) : 9'(sum);
+  assign size      = sum[9] ? 10'(-sum) : 10'(sum);
   assign better    = size < best_size;
   assign fast      = sum > 0;
   assign up_band   = {1'b0, trial} + {2'b0, stride};
@@ -64,6 +81,7 @@ module band_search #(
       have_last  <= 1'b0;
       sum        <= '0;
       best_size  <= '1;
+      lowest     <= -4'sd4;
       result     <= 5'd16;
       drift      <= '0;
       done       <= 1'b0;
@@ -78,6 +96,7 @@ module band_search #(
             extra_done <= 1'b0;
             tried      <= '0;
             best_size  <= '1;
+            lowest     <= -4'sd4;
             count      <= '0;
             step       <= SETTLE;
           end
@@ -112,6 +131,7 @@ module band_search #(
             drift     <= sum;
           end
           count <= '0;
+          lowest <= next_lowest;
           if (stride != 4'd0 && next_band != trial) begin
             trial  <= next_band;
             stride <= stride >> 1;
