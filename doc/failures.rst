@@ -904,6 +904,60 @@ Loop gain fitted from the step response
    its last cycle (5.4 ps at CK0 at ss, 4.6 ps at tt, lock check wander). At ff the loop bench stopped in its line deck (sweep at band 1 stopped 2.3 ns in)
    before the model was fitted, so the row at ff is not measured on this netlist.
 
+Untrimmed error against the model
+   The model put run A's untrimmed error (2x, mid trim code) at the balance point of the cpump
+   bench's table less the injmux bench's injection offset. In the clean-clone CI run of this release
+   that missed run A by 1.49, 7.72 and 4.92 trim steps at tt, ss and ff, against 1 step. Copies of
+   run A's deck from that run, with REFP, REFN, T4P, T4N, the outputs of mux A and of the replicas
+   saved as well and run alone in ngspice, split the error at CK0 into four parts. The table gives
+   their means over the last six cycles, in ps. The error at the sampler is FBI against REFI, the
+   replica skew is the delay from REF to REFI less that from T4 to FBI, mux A is its delay from REF
+   less that from T4 for the three ring edges ahead of the injection, and the line term is the delay
+   from mux A to CK0 of the injected edge less that of the ring edges. The error at CK0 is the first
+   two less the last two.
+
+   ======  ==========  ============  =====  ====  ============
+   Corner  At sampler  Replica skew  Mux A  Line  Error at CK0
+   ======  ==========  ============  =====  ====  ============
+   tt      -0.31       -0.53         -1.17  0.44  -0.10
+   ss      -2.61       -0.16         -0.50  1.66  -3.89
+   ff      -2.72       -0.89         -0.87  1.18  -3.90
+   ======  ==========  ============  =====  ====  ============
+
+   Every term but the replica skew at ff is off in the model. The cpump table balances at +0.14,
+   -0.20 and -0.76 ps, while the loop's pfd sits at -0.31, -2.61 and -2.72 ps over the last six
+   cycles (-1.11, -1.96 and -1.79 ps as fitted from VCTRL). The injmux bench gives 0.05, 0.32 and
+   0.04 ps for mux A less the replica skew, where the macro shows -0.64, -0.34 and 0.02 ps. At tt
+   the bench's feedback edge, from a stand-in dcell4 at band 16, passes mux A 1.75 ps and replica F
+   1.80 ps more slowly than REF does, and the ring's own edge at band 13 only 1.17 and 0.53 ps more
+   slowly. The line term is not in the model at all. The injected edge reaches CK0 later than a ring
+   edge would, by about 0.8 ps plus 0.4 ps for every ps that it comes late at ss, and the period
+   ahead of the injection is 0.2 to 0.7 ps longer than the rest of the cycle. At tt the three misses
+   nearly cancel, at ss and ff they add. At ss the fitted static error of -4.34 ps also lies 0.45 ps
+   beyond the mean of the last six cycles, because the errors there alternate by up to 1.8 ps from
+   one cycle to the next and the fit reads them as a slow approach.
+
+   Three attempts were made, each judged on run A of the CI run, whose decks they do not change.
+
+   #. The pump table from the cpump bench with REFI and FBI driven through replicas and receivers
+      and loaded by the sampler. Its zero-error offset at 2x moves by +0.07, +0.09 and -0.23 ps
+      (signoff sim cpump at tt, ss and ff on that bench, Charge per comparison). Taking that offset
+      for the balance point, which it matched to 0.006 ps at tt in the CI run, the model stays 1.6,
+      7.9 and 4.8 steps from run A. The pump and pfd alone do not balance where the macro's do.
+   #. The replica skew, mux A and the line measured in the macro itself, with the cpump table's
+      balance. The loop bench runs the macro twice more at run A's band with the pump at 2x and mid
+      code and VCTRL held by a source 1 mV either side of the lock point, and takes the error at CK0
+      less that at the sampler where the sampler sees the table's balance. At tt this gives +0.31 ps
+      against -0.64 ps, 1.90 steps (from the held runs' figures of signoff sim loop at tt, at 0.34284
+      V at band 13).
+   #. The balance taken from the same two runs as well, where the charge per cycle through the
+      source holding VCTRL crosses zero. At tt the held runs read -1.94 and +1.82 ps at the sampler,
+      +0.195 and -0.477 fC per cycle, and -2.44 and +2.51 ps at CK0, so the pfd balances at -0.85
+      ps, CK0 sits 0.15 ps below the sampler there, and the model gives -1.01 ps, 0.73 steps from
+      run A. The loop bench now predicts run A that way, at the lock point it measures, and prints
+      the table's prediction beside it (untrimmed_table_ps). signoff sim loop at tt gives -1.005 ps
+      against -0.644 ps, 0.723 steps, with the balance at -0.854 ps against the table's +0.143 ps.
+
 At the corners
 --------------
 
