@@ -957,6 +957,17 @@ Untrimmed error against the model
       run A. The loop bench now predicts run A that way, at the lock point it measures, and prints
       the table's prediction beside it (untrimmed_table_ps). signoff sim loop at tt gives -1.005 ps
       against -0.644 ps, 0.723 steps, with the balance at -0.854 ps against the table's +0.143 ps.
+      At ss the same two runs, at the CI run's lock point of 0.35738 V at band 8 and run alone
+      through the loop bench's own functions, read -0.89 and +2.67 ps at the sampler and -0.108 and
+      -0.791 fC per cycle, both on one side of the balance. The balance extrapolates to -1.45 ps,
+      and the model gives -2.15 ps against -4.34 ps, 4.43 steps, where the loop's pfd sat at -2.61
+      ps over run A's last six cycles and alternated by up to 1.8 ps from cycle to cycle. The second
+      attempt gives -0.56 ps there, 7.64 steps. At ff, at 0.35905 V at band 19 in the same way, the
+      runs read -1.51 and +1.83 ps at the sampler and +0.009 and -0.464 fC per cycle, so the pfd
+      balances at -1.45 ps and the model gives -1.89 ps against -3.19 ps, 2.67 steps (second attempt
+      -1.00 ps, 4.51 steps), where the pfd sat at -2.72 ps over run A's last six cycles and was
+      still moving. The held runs put the pfd's balance about 1 ps above where the closed loop sits
+      at ss and ff, and the row stays open there.
 
 At the corners
 --------------
