@@ -954,9 +954,9 @@ Untrimmed error against the model
       source holding VCTRL crosses zero. At tt the held runs read -1.94 and +1.82 ps at the sampler,
       +0.195 and -0.477 fC per cycle, and -2.44 and +2.51 ps at CK0, so the pfd balances at -0.85
       ps, CK0 sits 0.15 ps below the sampler there, and the model gives -1.01 ps, 0.73 steps from
-      run A. The loop bench now predicts run A that way, at the lock point it measures, and prints
-      the table's prediction beside it (untrimmed_table_ps). signoff sim loop at tt gives -1.005 ps
-      against -0.644 ps, 0.723 steps, with the balance at -0.854 ps against the table's +0.143 ps.
+      run A. A loop bench that predicted run A that way, at the lock point it measures, gave
+      -1.005 ps against -0.644 ps at tt, 0.723 steps, with the balance at -0.854 ps against the
+      table's +0.143 ps (signoff sim loop at tt).
       At ss the same two runs, at the CI run's lock point of 0.35738 V at band 8 and run alone
       through the loop bench's own functions, read -0.89 and +2.67 ps at the sampler and -0.108 and
       -0.791 fC per cycle, both on one side of the balance. The balance extrapolates to -1.45 ps,
@@ -968,6 +968,14 @@ Untrimmed error against the model
       -1.00 ps, 4.51 steps), where the pfd sat at -2.72 ps over run A's last six cycles and was
       still moving. The held runs put the pfd's balance about 1 ps above where the closed loop sits
       at ss and ff, and the row stays open there.
+
+   The third attempt is not in this release. Its prediction comes from open-loop runs of the whole
+   macro rather than from the block benches that the model is fitted from, so the row would no
+   longer compare the model with the transistor loop, and it still missed at ss and ff. The release
+   keeps the table's balance less the injection offset, and the row stays open at every corner with
+   the figures of the CI run. The decomposition points to the two terms the model lacks or takes
+   from a stand-in: the line's response to the injected edge, and an injection offset measured with
+   a band-16 feedback edge in the injmux bench where the ring's own edge runs at the lock band.
 
 At the corners
 --------------
