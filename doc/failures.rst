@@ -977,6 +977,48 @@ Untrimmed error against the model
    from a stand-in: the line's response to the injected edge, and an injection offset measured with
    a band-16 feedback edge in the injmux bench where the ring's own edge runs at the lock band.
 
+Trimmed error and loop gain with the macro's drivers on the pump bench
+   Once the cpump bench drove REFI and FBI through replicas R and F and their receivers, with the
+   sampler on both (Charge per comparison), the clean-clone CI run of commit e58b4c6 missed two rows
+   that the run of 913b84e, with the bench's former INVx1 drivers, had met: the trimmed error at ss,
+   4.52 ps against 3 (1.65 ps before), and the model's agreement at ff, 22.0% against 20% (17.1%
+   before). The loop and its runs did not change between the two commits; the bench's pump table,
+   which the model is fitted from, did. signoff sim loop at ss and at ff on e58b4c6 repeated both.
+
+   At ss the logic around the model reached trim code 33 where it had reached 32. Run A, at mid code
+   and 2x, settles at -4.34 ps at CK0 and at -1.96 ps at the sampler, as before; run B at code 33
+   settles at -3.94 ps at CK0 (the level of the β fit; its last six cycles lie at -2.51 to -3.16 ps)
+   and at -1.70 ps at the sampler, where the model puts the pump's balance at -0.03 ps. The model's
+   code misses the macro's balance (the open row model_offset), and run B inherits that miss.
+
+   One attempt at the trimmed row, in a scratch copy of the loop bench run through signoff sim loop
+   at ss: run A first, then run B at the code that the logic's trim search would reach on the macro,
+   the one that nulls the sampler's balance. Run A's fitted balance at the sampler, -1.960 ps at 2x
+   and mid code, plus the model's difference between its 1x and 2x balance (+0.56 ps) and the
+   arbiter's offset (0.045 ps) puts the balance at 1x and mid code at -1.352 ps, and the model's
+   trim moves it by -0.484 ps a code, so code 29. Run B there settled at +0.352 ps at CK0 and
+   +0.025 ps at the sampler, a trimmed error of 0.93 ps with the residue seeds' 0.57 ps, and the
+   model's β agreed with run B's to 2.6%. The bench took 22.5 minutes against 14.3 minutes with the
+   runs side by side, both beside the wire-load study on the same machine. It is not in this release:
+   the plan runs A and B side by side from the codes that the logic reached around the model, and
+   run B after run A adds about one run's length (8 to 10 minutes at ff, where the chain sets the
+   length of the signoff run) to a CI run that took 2911 s of the 3600 s allowed. The row stays
+   open at ss.
+
+   At ff run A's fitted β is 0.2648 against the model's 0.2170. The fit turns each VCTRL step into
+   a phase step with the line's gain from the loop's own free runs at the lock point, 2.905 GHz/V
+   over 10 mV; free runs of the macro of 10 ns at 0.349, 0.359 and 0.369 V (the loop bench's
+   free-run deck, run alone) give 2.89 to 2.92 GHz/V over their last 5 to 7 ns. The model takes 2.754
+   GHz/V from the line bench's three-point curve at the settled VCTRL, and the line bench's own
+   points either side of the lock (0.3445 and 0.3707 V) give 2.72 GHz/V: the line bench's line is
+   about 6% less steep there than the macro's, which is 5.5% of the miss. The rest is the pump at
+   2x, whose charge per ps of error in the loop is 15.7% above the cpump table's, while at 1x it
+   is 11% below. Two attempts, both evaluated on the figures of the signoff sim loop run at ff: the
+   model's slope as the least-squares slope of the table over the errors that run A's comparisons
+   saw (-7.8 to -2.1 ps at the sampler) rather than over the span of a first-order response, 22.5%;
+   and the line bench's gain at the lock point (2.72 GHz/V) rather than its curve, 23.4%. Neither is
+   kept, and the row stays open at ff.
+
 At the corners
 --------------
 
