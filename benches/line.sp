@@ -425,6 +425,14 @@ if failed eq 0
     echo "kvco_spread_pct = $&spread"
     echo "lock_band = $&lockband"
     echo "lock_vctrl_v = $&vlock"
+    * the lock band's five points at VLO, the quarters of the window and VHI, for the loop bench's gain
+    let k = 0
+    while k lt 5
+      let fq = flock[k]
+      echo -n "lock_q$&k"
+      echo "_ghz = $&fq"
+      let k = k + 1
+    end
   else
     echo "no gain figures: no lock point with a positive gain"
   end

@@ -610,9 +610,16 @@ def loop_figures(env, params, line, codes, lock, pool):
     power = measure.supply_power(record, run_b["data"]["i(vdd)"], env["vdd"], *power_window)
     arbiter = a["sampler"]
 
+    # the line's gain from the line bench's five points where the loop runs at its lock band, and from
+    # the band's three points elsewhere (Design failures, Trimmed error and loop gain with the macro's
+    # drivers on the pump bench)
     volts, freqs = characterise.band_curves(line)
-    model_a, vctrl_a, kvco_a = model_beta(params, (volts, freqs[band]), True, a, steps[0])
-    model_b, vctrl_b, kvco_b = model_beta(params, (volts, freqs[band]), False, b, steps[1])
+    curve = (volts, freqs[band])
+    lock_band, lock_volts, lock_freqs = characterise.lock_band_curve(line)
+    if band == lock_band:
+        curve = (lock_volts, lock_freqs)
+    model_a, vctrl_a, kvco_a = model_beta(params, curve, True, a, steps[0])
+    model_b, vctrl_b, kvco_b = model_beta(params, curve, False, b, steps[1])
     errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
     predicted = balance_a - params.residue_s
     step = params.trim_step(False)
@@ -643,6 +650,7 @@ def loop_figures(env, params, line, codes, lock, pool):
         f"vctrl_settled_b_v = {vctrl_b:.5f}",
         f"kvco_model_a_ghz_per_v = {kvco_a / 1e9:.4f}",
         f"kvco_model_b_ghz_per_v = {kvco_b / 1e9:.4f}",
+        f"kvco_model_points = {len(curve[0])}",
         f"sampler_static_a_ps = {a['sampler_static'] * 1e12:.3f}",
         f"sampler_static_b_ps = {b['sampler_static'] * 1e12:.3f}",
         f"settle_fit_residual_a_ps = {a['residual'] * 1e12:.3f}",

@@ -57,14 +57,27 @@ def lock_point(volts, freqs, target):
     return vctrl, gain
 
 
+def lock_band_curve(line):
+    """The line bench's five points of its lock band, at VLO, the quarters of the window and VHI:
+    (band, voltages, frequencies in Hz)."""
+    band = decks.require(line, ["lock_band"], "line")[0]
+    vlo, vmid, vhi = decks.require(line, ["vlo_v", "vmid_v", "vhi_v"], "line")
+    freqs = decks.require(line, [f"lock_q{k}_ghz" for k in range(5)], "line")
+    quarter = (vhi - vlo) / 4
+    return int(band), np.array([vlo, vlo + quarter, vmid, vhi - quarter, vhi]), np.array(freqs) * 1e9
+
+
 def line_gain(volts, freqs, vctrl):
-    """The line's gain on one band's curve at vctrl, in Hz/V, positive as the line slows while VCTRL rises."""
+    """The line's gain on one band's curve at vctrl, in Hz/V, positive as the line slows while VCTRL rises:
+    the slope of a parabola through three points (VLO, VMID, VHI), or of a cubic through five."""
     volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
-    if volts.shape != (3,) or freqs.shape != (3,) or not np.all(np.isfinite(freqs)):
-        raise ValueError("a band's curve needs three finite frequencies at VLO, VMID and VHI")
+    if volts.shape not in ((3,), (5,)) or freqs.shape != volts.shape or not np.all(np.isfinite(freqs)):
+        raise ValueError("a band's curve needs three or five finite frequencies across the window")
+    if not np.all(np.diff(volts) > 0):
+        raise ValueError("a band's curve needs its voltages in rising order")
     if not volts[0] <= vctrl <= volts[-1]:
         raise ValueError(f"VCTRL of {vctrl:.4f} V lies outside the band's curve, {volts[0]:.4f} to {volts[-1]:.4f} V")
-    gain = -np.polyval(np.polyder(np.polyfit(volts, freqs, 2)), vctrl)
+    gain = -np.polyval(np.polyder(np.polyfit(volts, freqs, 2 if volts.size == 3 else 3)), vctrl)
     if gain <= 0:
         raise ValueError(f"the band's frequency does not fall as VCTRL rises at {vctrl:.4f} V")
     return float(gain)

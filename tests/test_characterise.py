@@ -196,10 +196,38 @@ def test_line_gain_fails_outside_the_curve_or_on_a_rising_band():
         characterise.line_gain(VOLTS, [3.4e9, 3.2e9, 3.0e9], 0.46)
     with pytest.raises(ValueError, match="does not fall"):
         characterise.line_gain(VOLTS, [3.0e9, 3.2e9, 3.4e9], 0.35)
-    with pytest.raises(ValueError, match="three finite"):
+    with pytest.raises(ValueError, match="three or five finite"):
         characterise.line_gain(VOLTS, [3.4e9, float("nan"), 3.0e9], 0.35)
-    with pytest.raises(ValueError, match="three finite"):
+    with pytest.raises(ValueError, match="three or five finite"):
         characterise.line_gain(VOLTS, [3.4e9, 3.2e9], 0.35)
+    with pytest.raises(ValueError, match="three or five finite"):
+        characterise.line_gain(np.linspace(0.25, 0.45, 4), [3.4e9, 3.3e9, 3.1e9, 3.0e9], 0.35)
+    with pytest.raises(ValueError, match="rising order"):
+        characterise.line_gain(VOLTS[::-1], [3.0e9, 3.2e9, 3.4e9], 0.35)
+
+
+def test_line_gain_through_five_points_follows_a_cubic():
+    # f = 3.2 GHz - 2 GHz/V (v - 0.35) + 40 GHz/V^3 (v - 0.35)^3: a parabola through VLO, VMID and VHI
+    # reads 2 GHz/V less 0.4 GHz/V everywhere, the cubic through five points reads the slope itself
+    volts = np.linspace(0.25, 0.45, 5)
+    freqs = [3.2e9 - 2e9 * (v - 0.35) + 40e9 * (v - 0.35) ** 3 for v in volts]
+    for vctrl in (0.30, 0.35, 0.42):
+        slope = 2e9 - 120e9 * (vctrl - 0.35) ** 2
+        assert characterise.line_gain(volts, freqs, vctrl) == pytest.approx(slope)
+    assert characterise.line_gain(volts[::2], freqs[::2], 0.35) == pytest.approx(1.6e9)
+
+
+def test_lock_band_curve_reads_the_five_points_of_the_lock_band():
+    figures = line_figures()
+    figures.update({"lock_band": 16, "lock_q0_ghz": 3.4, "lock_q1_ghz": 3.3, "lock_q2_ghz": 3.2,
+                    "lock_q3_ghz": 3.1, "lock_q4_ghz": 3.0})
+    band, volts, freqs = characterise.lock_band_curve(figures)
+    assert band == 16
+    assert volts == pytest.approx([0.25, 0.30, 0.35, 0.40, 0.45])
+    assert freqs == pytest.approx([3.4e9, 3.3e9, 3.2e9, 3.1e9, 3.0e9])
+    del figures["lock_q3_ghz"]
+    with pytest.raises(decks.DeckError):
+        characterise.lock_band_curve(figures)
 
 
 def test_lock_bands_lists_only_bands_that_reach_the_target():

@@ -176,8 +176,9 @@ def test_the_generator_exits_with_1_on_a_garbled_run(run, tmp_path, capsys):
 def test_wireload_table_is_read():
     run, entries = datasheet.wireload_table(datasheet.ROOT / "doc" / "wireload.rst")
     assert len(run["commit"]) >= 7
-    fout = next(e for e in entries if e["Row"] == "fout_high" and e["Corner"] == "ss")
-    assert fout["Margin 2"] < 0 < fout["Margin 1"]
+    # the charge per comparison at tt meets at wl = 1 and misses at wl = 2 in the study of this release
+    charge = next(e for e in entries if e["Row"] == "pump_charge" and e["Corner"] == "tt")
+    assert charge["Margin 2"] < 0 < charge["Margin 1"]
 
 
 def test_every_pin_of_the_macro_is_described():
