@@ -1017,7 +1017,21 @@ Trimmed error and loop gain with the macro's drivers on the pump bench
    model's slope as the least-squares slope of the table over the errors that run A's comparisons
    saw (-7.8 to -2.1 ps at the sampler) rather than over the span of a first-order response, 22.5%;
    and the line bench's gain at the lock point (2.72 GHz/V) rather than its curve, 23.4%. Neither is
-   kept, and the row stays open at ff.
+   kept.
+
+   The line bench sweeps its lock band at five points, VLO, the quarters of the window and VHI, and
+   its slope there is not a parabola's: at ff it falls by 2.81, 2.87, 2.74 and 2.43 GHz/V over the
+   four quarters, so the parabola through VLO, VMID and VHI reads 2.75 GHz/V at the settled VCTRL
+   where the curve runs at about 2.86. A cubic through the five points gives 3.18, 2.88 and 2.86
+   GHz/V at the settled VCTRL at tt, ss and ff, against 3.16, 2.92 and 2.90 GHz/V from the loop's
+   free runs, where the parabola gave 3.06, 2.81 and 2.75. The line bench now prints the five points
+   (lock_q0_ghz to lock_q4_ghz), and the loop bench takes the model's gain from that cubic where the
+   loop runs at the line bench's lock band, and from the band's three points elsewhere
+   (kvco_model_points says which). signoff sim loop at tt, ss and ff on that commit: model β
+   0.2430 and 0.1265 against run A's 0.2345 and run B's 0.1257 at tt (3.5% and 0.6%), 0.1774 and
+   0.0930 against 0.1842 and 0.0963 at ss (3.8% and 3.5%), and 0.2255 and 0.1319 against 0.2648 and
+   0.1190 at ff (17.4% and 9.8%), so the row is met at every corner in both modes, with 2.6% to
+   spare at ff in wide mode, where the pump's 15.7% stays.
 
 At the corners
 --------------
