@@ -7,8 +7,8 @@ transistor loop (R10 to R16), and five from a review of the plan for the logic, 
 corners (D1 to D5), eight from a review of the calibrated loop at every corner (R17 to R24) and
 five from a review of the plan for matching, jitter and the flow (E1 to E5). Each is kept with the
 case that fails, its severity, the fix taken into the design, and the test or run that covers it
-with its result. R17 to R19, R23 and E1 to E3 are the next design step and are marked open. No limit of the specification was
-eased for any of them.
+with its result. R18 and R19 leave rows open on signoff/pending, each named in its result. No limit of the
+specification was eased for any of them.
 
 The results below name their runs. "CI run" is the whole ``signoff run`` of the release's CI on a
 clean clone (schematic, every corner); "model" means the figure comes from the sampled model fitted
@@ -287,25 +287,33 @@ Calibrated loop at every corner (R17 to R24)
      - high
      - The scaled line, a PFD reset delay from sized devices on local nets, β at ss with room for
        the band reached at wl = 2.
-     - Single bench runs at wl = 1 and 2 on the scaled blocks: the line's top at ss 4.75 and
-       4.50 GHz, the narrow bandwidth at ss 7.98 to 8.41 and 7.15 to 7.50 MHz (both before the tap
-       buffer's retune; the CI run gives 4.60 GHz and 5.98 to 6.34 MHz at wl = 1 after it), the
-       PFD's reset pulse at ss 36.8 and 38.2 ps with its reset taken from local copies of UP and DN,
-       and every div8 window row and the refbuf skew at every corner met at both loads. ``make
-       wireload`` has not been run on the scaled core, so ``wire_load_margin`` stays on the pending
-       list.
+     - ``make wireload`` on commit e58b4c6 (doc/wireload.rst, schematic and model at wl = 1 and
+       2): the line's top at ss 4.60 and 4.37 GHz, the PFD's reset pulse at ss 36.8 and 38.1 ps and
+       the narrow bandwidth at ss 5.98 to 6.33 and 5.97 to 6.19 MHz, met at both loads, as are every
+       div8 window row and the refbuf skew. Two rows that meet at wl = 1 miss at wl = 2: the charge
+       per comparison at tt and ff (3.94% and 4.02% against 11.75% and 9.39%), where the PFD's
+       pulses part under doubled loads on REFI and FBI, and the cold starts at ss (0 and 3 of 32
+       failed), which end one band beyond the nearest at a near tie. The transistor loop stopped at
+       wl = 2 at ss on that band and at ff in a residue seed's search. All are open on the pending
+       list (``wire_load_margin``).
    * - R19
      - The pump's charge per comparison stays 20% off, and the model misses at ff in 1x.
      - high
      - The PFD with the stronger set path and charge return on its arm nodes, taken into the loop,
        and the model's slopes taken around each run's own operating point.
      - The PFD has a doubled set path, 18-fin reset pull-ups, 0.8 fF of charge return from each arm
-       node and its reset from local copies of UP and DN. ``pump_charge`` is 4.82%, 5.89% and 10.57%
-       at tt, ss and ff (CI run), met at tt only and open on the pending list; at ff the rest is on
-       the pump's down leg at 1x. The model now takes the pump's slope from each run's settled error
-       and the line's gain at its settled VCTRL: ``model_agreement`` 6.0%, 6.5% and 17.1% (CI run),
-       met. The model's untrimmed error misses run A's by 1.49, 7.72 and 4.92 trim steps
-       (``model_offset``, open).
+       node and its reset from local copies of UP and DN. The cpump bench drives REFI and FBI
+       through replicas R and F and their receivers, with the sampler on both, as the macro does:
+       ``pump_charge`` 3.94%, 5.82% and 4.02% at tt, ss and ff (CI run), open at ss with three pump
+       attempts on record (best 5.38%). The model takes the pump's slope from each run's settled
+       error, and the line's gain at the run's settled VCTRL from a cubic through the line bench's
+       five points of its lock band: ``model_agreement`` 3.5%, 3.8% and 17.4% (CI run), met in
+       both modes. The model's untrimmed error misses run A's by 1.61, 7.90 and 5.15 trim steps
+       (``model_offset``, open), and run B, which starts at the code that the logic reached around
+       the model, settles at -3.94 ps at ss, so ``phase_error_trimmed`` misses there (4.52 ps,
+       open); run B at the code that nulls run A's sampler balance gave 0.93 ps at ss in a scratch
+       run that is not in this release (Design failures, Trimmed error and loop gain with the
+       macro's drivers on the pump bench).
    * - R20
      - VCLO and VCHI reach the state machine without synchronisers, and a split capture can leave
        Band search waiting for a start for ever.

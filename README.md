@@ -104,12 +104,15 @@ runs every bench and the closed loop at wl = 1 and wl = 2 at every corner and wr
 doc/wireload.rst, and `make crossings` runs each block's shortest bench at ss at -40 C, at ff at
 125 C and 0.665 V, and at each process extreme with the opposite passives, and the model bench at
 the two passive crossings, and writes doc/crossings.rst. Both documents name the run and commit that
-made them. doc/crossings.rst is from this release's blocks. doc/wireload.rst is still that of the
-release before the core was scaled: the study has not been run again, and single bench runs at
-wl = 2 on the scaled blocks (signoff/pending, wire_load_margin) stand in for it until it is. At the
-crossings every block now runs, the pump and bias currents leave their rows at the passive crossings
-by design, and the model at ff with slow passives has 8 failed cold starts of 32, open on
-signoff/pending (crossing_misses).
+made them. doc/wireload.rst is from a run on the scaled core (commit e58b4c6, before the loop
+bench took the line's gain from five points). The line's top at ss, the PFD's reset pulse and the
+narrow bandwidth at ss now meet at wl = 2; the charge per comparison at tt and ff and the cold
+starts at ss meet at wl = 1 and miss at wl = 2, and the transistor loop stopped at wl = 2 at ss and
+ff, all open on signoff/pending (wire_load_margin). doc/crossings.rst is from a run on the same commit: every block runs at
+the crossings, the pump and bias currents leave their rows at the passive crossings by design, the
+charge per comparison misses at ff at 125 C and 0.665 V and at ss with fast passives, and the model
+at both passive crossings meets every loop row, with no failed cold start (signoff/pending,
+crossing_misses).
 
 ## Tools
 
