@@ -429,7 +429,11 @@ Matching, jitter and the flow (E1 to E5)
        now start once the lock point is known, ran one at a time at nice 10 and finished 13 minutes
        after the rest, and another model bench shared the machine for its first 14 minutes. They
        now run three at a time, and the next clean-clone run, alone on the machine, took 3016 s
-       (spec check 2376 s, faults 619 s), SIGNOFF OPEN.
+       (spec check 2376 s, faults 619 s), SIGNOFF OPEN. The clean-clone run of commit f1c8267 took
+       3520 s (spec check 2810 s, faults 684 s), SIGNOFF OPEN, with runs A and B taking about 850 s
+       each at tt and ff. Running run B after run A, so that its code comes from the macro's own
+       sampler, would add about one run's length to the loop's chain and is not in this release
+       (Design failures, Trimmed error and loop gain with the macro's drivers on the pump bench).
 
 Planted faults
 --------------

@@ -130,10 +130,11 @@ The estimate rests on these assumptions, and every figure below carries them:
 Results
 -------
 
-Every figure below comes from the model bench at tt in the first clean-clone CI run of the scaled core
-(commit 0c17201), as printed by the bench, and is an estimate from the schematic and the loop model.
+Every figure below comes from the model bench at tt in the clean-clone CI run of commit f1c8267, as
+printed by the bench, and is an estimate from the schematic and the loop model; the first clean-clone
+run of the scaled core (commit 0c17201) printed the same figures but for the wide mode's β (0.2285).
 The line ran at band 13 and VCTRL 0.34378 V, and the model's loop gain at the band where the logic
-locks it is β = 0.1161 in narrow mode and 0.2285 in wide mode.
+locks it is β = 0.1161 in narrow mode and 0.2284 in wide mode.
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,7 @@ their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
-clean clone (commit 913b84e, `.ci/run` with an empty HOME on 8 cores, 3016 s in all (spec check 2376 s, four planted faults 619 s),
+clean clone (commit f1c8267, `.ci/run` with an empty HOME on 8 cores, 3520 s in all (spec check 2810 s, four planted faults 684 s),
 SIGNOFF OPEN with every failing row on signoff/pending and all four planted faults caught), and
 names the bench that made it. doc/datasheet.rst is generated from the same run. "Schematic" is a
 transistor simulation of the pre-layout netlists of spice/ with stated wire loads (no layout is
@@ -44,38 +44,39 @@ extracted); "model" is the sampled loop model fitted at that corner from the blo
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
 | Lock held in both transistor runs | yes | yes | yes | schematic, loop bench runs A and B |
-| Band and trim code the logic reached around the model | 13, 32 | 8, 32 | 19, 29 | model with the RTL, loop bench |
+| Band and trim code the logic reached around the model | 13, 32 | 8, 33 | 19, 30 | model with the RTL, loop bench |
 | Static phase error, untrimmed (run A, 2x, mid code) | 0.64 ps | 4.34 ps | 3.19 ps | schematic, loop bench run A |
-| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.17 ps (0.66 + 0.51) | 1.65 ps (1.07 + 0.57) | 0.90 ps (0.58 + 0.32) | schematic, loop bench run B and residue seeds |
+| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.17 ps (0.66 + 0.51) | 4.52 ps (3.94 + 0.57), open | 1.09 ps (0.77 + 0.32) | schematic, loop bench run B and residue seeds |
 | Cold start to the end of Locked, worst of 32 starts (8 divider phases, 3 VCTRL starts, 4 band positions) | 0.735 µs | 0.7325 µs | 0.7375 µs | model with the RTL, model bench |
 | The same starts at fixed narrow bandwidth | 0.7425 µs | 0.740 µs | 0.745 µs | model with the RTL, model bench |
 | Cold starts and 3% step cases that fail a check of their own | 0 of 32, 0 of 2 | 0 of 32, 0 of 2 | 0 of 32, 0 of 2 | model with the RTL, model bench |
-| Narrow bandwidth, over every band with a 3.2 GHz point | 7.8 to 7.9 MHz | 6.0 to 6.3 MHz | 7.3 to 7.9 MHz | model, model bench |
-| Wide bandwidth | 16.6 to 16.7 MHz | 12.2 to 12.9 MHz | 15.2 to 16.6 MHz | model, model bench |
-| Bandwidth ratio | 2.11 | 2.03 to 2.04 | 2.09 to 2.10 | model, model bench |
+| Narrow bandwidth, over every band with a 3.2 GHz point | 7.8 to 7.9 MHz | 6.0 to 6.3 MHz | 7.2 to 7.8 MHz | model, model bench |
+| Wide bandwidth | 16.5 to 16.7 MHz | 12.2 to 12.9 MHz | 15.6 to 17.0 MHz | model, model bench |
+| Bandwidth ratio | 2.11 | 2.03 to 2.04 | 2.16 to 2.17 | model, model bench |
 | Closed-loop peaking, both modes | 0.00 dB | 0.00 dB | 0.00 dB | model, model bench |
-| Reference-to-output jitter transfer peaking | 0.89 to 0.90 dB | 0.69 to 0.72 dB | 0.83 to 0.90 dB | model, model bench |
-| Lock time after a 3% step (settled within 1 ps), adaptive and fixed narrow, and their ratio | 0.048 and 0.098 µs, 0.49 | 0.055 and 0.120 µs, 0.46 | 0.053 and 0.100 µs, 0.53 | model with the RTL, model bench |
+| Reference-to-output jitter transfer peaking | 0.89 to 0.90 dB | 0.68 to 0.72 dB | 0.82 to 0.89 dB | model, model bench |
+| Lock time after a 3% step (settled within 1 ps), adaptive and fixed narrow, and their ratio | 0.048 and 0.095 µs, 0.50 | 0.055 and 0.120 µs, 0.46 | 0.045 and 0.095 µs, 0.47 | model with the RTL, model bench |
 | Random jitter, 10 kHz to 200 MHz, narrow mode (wide mode) | 0.27 ps (0.28 ps) | | | estimate from the schematic's kicked transients and .noise through the model, model bench |
-| Model agreement: β fitted from VCTRL in the runs against the model's β, 2x and 1x | 0.235 / 0.231 and 0.126 / 0.119: 6.0% | 0.184 / 0.173 and 0.096 / 0.093: 6.5% | 0.265 / 0.226 and 0.110 / 0.124: 17.1% | schematic against model, loop bench |
-| Model's untrimmed error against run A's | 0.10 against -0.64 ps, 1.49 trim steps | -0.52 against -4.34 ps, 7.72 steps | -0.80 against -3.19 ps, 4.92 steps | model against schematic, loop bench |
+| Model agreement: β fitted from VCTRL in the runs against the model's β, 2x and 1x | 0.235 / 0.243 and 0.126 / 0.127: 3.5% | 0.184 / 0.177 and 0.096 / 0.093: 3.8% | 0.265 / 0.226 and 0.119 / 0.132: 17.4% | schematic against model, loop bench |
+| Model's untrimmed error against run A's | 0.16 against -0.64 ps, 1.61 trim steps | -0.43 against -4.34 ps, 7.90 steps | -0.66 against -3.19 ps, 5.15 steps | model against schematic, loop bench |
 | Power of the analog macro in lock at 3.2 GHz | 2.99 mW | 2.36 mW | 3.99 mW | schematic, loop bench run B, last 6 cycles |
-| Power of the logic at 400 MHz, and the whole IP | 0.42 mW, 3.40 mW | | | layout of the logic (flow bench, typical library), with the loop bench's figure |
+| Power of the logic at 400 MHz, and the whole IP | 0.31 mW, 3.29 mW | | | layout of the logic (flow bench, typical library), with the loop bench's figure |
 | Quadrature spacing error without mismatch | 0.50 ps | 0.53 ps | 0.41 ps | schematic, loop bench free run at the lock point |
 | Quadrature spacing error over 20 mismatch seeds, untrimmed, free-running at 3.2 GHz (without mismatch) | | 1.73 ps, seed 1 (0.40 ps) | | schematic, quad bench |
 | Output duty-cycle error, worst output over the same 20 seeds (without mismatch) | 0.90% (0.16%) | 0.72% (0.05%) | 0.95% (0.21%) | schematic, duty bench |
 | Residue that trim cannot see, worst of 20 seeds (sigma) | 0.51 ps (0.19) | 0.57 ps (0.24) | 0.32 ps (0.14) | schematic, loop bench residue seeds |
-| Devices, time points and their product, runs A and B | 800; 33,031 and 33,028; 26.4 and 26.4 million | 800; 28,842 and 28,809; 23.1 and 23.0 million | 800; 37,105 and 36,950; 29.7 and 29.6 million | schematic, loop bench, 16 cycles a run at a 1.5 ps step |
+| Devices, time points and their product, runs A and B | 800; 33,031 and 33,028; 26.4 and 26.4 million | 800; 28,842 and 28,821; 23.1 and 23.1 million | 800; 37,105 and 36,955; 29.7 and 29.6 million | schematic, loop bench, 16 cycles a run at a 1.5 ps step |
 | Lowest and highest frequency over the bands and the window | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
 | Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench |
 | Line gain spread over the window at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
-| Logic bench failures and unknown outputs (103 cases) | 0 and 0 | | | model at design values with the RTL, logic bench |
-| Logic routed: detailed-route violations, worst setup and hold slack over the slow and fast libraries with a 5% derate | 0, 128.3 ps (slow), 24.2 ps (fast) | | | layout of the logic, flow bench |
+| Logic bench failures and unknown outputs (105 cases) | 0 and 0 | | | model at design values with the RTL, logic bench |
+| Logic routed: detailed-route violations, worst setup and hold slack over the slow and fast libraries with a 5% derate | 0, 165.1 ps (slow), 23.7 ps (fast) | | | layout of the logic, flow bench |
 
 The static errors are the levels that each run's per-cycle errors settle to after its 20 ps
 reference step, under the loop gain fitted from the run's own VCTRL. Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
 the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
-error). The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
+error). The model's β takes the line's gain at each run's settled VCTRL from a cubic through the
+line bench's five points of its lock band. The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
 the sampler at the loop's band and at the lock point that the loop bench measures. The quad and duty benches run the line with its loads
 of the loop (replica F, the six output and divider buffers, the divider, the 20 fF pins) free-running at
 3.2 GHz at the band and VCTRL that their own search finds, with a threshold offset drawn for every
