@@ -326,9 +326,9 @@ Calibrated loop at every corner (R17 to R24)
      - Logic bench cases ``vchi_edge_high``, ``vchi_edge_high_taken``, ``vchi_edge_low``,
        ``vclo_edge_high``, ``vchi_edge_acquire_high`` and ``vchi_edge_acquire_low`` (VCHI or VCLO
        changed in the time step of a CKREF rising edge, resolving either way) and
-       ``search_without_start``: all pass, 0 failures of 103 cases (RTL, CI run). Flow bench: worst
-       setup slack 128.3 ps at the slow library, on OUTWIN's half-cycle path, hold 24.2 ps at the
-       fast one (layout of the logic, CI run).
+       ``search_without_start``: all pass, 0 failures of 105 cases (RTL, CI run). Flow bench: worst
+       setup slack 165.1 ps at the slow library, hold 23.7 ps at the fast one (layout of the logic,
+       CI run).
    * - R21
      - Overrides of trim and band leave wrong codes: a trim override in Trim saturates the search,
        and a band override written in Band search stores a band never driven.
