@@ -277,7 +277,7 @@ Calibrated loop at every corner (R17 to R24)
        750 Ω, and each cell output carries 3 fF for the share of the wire that the scaled line does
        not carry. The tap buffer has a weak latch and the qbuf slvt devices at twice the minimum
        length in its input stage. In the CI run (schematic): quadrature 1.73 ps at ss (seed 1),
-       duty 0.95%, 0.72% and 0.90% at tt, ss and ff, residue 0.51, 0.57 and 0.32 ps, all met;
+       duty 0.90%, 0.72% and 0.95% at tt, ss and ff, residue 0.51, 0.57 and 0.32 ps, all met;
        analog power 2.99 mW at tt (loop bench run B). The split of the worst seed at ss moved from
        3.64 ps for the qbufs, 2.26 ps for the delay cells, 0.49 ps for the muxes and 0.45 ps for the
        tap buffers to 0.37, 1.74, 0.49 and 0.41 ps, in copies of the quad bench run before the
@@ -353,7 +353,7 @@ Calibrated loop at every corner (R17 to R24)
      - medium
      - As the finding says.
      - The residue seeds run at the lock point that the loop bench measures. Rows ``duty_step``
-       (0.002%, 0.015% and 0.001%) and ``quadrature_step`` (0.028 ps at ss) hold the step checks.
+       (0.001%, 0.015% and 0.002% at tt, ss and ff) and ``quadrature_step`` (0.028 ps at ss) hold the step checks.
        The ``quadrature_nominal`` row says that it comes from the free run of the whole macro at the
        lock point. The model's preset time comes from a run of the cpump bench deck (the slower side
        of VLO and VHI, 16 ns at tt against the former 2.5 ns default), and its arbiter noise from an
@@ -404,7 +404,7 @@ Matching, jitter and the flow (E1 to E5)
      - The duty error without mismatch at most 0.3% at every corner, under a row of its own.
      - Traced to the taps: each of T4P and T4N stayed low longer than high by 2.1%, 0.6% and 2.8% of
        the period at tt, ss and ff, and the qbuf passed part of it on. The tap buffer's latch makes
-       its outputs complementary. Row ``duty_nominal`` (at most 0.3%): 0.21%, 0.05% and 0.16% at tt,
+       its outputs complementary. Row ``duty_nominal`` (at most 0.3%): 0.16%, 0.05% and 0.21% at tt,
        ss and ff (CI run), met (Design failures, Duty error from the tap buffers' single-ended skew).
    * - E4
      - The jitter method kicked only the delay cells, and sent the sampler's noise through the
