@@ -90,13 +90,12 @@ built yet, are on signoff/pending.
 
 ## Release state
 
-`signoff run signoff/heimux.toml --release` was not run on this release. The last release run was on
-commit 44b1bb6 of the release before it (SIGNOFF FAIL, exit 1, 1989 s), where the six rows then on
-signoff/pending failed and every other check passed. Of those six, quadrature, duty_cycle, residue,
-bias_settle and model_agreement are now met in CI. pump_charge (met at tt, 5.89% at ss and 10.57% at
-ff) and model_offset (the model's untrimmed error, 1.49 to 7.72 trim steps against 1) are open, so a
-release run of this commit cannot pass. No release can be cut until they are met or recorded out of
-reach.
+`signoff run signoff/heimux.toml --release` was run once on commit f1c8267, in a clean clone with an
+empty HOME on 8 cores after its CI run: SIGNOFF FAIL, exit 1, 3244 s (spec check 2611 s, four
+planted faults 633 s, all caught). The spec check failed on the three rows on signoff/pending and
+passed every other row: pump_charge (5.82% at ss against 5%), phase_error_trimmed (4.52 ps at ss
+against 3) and model_offset (the model's untrimmed error, 1.61 to 7.90 trim steps against 1). No
+release can be cut until they are met or recorded out of reach.
 
 ## Wire loads and crossings
 
