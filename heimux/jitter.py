@@ -186,32 +186,43 @@ def sample_psd(source, freqs, rate):
         return source.white / rate + source.flicker / (2 * folded)
 
 
-def correction(freqs, beta, f_ref, ratio):
-    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) / f_ref)
-    return z, (beta / ratio) / (z - 1 + beta)
-
-
-def block_transfer(entry, freqs, beta, f_ref, ratio=8):
+def block_transfer(entry, freqs, beta, f_ref, ratio=8, memory=0.0):
     """Transfer from one source to the edges y_1..y_N of a reference cycle.
 
-    y_i[k] = s[k] + sum_{j<=i} p_j[k] + i u[k],
-    u[k+1] = (1 - beta) u[k] - (beta / N) (s[k] + sum_j p_j[k] - r[k+1] + n_pd[k]).
-    Scalar entries give an (F, N) array, the line an (F, N, N) array against p_1..p_N."""
-    z, gain = correction(freqs, beta, f_ref, ratio)
+    y_i[k] = s'[k] + sum_{j<=i} p_j[k] + i u[k],
+    s'[k] = s[k] - m (y_N[k-1] - s[k]),
+    u[k+1] = u[k] - (beta / N) (y_N[k] - r[k+1] + n_pd[k]),
+    where s' is the injected edge, which the line's memory m moves against the lateness of the ring edge
+    that it replaces. With D = 1 - (1 - beta - m) z^-1 - m z^-2, y_N and u follow in closed form for each
+    entry. Scalar entries give an (F, N) array, the line an (F, N, N) array against p_1..p_N."""
+    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) / f_ref)
+    back = 1 / z
+    d = 1 - (1 - beta - memory) * back - memory * back**2
     ramp = np.arange(1, ratio + 1)
+    share = beta / ratio
     if entry == "injection":
-        return 1 - np.outer(gain, ramp)
-    if entry == "common":
-        return 1 - np.outer(gain * (1 - z), ramp)
-    if entry == "detector":
-        return -np.outer(gain, ramp)
-    if entry == "line":
+        last = (1 + memory) * (1 - back) / d
+        injected = (1 + memory) - memory * back * last
+        loop = -share * (1 + memory) * back / d
+    elif entry == "common":
+        last = ((1 + memory) * (1 - back) + beta) / d
+        injected = (1 + memory) - memory * back * last
+        loop = share * (1 - back) / d
+    elif entry == "detector":
+        injected = memory * beta * back**2 / d
+        loop = -share * back * (1 + memory * back) / d
+    elif entry == "line":
+        injected = -memory * back * (1 - back) / d
+        loop = -share * back / d
         lower = np.tril(np.ones((ratio, ratio)))
-        return lower[None, :, :] - gain[:, None, None] * ramp[None, :, None] * np.ones(ratio)[None, None, :]
-    raise ValueError(f"entry {entry!r} is none of {', '.join(ENTRIES)}")
+        return lower[None, :, :] + (injected[:, None, None] + loop[:, None, None] * ramp[None, :, None]) \
+            * np.ones(ratio)[None, None, :]
+    else:
+        raise ValueError(f"entry {entry!r} is none of {', '.join(ENTRIES)}")
+    return injected[:, None] + np.outer(loop, ramp)
 
 
-def edge_spectrum(source, freqs, beta, f_ref, ratio=8):
+def edge_spectrum(source, freqs, beta, f_ref, ratio=8, memory=0.0):
     """Time-averaged two-sided PSD (s^2/Hz) of the edge times at the line rate, from one source.
 
     S_y(f) = (1/N^2) v^H S_X v with v_i = exp(j 2 pi f i T). A line source lifts to
@@ -222,7 +233,7 @@ def edge_spectrum(source, freqs, beta, f_ref, ratio=8):
     f_line = ratio * f_ref
     ramp = np.arange(1, ratio + 1)
     v = np.exp(2j * np.pi * np.outer(freqs, ramp) / f_line)
-    transfer = block_transfer(source.entry, freqs, beta, f_ref, ratio)
+    transfer = block_transfer(source.entry, freqs, beta, f_ref, ratio, memory)
     if source.entry != "line":
         seen = np.einsum("fi,fi->f", v.conj(), transfer)
         return sample_psd(source, freqs, f_ref) * np.abs(seen) ** 2 / ratio**2
@@ -254,7 +265,7 @@ def integrate(freqs, psd):
     return float(np.trapezoid(psd * freqs, np.log(freqs)))
 
 
-def summation(sources, beta, f_ref, ratio=8, f_low=10e3, f_high=200e6, per_decade=50):
+def summation(sources, beta, f_ref, ratio=8, f_low=10e3, f_high=200e6, per_decade=50, memory=0.0):
     """One-sided edge-time spectrum of every source on a log grid and its integral over the band.
     Returns (freqs, {name: spectrum}, {name: variance in s^2})."""
     if not sources:
@@ -263,7 +274,7 @@ def summation(sources, beta, f_ref, ratio=8, f_low=10e3, f_high=200e6, per_decad
     if len(set(names)) != len(names):
         raise ValueError("two sources share a name")
     freqs = log_grid(f_low, f_high, per_decade)
-    spectra = {source.name: 2 * edge_spectrum(source, freqs, beta, f_ref, ratio) for source in sources}
+    spectra = {source.name: 2 * edge_spectrum(source, freqs, beta, f_ref, ratio, memory) for source in sources}
     variances = {name: integrate(freqs, spectrum) for name, spectrum in spectra.items()}
     return freqs, spectra, variances
 

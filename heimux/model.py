@@ -5,6 +5,7 @@ import pathlib
 
 import control
 import numpy as np
+import scipy.optimize
 
 # legal cycle of the divide-by-8, one state a line period
 JOHNSON = (0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000)
@@ -21,40 +22,73 @@ def loop_gain_from_slope(kvco, slope, cap, period, ratio=8):
     return ratio * kvco * period**2 * slope / cap
 
 
-def closed_loop(beta, f_ref):
-    # beta z^-1 / (1 - (1 - beta) z^-1)
-    return control.tf([beta], [1, -(1 - beta)], 1 / f_ref)
+def closed_loop(beta, f_ref, memory=0.0):
+    # beta z^-1 / (1 - (1 - beta - memory) z^-1 - memory z^-2)
+    return control.tf([beta, 0], [1, -(1 - beta - memory), -memory], 1 / f_ref)
 
 
-def bandwidth(beta, f_ref):
-    # -3 dB point of the closed loop
-    a = 1 - beta
-    cos_w = (1 + a**2 - 2 * beta**2) / (2 * a)
-    if not -1 <= cos_w <= 1:
-        raise ValueError(f"beta = {beta} has no -3 dB point below the Nyquist frequency")
-    return f_ref * np.arccos(cos_w) / (2 * np.pi)
+def loop_roots(beta, memory=0.0):
+    """Roots of z^2 - (1 - beta - memory) z - memory, the larger in magnitude first."""
+    roots = np.roots([1, -(1 - beta - memory), -memory])
+    return sorted(roots, key=lambda root: -abs(root))
 
 
-def jitter_transfer(beta, f_ref, edge=7, ratio=8):
+def magnitude(system, freqs):
+    return np.abs(control.frequency_response(system, 2 * np.pi * np.asarray(freqs, dtype=float)).complex.ravel())
+
+
+def bandwidth(beta, f_ref, memory=0.0):
+    """-3 dB point of the closed loop, the first one above DC."""
+    if memory == 0.0:
+        a = 1 - beta
+        cos_w = (1 + a**2 - 2 * beta**2) / (2 * a)
+        if not -1 <= cos_w <= 1:
+            raise ValueError(f"beta = {beta} has no -3 dB point below the Nyquist frequency")
+        return f_ref * np.arccos(cos_w) / (2 * np.pi)
+    system = closed_loop(beta, f_ref, memory)
+    grid = np.linspace(0, f_ref / 2, 4001)
+    below = np.flatnonzero(magnitude(system, grid) < 1 / np.sqrt(2))
+    if below.size == 0:
+        raise ValueError(f"beta = {beta} with memory {memory} has no -3 dB point below the Nyquist frequency")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    return float(scipy.optimize.brentq(lambda f: magnitude(system, [f])[0] - 1 / np.sqrt(2), low, high, xtol=1.0))
+
+
+def jitter_transfer(beta, f_ref, edge=7, ratio=8, memory=0.0):
     """Reference phase to the phase of output edge `edge` after each injection.
 
-    Injection puts the injected edge on the reference edge x[k] at once, and
-    the line then runs at the period set by the loop, so edge i of cycle k sits
-    at x[k] + (i / N) p[k], where p is N times the period deviation. The pump
-    moves p by beta times the error of the recirculated edge,
+    Injection puts the injected edge on the reference edge x[k], less the line's memory m of the error
+    e[k] of the ring edge that it replaces, and the line then runs at the period set by the loop, so edge
+    i of cycle k sits at x[k] - m e[k] + (i / N) p[k], where p is N times the period deviation and
 
-        p[k] = p[k-1] - beta (x[k-1] + p[k-1] - x[k]),
+        e[k] = x[k-1] - m e[k-1] + p[k-1] - x[k].
 
-    so P/X = beta (1 - z^-1) / (1 - (1 - beta) z^-1) and, with a = i / N,
+    The pump moves p by beta times that error, p[k] = p[k-1] - beta e[k], so with
+    D(z) = 1 - (1 - beta - m) z^-1 - m z^-2, E/X = -(1 - z^-1)^2 / D, P/X = beta (1 - z^-1) / D and,
+    with a = i / N,
 
-        H(z) = 1 + a beta (1 - z^-1) / (1 - (1 - beta) z^-1)
-             = ((1 + a beta) z - (1 - beta + a beta)) / (z - (1 - beta)).
+        H(z) = 1 + m (1 - z^-1)^2 / D + a beta (1 - z^-1) / D
+             = ((1 + m + a beta) z - (1 - beta + m + a beta)) z / (z^2 - (1 - beta - m) z - m).
 
-    H(1) = 1, and at the Nyquist frequency |H| = 1 + 2 a beta / (2 - beta),
-    which is the peaking that the direct path of the injected edge brings.
+    H(1) = 1. Without memory, at the Nyquist frequency |H| = 1 + 2 a beta / (2 - beta), which is the
+    peaking that the direct path of the injected edge brings.
     """
     a = edge / ratio
-    return control.tf([1 + a * beta, -(1 - beta + a * beta)], [1, -(1 - beta)], 1 / f_ref)
+    return control.tf([1 + memory + a * beta, -(1 - beta + memory + a * beta), 0],
+                      [1, -(1 - beta - memory), -memory], 1 / f_ref)
+
+
+def step_response(beta, memory, step, cycles):
+    """Error at each comparison after a reference phase step of `step`, from rest, less its settled level,
+    from the comparison that first sees the step: e[k] = (1 - beta - m) e[k-1] + m e[k-2], driven by -step
+    at that comparison and +step at the next."""
+    errors = np.zeros(cycles)
+    previous = before = 0.0
+    for k in range(cycles):
+        drive = -step if k == 0 else step if k == 1 else 0.0
+        errors[k] = (1 - beta - memory) * previous + memory * before + drive
+        before, previous = previous, errors[k]
+    return errors
 
 
 def peaking_db(system, points=4001):
@@ -105,6 +139,10 @@ class MacroParameters:
     trim_charge_wide_c: float = 160e-6 * 0.5e-12
     trim_mid: int = 32
     residue_s: float = 1e-12
+    # the line's memory of the injected edge: the share of a ring edge's lateness that the injection
+    # takes away from the edge it puts in its place, and the injected edge's own offset at CK0
+    memory: float = 0.0
+    line_offset_s: float = 0.0
     arbiter_offset_s: float = 0.0
     arbiter_noise_s: float = 0.3e-12
     select_early_s: float = 90e-12
@@ -146,6 +184,8 @@ class MacroParameters:
                 raise ValueError(f"parameter {name} must be positive")
         if self.arbiter_noise_s < 0:
             raise ValueError("parameter arbiter_noise_s must not be negative")
+        if not -1 < self.memory < 1:
+            raise ValueError(f"the line's memory of {self.memory} lies outside -1 to 1")
         if min(self.band_hz) <= 0:
             raise ValueError("every band frequency must be positive")
         if not 0 < self.vlo_v < self.vmid_v < self.vhi_v < self.vdd_v:
@@ -207,12 +247,13 @@ def load_parameters(path):
 def mode_figures(params, band):
     """beta, bandwidth and peaking of both modes and the jitter transfer peaking at one band."""
     figures = {}
+    memory = params.memory
     for mode, wide in (("narrow", False), ("wide", True)):
         beta = params.beta(band, wide)
         figures[f"beta_{mode}"] = beta
-        figures[f"bw_{mode}_hz"] = bandwidth(beta, params.ref_hz)
-        figures[f"peaking_{mode}_db"] = peaking_db(closed_loop(beta, params.ref_hz))
-    figures["jtf_peaking_db"] = peaking_db(jitter_transfer(figures["beta_narrow"], params.ref_hz))
+        figures[f"bw_{mode}_hz"] = bandwidth(beta, params.ref_hz, memory)
+        figures[f"peaking_{mode}_db"] = peaking_db(closed_loop(beta, params.ref_hz, memory))
+    figures["jtf_peaking_db"] = peaking_db(jitter_transfer(figures["beta_narrow"], params.ref_hz, memory=memory))
     return figures
 
 
@@ -242,6 +283,9 @@ class Macro:
     the tri-state PFD still compares every reference edge with every window
     edge, so the pump then acts as in a plain PLL with the PFD's frequency
     detection. The PFD and arbiter see the feedback residue_s later than CK0.
+    An injected edge starts the ring memory times the error ahead of the
+    reference edge, so the loop follows
+    e[k+1] = (1 - beta - memory) e[k] + memory e[k-1].
     """
 
     def __init__(self, params, vctrl=None, divider_phase=None):
@@ -302,7 +346,9 @@ class Macro:
             injected = bool(inj_en)
         else:
             # window edges during this reference period
-            first = math.floor(self.phase / 8) + 1
+            # an injected edge that lands after the reference edge leaves a phase just below zero, and is
+            # no window edge of its own
+            first = max(math.floor(self.phase / 8) + 1, 1)
             last = math.floor((self.phase + f * period) / 8)
             times = [start + (8 * m - self.phase) / f for m in range(first, last + 1)]
             if self.lookahead and times:
@@ -321,9 +367,10 @@ class Macro:
             charge += self.open_pulse(end, wide, active)
             compared = True
 
+            # the injected edge comes earlier by the memory's share of the lateness of the edge it replaces
             if inj_en and -p.select_late_s <= error <= p.select_early_s:
                 injected = True
-                self.phase = 0.0
+                self.phase = p.memory * error * f
                 self.lookahead = False
 
         # trim, leakage, preset

@@ -232,3 +232,56 @@ def test_garbled_sources_and_bands_fail():
         jitter.integrate([1e3, 1e4], [1e-20])
     with pytest.raises(ValueError):
         jitter.log_grid(200e6, 10e3, 50)
+
+
+# the line's memory of the injected edge
+
+def impulse_response(entry, beta, memory, cycles=600, index=0):
+    """Edges y_1..y_N of each cycle after a unit impulse at cycle 0 of one source, from the recursion in
+    the time domain: the injected edge moves by the memory's share of the replaced edge's lateness, and the
+    pump moves the period by beta / N of the error at each comparison."""
+    s = np.zeros(cycles)
+    r = np.zeros(cycles)
+    p = np.zeros((cycles, N))
+    detector = np.zeros(cycles)
+    if entry == "injection":
+        s[0] = 1
+    elif entry == "common":
+        s[0] = r[0] = 1
+    elif entry == "detector":
+        detector[0] = 1
+    else:
+        p[0, index] = 1
+    ramp = np.arange(1, N + 1)
+    u, last, seen = 0.0, 0.0, 0.0
+    edges = np.empty((cycles, N))
+    for k in range(cycles):
+        # the comparison at the reference edge of cycle k, then the injection and the cycle's edges
+        u = u - (beta / N) * (last - r[k] + seen)
+        injected = s[k] - memory * (last - s[k])
+        edges[k] = injected + np.cumsum(p[k]) + ramp * u
+        last, seen = edges[k, -1], detector[k]
+    return edges
+
+
+@pytest.mark.parametrize("entry", ["injection", "common", "detector", "line"])
+@pytest.mark.parametrize("memory", [0.0, 0.15, 0.3])
+def test_transfer_with_memory_against_the_time_domain(entry, memory):
+    beta = 0.14
+    freqs = np.array([1e5, 7e6, 4.3e7, 1.7e8])
+    transfer = jitter.block_transfer(entry, freqs, beta, F_REF, N, memory)
+    for index in ([2, 7] if entry == "line" else [0]):
+        edges = impulse_response(entry, beta, memory, index=index)
+        k = np.arange(edges.shape[0])
+        expected = np.exp(-2j * np.pi * np.outer(freqs, k) / F_REF) @ edges
+        found = transfer[:, :, index] if entry == "line" else transfer
+        assert np.allclose(found, expected, rtol=1e-9, atol=1e-9)
+
+
+def test_memory_lifts_the_reference_near_half_the_reference_rate():
+    source = jitter.Source("ref", "common", (0.1e-12) ** 2)
+    freqs = np.array([1e5, 1.9e8])
+    plain = jitter.edge_spectrum(source, freqs, 0.14, F_REF, N)
+    lifted = jitter.edge_spectrum(source, freqs, 0.14, F_REF, N, memory=0.2)
+    assert lifted[0] == pytest.approx(plain[0], rel=1e-3)
+    assert lifted[1] > 1.5 * plain[1]

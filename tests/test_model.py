@@ -276,3 +276,65 @@ def test_reference_phase_step_is_absorbed_by_injection(step):
     # one cycle of -step, then beta times the step relaxing at 1 - beta
     assert errors[0] == pytest.approx(-step, rel=1e-6)
     np.testing.assert_allclose(errors[1:], 0.125 * step * 0.875 ** np.arange(5), rtol=0.01)
+
+
+# the line's memory of the injected edge
+
+def test_memory_slows_the_loop_and_adds_an_alternating_root():
+    slow, fast = model.loop_roots(0.125, 0.15)
+    assert slow.real == pytest.approx(0.8930, abs=1e-4) and fast.real == pytest.approx(-0.1680, abs=1e-4)
+    assert model.loop_roots(0.125)[0].real == pytest.approx(0.875, rel=1e-12)
+
+    narrow = model.bandwidth(0.125, F_REF, 0.15)
+    assert narrow < 0.9 * model.bandwidth(0.125, F_REF)
+    gain = model.magnitude(model.closed_loop(0.125, F_REF, 0.15), [narrow])[0]
+    assert gain == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert abs(control.evalfr(model.closed_loop(0.125, F_REF, 0.15), 1)) == pytest.approx(1, rel=1e-12)
+
+    # a vanishing memory gives the first-order figure
+    assert model.bandwidth(0.125, F_REF, 1e-9) == pytest.approx(model.bandwidth(0.125, F_REF), rel=1e-5)
+
+
+def test_step_response_follows_the_recursion():
+    beta, memory, step = 0.125, 0.2, 20e-12
+    errors = model.step_response(beta, memory, step, 8)
+    assert errors[0] == pytest.approx(-step)
+    assert errors[1] == pytest.approx((beta + memory) * step)
+    for k in range(2, 8):
+        assert errors[k] == pytest.approx((1 - beta - memory) * errors[k - 1] + memory * errors[k - 2])
+    # without memory, beta times the step relaxing at 1 - beta
+    np.testing.assert_allclose(model.step_response(beta, 0.0, step, 6)[1:], beta * step * 0.875 ** np.arange(5))
+
+    # the closed loop's impulse response is the same recursion
+    _, y = control.impulse_response(model.closed_loop(beta, F_REF, memory), np.arange(12) / F_REF)
+    y = np.ravel(y)
+    for k in range(3, 12):
+        assert y[k] == pytest.approx((1 - beta - memory) * y[k - 1] + memory * y[k - 2], rel=1e-9)
+
+
+def test_jitter_transfer_with_memory():
+    plain = model.jitter_transfer(0.125, F_REF)
+    same = model.jitter_transfer(0.125, F_REF, memory=0.0)
+    assert model.peaking_db(same) == pytest.approx(model.peaking_db(plain), rel=1e-9)
+    system = model.jitter_transfer(0.125, F_REF, memory=0.15)
+    assert abs(control.evalfr(system, 1)) == pytest.approx(1, rel=1e-12)
+    # at the Nyquist frequency H = 1 + (4 m + 2 a beta) / (2 - beta - 2 m)
+    expected = 1 + (4 * 0.15 + 2 * (7 / 8) * 0.125) / (2 - 0.125 - 0.3)
+    assert abs(control.evalfr(system, -1)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_memory_out_of_range_fails():
+    for memory in (-1.0, 1.0, float("nan")):
+        with pytest.raises(ValueError):
+            model.MacroParameters(memory=memory)
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+@pytest.mark.parametrize("memory", [0.1, 0.2])
+def test_macro_step_response_carries_the_memory(step, memory):
+    macro = model.Macro(quiet_parameters(memory=memory))
+    start_injected(macro)
+    run(macro, 5, inj_en=1, pump_en=1)
+    macro.reference_delay_s = step
+    errors = np.array([o.phase_error_s for o in run(macro, 8, inj_en=1, pump_en=1)])
+    np.testing.assert_allclose(errors, model.step_response(0.125, memory, step, 8), rtol=0.02, atol=0.01e-12)
