@@ -32,9 +32,11 @@ WORKERS = 3
 MAX_STEP = 1e-12
 # scheduling priority of the seeds' runs (ngspice.run_deck); the loop bench lowers it beside its own runs
 NICE = None
-BRACKET = 0.1e-12
-SEARCH = 30e-12
-RUNS = 10
+# the flip is interpolated from runs within REACH of it in the arbiter's linear range, three runs at most
+RUNS = 3
+REACH = 0.25e-12
+NUDGE = 0.1e-12
+DECIDED = 0.02
 
 BAND = 16
 INJECTION_COPIES = ("refbuf_m", "injmux_a", "injmux_r", "injmux_f")
@@ -55,7 +57,6 @@ SEL_DELAY = 0.0
 RING_STOP_DELAY = 260e-12
 STOP_DELAY = 160e-12
 ARBITER_TIME = 50e-12
-FIRST_STEP = 1e-12
 LINEAR = 0.15
 SLOPE = 0.18e12
 
@@ -307,30 +308,59 @@ def imbalance(t, xr, xf, vdd, after):
     return float(difference[k] + share * (difference[k + 1] - difference[k])) / vdd
 
 
-def search(env, folder, netlist, first):
-    """The two runs that bracket the flip of EARLY within BRACKET of reference lead.
+def flip(env, folder, netlist, first):
+    """The phase at the arbiter's inputs at which EARLY flips, from two or three runs.
 
-    Secant steps on imbalance() find the flip once two runs lie in its linear range; the decisions
-    alone keep the bracket, so a poor step costs a run and never a wrong answer.
+    The first run takes the lead at which the replica outputs cross together, the second the lead that the
+    imbalance's nominal slope puts at the flip, and the flip is interpolated between the two. Where the
+    pair does not lie in the imbalance's linear range or does not bracket the flip closely, a third run at
+    the interpolated lead takes the place of the farther one. Returns the flip's phase, the two runs it was
+    interpolated from and the number of runs.
     """
     settle = short_settle(first)
     runs = []
-    low = high = None
-    lead = first["phase"]
-    for count in range(1, RUNS + 1):
-        result = evaluate(env, folder / f"run_{count}", netlist, lead, settle=settle)
+
+    def one(lead):
+        result = evaluate(env, folder / f"run_{len(runs) + 1}", netlist, lead, settle=settle)
+        if result["imbalance"] is not None and abs(result["imbalance"]) > DECIDED and \
+                (result["imbalance"] > 0) != result["early"]:
+            fail(f"{folder}: EARLY is {int(result['early'])} while the arbiter leans the other way "
+                 f"(imbalance {result['imbalance']:+.3f} at {result['lead'] * 1e12:+.3f} ps)")
         runs.append(result)
-        if result["early"]:
-            high = result if high is None or result["lead"] < high["lead"] else high
-        else:
-            low = result if low is None or result["lead"] > low["lead"] else low
-        if low is not None and high is not None and abs(high["phase"] - low["phase"]) <= BRACKET:
-            return low, high, count
-        if abs(result["lead"] - first["phase"]) > SEARCH:
+        return result
+
+    start = one(first["phase"])
+    if start["imbalance"] is None:
+        fail(f"{folder}: the arbiter shows no imbalance with the replica outputs crossing together")
+    # a start that sits on the flip still needs a second point for the slope
+    step = -start["imbalance"] / SLOPE
+    one(start["lead"] + (step if abs(step) >= NUDGE else NUDGE))
+    for _ in range(RUNS - 2):
+        pair = sorted((r for r in runs if r["imbalance"] is not None), key=lambda r: abs(r["imbalance"]))[:2]
+        estimate = interpolate(pair, "lead") if len(pair) == 2 else None
+        if estimate is not None and all(abs(r["imbalance"]) < LINEAR for r in pair) and \
+                abs(estimate - nearest(pair, estimate)) <= REACH:
             break
-        lead = next_lead(runs, low, high)
-    fail(f"{folder}: EARLY did not flip within {SEARCH * 1e12:.0f} ps and {RUNS} runs of the replica "
-         "outputs crossing together")
+        if estimate is None:
+            fail(f"{folder}: no second run with an imbalance at the arbiter")
+        one(estimate)
+    else:
+        pair = sorted((r for r in runs if r["imbalance"] is not None), key=lambda r: abs(r["imbalance"]))[:2]
+        if len(pair) < 2 or not all(abs(r["imbalance"]) < LINEAR for r in pair):
+            fail(f"{folder}: {len(runs)} runs left no pair in the arbiter's linear range")
+    return interpolate(pair, "phase"), pair, len(runs)
+
+
+def interpolate(pair, key):
+    """pair's key where the imbalance is zero, on the line through the two runs."""
+    a, b = pair
+    if a["imbalance"] == b["imbalance"]:
+        return None
+    return a[key] - a["imbalance"] * (b[key] - a[key]) / (b["imbalance"] - a["imbalance"])
+
+
+def nearest(pair, lead):
+    return min((r["lead"] for r in pair), key=lambda value: abs(value - lead))
 
 
 def short_settle(first):
@@ -338,59 +368,29 @@ def short_settle(first):
     return first["arrival"] + max(ARBITER_TIME, 0.5 * first["arrival"])
 
 
-def secant(runs):
-    linear = [r for r in runs if r["imbalance"] is not None and abs(r["imbalance"]) < LINEAR]
-    if not linear:
-        return None
-    if len(linear) == 1:
-        return linear[0]["lead"] - linear[0]["imbalance"] / SLOPE
-    a, b = sorted(linear, key=lambda r: abs(r["imbalance"]))[:2]
-    if a["imbalance"] == b["imbalance"]:
-        return None
-    return a["lead"] - a["imbalance"] * (b["lead"] - a["lead"]) / (b["imbalance"] - a["imbalance"])
-
-
-def next_lead(runs, low, high):
-    guard = 0.45 * BRACKET
-    estimate = secant(runs)
-    if low is not None and high is not None:
-        # just beside the estimate, on the side of the wider gap, so that one more run can close it
-        width = high["lead"] - low["lead"]
-        if estimate is None or width <= 3 * BRACKET:
-            return (low["lead"] + high["lead"]) / 2
-        estimate = min(max(estimate, low["lead"] + guard), high["lead"] - guard)
-        if estimate - low["lead"] > high["lead"] - estimate:
-            return estimate - guard
-        return estimate + guard
-
-    # one side only, towards the flip: the secant estimate a little beyond, else a doubling step
-    last = runs[-1]
-    direction = -1 if last["early"] else 1
-    if estimate is not None and (estimate - last["lead"]) * direction > 0:
-        return estimate + direction * guard
-    return last["lead"] + direction * FIRST_STEP * 2 ** (len(runs) - 1)
-
-
 def run_seed(env, seed):
+    """One seed's residue; seed None runs the same copies without mismatch."""
     start = time.monotonic()
-    folder = env["dir"] / f"seed_{seed:02d}"
+    folder = env["dir"] / ("nominal" if seed is None else f"seed_{seed:02d}")
     folder.mkdir(parents=True, exist_ok=True)
-    text, _ = mismatch.mismatched_netlist(env["cells"], COPIES, seed)
+    if seed is None:
+        text, _ = mismatch.shifted_netlist(env["cells"], COPIES, {})
+    else:
+        text, _ = mismatch.mismatched_netlist(env["cells"], COPIES, seed)
     netlist = folder / "cells_mismatch.sp"
     netlist.write_text(text)
 
     # the ring edge through A, once, then the flip of EARLY with the lags of the injected cycle
     first = evaluate(env, folder / "run_0", netlist, 0.0, with_ring_edge=True, settle=RING_STOP_DELAY)
-    low, high, count = search(env, folder, netlist, first)
+    arbiter, pair, count = flip(env, folder, netlist, first)
 
     def offset(stage):
         return np.mean([(r["lags"][stage + " from REF"] - r["lags"]["R"])
-                        - (first["lags"][stage + " from FB"] - r["lags"]["F"]) for r in (low, high)])
+                        - (first["lags"][stage + " from FB"] - r["lags"]["F"]) for r in pair])
 
-    arbiter = (low["phase"] + high["phase"]) / 2
     injection = offset("A")
     return {"seed": seed, "injection": injection, "arbiter": arbiter, "residue": injection + arbiter,
-            "residue_d1": offset("dcell1") + arbiter, "bracket": abs(low["phase"] - high["phase"]),
+            "residue_d1": offset("dcell1") + arbiter, "spread": abs(pair[0]["phase"] - pair[1]["phase"]),
             "runs": count + 1, "seconds": time.monotonic() - start}
 
 
@@ -407,17 +407,18 @@ def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_S
     header and folder are paths, cells is the text of a netlist that holds every cell of COPIES,
     dcell, tapbuf, qbuf and the kit inverter. The delay cells run at band and vctrl (mid window by
     default), so a loop bench can pass its own lock point. Returns the per-seed results in the
-    order of seeds and a dict of figures in ps and s.
+    order of seeds and a dict of figures in ps and s. The same copies without mismatch run beside the
+    seeds, and each seed's deviation from them is printed as well.
     """
     env = corner_env(header, cells, folder, vdd, max_step, band, vctrl)
     seeds = list(seeds)
-    if not seeds:
+    if not seeds or None in seeds:
         fail("no seeds to run")
     start = time.monotonic()
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(workers)))
-    futures = [pool.submit(run_seed, env, seed) for seed in seeds]
+    futures = [pool.submit(run_seed, env, seed) for seed in [None, *seeds]]
     try:
-        results = [future.result() for future in futures]
+        nominal, *results = [future.result() for future in futures]
     finally:
         pool.shutdown(cancel_futures=True)
     elapsed = time.monotonic() - start
@@ -426,8 +427,11 @@ def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_S
     at_dcell1 = np.array([result["residue_d1"] for result in results])
     worst = int(np.argmax(np.abs(residues)))
     spread = (lambda values: float(np.std(values, ddof=1))) if len(results) > 1 else (lambda values: 0.0)
+    deviations = residues - nominal["residue"]
     figures = {
         "residue_worst_ps": abs(residues[worst]) * 1e12,
+        "residue_nominal_ps": nominal["residue"] * 1e12,
+        "residue_deviation_worst_ps": float(np.max(np.abs(deviations))) * 1e12,
         "residue_sigma_ps": spread(residues) * 1e12,
         "residue_mean_ps": float(np.mean(residues)) * 1e12,
         "seeds": len(results),
@@ -436,12 +440,12 @@ def run(header, cells, folder, vdd, seeds=SEEDS, workers=WORKERS, max_step=MAX_S
         "residue_dcell1_sigma_ps": spread(at_dcell1) * 1e12,
         "injection_sigma_ps": spread([r["injection"] for r in results]) * 1e12,
         "arbiter_sigma_ps": spread([r["arbiter"] for r in results]) * 1e12,
-        "bracket_worst_ps": max(r["bracket"] for r in results) * 1e12,
+        "flip_spread_worst_ps": max(r["spread"] for r in results) * 1e12,
         "runs_per_seed": float(np.mean([r["runs"] for r in results])),
         "seed_time_s": float(np.mean([r["seconds"] for r in results])),
         "runtime_s": elapsed,
     }
-    return results, figures
+    return [nominal, *results], figures
 
 
 def budget(header, cells, folder, vdd, workers=WORKERS, max_step=MAX_STEP, band=BAND, vctrl=None):
@@ -467,16 +471,16 @@ def budget(header, cells, folder, vdd, workers=WORKERS, max_step=MAX_STEP, band=
     # nominal flip, the imbalance's slope there, and the ring run at the flip
     nominal, draws = netlist("nominal", {})
     first = evaluate(env, env["dir"] / "nominal_0", nominal, 0.0, with_ring_edge=True, settle=RING_STOP_DELAY)
-    low, high, _ = search(env, env["dir"] / "nominal", nominal, first)
-    flip = (low["lead"] + high["lead"]) / 2
+    _, pair, _ = flip(env, env["dir"] / "nominal", nominal, first)
+    lead = interpolate(pair, "lead")
     settle = short_settle(first)
-    before = evaluate(env, env["dir"] / "slope_low", nominal, flip - 0.1e-12, settle=settle)
-    after = evaluate(env, env["dir"] / "slope_high", nominal, flip + 0.1e-12, settle=settle)
+    before = evaluate(env, env["dir"] / "slope_low", nominal, lead - 0.1e-12, settle=settle)
+    after = evaluate(env, env["dir"] / "slope_high", nominal, lead + 0.1e-12, settle=settle)
     if before["imbalance"] is None or after["imbalance"] is None or after["imbalance"] == before["imbalance"]:
         fail("no imbalance slope at the nominal flip")
     slope = (after["imbalance"] - before["imbalance"]) / 0.2e-12
     centre = (after["imbalance"] + before["imbalance"]) / 2
-    ring = ring_injection(evaluate(env, env["dir"] / "nominal_ring", nominal, flip, with_ring_edge=True,
+    ring = ring_injection(evaluate(env, env["dir"] / "nominal_ring", nominal, lead, with_ring_edge=True,
                                    settle=RING_STOP_DELAY))
 
     def contribution(job):
@@ -484,9 +488,9 @@ def budget(header, cells, folder, vdd, workers=WORKERS, max_step=MAX_STEP, band=
         path, _ = netlist(f"{copy}_{device}", {copy: {device: 1.0}})
         folder = env["dir"] / f"{copy}_{device}"
         if copy in INJECTION_COPIES:
-            result = evaluate(env, folder, path, flip, with_ring_edge=True, settle=RING_STOP_DELAY)
+            result = evaluate(env, folder, path, lead, with_ring_edge=True, settle=RING_STOP_DELAY)
             return ring_injection(result) - ring
-        result = evaluate(env, folder, path, flip, settle=settle)
+        result = evaluate(env, folder, path, lead, settle=settle)
         if result["imbalance"] is None:
             fail(f"{folder}: no imbalance at the nominal flip")
         return -(result["imbalance"] - centre) / slope
@@ -500,10 +504,10 @@ def budget(header, cells, folder, vdd, workers=WORKERS, max_step=MAX_STEP, band=
 
 
 def write_table(path, results):
-    columns = ["injection", "arbiter", "residue", "residue_d1", "bracket"]
+    columns = ["injection", "arbiter", "residue", "residue_d1", "spread"]
     table = ["seed " + " ".join(f"{name}_ps" for name in columns) + " runs seconds"]
     for result in results:
-        table.append(f"{result['seed']} " + " ".join(f"{result[name] * 1e12:.3f}" for name in columns)
+        table.append(f"{result['seed'] or 'nominal'} " + " ".join(f"{result[name] * 1e12:.3f}" for name in columns)
                      + f" {result['runs']} {result['seconds']:.1f}")
     pathlib.Path(path).write_text("\n".join(table) + "\n")
 
