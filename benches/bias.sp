@@ -101,6 +101,10 @@ else
   echo "window_v = $&window_v"
   echo "bias_power_uw = $&bias_power_uw"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

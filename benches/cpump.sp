@@ -688,6 +688,10 @@ else
   echo "preset_tau_up_ns = $&preset_tau_up_ns"
   echo "preset_tau_down_ns = $&preset_tau_down_ns"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

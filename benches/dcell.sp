@@ -172,6 +172,10 @@ if failed eq 0
 else
   echo "ERROR: dcell bench failed, no figures"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

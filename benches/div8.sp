@@ -442,6 +442,10 @@ else
   echo "window_ps = $&windowps"
   echo "window_ok = $&windowok"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

@@ -201,6 +201,10 @@ echo "power_uw = $&power"
 echo "tapbuf_power_uw = $&tapbuf_power"
 echo "receiver_power_uw = $&receiver_power"
 echo "injection_offset_ps = $&injection_offset"
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

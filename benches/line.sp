@@ -472,6 +472,10 @@ if failed eq 0
 else
   echo "ERROR: line bench failed, no figures"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

@@ -254,6 +254,10 @@ else
   echo "ERROR: pfd: measurement failed, no figures printed"
   quit 1
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

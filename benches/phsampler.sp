@@ -385,5 +385,9 @@ else
   echo "ERROR: phsampler: measurement failed, no figures printed"
   quit 1
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 .end

@@ -108,6 +108,10 @@ else
   let power = -1e6 * iq * mean(v(vdd))
   echo "power_uw = $&power"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

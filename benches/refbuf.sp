@@ -66,6 +66,10 @@ else
   echo "ckref_delay_ps = $&ckref_delay"
   echo "power_uw = $&power"
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

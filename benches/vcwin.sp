@@ -120,6 +120,10 @@ else
     end
   end
 end
+
+* cost of the run
+echo
+shell sh $ROOT/benches/cost.sh
 .endc
 
 .end

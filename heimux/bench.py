@@ -1,5 +1,6 @@
 import os
 import pathlib
+import resource
 import sys
 
 from . import decks, mismatch, ngspice
@@ -37,10 +38,19 @@ ERRORS = (BenchError, ngspice.SimulationError, decks.DeckError, mismatch.Mismatc
           FileNotFoundError)
 
 
+def core_seconds():
+    """CPU time of this process and of every child it has waited for (the simulators), user and system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_main(main, name, errors=()):
-    """Exit with main's code, or with 1 and one line on stderr when the bench fails."""
+    """Exit with main's code, or with 1 and one line on stderr when the bench fails. A bench that ends
+    well prints its cost in core-seconds last."""
     try:
-        sys.exit(main())
+        code = main()
     except ERRORS + tuple(errors) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cost_core_s = {core_seconds():.0f}")
+    sys.exit(code)

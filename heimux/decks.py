@@ -15,11 +15,12 @@ class DeckError(RuntimeError):
 def compose(deck_path, header, netlist, root, overrides=None):
     """A block bench deck made runnable outside signoff: the corner's header and cells ahead of its body.
 
-    The deck's own title line is replaced, relative includes are made absolute from root, and
-    overrides ({name: value}) replace the values of .param lines of the same name.
+    The deck's own title line is replaced, relative includes are made absolute from root, $ROOT becomes
+    root as signoff makes it, and overrides ({name: value}) replace the values of .param lines of the same
+    name.
     """
     deck_path = pathlib.Path(deck_path)
-    lines = deck_path.read_text().splitlines()
+    lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), deck_path.read_text()).splitlines()
     if not lines:
         raise DeckError(f"{deck_path} is empty")
     overrides = dict(overrides or {})

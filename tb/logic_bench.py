@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from heimux import model  # noqa: E402
+from heimux.bench import core_seconds  # noqa: E402
 from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError, LogicBench  # noqa: E402
 
@@ -306,3 +307,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cost_core_s = {core_seconds():.0f}")

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from heimux import bench
@@ -36,6 +38,7 @@ def test_run_main_exit_codes(capsys):
     with pytest.raises(SystemExit) as done:
         bench.run_main(lambda: 0, "x")
     assert done.value.code == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("cost_core_s = ")
 
     def broken():
         bench.fail("no edge")
@@ -44,3 +47,10 @@ def test_run_main_exit_codes(capsys):
         bench.run_main(broken, "x")
     assert done.value.code == 1
     assert "x bench failed: no edge" in capsys.readouterr().err
+
+
+def test_core_seconds_counts_a_waited_child():
+    import subprocess
+    before = bench.core_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3 * 10**7))"], check=True)
+    assert bench.core_seconds() - before > 0.2

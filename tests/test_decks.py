@@ -14,6 +14,7 @@ def test_compose_puts_header_and_cells_first_and_makes_includes_absolute(tmp_pat
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".include /project/spice/dline.sp" in lines
     assert ".include /abs/keep.sp" in lines
+    assert "shell sh /project/benches/cost.sh" in lines
 
 
 def test_compose_overrides_a_parameter_and_rejects_an_unknown_one():

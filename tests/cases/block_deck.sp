@@ -5,5 +5,6 @@ bias window bench
 vdd vdd 0 {vdd}
 .control
 echo "vlo_v = 0.25"
+shell sh $ROOT/benches/cost.sh
 .endc
 .end
