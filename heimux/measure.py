@@ -181,6 +181,44 @@ def settled_error(errors, beta):
     return settled, amplitude, residual
 
 
+def settled_level(errors, beta):
+    """The level that the per-cycle errors settle to under the loop's own dynamics, beta known.
+
+    The segment starts at the comparison that first sees a phase step, and from its third cycle on the
+    errors follow e[k] = (1 - beta - gamma) e[k-1] + gamma e[k-2] + beta level, gamma being the line's
+    memory of the injected edge. Least squares of e[k] - (1 - beta) e[k-1] = gamma (e[k-2] - e[k-1])
+    + beta level gives gamma and the level. Returns (level, gamma, rms residual)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 6:
+        raise ValueError(f"{errors.size} cycles to fit the settled level, at least 6 are needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors to fit the settled level are not all finite")
+    if not 0 < beta < 2:
+        raise ValueError(f"a loop gain of {beta:.4g} does not settle")
+    target = errors[2:] - (1 - beta) * errors[1:-1]
+    swing = errors[:-2] - errors[1:-1]
+    if np.ptp(swing) == 0:
+        raise ValueError("the errors hold no step to fit the settled level against")
+    design = np.column_stack([swing, np.full(swing.size, beta)])
+    (gamma, level), *_ = np.linalg.lstsq(design, target, rcond=None)
+    residual = np.sqrt(np.mean((target - design @ (gamma, level)) ** 2))
+    return level, gamma, residual
+
+
+def last_cycles(errors, count=6):
+    """Mean of the last count cycles, an even number so that an alternation cancels, and their drift: the
+    mean of the last pair less that of the first pair of them."""
+    errors = np.asarray(errors, dtype=float)
+    if count < 4 or count % 2:
+        raise ValueError(f"{count} last cycles, an even number of at least 4 is needed")
+    if errors.size < count:
+        raise ValueError(f"{errors.size} cycles of phase error, the last {count} are needed")
+    if not np.all(np.isfinite(errors[-count:])):
+        raise ValueError("the last cycles' phase errors are not all finite")
+    pairs = errors[-count:].reshape(-1, 2).mean(axis=1)
+    return float(np.mean(errors[-count:])), float(pairs[-1] - pairs[0])
+
+
 def supply_power(t, i_supply, vdd, t_start, t_stop):
     """Mean power drawn from a supply between two times, in watts.
 

@@ -510,3 +510,70 @@ def test_recorded_window_fails_when_most_of_it_is_missing(start, stop, message):
 def test_recorded_window_fails_on_a_garbled_time_axis(time):
     with pytest.raises(ValueError, match="time"):
         measure.recorded_window(time, 0.0, 1e-9)
+
+
+# settled level under the loop's own dynamics
+
+def recursion(beta, gamma, level, step, cycles):
+    """Errors from the comparison that first sees a reference step, around a settled level."""
+    errors = np.empty(cycles)
+    previous = before = level
+    for k in range(cycles):
+        drive = -step if k == 0 else step if k == 1 else 0.0
+        errors[k] = (1 - beta - gamma) * previous + gamma * before + beta * level + drive
+        before, previous = previous, errors[k]
+    return errors
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_settled_level_of_an_alternating_series_in_both_phases(step):
+    errors = recursion(0.18, 0.32, -3.8e-12, step, 10)
+    # the cycle-to-cycle changes alternate in sign after the step, in the phase that the step's sign sets
+    changes = np.diff(errors[1:7])
+    assert np.all(np.sign(changes[1:]) == -np.sign(changes[:-1]))
+    assert np.sign(changes[0]) == -np.sign(step)
+    level, gamma, residual = measure.settled_level(errors, 0.18)
+    assert level == pytest.approx(-3.8e-12, abs=1e-17)
+    assert gamma == pytest.approx(0.32, abs=1e-9)
+    assert residual < 1e-18
+    # a first-order reading of the same series is pulled by the alternation's phase
+    first_order, _, _ = measure.settled_error(errors[2:], 0.18)
+    assert abs(first_order + 3.8e-12) > 0.05e-12
+
+
+def test_settled_level_is_not_the_mean_of_an_unsettled_run():
+    errors = recursion(0.126, 0.1, 1.0e-12, 20e-12, 10)
+    level, gamma, _ = measure.settled_level(errors, 0.126)
+    mean, drift = measure.last_cycles(errors, 6)
+    assert level == pytest.approx(1.0e-12, abs=1e-17) and gamma == pytest.approx(0.1, abs=1e-9)
+    assert mean - level > 0.5e-12 and drift < -0.3e-12
+
+
+def test_settled_series_reads_flat():
+    errors = np.full(10, 2.5e-12) + 0.01e-12 * np.array([1, -1] * 5)
+    mean, drift = measure.last_cycles(errors, 6)
+    assert mean == pytest.approx(2.5e-12, abs=1e-18)
+    assert abs(drift) < 1e-18
+
+
+def test_drifting_series_shows_its_drift():
+    errors = 1e-12 * (0.2 * np.arange(10) + np.array([0.5, -0.5] * 5))
+    mean, drift = measure.last_cycles(errors, 6)
+    assert drift == pytest.approx(0.8e-12, abs=1e-18)
+    assert measure.last_cycles(errors[::-1], 6)[1] == pytest.approx(-0.8e-12, abs=1e-18)
+
+
+def test_settled_level_and_last_cycles_fail_on_bad_input():
+    with pytest.raises(ValueError):
+        measure.settled_level(np.ones(5) * 1e-12, 0.1)
+    with pytest.raises(ValueError):
+        measure.settled_level(np.array([1, 2, np.nan, 3, 4, 5, 6.0]) * 1e-12, 0.1)
+    with pytest.raises(ValueError):
+        measure.settled_level(np.full(8, 1e-12), 0.1)
+    with pytest.raises(ValueError):
+        measure.settled_level(recursion(0.1, 0.1, 0, 2e-11, 8), 2.5)
+    for count in (3, 5):
+        with pytest.raises(ValueError):
+            measure.last_cycles(np.zeros(10), count)
+    with pytest.raises(ValueError):
+        measure.last_cycles(np.zeros(4), 6)
