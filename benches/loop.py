@@ -18,7 +18,7 @@ from tb import cases, checks  # noqa: E402
 from tb.runner import BenchError as LogicBenchError, LogicBench  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-import noise  # noqa: E402
+import memory  # noqa: E402
 import residue  # noqa: E402
 
 F_REF = 400e6
@@ -40,12 +40,18 @@ STEP_CYCLE = 6
 STEP = 20e-12
 # at ff a cycle costs about 1640 accepted time points of 783 devices, so 16 cycles take about 21 million
 CYCLES = {"a": 16, "b": 16}
-# lock is judged over each run's last cycles, from four cycles after the step on
+# lock is judged over each run's last cycles, from four cycles after the step on; their mean must lie within
+# LEVEL_LIMIT of the level that the loop's dynamics give, and the mean of their last pair within DRIFT_LIMIT
+# of that of their first pair
 LAST = {"a": 6, "b": 6}
+LEVEL_LIMIT = 0.5e-12
+DRIFT_LIMIT = 0.5e-12
 SETTLE_CYCLES = 32
 # the seeds start once the lock point is known and run at nice 10, so at the end of a whole signoff run
 # they were the last runs left; three at a time fill the cores that runs A and B leave idle
 RESIDUE_WORKERS = 3
+# the memory runs follow the line deck while the other block decks still run
+MEMORY_WORKERS = 3
 
 # Maximum step of the loop runs. 2 ps missed the rule against a 1 ps run and 1.5 ps met it (make
 # step-compare; Loop bring-up, Maximum step), and CI has the few minutes it adds at ff.
@@ -376,16 +382,10 @@ def arbiter_view(env, run):
     return measure.nearest_leads(ref, fb)
 
 
-def transistor_runs(env, band, vctrl, trims, steps, pool):
-    """Run A at 2x from mid trim code and run B at 1x from the logic's code, each with its phase step,
-    each from the bias and pump settled in its own mode and code."""
-    def one(name, trim, wide, step):
-        snapshot = settle(env, vctrl, trim, wide)
-        return run_loop(env, name, band, vctrl, trim, [(0.0, wide)], snapshot, step)
-
-    future_a = pool.submit(one, "a", trims[0], 1, steps[0])
-    future_b = pool.submit(one, "b", trims[1], 0, steps[1])
-    return future_a.result(), future_b.result()
+def transistor_run(env, name, band, vctrl, trim, wide, step):
+    """One transistor run from the bias and pump settled in its own mode and code."""
+    snapshot = settle(env, vctrl, trim, wide)
+    return run_loop(env, name, band, vctrl, trim, [(0.0, wide)], snapshot, step)
 
 
 def most_flags(flags, span=16):
@@ -424,33 +424,32 @@ def settled_vctrl(run):
 
 
 def run_figures(env, run, gain):
-    """beta and the settled error from the step response, the lock checks, and whether the logic,
-    were it acting, would hold its codes: Track stays at 1x without an OUTWIN flag and leaves for
-    Acquire on four in 16 cycles, and any VCLO or VCHI sends it back to band search.
+    """beta, the line's memory and the settled error from the step response, the lock checks, and whether
+    the logic, were it acting, would hold its codes: Track stays at 1x without an OUTWIN flag and leaves
+    for Acquire on four in 16 cycles, and any VCLO or VCHI sends it back to band search.
 
     beta is fitted from the change of VCTRL at each comparison after the step against the error the
-    sampler saw there, gain being the line's N T^2 Kvco measured at the lock point. The static error at
-    CK0 is the level that the errors settle to under that beta, fitted from the second cycle after the
-    step: the first one lay 0.8 to 1.5 ps further out than the response that VCTRL sets. The
-    first-order fit of the errors alone is printed beside them as beta_relax (Design failures, Loop
-    gain fitted from the step response)."""
+    sampler saw there, gain being the line's N T^2 Kvco measured at the lock point. The errors at CK0 from
+    the comparison that first sees the step then follow e[k] = (1 - beta - gamma) e[k-1] + gamma e[k-2]
+    + beta e_inf, which gives the line's memory gamma and the static error e_inf (Design failures, Settled
+    level read through the alternation). The mean of the last six cycles checks e_inf, and a run whose last
+    cycles still drift does not count as locked."""
     name = run["name"]
     cycles = CYCLES[name]
-    # The relaxation fit is printed for comparison only. A run whose first cycle after the step already
-    # lands near its static error leaves it nothing to fit (run B at tt with doubled wire loads moved
-    # under 1 ps after that cycle), so it is then left out with a note rather than stopping the bench.
-    try:
-        relax, _ = measure.fit_beta(segment(run, STEP_CYCLE + 1, cycles))
-    except ValueError as error:
-        print(f"run {name}: no relaxation fit, {error}", file=sys.stderr)
-        relax = None
     sampler = arbiter_view(env, run)
     beta, sampler_static = measure.fit_beta_vctrl(*control_steps(run, sampler), gain)
-    static, _, residual = measure.settled_error(segment(run, STEP_CYCLE + 2, cycles), beta)
+    response = segment(run, STEP_CYCLE, cycles)
+    static, _, residual = measure.settled_level(response, beta)
+    # the comparisons themselves, where the recursion's error lives, give the line's memory
+    seen = sampler[STEP_CYCLE - FIRST_TRACKED:]
+    seen_level, gamma, seen_residual = measure.settled_level(seen, beta)
     last = LAST[name]
+    mean, drift = measure.last_cycles(response, last)
     edges = run["edges"][run["edges"] > (cycles - last) * T_REF + FIRST_EDGE]
     checks, frequency = measure.lock_checks(segment(run, cycles - last, cycles), edges, F_TARGET,
                                             run["data"]["v(vctrl)"][-1], env["window"])
+    checks["last cycles on the settled level"] = abs(mean - static) <= LEVEL_LIMIT
+    checks["last cycles without drift"] = abs(drift) <= DRIFT_LIMIT
     logic = logic_view(env, run)
     flags = logic["v(outwin)"][FIRST_TRACKED:]
     if name == "b":
@@ -458,8 +457,10 @@ def run_figures(env, run, gain):
     else:
         checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
     checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"run": run, "beta": beta, "relax": relax, "static": static, "residual": residual, "sampler": sampler,
-            "sampler_static": sampler_static, "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
+    return {"run": run, "beta": beta, "gamma": gamma, "static": static, "residual": residual, "mean": mean,
+            "drift": drift, "response": response, "seen": seen, "seen_level": seen_level,
+            "seen_residual": seen_residual, "sampler": sampler, "sampler_static": sampler_static,
+            "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
 # model, fitted from the block decks, with the logic around it
@@ -489,7 +490,13 @@ def band_position(params):
 
 
 def model_part(env, pool):
-    figures = characterise.run_decks(env, pool, ROOT)
+    """The block decks side by side, the line's memory at the line deck's lock band once that deck is in, and
+    the model fitted from them."""
+    jobs = {name: pool.submit(characterise.run_deck, env, name, ROOT) for name in characterise.DECKS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MEMORY_WORKERS) as own:
+        found = memory.measure(env, jobs["line"].result(), own)
+    figures = {name: job.result() for name, job in jobs.items()}
+    figures["memory"] = found
     params = characterise.fit(figures, env)
     model.save_parameters(params, env["dir"] / "parameters.json")
     return figures, params
@@ -594,17 +601,55 @@ def model_beta(params, curve, wide, figures, step):
     return characterise.local_beta(params, kvco, wide, *span), vctrl, kvco
 
 
-def loop_figures(env, params, line, codes, lock, pool):
-    band, trim = codes
+def response_error(figures, beta, gamma, step):
+    """The model's per-cycle response to the run's step against the run's own at the sampler, where the
+    comparisons that the model steps through are made, both about the level that the run's dynamics give
+    there, from the comparison that first sees the step: the worst cycle and the rms, relative to the step."""
+    run = figures["seen"] - figures["seen_level"]
+    modelled = model.step_response(beta, gamma, step, run.size)
+    difference = run - modelled
+    return float(np.max(np.abs(difference)) / abs(step)), float(np.sqrt(np.mean(difference**2)) / abs(step))
+
+
+def trim_shift(params):
+    """Move of the sampler's balance at 1x for one trim code up, from the model's pump table."""
+    return characterise.balance_point(params, False, TRIM_MID + 1) - characterise.balance_point(params, False, TRIM_MID)
+
+
+def macro_code(params, balance_a):
+    """The trim code, unrounded, at which the sampler's balance at 1x meets the arbiter's own null, from run
+    A's balance at 2x and mid code, the model's difference between its 1x and 2x balance, and the model's
+    shift per code. The logic's trim search closes on that null on the chip."""
+    difference = characterise.balance_point(params, False, TRIM_MID) - characterise.balance_point(params, True, TRIM_MID)
+    balance = balance_a + difference
+    return TRIM_MID + (-params.arbiter_offset_s - balance) / trim_shift(params)
+
+
+def loop_figures(env, params, line, codes, lock):
+    band, model_trim = codes
     vctrl, kvco, quad = lock
-    # each step moves the reference edge away from the side on which the PFD already sits, so the
-    # error it leaves stays inside the OUTWIN window
-    balance_a = characterise.balance_point(params, True, TRIM_MID)
-    balance_b = characterise.balance_point(params, False, trim)
-    steps = [STEP if balance >= 0 else -STEP for balance in (balance_a, balance_b)]
-    run_a, run_b = transistor_runs(env, band, vctrl, (TRIM_MID, trim), steps, pool)
     gain = N_DIV * kvco / F_TARGET ** 2
-    a, b = run_figures(env, run_a, gain), run_figures(env, run_b, gain)
+
+    # Run A at mid code and 2x. Its step moves the reference edge away from the side on which the PFD
+    # already sits, so the error it leaves stays inside the OUTWIN window.
+    balance_a = characterise.balance_point(params, True, TRIM_MID)
+    step_a = STEP if balance_a >= 0 else -STEP
+    run_a = transistor_run(env, "a", band, vctrl, TRIM_MID, 1, step_a)
+    a = run_figures(env, run_a, gain)
+
+    # Run B at the code that nulls run A's balance at the sampler, as the trim search would on the macro
+    code = macro_code(params, a["sampler_static"])
+    if not 0 <= round(code) <= 63:
+        fail(f"run A's balance at the sampler, {a['sampler_static'] * 1e12:.3f} ps, needs trim code {code:.2f}, "
+             "outside the trim range")
+    trim = int(round(code))
+    shift = trim_shift(params)
+    predicted_b = (trim - code) * shift - params.arbiter_offset_s
+    step_b = STEP if predicted_b >= 0 else -STEP
+    run_b = transistor_run(env, "b", band, vctrl, trim, 0, step_b)
+    b = run_figures(env, run_b, gain)
+    null_codes = abs(b["sampler_static"] + params.arbiter_offset_s) / abs(shift)
+
     record = run_b["data"]["time"]
     power_window = measure.recorded_window(record, (CYCLES["b"] - LAST["b"]) * T_REF, CYCLES["b"] * T_REF)
     power = measure.supply_power(record, run_b["data"]["i(vdd)"], env["vdd"], *power_window)
@@ -613,15 +658,17 @@ def loop_figures(env, params, line, codes, lock, pool):
     # the line's gain from the line bench's five points where the loop runs at its lock band, and from
     # the band's three points elsewhere (Design failures, Trimmed error and loop gain with the macro's
     # drivers on the pump bench)
-    volts, freqs = characterise.band_curves(line)
-    curve = (volts, freqs[band])
+    curve = characterise.band_curves(line)
+    curve = (curve[0], curve[1][band])
     lock_band, lock_volts, lock_freqs = characterise.lock_band_curve(line)
     if band == lock_band:
         curve = (lock_volts, lock_freqs)
-    model_a, vctrl_a, kvco_a = model_beta(params, curve, True, a, steps[0])
-    model_b, vctrl_b, kvco_b = model_beta(params, curve, False, b, steps[1])
-    errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
-    predicted = balance_a - params.residue_s
+    model_a, vctrl_a, kvco_a = model_beta(params, curve, True, a, step_a)
+    model_b, vctrl_b, kvco_b = model_beta(params, curve, False, b, step_b)
+    beta_errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
+    responses = [response_error(a, model_a, params.memory, step_a), response_error(b, model_b, params.memory, step_b)]
+    errors = [max(beta_errors[k], 100 * responses[k][0]) for k in range(2)]
+    predicted = balance_a - params.residue_s - params.line_offset_s
     step = params.trim_step(False)
 
     lines = []
@@ -631,21 +678,36 @@ def loop_figures(env, params, line, codes, lock, pool):
                      f"{figures['flags']} OUTWIN flags after the first comparison")
     for run in (run_a, run_b):
         lines.append(f"# run {run['name']} errors_ps: " + " ".join(f"{e * 1e12:.3f}" for e in run["errors"]))
-    lines.append("# run a sampler view_ps: " + " ".join(f"{e * 1e12:.3f}" for e in arbiter))
+    for name, figures, beta in (("a", a, model_a), ("b", b, model_b)):
+        lines.append(f"# run {name} sampler view_ps: " + " ".join(f"{e * 1e12:.3f}" for e in figures["sampler"]))
+        modelled = figures["seen_level"] + model.step_response(beta, params.memory, figures["run"]["step"],
+                                                               figures["seen"].size)
+        lines.append(f"# run {name} model at the sampler from the step_ps: " + " ".join(f"{e * 1e12:.3f}" for e in modelled))
     lines += [
         f"band = {band}",
+        f"trim_code_model = {model_trim}",
+        f"trim_code_macro = {code:.3f}",
         f"trim_code = {trim}",
+        f"model_code_error = {abs(model_trim - code):.3f}",
+        f"trim_null_codes = {null_codes:.3f}",
         f"vctrl_start_v = {vctrl:.5f}",
         f"kvco_ghz_per_v = {kvco / 1e9:.4f}",
         f"quad_spacing_error_ps = {quad * 1e12:.3f}",
         f"locked = {int(all(a['checks'].values()) and all(b['checks'].values()))}",
         f"phase_error_untrimmed_ps = {abs(a['static']) * 1e12:.3f}",
         f"phase_error_run_b_ps = {b['static'] * 1e12:.3f}",
+        f"last_cycles_a_ps = {a['mean'] * 1e12:.3f}",
+        f"last_cycles_b_ps = {b['mean'] * 1e12:.3f}",
+        f"drift_a_ps = {a['drift'] * 1e12:.3f}",
+        f"drift_b_ps = {b['drift'] * 1e12:.3f}",
         f"power_mw = {power * 1e3:.4f}",
         f"beta_wide_fit = {a['beta']:.4f}",
         f"beta_wide_model = {model_a:.4f}",
         f"beta_narrow_fit = {b['beta']:.4f}",
         f"beta_narrow_model = {model_b:.4f}",
+        f"gamma_wide_fit = {a['gamma']:.4f}",
+        f"gamma_narrow_fit = {b['gamma']:.4f}",
+        f"gamma_model = {params.memory:.4f}",
         f"vctrl_settled_a_v = {vctrl_a:.5f}",
         f"vctrl_settled_b_v = {vctrl_b:.5f}",
         f"kvco_model_a_ghz_per_v = {kvco_a / 1e9:.4f}",
@@ -655,6 +717,16 @@ def loop_figures(env, params, line, codes, lock, pool):
         f"sampler_static_b_ps = {b['sampler_static'] * 1e12:.3f}",
         f"settle_fit_residual_a_ps = {a['residual'] * 1e12:.3f}",
         f"settle_fit_residual_b_ps = {b['residual'] * 1e12:.3f}",
+        f"sampler_level_a_ps = {a['seen_level'] * 1e12:.3f}",
+        f"sampler_level_b_ps = {b['seen_level'] * 1e12:.3f}",
+        f"sampler_fit_residual_a_ps = {a['seen_residual'] * 1e12:.3f}",
+        f"sampler_fit_residual_b_ps = {b['seen_residual'] * 1e12:.3f}",
+        f"model_beta_error_wide_pct = {beta_errors[0]:.3f}",
+        f"model_beta_error_narrow_pct = {beta_errors[1]:.3f}",
+        f"model_response_error_wide_pct = {100 * responses[0][0]:.3f}",
+        f"model_response_error_narrow_pct = {100 * responses[1][0]:.3f}",
+        f"model_response_rms_wide_pct = {100 * responses[0][1]:.3f}",
+        f"model_response_rms_narrow_pct = {100 * responses[1][1]:.3f}",
         f"model_error_wide_pct = {errors[0]:.3f}",
         f"model_error_narrow_pct = {errors[1]:.3f}",
         f"model_error_pct = {max(errors):.3f}",
@@ -664,8 +736,6 @@ def loop_figures(env, params, line, codes, lock, pool):
         f"trim_step_ps = {step * 1e12:.4f}",
         f"untrimmed_model_error_steps = {abs(predicted - a['static']) / step:.3f}",
     ]
-    lines += [f"beta_{mode}_relax = {run['relax']:.4f}" for mode, run in (("wide", a), ("narrow", b))
-              if run["relax"] is not None]
     for run in (run_a, run_b):
         name = run["name"]
         lines += [f"devices_{name} = {run['devices']}", f"cycles_{name} = {len(run['rises'])}",
@@ -674,13 +744,18 @@ def loop_figures(env, params, line, codes, lock, pool):
     return lines, b["static"]
 
 
-def jitter_figures(estimate, params, results):
-    """The jitter estimate through the narrow-mode loop at the band where the logic locked the model."""
-    nominal = results["nominal"]
-    if not nominal["passed"]:
-        fail("the logic did not reach Track around the model, so the jitter estimate has no band: "
-             + "; ".join(nominal["reasons"]))
-    return noise.finish(estimate, params, nominal["band"])
+def memory_lines(figures):
+    """The line's memory of the injected edge, beside the line's gain where it was measured."""
+    return memory.figure_lines(figures["memory"])
+
+
+def trimmed_error(static_b, results):
+    """The trimmed error over the seeds: run B's settled error plus each seed's residue less the residue of
+    the same copies without mismatch, which run B already holds. Returns (worst, its seed)."""
+    nominal, *seeds = results
+    errors = [abs(static_b + seed["residue"] - nominal["residue"]) for seed in seeds]
+    worst = int(np.argmax(errors))
+    return errors[worst], seeds[worst]["seed"]
 
 
 def main():
@@ -691,25 +766,17 @@ def main():
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
     # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
-    # No other run waits for the model bench or for the residue seeds beside runs A and B, while the loop
-    # bench's own chain of runs sets the length of the whole signoff run, so those run at a lower priority
+    # the loop bench's own chain of runs sets the length of the whole signoff run, so the model bench and the
+    # residue seeds beside runs A and B give way to it
     if args.bench == "model":
         ngspice.NICE = 10
     residue.NICE = 10
-
-    # the jitter estimate's kick and .noise runs start first, in a pool of their own at normal priority
-    estimate = None
-    if args.bench == "model" and os.environ.get("SIGNOFF_CORNER") == "tt":
-        estimate = noise.start(env)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         figures, params = model_part(env, pool)
         results, position = logic_part(env, params, figures=args.bench == "model")
         if args.bench == "model":
-            lines = model_figures(params, figures, results, position)
-            if estimate:
-                lines += jitter_figures(estimate, params, results)
-            print("\n".join(lines))
+            print("\n".join(memory_lines(figures) + model_figures(params, figures, results, position)))
             return 0
 
         nominal = results["nominal"]
@@ -722,14 +789,19 @@ def main():
 
         # the seeds run at the measured lock point, beside runs A and B
         seeds = pool.submit(residue_seeds, env, band, lock[0])
-        lines, trimmed = loop_figures(env, params, figures["line"], (band, nominal["trim"]), lock, pool)
-        _, residues = seeds.result()
-    worst = residues["residue_worst_ps"] * 1e-12
-    print("\n".join(lines))
-    for name in ("residue_worst_ps", "residue_sigma_ps", "residue_mean_ps", "seeds", "worst_seed"):
+        lines, static_b = loop_figures(env, params, figures["line"], (band, nominal["trim"]), lock)
+        results, residues = seeds.result()
+    trimmed, worst_seed = trimmed_error(static_b, results)
+    print("\n".join(memory_lines(figures) + lines))
+    for name in ("residue_worst_ps", "residue_sigma_ps", "residue_mean_ps", "residue_nominal_ps",
+                 "residue_deviation_worst_ps", "seeds", "worst_seed", "runs_per_seed", "flip_spread_worst_ps"):
         print(f"{name} = {residues[name]:.4g}")
     print(f"residue_runtime_s = {residues['runtime_s']:.0f}")
-    print(f"phase_error_trimmed_ps = {(abs(trimmed) + worst) * 1e12:.3f}")
+    print("# the trimmed error is the worst over the seeds of run B's settled error plus the seed's residue less "
+          "the nominal residue; the seeds draw mismatch in mux A, replicas R and F, their receivers, the "
+          "reference buffer, the PFD and the sampler, and the line's own share of the injected edge is in run B")
+    print(f"trimmed_worst_seed = {worst_seed}")
+    print(f"phase_error_trimmed_ps = {trimmed * 1e12:.3f}")
     return 0
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Random jitter of Heimux estimated from impulse sensitivity and device noise (run by the model bench,
-benches/loop.py, at tt; by hand with --check for the recorded check of the kicks)."""
+"""Random jitter of Heimux estimated from impulse sensitivity and device noise, through the loop model fitted in
+the same run (signoff command bench "noise", at tt; by hand with --check for the recorded check of the kicks)."""
 
 import concurrent.futures
 import math
@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from heimux import bench, jitter, measure, mismatch, model, ngspice, waves  # noqa: E402
 from heimux.bench import pwl  # noqa: E402
+import loop  # noqa: E402
 import quad  # noqa: E402
 import residue  # noqa: E402
 
@@ -805,18 +806,21 @@ def figures(env, results, params, band):
     """Figure lines of the estimate, and the spectrum file for the datasheet."""
     found = sources(env, results, params)
     modes = model_betas(params, band)
+    memory = params.memory
     freqs, spectra, variances = jitter.summation(found, modes["narrow"], F_REF, N_DIV, BAND_LOW, BAND_HIGH,
-                                                 PER_DECADE)
+                                                 PER_DECADE, memory)
     total = sum(variances.values())
     groups = jitter.group_variances(found, variances)
-    _, _, fine = jitter.summation(found, modes["narrow"], F_REF, N_DIV, BAND_LOW, BAND_HIGH, CHECK_PER_DECADE)
-    _, _, wide = jitter.summation(found, modes["wide"], F_REF, N_DIV, BAND_LOW, BAND_HIGH, PER_DECADE)
+    _, _, fine = jitter.summation(found, modes["narrow"], F_REF, N_DIV, BAND_LOW, BAND_HIGH, CHECK_PER_DECADE,
+                                  memory)
+    _, _, wide = jitter.summation(found, modes["wide"], F_REF, N_DIV, BAND_LOW, BAND_HIGH, PER_DECADE, memory)
     line, pump = results["line"], results["pump"]
     cost = env["cost"]
 
     lines = ["# random jitter estimated from kicked transients and .noise at bias points (BSIM-CMG default noise "
              "parameters), not a measurement; the reference's generator is noiseless",
-             f"# loop gain at band {band}: beta {modes['narrow']:.4f} narrow, {modes['wide']:.4f} wide",
+             f"# loop gain at band {band}: beta {modes['narrow']:.4f} narrow, {modes['wide']:.4f} wide, "
+             f"line memory {memory:.4f}",
              f"# {PER_DECADE} points a decade from 10 kHz to 200 MHz; at {CHECK_PER_DECADE} the total is "
              f"{math.sqrt(sum(fine.values())) * 1e12:.5f} ps",
              f"# {cost.runs} runs, {cost.analyses} .noise analyses",
@@ -927,16 +931,30 @@ def check(env, workers=3):
             f"check_devices_points = {env['cost'].points}"]
 
 
+def bench_figures(env):
+    """The estimate's runs beside the model's fit and the logic's nominal cold start, which gives the band."""
+    estimate = start(env)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        figures, params = loop.model_part(env, pool)
+        results, _ = loop.logic_part(env, params, figures=False)
+    nominal = results["nominal"]
+    if not nominal["passed"]:
+        fail("the logic did not reach Track around the model, so the jitter estimate has no band: "
+             + "; ".join(nominal["reasons"]))
+    return loop.memory_lines(figures) + finish(estimate, params, nominal["band"])
+
+
 def main():
-    """The recorded check of the kicks, run by hand in a model bench's run folder with --check."""
-    if "--check" not in sys.argv[1:]:
-        fail("the estimate runs inside the model bench (benches/loop.py model); run this file with --check")
     values = bench.environment(("HEADER", "NETLIST", "DIR", "VDD", "CFAC"), numbers=("VDD", "CFAC"))
-    env = environment(values)
-    env["dir"] = pathlib.Path(values["dir"]) / "jitter_check"
-    print("\n".join(check(env)))
+    if "--check" in sys.argv[1:]:
+        env = environment(values)
+        env["dir"] = pathlib.Path(values["dir"]) / "jitter_check"
+        print("\n".join(check(env)))
+        return 0
+    values["max_step"] = loop.MAX_STEP
+    print("\n".join(bench_figures(values)))
     return 0
 
 
 if __name__ == "__main__":
-    bench.run_main(main, "noise")
+    bench.run_main(main, "noise", (loop.LogicBenchError,))

@@ -19,14 +19,15 @@ DECKS = {
 PUMP_WINDOWS_PS = (1, 2, 5, 10, 40, 90, 150)
 
 
+def run_deck(env, name, root):
+    """One block deck at the corner: {figure: value}."""
+    text = decks.compose(root / DECKS[name], env["header"], env["netlist"], root)
+    return decks.run(env["dir"] / "blocks" / name, text)
+
+
 def run_decks(env, pool, root):
     """Each block deck at the corner, side by side; {deck: {figure: value}}."""
-    def one(item):
-        name, path = item
-        text = decks.compose(root / path, env["header"], env["netlist"], root)
-        return name, decks.run(env["dir"] / "blocks" / name, text)
-
-    return dict(pool.map(one, DECKS.items()))
+    return dict(zip(DECKS, pool.map(lambda name: run_deck(env, name, root), DECKS)))
 
 
 def band_curves(line):
@@ -160,6 +161,7 @@ def fit(figures, env):
     out_early, out_late, arbiter, noise = decks.require(
         sampler, ["outwin_early_ps", "outwin_late_ps", "early_offset_ps", "arbiter_noise_ps"], "phsampler")
     injection = decks.require(mux, ["injection_offset_ps"], "injmux")[0]
+    memory = figures["memory"]
 
     return model.MacroParameters(
         band_hz=[float(f) for f in freqs[:, 1]],
@@ -171,6 +173,8 @@ def fit(figures, env):
         trim_charge_narrow_c=trim_narrow * 1e-15,
         trim_charge_wide_c=trim_wide * 1e-15,
         residue_s=injection * 1e-12,
+        memory=float(memory["gamma"]),
+        line_offset_s=float(memory["line_offset_s"]),
         arbiter_offset_s=arbiter * 1e-12,
         arbiter_noise_s=noise * 1e-12,
         select_early_s=early * 1e-12,

@@ -52,6 +52,7 @@ def all_figures():
                       "arbiter_noise_ps": 0.12},
         "injmux": {"injection_offset_ps": -0.2},
         "bias": {"vlo_v": 0.25, "vmid_v": 0.35, "vhi_v": 0.45, "settle_ns": 30.0},
+        "memory": {"gamma": 0.12, "line_offset_s": 0.4e-12},
     }
 
 
@@ -90,6 +91,8 @@ def test_fit_reads_every_block():
     assert params.bias_settle_s == pytest.approx(30e-9)
     assert params.preset_tau_s == pytest.approx(1.7e-9)
     assert params.arbiter_noise_s == pytest.approx(0.12e-12)
+    assert params.memory == pytest.approx(0.12)
+    assert params.line_offset_s == pytest.approx(0.4e-12)
     # charge into VCTRL falls as the reference leads
     assert np.all(np.diff(params.pump_charge_narrow_c) < 0)
     assert params.pump_gain(False) == pytest.approx(80e-6)
@@ -101,6 +104,17 @@ def test_fit_fails_on_a_missing_figure():
     figures = all_figures()
     del figures["cpump"]["q_idle_2x_fc"]
     with pytest.raises(decks.DeckError, match="q_idle_2x_fc"):
+        characterise.fit(figures, env())
+
+
+@pytest.mark.parametrize("gamma", [float("nan"), 1.3])
+def test_fit_fails_on_a_garbled_or_missing_memory(gamma):
+    figures = all_figures()
+    figures["memory"]["gamma"] = gamma
+    with pytest.raises(ValueError):
+        characterise.fit(figures, env())
+    del figures["memory"]
+    with pytest.raises(KeyError):
         characterise.fit(figures, env())
 
 
