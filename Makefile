@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= build/signoff/heimux
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic flow layout step-compare jitter-check signoff validate behavioural swap wireload crossings datasheet bench-% clean
+.PHONY: all test loop model line logic flow layout step-compare jitter-check signoff validate behavioural swap wireload crossings crossings-memory datasheet bench-% clean
 
 all: test signoff
 
@@ -64,6 +64,12 @@ wireload: $(STAMP)
 # two crossings of passives against transistors, into doc/crossings.rst
 crossings: $(STAMP)
 	$(PYTHON) -m heimux.studies crossings --run build/crossings --doc doc/crossings.rst
+
+# the memory bench at every end of supply, temperature and passives for each process, three crossings at a
+# time, into a table of gamma beside the line's gain
+MEMORY_RUN ?= build/crossings_memory
+crossings-memory: $(STAMP)
+	$(PYTHON) -m heimux.studies crossings-memory --run $(MEMORY_RUN) --doc $(MEMORY_RUN)/memory.rst
 
 # the datasheet and its plots from one recorded signoff run
 datasheet: $(STAMP)

@@ -85,7 +85,8 @@ def ref_points(rises, vdd, stop):
     for rise in rises:
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return points + [(stop, 0.0)]
+    kept = [point for point in points if point[0] < stop]
+    return kept + [(stop, kept[-1][1])]
 
 
 def control_points(name, band, vdd, stop):
@@ -306,7 +307,9 @@ def main():
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
     text = decks.compose(ROOT / "benches" / "line.sp", env["header"], env["netlist"], ROOT)
     line = decks.run(env["dir"] / "line", text)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # one run at a time, so that three corners or crossings of this bench run side by side in three
+    # ngspice processes; the loop bench passes its own pool
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         result = measure(env, line, pool)
     print("\n".join(figure_lines(result)))
     print(f"memory_runtime_s = {result['elapsed_s']:.0f}")

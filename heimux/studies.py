@@ -1,4 +1,5 @@
-"""Writes doc/wireload.rst and doc/crossings.rst from the recorded runs of make wireload and make crossings."""
+"""Writes doc/wireload.rst and doc/crossings.rst from the recorded runs of make wireload and make crossings, and the
+table of the memory bench at the crossings from make crossings-memory."""
 
 import argparse
 import concurrent.futures
@@ -34,6 +35,14 @@ CROSSINGS = [
 # the crossings of passives against transistors, where the switched-capacitor bias moves the pump
 # current with cfac by design; the loop model runs there as well
 MODEL_CROSSINGS = ["ss_fast_passives", "ff_slow_passives"]
+
+# the memory bench at every end of supply, temperature and passives, for each process
+MEMORY_PROCESSES = ("tt", "ss", "ff")
+MEMORY_SUPPLIES = (0.665, 0.735)
+MEMORY_TEMPERATURES = (-40, 125)
+MEMORY_PASSIVES = (0.8, 1.2)
+MEMORY_FIGURES = ("gamma", "mux_slope", "line_offset_ps", "memory_kvco_ghz_per_v", "memory_band", "memory_vctrl_v",
+                  "memory_devices_points")
 
 # every bench with corners, and the loop
 WIRELOAD_BENCHES = ["line", "dcell", "injmux", "refbuf", "qbuf", "div8", "pfd", "phsampler", "cpump", "bias",
@@ -112,10 +121,89 @@ def run_crossings(folder):
         list(pool.map(lambda name: record_run(folder / name, crossing_command(name, BLOCK_BENCHES, 2)),
                       [name for name, *_ in CROSSINGS]))
 
+    run_memory_crossings(folder / "memory")
+
     # the model bench starts up to three ngspice runs of its own, so it waits for the block benches
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(MODEL_CROSSINGS)) as pool:
         list(pool.map(lambda name: record_run(folder / model_folder(name), crossing_command(name, ["model"], 1)),
                       MODEL_CROSSINGS))
+
+
+def memory_crossings():
+    """(name, process, supply, temperature, passives) of every crossing of the memory study."""
+    found = []
+    for process in MEMORY_PROCESSES:
+        for vdd in MEMORY_SUPPLIES:
+            for temp in MEMORY_TEMPERATURES:
+                for passives in MEMORY_PASSIVES:
+                    found.append((f"{process}_{vdd:g}v_{temp}c_{passives:g}", process, vdd, temp, passives))
+    return found
+
+
+def memory_command(process, vdd, temp, passives):
+    # the bench makes one ngspice run at a time, so three crossings side by side hold three processes
+    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "memory", "--corner", process, "-j", "1",
+            "--at", f"vdd={vdd:g}", "--at", f"temp={temp}", "--at", f"rfac={passives:g}", "--at", f"cfac={passives:g}"]
+
+
+def run_memory_crossings(folder, jobs=3):
+    folder = pathlib.Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(lambda crossing: record_run(folder / crossing[0], memory_command(*crossing[1:])),
+                      memory_crossings()))
+
+
+def memory_figures(folder):
+    """The memory bench's figures as its own log printed them in one run, or {} where it printed none."""
+    logs = sorted((pathlib.Path(folder) / "sim" / "spec" / "memory").glob("*/command.log"))
+    if len(logs) > 1:
+        raise StudyError(f"{folder} holds {len(logs)} runs of the memory bench, expected one")
+    if not logs:
+        return {}
+    found = decks.figures(logs[0].read_text(errors="replace"), source=str(logs[0]))
+    return {name: found[name] for name in MEMORY_FIGURES if name in found}
+
+
+def memory_rows(folder):
+    """The table of the memory study's runs in folder, and a sentence on each run that printed nothing."""
+    folder = pathlib.Path(folder)
+    body, absent, worst = [], [], None
+    for name, process, vdd, temp, passives in memory_crossings():
+        read_run(folder / name)
+        figures = memory_figures(folder / name)
+        cells = [name, process, f"{vdd:g}", f"{temp}", f"{passives:g}"]
+        if set(MEMORY_FIGURES) - set(figures):
+            absent.append(name)
+            body.append(cells + ["none"] * 6)
+            continue
+        if worst is None or figures["gamma"] > worst[1]:
+            worst = (name, figures["gamma"])
+        body.append(cells + [number(figures["gamma"]), number(figures["mux_slope"]), number(figures["line_offset_ps"]),
+                             number(figures["memory_kvco_ghz_per_v"]), f"{figures['memory_band']:g}",
+                             number(figures["memory_vctrl_v"])])
+    lines = table(["Crossing", "Process", "VDD (V)", "Temp (C)", "Passives", "gamma", "Mux slope", "Line offset (ps)",
+                   "Line gain (GHz/V)", "Band", "VCTRL (V)"], body)
+    if worst:
+        lines += ["", f"The largest gamma is {number(worst[1])}, at {worst[0]}."]
+    if absent:
+        lines += ["", "These crossings printed no memory figures: " + ", ".join(absent) + ". The runs' logs say:", ""]
+        for name in absent:
+            lines += [f"- {name}: ``{line}``" for line in failures(folder / name)]
+    return lines
+
+
+def memory_text(folder, target):
+    record = combined([read_run(pathlib.Path(folder) / name) for name, *_ in memory_crossings()])
+    return ["The memory bench was run at every end of supply, temperature and passives (rfac and cfac",
+            f"together) for each process, in {run_text(record, target)}. gamma is the share of",
+            "a ring edge's lateness at mux A that the line carries into the next cycle, and the line's gain",
+            "is taken at the lock band and VCTRL that the line bench found in the same run. Every figure is",
+            "from the schematic.", ""] + memory_rows(folder)
+
+
+def memory_study(folder):
+    lines = ["Line memory at the crossings", "============================", ""] + memory_text(folder, "crossings-memory")
+    return "\n".join(lines) + "\n"
 
 
 def read_values(folder):
@@ -403,23 +491,30 @@ def crossings(folder, note=None):
     if absent:
         absent_text = ["These rows have no figure: " + ", ".join(absent) + ". The runs' logs say:", ""] + logged
     lines += section("Without a figure", absent_text, "Every row has a figure at every crossing.")
+    memory = folder / "memory"
+    lines += section("Line memory", memory_text(memory, "crossings") if memory.exists() else [],
+                     "The memory bench was not run in the study that this file records.")
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["wireload", "crossings"])
+    parser.add_argument("study", choices=["wireload", "crossings", "crossings-memory"])
     parser.add_argument("--run", required=True, help="folder of the recorded run")
     parser.add_argument("--doc", required=True, help="document to write")
     parser.add_argument("--recorded", action="store_true", help="write the document from the run already there")
     parser.add_argument("--note", help="a file of sentences on how the run's commit differs from the release")
     args = parser.parse_args()
+    runs = {"wireload": run_wireload, "crossings": run_crossings, "crossings-memory": run_memory_crossings}
     if not args.recorded:
-        (run_wireload if args.study == "wireload" else run_crossings)(args.run)
+        runs[args.study](args.run)
     try:
         note = pathlib.Path(args.note).read_text() if args.note else None
-        text = wireload(args.run, note) if args.study == "wireload" else crossings(args.run, note)
-    except (StudyError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        if args.study == "crossings-memory":
+            text = memory_study(args.run)
+        else:
+            text = wireload(args.run, note) if args.study == "wireload" else crossings(args.run, note)
+    except (StudyError, KeyError, ValueError, decks.DeckError, tomllib.TOMLDecodeError) as error:
         print(f"studies: {error}", file=sys.stderr)
         return 1
     pathlib.Path(args.doc).write_text(text)

@@ -138,7 +138,7 @@ Nt4 clockd clockdb VDD VDD pmos_rvt L=350n nfin=4 $ long channel, slow rise sets
 * window is as wide as the clock path allows. The edge stacks are sized for mux A's select gates,
 * 256 fins on each of SEL and SELB.
 Nw01 SEL CKN selclose VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
-Nw02 selclose REFT selfoot VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw02 selclose reftd selfoot VSS nmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
 Nw03 selclose clockd selfoot VSS nmos_slvt L=20n nfin=8 $ timeout only, a quarter of the closing stack
 Nw04 selclose SELB selfoot VSS nmos_slvt L=20n nfin=8 $ holds SEL low
 Nw05 SEL gateb selhold VSS nmos_slvt L=20n nfin=4 $ holds SEL low
@@ -149,22 +149,38 @@ Nw09 selopen CKN VDD VDD pmos_slvt L=20n nfin=32 $ opening edge into mux A selec
 Nw10 SEL gateb selopen VDD pmos_slvt L=20n nfin=32 $ opening edge into mux A select, stacked pair
 Nw11 SEL SELB selopen VDD pmos_slvt L=20n nfin=8 $ holds SEL high
 Nw12 selwait1 SELB VDD VDD pmos_slvt L=20n nfin=4 $ holds SEL high
-Nw13 selwait2 REFT selwait1 VDD pmos_slvt L=20n nfin=4 $ holds SEL high
+Nw13 selwait2 reftd selwait1 VDD pmos_slvt L=20n nfin=4 $ holds SEL high
 Nw14 SEL clockd selwait2 VDD pmos_slvt L=20n nfin=4 $ holds SEL high
-Nw15 reftb REFT VSS VSS nmos_slvt L=20n nfin=4 $ fast reftb fall into the 32-fin closing pmos
-Nw16 reftb REFT VDD VDD pmos_slvt L=20n nfin=8 $ sets the SELB closing edge after a late REFT
+
 Nw17 SELB park VSS VSS nmos_slvt L=20n nfin=8 $ parks SELB against the mux select load
 Nw18 SELB CKP selbopen VSS nmos_slvt L=20n nfin=24 $ opening edge into mux A select, stacked pair
 Nw19 selbopen gate VSS VSS nmos_slvt L=20n nfin=24 $ opening edge into mux A select, stacked pair
 Nw20 selbopen SEL VSS VSS nmos_slvt L=20n nfin=8 $ holds SELB low
-Nw21 SELB reftb selbwait VSS nmos_slvt L=20n nfin=4 $ holds SELB low
+Nw21 SELB reftdb selbwait VSS nmos_slvt L=20n nfin=4 $ holds SELB low
 Nw22 selbwait SEL VSS VSS nmos_slvt L=20n nfin=4 $ holds SELB low
 Nw23 selbtop park VDD VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
 Nw24 selbclose CKP selbtop VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
-Nw25 SELB reftb selbclose VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
+Nw25 SELB reftdb selbclose VDD pmos_slvt L=20n nfin=32 $ closing edge into mux A select, stack of three
 Nw26 SELB SEL selbclose VDD pmos_slvt L=20n nfin=8 $ holds SELB high
 Nw27 selbhold SEL selbtop VDD pmos_slvt L=20n nfin=4 $ holds SELB high
 Nw28 SELB gate selbhold VDD pmos_slvt L=20n nfin=4 $ holds SELB high
+
+* closing delay
+* With REFT straight on the closing stacks, a window whose reference came first closed about 13 ps after
+* REFT while mux A was still passing the injected edge, and SN had no pull-down in the 4 ps between SEL
+* falling and SELB rising. The injected edge then left mux A later the earlier the ring's own edge had
+* come (Design failures, Line memory of the injected edge). Three more inverters move that close about
+* 10 ps later at tt and leave a window that closes on CKN as it was.
+Nw15 reftb REFT VSS VSS nmos_slvt L=20n nfin=4 $ head of the closing delay
+Nw16 reftb REFT VDD VDD pmos_slvt L=20n nfin=8 $ head of the closing delay
+Nw29 refta reftb VSS VSS nmos_slvt L=20n nfin=2 $ delay
+Nw30 refta reftb VDD VDD pmos_slvt L=20n nfin=4 $ delay
+Nw31 reftc refta VSS VSS nmos_slvt L=20n nfin=2 $ delay
+Nw32 reftc refta VDD VDD pmos_slvt L=20n nfin=4 $ delay
+Nw33 reftd reftc VSS VSS nmos_slvt L=20n nfin=8 $ the 32-fin closing nmos
+Nw34 reftd reftc VDD VDD pmos_slvt L=20n nfin=8 $ the 32-fin closing nmos
+Nw35 reftdb reftd VSS VSS nmos_slvt L=20n nfin=4 $ fast fall into the 32-fin closing pmos
+Nw36 reftdb reftd VDD VDD pmos_slvt L=20n nfin=8 $ sets the SELB closing edge after a late REFT
 
 * feedback enable, the window in state 1000 only
 Nf1 FBEN SELB VSS VSS nmos_slvt L=20n nfin=1 $ drives pfd and sampler
@@ -222,6 +238,10 @@ cw_selopen selopen VSS {0.15f*wl}
 cw_selwait1 selwait1 VSS {0.15f*wl}
 cw_selwait2 selwait2 VSS {0.15f*wl}
 cw_reftb reftb VSS {0.15f*wl}
+cw_refta refta VSS {0.15f*wl}
+cw_reftc reftc VSS {0.15f*wl}
+cw_reftd reftd VSS {0.15f*wl}
+cw_reftdb reftdb VSS {0.15f*wl}
 cw_selbopen selbopen VSS {0.15f*wl}
 cw_selbwait selbwait VSS {0.15f*wl}
 cw_selbtop selbtop VSS {0.15f*wl}

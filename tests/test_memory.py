@@ -169,4 +169,7 @@ def test_the_reference_moves_from_the_step_on():
     text, rises, stop = memory.deck(env, ("line.sp", ["VDD"]), 13, 0.342, 5e-12)
     np.testing.assert_allclose(np.diff(rises), [memory.T_REF, memory.T_REF + 5e-12, memory.T_REF])
     assert stop > rises[-1] + memory.T_LINE
+    source = next(line for line in text.splitlines() if line.startswith("vref"))
+    times = [float(word) for word in source.split("(")[1].rstrip(")").split()[::2]]
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop)
     assert "1.5000e-12 uic" in text and "vforce vctrl 0 0.34200" in text

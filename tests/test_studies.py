@@ -136,8 +136,10 @@ def test_model_runs_follow_the_block_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(studies, "record_run", lambda folder, command: commands.append((folder.name, command)))
     studies.run_crossings(tmp_path)
     assert {name for name, _ in commands[-2:]} == {"ss_fast_passives_model", "ff_slow_passives_model"}
-    blocks = dict(commands[:-2])
+    blocks = dict(commands[:len(studies.CROSSINGS)])
     assert set(blocks) == {name for name, *_ in studies.CROSSINGS}
+    memory = dict(commands[len(studies.CROSSINGS):-2])
+    assert set(memory) == {name for name, *_ in studies.memory_crossings()}
     assert all("model" not in command for command in blocks.values())
     ss = dict(commands[-2:])["ss_fast_passives_model"]
     assert ss[3:] == ["model", "--corner", "ss", "-j", "1", "--at", "rfac=0.8", "--at", "cfac=0.8"]
@@ -147,3 +149,53 @@ def test_crossings_list_the_loop_rows_after_the_blocks(tmp_path):
     names = [line.split()[0] for line in studies.crossings(crossing_runs(tmp_path, {})).splitlines()
              if line.split()[-1:] in (["none"], ["missed"])]
     assert names.index("bias_window") < names.index("cold_lock") and names[-1] in ("cold_failures", "step_failures")
+
+
+def test_memory_study_covers_every_end_of_each_range():
+    crossings = studies.memory_crossings()
+    assert len(crossings) == 24 and len({name for name, *_ in crossings}) == 24
+    assert {(vdd, temp, passives) for _, process, vdd, temp, passives in crossings if process == "ss"} == {
+        (vdd, temp, passives) for vdd in (0.665, 0.735) for temp in (-40, 125) for passives in (0.8, 1.2)}
+    command = studies.memory_command("ff", 0.665, 125, 1.2)
+    assert command[3:] == ["memory", "--corner", "ff", "-j", "1", "--at", "vdd=0.665", "--at", "temp=125",
+                           "--at", "rfac=1.2", "--at", "cfac=1.2"]
+
+
+def memory_runs(tmp_path, gammas, missing=()):
+    for k, (name, *_) in enumerate(studies.memory_crossings()):
+        folder = recorded(tmp_path / name, "")
+        if name in missing:
+            (folder / "sim.log").write_text("memory bench failed: no lock point\n")
+            continue
+        log = folder / "sim" / "spec" / "memory" / "x" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"gamma = {gammas.get(name, 0.05)}\nmux_slope = 1.03\nline_offset_ps = -0.12\n"
+                       f"memory_kvco_ghz_per_v = 3.1\nmemory_band = 13\nmemory_vctrl_v = 0.342\n"
+                       f"memory_devices_points = 8000000\n")
+    return tmp_path
+
+
+def test_memory_table(tmp_path):
+    folder = memory_runs(tmp_path, {"ss_0.665v_125c_1.2": 0.31, "tt_0.665v_-40c_0.8": 0.2},
+                         missing=("ff_0.735v_-40c_0.8",))
+    text = studies.memory_study(folder)
+    assert "The largest gamma is 0.31, at ss_0.665v_125c_1.2." in text
+    assert "These crossings printed no memory figures: ff_0.735v_-40c_0.8." in text
+    assert "no lock point" in text
+    row = table_line(text, "tt_0.665v_-40c_0.8").split()
+    assert row[5:8] == ["0.2", "1.03", "-0.12"] and row[8] == "3.1"
+
+
+def test_memory_study_without_its_runs_fails(tmp_path):
+    folder = memory_runs(tmp_path, {})
+    (folder / "tt_0.665v_-40c_0.8" / "run.txt").unlink()
+    with pytest.raises(studies.StudyError):
+        studies.memory_study(folder)
+
+
+def test_memory_figures_garbled_fail(tmp_path):
+    folder = memory_runs(tmp_path, {})
+    log = next((folder / "ss_0.735v_125c_0.8" / "sim" / "spec" / "memory").glob("*/command.log"))
+    log.write_text("gamma = 0.1\ngamma = 0.2\n")
+    with pytest.raises(studies.decks.DeckError):
+        studies.memory_study(folder)
