@@ -193,6 +193,74 @@ Injection offset of 1.03 ps at ss after the scaling
    INVx2 each), which gives -0.03, +0.16 and -0.06 ps with the cells' 3 fF output load (injmux bench,
    schematic). In the macro div8 drives SEL and SELB, and its drivers must grow in the same way.
 
+Line memory of the injected edge
+   The loop runs' per-cycle errors alternated after a step, which no first-order loop does, and fits
+   of e[k+1] = (1 - β - γ) e[k] + γ e[k-1] gave γ between 0.10 and 0.23. The memory bench (Loop
+   bring-up, Line memory) measures γ directly, and on the netlist of that time it gave the figures
+   below (signoff sim memory at tt, ss and ff). The slope of mux A is the move of its injected edge
+   for each ps that REF moves, and the offsets are in ps at zero skew.
+
+   ======  =====  =========  ===========  ===========
+   Corner  γ      Mux slope  Line offset  Mux offset
+   ======  =====  =========  ===========  ===========
+   tt      0.349  1.383      -0.20        1.04
+   ss      0.254  1.195      0.06         0.38
+   ff      0.269  1.271      -0.09        1.02
+   ======  =====  =========  ===========  ===========
+
+   Copies of the bench's runs that saved every node of the ring, with REF moved by -5, 0 and +5 ps,
+   traced it to mux A. The table gives the move of the injected edge at each node for each ps that
+   REF moved, from the -5 ps run to the +5 ps run. T4N is the ring's edge one period after the
+   injection. The ring's edges of the seven periods after it moved by the same to within 0.02 at tt
+   and ss, while at ff the move fell by 0.05 over the cycle.
+
+   ======  ====  ====  ====  ====  ====
+   Corner  SN    AP    D1    T4P   T4N
+   ======  ====  ====  ====  ====  ====
+   tt      1.33  1.38  1.36  1.38  1.38
+   ss      1.13  1.20  1.24  1.26  1.26
+   ff      1.25  1.28  1.26  1.28  1.27
+   ======  ====  ====  ====  ====  ====
+
+   The state that follows the replaced ring edge is mux A's select pair. The divider closed the
+   window one gate after the later of REFT and its CKN rise, which comes with the T4N edge that the
+   injection replaces. At tt SEL fell 20.2 ps after REF and SELB rose 24.4 ps after it, while the
+   injected edge pulled SN down at 17.7 ps. SN is pulled down through SEL on the REF side and through
+   SELB on the feedback side, so for the 4 ps between the two it had no pull-down. With REF 5 ps later
+   against the ring, SEL fell 17.1 ps and SELB 21.1 ps after REF, SN fell inside that gap at 20.6 ps,
+   and mux A passed the injected edge 3.1 ps more slowly than with the ring's edge on time. The earlier the ring's edge, the earlier the handover came on the injected
+   edge and the later the edge left mux A. Mux A gives 0.38, 0.20 and 0.28 of γ at tt, ss and ff,
+   of which SN alone gives 0.33, 0.13 and 0.25. The delay cells give 0.06 at ss, most of it in
+   dcell1, and under 0.02 at tt and ff. The memory is not linear. At tt it is 0.16 between the
+   -5 ps and 0 ps runs, where the ring's edge came 4 to -1 ps late, and 0.59 between 0 ps and +5 ps.
+
+   #. REFT through three more inverters to the closing stacks, so that a window whose reference came
+      first closes about 10 ps later (kept). In copies of the bench's runs with REF moved by -5, 0 and
+      +5 ps, γ read 0.025, 0.020 and 0.023 at tt, ss and ff. signoff sim memory gives the table
+      below. The divider's rows are unchanged: the early and late half-widths are 129.3 and 146.9 ps
+      at tt, 122.0 and 205.0 ps at ss and 134.1 and 109.4 ps at ff (signoff sim div8). SEL now falls
+      11.9, 15.2 and 9.7 ps later at tt, ss and ff in the div8 bench, FBEN 10 to 15 ps later, and
+      the divider draws 1.4 to 1.7 uW more. The injected edge leaves mux A about 1.5 ps sooner at tt
+      and ff and 1.2 ps sooner at ss, where the ring's edge meets REF.
+
+      ======  =====  =========  ===========  ===========
+      Corner  γ      Mux slope  Line offset  Mux offset
+      ======  =====  =========  ===========  ===========
+      tt      0.046  1.021      -0.16        -0.50
+      ss      0.035  0.992      -0.23        -0.82
+      ff      0.042  1.022      -0.12        -0.49
+      ======  =====  =========  ===========  ===========
+
+   #. Five more inverters in place of three, which moves the close a further 5 ps at ff. In the same
+      copies γ read 0.041 at tt and 0.053 at ff, with 0.100 and 0.087 between the 0 ps and +5 ps runs,
+      and the div8 bench at ss gave unchanged windows. It was not kept, because the later close gave
+      no lower γ than the first attempt.
+
+   The loop bench was not rerun on the divider of the first attempt. Its runs will see mux A's
+   sooner injected edge as a higher error at CK0 of about that size, while the sampler sees only
+   the replicas. The injmux bench, whose select stand-ins close the window about 150 ps after the
+   edge, now describes mux A as the macro runs it.
+
 Charge pump and bias
 --------------------
 

@@ -150,6 +150,27 @@ a 1.5 ps maximum step. The comparison it rests on is the one above, against the 
 20 cycles on the core before its scaling for matching. A 1 ps run of 16 cycles on the scaled core
 has not been run. ``make step-compare`` now runs 1 ps against 1.5 ps.
 
+Line memory
+-----------
+
+The memory bench (``signoff sim ... memory``) measures γ, the share of a ring edge's lateness at
+mux A that the line carries into the next cycle. Its runs hold the macro's ring with every block
+that loads T4 and REFP or makes SEL (the reference buffer, replicas R and F with their receivers,
+the six qbufs and the divider), 520 devices with the kit inverters on the controls. The pump, pfd,
+sampler, window comparator, bias and filter are left out, and VCTRL is held by a source at the line
+bench's 3.2 GHz point of its lock band. The ring is parked on REF, released by the first REF edge,
+and compared at three more. REF moves by 5 ps from the second comparison on, later in one run and
+earlier in the other, and the two runs go side by side.
+
+The skew at mux A is the T4N edge less the REFP edge, positive when the ring's edge is late, so the
+step moves it by -10 ps between the runs. γ is minus the change of the skew one comparison later
+over that step, and the per-cycle error at CK0 that the loop bench reads gives the same figure
+(``gamma_ck0``). The slope of mux A is the move of AP's injected edge over the move of REFP. The
+offsets are interpolated to zero skew. ``line_offset_ps`` is the delay from AP to CK0 of the injected
+edge less that of the ring's own edges in the same cycle, positive when the injected edge reaches
+CK0 late, which lowers the error at CK0 by as much. ``mux_offset_ps`` is REFP to AP of the injected
+edge less T4N to AP of the ring's own edges.
+
 Blocks swapped one at a time
 ----------------------------
 
