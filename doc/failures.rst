@@ -237,7 +237,8 @@ Line memory of the injected edge
    #. REFT through three more inverters to the closing stacks, so that a window whose reference came
       first closes about 10 ps later (kept). In copies of the bench's runs with REF moved by -5, 0 and
       +5 ps, γ read 0.025, 0.020 and 0.023 at tt, ss and ff. signoff sim memory gives the table
-      below. The divider's rows are unchanged: the early and late half-widths are 129.3 and 146.9 ps
+      below, 0.02 higher, which is within the bench's resolution of about ±0.03 (Loop bring-up, Line
+      memory). The divider's rows are unchanged: the early and late half-widths are 129.3 and 146.9 ps
       at tt, 122.0 and 205.0 ps at ss and 134.1 and 109.4 ps at ff (signoff sim div8). SEL now falls
       11.9, 15.2 and 9.7 ps later at tt, ss and ff in the div8 bench, FBEN 10 to 15 ps later, and
       the divider draws 1.4 to 1.7 uW more. The injected edge leaves mux A about 1.5 ps sooner at tt

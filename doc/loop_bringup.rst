@@ -171,6 +171,21 @@ edge less that of the ring's own edges in the same cycle, positive when the inje
 CK0 late, which lowers the error at CK0 by as much. ``mux_offset_ps`` is REFP to AP of the injected
 edge less T4N to AP of the ring's own edges.
 
+A run is 520 devices for 6,050 (ss) to 7,800 (ff) accepted time points, so the bench costs 8.1
+million device-points at ff, 7.3 million at tt and 6.3 million at ss (signoff sim memory). Under a
+load of about 20 on 8 cores the two runs at ff took 125 and 117 s of analysis time. The loop bench
+passes its own pool and runs them side by side, and the bench alone runs them one after the other,
+so that three corners or crossings hold three ngspice processes.
+
+Both checks were run once at tt on the divider of this release, with copies of the bench's runs
+outside signoff. Halving the maximum step to 0.75 ps moved γ from 0.046 to 0.041, the slope of mux A
+from 1.021 to 1.027 and the line offset from -0.164 to -0.159 ps, at 11,470 accepted time points a
+run against 7,010. The skew at the step moved by 0.8 ps, which is the ring's period moving by 0.03%
+with the step. With REF moved by -10, -5, 0, +5 and +10 ps at 1.5 ps, γ read 0.024 over ±10 ps and
+0.046 over ±5 ps, and -0.035, 0.030, 0.061 and 0.040 over each 5 ps between them. The skew one
+comparison after the step scatters by about 0.15 ps from run to run, because each run's REF edges
+set other time steps in the ring, so γ over ±5 ps is good to about ±0.03.
+
 Blocks swapped one at a time
 ----------------------------
 

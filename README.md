@@ -144,6 +144,7 @@ The project needs, on the PATH:
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
+| `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (about 2 h); `make crossings` runs the same after the block benches |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the signoff run in build/signoff/heimux, or from the run folder that `RUN=` names |
 | `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a model run at tt (about 10 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
@@ -155,11 +156,11 @@ The project needs, on the PATH:
 |---|---|
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
 | rtl/ | the logic, one SystemVerilog module a file |
-| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), behavioural stand-ins |
+| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), the line's memory of the injected edge (memory.py), behavioural stand-ins |
 | heimux/ | the sampled loop model and its jitter summation (jitter.py), its fit from the block decks, the measurement code of the benches and of the flow's reports, the generator of the wire-load and crossings documents (studies.py), and the datasheet's generator and plots (datasheet.py, plots.py) |
 | tb/ | the cocotb logic bench and the runner that closes the logic around the model |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow, the flow bench (flow.py) with its own timing and power run, and the generator of the layout picture |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), behavioural stand-ins |
+| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), the line's memory of the injected edge (memory.py), behavioural stand-ins |
 | heimux/ | the sampled loop model and its jitter summation (jitter.py), its fit from the block decks, the measurement code of the benches and of the flow's reports, the generator of the wire-load and crossings documents (studies.py), and the datasheet's generator and plots (datasheet.py, plots.py) |
