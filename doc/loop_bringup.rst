@@ -150,6 +150,42 @@ a 1.5 ps maximum step. The comparison it rests on is the one above, against the 
 20 cycles on the core before its scaling for matching. A 1 ps run of 16 cycles on the scaled core
 has not been run. ``make step-compare`` now runs 1 ps against 1.5 ps.
 
+Line memory
+-----------
+
+The memory bench (``signoff sim ... memory``) measures γ, the share of a ring edge's lateness at
+mux A that the line carries into the next cycle. Its runs hold the macro's ring with every block
+that loads T4 and REFP or makes SEL (the reference buffer, replicas R and F with their receivers,
+the six qbufs and the divider), 520 devices with the kit inverters on the controls. The pump, pfd,
+sampler, window comparator, bias and filter are left out, and VCTRL is held by a source at the line
+bench's 3.2 GHz point of its lock band. The ring is parked on REF, released by the first REF edge,
+and compared at three more. REF moves by 5 ps from the second comparison on, later in one run and
+earlier in the other, and the two runs go side by side.
+
+The skew at mux A is the T4N edge less the REFP edge, positive when the ring's edge is late, so the
+step moves it by -10 ps between the runs. γ is minus the change of the skew one comparison later
+over that step, and the per-cycle error at CK0 that the loop bench reads gives the same figure
+(``gamma_ck0``). The slope of mux A is the move of AP's injected edge over the move of REFP. The
+offsets are interpolated to zero skew. ``line_offset_ps`` is the delay from AP to CK0 of the injected
+edge less that of the ring's own edges in the same cycle, positive when the injected edge reaches
+CK0 late, which lowers the error at CK0 by as much. ``mux_offset_ps`` is REFP to AP of the injected
+edge less T4N to AP of the ring's own edges.
+
+A run is 520 devices for 6,050 (ss) to 7,800 (ff) accepted time points, so the bench costs 8.1
+million device-points at ff, 7.3 million at tt and 6.3 million at ss (signoff sim memory). Under a
+load of about 20 on 8 cores the two runs at ff took 125 and 117 s of analysis time. The loop bench
+passes its own pool and runs them side by side, and the bench alone runs them one after the other,
+so that three corners or crossings hold three ngspice processes.
+
+Both checks were run once at tt on the divider of this release, with copies of the bench's runs
+outside signoff. Halving the maximum step to 0.75 ps moved γ from 0.046 to 0.041, the slope of mux A
+from 1.021 to 1.027 and the line offset from -0.164 to -0.159 ps, at 11,470 accepted time points a
+run against 7,010. The skew at the step moved by 0.8 ps, which is the ring's period moving by 0.03%
+with the step. With REF moved by -10, -5, 0, +5 and +10 ps at 1.5 ps, γ read 0.024 over ±10 ps and
+0.046 over ±5 ps, and -0.035, 0.030, 0.061 and 0.040 over each 5 ps between them. The skew one
+comparison after the step scatters by about 0.15 ps from run to run, because each run's REF edges
+set other time steps in the ring, so γ over ±5 ps is good to about ±0.03.
+
 Blocks swapped one at a time
 ----------------------------
 
