@@ -40,12 +40,10 @@ STEP_CYCLE = 6
 STEP = 20e-12
 # at ff a cycle costs about 1640 accepted time points of 783 devices, so 16 cycles take about 21 million
 CYCLES = {"a": 16, "b": 16}
-# lock is judged over each run's last cycles, from four cycles after the step on; their mean must lie within
-# LEVEL_LIMIT of the level that the loop's dynamics give, and the mean of their last pair within DRIFT_LIMIT
-# of that of their first pair
+# lock is judged over each run's last cycles, from four cycles after the step on; their mean and drift must
+# lie within SETTLING_LIMIT of those that the run's own dynamics give from the step
 LAST = {"a": 6, "b": 6}
-LEVEL_LIMIT = 0.5e-12
-DRIFT_LIMIT = 0.5e-12
+SETTLING_LIMIT = 0.3e-12
 SETTLE_CYCLES = 32
 # the seeds start once the lock point is known and run at nice 10, so at the end of a whole signoff run
 # they were the last runs left; three at a time fill the cores that runs A and B leave idle
@@ -439,17 +437,16 @@ def run_figures(env, run, gain):
     sampler = arbiter_view(env, run)
     beta, sampler_static = measure.fit_beta_vctrl(*control_steps(run, sampler), gain)
     response = segment(run, STEP_CYCLE, cycles)
-    static, _, residual = measure.settled_level(response, beta)
+    static, gamma_ck0, residual = measure.settled_level(response, beta)
     # the comparisons themselves, where the recursion's error lives, give the line's memory
     seen = sampler[STEP_CYCLE - FIRST_TRACKED:]
     seen_level, gamma, seen_residual = measure.settled_level(seen, beta)
     last = LAST[name]
-    mean, drift = measure.last_cycles(response, last)
     edges = run["edges"][run["edges"] > (cycles - last) * T_REF + FIRST_EDGE]
     checks, frequency = measure.lock_checks(segment(run, cycles - last, cycles), edges, F_TARGET,
                                             run["data"]["v(vctrl)"][-1], env["window"])
-    checks["last cycles on the settled level"] = abs(mean - static) <= LEVEL_LIMIT
-    checks["last cycles without drift"] = abs(drift) <= DRIFT_LIMIT
+    settling, tail = measure.settling_checks(response, beta, gamma_ck0, static, last, SETTLING_LIMIT)
+    checks.update(settling)
     logic = logic_view(env, run)
     flags = logic["v(outwin)"][FIRST_TRACKED:]
     if name == "b":
@@ -457,8 +454,8 @@ def run_figures(env, run, gain):
     else:
         checks["under four outwin flags in 16 cycles"] = most_flags(flags) < 4
     checks["vclo and vchi quiet"] = not np.any(logic["v(vclo)"]) and not np.any(logic["v(vchi)"])
-    return {"run": run, "beta": beta, "gamma": gamma, "static": static, "residual": residual, "mean": mean,
-            "drift": drift, "response": response, "seen": seen, "seen_level": seen_level,
+    return {"run": run, "beta": beta, "gamma": gamma, "static": static, "residual": residual, "tail": tail,
+            "response": response, "seen": seen, "seen_level": seen_level,
             "seen_residual": seen_residual, "sampler": sampler, "sampler_static": sampler_static,
             "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
@@ -696,10 +693,14 @@ def loop_figures(env, params, line, codes, lock):
         f"locked = {int(all(a['checks'].values()) and all(b['checks'].values()))}",
         f"phase_error_untrimmed_ps = {abs(a['static']) * 1e12:.3f}",
         f"phase_error_run_b_ps = {b['static'] * 1e12:.3f}",
-        f"last_cycles_a_ps = {a['mean'] * 1e12:.3f}",
-        f"last_cycles_b_ps = {b['mean'] * 1e12:.3f}",
-        f"drift_a_ps = {a['drift'] * 1e12:.3f}",
-        f"drift_b_ps = {b['drift'] * 1e12:.3f}",
+        f"last_cycles_a_ps = {a['tail']['mean'] * 1e12:.3f}",
+        f"last_cycles_b_ps = {b['tail']['mean'] * 1e12:.3f}",
+        f"last_cycles_dynamics_a_ps = {a['tail']['expected_mean'] * 1e12:.3f}",
+        f"last_cycles_dynamics_b_ps = {b['tail']['expected_mean'] * 1e12:.3f}",
+        f"drift_a_ps = {a['tail']['drift'] * 1e12:.3f}",
+        f"drift_b_ps = {b['tail']['drift'] * 1e12:.3f}",
+        f"drift_dynamics_a_ps = {a['tail']['expected_drift'] * 1e12:.3f}",
+        f"drift_dynamics_b_ps = {b['tail']['expected_drift'] * 1e12:.3f}",
         f"power_mw = {power * 1e3:.4f}",
         f"beta_wide_fit = {a['beta']:.4f}",
         f"beta_wide_model = {model_a:.4f}",

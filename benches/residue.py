@@ -32,9 +32,7 @@ WORKERS = 3
 MAX_STEP = 1e-12
 # scheduling priority of the seeds' runs (ngspice.run_deck); the loop bench lowers it beside its own runs
 NICE = None
-# the flip is interpolated from runs within REACH of it in the arbiter's linear range, three runs at most
-RUNS = 3
-REACH = 0.25e-12
+# the flip is interpolated from two runs in the arbiter's linear range
 NUDGE = 0.1e-12
 DECIDED = 0.02
 
@@ -287,9 +285,10 @@ def evaluate(env, folder, netlist, lead, with_ring_edge=False, settle=STOP_DELAY
     if min(xr[-1], xf[-1]) > 0.9 * vdd:
         fail(f"{folder}: arbiter did not decide within {times['stop'] * 1e12:.0f} ps "
              f"(xr {xr[-1]:.3f} V, xf {xf[-1]:.3f} V)")
-    arrival = max(level_rise(data, "v(refi)", after, vdd / 2), level_rise(data, "v(fbi)", after, vdd / 2))
+    refi, fbi = level_rise(data, "v(refi)", after, vdd / 2), level_rise(data, "v(fbi)", after, vdd / 2)
     return {"lead": lead, "phase": refip - fbip, "early": bool(xr[-1] < xf[-1]), "lags": lags,
-            "imbalance": imbalance(data["time"], xr, xf, vdd, after), "arrival": arrival - times["window"]}
+            "imbalance": imbalance(data["time"], xr, xf, vdd, after), "arrival": max(refi, fbi) - times["window"],
+            "skew": refi - fbi}
 
 
 def imbalance(t, xr, xf, vdd, after):
@@ -309,13 +308,13 @@ def imbalance(t, xr, xf, vdd, after):
 
 
 def flip(env, folder, netlist, first):
-    """The phase at the arbiter's inputs at which EARLY flips, from two or three runs.
+    """The phase at the arbiter's inputs at which EARLY flips, from three runs.
 
-    The first run takes the lead at which the replica outputs cross together, the second the lead that the
-    imbalance's nominal slope puts at the flip, and the flip is interpolated between the two. Where the
-    pair does not lie in the imbalance's linear range or does not bracket the flip closely, a third run at
-    the interpolated lead takes the place of the farther one. Returns the flip's phase, the two runs it was
-    interpolated from and the number of runs.
+    The first run takes the lead at which the replica outputs cross together in the ring run, and its skew
+    between REFI and FBI puts the second run within a few tenths of a ps of the flip, where the arbiter's
+    imbalance is linear in the lead. The third run takes the lead that the imbalance's nominal slope puts at
+    the flip, and the flip is interpolated between the second and third. Returns the flip's phase, the two
+    runs it was interpolated from and the number of runs.
     """
     settle = short_settle(first)
     runs = []
@@ -330,24 +329,17 @@ def flip(env, folder, netlist, first):
         return result
 
     start = one(first["phase"])
-    if start["imbalance"] is None:
-        fail(f"{folder}: the arbiter shows no imbalance with the replica outputs crossing together")
-    # a start that sits on the flip still needs a second point for the slope
-    step = -start["imbalance"] / SLOPE
-    one(start["lead"] + (step if abs(step) >= NUDGE else NUDGE))
-    for _ in range(RUNS - 2):
-        pair = sorted((r for r in runs if r["imbalance"] is not None), key=lambda r: abs(r["imbalance"]))[:2]
-        estimate = interpolate(pair, "lead") if len(pair) == 2 else None
-        if estimate is not None and all(abs(r["imbalance"]) < LINEAR for r in pair) and \
-                abs(estimate - nearest(pair, estimate)) <= REACH:
-            break
-        if estimate is None:
-            fail(f"{folder}: no second run with an imbalance at the arbiter")
-        one(estimate)
-    else:
-        pair = sorted((r for r in runs if r["imbalance"] is not None), key=lambda r: abs(r["imbalance"]))[:2]
-        if len(pair) < 2 or not all(abs(r["imbalance"]) < LINEAR for r in pair):
-            fail(f"{folder}: {len(runs)} runs left no pair in the arbiter's linear range")
+    near = one(start["lead"] + start["skew"])
+    if near["imbalance"] is None or abs(near["imbalance"]) >= LINEAR:
+        fail(f"{folder}: the arbiter's imbalance is {near['imbalance']} with REFI and FBI crossing together, "
+             "outside its linear range")
+    # a run that sits on the flip still needs a second point for the slope
+    step = -near["imbalance"] / SLOPE
+    other = one(near["lead"] + (step if abs(step) >= NUDGE else NUDGE))
+    pair = [near, other]
+    if other["imbalance"] is None or abs(other["imbalance"]) >= LINEAR or near["imbalance"] == other["imbalance"]:
+        fail(f"{folder}: the third run's imbalance, {other['imbalance']}, leaves no pair in the arbiter's "
+             "linear range")
     return interpolate(pair, "phase"), pair, len(runs)
 
 
@@ -357,10 +349,6 @@ def interpolate(pair, key):
     if a["imbalance"] == b["imbalance"]:
         return None
     return a[key] - a["imbalance"] * (b[key] - a[key]) / (b["imbalance"] - a["imbalance"])
-
-
-def nearest(pair, lead):
-    return min((r["lead"] for r in pair), key=lambda value: abs(value - lead))
 
 
 def short_settle(first):

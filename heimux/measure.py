@@ -205,6 +205,29 @@ def settled_level(errors, beta):
     return level, gamma, residual
 
 
+def trajectory(errors, beta, gamma, level):
+    """The errors that the dynamics of settled_level give from the segment's first two cycles on."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise ValueError("a trajectory needs the segment's first two cycles")
+    found = list(errors[:2])
+    for _ in range(errors.size - 2):
+        found.append((1 - beta - gamma) * found[-1] + gamma * found[-2] + beta * level)
+    return np.array(found)
+
+
+def settling_checks(errors, beta, gamma, level, count=6, limit=0.3e-12):
+    """Whether the last count cycles sit where the dynamics put them: their mean and their drift (last
+    pair less first pair) against those of the trajectory from the same start. A run that the dynamics
+    describe passes however far its own decay still has to go, and one whose last cycles drift or sit
+    elsewhere fails. Returns the checks and the four figures in seconds."""
+    mean, drift = last_cycles(errors, count)
+    expected_mean, expected_drift = last_cycles(trajectory(errors, beta, gamma, level), count)
+    checks = {"last cycles on the settled level": abs(mean - expected_mean) <= limit,
+              "last cycles without drift": abs(drift - expected_drift) <= limit}
+    return checks, {"mean": mean, "drift": drift, "expected_mean": expected_mean, "expected_drift": expected_drift}
+
+
 def last_cycles(errors, count=6):
     """Mean of the last count cycles, an even number so that an alternation cancels, and their drift: the
     mean of the last pair less that of the first pair of them."""

@@ -577,3 +577,43 @@ def test_settled_level_and_last_cycles_fail_on_bad_input():
             measure.last_cycles(np.zeros(10), count)
     with pytest.raises(ValueError):
         measure.last_cycles(np.zeros(4), 6)
+
+
+def test_settling_checks_of_an_alternating_and_a_settled_run():
+    for step in (20e-12, -20e-12):
+        errors = recursion(0.18, 0.32, -3.8e-12, step, 10)
+        level, gamma, _ = measure.settled_level(errors, 0.18)
+        checks, found = measure.settling_checks(errors, 0.18, gamma, level)
+        assert all(checks.values())
+        assert found["mean"] == pytest.approx(found["expected_mean"], abs=1e-18)
+    settled = np.concatenate([[25e-12, -4e-12], np.full(10, 1e-12)])
+    level, gamma, _ = measure.settled_level(settled, 0.9)
+    checks, _ = measure.settling_checks(settled, 0.9, gamma, level)
+    assert all(checks.values()) and level == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_settling_checks_catch_a_drift_that_the_dynamics_do_not_hold():
+    errors = recursion(0.126, 0.1, 1.0e-12, 20e-12, 12)
+    # a creep of 0.15 ps a cycle over the last six cycles, which no fit of the recursion follows
+    errors[-6:] += 0.15e-12 * np.arange(1, 7)
+    level, gamma, _ = measure.settled_level(errors, 0.126)
+    checks, found = measure.settling_checks(errors, 0.126, gamma, level)
+    assert not all(checks.values())
+    # the same run without the creep still decays over its last cycles and passes
+    clean = recursion(0.126, 0.1, 1.0e-12, 20e-12, 12)
+    level, gamma, _ = measure.settled_level(clean, 0.126)
+    checks, found = measure.settling_checks(clean, 0.126, gamma, level)
+    assert all(checks.values()) and found["drift"] < -0.2e-12
+
+
+def test_first_order_reading_of_an_alternating_run_fails_the_check():
+    # the first-order level of an alternating run at ss lies off the mean that its last cycles hold
+    errors = recursion(0.18, 0.32, -3.8e-12, -20e-12, 10)
+    level, _, _ = measure.settled_error(errors[2:], 0.18)
+    checks, _ = measure.settling_checks(errors, 0.18, 0.0, level)
+    assert not checks["last cycles on the settled level"]
+
+
+def test_trajectory_needs_a_start():
+    with pytest.raises(ValueError):
+        measure.trajectory([1e-12], 0.1, 0.0, 0.0)
