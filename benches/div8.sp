@@ -4,6 +4,8 @@ div8 divider bench
 * spans of the ring, first reference edge
 .param c0=0 c1=0 c2=0 c3=0 align0=0 inj0=0 ton=5n toff=20n tpark=5n tlock=20n tstall=20n tresume=20n
 .param tref=0.6n
+* the loop model needs only the select window, so its copy of this deck sets windows_only and skips the rest
+.csparam windows_only=0
 
 vdd VDD 0 {vdd}
 vdiv VDIV 0 {vdd}
@@ -135,6 +137,8 @@ let successor[15] = 14
 let successor[14] = 12
 let successor[12] = 8
 let successor[8] = 0
+
+if windows_only eq 0
 
 * recovery from each of the 16 states, ALIGN and INJ_EN low
 * CKN rises at 287.5 ps and every line period; the state is read before the first rise and
@@ -326,6 +330,8 @@ let fbenrise = floor((tfbenrise - tedge)*1e13 + 0.5)/10
 let fbenfall = floor((tfbenfall - tedge)*1e13 + 0.5)/10
 let power = floor(-current*v(VDD)[0]*1e7 + 0.5)/1e4
 
+end
+
 * select window about the T4N edge at 0.6 ns, loaded with state 1100 so that state 1000 comes first
 * the window must be fully open before a reference edge arrives, and fully closed before the
 * ring's next opposite edge, which an early injection brings forward by as much as it was early
@@ -425,18 +431,20 @@ let windowok = injected & timedout
 if bad gt 0
   echo "ERROR: $&bad measurement(s) failed, no figures printed"
 else
-  echo "states_recovered = $&recovered"
-  echo "max_recovery_clocks = $&worst"
-  echo "align_hold = $&holdok"
-  echo "inj_off_ok = $&injoff"
-  echo "reft_release = $&releaseok"
-  echo "release_delay_ps = $&delay"
-  echo "sel_rise_ps = $&selrise"
-  echo "sel_fall_ps = $&selfall"
-  echo "fben_rise_ps = $&fbenrise"
-  echo "fben_fall_ps = $&fbenfall"
-  echo "fben_ok = $&fbenok"
-  echo "power_mw = $&power"
+  if windows_only eq 0
+    echo "states_recovered = $&recovered"
+    echo "max_recovery_clocks = $&worst"
+    echo "align_hold = $&holdok"
+    echo "inj_off_ok = $&injoff"
+    echo "reft_release = $&releaseok"
+    echo "release_delay_ps = $&delay"
+    echo "sel_rise_ps = $&selrise"
+    echo "sel_fall_ps = $&selfall"
+    echo "fben_rise_ps = $&fbenrise"
+    echo "fben_fall_ps = $&fbenfall"
+    echo "fben_ok = $&fbenok"
+    echo "power_mw = $&power"
+  end
   echo "window_early_ps = $&earlyps"
   echo "window_late_ps = $&lateps"
   echo "window_ps = $&windowps"

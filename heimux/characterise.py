@@ -19,9 +19,13 @@ DECKS = {
 PUMP_WINDOWS_PS = (1, 2, 5, 10, 40, 90, 150)
 
 
+# parts of a deck that the model does not read, left out of its copy
+OVERRIDES = {"div8": {"windows_only": 1}}
+
+
 def run_deck(env, name, root):
     """One block deck at the corner: {figure: value}."""
-    text = decks.compose(root / DECKS[name], env["header"], env["netlist"], root)
+    text = decks.compose(root / DECKS[name], env["header"], env["netlist"], root, OVERRIDES.get(name))
     return decks.run(env["dir"] / "blocks" / name, text)
 
 

@@ -16,8 +16,8 @@ def compose(deck_path, header, netlist, root, overrides=None):
     """A block bench deck made runnable outside signoff: the corner's header and cells ahead of its body.
 
     The deck's own title line is replaced, relative includes are made absolute from root, $ROOT becomes
-    root as signoff makes it, and overrides ({name: value}) replace the values of .param lines of the same
-    name.
+    root as signoff makes it, and overrides ({name: value}) replace the values of .param or .csparam lines of
+    the same name.
     """
     deck_path = pathlib.Path(deck_path)
     lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), deck_path.read_text()).splitlines()
@@ -33,10 +33,10 @@ def compose(deck_path, header, netlist, root, overrides=None):
                 target = str(pathlib.Path(root) / target)
             line = f"{include.group(1)}{target}"
         words = line.split()
-        if words and words[0].lower() == ".param" and len(words) >= 2:
+        if words and words[0].lower() in (".param", ".csparam") and len(words) >= 2:
             name = words[1].split("=")[0].lower()
             if name in overrides:
-                line = f".param {name}={overrides.pop(name)}"
+                line = f"{words[0].lower()} {name}={overrides.pop(name)}"
         body.append(line)
     if overrides:
         raise DeckError(f"{deck_path} has no .param line for {', '.join(sorted(overrides))}")
