@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -196,9 +197,12 @@ def comparisons(edges, count=COMPARISONS):
     for k in range(count):
         # the ring's own edges since the previous injection, each with the T4N edge it came from
         own = mux[(mux > injected[k] - T_REF + T_LINE / 2) & (mux < compared[k] - T_LINE / 2)]
-        if own.size < N_DIV - 2:
+        if own.size != N_DIV - 1:
             raise ValueError(f"{own.size} ring edges at AP ahead of comparison {k + 1}, expected {N_DIV - 1}")
-        sources = np.array([ring[ring < edge][-1] for edge in own])
+        before = np.searchsorted(ring, own) - 1
+        if np.any(before < 0):
+            raise ValueError(f"a ring edge at AP ahead of comparison {k + 1} has no T4N edge before it")
+        sources = ring[before]
         line.append((to_ck0(injected[k])[0] - injected[k]) - np.mean(to_ck0(own) - own))
         mux_term.append((injected[k] - compared[k]) - np.mean(own - sources))
     return {"ref": compared, "skew": skew, "replaced": replaced, "injected": injected, "errors": errors,
@@ -268,13 +272,15 @@ def measure_memory(env, line, pool, shifts=SHIFTS, saved=()):
     def one(shift):
         return run(env, folder / f"shift_{shift * 1e12:+06.2f}ps", band, vctrl, shift, saved)
 
+    start = time.monotonic()
     runs = list(pool.map(one, shifts))
+    elapsed = time.monotonic() - start
     found = {run["shift"]: comparisons(rising_edges(run["data"], env["vdd"])) for run in runs}
     result = memory(found)
     result.update({"band": band, "vctrl": vctrl, "kvco_hz_per_v": kvco,
                    "devices_points": sum(run["devices"] * run["points"] for run in runs),
                    "devices": runs[0]["devices"], "points": [run["points"] for run in runs],
-                   "elapsed_s": max(run["elapsed"] for run in runs), "runs": runs, "comparisons": found})
+                   "elapsed_s": elapsed, "runs": runs, "comparisons": found})
     return result
 
 

@@ -252,6 +252,11 @@ Line memory of the injected edge
       ff      0.042  1.022      -0.12        -0.49
       ======  =====  =========  ===========  ===========
 
+      At the 24 crossings of supply (0.665 and 0.735 V), temperature (-40 and 125 C) and passives
+      (0.8 and 1.2) for each process, γ stays between 0.001 and 0.067, the largest at ss, 0.665 V,
+      -40 C and passives at 0.8, and the slope of mux A between 0.987 and 1.031 (make
+      crossings-memory, the runs of commits 60e22c1 and 915ca0b, which differ only in documents).
+
    #. Five more inverters in place of three, which moves the close a further 5 ps at ff. In the same
       copies γ read 0.041 at tt and 0.053 at ff, with 0.100 and 0.087 between the 0 ps and +5 ps runs,
       and the div8 bench at ss gave unchanged windows. It was not kept, because the later close gave

@@ -114,6 +114,13 @@ def test_a_missing_injection_fails():
         memory.comparisons(edges)
 
 
+def test_a_ring_edge_lost_from_a_cycle_fails():
+    edges = ring_edges(0.0)
+    edges["mux"] = np.delete(edges["mux"], 3)
+    with pytest.raises(ValueError, match="ring edges at AP"):
+        memory.comparisons(edges)
+
+
 def test_a_missing_reference_edge_fails():
     edges = ring_edges(0.0)
     edges["ref"] = edges["ref"][:-1]
