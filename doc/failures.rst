@@ -241,8 +241,11 @@ Line memory of the injected edge
       memory). The divider's rows are unchanged: the early and late half-widths are 129.3 and 146.9 ps
       at tt, 122.0 and 205.0 ps at ss and 134.1 and 109.4 ps at ff (signoff sim div8). SEL now falls
       11.9, 15.2 and 9.7 ps later at tt, ss and ff in the div8 bench, FBEN 10 to 15 ps later, and
-      the divider draws 1.4 to 1.7 uW more. The injected edge leaves mux A about 1.5 ps sooner at tt
-      and ff and 1.2 ps sooner at ss, where the ring's edge meets REF.
+      the divider draws 1.4 to 1.7 uW more. The quadrature spacing over the seeds at ss reads 1.720 ps
+      against 1.731 ps, and the duty error at tt 0.897% against 0.904%, 0.167% against 0.163%
+      without mismatch (signoff sim quad at ss, duty at tt). The line, injmux and dcell benches hold
+      no divider and print the same figures as before at every corner. The injected edge leaves mux A
+      about 1.5 ps sooner at tt and ff and 1.2 ps sooner at ss, where the ring's edge meets REF.
 
       ======  =====  =========  ===========  ===========
       Corner  γ      Mux slope  Line offset  Mux offset
