@@ -222,17 +222,18 @@ Line memory of the injected edge
    ff      1.25  1.28  1.26  1.28  1.27
    ======  ====  ====  ====  ====  ====
 
-   The state that follows the replaced ring edge is mux A's select pair. The divider closed the
-   window one gate after the later of REFT and its CKN rise, which comes with the T4N edge that the
-   injection replaces. At tt SEL fell 20.2 ps after REF and SELB rose 24.4 ps after it, while the
-   injected edge pulled SN down at 17.7 ps. SN is pulled down through SEL on the REF side and through
-   SELB on the feedback side, so for the 4 ps between the two it had no pull-down. With REF 5 ps later
-   against the ring, SEL fell 17.1 ps and SELB 21.1 ps after REF, SN fell inside that gap at 20.6 ps,
-   and mux A passed the injected edge 3.1 ps more slowly than with the ring's edge on time. The earlier the ring's edge, the earlier the handover came on the injected
-   edge and the later the edge left mux A. Mux A gives 0.38, 0.20 and 0.28 of γ at tt, ss and ff,
-   of which SN alone gives 0.33, 0.13 and 0.25. The delay cells give 0.06 at ss, most of it in
-   dcell1, and under 0.02 at tt and ff. The memory is not linear. At tt it is 0.16 between the
-   -5 ps and 0 ps runs, where the ring's edge came 4 to -1 ps late, and 0.59 between 0 ps and +5 ps.
+   The state that follows the replaced ring edge is mux A's select pair. The divider closed the window
+   one gate after the later of REFT and its CKN rise, which comes with the T4N edge that the injection
+   replaces. At tt SEL fell 20.2 ps after REF and SELB rose 24.4 ps after it, while the injected edge
+   pulled SN down at 17.7 ps. SN is pulled down through SEL on the REF side and through SELB on the
+   feedback side, so for the 4 ps between the two it had no pull-down. With REF 5 ps later against the
+   ring, SEL fell 17.1 ps and SELB 21.1 ps after REF, SN fell inside that gap at 20.6 ps, and mux A
+   passed the injected edge 3.1 ps more slowly than with the ring's edge on time. The earlier the
+   ring's edge, the earlier the handover came on the injected edge and the later the edge left mux A.
+   Mux A gives 0.38, 0.20 and 0.28 of γ at tt, ss and ff, of which SN alone gives 0.33, 0.13 and 0.25.
+   The delay cells give 0.06 at ss, most of it in dcell1, and under 0.02 at tt and ff. The memory is
+   not linear. At tt it is 0.16 between the -5 ps and 0 ps runs, where the ring's edge came 4 to -1 ps
+   late, and 0.59 between 0 ps and +5 ps.
 
    #. REFT through three more inverters to the closing stacks, so that a window whose reference came
       first closes about 10 ps later (kept). In copies of the bench's runs with REF moved by -5, 0 and
