@@ -222,17 +222,18 @@ Line memory of the injected edge
    ff      1.25  1.28  1.26  1.28  1.27
    ======  ====  ====  ====  ====  ====
 
-   The state that follows the replaced ring edge is mux A's select pair. The divider closed the
-   window one gate after the later of REFT and its CKN rise, which comes with the T4N edge that the
-   injection replaces. At tt SEL fell 20.2 ps after REF and SELB rose 24.4 ps after it, while the
-   injected edge pulled SN down at 17.7 ps. SN is pulled down through SEL on the REF side and through
-   SELB on the feedback side, so for the 4 ps between the two it had no pull-down. With REF 5 ps later
-   against the ring, SEL fell 17.1 ps and SELB 21.1 ps after REF, SN fell inside that gap at 20.6 ps,
-   and mux A passed the injected edge 3.1 ps more slowly than with the ring's edge on time. The earlier the ring's edge, the earlier the handover came on the injected
-   edge and the later the edge left mux A. Mux A gives 0.38, 0.20 and 0.28 of γ at tt, ss and ff,
-   of which SN alone gives 0.33, 0.13 and 0.25. The delay cells give 0.06 at ss, most of it in
-   dcell1, and under 0.02 at tt and ff. The memory is not linear. At tt it is 0.16 between the
-   -5 ps and 0 ps runs, where the ring's edge came 4 to -1 ps late, and 0.59 between 0 ps and +5 ps.
+   The state that follows the replaced ring edge is mux A's select pair. The divider closed the window
+   one gate after the later of REFT and its CKN rise, which comes with the T4N edge that the injection
+   replaces. At tt SEL fell 20.2 ps after REF and SELB rose 24.4 ps after it, while the injected edge
+   pulled SN down at 17.7 ps. SN is pulled down through SEL on the REF side and through SELB on the
+   feedback side, so for the 4 ps between the two it had no pull-down. With REF 5 ps later against the
+   ring, SEL fell 17.1 ps and SELB 21.1 ps after REF, SN fell inside that gap at 20.6 ps, and mux A
+   passed the injected edge 3.1 ps more slowly than with the ring's edge on time. The earlier the
+   ring's edge, the earlier the handover came on the injected edge and the later the edge left mux A.
+   Mux A gives 0.38, 0.20 and 0.28 of γ at tt, ss and ff, of which SN alone gives 0.33, 0.13 and 0.25.
+   The delay cells give 0.06 at ss, most of it in dcell1, and under 0.02 at tt and ff. The memory is
+   not linear. At tt it is 0.16 between the -5 ps and 0 ps runs, where the ring's edge came 4 to -1 ps
+   late, and 0.59 between 0 ps and +5 ps.
 
    #. REFT through three more inverters to the closing stacks, so that a window whose reference came
       first closes about 10 ps later (kept). In copies of the bench's runs with REF moved by -5, 0 and
@@ -241,8 +242,11 @@ Line memory of the injected edge
       memory). The divider's rows are unchanged: the early and late half-widths are 129.3 and 146.9 ps
       at tt, 122.0 and 205.0 ps at ss and 134.1 and 109.4 ps at ff (signoff sim div8). SEL now falls
       11.9, 15.2 and 9.7 ps later at tt, ss and ff in the div8 bench, FBEN 10 to 15 ps later, and
-      the divider draws 1.4 to 1.7 uW more. The injected edge leaves mux A about 1.5 ps sooner at tt
-      and ff and 1.2 ps sooner at ss, where the ring's edge meets REF.
+      the divider draws 1.4 to 1.7 uW more. The quadrature spacing over the seeds at ss reads 1.720 ps
+      against 1.731 ps, and the duty error at tt 0.897% against 0.904%, 0.167% against 0.163%
+      without mismatch (signoff sim quad at ss, duty at tt). The line, injmux and dcell benches hold
+      no divider and print the same figures as before at every corner. The injected edge leaves mux A
+      about 1.5 ps sooner at tt and ff and 1.2 ps sooner at ss, where the ring's edge meets REF.
 
       ======  =====  =========  ===========  ===========
       Corner  γ      Mux slope  Line offset  Mux offset
@@ -251,6 +255,11 @@ Line memory of the injected edge
       ss      0.035  0.992      -0.23        -0.82
       ff      0.042  1.022      -0.12        -0.49
       ======  =====  =========  ===========  ===========
+
+      At the 24 crossings of supply (0.665 and 0.735 V), temperature (-40 and 125 C) and passives
+      (0.8 and 1.2) for each process, γ stays between 0.001 and 0.067, the largest at ss, 0.665 V,
+      -40 C and passives at 0.8, and the slope of mux A between 0.987 and 1.031 (make
+      crossings-memory, the runs of commits 60e22c1 and 915ca0b, which differ only in documents).
 
    #. Five more inverters in place of three, which moves the close a further 5 ps at ff. In the same
       copies γ read 0.041 at tt and 0.053 at ff, with 0.100 and 0.087 between the 0 ps and +5 ps runs,
