@@ -394,7 +394,7 @@ def most_flags(flags, span=16):
 
 
 def control_steps(run, leads):
-    """The sampler's view of the error at each comparison after the step, from leads (arbiter_view),
+    """The sampler's view of the error at each comparison that the β fit takes, from leads (arbiter_view),
     and the change of VCTRL that each comparison left, from the mean over the cycle that follows it
     against the cycle before."""
     data, rises = run["data"], run["rises"]
@@ -408,7 +408,10 @@ def control_steps(run, leads):
         if np.count_nonzero(chosen) < 2:
             fail(f"run {run['name']}: no VCTRL samples in the cycle after {rise:.4e} s")
         means.append(np.trapezoid(vctrl[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0]))
-    comparisons = np.arange(STEP_CYCLE + 1, rises.size)
+    # The comparisons between the pump's first and the step count as well, so that a run whose step lands it
+    # near its balance at once still spans a few ps (run B at ff moved under 0.8 ps after the step). The
+    # pump's first comparison and the step's own, at 20 ps, where the pump is least linear, are left out.
+    comparisons = np.concatenate([np.arange(PUMP_ON_CYCLE + 1, STEP_CYCLE), np.arange(STEP_CYCLE + 1, rises.size)])
     return leads[comparisons - FIRST_TRACKED], np.diff(means)[comparisons - 1]
 
 

@@ -740,6 +740,21 @@ Residue seeds last and alone
    finished 13 minutes after runs A and B, and the whole .ci/run took 4089 s, over its 60 minutes.
    They now run three at a time, still at nice 10.
 
+Residue search of up to ten runs a seed
+   The residue seeds found the flip of EARLY by secant steps on the arbiter's imbalance with a
+   bisection behind them, from the lead at which the replica outputs cross together. That lead lay
+   about 3 ps from the flip (at tt, seed 1 of the baseline loop run flipped at -13.51 ps from a start
+   at -10.68 ps), and the imbalance is linear only within about 0.5 ps of the flip at tt, where it
+   moves 0.32 per ps, and saturates at 0.17 to 0.20 beyond, so a seed took seven to nine runs and the
+   seeds 104 to 195 runs a corner. A first cut that interpolated from the start and one secant step
+   stopped at tt with no pair in the linear range (signoff sim loop at tt). The skew between REFI and
+   FBI at the arbiter's inputs in that first run puts the flip within 0.05 to 0.1 ps (-13.59 ps
+   against -13.51 ps), so the second run now takes that lead and lands in the linear range, a third
+   takes the imbalance's nominal slope from there, and the flip is interpolated between the two: four
+   runs a seed with the ring run, about 13 s a seed at tt (residue.py by hand, seeds 1 to 3). The
+   same copies without mismatch now run beside the seeds, so that the trimmed error adds only each
+   seed's deviation from them to run B, which holds the nominal offsets already.
+
 Divider
 -------
 
@@ -1110,6 +1125,39 @@ Trimmed error and loop gain with the macro's drivers on the pump bench
    0.0930 against 0.1842 and 0.0963 at ss (3.8% and 3.5%), and 0.2255 and 0.1319 against 0.2648 and
    0.1190 at ff (17.4% and 9.8%), so the row is met at every corner in both modes, with 2.6% to
    spare at ff in wide mode, where the pump's 15.7% stays.
+
+Settled level read through the alternation
+   The loop bench took each run's static error as the level of a first-order relaxation fitted from
+   the second cycle after the step. On the divider of that time the errors alternated after the step
+   (run A at ss: 20.56, -9.45, -1.69, -6.21, -3.14, -4.93, -3.73, -3.98, -3.73, -3.79 ps at CK0), and the
+   fit read -4.34 ps where the last six cycles held -3.89 ps on average; run B at ss read -3.94 ps
+   against -2.87 to -3.16 ps (clean-clone CI run of 10678eb, repeated by signoff sim loop at tt, ss and
+   ff on the same commit in this session). The level is now read with the loop's own dynamics: from
+   the comparison that first sees the step, the errors follow e[k] = (1 - β - γ) e[k-1] + γ e[k-2] +
+   β e_inf, with β from VCTRL, and least squares gives γ and e_inf. The trajectory that β, γ and e_inf
+   give from the segment's first two cycles must hold the mean of the last six cycles and their drift
+   (last pair less first pair) to 0.3 ps each, or the run does not count as locked. On the runs of
+   10678eb the check fails at ss in both runs, where the trajectory's drift over the last six cycles
+   differs from the run's by 1.0 and 0.7 ps: the memory of that divider was not linear (Line memory
+   of the injected edge), and no single γ held the run. With the divider of this release the runs
+   follow the recursion to 0.02 to 0.15 ps rms (signoff sim loop at tt and ss), and a run that still
+   decays at its end passes, because its own dynamics give the rest of its decay. Known-answer
+   tests hold an alternating series in both phases, a settled series, and a creep that the
+   recursion does not follow, which must fail.
+
+Trim code taken from the model
+   Run B ran beside run A at the code that the logic reached around the model, so the trimmed row
+   tested the model's pump balance as much as the trim (Trimmed error and loop gain with the macro's
+   drivers on the pump bench). Run B now runs after run A, at the code that nulls run A's balance at
+   the sampler as the trim search would on the macro: run A's balance from the β fit at 2x and mid
+   code, plus the model's difference between its 1x and 2x balance, against the arbiter's offset,
+   over the model's move of the balance per code at 1x. Run B prints its own distance from that null
+   in codes (trim_null_codes), and the model's code is compared with the macro's unrounded code
+   (model_code_error, the row model_offset). signoff sim loop at ss on the divider of this release:
+   the macro's code is 30.59 (run B at 31), run B's balance sits 0.08 codes from the null, its error
+   at CK0 is +0.54 ps, and the trimmed error with the residue seeds is 0.94 ps. The logic reached
+   code 32 around the model, 1.41 codes from the macro's. The chain of the loop bench grows by one
+   run's length (Loop bench waiting for a free slot).
 
 At the corners
 --------------

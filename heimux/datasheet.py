@@ -557,7 +557,7 @@ def gather(run, root=ROOT, config=None):
         raise DatasheetError(f"the run holds rows that {config} does not have: {', '.join(unknown)}")
 
     logs = {}
-    for bench in ("model", "loop", "line"):
+    for bench in ("model", "noise", "loop", "line"):
         for corner in corners:
             folder = run / "spec" / bench / corner
             logs[bench, corner] = bench_log(run, bench, corner) if folder.is_dir() else None
@@ -586,36 +586,38 @@ def figure_cell(values, pick, unit=""):
     return f"{text} {unit}".strip()
 
 
-# name of the row, mode, figure, how several values are shown, unit, corners (None for every corner)
+# name of the row, mode, bench, figure, how several values are shown, unit, corners (None for every corner)
 COMPARISON = [
-    ("Cold start to lock, worst of 32 starts", "adaptive", "cold_lock_us", max, "µs", None),
-    ("", "fixed narrow", "cold_lock_narrow_us", max, "µs", None),
-    ("Lock after a 3% reference step", "adaptive", "settle_adaptive_us", max, "µs", None),
-    ("", "fixed narrow", "settle_narrow_us", max, "µs", None),
-    ("", "ratio", "lock_ratio", max, "", None),
-    ("Closed-loop bandwidth", "1x", "bw_narrow_mhz", None, "MHz", None),
-    ("", "2x", "bw_wide_mhz", None, "MHz", None),
-    ("Closed-loop peaking", "1x", "peaking_narrow_db", max, "dB", None),
-    ("", "2x", "peaking_wide_db", max, "dB", None),
-    ("Jitter transfer peaking", "1x", "jtf_peaking_db", max, "dB", None),
-    ("Random jitter, 10 kHz to 200 MHz", "1x", "jitter_ps", max, "ps rms", ["tt"]),
-    ("", "2x", "jitter_wide_ps", max, "ps rms", ["tt"]),
+    ("Cold start to lock, worst of 32 starts", "adaptive", "model", "cold_lock_us", max, "µs", None),
+    ("", "fixed narrow", "model", "cold_lock_narrow_us", max, "µs", None),
+    ("Lock after a 3% reference step", "adaptive", "model", "settle_adaptive_us", max, "µs", None),
+    ("", "fixed narrow", "model", "settle_narrow_us", max, "µs", None),
+    ("", "ratio", "model", "lock_ratio", max, "", None),
+    ("Closed-loop bandwidth", "1x", "model", "bw_narrow_mhz", None, "MHz", None),
+    ("", "2x", "model", "bw_wide_mhz", None, "MHz", None),
+    ("Closed-loop peaking", "1x", "model", "peaking_narrow_db", max, "dB", None),
+    ("", "2x", "model", "peaking_wide_db", max, "dB", None),
+    ("Jitter transfer peaking", "1x", "model", "jtf_peaking_db", max, "dB", None),
+    ("Line memory of the injected edge", "", "model", "gamma", max, "", None),
+    ("Random jitter, 10 kHz to 200 MHz", "1x", "noise", "jitter_ps", max, "ps rms", ["tt"]),
+    ("", "2x", "noise", "jitter_wide_ps", max, "ps rms", ["tt"]),
 ]
 
 
 def comparison(data):
     """Body of the comparison table and the names the run did not print, {name: [corners]}."""
-    figures = {corner: None if data["logs"][("model", corner)] is None
-               else log_figures(data["logs"][("model", corner)][1], data["logs"][("model", corner)][0])
-               for corner in data["corner_names"]}
+    figures = {bench: {corner: None if data["logs"].get((bench, corner)) is None
+                       else log_figures(data["logs"][(bench, corner)][1], data["logs"][(bench, corner)][0])
+                       for corner in data["corner_names"]}
+               for bench in ("model", "noise")}
     body, absent = [], {}
-    for title, mode, name, pick, unit, only in COMPARISON:
+    for title, mode, bench, name, pick, unit, only in COMPARISON:
         line = [title, mode]
         for corner in data["corner_names"]:
             if only and corner not in only:
                 line.append("")
                 continue
-            cell = figure_cell(printed(figures, corner, name), pick, unit)
+            cell = figure_cell(printed(figures[bench], corner, name), pick, unit)
             if cell is None:
                 absent.setdefault(name, []).append(corner)
             line.append(cell or "not in the run")
@@ -795,16 +797,16 @@ def make_plots(data, folder, doc, staging=None):
         made["lock_loop"] = made.get("lock_loop", []) + paragraph(
             "The loop bench of this run printed no per-cycle errors at " + ", ".join(missing) + ".")
 
-    path = run / "spec" / "model" / "tt" / "jitter_spectrum.csv"
+    path = run / "spec" / "noise" / "tt" / "jitter_spectrum.csv"
     if path.is_file():
         plots.phase_noise(*read_spectrum(path), staging / "phase_noise.png")
         made["phase_noise"] = plot_caption(folder / "phase_noise.png", doc,
                                            "Estimated phase noise at 3.2 GHz by source, narrow mode at tt, with the "
                                            "integration band of 10 kHz to 200 MHz shaded (estimate from the "
-                                           "schematic's sensitivities and device noise through the model, model "
-                                           "bench of the run above, spec/model/tt/jitter_spectrum.csv).")
+                                           "schematic's sensitivities and device noise through the model, noise "
+                                           "bench of the run above, spec/noise/tt/jitter_spectrum.csv).")
     else:
-        made["phase_noise"] = paragraph("The model bench of this run wrote no phase-noise spectrum "
+        made["phase_noise"] = paragraph("The noise bench of this run wrote no phase-noise spectrum "
                                         "(jitter_spectrum.csv) at tt, so it is not plotted.")
     return made
 

@@ -155,8 +155,8 @@ def test_a_garbled_run_file_fails(run, tmp_path, name, text):
 @pytest.mark.parametrize("name, text", [
     ("spec/line/tt/tuning.txt", "band vctrl_v freq_ghz\n0 0.25 5.5\n0 0.35\n"),
     ("spec/model/tt/cold_start_trace.csv", "cycle,state\n0,1\n1,1\n"),
-    ("spec/model/tt/jitter_spectrum.csv", "frequency_hz,line\n1e4,-100\n1e5,-110x\n"),
-    ("spec/model/tt/jitter_spectrum.csv", "frequency_hz,line\n1e5,-100\n1e4,-110\n"),
+    ("spec/noise/tt/jitter_spectrum.csv", "frequency_hz,line\n1e4,-100\n1e5,-110x\n"),
+    ("spec/noise/tt/jitter_spectrum.csv", "frequency_hz,line\n1e5,-100\n1e4,-110\n"),
 ])
 def test_a_garbled_plot_file_fails(run, tmp_path, name, text):
     (run / name).write_text(text)
@@ -210,7 +210,7 @@ def test_the_model_bench_trace_reads_back(tmp_path):
 
 
 def test_a_failed_generation_leaves_no_plot_behind(run, tmp_path):
-    (run / "spec" / "model" / "tt" / "jitter_spectrum.csv").write_text("frequency_hz,line\n1e4,-100\n")
+    (run / "spec" / "noise" / "tt" / "jitter_spectrum.csv").write_text("frequency_hz,line\n1e4,-100\n")
     plots = tmp_path / "doc"
     assert datasheet.main(["--run", str(run), "--doc", str(plots / "datasheet.rst"), "--plots", str(plots),
                            "--config", str(CASES / "signoff" / "heimux.toml")]) == 1

@@ -41,7 +41,7 @@ about = "Worst quadrature spacing error at the output pins, untrimmed, over the 
 
 [[spec]]
 name = "jitter"
-figure = "model.jitter_ps"
+figure = "noise.jitter_ps"
 max = 3
 unit = "ps"
 corners = ["tt"]
