@@ -18,10 +18,9 @@ from heimux.bench import pwl  # noqa: E402
 
 F_TARGET = 3.2e9
 SEEDS = tuple(range(1, 21))
-WORKERS = 4
-# These benches hold three of signoff's first eight slots, ahead of the loop bench's runs at ss and ff,
-# so they run at full priority and give their slots up early.
-NICE = 0
+WORKERS = 3
+# no other run waits for these benches, while the loop bench's chain at ff sets the length of the signoff run
+NICE = 10
 
 MAX_STEP = 2e-12
 CHECK_STEP = 1e-12
