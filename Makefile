@@ -4,7 +4,7 @@ CORNER ?= tt
 RUN ?= build/signoff/heimux
 STAMP := build/.deps
 
-.PHONY: all test loop model line logic flow layout step-compare jitter-check signoff validate behavioural swap wireload crossings crossings-memory datasheet bench-% clean
+.PHONY: all test loop model line logic flow layout step-compare jitter-check signoff validate behavioural swap wireload crossings crossings-memory datasheet costs bench-% clean
 
 all: test signoff
 
@@ -28,11 +28,11 @@ step-compare: $(STAMP)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at max_step=1e-12,1.5e-12 --out build/step-compare | tee build/step-compare-$(CORNER).txt
 
 # the recorded check of the jitter estimate's kicks (Jitter estimate, Check of the kicks), in the folder of a
-# model run at tt
-MODEL_RUN ?= build/signoff/heimux/spec/model/tt
+# noise bench run at tt
+NOISE_RUN ?= build/signoff/heimux/spec/noise/tt
 jitter-check: $(STAMP)
-	SIGNOFF_HEADER=$(MODEL_RUN)/header.spice SIGNOFF_NETLIST=$(MODEL_RUN)/cells.spice SIGNOFF_DIR=$(MODEL_RUN) \
-	SIGNOFF_VDD=0.7 SIGNOFF_CFAC=1.0 SIGNOFF_RFAC=1.0 SIGNOFF_TEMP=25 SPICE_USERINIT_DIR=$(MODEL_RUN)/../../../spice \
+	SIGNOFF_HEADER=$(NOISE_RUN)/header.spice SIGNOFF_NETLIST=$(NOISE_RUN)/cells.spice SIGNOFF_DIR=$(NOISE_RUN) \
+	SIGNOFF_VDD=0.7 SIGNOFF_CFAC=1.0 SIGNOFF_RFAC=1.0 SIGNOFF_TEMP=25 SPICE_USERINIT_DIR=$(NOISE_RUN)/../../../spice \
 	$(PYTHON) benches/noise.py --check > build/jitter-check.txt; status=$$?; cat build/jitter-check.txt; exit $$status
 
 line: $(STAMP)
@@ -70,6 +70,10 @@ crossings: $(STAMP)
 MEMORY_RUN ?= build/crossings_memory
 crossings-memory: $(STAMP)
 	$(PYTHON) -m heimux.studies crossings-memory --run $(MEMORY_RUN) --doc $(MEMORY_RUN)/memory.rst
+
+# every bench run's cost in core-seconds and its place in a recorded signoff run
+costs: $(STAMP)
+	$(PYTHON) -m heimux.costs --run $(RUN)
 
 # the datasheet and its plots from one recorded signoff run
 datasheet: $(STAMP)

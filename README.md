@@ -132,12 +132,15 @@ The project needs, on the PATH:
 | Command | Action |
 |---|---|
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
-| `make model` | runs the block decks at tt, fits the model, runs the logic's cold starts around it and, at tt, the jitter estimate (about 10 min) |
-| `make loop` | the same, then the two transistor loop runs and the 20 residue seeds at tt (about 30 min) |
+| `make model` | runs the block decks and the memory bench's runs at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
+| `make loop` | the same, then transistor run A, run B at the code that nulls run A's balance at the sampler, and the 20 residue seeds beside them at tt (about 30 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints the flow bench's figures (about 6 min on 2 threads) |
 | `make layout` | the same, then redraws doc/logic_layout.png from the routed logic |
 | `make line` | runs the delay-line tuning bench at tt |
+| `make bench-noise` | runs the jitter estimate at tt: the kick and .noise runs of the line beside the model's fit (about 10 min) |
+| `make bench-memory` | runs the line bench and then the memory bench, the line's memory of the injected edge, at tt |
+| `make costs` | prints the cost table of the signoff run in build/signoff/heimux, or of the run folder that `RUN=` names |
 | `make bench-NAME` | runs one block bench at tt, for example `make bench-div8` |
 | `make step-compare` | runs the loop bench at 1 ps and 1.5 ps maximum step and prints both (about 40 min) |
 | `make behavioural` | runs the closed loop on behavioural stand-ins, no transistor models needed |
@@ -146,7 +149,7 @@ The project needs, on the PATH:
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
 | `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (about 60 min); `make crossings` runs the same after the block benches |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the signoff run in build/signoff/heimux, or from the run folder that `RUN=` names |
-| `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a model run at tt (about 10 min) |
+| `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a noise bench run at tt (about 10 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
 | `CORNER=ss make loop` | any bench target at another corner |
 
@@ -156,11 +159,9 @@ The project needs, on the PATH:
 |---|---|
 | spice/ | one subcircuit a file, and the parents dline and heimux_analog |
 | rtl/ | the logic, one SystemVerilog module a file |
-| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), the line's memory of the injected edge (memory.py), behavioural stand-ins |
-| heimux/ | the sampled loop model and its jitter summation (jitter.py), its fit from the block decks, the measurement code of the benches and of the flow's reports, the generator of the wire-load and crossings documents (studies.py), and the datasheet's generator and plots (datasheet.py, plots.py) |
+| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds (residue.py), the jitter estimate's command bench (noise.py), the quad and duty command bench (quad.py), the line's memory of the injected edge (memory.py), the cost script that the decks call (cost.sh), behavioural stand-ins |
+| heimux/ | the sampled loop model and its jitter summation (jitter.py), its fit from the block decks, the measurement code of the benches and of the flow's reports, the generator of the wire-load and crossings documents (studies.py), the datasheet's generator and plots (datasheet.py, plots.py), and the generator of the bench cost table (costs.py) |
 | tb/ | the cocotb logic bench and the runner that closes the logic around the model |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow, the flow bench (flow.py) with its own timing and power run, and the generator of the layout picture |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| benches/ | ngspice decks of the blocks, the model and loop command bench (loop.py) with its residue seeds and jitter runs (noise.py), the quad and duty command bench (quad.py), the line's memory of the injected edge (memory.py), behavioural stand-ins |
-| heimux/ | the sampled loop model and its jitter summation (jitter.py), its fit from the block decks, the measurement code of the benches and of the flow's reports, the generator of the wire-load and crossings documents (studies.py), and the datasheet's generator and plots (datasheet.py, plots.py) |
