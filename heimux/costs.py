@@ -37,7 +37,8 @@ def bench_runs(run):
 
 
 def one(folder):
-    """(start, end, core-seconds) of one bench run; its log must end with a cost line."""
+    """(start, end, core-seconds) of one bench run; the cost is None where the log has no cost line, because
+    the run failed or was stopped."""
     for name in ("command.log", "run.log"):
         log = folder / name
         if log.is_file():
@@ -48,9 +49,7 @@ def one(folder):
     if not started.is_file():
         raise CostError(f"{folder} has no record of when its run started")
     costs = COST.findall(log.read_text(errors="replace"))
-    if not costs:
-        raise CostError(f"{log} has no cost_core_s line, so the run did not end or predates the cost lines")
-    return started.stat().st_mtime, log.stat().st_mtime, float(costs[-1])
+    return started.stat().st_mtime, log.stat().st_mtime, float(costs[-1]) if costs else None
 
 
 def table(run):
@@ -66,10 +65,11 @@ def markdown(rows, source):
     lines = [f"Written by `python3 -m heimux.costs` from {source}. Start and end are seconds from the first bench "
              "run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.", "",
              "| Part | Bench | Corner | Start, s | End, s | Cost, core-s |", "|---|---|---|---|---|---|"]
-    lines += [f"| {part} | {bench} | {corner} | {start:.0f} | {end:.0f} | {cost:.0f} |"
+    lines += [f"| {part} | {bench} | {corner} | {start:.0f} | {end:.0f} | "
+              f"{'no cost line: the run did not end' if cost is None else f'{cost:.0f}'} |"
               for part, bench, corner, start, end, cost in rows]
-    total = sum(row[5] for row in rows)
-    spec = sum(row[5] for row in rows if row[0] == "spec")
+    total = sum(row[5] for row in rows if row[5] is not None)
+    spec = sum(row[5] for row in rows if row[0] == "spec" and row[5] is not None)
     lines += ["", f"Total {total:.0f} core-seconds ({spec:.0f} in the spec check), over {max(row[4] for row in rows):.0f} s."]
     return "\n".join(lines)
 
@@ -89,12 +89,16 @@ def main(argv=None):
     parser.add_argument("--source", default="the run folder named by --run")
     args = parser.parse_args(argv)
     try:
-        section = markdown(table(args.run), args.source)
+        rows = table(args.run)
+        section = markdown(rows, args.source)
+        unended = [f"{row[1]} at {row[2]} ({row[0]})" for row in rows if row[5] is None]
         if args.readme:
             path = pathlib.Path(args.readme)
             path.write_text(replace_section(path.read_text(), section))
         else:
             print(section)
+        if unended:
+            raise CostError(f"{len(unended)} runs have no cost line: {', '.join(unended)}")
     except CostError as error:
         print(f"cost table failed: {error}", file=sys.stderr)
         return 1

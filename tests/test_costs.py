@@ -28,10 +28,18 @@ def test_table_orders_runs_by_start_and_reads_each_cost(tmp_path):
     assert "Total 4179 core-seconds (4166 in the spec check), over 2080 s." in text
 
 
-def test_a_run_without_its_cost_line_or_record_fails(tmp_path):
+def test_a_run_without_its_cost_line_is_listed_and_fails_the_command(tmp_path, capsys):
     bench_run(tmp_path / "spec" / "line" / "tt", 1000, 1100, log="run.log", text="a = 1\n")
-    with pytest.raises(costs.CostError, match="no cost_core_s"):
-        costs.table(tmp_path)
+    bench_run(tmp_path / "spec" / "quad" / "ss", 1000, 1200)
+    rows = costs.table(tmp_path)
+    assert [row[5] for row in rows] == [None, 12.5]
+    assert "| spec | line | tt | 0 | 100 | no cost line: the run did not end |" in costs.markdown(rows, "x")
+    assert costs.main(["--run", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "| spec | quad | ss |" in captured.out and "line at tt (spec)" in captured.err
+
+
+def test_a_run_without_its_record_fails(tmp_path):
     bench_run(tmp_path / "other" / "spec" / "quad" / "ss", 1000, 1100)
     (tmp_path / "other" / "spec" / "quad" / "ss" / "command.log.cmd").unlink()
     with pytest.raises(costs.CostError, match="when its run started"):
