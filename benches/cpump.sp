@@ -5,6 +5,7 @@ cpump bench
 .param vmid_h=0.35
 .param vhigh=0.45
 .param itest=4u
+.param fblead=0 firstlead=0
 .param ic_sense=0.33 ic_swcap=0.33 ic_hold1=0.34 ic_hold2=0.34 ic_gatezero=0.53 ic_gate=0.53
 
 vdd VDD 0 {vdd}
@@ -23,25 +24,27 @@ cck CKREF 0 {5f*cfac}
 * window and 49-60 one dn window, each in pairs of slots at 2x VMID, VLO, VHI and 1x VHI, VLO, VMID,
 * then 62-66 the capacitance steps with the hold open. Run B replays the table from 172.5 ns at a
 * 1 ps step, starting from run A's bias state, in windows of 1.25 ns with the reference edge 1 ns in:
-* 0-3 idle, 4-18 the comparisons at 1x, 19-22 idle at 2x, 23-37 the comparisons at 2x. Even windows
-* compare at the rising edge of CKREF and odd ones at its falling edge, so each takes the idle
-* charge of its own parity as its baseline. Run C replays it from 222.5 ns at a 20 ps step: the filter
-* held at VLO, then released with PRESET asserted for 40 ns, and the same from VHI after 10 ns for VMID to
-* recover.
+* 0 a comparison at zero error, 1-3 idle, 4-18 the comparisons at 1x, 19 a comparison at zero error at
+* 2x, 20-22 idle, 23-37 the comparisons at 2x. Windows 0 and 19 give windows 4 and 23 the same history
+* in the edge paths. Even windows compare at the rising edge of CKREF and odd ones at its falling edge,
+* so each takes the idle charge of its own parity as its baseline. Run C replays it from 222.5 ns at a
+* 20 ps step: the filter held at VLO, then released with PRESET asserted for 40 ns, and the same from VHI
+* after 10 ns for VMID to recover.
 * vsteps only places time points, 2 ps apart, around the four pfd edges of run A, where the 20 ps
 * step stops the simulator. vcwin stays out of this bench because its latch needs fine steps at
 * every CKREF edge; the vcwin bench measures its load on VCTRL.
 vrefs refs 0 pwl(
-+ 0.000n {vdd} 92.800n {vdd} 92.830n 0 122.800n 0 122.830n {vdd} 152.400n {vdd} 152.430n 0
-+ 152.800n 0 152.830n {vdd} 178.500n {vdd} 178.530n 0 178.900n 0 178.930n {vdd} 179.750n {vdd}
-+ 179.780n 0 180.150n 0 180.180n {vdd} 181.000n {vdd} 181.030n 0 181.400n 0 181.430n {vdd}
-+ 182.250n {vdd} 182.280n 0 182.650n 0 182.680n {vdd} 183.500n {vdd} 183.530n 0 183.900n 0
-+ 183.930n {vdd} 184.750n {vdd} 184.780n 0 185.150n 0 185.180n {vdd} 186.000n {vdd} 186.030n 0
-+ 186.400n 0 186.430n {vdd} 187.250n {vdd} 187.280n 0 187.650n 0 187.680n {vdd} 188.500n {vdd}
-+ 188.530n 0 188.900n 0 188.930n {vdd} 189.750n {vdd} 189.780n 0 190.150n 0 190.180n {vdd}
-+ 191.000n {vdd} 191.030n 0 191.400n 0 191.430n {vdd} 192.250n {vdd} 192.280n 0 192.650n 0
-+ 192.680n {vdd} 193.500n {vdd} 193.530n 0 193.900n 0 193.930n {vdd} 194.750n {vdd} 194.780n 0
-+ 195.150n 0 195.180n {vdd} 196.000n {vdd} 196.030n 0 196.400n 0 196.430n {vdd} 202.250n {vdd}
++ 0.000n {vdd} 92.800n {vdd} 92.830n 0 122.800n 0 122.830n {vdd} 152.400n {vdd} 152.430n 0 152.800n 0
++ 152.830n {vdd} 173.500n {vdd} 173.530n 0 173.900n 0 173.930n {vdd} 178.500n {vdd} 178.530n 0
++ 178.900n 0 178.930n {vdd} 179.750n {vdd} 179.780n 0 180.150n 0 180.180n {vdd} 181.000n {vdd}
++ 181.030n 0 181.400n 0 181.430n {vdd} 182.250n {vdd} 182.280n 0 182.650n 0 182.680n {vdd}
++ 183.500n {vdd} 183.530n 0 183.900n 0 183.930n {vdd} 184.750n {vdd} 184.780n 0 185.150n 0
++ 185.180n {vdd} 186.000n {vdd} 186.030n 0 186.400n 0 186.430n {vdd} 187.250n {vdd} 187.280n 0
++ 187.650n 0 187.680n {vdd} 188.500n {vdd} 188.530n 0 188.900n 0 188.930n {vdd} 189.750n {vdd}
++ 189.780n 0 190.150n 0 190.180n {vdd} 191.000n {vdd} 191.030n 0 191.400n 0 191.430n {vdd}
++ 192.250n {vdd} 192.280n 0 192.650n 0 192.680n {vdd} 193.500n {vdd} 193.530n 0 193.900n 0
++ 193.930n {vdd} 194.750n {vdd} 194.780n 0 195.150n 0 195.180n {vdd} 196.000n {vdd} 196.030n 0
++ 196.400n 0 196.430n {vdd} 197.250n {vdd} 197.280n 0 197.650n 0 197.680n {vdd} 202.250n {vdd}
 + 202.280n 0 202.650n 0 202.680n {vdd} 203.500n {vdd} 203.530n 0 203.900n 0 203.930n {vdd}
 + 204.750n {vdd} 204.780n 0 205.150n 0 205.180n {vdd} 206.000n {vdd} 206.030n 0 206.400n 0
 + 206.430n {vdd} 207.250n {vdd} 207.280n 0 207.650n 0 207.680n {vdd} 208.500n {vdd} 208.530n 0
@@ -52,8 +55,9 @@ vrefs refs 0 pwl(
 + 217.650n 0 217.680n {vdd} 218.500n {vdd} 218.530n 0 218.900n 0 218.930n {vdd} 219.750n {vdd}
 + 219.780n 0 220.150n 0 220.180n {vdd} 221.500n {vdd}) td={shift}
 vfbs fbs 0 pwl(
-+ 0.000n {vdd} 122.400n {vdd} 122.430n 0 122.800n 0 122.830n {vdd} 123.000n {vdd} 123.030n 0
-+ 152.800n 0 152.830n {vdd} 178.500n {vdd} 178.530n 0 178.900n 0 178.930n {vdd} 179.751n {vdd}
++ 0.000n {vdd} 122.400n {vdd} 122.430n 0 122.800n 0 122.830n {vdd} 123.000n {vdd} 123.030n 0 152.800n 0
++ 152.830n {vdd} 173.500n {vdd} 173.530n 0 173.900n 0 173.930n {vdd} {178.500e-9-firstlead} {vdd}
++ {178.530e-9-firstlead} 0 {178.900e-9-firstlead} 0 {178.930e-9-firstlead} {vdd} 179.751n {vdd}
 + 179.781n 0 180.151n 0 180.181n {vdd} 180.999n {vdd} 181.029n 0 181.399n 0 181.429n {vdd}
 + 182.252n {vdd} 182.282n 0 182.652n 0 182.682n {vdd} 183.498n {vdd} 183.528n 0 183.898n 0
 + 183.928n {vdd} 184.755n {vdd} 184.785n 0 185.155n 0 185.185n {vdd} 185.995n {vdd} 186.025n 0
@@ -61,16 +65,17 @@ vfbs fbs 0 pwl(
 + 188.520n 0 188.890n 0 188.920n {vdd} 189.790n {vdd} 189.820n 0 190.190n 0 190.220n {vdd}
 + 190.960n {vdd} 190.990n 0 191.360n 0 191.390n {vdd} 192.340n {vdd} 192.370n 0 192.740n 0
 + 192.770n {vdd} 193.410n {vdd} 193.440n 0 193.810n 0 193.840n {vdd} 194.900n {vdd} 194.930n 0
-+ 195.300n 0 195.330n {vdd} 195.850n {vdd} 195.880n 0 196.250n 0 196.280n {vdd} 202.250n {vdd}
-+ 202.280n 0 202.650n 0 202.680n {vdd} 203.501n {vdd} 203.531n 0 203.901n 0 203.931n {vdd}
-+ 204.749n {vdd} 204.779n 0 205.149n 0 205.179n {vdd} 206.002n {vdd} 206.032n 0 206.402n 0
-+ 206.432n {vdd} 207.248n {vdd} 207.278n 0 207.648n 0 207.678n {vdd} 208.505n {vdd} 208.535n 0
-+ 208.905n 0 208.935n {vdd} 209.745n {vdd} 209.775n 0 210.145n 0 210.175n {vdd} 211.010n {vdd}
-+ 211.040n 0 211.410n 0 211.440n {vdd} 212.240n {vdd} 212.270n 0 212.640n 0 212.670n {vdd}
-+ 213.540n {vdd} 213.570n 0 213.940n 0 213.970n {vdd} 214.710n {vdd} 214.740n 0 215.110n 0
-+ 215.140n {vdd} 216.090n {vdd} 216.120n 0 216.490n 0 216.520n {vdd} 217.160n {vdd} 217.190n 0
-+ 217.560n 0 217.590n {vdd} 218.650n {vdd} 218.680n 0 219.050n 0 219.080n {vdd} 219.600n {vdd}
-+ 219.630n 0 220.000n 0 220.030n {vdd} 221.500n {vdd}) td={shift}
++ 195.300n 0 195.330n {vdd} 195.850n {vdd} 195.880n 0 196.250n 0 196.280n {vdd} 197.250n {vdd}
++ 197.280n 0 197.650n 0 197.680n {vdd} {202.250e-9-firstlead} {vdd} {202.280e-9-firstlead} 0
++ {202.650e-9-firstlead} 0 {202.680e-9-firstlead} {vdd} 203.501n {vdd} 203.531n 0 203.901n 0
++ 203.931n {vdd} 204.749n {vdd} 204.779n 0 205.149n 0 205.179n {vdd} 206.002n {vdd} 206.032n 0
++ 206.402n 0 206.432n {vdd} 207.248n {vdd} 207.278n 0 207.648n 0 207.678n {vdd} 208.505n {vdd}
++ 208.535n 0 208.905n 0 208.935n {vdd} 209.745n {vdd} 209.775n 0 210.145n 0 210.175n {vdd}
++ 211.010n {vdd} 211.040n 0 211.410n 0 211.440n {vdd} 212.240n {vdd} 212.270n 0 212.640n 0
++ 212.670n {vdd} 213.540n {vdd} 213.570n 0 213.940n 0 213.970n {vdd} 214.710n {vdd} 214.740n 0
++ 215.110n 0 215.140n {vdd} 216.090n {vdd} 216.120n 0 216.490n 0 216.520n {vdd} 217.160n {vdd}
++ 217.190n 0 217.560n 0 217.590n {vdd} 218.650n {vdd} 218.680n 0 219.050n 0 219.080n {vdd}
++ 219.600n {vdd} 219.630n 0 220.000n 0 220.030n {vdd} 221.500n {vdd}) td={shift-fblead}
 vwides wides 0 pwl(
 + 0.000n {vdd} 50.000n {vdd} 50.030n 0 77.500n 0 77.530n {vdd} 92.500n {vdd} 92.530n 0
 + 107.500n 0 107.530n {vdd} 122.500n {vdd} 122.530n 0 137.500n 0 137.530n {vdd} 196.250n {vdd}
@@ -153,20 +158,54 @@ vsteps steps 0 pwl(
 + 152.928n 0 152.930n 0 152.932n 0 152.934n 0 152.936n 0 152.938n 0 152.940n 0 152.942n 0 152.944n 0 152.946n 0
 + 152.948n 0 152.950n 0 152.952n 0 152.954n 0 152.956n 0 152.958n 0 152.960n 0 221.500n 0) td={shift}
 
-* reference and feedback edges, through replicas R and F and their receivers as in the macro
-* The tables fall at each edge, so a controlled source turns each one over ahead of its pad. A second
-* reference buffer stands in for the tap buffer, whose output stage it matches in strength, so the
-* two paths are alike up to the replicas' sides.
+* reference edge, through the reference buffer into mux A and replica R
+* The tables fall at each edge, so a controlled source turns each one over ahead of its pad.
 eref refinv 0 VDD refs 1
 rref refinv REF_IN {200*rfac}
 cref REF_IN 0 {5f*cfac}
+xrefbuf VDD 0 REF_IN REFP REFN REFT CKREFR refbuf
+
+* feedback edge, through a dcell4 and its tap buffer
+* The feedback table leads by fblead, the extra delay of this path, which the control section
+* measures before run B so that every comparison keeps its nominal error at the pfd.
 efb fbinv 0 VDD fbs 1
 rfb fbinv FB_IN {200*rfac}
 cfb FB_IN 0 {5f*cfac}
-xrefbuf VDD 0 REF_IN REFP REFN REFT CKREFR refbuf
-xfbbuf VDD 0 FB_IN T4N T4P FBT CKREFF refbuf
-xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
+efbb fbbinv 0 fbs 0 1
+rfbb fbbinv FBB_IN {200*rfac}
+cfbb FBB_IN 0 {5f*cfac}
+xd3p1 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
+xd3p2 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
+xd3p3 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
+xd3p4 0 VDD FB_IN D3P INVx1_ASAP7_75t_R
+xd3n1 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+xd3n2 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+xd3n3 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+xd3n4 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
+xd4 VDD 0 D3P D3N D4P D4N VLINE BLO BLO BLO BLO BHI dcell
+xt4 VDD 0 D4P D4N T4P T4N tapbuf
+
+* band 16 at mid window for the line's cells, bits through kit inverters
+vline VLINE 0 {vdd/2}
+xblo 0 VDD VDD BLO INVx1_ASAP7_75t_R
+xbhi 0 VDD 0 BHI INVx1_ASAP7_75t_R
+
+* the macro's loads on T4: mux A, replica F, and the output and divider clock buffers
+xa VDD 0 REFP REFN T4N T4P VDD 0 AP AN injmux
 xf VDD 0 0 VDD T4N T4P 0 VDD FBIP FBIN injmux
+xq0 VDD 0 T4N T4P CK0 qbuf
+xq180 VDD 0 T4P T4N CK180 qbuf
+xqd VDD 0 T4P T4N DCKP qbuf
+xqdb VDD 0 T4N T4P DCKN qbuf
+cl_ck0 CK0 0 {20f*cfac}
+cl_ck180 CK180 0 {20f*cfac}
+
+* dcell1 and dcell2 behind mux A, which stays on the reference as in the injected cycle
+xd1 VDD 0 AP AN D1P D1N VLINE BLO BLO BLO BLO BHI dcell
+xd2 VDD 0 D1P D1N D2P D2N VLINE BLO BLO BLO BLO BHI dcell
+
+* replicas into their receivers
+xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
 xrr VDD 0 REFIP REFIN REFI receiver
 xrf VDD 0 FBIP FBIN FBI receiver
 
@@ -201,7 +240,9 @@ vitest itestp VCTRL 0
 .ic v(xbias.sense)={ic_sense} v(xbias.swcap)={ic_swcap} v(xbias.hold1)={ic_hold1} v(xbias.hold2)={ic_hold2}
 .ic v(xbias.gatezero)={ic_gatezero} v(xbias.gate)={ic_gate}
 * The latches of the replicas and receivers start on the side of the resting edges, REFI and FBI low.
-.ic v(xr.sp)=0 v(xr.sn)={vdd} v(xf.sp)=0 v(xf.sn)={vdd}
+.ic v(xr.sp)=0 v(xr.sn)={vdd} v(xf.sp)=0 v(xf.sn)={vdd} v(xa.sp)=0 v(xa.sn)={vdd}
+.ic v(d3p)={vdd} v(d3n)=0 v(d4p)={vdd} v(d4n)=0 v(t4p)={vdd} v(t4n)=0
+.ic v(ap)=0 v(an)={vdd} v(d1p)=0 v(d1n)={vdd} v(d2p)=0 v(d2n)={vdd}
 .ic v(xrr.xn)={vdd} v(xrr.xp)=0 v(xrf.xn)={vdd} v(xrf.xp)=0
 * ngspice finds no operating point for the sampler at ff (-40 C), so its nodes start at the levels
 * they take at tt, rounded to the rails.
@@ -222,10 +263,26 @@ cw_refp REFP 0 {1f*wl}
 cw_refn REFN 0 {1f*wl}
 cw_reft REFT 0 {1f*wl}
 cw_ckrefr CKREFR 0 {1f*wl}
-cw_t4p T4P 0 {1f*wl}
-cw_t4n T4N 0 {1f*wl}
-cw_fbt FBT 0 {1f*wl}
-cw_ckreff CKREFF 0 {1f*wl}
+* T4 carries the line's wire and the top level's
+cw_t4p T4P 0 {2f*wl}
+cw_t4n T4N 0 {2f*wl}
+cw_d3p D3P 0 {1f*wl}
+cw_d3n D3N 0 {1f*wl}
+cw_d4p D4P 0 {1f*wl}
+cw_d4n D4N 0 {1f*wl}
+cw_ck0 CK0 0 {1f*wl}
+cw_ck180 CK180 0 {1f*wl}
+cw_dckp DCKP 0 {1f*wl}
+cw_dckn DCKN 0 {1f*wl}
+cw_ap AP 0 {1f*wl}
+cw_an AN 0 {1f*wl}
+cw_d1p D1P 0 {1f*wl}
+cw_d1n D1N 0 {1f*wl}
+cw_d2p D2P 0 {1f*wl}
+cw_d2n D2N 0 {1f*wl}
+cw_vline VLINE 0 {1f*wl}
+cw_blo BLO 0 {1f*wl}
+cw_bhi BHI 0 {1f*wl}
 cw_refip REFIP 0 {1f*wl}
 cw_refin REFIN 0 {1f*wl}
 cw_fbip FBIP 0 {1f*wl}
@@ -399,6 +456,60 @@ alterparam ic_hold2 = $&ic3
 alterparam ic_gatezero = $&ic4
 alterparam ic_gate = $&ic5
 alterparam ic_swcap = $&ic6
+
+* leads of the feedback table, from the comparisons at 0 and +1 ps in windows 4 and 5, in two passes
+* because the lead moves the edges that meet at mux A and at the pfd
+* The first comparison after the idle windows passes the line's cells and the replicas about 0.5 ps
+* more slowly than those that follow it, so windows 4 and 23 take a lead of their own.
+set lead_s = 0
+set first_s = 0
+reset
+tran 1p 7.75n 0 1p
+let half = 0.5 * v(vdd)[0]
+let tr4 = -1
+let tf4 = -1
+let tr5 = -1
+let tf5 = -1
+meas tran tr4 when v(refi)=half rise=1 td=5.5n > /dev/null
+meas tran tf4 when v(fbi)=half rise=1 td=5.5n > /dev/null
+meas tran tr5 when v(refi)=half rise=1 td=6.75n > /dev/null
+meas tran tf5 when v(fbi)=half rise=1 td=6.75n > /dev/null
+let late = tf5 - tr5 - 1e-12
+let lead = $lead_s + late
+let first = $first_s + tf4 - tr4 - late
+if tr4 lt 5.5e-9 or tf4 lt 5.5e-9 or tr5 lt 6.75e-9 or tf5 lt 6.75e-9 or abs(lead) gt 0.3e-9 or abs(first) gt 0.1e-9
+  set failed_a = 1
+  let lead = 0
+  let first = 0
+end
+set lead_s = "$&lead"
+set first_s = "$&first"
+alterparam fblead = $&lead
+alterparam firstlead = $&first
+
+reset
+tran 1p 7.75n 0 1p
+let half = 0.5 * v(vdd)[0]
+let tr4 = -1
+let tf4 = -1
+let tr5 = -1
+let tf5 = -1
+meas tran tr4 when v(refi)=half rise=1 td=5.5n > /dev/null
+meas tran tf4 when v(fbi)=half rise=1 td=5.5n > /dev/null
+meas tran tr5 when v(refi)=half rise=1 td=6.75n > /dev/null
+meas tran tf5 when v(fbi)=half rise=1 td=6.75n > /dev/null
+let late = tf5 - tr5 - 1e-12
+let lead = $lead_s + late
+let first = $first_s + tf4 - tr4 - late
+if tr4 lt 5.5e-9 or tf4 lt 5.5e-9 or tr5 lt 6.75e-9 or tf5 lt 6.75e-9 or abs(lead) gt 0.3e-9 or abs(first) gt 0.1e-9
+  set failed_a = 1
+  let lead = 0
+  let first = 0
+end
+set lead_s = "$&lead"
+set first_s = "$&first"
+alterparam fblead = $&lead
+alterparam firstlead = $&first
 reset
 tran 1p 48.5n 0 1p
 let failed = $failed_a
@@ -534,6 +645,28 @@ else
     let k = k + 1
   end
 
+  * balance point, where the cycle's charge at mid code crosses zero between two neighbouring errors
+  compose ascending values 14 12 10 8 6 4 2 0 1 3 5 7 9 11 13
+  let balance = 0 * vector(2)
+  let found = 0 * vector(2)
+  let k = 0
+  while k lt 2
+    let qbase = qidle[2 * k] + qidle[2 * k + 1]
+    let j = 0
+    while j lt 14
+      let a = ascending[j] + 15 * k
+      let b = ascending[j + 1] + 15 * k
+      let ya = qnet[a] + qbase
+      let yb = qnet[b] + qbase
+      if found[k] eq 0 and ya le 0 and yb gt 0
+        let balance[k] = err[a] - ya * (err[b] - err[a]) / (yb - ya)
+        let found[k] = 1
+      end
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+
   * charge against Icp times the error at 10, 40 and 150 ps of each sign, less the charge at zero
   compose big values 7 8 9 10 13 14
   let worst = 0
@@ -571,8 +704,9 @@ else
   * the currents themselves (with the 2x legs tied off, 72 uA at ff is a figure, not a failed run)
   let bad = (iup1 lt 20e-6) + (idn1 lt 20e-6) + (iup2 lt 20e-6) + (idn2 lt 20e-6)
   let bad = bad + (qtrim1 le 0) + (qtrim2 le 0) + (slope[0] le 0) + (slope[1] le 0) + ($captot le 0)
+  let bad = bad + (found[0] eq 0) + (found[1] eq 0)
   if bad gt 0
-    echo "error: cpump: currents, trim, slope or capacitance out of range"
+    echo "error: cpump: currents, trim, slope, capacitance or balance point out of range"
   else
     let vlo_v = $vlo_s
     let vmid_v = $vmid_s
@@ -587,6 +721,8 @@ else
     let q_idle_2x_fc = 1e15 * qbase2
     let offset_1x_ps = -1e12 * (qnet[0] + qbase1) / slope[0]
     let offset_2x_ps = -1e12 * (qnet[15] + qbase2) / slope[1]
+    let balance_1x_ps = 1e12 * balance[0]
+    let balance_2x_ps = 1e12 * balance[1]
     let q_trim_1x_fc = 1e15 * qtrim1
     let q_trim_2x_fc = 1e15 * qtrim2
     let dump_excursion_mv = 1e3 * excursion
@@ -628,6 +764,8 @@ else
     echo "slope_2x_ua = $&slope_2x_ua"
     echo "offset_1x_ps = $&offset_1x_ps"
     echo "offset_2x_ps = $&offset_2x_ps"
+    echo "balance_1x_ps = $&balance_1x_ps"
+    echo "balance_2x_ps = $&balance_2x_ps"
     echo "charge_error_pct = $&charge_error_pct"
     echo "dump_excursion_mv = $&dump_excursion_mv"
     echo "q_trim_1x_fc = $&q_trim_1x_fc"

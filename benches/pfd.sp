@@ -42,8 +42,9 @@ cw_d3p D3P 0 {1f*wl}
 cw_d3n D3N 0 {1f*wl}
 cw_d4p D4P 0 {1f*wl}
 cw_d4n D4N 0 {1f*wl}
-cw_t4p T4P 0 {1f*wl}
-cw_t4n T4N 0 {1f*wl}
+* T4 carries the line's wire and the top level's
+cw_t4p T4P 0 {2f*wl}
+cw_t4n T4N 0 {2f*wl}
 cw_b0 B0 0 {1f*wl}
 cw_b4 B4 0 {1f*wl}
 cw_vctrl VCTRL 0 {1f*wl}
@@ -60,10 +61,29 @@ cw_ck180 CK180 0 {1f*wl}
 cw_dckp DCKP 0 {1f*wl}
 cw_dckn DCKN 0 {1f*wl}
 
-* fben window from the logic, driven with its complement
+* fben and select window from the logic, driven with its complement
+* select drivers four times the kit inverter, as for the scaled select gates of mux A
 vfben FBENS 0 pulse({vdd} 0 {tf-40p} 30p 30p 220p 2.5n)
+vselbs SELBS 0 pulse(0 {vdd} {tf-40p} 30p 30p 220p 2.5n)
 xfben 0 VDD FBENS FBEN INVx1_ASAP7_75t_R
+xsel1 0 VDD FBENS SEL INVx2_ASAP7_75t_R
+xsel2 0 VDD FBENS SEL INVx2_ASAP7_75t_R
+xselb1 0 VDD SELBS SELB INVx2_ASAP7_75t_R
+xselb2 0 VDD SELBS SELB INVx2_ASAP7_75t_R
 cw_fben FBEN 0 {1f*wl}
+cw_sel SEL 0 {1f*wl}
+cw_selb SELB 0 {1f*wl}
+
+* mux A on REF and T4, into dcell1 and dcell2
+xa VDD 0 REFP REFN T4N T4P SEL SELB AP AN injmux
+xd1 VDD 0 AP AN D1P D1N VCTRL B0 B0 B0 B0 B4 dcell
+xd2 VDD 0 D1P D1N D2P D2N VCTRL B0 B0 B0 B0 B4 dcell
+cw_ap AP 0 {1f*wl}
+cw_an AN 0 {1f*wl}
+cw_d1p D1P 0 {1f*wl}
+cw_d1n D1N 0 {1f*wl}
+cw_d2p D2P 0 {1f*wl}
+cw_d2n D2N 0 {1f*wl}
 
 * replica muxes and their receivers
 xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
@@ -109,6 +129,7 @@ cw_vctrlp VCTRLP 0 {1f*wl}
 + v(t4p)=0 v(t4n)={vdd} v(refip)=0 v(refin)={vdd} v(fbip)={vdd} v(fbin)=0 v(refi)=0 v(fbi)={vdd}
 + v(ck0)={vdd} v(ck180)=0 v(dckp)=0 v(dckn)={vdd} v(fben)=0 v(b0)=0 v(b4)={vdd} v(vctrlp)=0.35
 + v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(logic0)=0 v(logic1)={vdd}
++ v(sel)=0 v(selb)={vdd} v(ap)={vdd} v(an)=0 v(d1p)={vdd} v(d1n)=0 v(d2p)={vdd} v(d2n)=0
 
 .control
 * every vector is made here, before the first run, because a vector made after a run belongs to that

@@ -433,6 +433,50 @@ Charge per comparison (open)
    on the down side at 1x, which no driver of the pump took away, so the row stays open at ss
    with 5.82% on this pump.
 
+   The bench then took the macro's edges and loads. The feedback edge passes a dcell4 at band 16 and
+   mid window, driven by four kit inverters on each side, and its tap buffer. T4 carries mux A,
+   replica F, the four qbufs and 2 fF of wire, and REFP carries A and R. A is held on the reference
+   and drives dcell1 and dcell2. The receivers are loaded as dcell1 loads A (Receivers lighter than
+   dcell1), and the pfd's charge return follows cfac (Charge return without the corners' spread).
+   The feedback table leads by the extra delay of its path, which the deck measures before run B in
+   two passes, because the lead moves the edges that meet at A and at the pfd. The first comparison
+   after the idle windows passed dcell4 and the tap buffer 0.47 ps more slowly, and R and F 0.39
+   and 0.25 ps faster, than those that follow it (tt), so windows 4 and 23 take a lead of their own,
+   and a comparison at zero error in windows 0 and 19 gives both the same history. Each comparison
+   then lies within 0.25 ps of its nominal error, and the two at zero error within 0.02 ps. The deck
+   also prints the balance point, the error at which the cycle's charge at mid code crosses zero
+   between two neighbouring comparisons. signoff sim cpump at tt, ss and ff gives:
+
+   ======  ============================  ==========================  ==========================
+   Corner  Charge error, before / after  Balance at 1x and 2x, ps    Offset at 1x and 2x before
+   ======  ============================  ==========================  ==========================
+   tt      3.94% / 4.26%                 -0.01 and 0.15              0.09 and 0.22
+   ss      5.82% / 3.65%                 0.38 and -0.23              0.47 and -0.10
+   ff      4.02% / 7.83%                 -0.57 and -0.60             -0.62 and -0.82
+   ======  ============================  ==========================  ==========================
+
+   The macro's held runs balance at -0.85 ps at tt (Untrimmed error against the model), so the
+   bench's edges and loads do not account for that difference. At ff the worst window is -10 ps at
+   1x (+7.4%), and both windows of 10 ps at 1x carry 2 to 7% more than their share. A copy of the
+   deck at ff that measured the pulses of windows 4 to 12 found the later pulse of each pair shorter
+   than at zero error by 1.28 ps for UP and 0.72 ps for DN at the pfd, and by 1.35 and 0.69 ps at
+   the switch gates (upi and dnbi), so the extra charge of the down side starts in the pfd. With the
+   charge return at 0.8 fF at ff, as before it followed cfac, the same bench gave 6.21% there, the
+   worst window then being +10 ps at 2x (-5.3%).
+
+   Three attempts were made, each a copy of the cpump deck with the changed netlist, run in ngspice
+   with the signoff header of the corner:
+
+   - The down side's switch driver (the dnbi inverter) at 8 and 10 fins: 4.17%, 3.71% and 6.16% at
+     tt, ss and ff. Both windows of 10 ps at 1x then carry +5.7% at ff, and the balance at 1x moves
+     to +0.46 and +0.81 ps at tt and ss, further from the macro's. Not kept.
+   - The down side's dump driver (the dni inverter) at 3 and 3 fins: 7.98% at ff, with +9.1% at
+     +10 ps at 1x. Not kept.
+   - The charge return at 0.85 fF times cfac: the pfd bench's reset pulse at ss reads 39.96 ps
+     against 40, so the pump was not run with it.
+
+   The row is met at tt and ss and stays open at ff with 7.83%.
+
 PFD and phase sampler
 ---------------------
 
@@ -497,6 +541,44 @@ PFD and sampler benches stopped at ff
    one before it. The pfd bench still printed figures from the runs that finished. Both benches
    now carry the tolerances of the loop decks (chgtol=1e-16, abstol=1e-13), which mended it, and
    the pfd bench fails when a run stops before its end.
+
+Charge return without the corners' spread
+   The pfd's charge-return capacitors (0.8 fF) were the only ideal capacitors without cfac. They now
+   follow it, so they are 0.96 fF at ss and 0.64 fF at ff. The pfd bench, which now also carries mux
+   A with its select window and dcell1 and dcell2 on REFP and T4, and T4's 2 fF of wire, gives a
+   reset pulse of 26.84, 39.12 and 18.83 ps at tt, ss and ff (26.87, 36.81 and 20.01 ps before), and
+   40.64 ps at ss with doubled wire loads (signoff sim pfd, and --at wl=2 at ss). On the cpump bench
+   with the macro's edges the charge per comparison at ff rose from 6.21% to 7.83% (Charge per
+   comparison).
+
+Receivers lighter than dcell1
+   Each receiver had a 40-fin pair and a 16-fin latch with 0.15 fF on its nodes, where mux A drives
+   dcell1: 56 and 24 fins, 3 fF and 1 fF of wire, the control pair and band capacitors, and dcell2
+   behind it. A scratch deck drove one mux into dcell1 and dcell2 at the lock band and VCTRL of each
+   corner (band 13 at 0.343 V, 8 at 0.357 V and 19 at 0.359 V) and a second mux, from the same REF
+   or T4 edges, into a receiver. The mux into dcell1 lagged by 0.027, 0.059 and 0.025 ps on REF and
+   by 0.022, 0.065 and 0.015 ps on T4 at tt, ss and ff. The residue seeds were run by hand at the CI
+   run's lock points through the bench's own functions, 20 seeds with two workers:
+
+   ==================================================  ======================  ==========================
+   Receiver                                            Lag on REF, ps          Worst residue seed (sigma)
+   ==================================================  ======================  ==========================
+   former                                              0.027, 0.059, 0.025     0.57 ps (0.24) at ss
+   dcell1's pair, latch, control pair and 22 fF        -0.001, 0.005, -0.003   0.92 ps (0.36) at tt,
+   of band capacitance                                                         1.21 ps (0.49) at ss
+   dcell1's pair, latch, 3 fF and wire                 0.008, 0.017, 0.005     0.49 ps (0.19) at tt,
+                                                                               0.66 ps (0.25) at ss
+   ==================================================  ======================  ==========================
+
+   The band capacitance of the second row gives the receiver's nodes dcell1's delay at tt (19 ps),
+   and its control pair is held on through 3.2 kohm, which gives dcell1's current at the lock point
+   without a bias node that the residue runs, started from set levels, would leave uncharged. On
+   nodes that slow, a threshold shift of the receiver's input device moved the residue by 0.13 ps
+   at ss, and REFI's edge slowed from 3.2 to 5.7 ps there, so the sampler's offset turned into more
+   time as well. The receiver keeps dcell1's pair, latch, output capacitance and wire, and leaves
+   out the band capacitors and the control pair, which without them moved the lag by 0.03 ps. With
+   it the injmux bench's skew_ref reads 0.282, 0.693 and 0.212 ps (0.302, 0.735 and 0.227 before)
+   and the receivers draw 114 uW at tt against 81 uW (signoff sim injmux).
 
 Buffers and window comparator
 -----------------------------
@@ -625,6 +707,16 @@ Residue search stopped at ss and ff
    the operating point failed. The runs now last until the arrival measured in the seed's first run
    plus the time the arbiter needs, and secant steps on the imbalance of the arbiter nodes reach a
    0.1 ps bracket of the flip in three to six runs.
+
+Residue search at ff with the receivers loaded as dcell1
+   With the receivers of this release, seed 14 at ff (band 19, 0.35905 V, run by hand) did not close
+   its bracket within 10 runs. The arbiter's imbalance had placed the flip within 0.06 ps of lead,
+   but the phase at the replica outputs, read at the bench's 1 ps step, moved by 0.13 ps between
+   those two runs, because the crossing lies at the foot of the edges, where the interpolation
+   between time points errs by up to 0.1 ps. With the former receivers the same seeds needed 9.75
+   of the 11 runs on average at ff and converged. At a 0.5 ps step the phase followed the lead to
+   0.01 ps in a seed at tt that had failed the same way. The search is open: a bracket in lead, or
+   the phase taken from the lead, would close it.
 
 Injected cycle measured at the wrong lead
    The lags of the injected cycle came from the run at zero lead, where REF reached A 17 to 32 ps

@@ -55,10 +55,10 @@ Nod4 DNB QD VSS VSS nmos_rvt L=20n nfin=6 $ 2 ff pump load
 * charge return
 * QB's fall couples charge out of the arm node through the pull-up and keeper gates, and the node
 * recovers only through the long keeper, so the later flop met the reset lower than the earlier one
-* and reset sooner. The output's rise puts the charge back. 0.8 fF is the most the reset pulse at ss
-* allows, and the 0.7 fF and 0.5 fF steps below it left more extra charge at 10 ps.
-cru ARMU QU 0.8f
-crd ARMD QD 0.8f
+* and reset sooner. The output's rise puts the charge back. 0.8 fF, 0.96 fF at ss, is the most the
+* reset pulse at ss allows, and the 0.7 fF and 0.5 fF steps below it left more extra charge at 10 ps.
+cru ARMU QU {0.8f*cfac}
+crd ARMD QD {0.8f*cfac}
 
 cw_armu ARMU VSS {0.15f*wl}
 cw_ua ua VSS {0.15f*wl}
