@@ -182,13 +182,25 @@ xd3n1 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
 xd3n2 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
 xd3n3 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
 xd3n4 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
-xd4 VDD 0 D3P D3N D4P D4N VLINE BLO BLO BLO BLO BHI dcell
+xd4 VDD 0 D3P D3N D4P D4N VLINE B0 B1 B2 B3 B4 dcell
 xt4 VDD 0 D4P D4N T4P T4N tapbuf
 
-* band 16 at mid window for the line's cells, bits through kit inverters
-vline VLINE 0 {vdd/2}
-xblo 0 VDD VDD BLO INVx1_ASAP7_75t_R
-xbhi 0 VDD 0 BHI INVx1_ASAP7_75t_R
+* lock band and VCTRL of the line's cells, the band bits through kit inverters
+* At tt band 16 at mid window put the balance at 1x 0.13 ps below band 13 at 0.343 V and the charge
+* error 1% above it, so each corner takes the band and VCTRL that the loop locks at in the CI run
+* (13, 8 and 19 at tt, ss and ff), told apart by the supply.
+.param slow={vdd < 0.68 ? 1 : 0} fast={vdd > 0.72 ? 1 : 0}
+vline VLINE 0 {slow ? 0.357 : (fast ? 0.359 : 0.343)}
+vbi0 BI0 0 {vdd * slow}
+vbi1 BI1 0 {vdd * (1 - fast)}
+vbi2 BI2 0 {vdd * (slow + fast)}
+vbi3 BI3 0 {vdd * fast}
+vbi4 BI4 0 {vdd * (1 - fast)}
+xb0 0 VDD BI0 B0 INVx1_ASAP7_75t_R
+xb1 0 VDD BI1 B1 INVx1_ASAP7_75t_R
+xb2 0 VDD BI2 B2 INVx1_ASAP7_75t_R
+xb3 0 VDD BI3 B3 INVx1_ASAP7_75t_R
+xb4 0 VDD BI4 B4 INVx1_ASAP7_75t_R
 
 * the macro's loads on T4: mux A, replica F, and the output and divider clock buffers
 xa VDD 0 REFP REFN T4N T4P VDD 0 AP AN injmux
@@ -201,8 +213,8 @@ cl_ck0 CK0 0 {20f*cfac}
 cl_ck180 CK180 0 {20f*cfac}
 
 * dcell1 and dcell2 behind mux A, which stays on the reference as in the injected cycle
-xd1 VDD 0 AP AN D1P D1N VLINE BLO BLO BLO BLO BHI dcell
-xd2 VDD 0 D1P D1N D2P D2N VLINE BLO BLO BLO BLO BHI dcell
+xd1 VDD 0 AP AN D1P D1N VLINE B0 B1 B2 B3 B4 dcell
+xd2 VDD 0 D1P D1N D2P D2N VLINE B0 B1 B2 B3 B4 dcell
 
 * replicas into their receivers
 xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
@@ -281,8 +293,11 @@ cw_d1n D1N 0 {1f*wl}
 cw_d2p D2P 0 {1f*wl}
 cw_d2n D2N 0 {1f*wl}
 cw_vline VLINE 0 {1f*wl}
-cw_blo BLO 0 {1f*wl}
-cw_bhi BHI 0 {1f*wl}
+cw_b0 B0 0 {1f*wl}
+cw_b1 B1 0 {1f*wl}
+cw_b2 B2 0 {1f*wl}
+cw_b3 B3 0 {1f*wl}
+cw_b4 B4 0 {1f*wl}
 cw_refip REFIP 0 {1f*wl}
 cw_refin REFIN 0 {1f*wl}
 cw_fbip FBIP 0 {1f*wl}

@@ -433,10 +433,10 @@ Charge per comparison (open)
    on the down side at 1x, which no driver of the pump took away, so the row stays open at ss
    with 5.82% on this pump.
 
-   The bench then took the macro's edges and loads. The feedback edge passes a dcell4 at band 16 and
-   mid window, driven by four kit inverters on each side, and its tap buffer. T4 carries mux A,
-   replica F, the four qbufs and 2 fF of wire, and REFP carries A and R. A is held on the reference
-   and drives dcell1 and dcell2. The receivers are loaded as dcell1 loads A (Receivers lighter than
+   The bench then took the macro's edges and loads. The feedback edge passes a dcell4, driven by
+   four kit inverters on each side, and its tap buffer. T4 carries mux A, replica F, the four qbufs
+   and 2 fF of wire, and REFP carries A and R. A is held on the reference and drives dcell1 and
+   dcell2. The receivers are loaded as dcell1 loads A (Receivers lighter than
    dcell1), and the pfd's charge return follows cfac (Charge return without the corners' spread).
    The feedback table leads by the extra delay of its path, which the deck measures before run B in
    two passes, because the lead moves the edges that meet at A and at the pfd. The first comparison
@@ -445,27 +445,33 @@ Charge per comparison (open)
    and a comparison at zero error in windows 0 and 19 gives both the same history. Each comparison
    then lies within 0.25 ps of its nominal error, and the two at zero error within 0.02 ps. The deck
    also prints the balance point, the error at which the cycle's charge at mid code crosses zero
-   between two neighbouring comparisons. signoff sim cpump at tt, ss and ff gives:
+   between two neighbouring comparisons. The line's cells run at the band and VCTRL at which the
+   loop locks in the CI run (13 at 0.343 V, 8 at 0.357 V and 19 at 0.359 V), because at tt band 16
+   at mid window put the balance at 1x 0.13 ps lower and the charge error 1% higher (4.26% against
+   3.31%). In the pfd bench the band moved the reset pulse by 0.02 ps and the gain error by 0.02%,
+   and that bench keeps band 16.
+   signoff sim cpump at tt, ss and ff gives:
 
    ======  ============================  ==========================  ==========================
    Corner  Charge error, before / after  Balance at 1x and 2x, ps    Offset at 1x and 2x before
    ======  ============================  ==========================  ==========================
-   tt      3.94% / 4.26%                 -0.01 and 0.15              0.09 and 0.22
-   ss      5.82% / 3.65%                 0.38 and -0.23              0.47 and -0.10
-   ff      4.02% / 7.83%                 -0.57 and -0.60             -0.62 and -0.82
+   tt      3.94% / 3.31%                 0.12 and 0.19               0.09 and 0.22
+   ss      5.82% / 3.75%                 0.39 and -0.23              0.47 and -0.10
+   ff      4.02% / 7.76%                 -0.88 and -0.62             -0.62 and -0.82
    ======  ============================  ==========================  ==========================
 
-   The macro's held runs balance at -0.85 ps at tt (Untrimmed error against the model), so the
-   bench's edges and loads do not account for that difference. At ff the worst window is -10 ps at
-   1x (+7.4%), and both windows of 10 ps at 1x carry 2 to 7% more than their share. A copy of the
-   deck at ff that measured the pulses of windows 4 to 12 found the later pulse of each pair shorter
-   than at zero error by 1.28 ps for UP and 0.72 ps for DN at the pfd, and by 1.35 and 0.69 ps at
-   the switch gates (upi and dnbi), so the extra charge of the down side starts in the pfd. With the
-   charge return at 0.8 fF at ff, as before it followed cfac, the same bench gave 6.21% there, the
-   worst window then being +10 ps at 2x (-5.3%).
+   The macro's held runs balance at -0.85 ps at tt at 2x (Untrimmed error against the model), so
+   the bench's edges and loads do not account for that difference. At ff the worst window is -10 ps
+   at 1x (+7.3%), while +10 ps at 1x carries +0.7%. The figures below, up to the attempts, come from
+   the bench with band 16 at mid window, where ff read 7.83%. A copy of the deck at ff that measured
+   the pulses of windows 4 to 12 found the later pulse of each pair shorter than at zero error by
+   1.28 ps for UP and 0.72 ps for DN at the pfd, and by 1.35 and 0.69 ps at the switch gates (upi
+   and dnbi), so the extra charge of the down side starts in the pfd. With the charge return at 0.8
+   fF at ff, as before it followed cfac, the same bench gave 6.21% there, the worst window then
+   being +10 ps at 2x (-5.3%).
 
-   Three attempts were made, each a copy of the cpump deck with the changed netlist, run in ngspice
-   with the signoff header of the corner:
+   Three attempts were made, each a copy of the cpump deck with band 16 and the changed netlist,
+   run in ngspice with the signoff header of the corner:
 
    - The down side's switch driver (the dnbi inverter) at 8 and 10 fins: 4.17%, 3.71% and 6.16% at
      tt, ss and ff. Both windows of 10 ps at 1x then carry +5.7% at ff, and the balance at 1x moves
@@ -475,7 +481,7 @@ Charge per comparison (open)
    - The charge return at 0.85 fF times cfac: the pfd bench's reset pulse at ss reads 39.96 ps
      against 40, so the pump was not run with it.
 
-   The row is met at tt and ss and stays open at ff with 7.83%.
+   The row is met at tt and ss and stays open at ff with 7.76%.
 
 PFD and phase sampler
 ---------------------
@@ -548,8 +554,8 @@ Charge return without the corners' spread
    A with its select window and dcell1 and dcell2 on REFP and T4, and T4's 2 fF of wire, gives a
    reset pulse of 26.84, 39.12 and 18.83 ps at tt, ss and ff (26.87, 36.81 and 20.01 ps before), and
    40.64 ps at ss with doubled wire loads (signoff sim pfd, and --at wl=2 at ss). On the cpump bench
-   with the macro's edges the charge per comparison at ff rose from 6.21% to 7.83% (Charge per
-   comparison).
+   with the macro's edges and band 16 the charge per comparison at ff rose from 6.21% to 7.83%
+   (Charge per comparison).
 
 Receivers lighter than dcell1
    Each receiver had a 40-fin pair and a 16-fin latch with 0.15 fF on its nodes, where mux A drives
