@@ -719,11 +719,11 @@ Residue search at ff with the receivers loaded as dcell1
    its bracket within 10 runs. The arbiter's imbalance had placed the flip within 0.06 ps of lead,
    but the phase at the replica outputs, read at the bench's 1 ps step, moved by 0.13 ps between
    those two runs, because the crossing lies at the foot of the edges, where the interpolation
-   between time points errs by up to 0.1 ps. With the former receivers the same seeds needed 9.75
-   of the 11 runs on average at ff and converged (worst 0.32 ps, sigma 0.14), and with the new ones
-   every seed converged at 0.3592 V (worst 0.41 ps, sigma 0.15, 9.65 runs). At a 0.5 ps step the phase followed the lead to
-   0.01 ps in a seed at tt that had failed the same way. The search is open: a bracket in lead, or
-   the phase taken from the lead, would close it.
+   between time points errs by up to 0.1 ps. With the former receivers the same seeds needed 9.75 of
+   the 11 runs on average at ff and converged (worst 0.32 ps, sigma 0.14), and with the new ones
+   every seed converged at 0.3592 V (worst 0.41 ps, sigma 0.15, 9.65 runs). At a 0.5 ps step the
+   phase followed the lead to 0.01 ps in a seed at tt that had failed the same way. The search is
+   open: a bracket in lead, or the phase taken from the lead, would close it.
 
 Injected cycle measured at the wrong lead
    The lags of the injected cycle came from the run at zero lead, where REF reached A 17 to 32 ps
