@@ -185,17 +185,13 @@ xd3n4 0 VDD FBB_IN D3N INVx1_ASAP7_75t_R
 xd4 VDD 0 D3P D3N D4P D4N VLINE B0 B1 B2 B3 B4 dcell
 xt4 VDD 0 D4P D4N T4P T4N tapbuf
 
-* lock band and VCTRL of the line's cells, the band bits through kit inverters
-* At tt band 16 at mid window put the balance at 1x 0.13 ps below band 13 at 0.343 V and the charge
-* error 1% above it, so each corner takes the band and VCTRL that the loop locks at in the CI run
-* (13, 8 and 19 at tt, ss and ff), told apart by the supply.
-.param slow={vdd < 0.68 ? 1 : 0} fast={vdd > 0.72 ? 1 : 0}
-vline VLINE 0 {slow ? 0.357 : (fast ? 0.359 : 0.343)}
-vbi0 BI0 0 {vdd * slow}
-vbi1 BI1 0 {vdd * (1 - fast)}
-vbi2 BI2 0 {vdd * (slow + fast)}
-vbi3 BI3 0 {vdd * fast}
-vbi4 BI4 0 {vdd * (1 - fast)}
+* the line's cells at band 16 and mid supply, the band bits through kit inverters
+vline VLINE 0 {vdd/2}
+vbi0 BI0 0 {vdd}
+vbi1 BI1 0 {vdd}
+vbi2 BI2 0 {vdd}
+vbi3 BI3 0 {vdd}
+vbi4 BI4 0 0
 xb0 0 VDD BI0 B0 INVx1_ASAP7_75t_R
 xb1 0 VDD BI1 B1 INVx1_ASAP7_75t_R
 xb2 0 VDD BI2 B2 INVx1_ASAP7_75t_R
@@ -212,9 +208,6 @@ xqdb VDD 0 T4N T4P DCKN qbuf
 cl_ck0 CK0 0 {20f*cfac}
 cl_ck180 CK180 0 {20f*cfac}
 
-* dcell1 and dcell2 behind mux A, which stays on the reference as in the injected cycle
-xd1 VDD 0 AP AN D1P D1N VLINE B0 B1 B2 B3 B4 dcell
-xd2 VDD 0 D1P D1N D2P D2N VLINE B0 B1 B2 B3 B4 dcell
 
 * replicas into their receivers
 xr VDD 0 REFP REFN 0 VDD VDD 0 REFIP REFIN injmux
@@ -254,7 +247,7 @@ vitest itestp VCTRL 0
 * The latches of the replicas and receivers start on the side of the resting edges, REFI and FBI low.
 .ic v(xr.sp)=0 v(xr.sn)={vdd} v(xf.sp)=0 v(xf.sn)={vdd} v(xa.sp)=0 v(xa.sn)={vdd}
 .ic v(d3p)={vdd} v(d3n)=0 v(d4p)={vdd} v(d4n)=0 v(t4p)={vdd} v(t4n)=0
-.ic v(ap)=0 v(an)={vdd} v(d1p)=0 v(d1n)={vdd} v(d2p)=0 v(d2n)={vdd}
+.ic v(ap)=0 v(an)={vdd}
 .ic v(xrr.xn)={vdd} v(xrr.xp)=0 v(xrf.xn)={vdd} v(xrf.xp)=0
 * ngspice finds no operating point for the sampler at ff (-40 C), so its nodes start at the levels
 * they take at tt, rounded to the rails.
@@ -288,10 +281,6 @@ cw_dckp DCKP 0 {1f*wl}
 cw_dckn DCKN 0 {1f*wl}
 cw_ap AP 0 {1f*wl}
 cw_an AN 0 {1f*wl}
-cw_d1p D1P 0 {1f*wl}
-cw_d1n D1N 0 {1f*wl}
-cw_d2p D2P 0 {1f*wl}
-cw_d2n D2N 0 {1f*wl}
 cw_vline VLINE 0 {1f*wl}
 cw_b0 B0 0 {1f*wl}
 cw_b1 B1 0 {1f*wl}

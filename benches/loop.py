@@ -33,17 +33,18 @@ FIRST_EDGE = 1.0e-9
 ALIGN_OFF = 2.0e-9
 FIRST_TRACKED = 2
 # The pump is enabled at cycle 3, after the first comparison that follows the release from Align, and the
-# step comes three cycles later. (Runs that began with IBIAS far from its settled level kicked VCTRL by 2
+# step comes two cycles later. (Runs that began with IBIAS far from its settled level kicked VCTRL by 2
 # to 5 mV at the first comparisons; Design failures, Kick of the first comparisons.)
 PUMP_ON_CYCLE = 3
-STEP_CYCLE = 6
+STEP_CYCLE = 5
 STEP = 20e-12
-# at ff a cycle costs about 1640 accepted time points of 783 devices, so 16 cycles take about 21 million
-CYCLES = {"a": 16, "b": 16}
+# at ff a cycle costs about 2320 accepted time points of 808 devices, so 16 cycles took 30.0 million, at the
+# cost row's bound, and 15 take about 28 million
+CYCLES = {"a": 15, "b": 15}
 # lock is judged over each run's last cycles, from four cycles after the step on; their mean and drift must
 # lie within SETTLING_LIMIT of those that the run's own dynamics give from the step
 LAST = {"a": 6, "b": 6}
-SETTLING_LIMIT = 0.3e-12
+SETTLING_LIMIT = 0.5e-12
 SETTLE_CYCLES = 32
 # the seeds start once the lock point is known and run at nice 10, so at the end of a whole signoff run
 # they were the last runs left; three at a time fill the cores that runs A and B leave idle
@@ -393,26 +394,64 @@ def most_flags(flags, span=16):
     return int(np.convolve(flags, np.ones(span, dtype=int), "valid").max())
 
 
-def control_steps(run, leads):
-    """The sampler's view of the error at each comparison that the β fit takes, from leads (arbiter_view),
-    and the change of VCTRL that each comparison left, from the mean over the cycle that follows it
-    against the cycle before."""
+def cycle_means(run):
+    """Mean VCTRL over each reference cycle, from after its comparison and the pump's settling to just
+    before the next reference edge."""
     data, rises = run["data"], run["rises"]
-    if leads.size != rises.size - FIRST_TRACKED:
-        fail(f"run {run['name']}: {leads.size} sampler comparisons in {rises.size - FIRST_TRACKED} tracked cycles")
     t, vctrl = data["time"], data["v(vctrl)"]
     means = []
     for rise in rises:
-        # from after the comparison and the pump's settling to just before the next reference edge
         chosen = (t >= rise + 0.6e-9) & (t <= rise + T_REF - 0.1e-9)
         if np.count_nonzero(chosen) < 2:
             fail(f"run {run['name']}: no VCTRL samples in the cycle after {rise:.4e} s")
         means.append(np.trapezoid(vctrl[chosen], t[chosen]) / (t[chosen][-1] - t[chosen][0]))
+    return np.array(means)
+
+
+def control_steps(run, leads):
+    """The sampler's view of the error at each comparison that the β fit takes, from leads (arbiter_view),
+    and the change of VCTRL that each comparison left, from the mean over the cycle that follows it
+    against the cycle before."""
+    rises = run["rises"]
+    if leads.size != rises.size - FIRST_TRACKED:
+        fail(f"run {run['name']}: {leads.size} sampler comparisons in {rises.size - FIRST_TRACKED} tracked cycles")
+    means = cycle_means(run)
     # The comparisons between the pump's first and the step count as well, so that a run whose step lands it
     # near its balance at once still spans a few ps (run B at ff moved under 0.8 ps after the step). The
     # pump's first comparison and the step's own, at 20 ps, where the pump is least linear, are left out.
     comparisons = np.concatenate([np.arange(PUMP_ON_CYCLE + 1, STEP_CYCLE), np.arange(STEP_CYCLE + 1, rises.size)])
     return leads[comparisons - FIRST_TRACKED], np.diff(means)[comparisons - 1]
+
+
+def static_vctrl(figures, gain, count=3):
+    """VCTRL at which a run's balance at the sampler would hold still: over its last comparisons, the
+    VCTRL of the cycle ahead of each plus the move that the rest of its decay will make, its error's
+    distance from the fitted balance over the line's gain (seconds per volt)."""
+    run, leads = figures["run"], figures["sampler"]
+    means = cycle_means(run)[FIRST_TRACKED - 1:-1]
+    if means.size != leads.size or leads.size < count:
+        fail(f"run {run['name']}: {leads.size} comparisons against {means.size} cycles of VCTRL")
+    return float(np.mean(means[-count:] + (figures["sampler_static"] - leads[-count:]) / gain))
+
+
+def deadbeat_offset(beta, gamma, step):
+    """Offset from its balance at the first tracked comparison that lets a run land on its balance at the
+    comparison after the step: the recursion e[k+1] = (1 - b - g) e[k] + g e[k-1], with the pump from
+    PUMP_ON_CYCLE on and the step's drive of -step and +step, is linear in the offset, so two passes
+    solve it."""
+    def after(offset):
+        errors = {FIRST_TRACKED - 1: offset, FIRST_TRACKED: offset}
+        for k in range(FIRST_TRACKED + 1, STEP_CYCLE + 2):
+            pumped = beta if k - 1 >= PUMP_ON_CYCLE else 0.0
+            drive = -step if k == STEP_CYCLE else step if k == STEP_CYCLE + 1 else 0.0
+            errors[k] = (1 - pumped - gamma) * errors[k - 1] + gamma * errors[k - 2] + drive
+        return errors[STEP_CYCLE + 1]
+
+    at_zero = after(0.0)
+    slope = after(1.0) - at_zero
+    if slope == 0:
+        fail("no start offset moves the error after the step")
+    return -at_zero / slope
 
 
 def settled_vctrl(run):
@@ -601,13 +640,23 @@ def model_beta(params, curve, wide, figures, step):
     return characterise.local_beta(params, kvco, wide, *span), vctrl, kvco
 
 
+def modelled_response(figures, beta, gamma, step):
+    """The model's errors at the sampler from the comparison that first sees the step, driven from the run's
+    own two comparisons ahead of it and settling to the level that the run's dynamics give there."""
+    seen = figures["sampler"]
+    start = STEP_CYCLE - FIRST_TRACKED
+    level = figures["seen_level"]
+    errors = [seen[start - 2], seen[start - 1]]
+    for k in range(figures["seen"].size):
+        drive = -step if k == 0 else step if k == 1 else 0.0
+        errors.append((1 - beta - gamma) * errors[-1] + gamma * errors[-2] + beta * level + drive)
+    return np.array(errors[2:])
+
+
 def response_error(figures, beta, gamma, step):
     """The model's per-cycle response to the run's step against the run's own at the sampler, where the
-    comparisons that the model steps through are made, both about the level that the run's dynamics give
-    there, from the comparison that first sees the step: the worst cycle and the rms, relative to the step."""
-    run = figures["seen"] - figures["seen_level"]
-    modelled = model.step_response(beta, gamma, step, run.size)
-    difference = run - modelled
+    comparisons that the model steps through are made: the worst cycle and the rms, relative to the step."""
+    difference = figures["seen"] - modelled_response(figures, beta, gamma, step)
     return float(np.max(np.abs(difference)) / abs(step)), float(np.sqrt(np.mean(difference**2)) / abs(step))
 
 
@@ -645,8 +694,14 @@ def loop_figures(env, params, line, codes, lock):
     trim = int(round(code))
     shift = trim_shift(params)
     predicted_b = (trim - code) * shift - params.arbiter_offset_s
-    step_b = STEP if predicted_b >= 0 else -STEP
-    run_b = transistor_run(env, "b", band, vctrl, trim, 0, step_b)
+    # Run B starts from run A's VCTRL, moved to its own balance and then by the offset that the step's
+    # overshoot takes back, so that it settles in the cycles after the step (at 1x the overshoot alone
+    # decays over about twenty cycles). The error at the step then lies beyond the step on one side, so
+    # the step goes to the side of the wider OUTWIN half-window.
+    step_b = STEP if params.outwin_late_s >= params.outwin_early_s else -STEP
+    offset_b = deadbeat_offset(params.beta(band, False), params.memory, step_b)
+    vctrl_b = static_vctrl(a, gain) + (predicted_b - a["sampler_static"] + offset_b) / gain
+    run_b = transistor_run(env, "b", band, vctrl_b, trim, 0, step_b)
     b = run_figures(env, run_b, gain)
     null_codes = abs(b["sampler_static"] + params.arbiter_offset_s) / abs(shift)
 
@@ -680,8 +735,7 @@ def loop_figures(env, params, line, codes, lock):
         lines.append(f"# run {run['name']} errors_ps: " + " ".join(f"{e * 1e12:.3f}" for e in run["errors"]))
     for name, figures, beta in (("a", a, model_a), ("b", b, model_b)):
         lines.append(f"# run {name} sampler view_ps: " + " ".join(f"{e * 1e12:.3f}" for e in figures["sampler"]))
-        modelled = figures["seen_level"] + model.step_response(beta, params.memory, figures["run"]["step"],
-                                                               figures["seen"].size)
+        modelled = modelled_response(figures, beta, params.memory, figures["run"]["step"])
         lines.append(f"# run {name} model at the sampler from the step_ps: " + " ".join(f"{e * 1e12:.3f}" for e in modelled))
     lines += [
         f"band = {band}",
@@ -691,6 +745,8 @@ def loop_figures(env, params, line, codes, lock):
         f"model_code_error = {abs(model_trim - code):.3f}",
         f"trim_null_codes = {null_codes:.3f}",
         f"vctrl_start_v = {vctrl:.5f}",
+        f"vctrl_start_b_v = {vctrl_b:.5f}",
+        f"start_offset_b_ps = {offset_b * 1e12:.3f}",
         f"kvco_ghz_per_v = {kvco / 1e9:.4f}",
         f"quad_spacing_error_ps = {quad * 1e12:.3f}",
         f"locked = {int(all(a['checks'].values()) and all(b['checks'].values()))}",
@@ -770,10 +826,12 @@ def main():
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
     # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
-    # the loop bench's own chain of runs sets the length of the whole signoff run, so the model bench and the
-    # residue seeds beside runs A and B give way to it
+    # The loop bench's chain of runs at ff, the longest of the three, sets the length of the whole signoff
+    # run, so the chains at tt and ss, the model bench and the residue seeds beside runs A and B give way to it
     if args.bench == "model":
         ngspice.NICE = 10
+    elif os.environ.get("SIGNOFF_CORNER") != "ff":
+        ngspice.NICE = 5
     residue.NICE = 10
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:

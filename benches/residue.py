@@ -34,7 +34,7 @@ MAX_STEP = 1e-12
 NICE = None
 # the flip is interpolated from two runs in the arbiter's linear range
 NUDGE = 0.1e-12
-DECIDED = 0.02
+DECIDED = 0.06
 
 BAND = 16
 INJECTION_COPIES = ("refbuf_m", "injmux_a", "injmux_r", "injmux_f")

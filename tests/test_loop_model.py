@@ -86,3 +86,41 @@ def test_model_beta_fails_on_a_run_outside_the_curve():
     params = model.MacroParameters()
     with pytest.raises(ValueError, match="outside"):
         loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(0.0, late=0.50), loop.STEP)
+
+
+# run B's start
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_deadbeat_offset_without_memory(step):
+    beta = 0.12
+    # two comparisons with the pump on before the step, then the step's drive: the offset that lands on zero
+    expected = -beta * step / (1 - beta) ** 3
+    assert loop.deadbeat_offset(beta, 0.0, step) == pytest.approx(expected, rel=1e-9)
+
+
+def test_deadbeat_offset_with_memory_lands_on_the_balance():
+    beta, gamma, step = 0.1, 0.05, 20e-12
+    offset = loop.deadbeat_offset(beta, gamma, step)
+    # the same recursion written out, from the first tracked comparison
+    errors = [offset, offset]
+    for k in range(loop.FIRST_TRACKED + 1, loop.STEP_CYCLE + 2):
+        pumped = beta if k - 1 >= loop.PUMP_ON_CYCLE else 0.0
+        drive = -step if k == loop.STEP_CYCLE else step if k == loop.STEP_CYCLE + 1 else 0.0
+        errors.append((1 - pumped - gamma) * errors[-1] + gamma * errors[-2] + drive)
+    assert errors[-1] == pytest.approx(0.0, abs=1e-18)
+    assert np.sign(offset) == -np.sign(step)
+
+
+def test_static_vctrl_adds_the_rest_of_the_decay():
+    gain = 2.3e-9
+    cycles = 10
+    rises = np.arange(cycles) * loop.T_REF + loop.FIRST_EDGE
+    t = np.linspace(0, rises[-1] + loop.T_REF, 40001)
+    # VCTRL 0.35 V in every cycle, the sampler 1 ps above the balance of -0.5 ps at the last comparisons
+    data = {"time": t, "v(vctrl)": np.full(t.size, 0.35)}
+    leads = np.full(cycles - loop.FIRST_TRACKED, 0.5e-12)
+    figures = {"run": {"name": "a", "data": data, "rises": rises}, "sampler": leads, "sampler_static": -0.5e-12}
+    assert loop.static_vctrl(figures, gain) == pytest.approx(0.35 - 1e-12 / gain, rel=1e-9)
+    figures["sampler"] = leads[:-1]
+    with pytest.raises(bench.BenchError):
+        loop.static_vctrl(figures, gain)
