@@ -438,20 +438,32 @@ def deadbeat_offset(beta, gamma, step):
     """Offset from its balance at the first tracked comparison that lets a run land on its balance at the
     comparison after the step: the recursion e[k+1] = (1 - b - g) e[k] + g e[k-1], with the pump from
     PUMP_ON_CYCLE on and the step's drive of -step and +step, is linear in the offset, so two passes
-    solve it."""
-    def after(offset):
-        errors = {FIRST_TRACKED - 1: offset, FIRST_TRACKED: offset}
+    solve it. Returns the offset and the error that the step's own comparison then sees."""
+    def errors(offset):
+        found = {FIRST_TRACKED - 1: offset, FIRST_TRACKED: offset}
         for k in range(FIRST_TRACKED + 1, STEP_CYCLE + 2):
             pumped = beta if k - 1 >= PUMP_ON_CYCLE else 0.0
             drive = -step if k == STEP_CYCLE else step if k == STEP_CYCLE + 1 else 0.0
-            errors[k] = (1 - pumped - gamma) * errors[k - 1] + gamma * errors[k - 2] + drive
-        return errors[STEP_CYCLE + 1]
+            found[k] = (1 - pumped - gamma) * found[k - 1] + gamma * found[k - 2] + drive
+        return found
 
-    at_zero = after(0.0)
-    slope = after(1.0) - at_zero
+    at_zero = errors(0.0)[STEP_CYCLE + 1]
+    slope = errors(1.0)[STEP_CYCLE + 1] - at_zero
     if slope == 0:
         fail("no start offset moves the error after the step")
-    return -at_zero / slope
+    offset = -at_zero / slope
+    return offset, errors(offset)[STEP_CYCLE]
+
+
+def deadbeat_start(beta, gamma):
+    """Step and start offset of run B: the step goes the size of STEP or less, so that the step's own
+    comparison, which the offset pushes beyond the step, sees at most STEP and stays inside OUTWIN's
+    window (at ff a 20 ps step with its offset reached 25.8 ps and raised OUTWIN). Both are linear in the
+    step, so the step is scaled down until the comparison sees STEP. Returns (step, offset), the step's
+    sign that of STEP."""
+    offset, seen = deadbeat_offset(beta, gamma, STEP)
+    scale = min(1.0, STEP / abs(seen))
+    return STEP * scale, offset * scale
 
 
 def settled_vctrl(run):
@@ -477,7 +489,8 @@ def run_figures(env, run, gain):
     name = run["name"]
     cycles = CYCLES[name]
     sampler = arbiter_view(env, run)
-    beta, sampler_static = measure.fit_beta_vctrl(*control_steps(run, sampler), gain)
+    fit_leads, fit_steps = control_steps(run, sampler)
+    beta, sampler_static = measure.fit_beta_vctrl(fit_leads, fit_steps, gain)
     response = segment(run, STEP_CYCLE, cycles)
     static, gamma_ck0, residual = measure.settled_level(response, beta)
     # the comparisons themselves, where the recursion's error lives, give the line's memory
@@ -499,6 +512,7 @@ def run_figures(env, run, gain):
     return {"run": run, "beta": beta, "gamma": gamma, "static": static, "residual": residual, "tail": tail,
             "response": response, "seen": seen, "seen_level": seen_level,
             "seen_residual": seen_residual, "sampler": sampler, "sampler_static": sampler_static,
+            "fit_leads": fit_leads,
             "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
@@ -629,15 +643,32 @@ def residue_seeds(env, band, vctrl):
                        band=band, vctrl=vctrl)
 
 
+def pump_balance(params, wide):
+    """Phase error at which the model's pump table leaves no net charge in a cycle, from its points within
+    10 ps of zero."""
+    errors = np.asarray(params.pump_error_s, dtype=float)
+    table = np.asarray(params.pump_charge_wide_c if wide else params.pump_charge_narrow_c, dtype=float)
+    near = np.abs(errors) <= 10e-12
+    if np.count_nonzero(near) < 3 or not np.all(np.diff(table[near]) < 0):
+        fail("the pump table does not fall through its balance within 10 ps of zero error")
+    return float(np.interp(0.0, -table[near], errors[near]))
+
+
 def model_beta(params, curve, wide, figures, step):
-    """The model's beta where a run settles: the pump's secant from the run's settled error at the sampler
-    over the errors that its step response runs through, and the line's gain on the band's curve at the
-    run's settled VCTRL. Returns (beta, VCTRL, gain)."""
+    """The model's beta at the comparisons that the run's own beta fit takes: the pump table's least-squares
+    slope at the errors those comparisons saw, each taken about the run's balance at the sampler and placed
+    about the table's own balance, and the line's gain on the band's curve at the run's settled VCTRL.
+    Returns (beta, VCTRL, gain). step is not used: the comparisons say where the response ran."""
     vctrl = settled_vctrl(figures["run"])
     kvco = characterise.line_gain(*curve, vctrl)
-    start = figures["sampler_static"]
-    span = sorted([start, start + figures["beta"] * step])
-    return characterise.local_beta(params, kvco, wide, *span), vctrl, kvco
+    errors = np.asarray(figures["fit_leads"], dtype=float) - figures["sampler_static"] + pump_balance(params, wide)
+    if errors.size < 2 or np.ptp(errors) <= 0:
+        fail(f"run {figures['run']['name']}: the beta fit's comparisons span no error")
+    charges = np.array([params.pump_charge(error, wide) for error in errors])
+    slope = -np.polyfit(errors, charges, 1)[0]
+    if not kvco > 0:
+        fail(f"a line gain of {kvco:.4g} Hz/V does not slow the line as VCTRL rises")
+    return model.loop_gain_from_slope(kvco, slope, params.cap_f, params.line_period(), params.ratio), vctrl, kvco
 
 
 def modelled_response(figures, beta, gamma, step):
@@ -698,8 +729,9 @@ def loop_figures(env, params, line, codes, lock):
     # overshoot takes back, so that it settles in the cycles after the step (at 1x the overshoot alone
     # decays over about twenty cycles). The error at the step then lies beyond the step on one side, so
     # the step goes to the side of the wider OUTWIN half-window.
-    step_b = STEP if params.outwin_late_s >= params.outwin_early_s else -STEP
-    offset_b = deadbeat_offset(params.beta(band, False), params.memory, step_b)
+    step_b, offset_b = deadbeat_start(params.beta(band, False), params.memory)
+    if params.outwin_late_s < params.outwin_early_s:
+        step_b, offset_b = -step_b, -offset_b
     vctrl_b = static_vctrl(a, gain) + (predicted_b - a["sampler_static"] + offset_b) / gain
     run_b = transistor_run(env, "b", band, vctrl_b, trim, 0, step_b)
     b = run_figures(env, run_b, gain)
@@ -804,6 +836,20 @@ def loop_figures(env, params, line, codes, lock):
     return lines, b["static"]
 
 
+# Block decks that the model is fitted from and whose own rows are judged from the model bench's run of them,
+# under the deck's name: the same deck at the same corner would otherwise run a second time, in the deck's own
+# bench, for the same figures.
+BLOCK_ROWS = ("cpump", "phsampler", "bias", "injmux")
+
+
+def block_lines(figures):
+    """Every figure that those decks printed in this run, but their cost lines, which the bench's own covers."""
+    lines = []
+    for deck in BLOCK_ROWS:
+        lines += [f"{deck}_{name} = {value:.10g}" for name, value in figures[deck].items() if name != "cost_core_s"]
+    return lines
+
+
 def memory_lines(figures):
     """The line's memory of the injected edge, beside the line's gain where it was measured."""
     return memory.figure_lines(figures["memory"])
@@ -838,7 +884,8 @@ def main():
         figures, params = model_part(env, pool)
         results, position = logic_part(env, params, figures=args.bench == "model")
         if args.bench == "model":
-            print("\n".join(memory_lines(figures) + model_figures(params, figures, results, position)))
+            print("\n".join(block_lines(figures) + memory_lines(figures)
+                            + model_figures(params, figures, results, position)))
             return 0
 
         nominal = results["nominal"]

@@ -70,8 +70,38 @@ def rows(config=CONFIG):
     return found
 
 
+# the decks whose rows the model bench prints from its own runs of them, under the deck's name (benches/loop.py)
+MODEL_DECKS = ("cpump", "phsampler", "bias", "injmux")
+
+
+def deck_figure(row):
+    """(deck, figure) of a row that the model bench prints for one of the decks it runs, or None."""
+    bench, name = row["figure"].split(".", 1)
+    if bench == "model":
+        for deck in MODEL_DECKS:
+            if name.startswith(deck + "_"):
+                return deck, name[len(deck) + 1:]
+    return None
+
+
 def bench_of(row):
-    return row["figure"].split(".")[0]
+    """The bench that simulates a row's block: for a row that the model bench prints from a block deck, that deck's."""
+    found = deck_figure(row)
+    return found[0] if found else row["figure"].split(".")[0]
+
+
+def deck_values(folder, row):
+    """A deck row's values as the deck's own bench printed them in one block run, where no row reads that bench."""
+    deck, name = deck_figure(row)
+    found = []
+    for log in sorted((pathlib.Path(folder) / "sim" / "spec" / deck).glob("*/run.log")):
+        for match in map(decks.FIGURE.match, log.read_text(errors="replace").splitlines()):
+            if match and match.group(1) == name:
+                try:
+                    found.append((None, {}, float(match.group(2)), "log"))
+                except ValueError:
+                    continue
+    return found
 
 
 def parse_where(where):
@@ -445,6 +475,8 @@ def crossings(folder, note=None):
                 cells.append("")
                 continue
             found = (model_values if bench == "model" else values)[name].get(row["name"], [])
+            if not found and deck_figure(row):
+                found = deck_values(folder / name, row)
             if not found:
                 cells.append("none")
                 absent.append(f"{row['name']} ({name})")

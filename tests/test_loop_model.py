@@ -24,8 +24,10 @@ def run(name="b", early=0.30, late=0.36, cycles=None):
     return {"name": name, "data": {"time": t, "v(vctrl)": np.where(t >= start, late, early)}}
 
 
-def figures(settled, beta=0.125, **changes):
-    return {"run": run(**changes), "sampler_static": settled, "beta": beta}
+def figures(settled, beta=0.125, leads=(-2e-12, -1e-12, 1e-12, 2e-12), **changes):
+    """A run settled at the sampler at settled, whose beta fit took comparisons at leads from it."""
+    return {"run": run(**changes), "sampler_static": settled, "beta": beta,
+            "fit_leads": settled + np.asarray(leads)}
 
 
 def kinked(above, below):
@@ -59,16 +61,29 @@ def test_model_beta_of_a_linear_pump_and_line():
     assert loop.model_beta(params, (VOLTS, STRAIGHT), True, figures(1e-12), loop.STEP)[0] == pytest.approx(2 * BETA)
 
 
-def test_model_beta_takes_the_pump_slope_on_the_side_where_the_run_settles():
+def test_model_beta_takes_the_pump_slope_at_the_comparisons_of_the_fit():
     # 120 uA below zero error and 80 uA above, as a pump steeper on its late side
     params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 120e-6))
     curve = (VOLTS, STRAIGHT)
-    # settled at -3 ps, a step of -20 ps runs from -5.5 to -3 ps
-    assert loop.model_beta(params, curve, False, figures(-3e-12), -loop.STEP)[0] == pytest.approx(1.5 * BETA)
-    # settled at +1 ps, a step of +20 ps runs from 1 to 3.5 ps
-    assert loop.model_beta(params, curve, False, figures(1e-12), loop.STEP)[0] == pytest.approx(BETA)
-    # settled at -1 ps, a step of +20 ps runs half on each side
-    assert loop.model_beta(params, curve, False, figures(-1.25e-12), loop.STEP)[0] == pytest.approx(1.25 * BETA)
+    # comparisons 1 to 5 ps late of the run's balance, which lies at -3 ps at the sampler: the late slope
+    late = figures(-3e-12, leads=(-5e-12, -3e-12, -2e-12, -1e-12))
+    assert loop.model_beta(params, curve, False, late, -loop.STEP)[0] == pytest.approx(1.5 * BETA)
+    # early of the balance, wherever the balance lies at the sampler: the early slope
+    early = figures(1e-12, leads=(1e-12, 2e-12, 4e-12))
+    assert loop.model_beta(params, curve, False, early, loop.STEP)[0] == pytest.approx(BETA)
+    # spread evenly on both sides: the least-squares slope is the mean of the two
+    both = figures(-1.25e-12)
+    assert loop.model_beta(params, curve, False, both, loop.STEP)[0] == pytest.approx(1.25 * BETA)
+
+
+def test_model_beta_places_the_comparisons_about_the_pump_tables_own_balance():
+    # a pump that balances at -2 ps, steeper below that: comparisons late of the run's balance see the late slope
+    errors = np.asarray(model.PUMP_ERRORS)
+    table = [-(80e-6 if e > -2e-12 else 120e-6) * (e + 2e-12) for e in errors]
+    params = model.MacroParameters(pump_charge_narrow_c=table)
+    assert loop.pump_balance(params, False) == pytest.approx(-2e-12, abs=1e-16)
+    late = figures(0.5e-12, leads=(-4e-12, -2e-12, -1e-12))
+    assert loop.model_beta(params, (VOLTS, STRAIGHT), False, late, loop.STEP)[0] == pytest.approx(1.5 * BETA)
 
 
 def test_model_beta_takes_the_line_gain_at_the_settled_vctrl():
@@ -95,12 +110,15 @@ def test_deadbeat_offset_without_memory(step):
     beta = 0.12
     # two comparisons with the pump on before the step, then the step's drive: the offset that lands on zero
     expected = -beta * step / (1 - beta) ** 3
-    assert loop.deadbeat_offset(beta, 0.0, step) == pytest.approx(expected, rel=1e-9)
+    offset, seen = loop.deadbeat_offset(beta, 0.0, step)
+    assert offset == pytest.approx(expected, rel=1e-9)
+    # the step's own comparison sees the step and the offset, less what the pump took back
+    assert seen == pytest.approx(offset * (1 - beta) ** 2 - step, rel=1e-9)
 
 
 def test_deadbeat_offset_with_memory_lands_on_the_balance():
     beta, gamma, step = 0.1, 0.05, 20e-12
-    offset = loop.deadbeat_offset(beta, gamma, step)
+    offset, _ = loop.deadbeat_offset(beta, gamma, step)
     # the same recursion written out, from the first tracked comparison
     errors = [offset, offset]
     for k in range(loop.FIRST_TRACKED + 1, loop.STEP_CYCLE + 2):
@@ -109,6 +127,14 @@ def test_deadbeat_offset_with_memory_lands_on_the_balance():
         errors.append((1 - pumped - gamma) * errors[-1] + gamma * errors[-2] + drive)
     assert errors[-1] == pytest.approx(0.0, abs=1e-18)
     assert np.sign(offset) == -np.sign(step)
+
+
+def test_deadbeat_start_keeps_the_steps_comparison_within_the_step():
+    for beta, gamma in ((0.1285, 0.0422), (0.096, 0.02), (0.3, 0.0)):
+        step, offset = loop.deadbeat_start(beta, gamma)
+        _, seen = loop.deadbeat_offset(beta, gamma, step)
+        assert abs(seen) == pytest.approx(loop.STEP, rel=1e-9)
+        assert 0 < step < loop.STEP and offset == pytest.approx(loop.deadbeat_offset(beta, gamma, step)[0])
 
 
 def test_static_vctrl_adds_the_rest_of_the_decay():
@@ -124,3 +150,11 @@ def test_static_vctrl_adds_the_rest_of_the_decay():
     figures["sampler"] = leads[:-1]
     with pytest.raises(bench.BenchError):
         loop.static_vctrl(figures, gain)
+
+
+def test_block_rows_carry_every_figure_of_their_decks_under_the_deck_name():
+    figures = {"cpump": {"charge_error_pct": 4.5, "cost_core_s": 600.0}, "phsampler": {"window_ps": 31.25},
+               "bias": {"ibias_ua": 10.0}, "injmux": {"injection_offset_ps": -0.03}, "line": {"overlap_pct": 50.0}}
+    lines = loop.block_lines(figures)
+    assert lines == ["cpump_charge_error_pct = 4.5", "phsampler_window_ps = 31.25", "bias_ibias_ua = 10",
+                     "injmux_injection_offset_ps = -0.03"]

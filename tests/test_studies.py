@@ -199,3 +199,14 @@ def test_memory_figures_garbled_fail(tmp_path):
     log.write_text("gamma = 0.1\ngamma = 0.2\n")
     with pytest.raises(studies.decks.DeckError):
         studies.memory_study(folder)
+
+
+def test_a_deck_row_of_the_model_bench_is_read_from_the_deck_run(tmp_path):
+    row = {"name": "pump_charge", "figure": "model.cpump_charge_error_pct", "max": 5}
+    assert studies.bench_of(row) == "cpump"
+    assert studies.deck_figure(row) == ("cpump", "charge_error_pct")
+    assert studies.deck_figure({"name": "bw_ratio", "figure": "model.bw_ratio"}) is None
+    log = tmp_path / "sim" / "spec" / "cpump" / "ss_temp=-40" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("i_up_1x_ua = 80.1\ncharge_error_pct = 6.86\n")
+    assert [value for _, _, value, _ in studies.deck_values(tmp_path, row)] == [6.86]
