@@ -461,36 +461,13 @@ alterparam ic_gatezero = $&ic4
 alterparam ic_gate = $&ic5
 alterparam ic_swcap = $&ic6
 
-* leads of the feedback table, from the comparisons at 0 and +1 ps in windows 4 and 5, in two passes
-* because the lead moves the edges that meet at mux A and at the pfd
+* leads of the feedback table, from the comparisons at 0 and +1 ps in windows 4 and 5, in one pass: the lead
+* moves the edges that meet at mux A and at the pfd, but a second pass moved it by 0.05 ps at ff and cost a
+* tenth of the deck
 * The first comparison after the idle windows passes the line's cells and the replicas about 0.5 ps
 * more slowly than those that follow it, so windows 4 and 23 take a lead of their own.
 set lead_s = 0
 set first_s = 0
-reset
-tran 1p 7.75n 0 1p
-let half = 0.5 * v(vdd)[0]
-let tr4 = -1
-let tf4 = -1
-let tr5 = -1
-let tf5 = -1
-meas tran tr4 when v(refi)=half rise=1 td=5.5n > /dev/null
-meas tran tf4 when v(fbi)=half rise=1 td=5.5n > /dev/null
-meas tran tr5 when v(refi)=half rise=1 td=6.75n > /dev/null
-meas tran tf5 when v(fbi)=half rise=1 td=6.75n > /dev/null
-let late = tf5 - tr5 - 1e-12
-let lead = $lead_s + late
-let first = $first_s + tf4 - tr4 - late
-if tr4 lt 5.5e-9 or tf4 lt 5.5e-9 or tr5 lt 6.75e-9 or tf5 lt 6.75e-9 or abs(lead) gt 0.3e-9 or abs(first) gt 0.1e-9
-  set failed_a = 1
-  let lead = 0
-  let first = 0
-end
-set lead_s = "$&lead"
-set first_s = "$&first"
-alterparam fblead = $&lead
-alterparam firstlead = $&first
-
 reset
 tran 1p 7.75n 0 1p
 let half = 0.5 * v(vdd)[0]

@@ -22,7 +22,9 @@ WORKERS = 3
 # no other run waits for these benches, while the loop bench's chain at ff sets the length of the signoff run
 NICE = 10
 
-MAX_STEP = 2e-12
+# the loop and line decks' step: at 2 ps the band-14 search run at ff stopped with a timestep too small at the
+# REFP driver in a clean-clone CI run (Design failures, Duty bench at ff)
+MAX_STEP = 1.5e-12
 CHECK_STEP = 1e-12
 RELEASE = 0.2e-9
 EDGE = 30e-12

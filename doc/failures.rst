@@ -1258,6 +1258,56 @@ Trim code taken from the model
    code 32 around the model, 1.41 codes from the macro's. The chain of the loop bench grows by one
    run's length (Loop bench waiting for a free slot).
 
+Run B's start from run A
+   Run B at 1x settles slowly: with β about 0.1 the overshoot of a 20 ps step decays over some twenty
+   cycles, and with run B after run A the loop's chain has room for 15 cycles a run (each run A and
+   B took 755 and 748 s at tt alone, signoff sim loop at tt on commit 58d12ea). Run B now starts
+   from run A's VCTRL moved by the distance between run A's balance and the one that run A predicts
+   for run B, plus the offset that the step's overshoot takes back, from the recursion with the
+   model's β and γ (deadbeat_offset in benches/loop.py), so that it lands near its balance at the
+   comparison after the step. signoff sim loop on that commit: after the step run B's errors at the
+   sampler ran from -2.07 to -0.68 ps at tt, -1.28 to -0.38 ps at ss and -2.93 to -1.01 ps at ff. At ff
+   the offset, which has the step's sign, took the step's own comparison to -25.8 ps at the sampler,
+   past OUTWIN's half-window, and the lock checks failed on that one flag. The step and its offset
+   are linear in each other, so both are now scaled down until that comparison sees 20 ps
+   (deadbeat_start); tested in tests/test_loop_model.py.
+
+Model's β over the span of a first-order response
+   The model's β took the pump table's secant over the span that a first-order step response runs
+   through, from the run's settled error at the sampler to it plus β times the step. Run B, landing
+   near its balance, fitted its β from comparisons at -6.6 to -1.0 ps at the sampler at ff, where
+   the model's span was -1.09 to +0.84 ps: β 0.0965 against the model's 0.1285, 24.9% against 20%
+   (signoff sim loop at ff on commit 58d12ea). At ff the 1x table's slope is 0.107 fC/ps between -2
+   and -1 ps and 0.072 fC/ps between -5 and -2 ps, so where the span lies decides the figure. The
+   model's β is now the table's least-squares slope at the errors of the very comparisons that the
+   run's own fit takes, each taken about the run's fitted balance at the sampler and placed about the
+   table's own balance (model_beta in benches/loop.py, with known-answer tests of a kinked pump). On
+   the comparisons of the same six runs, evaluated from their logs without a new run, the model
+   differs by 1.8% and 0.9% at tt (2x and 1x), 1.2% and 2.5% at ss, and 12.2% and 17.2% at ff.
+
+Pump bench's line at each corner's lock point
+   The cpump bench's feedback path (a dcell4 and its tap buffer) first ran at each corner's lock
+   band and VCTRL, 13, 8 and 19, picked in the deck by the corner's supply from a loop run's figures.
+   That carries one run's result into another bench and goes stale with the next netlist. The cells
+   now run at band 16 with VCTRL at mid supply at every corner, and the two cells that stood behind
+   mux A for dcell1 and dcell2 are gone: mux A in the bench loads REFP and T4 as the macro's does,
+   and its own output load reaches its inputs only through the gates' overlap capacitance. signoff
+   sim cpump at tt, ss and ff: charge error 4.96%, 3.80% and 6.27% (3.31%, 3.75% and 7.76% before),
+   every other pump row met. The charge error at ff stays open (Charge per comparison).
+
+Block rows judged twice
+   The model bench runs the cpump, phsampler, bias and injmux decks at each corner to fit the model,
+   and the same decks ran again in their own benches for their rows. With the pump bench on the
+   macro's edges the cpump deck costs about 590 core-seconds at ff run alone and 780 under load,
+   about twice its former cost, and it runs in every model, loop, noise and planted-fault run. The
+   rows of those four decks are now judged from the model bench's own runs, which print every figure
+   of them under the deck's name (block_lines in benches/loop.py); the decks' own benches stay for
+   signoff sim and the studies, which read such a row from the deck's run where no model bench ran.
+   Tried on a copy of the cpump deck at ff and not kept: a larger maximum step in run B and its
+   calibration passes (2 ps and 4 ps stopped with a timestep too small at CKREF; 3 ps saved 75 of
+   335 s but moved the charge at 1 ps by 30%), Gear integration at 4 ps (no saving), and one
+   calibration pass in place of two (the second moved the feedback lead by 0.047 ps).
+
 At the corners
 --------------
 

@@ -150,6 +150,19 @@ a 1.5 ps maximum step. The comparison it rests on is the one above, against the 
 20 cycles on the core before its scaling for matching. A 1 ps run of 16 cycles on the scaled core
 has not been run. ``make step-compare`` now runs 1 ps against 1.5 ps.
 
+Run length and run B's start
+----------------------------
+
+Run B runs after run A, at the code that nulls run A's balance at the sampler, so the loop bench's
+chain at ff holds both runs one after the other. Each run is 15 reference cycles: the pump from
+cycle 3, the 20 ps step at cycle 5, and lock judged over the last six cycles, from four cycles after
+the step on. At ff a cycle costs about 2,320 accepted time points of 808 devices, so a run takes
+about 28 million device-points, within the bound of 30 million (16 cycles took 30.0 million in a
+clean-clone CI run). Run B starts from run A's VCTRL moved by the difference between run A's balance
+and run B's predicted one and by the offset that the step's overshoot takes back, so that it lands
+near its balance at the comparison after the step; its step is scaled down with that offset until
+the step's own comparison sees 20 ps (Design failures, Run B's start from run A).
+
 Line memory
 -----------
 

@@ -158,3 +158,13 @@ def test_block_rows_carry_every_figure_of_their_decks_under_the_deck_name():
     lines = loop.block_lines(figures)
     assert lines == ["cpump_charge_error_pct = 4.5", "phsampler_window_ps = 31.25", "bias_ibias_ua = 10",
                      "injmux_injection_offset_ps = -0.03"]
+
+
+def test_trimmed_error_adds_each_seeds_deviation_from_the_nominal_residue_to_run_b():
+    nominal = {"residue": -0.2e-12}
+    seeds = [{"seed": 1, "residue": 0.3e-12}, {"seed": 2, "residue": -0.9e-12}, {"seed": 3, "residue": 0.1e-12}]
+    # run B already holds the nominal residue: -0.5 ps + (seed - nominal) is -0.0, -1.2 and -0.2 ps
+    worst, seed = loop.trimmed_error(-0.5e-12, [nominal, *seeds])
+    assert worst == pytest.approx(1.2e-12) and seed == 2
+    worst, seed = loop.trimmed_error(+1.0e-12, [nominal, *seeds])
+    assert worst == pytest.approx(1.5e-12) and seed == 1

@@ -4,7 +4,8 @@ Heimux is a multiplying delay-locked loop (MDLL) that clocks the write path and 
 of a DRAM PHY. It takes a 400 MHz reference, multiplies it by 8 to 3.2 GHz and delivers four
 quadrature phases, on ASAP7 FinFETs at 0.7 V. A reference edge is injected into a recirculating
 differential delay line once every eight line cycles, so the line's phase is reset every reference
-period and the loop is first order. A charge pump on one capacitor trims the line delay until the
+period and the loop is nearly first order: the line carries a few percent of an injected edge's
+lateness into the next cycle (its memory γ, at most 0.1), which the loop model holds. A charge pump on one capacitor trims the line delay until the
 recirculated edge arrives together with the reference edge. The pump runs at twice its tracking
 current while the loop acquires (adaptive bandwidth by current steering), and a 6-bit trim of its
 up/down balance removes the static offset of the injected edge.
@@ -132,7 +133,7 @@ The project needs, on the PATH:
 | Command | Action |
 |---|---|
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
-| `make model` | runs the block decks and the memory bench's runs at tt, fits the model and runs the logic's cold starts around it (about 10 min) |
+| `make model` | runs the block decks and the memory bench's runs at tt, fits the model, runs the logic's cold starts around it, and prints the model's figures with those of the cpump, phsampler, bias and injmux decks, whose rows it carries (about 15 min) |
 | `make loop` | the same, then transistor run A, run B at the code that nulls run A's balance at the sampler, and the 20 residue seeds beside them at tt (about 30 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints the flow bench's figures (about 6 min on 2 threads) |
