@@ -864,9 +864,11 @@ def trimmed_error(static_b, results):
     return errors[worst], seeds[worst]["seed"]
 
 
-# The loop bench at ff runs a few steps of priority above the rest, where the system allows it: in a clean-clone
-# CI run every other run was at nice 0 to 10 and its chain still waited for cores (Design failures, Loop bench
-# waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends on it.
+# The loop bench's chain of runs (block decks, free runs, run A, then run B) at each corner sets the length of the
+# whole signoff run, so it runs a few steps of priority above the rest where the system allows it: in a clean-clone
+# CI run at nice 0 to 5 its chains waited for cores behind the other runs and ended last (Design failures, Loop
+# bench waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends
+# on it. The residue seeds, which nothing waits for, run ten steps below it.
 CHAIN_PRIORITY = -5
 
 
@@ -887,11 +889,7 @@ def main():
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
     # The loop bench's chain of runs at ff, the longest of the three, sets the length of the whole signoff
     # run, so the chains at tt and ss, the model bench and the residue seeds beside runs A and B give way to it
-    if args.bench == "model":
-        ngspice.NICE = 10
-    elif os.environ.get("SIGNOFF_CORNER") != "ff":
-        ngspice.NICE = 5
-    else:
+    if args.bench == "loop":
         raise_priority(CHAIN_PRIORITY)
     residue.NICE = 10
 

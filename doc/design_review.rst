@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it (R
 further cases came from a second reading of the plan (C1 and C2), seven from a review of the first
 transistor loop (R10 to R16), and five from a review of the plan for the logic, the model and the
 corners (D1 to D5), eight from a review of the calibrated loop at every corner (R17 to R24) and
-five from a review of the plan for matching, jitter and the flow (E1 to E5). Each is kept with the
+five from a review of the plan for matching, jitter and the flow (E1 to E5), and seven of twelve
+from a review of the scaled core (R25 to R29, R32 and R36). Each is kept with the
 case that fails, its severity, the fix taken into the design, and the test or run that covers it
 with its result. R18 and R19 leave rows open on signoff/pending, each named in its result. No limit of the
 specification was eased for any of them.
@@ -435,11 +436,118 @@ Matching, jitter and the flow (E1 to E5)
        sampler, would add about one run's length to the loop's chain and is not in this release
        (Design failures, Trimmed error and loop gain with the macro's drivers on the pump bench).
 
+Scaled core (R25 to R29, R32, R36)
+----------------------------------
+
+A review of the clean-clone CI run of commit 10678eb, read cycle by cycle, gave twelve findings (R25
+to R36). This release takes up the seven below; R30, R31 and R33 to R35 are not taken up in it. The
+"CI run" of this section is the clean-clone ``.ci/run`` of commit c6c1915 (4622 s, SIGNOFF FAIL on the duty bench at ff and trim_null at ff; Duty bench at ff and Run B's balance at ff in Design failures); "signoff sim loop" runs
+are single corners on commit 58d12ea, the same loop bench but for run B's step size and the model's
+β at the fit's comparisons (Design failures, Run B's start from run A, and Model's β over
+the span of a first-order response).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R25
+     - Run B ran beside run A at the code that the logic reached around the model, so the trimmed
+       row tested the model's pump balance: 4.52 ps at ss against 3.
+     - high
+     - Run B runs after run A, at the code that nulls run A's fitted balance at the sampler (with the
+       model's difference between its 1x and 2x balance and the arbiter's offset), starting at its
+       own balance with the offset that the step's overshoot takes back. Run B prints its distance
+       from its sampler's null (row ``trim_null``); ``model_offset`` compares the logic's code
+       around the model with the macro's unrounded code.
+     - ``phase_error_trimmed`` 1.47, 1.07 and 1.38 ps at tt, ss and ff against 3 ps (CI run),
+       met and off signoff/pending. ``trim_null`` 0.62, 0.76 and 1.86 codes against 1, open at ff
+       (Design failures, Run B's balance at ff). ``model_offset`` 0.26, 1.66 and 0.83 codes against
+       1, open at ss with three attempts after R28 (Design failures, Untrimmed error against the
+       model).
+   * - R26
+     - The line carries part of an injected edge's lateness into the next cycle (γ), so the loop is
+       not first order and alternates at ss.
+     - high
+     - γ is measured by the memory bench at the line deck's lock band at each corner (REF moved 5 ps
+       either way at the step) and enters the model's recursion e[k+1] = (1 - β - γ) e[k] + γ e[k-1],
+       so every model row carries it. Traced to the divider's REFT path into the select latch and cut
+       by three inverters there (Design failures, Line memory of the injected edge).
+       model_error_pct is the worse of the β difference and the worst difference of the per-cycle
+       response to the step, in both modes.
+     - ``line_memory`` (γ from the model bench's own memory runs) 0.0405, 0.0208 and 0.0422 at tt,
+       ss and ff against 0.1 (CI run), met; γ at every end of supply, temperature and passives of
+       each process in doc/crossings_memory.rst (make crossings-memory, on the netlists before the receivers took dcell1's load; not rerun on this release). ``model_agreement``, the worse of β and the
+       response, 4.25%, 2.43% and 10.05% against 20% (CI run), met. From the model with γ (CI run):
+       narrow bandwidth 7.60, 5.73 and 8.04 MHz, ratio 2.10, 2.03 and 2.04, jitter transfer peaking
+       1.61, 1.04 and 1.69 dB, no failed cold start or step case.
+   * - R27
+     - The settled level was a first-order fit, which reads alternation as a slow approach.
+     - high
+     - The level from the loop's own dynamics (measure.settled_level), checked against the mean and
+       drift of the last six cycles within 0.5 ps of the trajectory that the run's dynamics give;
+       a run that still drifts otherwise fails its lock checks.
+     - Known-answer tests in tests/test_measure.py: an alternating series in both phases, a settled
+       series, a drift that the dynamics do not hold (fails), and a first-order reading of an
+       alternating run (fails). Every transistor run of the CI run passed them at every corner.
+   * - R28
+     - The pump bench's feedback edge came from a second reference buffer and its replicas carried
+       none of the macro's loads; the receivers drove no load; the pfd's charge return had no cfac.
+     - medium
+     - The cpump and pfd benches take the feedback edge through a dcell4 and its tap buffer with mux
+       A, replica F and the four qbufs on T4, and A and R on REFP; each receiver carries dcell1's
+       input load; the charge return is 0.8 fF times cfac.
+     - ``pump_charge`` 4.96%, 3.80% and 6.27% against 5% (CI run, the cpump deck of the model
+       bench), open at ff with three attempts on record (Design failures, Charge per comparison);
+       ``pfd_reset_pulse`` 26.8, 39.1 and 18.8 ps, and every other pump and pfd row, met;
+       ``model_offset`` as for R25.
+   * - R29
+     - The trimmed figure added the nominal residue twice and left out the line.
+     - low
+     - The trimmed figure is the worst over the seeds of run B's settled error plus the seed's
+       residue less the residue of the same copies without mismatch; its text says that the seeds
+       cover mux A, R, F, their receivers, the reference buffer, the PFD and the sampler, and that the
+       line's share is in run B.
+     - tests/test_loop_model.py (a known answer of three seeds). ``phase_error_trimmed`` as for R25, from run B's settled error at CK0 of 1.11, 0.66 and
+       1.12 ps (CI run).
+   * - R32
+     - No planted fault moved a row of the model, and the model bench carried the jitter runs.
+     - medium
+     - The jitter estimate is a command bench of its own (noise, at tt) that fits its own model; the
+       planted fault ``wide_leg_tied_off`` now fails ``bw_ratio``.
+     - Faults check of the CI run, 4 of 4 caught: ``wide_leg_tied_off`` gave a bandwidth ratio of
+       1.006, 1.005 and 0.992 at tt, ss and ff against 1.6 to 2.4 (2x currents of 82.2, 84.6 and
+       73.7 uA in the model bench's cpump deck). The noise bench gave 0.266 ps at tt (``jitter``,
+       met).
+   * - R36
+     - CI was at its 60-minute bar, with run B beside run A.
+     - high
+     - The README's cost table of every bench run from its own log (heimux/costs.py); the residue's
+       flip of EARLY interpolated from three runs a seed in place of a bisection of up to ten; the
+       loop bench at every corner five steps above the rest, the residue seeds, quad, duty and the
+       flow below it; twenty slots so that every long run starts at once; the rows of the
+       cpump, phsampler, bias and injmux decks judged from the model bench's own runs of them.
+     - The README's table of bench costs. The CI run took 4622 s, over the 60 minutes: the spec
+       check 3384 s for 22,461 core-seconds (6.6 cores on average), its end set by the loop bench at
+       tt at nice 5 (3383 s) after the one at ff (3034 s), and the faults 1210 s, set by the model
+       bench's cpump deck at each corner (about 19 minutes at nice 10 beside the line and flow
+       runs). Each residue seed took four runs (one ring run and three for the flip) at every
+       corner. After that run the pump bench's calibration takes one pass, the loop bench at every
+       corner runs five steps above the rest and the model bench at nice 0; the whole .ci/run is not yet within 60 minutes (Design
+       failures, Loop bench waiting for a free slot).
+
+
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
-``[[fault]]`` entry naming the row that must fail. In the final CI run of this release all four
+``[[fault]]`` entry naming the row that must fail. In the clean-clone CI run of commit c6c1915 all
+four were caught, ``wide_leg_tied_off`` now on the model's ``bw_ratio`` (1.006, 1.005 and 0.992 at
+tt, ss and ff against at least 1.6). In the final CI run of the release before, all four
 were caught: ``band_search_direction`` with 59 logic bench failures, ``band_bit`` with a least
 overlap of -54.6% at ss, ``wide_leg_tied_off`` with a 2x current of 73.1 uA at ff, and
 ``sdc_period_ns``, the layout's fault (the logic's SDC period written as 2.5 in place of 2500 ps),

@@ -832,6 +832,17 @@ Loop bench waiting for a free slot
    after its 30 minutes at any corner, and its rows failed. It may now take 60 minutes: in the
    final clean-clone run the spec check took 2234 s and the whole .ci/run 3097 s.
 
+   With run B after run A and the pump bench on the macro's edges, the clean-clone CI run of commit
+   c6c1915 (twenty slots, the model bench, the residue seeds, quad, duty and the flow at nice 10, the
+   loop bench at tt and ss at nice 5, the rest at nice 0) took 3384 s for the spec check, whose runs
+   cost 22,461 core-seconds, 6.6 of the 8 cores on average. The loop bench at ff ended at 3034 s: its
+   block decks alone took 23 minutes beside the line, noise and other deck runs at nice 0, against
+   about 11 minutes on an idle machine, and runs A and B took 743 and 745 s. The loop bench at tt,
+   at nice 5, ended last, at 3383 s, and the faults took 1210 s, set by the model bench's cpump deck
+   at nice 10 (about 19 minutes at each corner beside the line and flow runs). The loop bench at
+   every corner now runs five steps above the rest where the system allows it, and the model bench
+   at nice 0, so that the chains that set the run's length no longer wait behind shorter runs.
+
 Residue seeds last and alone
    Once the residue seeds waited for the measured lock point, they started about 13 minutes into
    the loop bench and ran one at a time at nice 10, behind every other bench. In the first
@@ -1169,6 +1180,19 @@ Untrimmed error against the model
    from a stand-in: the line's response to the injected edge, and an injection offset measured with
    a band-16 feedback edge in the injmux bench where the ring's own edge runs at the lock band.
 
+   After the pump bench took the macro's edges and loads (Charge per comparison), the row reads 0.26,
+   1.66 and 0.83 trim codes at tt, ss and ff in the clean-clone CI run of commit c6c1915, now as the
+   logic's code around the model against the code that nulls run A's balance at the sampler: at ss
+   the logic reached 32 and the macro's code is 30.34. Three more attempts at ss, each on a copy of
+   the cpump deck that signoff sim loop ran at ss on commit 58d12ea (the CI run's deck, with the same
+   figures) or on that run's fitted model: the line's cells in the pump bench at the loop's own
+   band 8 and VCTRL 0.357 V in place of band 16 at mid supply (balance at 1x +0.3860 against +0.3854
+   ps); the model's balance from the pump table's own crossing in place of its zero-error charge over
+   its slope (code 32.90 against 32.91, unrounded); and the trim's move measured at the loop's code 30
+   in place of the model's linear step (0.498 against 0.481 ps a code, 0.07 codes). None moves the
+   model by a tenth of the 1.66 codes: the pump bench balances where the model says, and the closed
+   loop at ss balances about 0.8 ps from it. The row stays open at ss.
+
 Trimmed error and loop gain with the macro's drivers on the pump bench
    Once the cpump bench drove REFI and FBI through replicas R and F and their receivers, with the
    sampler on both (Charge per comparison), the clean-clone CI run of commit e58b4c6 missed two rows
@@ -1294,6 +1318,23 @@ Pump bench's line at each corner's lock point
    and its own output load reaches its inputs only through the gates' overlap capacitance. signoff
    sim cpump at tt, ss and ff: charge error 4.96%, 3.80% and 6.27% (3.31%, 3.75% and 7.76% before),
    every other pump row met. The charge error at ff stays open (Charge per comparison).
+
+Run B's balance at ff (open)
+   Run B's distance from its sampler's null, the row trim_null, is 0.62, 0.76 and 1.86 trim codes at
+   tt, ss and ff in the clean-clone CI run of commit c6c1915 (2.11 at ff in signoff sim loop on
+   commit 58d12ea, before the step was scaled). At ff run B lands about 3.5 ps short of its balance
+   after the step (-2.79 ps at the sampler), its errors then rise by 0.1 to 0.2 ps a cycle to -1.06 ps
+   at its last comparison, and the balance, +0.74 ps, is where the fit of VCTRL's steps against the
+   sampler's errors crosses zero, beyond every error that the run saw. At tt and ss it lands within
+   1.7 and 0.7 ps of its balance. Two attempts are on record (Run B's start from run A); the row
+   stays open at ff.
+
+Duty bench at ff
+   In the clean-clone CI run of commit c6c1915 the duty bench's band search at ff stopped at 1.98 ns
+   with a timestep too small at the kit inverter that drives REFP, at band 14 and mid supply and a 2
+   ps maximum step, so the bench gave no figure there; the same search had finished on the netlists
+   before the receivers took dcell1's load. The quad and duty benches now take the 1.5 ps step of the
+   loop and line decks, which the line deck needed for the same stop at ff.
 
 Block rows judged twice
    The model bench runs the cpump, phsampler, bias and injmux decks at each corner to fit the model,

@@ -35,68 +35,71 @@ their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
-clean clone (commit f1c8267, `.ci/run` with an empty HOME on 8 cores, 3520 s in all (spec check 2810 s, four planted faults 684 s),
-SIGNOFF OPEN with every failing row on signoff/pending and all four planted faults caught), and
-names the bench that made it. doc/datasheet.rst is generated from the same run. "Schematic" is a
-transistor simulation of the pre-layout netlists of spice/ with stated wire loads (no layout is
-extracted); "model" is the sampled loop model fitted at that corner from the block benches' own runs
-(`benches/loop.py model`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
+clean clone (commit c6c1915, `.ci/run` with an empty HOME on 8 cores, 4622 s in all (spec check 3384 s, four planted faults 1210 s, all caught), SIGNOFF FAIL: the duty bench at ff stopped with a timestep too small and gave no figure (mended since, Design failures, Duty bench at ff), and trim_null missed at ff, now on signoff/pending; every other failing row was on signoff/pending), and names the bench that made it. doc/datasheet.rst is generated from an
+earlier release's run and has not been regenerated for this one. "Schematic" is a transistor
+simulation of the pre-layout netlists of spice/ with stated wire loads (no layout is extracted);
+"model" is the sampled loop model fitted at that corner from the block decks' own runs inside the
+bench that prints it (`benches/loop.py`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
 | Lock held in both transistor runs | yes | yes | yes | schematic, loop bench runs A and B |
-| Band and trim code the logic reached around the model | 13, 32 | 8, 33 | 19, 30 | model with the RTL, loop bench |
-| Static phase error, untrimmed (run A, 2x, mid code) | 0.64 ps | 4.34 ps | 3.19 ps | schematic, loop bench run A |
-| Static phase error after trim (run B at the logic's code, plus the worst of 20 residue seeds) | 1.17 ps (0.66 + 0.51) | 4.52 ps (3.94 + 0.57), open | 1.09 ps (0.77 + 0.32) | schematic, loop bench run B and residue seeds |
-| Cold start to the end of Locked, worst of 32 starts (8 divider phases, 3 VCTRL starts, 4 band positions) | 0.735 µs | 0.7325 µs | 0.7375 µs | model with the RTL, model bench |
-| The same starts at fixed narrow bandwidth | 0.7425 µs | 0.740 µs | 0.745 µs | model with the RTL, model bench |
-| Cold starts and 3% step cases that fail a check of their own | 0 of 32, 0 of 2 | 0 of 32, 0 of 2 | 0 of 32, 0 of 2 | model with the RTL, model bench |
-| Narrow bandwidth, over every band with a 3.2 GHz point | 7.8 to 7.9 MHz | 6.0 to 6.3 MHz | 7.2 to 7.8 MHz | model, model bench |
-| Wide bandwidth | 16.5 to 16.7 MHz | 12.2 to 12.9 MHz | 15.6 to 17.0 MHz | model, model bench |
-| Bandwidth ratio | 2.11 | 2.03 to 2.04 | 2.16 to 2.17 | model, model bench |
+| Band and trim code the logic reached around the model | 13, 31 | 8, 32 | 19, 30 | model with the RTL, loop bench |
+| Trim code that nulls run A's balance at the sampler (run B's code), and run B's distance from its null | 31.26 (31), 0.62 codes | 30.34 (30), 0.76 codes | 29.17 (29), 1.86 codes | schematic, loop bench runs A and B |
+| Static phase error, untrimmed (run A, 2x, mid code) | 0.49 ps | 0.94 ps | 0.02 ps | schematic, loop bench run A |
+| Static phase error after trim (worst over 20 seeds of run B plus the seed's residue less the nominal one; run B alone) | 1.47 ps (1.11) | 1.07 ps (0.66) | 1.38 ps (1.12) | schematic, loop bench run B and residue seeds |
+| Line memory γ | 0.041 | 0.021 | 0.042 | schematic, memory runs in the model bench |
+| Cold start to the end of Locked, worst of 32 starts | 0.735 µs | 0.7325 µs | 0.7375 µs | model with the RTL, model bench |
+| Narrow bandwidth | 7.60 MHz | 5.73 MHz | 8.04 MHz | model, model bench |
+| Wide bandwidth | 15.93 MHz | 11.61 MHz | 16.43 MHz | model, model bench |
+| Bandwidth ratio | 2.10 | 2.03 | 2.04 | model, model bench |
 | Closed-loop peaking, both modes | 0.00 dB | 0.00 dB | 0.00 dB | model, model bench |
-| Reference-to-output jitter transfer peaking | 0.89 to 0.90 dB | 0.68 to 0.72 dB | 0.82 to 0.89 dB | model, model bench |
-| Lock time after a 3% step (settled within 1 ps), adaptive and fixed narrow, and their ratio | 0.048 and 0.095 µs, 0.50 | 0.055 and 0.120 µs, 0.46 | 0.045 and 0.095 µs, 0.47 | model with the RTL, model bench |
-| Random jitter, 10 kHz to 200 MHz, narrow mode (wide mode) | 0.27 ps (0.28 ps) | | | estimate from the schematic's kicked transients and .noise through the model, model bench |
-| Model agreement: β fitted from VCTRL in the runs against the model's β, 2x and 1x | 0.235 / 0.243 and 0.126 / 0.127: 3.5% | 0.184 / 0.177 and 0.096 / 0.093: 3.8% | 0.265 / 0.226 and 0.119 / 0.132: 17.4% | schematic against model, loop bench |
-| Model's untrimmed error against run A's | 0.16 against -0.64 ps, 1.61 trim steps | -0.43 against -4.34 ps, 7.90 steps | -0.66 against -3.19 ps, 5.15 steps | model against schematic, loop bench |
-| Power of the analog macro in lock at 3.2 GHz | 2.99 mW | 2.36 mW | 3.99 mW | schematic, loop bench run B, last 6 cycles |
-| Power of the logic at 400 MHz, and the whole IP | 0.31 mW, 3.29 mW | | | layout of the logic (flow bench, typical library), with the loop bench's figure |
-| Quadrature spacing error without mismatch | 0.50 ps | 0.53 ps | 0.41 ps | schematic, loop bench free run at the lock point |
-| Quadrature spacing error over 20 mismatch seeds, untrimmed, free-running at 3.2 GHz (without mismatch) | | 1.73 ps, seed 1 (0.40 ps) | | schematic, quad bench |
-| Output duty-cycle error, worst output over the same 20 seeds (without mismatch) | 0.90% (0.16%) | 0.72% (0.05%) | 0.95% (0.21%) | schematic, duty bench |
-| Residue that trim cannot see, worst of 20 seeds (sigma) | 0.51 ps (0.19) | 0.57 ps (0.24) | 0.32 ps (0.14) | schematic, loop bench residue seeds |
-| Devices, time points and their product, runs A and B | 800; 33,031 and 33,028; 26.4 and 26.4 million | 800; 28,842 and 28,821; 23.1 and 23.1 million | 800; 37,105 and 36,955; 29.7 and 29.6 million | schematic, loop bench, 16 cycles a run at a 1.5 ps step |
-| Lowest and highest frequency over the bands and the window | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
+| Reference-to-output jitter transfer peaking | 1.61 dB | 1.04 dB | 1.69 dB | model, model bench |
+| Lock-time ratio after a 3% step, adaptive against fixed narrow (stretch row, at most 0.5) | 0.50 | 0.44 | 0.53 | model with the RTL, model bench |
+| Random jitter, 10 kHz to 200 MHz, narrow mode | 0.266 ps |  |  | estimate from the schematic's kicks and .noise through the model, noise bench |
+| Model agreement, the worse of β and the per-cycle response, both modes | 0.2457/0.2415 and 0.1145/0.1196: 4.3% | 0.1703/0.1745 and 0.0934/0.0915: 2.4% | 0.2342/0.2243 and 0.0980/0.1089: 10.0% | schematic against model, loop bench |
+| Logic's code against the macro's | 0.26 codes | 1.66 codes | 0.83 codes | model against schematic, loop bench |
+| Power of the analog macro in lock | 3.02 mW | 2.39 mW | 4.03 mW | schematic, loop bench run B |
+| Quadrature spacing error without mismatch | 0.49 ps | 0.53 ps | 0.40 ps | schematic, loop bench free run |
+| Quadrature spacing error, worst of 20 seeds |  | 1.67 ps |  | schematic, quad bench |
+| Duty-cycle error, worst of 20 seeds (without mismatch) | 0.90% (0.17%) | 0.71% (0.05%) | no figure | schematic, duty bench |
+| Residue that trim cannot see, worst of 20 seeds | 0.47 ps | 0.56 ps | 0.34 ps | schematic, loop bench residue seeds |
+| Devices × accepted time points, runs A and B | 25.0 and 25.0 million | 21.9 and 21.8 million | 28.1 and 28.1 million | schematic, loop bench, 15 cycles a run at a 1.5 ps step |
+| Charge per comparison against Icp times the error | 4.96% | 3.80% | 6.27% | schematic, cpump deck in the model bench |
+| Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
 | Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench |
-| Line gain spread over the window at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
-| Logic bench failures and unknown outputs (105 cases) | 0 and 0 | | | model at design values with the RTL, logic bench |
-| Logic routed: detailed-route violations, worst setup and hold slack over the slow and fast libraries with a 5% derate | 0, 165.1 ps (slow), 23.7 ps (fast) | | | layout of the logic, flow bench |
+| Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
+| Logic routed: violations, setup and hold slack | 0, 165.1 ps, 23.7 ps |  |  | layout of the logic, flow bench |
+| Power of the logic | 0.31 mW |  |  | layout of the logic, flow bench |
 
-The static errors are the levels that each run's per-cycle errors settle to after its 20 ps
-reference step, under the loop gain fitted from the run's own VCTRL. Run A's figure is untrimmed; run B runs at the code that the logic's trim search reached around
-the model, so its figure tests the model's offsets as well as the trim (see the model's untrimmed
-error). The model's β takes the line's gain at each run's settled VCTRL from a cubic through the
-line bench's five points of its lock band. The residue seeds are mismatch samples of mux A, its replicas, the receivers, the PFD and
-the sampler at the loop's band and at the lock point that the loop bench measures. The quad and duty benches run the line with its loads
-of the loop (replica F, the six output and divider buffers, the divider, the 20 fF pins) free-running at
-3.2 GHz at the band and VCTRL that their own search finds, with a threshold offset drawn for every
-device (sigma 1.2 mV·µm over the gate area), and hold each seed's intervals to its own period.
-Random jitter is estimated by the model bench at tt from kicked transients of the line, .noise at
-the line's bias points and the loop model (Jitter estimate). It is an estimate from the schematic with
-BSIM-CMG's default noise parameters and a noiseless reference generator, not a measurement. The logic's figures come from the stock OpenROAD flow on asap7, whose
+Run A runs at mid code and 2x; run B runs after it at 1x, at the code that nulls run A's balance at
+the sampler as the logic's trim search would on the macro, and starts near its own balance. The static
+errors are the levels that each run's per-cycle errors settle to after its reference step, read with
+the loop's own dynamics (β from the run's VCTRL and the line's memory γ). The trimmed error is the worst
+over 20 residue seeds of run B's error plus the seed's residue less that of the same copies without
+mismatch; the seeds draw mismatch in mux A, replicas R and F, their receivers, the reference buffer,
+the PFD and the sampler, and the line's own share of the injected edge is in run B. The model's β is
+the pump table's slope at the errors of the comparisons that each run's own β fit takes, with the
+line's gain at the run's settled VCTRL from a cubic through the line bench's five points of its lock
+band. The quad and duty benches run the line with its loads free-running at 3.2 GHz at the band and
+VCTRL that their own search finds, with a threshold offset drawn for every device (sigma 1.2 mV·µm
+over the gate area). Random jitter is estimated by the noise bench at tt from kicked transients of
+the line, .noise at the line's bias points and its own fit of the loop model (Jitter estimate); it
+is an estimate from the schematic with BSIM-CMG's default noise parameters and a noiseless reference
+generator, not a measurement. The logic's figures come from the stock OpenROAD flow on asap7, whose
 slow and fast libraries (0.63 V at 100 C, 0.77 V at 0 C) are the kit's own and not the analog
-corners. The figures that miss their limits, and every row not
-built yet, are on signoff/pending.
+corners. The figures that miss their limits, and every row not built yet, are on signoff/pending.
+
+## Bench costs
+
+<!-- cost table: begin -->
+<!-- cost table: end -->
 
 ## Release state
 
-`signoff run signoff/heimux.toml --release` was run once on commit f1c8267, in a clean clone with an
-empty HOME on 8 cores after its CI run: SIGNOFF FAIL, exit 1, 3244 s (spec check 2611 s, four
-planted faults 633 s, all caught). The spec check failed on the three rows on signoff/pending and
-passed every other row: pump_charge (5.82% at ss against 5%), phase_error_trimmed (4.52 ps at ss
-against 3) and model_offset (the model's untrimmed error, 1.61 to 7.90 trim steps against 1). No
-release can be cut until they are met or recorded out of reach.
+`signoff run signoff/heimux.toml --release` has not been run on this release. It was last run on
+commit f1c8267 of an earlier release (SIGNOFF FAIL on the rows then on signoff/pending). No release
+can be cut while signoff/pending holds a row of the specification.
 
 ## Wire loads and crossings
 
