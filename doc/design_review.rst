@@ -441,7 +441,9 @@ Scaled core (R25 to R29, R32, R36)
 
 A review of the clean-clone CI run of commit 10678eb, read cycle by cycle, gave twelve findings (R25
 to R36). This release takes up the seven below; R30, R31 and R33 to R35 are not taken up in it. The
-"CI run" of this section is the clean-clone ``.ci/run`` of commit c6c1915 (4622 s, SIGNOFF FAIL on the duty bench at ff and trim_null at ff; Duty bench at ff and Run B's balance at ff in Design failures); "signoff sim loop" runs
+"CI run" of this section is the clean-clone ``.ci/run`` of commit e8a0ffc (3961 s, SIGNOFF FAIL because
+its line bench was stopped at 30 minutes at every corner, so ``band_bit`` could not be judged; the
+line bench may now take 60 minutes), and "the run of c6c1915" the one before it (4622 s); "signoff sim loop" runs
 are single corners on commit 58d12ea, the same loop bench but for run B's step size and the model's
 β at the fit's comparisons (Design failures, Run B's start from run A, and Model's β over
 the span of a first-order response).
@@ -464,9 +466,11 @@ the span of a first-order response).
        own balance with the offset that the step's overshoot takes back. Run B prints its distance
        from its sampler's null (row ``trim_null``); ``model_offset`` compares the logic's code
        around the model with the macro's unrounded code.
-     - ``phase_error_trimmed`` 1.47, 1.07 and 1.38 ps at tt, ss and ff against 3 ps (CI run),
-       met and off signoff/pending. ``trim_null`` 0.62, 0.76 and 1.86 codes against 1, open at ff
-       (Design failures, Run B's balance at ff). ``model_offset`` 0.26, 1.66 and 0.83 codes against
+     - ``phase_error_trimmed`` 1.30, 1.07 and 1.57 ps at tt, ss and ff against 3 ps (CI run),
+       met and off signoff/pending. ``trim_null`` 0.64, 0.76 and 0.87 codes against 1 (CI run), met; in the
+       run of c6c1915, with two calibration passes in the pump bench, 1.86 at ff, where run B had not
+       settled in 15 cycles, and that run B over 35 cycles, run alone, settles 0.35 codes from the
+       null (Design failures, Run B's balance at ff). ``model_offset`` 0.19, 1.67 and 0.35 codes against
        1, open at ss with three attempts after R28 (Design failures, Untrimmed error against the
        model).
    * - R26
@@ -482,9 +486,9 @@ the span of a first-order response).
      - ``line_memory`` (γ from the model bench's own memory runs) 0.0405, 0.0208 and 0.0422 at tt,
        ss and ff against 0.1 (CI run), met; γ at every end of supply, temperature and passives of
        each process in doc/crossings_memory.rst (make crossings-memory, on the netlists before the receivers took dcell1's load; not rerun on this release). ``model_agreement``, the worse of β and the
-       response, 4.25%, 2.43% and 10.05% against 20% (CI run), met. From the model with γ (CI run):
-       narrow bandwidth 7.60, 5.73 and 8.04 MHz, ratio 2.10, 2.03 and 2.04, jitter transfer peaking
-       1.61, 1.04 and 1.69 dB, no failed cold start or step case.
+       response, 2.59%, 2.44% and 11.64% against 20% (CI run), met. From the model with γ (CI run):
+       narrow bandwidth 7.58, 5.73 and 8.05 MHz, ratio 2.10, 2.03 and 2.03, jitter transfer peaking
+       1.61, 1.04 and 1.70 dB, no failed cold start or step case.
    * - R27
      - The settled level was a first-order fit, which reads alternation as a slow approach.
      - high
@@ -501,8 +505,8 @@ the span of a first-order response).
      - The cpump and pfd benches take the feedback edge through a dcell4 and its tap buffer with mux
        A, replica F and the four qbufs on T4, and A and R on REFP; each receiver carries dcell1's
        input load; the charge return is 0.8 fF times cfac.
-     - ``pump_charge`` 4.96%, 3.80% and 6.27% against 5% (CI run, the cpump deck of the model
-       bench), open at ff with three attempts on record (Design failures, Charge per comparison);
+     - ``pump_charge`` 4.58%, 3.91% and 7.30% against 5% (CI run, the cpump deck of the model
+       bench; 6.27% at ff in the run of c6c1915, with two calibration passes), open at ff with three attempts on record (Design failures, Charge per comparison);
        ``pfd_reset_pulse`` 26.8, 39.1 and 18.8 ps, and every other pump and pfd row, met;
        ``model_offset`` as for R25.
    * - R29
@@ -512,17 +516,17 @@ the span of a first-order response).
        residue less the residue of the same copies without mismatch; its text says that the seeds
        cover mux A, R, F, their receivers, the reference buffer, the PFD and the sampler, and that the
        line's share is in run B.
-     - tests/test_loop_model.py (a known answer of three seeds). ``phase_error_trimmed`` as for R25, from run B's settled error at CK0 of 1.11, 0.66 and
-       1.12 ps (CI run).
+     - tests/test_loop_model.py (a known answer of three seeds). ``phase_error_trimmed`` as for R25, from run B's settled error at CK0 of 0.94, 0.66 and
+       1.31 ps (CI run).
    * - R32
      - No planted fault moved a row of the model, and the model bench carried the jitter runs.
      - medium
      - The jitter estimate is a command bench of its own (noise, at tt) that fits its own model; the
        planted fault ``wide_leg_tied_off`` now fails ``bw_ratio``.
-     - Faults check of the CI run, 4 of 4 caught: ``wide_leg_tied_off`` gave a bandwidth ratio of
-       1.006, 1.005 and 0.992 at tt, ss and ff against 1.6 to 2.4 (2x currents of 82.2, 84.6 and
-       73.7 uA in the model bench's cpump deck). The noise bench gave 0.266 ps at tt (``jitter``,
-       met).
+     - Faults check of the run of c6c1915, 4 of 4 caught: ``wide_leg_tied_off`` gave a bandwidth
+       ratio of 1.006, 1.005 and 0.992 at tt, ss and ff against 1.6 to 2.4 (2x currents of 82.2,
+       84.6 and 73.7 uA in the model bench's cpump deck); in the CI run it was caught again, and
+       ``band_bit`` could not be judged. The noise bench gave 0.266 ps at tt (``jitter``, met).
    * - R36
      - CI was at its 60-minute bar, with run B beside run A.
      - high
@@ -531,14 +535,15 @@ the span of a first-order response).
        loop bench at every corner five steps above the rest, the residue seeds, quad, duty and the
        flow below it; twenty slots so that every long run starts at once; the rows of the
        cpump, phsampler, bias and injmux decks judged from the model bench's own runs of them.
-     - The README's table of bench costs. The CI run took 4622 s, over the 60 minutes: the spec
-       check 3384 s for 22,461 core-seconds (6.6 cores on average), its end set by the loop bench at
-       tt at nice 5 (3383 s) after the one at ff (3034 s), and the faults 1210 s, set by the model
-       bench's cpump deck at each corner (about 19 minutes at nice 10 beside the line and flow
-       runs). Each residue seed took four runs (one ring run and three for the flip) at every
-       corner. After that run the pump bench's calibration takes one pass, the loop bench at every
-       corner runs five steps above the rest and the model bench at nice 0; the whole .ci/run is not yet within 60 minutes (Design
-       failures, Loop bench waiting for a free slot).
+     - The README's table of bench costs. The run of c6c1915 took 4622 s: the spec check 3384 s
+       for 22,461 core-seconds (6.6 cores on average), its end set by the loop bench at tt at nice 5,
+       and the faults 1210 s, set by the model bench's cpump deck at nice 10. With one calibration
+       pass in the pump bench, the loop bench at every corner five steps above the rest and the
+       model bench at nice 0, the CI run took 3961 s: the spec check 2753 s for 19,365
+       core-seconds, ended by the loop bench at ff, and the faults 1182 s, still set by the model
+       bench's cpump deck. Each residue seed took four runs (one ring run and three for the flip).
+       The whole .ci/run is not yet within 60 minutes (Design failures, Loop bench waiting for a
+       free slot).
 
 
 Planted faults

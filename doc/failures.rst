@@ -841,7 +841,14 @@ Loop bench waiting for a free slot
    at nice 5, ended last, at 3383 s, and the faults took 1210 s, set by the model bench's cpump deck
    at nice 10 (about 19 minutes at each corner beside the line and flow runs). The loop bench at
    every corner now runs five steps above the rest where the system allows it, and the model bench
-   at nice 0, so that the chains that set the run's length no longer wait behind shorter runs.
+   at nice 0, so that the chains that set the run's length no longer wait behind shorter runs. In
+   the clean-clone CI run of commit e8a0ffc the spec check took 2753 s for 19,365 core-seconds, ended
+   by the loop bench at ff, and the faults 1182 s, set by the model bench's cpump deck under each
+   corner's fault (1,923 to 2,044 core-seconds a run); the whole .ci/run took 3961 s, still over the
+   60 minutes. The line bench, at nice 0 below the loop benches, was stopped at 30 minutes at every
+   corner with 86 to 94 of its 103 points done; it may now take 60 minutes. What is left is the
+   cpump deck's run B with its calibration pass, about 430 of its 545 core-seconds at ff, which
+   runs in every model, loop, noise and fault run and sets the faults' length.
 
 Residue seeds last and alone
    Once the residue seeds waited for the measured lock point, they started about 13 minutes into
@@ -1319,15 +1326,22 @@ Pump bench's line at each corner's lock point
    sim cpump at tt, ss and ff: charge error 4.96%, 3.80% and 6.27% (3.31%, 3.75% and 7.76% before),
    every other pump row met. The charge error at ff stays open (Charge per comparison).
 
-Run B's balance at ff (open)
+Run B's balance at ff
    Run B's distance from its sampler's null, the row trim_null, is 0.62, 0.76 and 1.86 trim codes at
    tt, ss and ff in the clean-clone CI run of commit c6c1915 (2.11 at ff in signoff sim loop on
    commit 58d12ea, before the step was scaled). At ff run B lands about 3.5 ps short of its balance
    after the step (-2.79 ps at the sampler), its errors then rise by 0.1 to 0.2 ps a cycle to -1.06 ps
    at its last comparison, and the balance, +0.74 ps, is where the fit of VCTRL's steps against the
    sampler's errors crosses zero, beyond every error that the run saw. At tt and ss it lands within
-   1.7 and 0.7 ps of its balance. Two attempts are on record (Run B's start from run A); the row
-   stays open at ff.
+   1.7 and 0.7 ps of its balance. Two attempts are on record (Run B's start from run A). Run B's deck
+   of that signoff sim loop run at ff, rerun alone in ngspice for 35 cycles with the same start and
+   step, settles at +0.12 ps at the sampler over its last eight cycles (-0.08 to +0.24 ps), 0.35
+   codes from the arbiter's null: the code taken from run A holds at ff, and what missed is the
+   bench's reading of a run that has not settled in 15 cycles, whose VCTRL steps near the balance
+   are steeper than those further out. In the clean-clone CI run of commit e8a0ffc, whose pump bench
+   takes one calibration pass (Block rows judged twice), the model's balances moved, run B at ff ran
+   at code 30 and the row read 0.64, 0.76 and 0.87 codes, met at every corner; run B at ff still
+   ends 1.3 ps short of its balance and rising, so the figure there rests on the same reading.
 
 Duty bench at ff
    In the clean-clone CI run of commit c6c1915 the duty bench's band search at ff stopped at 1.98 ns
@@ -1346,8 +1360,11 @@ Block rows judged twice
    signoff sim and the studies, which read such a row from the deck's run where no model bench ran.
    Tried on a copy of the cpump deck at ff and not kept: a larger maximum step in run B and its
    calibration passes (2 ps and 4 ps stopped with a timestep too small at CKREF; 3 ps saved 75 of
-   335 s but moved the charge at 1 ps by 30%), Gear integration at 4 ps (no saving), and one
-   calibration pass in place of two (the second moved the feedback lead by 0.047 ps).
+   335 s but moved the charge at 1 ps by 30%) and Gear integration at 4 ps (no saving). Kept: one
+   calibration pass in place of two, since the second moved the feedback lead by 0.047 ps at ff and
+   cost about 50 s; in the CI run of commit e8a0ffc that moved the charge error at ff from 6.27% to
+   7.30% (4.58% and 3.91% at tt and ss), so the charge at 10 ps at ff follows the lead more closely
+   than its size suggests, and the row stays open there.
 
 At the corners
 --------------

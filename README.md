@@ -35,42 +35,47 @@ their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
-clean clone (commit c6c1915, `.ci/run` with an empty HOME on 8 cores, 4622 s in all (spec check 3384 s, four planted faults 1210 s, all caught), SIGNOFF FAIL: the duty bench at ff stopped with a timestep too small and gave no figure (mended since, Design failures, Duty bench at ff), and trim_null missed at ff, now on signoff/pending; every other failing row was on signoff/pending), and names the bench that made it. doc/datasheet.rst is generated from an
-earlier release's run and has not been regenerated for this one. "Schematic" is a transistor
-simulation of the pre-layout netlists of spice/ with stated wire loads (no layout is extracted);
-"model" is the sampled loop model fitted at that corner from the block decks' own runs inside the
-bench that prints it (`benches/loop.py`). Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
+clean clone, and names the bench that made it: commit e8a0ffc, `.ci/run` with an empty HOME on 8
+cores, 3961 s in all (spec check 2753 s, four planted faults 1182 s), SIGNOFF FAIL because the line
+bench was stopped at 30 minutes at every corner, so its rows had no figure and `band_bit` could
+not be judged (it may now take 60 minutes); the line's rows below come from the run of commit
+c6c1915, whose line bench and netlists are the same, and every other failing row was on
+signoff/pending. doc/datasheet.rst is generated from an earlier release's run and has not been
+regenerated for this one. "Schematic" is a transistor simulation of the pre-layout netlists of
+spice/ with stated wire loads (no layout is extracted); "model" is the sampled loop model fitted at
+that corner from the block decks' own runs inside the bench that prints it (`benches/loop.py`).
+Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
 | Lock held in both transistor runs | yes | yes | yes | schematic, loop bench runs A and B |
 | Band and trim code the logic reached around the model | 13, 31 | 8, 32 | 19, 30 | model with the RTL, loop bench |
-| Trim code that nulls run A's balance at the sampler (run B's code), and run B's distance from its null | 31.26 (31), 0.62 codes | 30.34 (30), 0.76 codes | 29.17 (29), 1.86 codes | schematic, loop bench runs A and B |
+| Trim code that nulls run A's balance at the sampler (run B's code), and run B's distance from its null | 31.19 (31), 0.64 codes | 30.33 (30), 0.76 codes | 29.65 (30), 0.87 codes | schematic, loop bench runs A and B |
 | Static phase error, untrimmed (run A, 2x, mid code) | 0.49 ps | 0.94 ps | 0.02 ps | schematic, loop bench run A |
-| Static phase error after trim (worst over 20 seeds of run B plus the seed's residue less the nominal one; run B alone) | 1.47 ps (1.11) | 1.07 ps (0.66) | 1.38 ps (1.12) | schematic, loop bench run B and residue seeds |
+| Static phase error after trim (worst over 20 seeds of run B plus the seed's residue less the nominal one; run B alone) | 1.30 ps (0.94) | 1.07 ps (0.66) | 1.57 ps (1.31) | schematic, loop bench run B and residue seeds |
 | Line memory γ | 0.041 | 0.021 | 0.042 | schematic, memory runs in the model bench |
 | Cold start to the end of Locked, worst of 32 starts | 0.735 µs | 0.7325 µs | 0.7375 µs | model with the RTL, model bench |
-| Narrow bandwidth | 7.60 MHz | 5.73 MHz | 8.04 MHz | model, model bench |
-| Wide bandwidth | 15.93 MHz | 11.61 MHz | 16.43 MHz | model, model bench |
-| Bandwidth ratio | 2.10 | 2.03 | 2.04 | model, model bench |
+| Narrow bandwidth | 7.58 MHz | 5.73 MHz | 8.05 MHz | model, model bench |
+| Wide bandwidth | 15.89 MHz | 11.61 MHz | 16.37 MHz | model, model bench |
+| Bandwidth ratio | 2.10 | 2.03 | 2.03 | model, model bench |
 | Closed-loop peaking, both modes | 0.00 dB | 0.00 dB | 0.00 dB | model, model bench |
-| Reference-to-output jitter transfer peaking | 1.61 dB | 1.04 dB | 1.69 dB | model, model bench |
-| Lock-time ratio after a 3% step, adaptive against fixed narrow (stretch row, at most 0.5) | 0.50 | 0.44 | 0.53 | model with the RTL, model bench |
+| Reference-to-output jitter transfer peaking | 1.61 dB | 1.04 dB | 1.70 dB | model, model bench |
+| Lock-time ratio after a 3% step, adaptive against fixed narrow (stretch row, at most 0.5) | 0.50 | 0.44 | 0.50 | model with the RTL, model bench |
 | Random jitter, 10 kHz to 200 MHz, narrow mode | 0.266 ps |  |  | estimate from the schematic's kicks and .noise through the model, noise bench |
-| Model agreement, the worse of β and the per-cycle response, both modes | 0.2457/0.2415 and 0.1145/0.1196: 4.3% | 0.1703/0.1745 and 0.0934/0.0915: 2.4% | 0.2342/0.2243 and 0.0980/0.1089: 10.0% | schematic against model, loop bench |
-| Logic's code against the macro's | 0.26 codes | 1.66 codes | 0.83 codes | model against schematic, loop bench |
+| Model agreement, the worse of β and the per-cycle response, both modes | 0.2457/0.2404 and 0.1156/0.1187: 2.6% | 0.1703/0.1745 and 0.0934/0.0915: 2.4% | 0.2342/0.2232 and 0.0961/0.1087: 11.6% | schematic against model, loop bench |
+| Logic's code against the macro's | 0.19 codes | 1.67 codes | 0.35 codes | model against schematic, loop bench |
 | Power of the analog macro in lock | 3.02 mW | 2.39 mW | 4.03 mW | schematic, loop bench run B |
 | Quadrature spacing error without mismatch | 0.49 ps | 0.53 ps | 0.40 ps | schematic, loop bench free run |
-| Quadrature spacing error, worst of 20 seeds |  | 1.67 ps |  | schematic, quad bench |
-| Duty-cycle error, worst of 20 seeds (without mismatch) | 0.90% (0.17%) | 0.71% (0.05%) | no figure | schematic, duty bench |
+| Quadrature spacing error, worst of 20 seeds |  | 1.74 ps |  | schematic, quad bench |
+| Duty-cycle error, worst of 20 seeds (without mismatch) | 0.90% (0.16%) | 0.72% (0.04%) | 0.95% (0.21%) | schematic, duty bench |
 | Residue that trim cannot see, worst of 20 seeds | 0.47 ps | 0.56 ps | 0.34 ps | schematic, loop bench residue seeds |
-| Devices × accepted time points, runs A and B | 25.0 and 25.0 million | 21.9 and 21.8 million | 28.1 and 28.1 million | schematic, loop bench, 15 cycles a run at a 1.5 ps step |
-| Charge per comparison against Icp times the error | 4.96% | 3.80% | 6.27% | schematic, cpump deck in the model bench |
-| Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
-| Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench |
-| Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
+| Devices × accepted time points, runs A and B | 25.0 and 25.0 million | 21.9 and 21.8 million | 28.1 and 28.0 million | schematic, loop bench, 15 cycles a run at a 1.5 ps step |
+| Charge per comparison against Icp times the error | 4.58% | 3.91% | 7.30% | schematic, cpump deck in the model bench |
 | Logic routed: violations, setup and hold slack | 0, 165.1 ps, 23.7 ps |  |  | layout of the logic, flow bench |
 | Power of the logic | 0.31 mW |  |  | layout of the logic, flow bench |
+| Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench (CI run of commit c6c1915) |
+| Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench (CI run of commit c6c1915) |
+| Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench (CI run of commit c6c1915) |
 
 Run A runs at mid code and 2x; run B runs after it at 1x, at the code that nulls run A's balance at
 the sampler as the logic's trim search would on the macro, and starts near its own balance. The static
@@ -92,7 +97,64 @@ corners. The figures that miss their limits, and every row not built yet, are on
 
 ## Bench costs
 
+Every bench run of the clean-clone CI run of commit e8a0ffc, in the order they started, with its cost
+from the run's own log (the `cost_core_s` line that each deck, command bench and the logic bench
+prints). That run took 3961 s in all, over the 60 minutes that CI allows: the spec check 2753 s,
+ended by the loop bench at ff, whose chain of block decks, free runs, run A and then run B sets it,
+and the planted faults 1182 s, set by the model bench's cpump deck under each corner's fault. In that
+run the line bench was stopped at 30 minutes at every corner, with 86 to 94 of its 103 points done,
+behind the loop benches that run above it in priority; it may now take 60 minutes. `make costs`
+prints the same table for any recorded run.
+
 <!-- cost table: begin -->
+Written by `python3 -m heimux.costs` from the clean-clone CI run of commit e8a0ffc (3961 s). Start and end are seconds from the first bench run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.
+
+| Part | Bench | Corner | Start, s | End, s | Cost, core-s |
+|---|---|---|---|---|---|
+| spec | line | ss | 0 | 1795 | no cost line: the run did not end |
+| spec | logic | tt | 0 | 263 | 36 |
+| spec | duty | ss | 0 | 2494 | 391 |
+| spec | flow | tt | 0 | 339 | 517 |
+| spec | line | ff | 0 | 1789 | no cost line: the run did not end |
+| spec | duty | ff | 0 | 2560 | 554 |
+| spec | line | tt | 0 | 1796 | no cost line: the run did not end |
+| spec | dcell | tt | 0 | 102 | 15 |
+| spec | duty | tt | 0 | 2527 | 474 |
+| spec | dcell | ff | 0 | 109 | 16 |
+| spec | refbuf | tt | 0 | 27 | 5 |
+| spec | quad | ss | 0 | 2495 | 393 |
+| spec | dcell | ss | 0 | 109 | 16 |
+| spec | model | ss | 0 | 2313 | 1462 |
+| spec | model | tt | 0 | 2334 | 1457 |
+| spec | loop | ss | 0 | 2293 | 2836 |
+| spec | loop | tt | 0 | 2554 | 3085 |
+| spec | loop | ff | 0 | 2752 | 3403 |
+| spec | noise | tt | 0 | 2318 | 2279 |
+| spec | model | ff | 0 | 2346 | 1521 |
+| spec | refbuf | ss | 27 | 66 | 5 |
+| spec | refbuf | ff | 66 | 105 | 5 |
+| spec | qbuf | tt | 102 | 175 | 9 |
+| spec | qbuf | ss | 105 | 178 | 9 |
+| spec | qbuf | ff | 109 | 178 | 9 |
+| spec | div8 | tt | 109 | 1306 | 205 |
+| spec | div8 | ss | 175 | 1305 | 194 |
+| spec | div8 | ff | 178 | 1377 | 206 |
+| spec | pfd | tt | 178 | 505 | 46 |
+| spec | pfd | ss | 266 | 552 | 42 |
+| spec | pfd | ff | 340 | 647 | 49 |
+| spec | vcwin | tt | 505 | 789 | 44 |
+| spec | vcwin | ss | 552 | 809 | 42 |
+| spec | vcwin | ff | 647 | 888 | 42 |
+| fault sdc_period_ns | flow | tt | 2753 | 3260 | 818 |
+| fault band_search_direction | logic | tt | 2753 | 2826 | 37 |
+| fault band_bit | line | ff | 2754 | 3598 | 555 |
+| fault band_bit | line | ss | 2754 | 3662 | 616 |
+| fault band_bit | line | tt | 2754 | 3530 | 488 |
+| fault wide_leg_tied_off | model | ff | 2754 | 3934 | 2044 |
+| fault wide_leg_tied_off | model | tt | 2754 | 3911 | 1967 |
+| fault wide_leg_tied_off | model | ss | 2754 | 3871 | 1923 |
+
+Total 27813 core-seconds (19365 in the spec check), over 3934 s.
 <!-- cost table: end -->
 
 ## Release state
@@ -151,7 +213,7 @@ The project needs, on the PATH:
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
-| `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (about 60 min); `make crossings` runs the same after the block benches |
+| `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (about 60 min); `make crossings` runs the same after the block benches. doc/crossings_memory.rst is that table from a run on the netlists before the receivers took dcell1's load (γ 0.001 to 0.067, at most 0.1 at every crossing); it has not been rerun on this release |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the signoff run in build/signoff/heimux, or from the run folder that `RUN=` names |
 | `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a noise bench run at tt (about 10 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
