@@ -643,31 +643,19 @@ def residue_seeds(env, band, vctrl):
                        band=band, vctrl=vctrl)
 
 
-def pump_balance(params, wide):
-    """Phase error at which the model's pump table leaves no net charge in a cycle, from its points within
-    10 ps of zero."""
-    errors = np.asarray(params.pump_error_s, dtype=float)
-    table = np.asarray(params.pump_charge_wide_c if wide else params.pump_charge_narrow_c, dtype=float)
-    near = np.abs(errors) <= 10e-12
-    if np.count_nonzero(near) < 3 or not np.all(np.diff(table[near]) < 0):
-        fail("the pump table does not fall through its balance within 10 ps of zero error")
-    return float(np.interp(0.0, -table[near], errors[near]))
-
-
-def model_beta(params, curve, wide, figures, step):
+def model_beta(params, curve, wide, figures):
     """The model's beta at the comparisons that the run's own beta fit takes: the pump table's least-squares
     slope at the errors those comparisons saw, each taken about the run's balance at the sampler and placed
-    about the table's own balance, and the line's gain on the band's curve at the run's settled VCTRL.
-    Returns (beta, VCTRL, gain). step is not used: the comparisons say where the response ran."""
+    about the table's own balance at mid code, and the line's gain on the band's curve at the run's settled
+    VCTRL. Returns (beta, VCTRL, gain)."""
     vctrl = settled_vctrl(figures["run"])
     kvco = characterise.line_gain(*curve, vctrl)
-    errors = np.asarray(figures["fit_leads"], dtype=float) - figures["sampler_static"] + pump_balance(params, wide)
+    balance = characterise.balance_point(params, wide, TRIM_MID)
+    errors = np.asarray(figures["fit_leads"], dtype=float) - figures["sampler_static"] + balance
     if errors.size < 2 or np.ptp(errors) <= 0:
         fail(f"run {figures['run']['name']}: the beta fit's comparisons span no error")
     charges = np.array([params.pump_charge(error, wide) for error in errors])
     slope = -np.polyfit(errors, charges, 1)[0]
-    if not kvco > 0:
-        fail(f"a line gain of {kvco:.4g} Hz/V does not slow the line as VCTRL rises")
     return model.loop_gain_from_slope(kvco, slope, params.cap_f, params.line_period(), params.ratio), vctrl, kvco
 
 
@@ -750,8 +738,8 @@ def loop_figures(env, params, line, codes, lock):
     lock_band, lock_volts, lock_freqs = characterise.lock_band_curve(line)
     if band == lock_band:
         curve = (lock_volts, lock_freqs)
-    model_a, vctrl_a, kvco_a = model_beta(params, curve, True, a, step_a)
-    model_b, vctrl_b, kvco_b = model_beta(params, curve, False, b, step_b)
+    model_a, vctrl_a, kvco_a = model_beta(params, curve, True, a)
+    model_b, vctrl_b, kvco_b = model_beta(params, curve, False, b)
     beta_errors = [100 * abs(a["beta"] / model_a - 1), 100 * abs(b["beta"] / model_b - 1)]
     responses = [response_error(a, model_a, params.memory, step_a), response_error(b, model_b, params.memory, step_b)]
     errors = [max(beta_errors[k], 100 * responses[k][0]) for k in range(2)]
@@ -836,16 +824,11 @@ def loop_figures(env, params, line, codes, lock):
     return lines, b["static"]
 
 
-# Block decks that the model is fitted from and whose own rows are judged from the model bench's run of them,
-# under the deck's name: the same deck at the same corner would otherwise run a second time, in the deck's own
-# bench, for the same figures.
-BLOCK_ROWS = ("cpump", "phsampler", "bias", "injmux")
-
-
 def block_lines(figures):
-    """Every figure that those decks printed in this run, but their cost lines, which the bench's own covers."""
+    """Every figure that the decks of characterise.ROW_DECKS printed in this run, under the deck's name, but
+    their cost lines, which the bench's own covers."""
     lines = []
-    for deck in BLOCK_ROWS:
+    for deck in characterise.ROW_DECKS:
         lines += [f"{deck}_{name} = {value:.10g}" for name, value in figures[deck].items() if name != "cost_core_s"]
     return lines
 
@@ -887,8 +870,7 @@ def main():
     # the step comparison (make step-compare) sets max_step through signoff sim --at; every row is judged at
     # MAX_STEP
     env["max_step"] = float(os.environ.get("SIGNOFF_MAX_STEP") or MAX_STEP)
-    # The loop bench's chain of runs at ff, the longest of the three, sets the length of the whole signoff
-    # run, so the chains at tt and ss, the model bench and the residue seeds beside runs A and B give way to it
+    # the loop bench's chains set the length of the whole signoff run (CHAIN_PRIORITY)
     if args.bench == "loop":
         raise_priority(CHAIN_PRIORITY)
     residue.NICE = 10

@@ -17,6 +17,9 @@ DECKS = {
     "bias": "benches/bias.sp",
 }
 PUMP_WINDOWS_PS = (1, 2, 5, 10, 40, 90, 150)
+# decks of DECKS whose own rows are judged from the model bench's run of them, printed under the deck's name:
+# the same deck at the same corner would otherwise run a second time, in the deck's own bench, for the same figures
+ROW_DECKS = ("cpump", "phsampler", "bias", "injmux")
 
 
 # parts of a deck that the model does not read, left out of its copy

@@ -11,7 +11,7 @@ import subprocess
 import sys
 import tomllib
 
-from heimux import decks
+from heimux import characterise, decks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "heimux.toml"
@@ -70,15 +70,12 @@ def rows(config=CONFIG):
     return found
 
 
-# the decks whose rows the model bench prints from its own runs of them, under the deck's name (benches/loop.py)
-MODEL_DECKS = ("cpump", "phsampler", "bias", "injmux")
-
-
 def deck_figure(row):
-    """(deck, figure) of a row that the model bench prints for one of the decks it runs, or None."""
+    """(deck, figure) of a row that the model bench prints for one of the decks it runs (characterise.ROW_DECKS),
+    or None."""
     bench, name = row["figure"].split(".", 1)
     if bench == "model":
-        for deck in MODEL_DECKS:
+        for deck in characterise.ROW_DECKS:
             if name.startswith(deck + "_"):
                 return deck, name[len(deck) + 1:]
     return None
@@ -93,14 +90,19 @@ def bench_of(row):
 def deck_values(folder, row):
     """A deck row's values as the deck's own bench printed them in one block run, where no row reads that bench."""
     deck, name = deck_figure(row)
+    logs = sorted((pathlib.Path(folder) / "sim" / "spec" / deck).glob("*/run.log"))
+    return [(None, {}, value, "log") for log in logs for value in printed_values(log.read_text(errors="replace"), name)]
+
+
+def printed_values(text, name):
+    """Every number that a log printed under name, as 'name = number'."""
     found = []
-    for log in sorted((pathlib.Path(folder) / "sim" / "spec" / deck).glob("*/run.log")):
-        for match in map(decks.FIGURE.match, log.read_text(errors="replace").splitlines()):
-            if match and match.group(1) == name:
-                try:
-                    found.append((None, {}, float(match.group(2)), "log"))
-                except ValueError:
-                    continue
+    for match in map(decks.FIGURE.match, text.splitlines()):
+        if match and match.group(1) == name:
+            try:
+                found.append(float(match.group(2)))
+            except ValueError:
+                continue
     return found
 
 
@@ -286,13 +288,7 @@ def logged_figure(folder, row, where):
             break
     else:
         return None
-    found = []
-    for match in map(decks.FIGURE.match, text.splitlines()):
-        if match and match.group(1) == name:
-            try:
-                found.append(float(match.group(2)))
-            except ValueError:
-                continue
+    found = printed_values(text, name)
     return worst(row, found) if found else None
 
 

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from heimux import bench, model  # noqa: E402
+from heimux import bench, characterise, model  # noqa: E402
 
 VOLTS = np.array([0.25, 0.35, 0.45])
 STRAIGHT = np.array([3.4e9, 3.2e9, 3.0e9])
@@ -54,11 +54,11 @@ def test_settled_vctrl_fails_on_a_short_or_broken_run():
 def test_model_beta_of_a_linear_pump_and_line():
     params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 80e-6),
                                    pump_charge_wide_c=kinked(160e-6, 160e-6))
-    beta, vctrl, kvco = loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(1e-12), loop.STEP)
+    beta, vctrl, kvco = loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(1e-12))
     assert beta == pytest.approx(BETA)
     assert vctrl == pytest.approx(0.36, abs=1e-4)
     assert kvco == pytest.approx(2e9)
-    assert loop.model_beta(params, (VOLTS, STRAIGHT), True, figures(1e-12), loop.STEP)[0] == pytest.approx(2 * BETA)
+    assert loop.model_beta(params, (VOLTS, STRAIGHT), True, figures(1e-12))[0] == pytest.approx(2 * BETA)
 
 
 def test_model_beta_takes_the_pump_slope_at_the_comparisons_of_the_fit():
@@ -67,13 +67,13 @@ def test_model_beta_takes_the_pump_slope_at_the_comparisons_of_the_fit():
     curve = (VOLTS, STRAIGHT)
     # comparisons 1 to 5 ps late of the run's balance, which lies at -3 ps at the sampler: the late slope
     late = figures(-3e-12, leads=(-5e-12, -3e-12, -2e-12, -1e-12))
-    assert loop.model_beta(params, curve, False, late, -loop.STEP)[0] == pytest.approx(1.5 * BETA)
+    assert loop.model_beta(params, curve, False, late)[0] == pytest.approx(1.5 * BETA)
     # early of the balance, wherever the balance lies at the sampler: the early slope
     early = figures(1e-12, leads=(1e-12, 2e-12, 4e-12))
-    assert loop.model_beta(params, curve, False, early, loop.STEP)[0] == pytest.approx(BETA)
+    assert loop.model_beta(params, curve, False, early)[0] == pytest.approx(BETA)
     # spread evenly on both sides: the least-squares slope is the mean of the two
     both = figures(-1.25e-12)
-    assert loop.model_beta(params, curve, False, both, loop.STEP)[0] == pytest.approx(1.25 * BETA)
+    assert loop.model_beta(params, curve, False, both)[0] == pytest.approx(1.25 * BETA)
 
 
 def test_model_beta_places_the_comparisons_about_the_pump_tables_own_balance():
@@ -81,17 +81,17 @@ def test_model_beta_places_the_comparisons_about_the_pump_tables_own_balance():
     errors = np.asarray(model.PUMP_ERRORS)
     table = [-(80e-6 if e > -2e-12 else 120e-6) * (e + 2e-12) for e in errors]
     params = model.MacroParameters(pump_charge_narrow_c=table)
-    assert loop.pump_balance(params, False) == pytest.approx(-2e-12, abs=1e-16)
+    assert characterise.balance_point(params, False, loop.TRIM_MID) == pytest.approx(-2e-12, abs=1e-16)
     late = figures(0.5e-12, leads=(-4e-12, -2e-12, -1e-12))
-    assert loop.model_beta(params, (VOLTS, STRAIGHT), False, late, loop.STEP)[0] == pytest.approx(1.5 * BETA)
+    assert loop.model_beta(params, (VOLTS, STRAIGHT), False, late)[0] == pytest.approx(1.5 * BETA)
 
 
 def test_model_beta_takes_the_line_gain_at_the_settled_vctrl():
     params = model.MacroParameters(pump_charge_narrow_c=kinked(80e-6, 80e-6))
     # 2 GHz/V at VMID, growing by 20 GHz/V^2 as VCTRL rises
     curved = np.array([3.2e9 - 2e9 * (v - 0.35) - 10e9 * (v - 0.35) ** 2 for v in VOLTS])
-    high = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.40), loop.STEP)
-    low = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.30), loop.STEP)
+    high = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.40))
+    low = loop.model_beta(params, (VOLTS, curved), False, figures(0.0, late=0.30))
     assert high[2] == pytest.approx(3e9)
     assert high[0] == pytest.approx(1.5 * BETA)
     assert low[0] == pytest.approx(0.5 * BETA)
@@ -100,7 +100,7 @@ def test_model_beta_takes_the_line_gain_at_the_settled_vctrl():
 def test_model_beta_fails_on_a_run_outside_the_curve():
     params = model.MacroParameters()
     with pytest.raises(ValueError, match="outside"):
-        loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(0.0, late=0.50), loop.STEP)
+        loop.model_beta(params, (VOLTS, STRAIGHT), False, figures(0.0, late=0.50))
 
 
 # run B's start
