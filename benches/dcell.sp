@@ -66,23 +66,27 @@ let failed = 0
 * window from the bias block
 * The bias run also carries the four cells and their drive, and with the cells at 56 fins a 5 ps step stopped
 * with a timestep too small at the driver's input at ff (1.54 ns). It takes 2 ps steps, as the line bench's does.
-save v(vlo) v(vhi)
+save v(vlo) v(vhi) v(vdd)
 tran 2p 20n 0 2p uic
+let vsupply = -1
 let winlow = -1
 let winhigh = -1
 let lowprev = -1
 let highprev = -1
+meas tran vsupply avg v(vdd) from=17.5n to=20n > /dev/null
 meas tran winlow avg v(vlo) from=17.5n to=20n > /dev/null
 meas tran winhigh avg v(vhi) from=17.5n to=20n > /dev/null
 meas tran lowprev avg v(vlo) from=15n to=17.5n > /dev/null
 meas tran highprev avg v(vhi) from=15n to=17.5n > /dev/null
 let drift = max(abs(winlow - lowprev), abs(winhigh - highprev))
+set supplytext = "$&vsupply"
 set lowtext = "$&winlow"
 set hightext = "$&winhigh"
 set drifttext = "$&drift"
 set biasplot = $curplot
 setplot const
 destroy $biasplot
+let vsupply = $supplytext
 let winlow = $lowtext
 let winhigh = $hightext
 let drift = $drifttext
@@ -91,22 +95,44 @@ if (winlow le 0) | (winhigh le winlow) | (drift gt 0.5e-3)
   echo "ERROR: bias window out of order or still moving: vlo $&winlow vhi $&winhigh drift $&drift"
 end
 
-* band 0 at VLO, the fastest and most contended case, then band 31 at VHI
-let delay = vector(2)
+* band 0 at VLO, the fastest and most contended case, then band 31 at VHI, then the codes on each side of
+* the band bits' carries at mid window
+compose codes values 0 31 0 1 2 3 4 7 8 15 16 31
+let nrun = length(codes)
+let delay = vector(nrun)
 let swing = 1
 let run = 0
-while (run lt 2) & (failed eq 0)
+while (run lt nrun) & (failed eq 0)
   reset
+  let vnow = 0.5*(winlow + winhigh)
   if run eq 0
-    alter @vctl[pwl] = [ 0 $&winlow 1 $&winlow ]
-  else
-    alter @vctl[pwl] = [ 0 $&winhigh 1 $&winhigh ]
-    alter @vb0[pwl] = [ 0 0 1 0 ]
-    alter @vb1[pwl] = [ 0 0 1 0 ]
-    alter @vb2[pwl] = [ 0 0 1 0 ]
-    alter @vb3[pwl] = [ 0 0 1 0 ]
-    alter @vb4[pwl] = [ 0 0 1 0 ]
+    let vnow = winlow
   end
+  if run eq 1
+    let vnow = winhigh
+  end
+  alter @vctl[pwl] = [ 0 $&vnow 1 $&vnow ]
+  let code = codes[run]
+  let bits = vector(5)
+  let bit = 0
+  let weight = 1
+  while bit lt 5
+    let bits[bit] = floor(code/weight) - 2*floor(code/(2*weight))
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  * a bit is set by holding its inverter's input low
+  let level = vsupply*(1 - bits)
+  let vb = level[0]
+  alter @vb0[pwl] = [ 0 0 50e-12 $&vb 1 $&vb ]
+  let vb = level[1]
+  alter @vb1[pwl] = [ 0 0 50e-12 $&vb 1 $&vb ]
+  let vb = level[2]
+  alter @vb2[pwl] = [ 0 0 50e-12 $&vb 1 $&vb ]
+  let vb = level[3]
+  alter @vb3[pwl] = [ 0 0 50e-12 $&vb 1 $&vb ]
+  let vb = level[4]
+  alter @vb4[pwl] = [ 0 0 50e-12 $&vb 1 $&vb ]
   delete all
   save v(inp) v(inn) v(outp) v(outn)
   tran 0.5p 2.5n 0 1p uic
@@ -155,7 +181,6 @@ while (run lt 2) & (failed eq 0)
   let span = $swingv
   if result lt 0
     let failed = failed + 1
-    let code = 31*run
     echo "ERROR: no single crossing pair at band $&code"
   end
   let delay[run] = result
@@ -166,9 +191,28 @@ end
 let fast = delay[0]
 let slow = delay[1]
 if failed eq 0
+  * carry steps in units of the mean step from band 0 to band 31 at mid window, less one
+  let lsb = (delay[11] - delay[2])/31
+  let dnl = vector(4)
+  let k = 0
+  while k lt 4
+    let dnl[k] = (delay[4 + 2*k] - delay[3 + 2*k])/lsb - 1
+    let k = k + 1
+  end
+  let worst = vecmax(abs(dnl))
+  let dnl1 = dnl[0]
+  let dnl2 = dnl[1]
+  let dnl3 = dnl[2]
+  let dnl4 = dnl[3]
   echo "delay_b0_ps = $&fast"
   echo "delay_b31_ps = $&slow"
   echo "swing_v = $&swing"
+  echo "lsb_ps = $&lsb"
+  echo "carry_dnl_b1_lsb = $&dnl1"
+  echo "carry_dnl_b2_lsb = $&dnl2"
+  echo "carry_dnl_b3_lsb = $&dnl3"
+  echo "carry_dnl_b4_lsb = $&dnl4"
+  echo "carry_dnl_lsb = $&worst"
 else
   echo "ERROR: dcell bench failed, no figures"
 end

@@ -542,10 +542,12 @@ def band_position(params):
     fail(f"3.2 GHz lies outside the bands at VMID ({bands.min() / 1e9:.3f} to {bands.max() / 1e9:.3f} GHz)")
 
 
-def model_part(env, pool):
+def model_part(env, pool, chain=tuple(characterise.DECKS)):
     """The block decks side by side, the line's memory at the line deck's lock band once that deck is in, and
-    the model fitted from them."""
-    jobs = {name: pool.submit(characterise.run_deck, env, name, ROOT) for name in characterise.DECKS}
+    the model fitted from them. The decks in chain keep the bench's own priority and the others run below it
+    (OFF_CHAIN_NICE); the memory runs take ngspice.NICE."""
+    jobs = {name: pool.submit(characterise.run_deck, env, name, ROOT, 0 if name in chain else OFF_CHAIN_NICE)
+            for name in characterise.DECKS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MEMORY_WORKERS) as own:
         found = memory.measure(env, jobs["line"].result(), own)
     figures = {name: job.result() for name, job in jobs.items()}
@@ -853,6 +855,15 @@ def trimmed_error(static_b, results):
 # bench waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends
 # on it. The residue seeds, which nothing waits for, run ten steps below it.
 CHAIN_PRIORITY = -5
+# The cpump deck (about 640 core-seconds) and the line deck with the memory runs after it (about 600) are the
+# block decks' two chains. In the clean-clone CI run of commit e8a0ffc the cpump deck of the loop bench at ff
+# took 1293 s, sharing the cores with every block deck of the three loop benches at the same priority, so the
+# four short decks now run below the chains. Under a planted pump fault the model bench reruns at every corner
+# and its cpump deck alone sets the length of the faults, so there the line deck and the memory runs stand
+# below it too.
+OFF_CHAIN_NICE = 5
+LOOP_CHAINS = ("cpump", "line")
+MODEL_CHAINS = ("cpump",)
 
 
 def raise_priority(level):
@@ -873,10 +884,12 @@ def main():
     # the loop bench's chains set the length of the whole signoff run (CHAIN_PRIORITY)
     if args.bench == "loop":
         raise_priority(CHAIN_PRIORITY)
+    else:
+        ngspice.NICE = OFF_CHAIN_NICE
     residue.NICE = 10
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        figures, params = model_part(env, pool)
+        figures, params = model_part(env, pool, LOOP_CHAINS if args.bench == "loop" else MODEL_CHAINS)
         results, position = logic_part(env, params, figures=args.bench == "model")
         if args.bench == "model":
             print("\n".join(block_lines(figures) + memory_lines(figures)

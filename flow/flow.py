@@ -59,8 +59,6 @@ def make(flow_home, work, env, targets, log, timeout):
 
 
 def main():
-    # the loop bench's chain at ff sets the length of the signoff run, and no run waits for the flow
-    os.nice(10)
     flow_home, env = flow_environment()
     work = work_folder()
     if work.exists():

@@ -26,10 +26,10 @@ ROW_DECKS = ("cpump", "phsampler", "bias", "injmux")
 OVERRIDES = {"div8": {"windows_only": 1}}
 
 
-def run_deck(env, name, root):
+def run_deck(env, name, root, nice=None):
     """One block deck at the corner: {figure: value}."""
     text = decks.compose(root / DECKS[name], env["header"], env["netlist"], root, OVERRIDES.get(name))
-    return decks.run(env["dir"] / "blocks" / name, text)
+    return decks.run(env["dir"] / "blocks" / name, text, nice)
 
 
 def run_decks(env, pool, root):

@@ -72,7 +72,7 @@ def require(found, names, source="log"):
     return [found[name] for name in names]
 
 
-def run(folder, text):
+def run(folder, text, nice=None):
     """Run a composed deck in its own folder and return its figures. Any ngspice failure raises."""
-    log = ngspice.run_deck(folder, text)
+    log = ngspice.run_deck(folder, text, nice)
     return figures(log, source=str(pathlib.Path(folder) / "run.log"))
