@@ -850,11 +850,12 @@ def trimmed_error(static_b, results):
 
 
 # The loop bench's chain of runs (block decks, free runs, run A, then run B) at each corner sets the length of the
-# whole signoff run, so it runs a few steps of priority above the rest where the system allows it: in a clean-clone
-# CI run at nice 0 to 5 its chains waited for cores behind the other runs and ended last (Design failures, Loop
-# bench waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends
-# on it. The residue seeds, which nothing waits for, run ten steps below it.
-CHAIN_PRIORITY = -5
+# whole signoff run, so it runs well above the rest in priority where the system allows it: in clean-clone CI
+# runs at nice 0 to 5 its chains waited for cores behind the other runs and ended last, and at nice -5 its six
+# block-deck chains each had about half a core beside some twenty runs at nice 0 (Design failures, Loop bench
+# waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends on
+# it. The residue seeds, which nothing waits for, run ten steps below it.
+CHAIN_PRIORITY = -15
 # The cpump deck (about 640 core-seconds) and the line deck with the memory runs after it (about 600) are the
 # block decks' two chains. In the clean-clone CI run of commit e8a0ffc the cpump deck of the loop bench at ff
 # took 1293 s, sharing the cores with every block deck of the three loop benches at the same priority, so the
