@@ -441,9 +441,9 @@ Scaled core (R25 to R29, R32, R36)
 
 A review of the clean-clone CI run of commit 10678eb, read cycle by cycle, gave twelve findings (R25
 to R36). This release takes up the seven below; R30, R31 and R33 to R35 are not taken up in it. The
-"CI run" of this section is the clean-clone ``.ci/run`` of commit e8a0ffc (3961 s, SIGNOFF FAIL because
-its line bench was stopped at 30 minutes at every corner, so ``band_bit`` could not be judged; the
-line bench may now take 60 minutes), and "the run of c6c1915" the one before it (4622 s); "signoff sim loop" runs
+"CI run" of this section is the clean-clone ``.ci/run`` of commit 073dbde (4603 s, SIGNOFF OPEN,
+every row met but the two on signoff/pending), whose figures are the same as those of the run of
+commit e8a0ffc (3961 s) wherever both printed one; "the run of c6c1915" is an earlier one (4622 s); "signoff sim loop" runs
 are single corners on commit 58d12ea, the same loop bench but for run B's step size and the model's
 β at the fit's comparisons (Design failures, Run B's start from run A, and Model's β over
 the span of a first-order response).
@@ -523,34 +523,41 @@ the span of a first-order response).
      - medium
      - The jitter estimate is a command bench of its own (noise, at tt) that fits its own model; the
        planted fault ``wide_leg_tied_off`` now fails ``bw_ratio``.
-     - Faults check of the run of c6c1915, 4 of 4 caught: ``wide_leg_tied_off`` gave a bandwidth
-       ratio of 1.006, 1.005 and 0.992 at tt, ss and ff against 1.6 to 2.4 (2x currents of 82.2,
-       84.6 and 73.7 uA in the model bench's cpump deck); in the CI run it was caught again, and
-       ``band_bit`` could not be judged. The noise bench gave 0.266 ps at tt (``jitter``, met).
+     - Faults check of the CI run, 4 of 4 caught: ``wide_leg_tied_off`` gave a bandwidth ratio
+       from 0.973 (ff) to 1.006 against 1.6 to 2.4; in the run of c6c1915 1.006, 1.005 and 0.992 at
+       tt, ss and ff (2x currents of 82.2, 84.6 and 73.7 uA in the model bench's cpump deck). The
+       noise bench gave 0.266 ps at tt (``jitter``, met).
    * - R36
      - CI was at its 60-minute bar, with run B beside run A.
      - high
      - The README's cost table of every bench run from its own log (heimux/costs.py); the residue's
        flip of EARLY interpolated from three runs a seed in place of a bisection of up to ten; the
-       loop bench at every corner five steps above the rest, the residue seeds, quad, duty and the
-       flow below it; twenty slots so that every long run starts at once; the rows of the
+       loop bench at every corner fifteen steps above the rest, its short block decks and residue
+       seeds, quad, duty and the model bench's short runs below its chains; the band_bit fault aimed at
+       the delay cell bench's carry row, not the line bench; twenty slots so that every long run starts at once; the rows of the
        cpump, phsampler, bias and injmux decks judged from the model bench's own runs of them.
-     - The README's table of bench costs. The run of c6c1915 took 4622 s: the spec check 3384 s
-       for 22,461 core-seconds (6.6 cores on average), its end set by the loop bench at tt at nice 5,
-       and the faults 1210 s, set by the model bench's cpump deck at nice 10. With one calibration
-       pass in the pump bench, the loop bench at every corner five steps above the rest and the
-       model bench at nice 0, the CI run took 3961 s: the spec check 2753 s for 19,365
-       core-seconds, ended by the loop bench at ff, and the faults 1182 s, still set by the model
-       bench's cpump deck. Each residue seed took four runs (one ring run and three for the flip).
-       The whole .ci/run is not yet within 60 minutes (Design failures, Loop bench waiting for a
-       free slot).
+     - The README's table of bench costs. The run of c6c1915 took 4622 s and that of e8a0ffc 3961 s
+       (spec check 2753 s for 19,365 core-seconds, faults 1182 s). In the CI run the band_bit fault
+       reran the delay cell bench (about 54 core-seconds a corner) in place of the line bench (1,659
+       core-seconds in all), the flow ran at nice 0, and the loop bench at nice -15 with its four
+       short block decks five steps below its chains; the faults took 983 s, but the spec check took
+       3580 s for 27,907 core-seconds, since the same runs cost 26 to 34% more CPU time that day for
+       the same Newton iterations, and the whole .ci/run 4603 s. Each residue seed took four runs
+       (one ring run and three for the flip). The whole .ci/run is not within 60 minutes (Design
+       failures, Loop bench waiting for a free slot).
 
 
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, with a
-``[[fault]]`` entry naming the row that must fail. In the clean-clone CI run of commit c6c1915 all
+``[[fault]]`` entry naming the row that must fail. In the clean-clone CI run of commit 073dbde all four were caught:
+``band_search_direction`` with 61 logic bench failures, ``band_bit`` with a worst carry step of
+6.56 to 8.44 LSB against at most 1 at the three corners (``band_carry_dnl``, 0.58, 0.83 and 0.51
+LSB without the fault), ``wide_leg_tied_off`` with a bandwidth ratio of 0.973 to 1.006 against 1.6
+to 2.4, and ``sdc_period_ns`` with a setup slack of -1300.3 ps. ``band_bit`` is aimed at the delay
+cell bench because a fault reruns its row at every corner: the same slip failed the line bench's
+overlap in earlier runs (-35.5%, -54.6% and -48.1% at tt, ss and ff) at ten times the cost. In the clean-clone CI run of commit c6c1915 all
 four were caught, ``wide_leg_tied_off`` now on the model's ``bw_ratio`` (1.006, 1.005 and 0.992 at
 tt, ss and ff against at least 1.6). In the final CI run of the release before, all four
 were caught: ``band_search_direction`` with 59 logic bench failures, ``band_bit`` with a least

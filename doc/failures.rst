@@ -850,6 +850,34 @@ Loop bench waiting for a free slot
    cpump deck's run B with its calibration pass, about 430 of its 545 core-seconds at ff, which
    runs in every model, loop, noise and fault run and sets the faults' length.
 
+   The clean-clone CI run of commit bf0a6a9 took 4013 s and failed: the flow, at nice 10, had not
+   finished after its 30 minutes, so setup_slack and logic_power had no figure and the
+   sdc_period_ns fault could not be judged. The flow now runs at nice 0 and may take 60 minutes.
+   The band_bit fault reran the line bench at every corner (1,659 core-seconds in the run of commit
+   e8a0ffc) and is now aimed at the delay cell bench's carry row, which the same slip fails, for
+   about 54 core-seconds a corner. In the loop bench the four short block decks (div8, phsampler,
+   injmux, bias) run five steps below its two chains (the cpump deck, and the line deck with the
+   memory runs after it), and in the model bench every run but the cpump deck runs five steps below
+   it. A first CI run of these changes, stopped after 16 minutes, showed the six chains of the loop
+   benches at nice -5 with about half a core each beside some twenty runs at nice 0, so the loop
+   bench now runs at nice -15, where they had about 0.8 of a core. Each bench run that starts a
+   session of its own, as the flow's make does, is scheduled as a group of its own and takes its
+   share whatever its nice level. The clean-clone CI run of commit 073dbde was green (SIGNOFF OPEN)
+   but took 4603 s: the faults 983 s against 1182 s before, and the spec check 3580 s for 27,907
+   core-seconds, because the same runs cost 26 to 34% more CPU time that day for the same count of
+   Newton iterations (run A at tt 737 s against 549 s). Its loop bench at ff ended at 2970 s, and
+   the model, line, duty and quad benches after it. The block decks run in ten benches a CI run
+   (model and loop at three corners, noise at tt, the fault's model bench at three), about 1,700
+   core-seconds each, and benches share no results, so the whole run stays over 60 minutes on this
+   machine until those decks cost less.
+
+   Two ways to cut the block decks were tried outside CI and not taken. A copy of the cpump deck
+   with run B and its calibration pass at a 1.5 ps step in place of 1 ps cost 514 core-seconds
+   against 723 at tt (each beside seven other runs), but moved the 2x balance from 0.135 to 0.301
+   ps and the charge of the 1 ps comparisons by up to 28% at tt, so the deck keeps its 1 ps step.
+   A copy of the line deck at reltol=1e-3 in place of 1e-4 cost 515 core-seconds against 544 at
+   tt, a cut too small to move the run's length.
+
 Residue seeds last and alone
    Once the residue seeds waited for the measured lock point, they started about 13 minutes into
    the loop bench and ran one at a time at nice 10, behind every other bench. In the first

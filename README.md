@@ -35,13 +35,11 @@ their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
-clean clone, and names the bench that made it: commit e8a0ffc, `.ci/run` with an empty HOME on 8
-cores, 3961 s in all (spec check 2753 s, four planted faults 1182 s), SIGNOFF FAIL because the line
-bench was stopped at 30 minutes at every corner, so its rows had no figure and `band_bit` could
-not be judged (it may now take 60 minutes); the line's rows below come from the run of commit
-c6c1915, whose line bench and netlists are the same, and every other failing row was on
-signoff/pending. doc/datasheet.rst is generated from an earlier release's run and has not been
-regenerated for this one. "Schematic" is a transistor simulation of the pre-layout netlists of
+clean clone, and names the bench that made it: commit 073dbde, `.ci/run` with an empty HOME on 8
+cores, 4603 s in all (spec check 3580 s, four planted faults 983 s, every fault caught), SIGNOFF
+OPEN, with the two failing rows (pump_charge at ff, model_offset at ss) on signoff/pending. Every
+figure that the run of commit e8a0ffc also printed is the same in both runs. doc/datasheet.rst is generated from an earlier release's run and has
+not been regenerated for this one. "Schematic" is a transistor simulation of the pre-layout netlists of
 spice/ with stated wire loads (no layout is extracted); "model" is the sampled loop model fitted at
 that corner from the block decks' own runs inside the bench that prints it (`benches/loop.py`).
 Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
@@ -73,9 +71,10 @@ Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 | Charge per comparison against Icp times the error | 4.58% | 3.91% | 7.30% | schematic, cpump deck in the model bench |
 | Logic routed: violations, setup and hold slack | 0, 165.1 ps, 23.7 ps |  |  | layout of the logic, flow bench |
 | Power of the logic | 0.31 mW |  |  | layout of the logic, flow bench |
-| Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench (CI run of commit c6c1915) |
-| Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench (CI run of commit c6c1915) |
-| Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench (CI run of commit c6c1915) |
+| Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
+| Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench |
+| Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
+| Worst carry step of the band code less one mean step | 0.58 LSB | 0.83 LSB | 0.51 LSB | schematic, dcell bench |
 
 Run A runs at mid code and 2x; run B runs after it at 1x, at the code that nulls run A's balance at
 the sampler as the logic's trim search would on the macro, and starts near its own balance. The static
@@ -97,64 +96,64 @@ corners. The figures that miss their limits, and every row not built yet, are on
 
 ## Bench costs
 
-Every bench run of the clean-clone CI run of commit e8a0ffc, in the order they started, with its cost
+Every bench run of the clean-clone CI run of commit 073dbde, in the order they started, with its cost
 from the run's own log (the `cost_core_s` line that each deck, command bench and the logic bench
-prints). That run took 3961 s in all, over the 60 minutes that CI allows: the spec check 2753 s,
-ended by the loop bench at ff, whose chain of block decks, free runs, run A and then run B sets it,
-and the planted faults 1182 s, set by the model bench's cpump deck under each corner's fault. In that
-run the line bench was stopped at 30 minutes at every corner, with 86 to 94 of its 103 points done,
-behind the loop benches that run above it in priority; it may now take 60 minutes. `make costs`
+prints). That run took 4603 s in all, over the 60 minutes that CI allows: the spec check 3580 s and
+the planted faults 983 s. The same runs cost 26 to 34% more CPU time than in the run of commit
+e8a0ffc (3961 s) for the same count of Newton iterations (run A at tt 737 against 549 s for 128,764
+iterations), so the machine gave less per core that day. The loop bench's chain at ff ended at
+2970 s; the model, line, duty and quad benches, below it in priority, ended after it. `make costs`
 prints the same table for any recorded run.
 
 <!-- cost table: begin -->
-Written by `python3 -m heimux.costs` from the clean-clone CI run of commit e8a0ffc (3961 s). Start and end are seconds from the first bench run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.
+Written by `python3 -m heimux.costs` from the clean-clone CI run of commit 073dbde (4603 s). Start and end are seconds from the first bench run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.
 
 | Part | Bench | Corner | Start, s | End, s | Cost, core-s |
 |---|---|---|---|---|---|
-| spec | line | ss | 0 | 1795 | no cost line: the run did not end |
-| spec | logic | tt | 0 | 263 | 36 |
-| spec | duty | ss | 0 | 2494 | 391 |
-| spec | flow | tt | 0 | 339 | 517 |
-| spec | line | ff | 0 | 1789 | no cost line: the run did not end |
-| spec | duty | ff | 0 | 2560 | 554 |
-| spec | line | tt | 0 | 1796 | no cost line: the run did not end |
-| spec | dcell | tt | 0 | 102 | 15 |
-| spec | duty | tt | 0 | 2527 | 474 |
-| spec | dcell | ff | 0 | 109 | 16 |
-| spec | refbuf | tt | 0 | 27 | 5 |
-| spec | quad | ss | 0 | 2495 | 393 |
-| spec | dcell | ss | 0 | 109 | 16 |
-| spec | model | ss | 0 | 2313 | 1462 |
-| spec | model | tt | 0 | 2334 | 1457 |
-| spec | loop | ss | 0 | 2293 | 2836 |
-| spec | loop | tt | 0 | 2554 | 3085 |
-| spec | loop | ff | 0 | 2752 | 3403 |
-| spec | noise | tt | 0 | 2318 | 2279 |
-| spec | model | ff | 0 | 2346 | 1521 |
-| spec | refbuf | ss | 27 | 66 | 5 |
-| spec | refbuf | ff | 66 | 105 | 5 |
-| spec | qbuf | tt | 102 | 175 | 9 |
-| spec | qbuf | ss | 105 | 178 | 9 |
-| spec | qbuf | ff | 109 | 178 | 9 |
-| spec | div8 | tt | 109 | 1306 | 205 |
-| spec | div8 | ss | 175 | 1305 | 194 |
-| spec | div8 | ff | 178 | 1377 | 206 |
-| spec | pfd | tt | 178 | 505 | 46 |
-| spec | pfd | ss | 266 | 552 | 42 |
-| spec | pfd | ff | 340 | 647 | 49 |
-| spec | vcwin | tt | 505 | 789 | 44 |
-| spec | vcwin | ss | 552 | 809 | 42 |
-| spec | vcwin | ff | 647 | 888 | 42 |
-| fault sdc_period_ns | flow | tt | 2753 | 3260 | 818 |
-| fault band_search_direction | logic | tt | 2753 | 2826 | 37 |
-| fault band_bit | line | ff | 2754 | 3598 | 555 |
-| fault band_bit | line | ss | 2754 | 3662 | 616 |
-| fault band_bit | line | tt | 2754 | 3530 | 488 |
-| fault wide_leg_tied_off | model | ff | 2754 | 3934 | 2044 |
-| fault wide_leg_tied_off | model | tt | 2754 | 3911 | 1967 |
-| fault wide_leg_tied_off | model | ss | 2754 | 3871 | 1923 |
+| spec | flow | tt | 0 | 412 | 625 |
+| spec | logic | tt | 0 | 878 | 42 |
+| spec | line | tt | 0 | 2620 | 491 |
+| spec | dcell | tt | 0 | 947 | 58 |
+| spec | quad | ss | 0 | 3396 | 658 |
+| spec | line | ss | 0 | 2724 | 563 |
+| spec | dcell | ss | 0 | 952 | 60 |
+| spec | line | ff | 0 | 2642 | 501 |
+| spec | dcell | ff | 0 | 946 | 58 |
+| spec | duty | ff | 0 | 3580 | 1008 |
+| spec | refbuf | tt | 0 | 158 | 7 |
+| spec | duty | ss | 0 | 3396 | 666 |
+| spec | duty | tt | 0 | 3504 | 843 |
+| spec | model | ff | 0 | 3438 | 2041 |
+| spec | model | tt | 0 | 3437 | 1950 |
+| spec | noise | tt | 0 | 2993 | 2851 |
+| spec | loop | tt | 0 | 2501 | 4046 |
+| spec | loop | ff | 0 | 2970 | 4505 |
+| spec | model | ss | 0 | 3488 | 1972 |
+| spec | loop | ss | 0 | 2347 | 3821 |
+| spec | refbuf | ss | 158 | 339 | 6 |
+| spec | refbuf | ff | 339 | 499 | 6 |
+| spec | qbuf | tt | 413 | 728 | 11 |
+| spec | qbuf | ss | 499 | 807 | 11 |
+| spec | qbuf | ff | 728 | 857 | 11 |
+| spec | div8 | tt | 807 | 2209 | 255 |
+| spec | div8 | ss | 857 | 2196 | 243 |
+| spec | div8 | ff | 880 | 2277 | 261 |
+| spec | pfd | tt | 946 | 1383 | 59 |
+| spec | pfd | ss | 947 | 1322 | 51 |
+| spec | pfd | ff | 952 | 1471 | 64 |
+| spec | vcwin | tt | 1322 | 1743 | 56 |
+| spec | vcwin | ss | 1383 | 1762 | 55 |
+| spec | vcwin | ff | 1471 | 1783 | 51 |
+| fault wide_leg_tied_off | model | ff | 3581 | 4541 | 1768 |
+| fault wide_leg_tied_off | model | ss | 3581 | 4562 | 1694 |
+| fault wide_leg_tied_off | model | tt | 3581 | 4521 | 1740 |
+| fault sdc_period_ns | flow | tt | 3581 | 4143 | 891 |
+| fault band_bit | dcell | ss | 3582 | 3671 | 54 |
+| fault band_bit | dcell | tt | 3582 | 3673 | 55 |
+| fault band_bit | dcell | ff | 3582 | 3672 | 53 |
+| fault band_search_direction | logic | tt | 3582 | 3683 | 60 |
 
-Total 27813 core-seconds (19365 in the spec check), over 3934 s.
+Total 34223 core-seconds (27907 in the spec check), over 4562 s.
 <!-- cost table: end -->
 
 ## Release state
