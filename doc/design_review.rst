@@ -485,7 +485,7 @@ the span of a first-order response).
        response to the step, in both modes.
      - ``line_memory`` (γ from the model bench's own memory runs) 0.0405, 0.0208 and 0.0422 at tt,
        ss and ff against 0.1 (CI run), met; γ at every end of supply, temperature and passives of
-       each process in doc/crossings_memory.rst (make crossings-memory, on the netlists before the receivers took dcell1's load; not rerun on this release). ``model_agreement``, the worse of β and the
+       each process in doc/crossings_memory.rst (make crossings-memory on this release's netlists, -0.003 to 0.073, largest at ff, 0.665 V, -40 C with slow passives). ``model_agreement``, the worse of β and the
        response, 2.59%, 2.44% and 11.64% against 20% (CI run), met. From the model with γ (CI run):
        narrow bandwidth 7.58, 5.73 and 8.05 MHz, ratio 2.10, 2.03 and 2.03, jitter transfer peaking
        1.61, 1.04 and 1.70 dB, no failed cold start or step case.

@@ -212,7 +212,7 @@ The project needs, on the PATH:
 | `make swap` | runs the loop with the blocks taken from stand-ins to transistors one at a time (first-cut netlist; no stand-ins yet for the receiver and tap buffer) |
 | `make wireload` | runs every bench and the loop at wl = 1 and wl = 2 at every corner and writes doc/wireload.rst (about 100 min on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes doc/crossings.rst (about 15 min) |
-| `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (about 60 min); `make crossings` runs the same after the block benches. doc/crossings_memory.rst is that table from a run on the netlists before the receivers took dcell1's load (γ 0.001 to 0.067, at most 0.1 at every crossing); it has not been rerun on this release |
+| `make crossings-memory` | runs the memory bench at every end of supply, temperature and passives for each process, 24 runs three at a time, and writes a table of γ beside the line's gain into build/crossings_memory (73 min on this release); `make crossings` runs the same after the block benches. doc/crossings_memory.rst is that table from a run on this release's netlists (γ -0.003 to 0.073, at most 0.1 at every crossing) |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the signoff run in build/signoff/heimux, or from the run folder that `RUN=` names |
 | `make jitter-check` | the recorded check of the jitter estimate's kicks (charge q against 2q, zero charge, half the step) in the folder of a noise bench run at tt (about 10 min) |
 | `make signoff` | runs `signoff run signoff/heimux.toml`, every bench at every corner |
