@@ -33,7 +33,7 @@ ANALOG_PINS = [
     (["CK0", "CK90", "CK180", "CK270"], "out", "quadrature clocks at 3.2 GHz, each into 20 fF of PHY load"),
     (["CKREF"], "out", "buffered reference, the clock of the logic"),
     ([f"DIVPH{i}" for i in range(4)], "out", "Johnson phase of the divide-by-8, asynchronous to CKREF"),
-    (["EARLY"], "out", "arbiter decision, recirculated edge ahead of the reference, retimed to CKREF"),
+    (["EARLY"], "out", "arbiter decision, high when the recirculated edge comes after the reference, retimed to CKREF"),
     (["OUTWIN"], "out", "phase error beyond the lock window (at least 20 ps), retimed to CKREF"),
     (["VCLO", "VCHI"], "out", "VCTRL below VLO or above VHI, clocked by CKREF"),
     (["VCTRL"], "analog", "control voltage of the line on the loop filter"),
