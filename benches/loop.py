@@ -52,6 +52,15 @@ RESIDUE_WORKERS = 3
 # the memory runs follow the line deck while the other block decks still run
 MEMORY_WORKERS = 3
 
+# Run C, the cold acquisition: one cycle of the free ring from Band search ahead of the logic's Align, and
+# the reads of 14 cycles of Acquire. Each pin changes LOGIC_DELAY after the reference source's edge, for
+# CKREF's delay through refbuf and a kit flop's clock-to-output; the flow allows up to 2 ns.
+COLD_FREE = 1
+COLD_ACQUIRE = 14
+COLD_PARK_OFF = 0.2e-9
+LOGIC_DELAY = 100e-12
+RTL_OUTPUTS = ("band", "trim", "wide", "pump_en", "preset", "inj_en", "align", "bias_en")
+
 # Maximum step of the loop runs. 2 ps missed the rule against a 1 ps run and 1.5 ps met it (make
 # step-compare; Loop bring-up, Maximum step), and CI has the few minutes it adds at ff.
 MAX_STEP = 1.5e-12
@@ -182,14 +191,14 @@ def settle_subckt():
     return [".subckt heimux_settle " + " ".join(ports), *body, ".ends"], ports
 
 
-def settle_deck(env, vctrl, trim, wide):
+def settle_deck(env, vctrl, trim, wide, preset=0):
     vdd = env["vdd"]
     cycles = SETTLE_CYCLES
     stop = cycles * T_REF
     # the run ends where the loop runs begin, low between two reference edges
     rises = ref_edges(cycles)
-    levels = static_levels(0, trim, [(0.0, wide)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)])
-    lines = [f"bias and pump settling ahead of a loop run at trim code {trim}, wide {wide}"]
+    levels = static_levels(0, trim, [(0.0, wide)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)], [(0.0, preset)])
+    lines = [f"bias and pump settling ahead of a loop run at trim code {trim}, wide {wide}, preset {preset}"]
     lines += deck_header(env)
     subckt, ports = settle_subckt()
     lines += subckt
@@ -205,10 +214,10 @@ def settle_deck(env, vctrl, trim, wide):
     return "\n".join(lines), stop
 
 
-def settle(env, vctrl, trim, wide):
+def settle(env, name, vctrl, trim, wide, preset=0):
     """Node voltages of the bias and pump at a reference phase that matches t = 0 of the loop runs."""
-    text, stop = settle_deck(env, vctrl, trim, wide)
-    folder = env["dir"] / f"settle_trim{trim:02d}_wide{wide}"
+    text, stop = settle_deck(env, vctrl, trim, wide, preset)
+    folder = env["dir"] / f"settle_{name}"
     ngspice.run_deck(folder, text)
     data = waves.read_raw_ascii(folder / "settle.raw")
     if data["time"][-1] < stop * 0.999:
@@ -315,20 +324,28 @@ def loop_deck(env, name, band, vctrl, trim, wide_changes, snapshot, step, cycles
     lines += control_lines(levels, vdd, stop)
     lines += instance_lines()
     lines += ic_lines(snapshot, vctrl, vdd)
+    lines += start_hold(vctrl)
+    lines += record_lines(saved, stop, env["max_step"])
+    return "\n".join(lines), rises
+
+
+def start_hold(vctrl):
     # The ring's nodes start from 0 V under uic, and as they rise they kick VCTRL through the scaled control
     # pairs' gates by about 6 mV at tt, 18 ps of error at the first comparison. VCTRL is held at the start
     # level until one cycle after the first reference edge, well before the pump is enabled.
     release = FIRST_EDGE + T_REF
-    lines += [f"vvctrl_start vctrl_start 0 {vctrl:.5f}",
-              f"vhold_gate hold_gate 0 pwl(0 1 {release:.4e} 1 {release + 20e-12:.4e} 0)",
-              "shold vctrl vctrl_start hold_gate 0 hold_switch",
-              ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
-    lines += ["* saving every node slows the run and holds gigabytes",
-              ".save " + " ".join(saved),
-              f".tran 1p {stop:.4e} 0 {env['max_step']:.4e} uic",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(saved), "rusage all", ".endc", ".end", ""]
-    return "\n".join(lines), rises
+    return [f"vvctrl_start vctrl_start 0 {vctrl:.5f}",
+            f"vhold_gate hold_gate 0 pwl(0 1 {release:.4e} 1 {release + 20e-12:.4e} 0)",
+            "shold vctrl vctrl_start hold_gate 0 hold_switch",
+            ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
+
+
+def record_lines(saved, stop, step):
+    return ["* saving every node slows the run and holds gigabytes",
+            ".save " + " ".join(saved),
+            f".tran 1p {stop:.4e} 0 {step:.4e} uic",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata waves.txt " + " ".join(saved), "rusage all", ".endc", ".end", ""]
 
 
 def analyse(env, data, rises):
@@ -383,7 +400,7 @@ def arbiter_view(env, run):
 
 def transistor_run(env, name, band, vctrl, trim, wide, step):
     """One transistor run from the bias and pump settled in its own mode and code."""
-    snapshot = settle(env, vctrl, trim, wide)
+    snapshot = settle(env, name, vctrl, trim, wide)
     return run_loop(env, name, band, vctrl, trim, [(0.0, wide)], snapshot, step)
 
 
@@ -516,6 +533,186 @@ def run_figures(env, run, gain):
             "checks": checks, "frequency": frequency, "logic": logic, "flags": int(np.sum(flags))}
 
 
+# cold acquisition run (run C)
+
+def rtl_pins(trace):
+    """Pin levels of each cycle of run C from the RTL's own trace of a cold start, and the state of each.
+
+    The run starts COLD_FREE cycles ahead of the first Align, with the ring free, and follows the trace
+    until the first cycle of Acquire. The RTL holds its outputs while it stays in Acquire, so that cycle's
+    levels are kept for the rest of the run, which ends with the read of the COLD_ACQUIRE-th cycle of
+    Acquire. A cycle here is the span after the CKREF edge at which the logic registers its outputs."""
+    states = list(trace["state"])
+    align, acquire = checks.state_code("align"), checks.state_code("acquire")
+    if align not in states:
+        fail("the RTL's cold start never reached Align")
+    first = states.index(align)
+    if acquire not in states[first:]:
+        fail("the RTL's cold start never reached Acquire after Align")
+    entry = states.index(acquire, first)
+    search = checks.state_code("search")
+    if first < COLD_FREE or any(state != search for state in states[first - COLD_FREE:first]):
+        fail(f"the RTL's cold start has no {COLD_FREE} cycles of Band search ahead of Align")
+    count = entry - first + COLD_FREE + COLD_ACQUIRE
+    cycles = []
+    for k in range(count):
+        index = min(first - COLD_FREE + k, entry)
+        levels = {name: int(trace[name][index]) for name in RTL_OUTPUTS}
+        cycles.append({"state": checks.STATES[states[index]], **levels})
+    return cycles
+
+
+def pin_level(name, cycle):
+    for bus in ("BAND", "TRIM"):
+        if name.startswith(bus):
+            return (cycle[bus.lower()] >> int(name[len(bus):])) & 1
+    return cycle[name.lower()]
+
+
+def cold_levels(cycles):
+    """(time, level) changes of every control pin: the bench's start, parked on REF under ALIGN for the
+    operating point and released with injection off by the first reference edge, then each cycle's levels
+    LOGIC_DELAY after its reference edge."""
+    levels = {}
+    for name in CONTROLS:
+        start = pin_level(name, cycles[0])
+        changes = [(0.0, 1 if name in ("ALIGN", "INJ_EN") else start)]
+        if name == "ALIGN":
+            changes.append((COLD_PARK_OFF, start))
+        if name == "INJ_EN":
+            changes.append((COLD_PARK_OFF + EDGE, start))
+        for k, cycle in enumerate(cycles[1:], start=1):
+            if pin_level(name, cycle) != changes[-1][1]:
+                changes.append((FIRST_EDGE + k * T_REF + LOGIC_DELAY, pin_level(name, cycle)))
+        levels[name] = changes
+    return levels
+
+
+def cold_deck(env, cycles, snapshot, vctrl, step):
+    vdd = env["vdd"]
+    stop = FIRST_EDGE + len(cycles) * T_REF
+    rises = ref_edges(len(cycles))
+    ref_node, fb_node = probe_nodes()
+    saved = ["v(ck0)", "v(vctrl)", "v(ckref)", *LOGIC_INPUTS, ref_node, fb_node,
+             "v(xdut.up)", "v(xdut.dn)", "v(xdut.fben)"]
+    lines = [f"heimux cold acquisition, band {cycles[-1]['band']}"]
+    lines += deck_header(env)
+    lines += ref_source(rises, vdd, stop)
+    lines += control_lines(cold_levels(cycles), vdd, stop)
+    lines += instance_lines()
+    lines += ic_lines(snapshot, vctrl, vdd)
+    # PRESET holds VCTRL once the hold lets go
+    lines += start_hold(vctrl)
+    lines += record_lines(saved, stop, step)
+    return "\n".join(lines), rises, stop
+
+
+def cold_run(env, cycles):
+    """Run C from the bias settled with the pump off and PRESET on, VCTRL starting at VMID."""
+    first = cycles[0]
+    snapshot = settle(env, "c", env["vmid"], first["trim"], first["wide"], preset=first["preset"])
+    vmid = snapshot.get("xdut.vmid")
+    if vmid is None:
+        fail("the settling run holds no VMID")
+    deck, rises, stop = cold_deck(env, cycles, snapshot, vmid, env["max_step"])
+    data, elapsed, points = run_ngspice(env["dir"] / "run_c", deck, stop)
+    libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
+    return {"data": data, "elapsed": elapsed, "points": points, "rises": rises, "stop": stop, "deck": deck,
+            "name": "c", "vmid": vmid, "devices": netlist.count_devices(deck, libraries)}
+
+
+def compared_pairs(env, run):
+    """Each feedback edge that FBEN passed to the PFD, with the reference edge nearest it, by cycle: how far
+    the feedback edge leads (positive when the recirculated edge comes first) and how long it stays high,
+    which bounds DN. None for a cycle whose reference edge met no window."""
+    data, level = run["data"], env["vdd"] / 2
+    ref_node, fb_node = probe_nodes()
+    t = data["time"]
+    ref = measure.crossings(t, data[ref_node], level, "rise")
+    fb_starts, fb_widths = measure.pulses(t, data[fb_node], level)
+    opens, lengths = measure.pulses(t, data["v(xdut.fben)"], level)
+    found = [None] * len(run["rises"])
+    last = run["rises"][-1] + T_REF / 2
+    for opened, length in zip(opens, lengths):
+        inside = np.flatnonzero((fb_starts >= opened) & (fb_starts <= opened + length))
+        # an edge after the last cycle's middle belongs to a reference edge beyond the run
+        if inside.size == 0 or ref.size == 0 or fb_starts[inside[0]] > last:
+            continue
+        edge = fb_starts[inside[0]]
+        nearest = ref[measure.nearest_index(ref, [edge])[0]]
+        cycle = int(measure.nearest_index(run["rises"], [nearest])[0])
+        found[cycle] = (nearest - edge, fb_widths[inside[0]])
+    return found
+
+
+def per_cycle(rises, starts, widths):
+    """Sum of the widths of the pulses that start nearest each reference edge, up to the middle of the
+    last cycle."""
+    sums = np.zeros(len(rises))
+    chosen = np.asarray(starts) <= rises[-1] + T_REF / 2
+    if np.any(chosen):
+        np.add.at(sums, measure.nearest_index(rises, np.asarray(starts)[chosen]), np.asarray(widths)[chosen])
+    return sums
+
+
+def cold_figures(env, run, cycles):
+    """Per cycle: VCTRL, VCLO and VCHI as the logic takes them, OUTWIN, how long UP and DN were high, and
+    the window's feedback edge against its reference edge; over Acquire, the cycles with VCLO or VCHI, the
+    pumped cycles without a window, and the largest lead of a window edge."""
+    data, rises, vdd = run["data"], run["rises"], env["vdd"]
+    t = data["time"]
+    reads = np.append(rises[1:], run["stop"]) - 0.1e-9
+    vctrl = np.interp(reads, t, data["v(vctrl)"])
+    logic = {name: measure.logic_levels(t, data[name], reads, vdd) for name in LOGIC_INPUTS}
+    up = per_cycle(rises, *measure.pulses(t, data["v(xdut.up)"], vdd / 2))
+    dn = per_cycle(rises, *measure.pulses(t, data["v(xdut.dn)"], vdd / 2))
+    pairs = compared_pairs(env, run)
+
+    acquire = [k for k, cycle in enumerate(cycles) if cycle["state"] == "acquire"]
+    if len(acquire) < COLD_ACQUIRE:
+        fail(f"run C holds {len(acquire)} cycles of Acquire, fewer than {COLD_ACQUIRE}")
+    rail = [k for k in acquire if logic["v(vclo)"][k] or logic["v(vchi)"][k]]
+    unwindowed = [k for k, cycle in enumerate(cycles) if cycle["pump_en"] and pairs[k] is None]
+    compared = [pairs[k] for k in acquire if pairs[k] is not None]
+    if not compared:
+        fail("run C compared no feedback edge in Acquire")
+    lead = max(pair[0] for pair in compared)
+    margin = min(pair[1] - pair[0] for pair in compared)
+
+    def row(values, form="{}"):
+        return " ".join("-" if value is None else form.format(value) for value in values)
+
+    pins = [f"{c['pump_en']}{c['wide']}{c['preset']}{c['inj_en']}{c['align']}" for c in cycles]
+    rails = [f"{int(low)}{int(high)}" for low, high in zip(logic["v(vclo)"], logic["v(vchi)"])]
+    leads = [None if pair is None else pair[0] * 1e12 for pair in pairs]
+    highs = [None if pair is None else pair[1] * 1e12 for pair in pairs]
+    return [f"# run c state: {row([cycle['state'] for cycle in cycles])}",
+            f"# run c pins pump_en wide preset inj_en align: {row(pins)}",
+            f"# run c vctrl_v: {row(vctrl, '{:.4f}')}",
+            f"# run c vclo vchi: {row(rails)}",
+            f"# run c outwin: {row(logic['v(outwin)'].astype(int))}",
+            f"# run c up_ps: {row(up * 1e12, '{:.1f}')}",
+            f"# run c dn_ps: {row(dn * 1e12, '{:.1f}')}",
+            f"# run c window edge lead_ps: {row(leads, '{:.1f}')}",
+            f"# run c window edge high_ps: {row(highs, '{:.1f}')}",
+            f"cold_band = {cycles[-1]['band']}",
+            f"cold_vmid_v = {run['vmid']:.5f}",
+            f"cold_acquire_first_cycle = {acquire[0]}",
+            f"cold_acquire_cycles = {len(acquire)}",
+            f"cold_rail_cycles = {len(rail)}",
+            f"cold_unwindowed_cycles = {len(unwindowed)}",
+            f"cold_vctrl_min_v = {np.min(vctrl[acquire]):.4f}",
+            f"cold_vctrl_max_v = {np.max(vctrl[acquire]):.4f}",
+            f"cold_vctrl_end_v = {vctrl[-1]:.4f}",
+            f"cold_lead_worst_ps = {lead * 1e12:.2f}",
+            f"cold_lead_margin_ps = {margin * 1e12:.2f}",
+            f"devices_c = {run['devices']}",
+            f"cycles_c = {len(cycles)}",
+            f"timepoints_c = {run['points']}",
+            f"cost_c = {run['devices'] * run['points']}",
+            f"runtime_c_s = {run['elapsed']:.0f}"]
+
+
 # model, fitted from the block decks, with the logic around it
 
 def cold_cases(params, lock_band_position, mode=cases.ADAPTIVE, prefix="cold"):
@@ -572,7 +769,7 @@ def logic_part(env, params, figures=True):
         narrow = cold_cases(params, position, cases.NARROW, "narrow")
         chosen += [*steps, *cold_cases(params, position), *narrow]
     logic = LogicBench(env["dir"] / "tb")
-    results = logic.run_cases(params, chosen, trace=figures)
+    results = logic.run_cases(params, chosen, trace=True)
     if figures:
         write_trace(env["dir"] / "cold_start_trace.csv", results[0]["trace"])
     return {result["name"]: result for result in results}, position
@@ -614,6 +811,9 @@ def model_figures(params, figures, results, position):
              f"within {cases.COLD_CYCLES} cycles")
     lines.append(f"cold_lock_us = {max(locks):.4f}")
     lines.append(f"cold_failures = {sum(not result['passed'] for result in cold)}")
+    lead, margin = cold_leads(params, cold)
+    lines.append(f"cold_lead_worst_ps = {lead * 1e12:.2f}")
+    lines.append(f"cold_lead_margin_ps = {margin * 1e12:.2f}")
 
     # fixed narrow bandwidth, printed for the comparison and judged by no row
     narrow = [result for name, result in results.items() if name.startswith("narrow_")]
@@ -636,6 +836,23 @@ def model_figures(params, figures, results, position):
     lines.append(f"settle_narrow_us = {settle[1] / params.ref_hz * 1e6:.4f}")
     lines.append(f"lock_ratio = {settle[0] / settle[1]:.4f}")
     return lines
+
+
+def cold_leads(params, starts):
+    """The most that a window edge led the reference edge at the PFD in any cycle with injection enabled
+    of the given cold starts, and the least that FBI's high time, half a line period, exceeded that lead.
+    Beyond it the PFD's DN ends with FBI and UP runs until REFI falls."""
+    leads, margins = [], []
+    for result in starts:
+        trace = result["trace"]
+        for error_ps, line_hz, inj_en in zip(trace["error_ps"], trace["line_hz"], trace["inj_en"]):
+            if inj_en:
+                lead = -(error_ps * 1e-12 + params.residue_s)
+                leads.append(lead)
+                margins.append(0.5 / line_hz - lead)
+    if not leads:
+        fail("no cold start compared an edge")
+    return max(leads), min(margins)
 
 
 def residue_seeds(env, band, vctrl):
@@ -889,7 +1106,7 @@ def main():
         ngspice.NICE = OFF_CHAIN_NICE
     residue.NICE = 10
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         figures, params = model_part(env, pool, LOOP_CHAINS if args.bench == "loop" else MODEL_CHAINS)
         results, position = logic_part(env, params, figures=args.bench == "model")
         if args.bench == "model":
@@ -902,6 +1119,9 @@ def main():
             fail("the logic did not reach Track around the model: " + "; ".join(nominal["reasons"]))
         band = nominal["band"]
         env["window"] = (params.vlo_v, params.vhi_v)
+        env["vmid"] = params.vmid_v
+        cold_cycles = rtl_pins(nominal["trace"])
+        cold = pool.submit(cold_run, env, cold_cycles)
         guess = params.vmid_v + (params.band_hz[band] - F_TARGET) / params.kvco_hz_per_v[band]
         lock = lock_point(env, band, guess, env["max_step"], env["window"], pool)
 
@@ -909,6 +1129,7 @@ def main():
         seeds = pool.submit(residue_seeds, env, band, lock[0])
         lines, static_b = loop_figures(env, params, figures["line"], (band, nominal["trim"]), lock)
         results, residues = seeds.result()
+        lines += cold_figures(env, cold.result(), cold_cycles)
     trimmed, worst_seed = trimmed_error(static_b, results)
     print("\n".join(memory_lines(figures) + lines))
     for name in ("residue_worst_ps", "residue_sigma_ps", "residue_mean_ps", "residue_nominal_ps",

@@ -5,8 +5,9 @@ The plan was reviewed before design work by working concrete cases through it (R
 further cases came from a second reading of the plan (C1 and C2), seven from a review of the first
 transistor loop (R10 to R16), and five from a review of the plan for the logic, the model and the
 corners (D1 to D5), eight from a review of the calibrated loop at every corner (R17 to R24) and
-five from a review of the plan for matching, jitter and the flow (E1 to E5), and seven of twelve
-from a review of the scaled core (R25 to R29, R32 and R36). Each is kept with the
+five from a review of the plan for matching, jitter and the flow (E1 to E5), seven of twelve
+from a review of the scaled core (R25 to R29, R32 and R36), and one from a cold start on the
+transistors (S1). Each is kept with the
 case that fails, its severity, the fix taken into the design, and the test or run that covers it
 with its result. R18 and R19 leave rows open on signoff/pending, each named in its result. No limit of the
 specification was eased for any of them.
@@ -545,6 +546,26 @@ the span of a first-order response).
        the same Newton iterations, and the whole .ci/run 4603 s. Each residue seed took four runs
        (one ring run and three for the flip). The whole .ci/run is not within 60 minutes (Design
        failures, Loop bench waiting for a free slot).
+
+
+Cold start on transistors
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - The pump ran at 2x two cycles before div8's first window, and two UP pulses without a window
+       took VCTRL below VLO.
+     - high
+     - The pump waits for that window.
+     - ``cold_rail_cycles``, ``cold_unwindowed_cycles`` and ``cold_lead_margin``, met in the CI run.
 
 
 Planted faults

@@ -1530,6 +1530,32 @@ Band search read a far trial backwards
    missed there, as before). ``signoff sim signoff/heimux.toml model --corner tt -j 1`` gave
    cold_failures 0, cold_lock_us 0.735 and lock_ratio 0.4872, unchanged from the release's results.
 
+Pump on before the divider's first window
+   A cold start never locked on the transistors. The sequencer turned the pump on at 2x at the
+   CKREF edge that ended Align, but div8 is released only by the next REFT edge and opens FBEN one
+   cycle after that, so two reference edges reached the PFD with FBEN low. Only a DN resets the
+   reference flop, which otherwise falls with REFI, so each of them pumped UP for REFI's whole high
+   time. Run C of the loop bench on that sequence (benches/loop.py, run from a script outside
+   signoff on this release's netlists and the model fitted by the loop or model bench at the
+   corner) gave VCTRL 0.352, 0.249 and 0.152 V over the first cycles of Acquire at tt, against VLO
+   at 0.253 V, and 0.037 V at the end, with VCLO in 13 of 14 cycles of Acquire. At ss it ended at
+   0.049 V with VCLO in 12 of 14, and at ff the run stopped at 13.2 ns with "timestep too small" at
+   REF_IN, after both pulses. Once the line ran fast at tt, the window's feedback edge led the
+   reference edge by up to 1124 ps, beyond its own 289 ps high time, so each cycle gave a 320 ps DN
+   and then a 1286 ps UP, of the wrong sign. The model had missed both effects. Its macro cleared
+   the PFD at the release and pumped nothing there, and its PFD held UP until a window edge came,
+   with no limit on either pulse. With each flop now ending with its own input and the edges
+   without a window pumped, the logic bench failed 101 of its 105 cases on that sequencer, every
+   cold start ending in Fail.
+
+   Mended in the logic: Align lasts four cycles, with ALIGN driven for the first two, so the pump
+   and 2x come on at the CKREF edge of div8's first window. The PFD and the pump are unchanged. Run
+   C then gave no cycle with VCLO or VCHI and none pumped without a window at tt, ss and ff (at ff
+   in a whole loop bench run). At tt the first window gave UP 49 ps and DN 26 ps, settling to 28
+   and 26 ps over 14 cycles, with VCTRL from 0.352 to 0.343 V. The logic bench passed 105 of 105,
+   and the model bench's cold starts put the window edge at most 63 ps ahead of the reference edge
+   at the PFD, 89 ps or more inside FBI's high time at every corner (``cold_lead_margin``).
+
 Jitter estimate
 ---------------
 

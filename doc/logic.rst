@@ -55,8 +55,9 @@ States
      - pump off, PRESET, ring free, band under trial
      - search done, or the band overridden, to Align
    * - Align (2)
-     - pump off, PRESET, ALIGN and INJ_EN
-     - after 2 cycles to Acquire; the next REFT edge is the first injection
+     - pump off, PRESET and INJ_EN, ALIGN for the first 2 cycles
+     - after 4 cycles to Acquire. The REFT edge after ALIGN falls is the first injection, and div8's
+       first window comes a cycle later, at the edge that enters Acquire
    * - Acquire (3)
      - pump on at 2x, injection
      - 32 cycles in a row without OUTWIN to Locked. VCLO or VCHI, or 64 cycles without such a
@@ -344,13 +345,18 @@ frequency, is reported for the last edge before injection (a = 7/8).
 The per-cycle model is stepped once a CKREF cycle with the logic's outputs and returns DIVPH,
 EARLY, OUTWIN, VCLO and VCHI, with VCTRL, the phase error at CK0, the line frequency and whether
 the cycle injected. It keeps the ring phase in line periods since the last window edge of div8.
-Inside the select window the reference edge is injected and the phase restarts from it. Outside
-the window the ring runs on uninjected, and the tri-state PFD compares every reference edge with
-every window edge, so the pump acts as in a plain PLL with frequency detection (a ring near twice
-the target is slowed, not locked as a harmonic). The pump's charge for each PFD pulse is read from
-its table, with the end slopes beyond it. Under ALIGN the ring and divider are parked, and the
-edge after release injects without a comparison (FBEN low). EARLY carries Gaussian noise from the
-fixed seed, so its rate is 50% where the arbiter sees no error.
+Inside the select window the reference edge is injected and the phase restarts from it. Outside the
+window the ring runs on uninjected, and the tri-state PFD compares every reference edge with every
+window edge. The pump's charge for each PFD pulse is read from its table, with the end slopes
+beyond it. Each flop of the PFD falls with its own input, so UP lasts at most REFI's high time
+(half a reference period) and DN at most FBI's (half a line period). A window edge that leads the
+reference edge by more than FBI's high time gives that short DN and then UP until REFI falls, which
+speeds the ring up further, so a ring far too fast runs to VLO rather than back to the target.
+Under ALIGN the ring and divider are parked, and the edge after release injects without a
+comparison. At those reference edges FBEN is low, and the reference flop holds UP for REFI's whole
+high time. That pulse runs on after the edge, so it is charged at the levels the logic sets at that
+edge. EARLY carries Gaussian noise from the fixed seed, so its rate is 50% where the arbiter sees
+no error.
 
 Every parameter is in the dataclass MacroParameters, whose defaults are the design values.
 ``save_parameters`` and ``load_parameters`` write and read them as JSON. A file that is missing,
@@ -556,9 +562,9 @@ below. They come from the model at design values.
    * - unknown_outputs
      - 0
    * - Cold start to the end of Locked, 3.2 GHz at band 16
-     - 290 cycles, 0.73 µs (reset 49, band search 191, align 2, acquire 32, locked 16)
+     - 292 cycles, 0.73 µs (reset 49, band search 191, align 4, acquire 32, locked 16)
    * - Worst cold start over the band gaps
-     - 489 cycles, 1.22 µs (target above band 25, second round)
+     - 512 cycles, 1.28 µs (target above band 25, second round)
    * - Settling within 1 ps after a 3% step, adaptive and fixed narrow
      - 17 and 34 cycles, ratio 0.50
 

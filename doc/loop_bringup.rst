@@ -163,6 +163,26 @@ and run B's predicted one and by the offset that the step's overshoot takes back
 near its balance at the comparison after the step; its step is scaled down with that offset until
 the step's own comparison sees 20 ps (Design failures, Run B's start from run A).
 
+Cold acquisition
+----------------
+
+Run C takes the whole macro on transistors through the logic's start of the loop, which runs A and
+B, started in lock, leave out. It runs at the band that the logic reached around the model, with the
+bias and pump settled by a short run with the pump off and PRESET on and VCTRL starting at VMID. The
+ring is parked on REF for the operating point and released with injection off by the first
+reference edge, so it runs free for one cycle of Band search. From then on each pin takes the level
+that the RTL gave it in the model's nominal cold start, 100 ps after each reference edge, through a
+kit inverter: two cycles of ALIGN, two more cycles with the pump off while div8 is released and
+opens its first window, and then Acquire, whose levels the RTL holds for as long as it stays there.
+The run ends with the read of the fourteenth cycle of Acquire, 19 reference cycles in all.
+
+The bench prints, for every cycle, the state and the pins, VCTRL, VCLO and VCHI as the logic takes
+them, OUTWIN, how long UP and DN were high, and the feedback edge that FBEN passed against its
+reference edge at the PFD with how long that edge stayed high. ``cold_rail_cycles`` counts the
+cycles of Acquire with VCLO or VCHI, on any of which the logic would end Acquire as a failed round,
+and ``cold_unwindowed_cycles`` the cycles with the pump on and no window from div8. At tt a run is
+808 devices for about 39,500 accepted time points, 32 million device-points.
+
 Line memory
 -----------
 

@@ -23,6 +23,30 @@ def crossings(t, v, level, edge="rise"):
     return t[hits] + fraction * (t[hits + 1] - t[hits])
 
 
+def pulses(t, v, level):
+    """Start and width of each stretch of v above level, between its interpolated crossings. A stretch
+    still high at the end of the record ends there, and one already high at its start is left out."""
+    t = np.asarray(t, dtype=float)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    ends = np.append(falls, t[-1])
+    stops = ends[np.searchsorted(ends, rises, side="right")]
+    return rises, stops - rises
+
+
+def nearest_index(edges, times):
+    """Index of the edge nearest each of times."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no edge to take the nearest of")
+    index = np.clip(np.searchsorted(edges, times), 1, max(edges.size - 1, 1))
+    if edges.size == 1:
+        return np.zeros(times.size, dtype=int)
+    before, after = edges[index - 1], edges[index]
+    return np.where(times - before <= after - times, index - 1, index)
+
+
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:

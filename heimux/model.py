@@ -281,11 +281,19 @@ class Macro:
     edge is late. Inside the select window the reference edge is injected and
     the phase restarts from it. Outside it the ring runs on uninjected, and
     the tri-state PFD still compares every reference edge with every window
-    edge, so the pump then acts as in a plain PLL with the PFD's frequency
-    detection. The PFD and arbiter see the feedback residue_s later than CK0.
+    edge. The PFD and arbiter see the feedback residue_s later than CK0.
     An injected edge starts the ring memory times the error ahead of the
     reference edge, so the loop follows
     e[k+1] = (1 - beta - memory) e[k] + memory e[k-1].
+
+    Each flop of the PFD falls with its own input, so UP lasts at most REFI's
+    high time (half a reference period) and DN at most FBI's (half a line
+    period). A window edge that leads the reference edge by more than FBI's
+    high time gives that short DN and then an UP until REFI falls. A
+    reference edge that finds FBEN low, under ALIGN and at the release edge
+    after it, sets UP for REFI's whole high time. Such a pulse runs on after
+    the edge, so it is charged at the levels the logic sets at that edge,
+    those of the next step.
     """
 
     def __init__(self, params, vctrl=None, divider_phase=None):
@@ -303,7 +311,8 @@ class Macro:
         self.now = 0.0
         self.up_since = None
         self.dn_since = None
-        self.pulse_charge = 0.0
+        self.fb_high_s = 0.5 * params.line_period()
+        self.unwindowed = False
 
     def line_hz(self, band):
         f = self.freq_scale * self.p.band_hz[band] - self.p.kvco_hz_per_v[band] * (self.vctrl - self.p.vmid_v)
@@ -322,6 +331,7 @@ class Macro:
         start = self.now
         end = start + period
         f = self.line_hz(band)
+        self.fb_high_s = 0.5 / f
 
         # bias current ramps after enable
         self.bias_time = self.bias_time + period if bias_en else 0.0
@@ -333,17 +343,26 @@ class Macro:
         injected = False
         error = 0.0
 
+        # UP set at the last reference edge with FBEN low, until REFI falls
+        if self.unwindowed:
+            self.unwindowed = False
+            if active:
+                charge += p.pump_charge(self.ref_high_s(), wide)
+
         if align:
             # ring and divider parked on REF, FBEN low
             self.parked = True
             self.phase = 0.0
             self.clear_pfd()
+            self.unwindowed = True
         elif self.parked:
-            # the ring waits for this reference edge, which is the first injection
+            # the ring waits for this reference edge, which is the first injection, and div8's first window
+            # comes a cycle later
             self.parked = False
             self.phase = 0.0
             self.clear_pfd()
             injected = bool(inj_en)
+            self.unwindowed = True
         else:
             # window edges during this reference period
             # an injected edge that lands after the reference edge leaves a phase just below zero, and is
@@ -364,7 +383,6 @@ class Macro:
             if error > 0 and self.up_since == end:
                 charge += self.feedback_edge(end + error + p.residue_s, wide, active)
                 self.lookahead = True
-            charge += self.open_pulse(end, wide, active)
             compared = True
 
             # the injected edge comes earlier by the memory's share of the lateness of the edge it replaces
@@ -403,45 +421,41 @@ class Macro:
             injected=injected,
         )
 
-    # tri-state PFD: REF sets UP, a window edge sets DN, both reset it
+    # tri-state PFD: REF sets UP, a window edge sets DN, both reset it, and each falls with its own input
+
+    def ref_high_s(self):
+        return 0.5 / self.ref_hz
 
     def clear_pfd(self):
         self.up_since = None
         self.dn_since = None
-        self.pulse_charge = 0.0
         self.lookahead = False
 
+    def expired(self, t, wide, active):
+        """Charge of a pulse whose input fell before t without the other input resetting it."""
+        if self.up_since is not None and t - self.up_since > self.ref_high_s():
+            return self.close_pulse(self.ref_high_s(), wide, active)
+        if self.dn_since is not None and t - self.dn_since > self.fb_high_s:
+            return self.close_pulse(-self.fb_high_s, wide, active)
+        return 0.0
+
     def reference_edge(self, t, wide, active):
+        charge = self.expired(t, wide, active)
         if self.dn_since is not None:
-            return self.close_pulse(self.dn_since - t, wide, active)
+            return charge + self.close_pulse(self.dn_since - t, wide, active)
         if self.up_since is None:
             self.up_since = t
-        return 0.0
+        return charge
 
     def feedback_edge(self, t, wide, active):
+        charge = self.expired(t, wide, active)
         if self.up_since is not None:
-            return self.close_pulse(t - self.up_since, wide, active)
+            return charge + self.close_pulse(t - self.up_since, wide, active)
         if self.dn_since is None:
             self.dn_since = t
-        return 0.0
+        return charge
 
     def close_pulse(self, width, wide, active):
-        charge = self.p.pump_charge(width, wide) - self.pulse_charge if active else 0.0
         self.up_since = None
         self.dn_since = None
-        self.pulse_charge = 0.0
-        return charge
-
-    def open_pulse(self, t, wide, active):
-        # a pulse still open at the reference edge delivers its charge so far
-        # now, at the table's outer slope, and the rest when it closes
-        since = self.up_since if self.up_since is not None else self.dn_since
-        if since is None or since >= t or not active:
-            return 0.0
-        width = t - since if self.up_since is not None else since - t
-        if abs(width) <= max(abs(self.p.pump_error_s[0]), self.p.pump_error_s[-1]):
-            return 0.0
-        so_far = self.p.pump_charge(width, wide)
-        charge = so_far - self.pulse_charge
-        self.pulse_charge = so_far
-        return charge
+        return self.p.pump_charge(width, wide) if active else 0.0

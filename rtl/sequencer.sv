@@ -106,8 +106,11 @@ module sequencer (
         if (band_done && !band_override) searched_n = 1'b1;
       end
 
+      // ALIGN is driven for two cycles. The REFT edge after it falls releases div8, whose first window
+      // comes a cycle later, so the pump waits two more cycles: with FBEN low the PFD's reference flop
+      // holds UP for REFI's whole high time.
       ALIGN: begin
-        if (timer == 7'd1) state_n = ACQUIRE;
+        if (timer == 7'd3) state_n = ACQUIRE;
       end
 
       ACQUIRE: begin
@@ -242,7 +245,7 @@ module sequencer (
       pump_en <= pumping;
       preset  <= !pumping;
       inj_en  <= pumping || state_n == ALIGN;
-      align   <= state_n == ALIGN;
+      align   <= state_n == ALIGN && timer_n < 7'd2;
       bias_en <= 1'b1;
     end
   end

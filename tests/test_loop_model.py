@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from heimux import bench, characterise, model  # noqa: E402
+from tb import checks  # noqa: E402
 
 VOLTS = np.array([0.25, 0.35, 0.45])
 STRAIGHT = np.array([3.4e9, 3.2e9, 3.0e9])
@@ -168,3 +169,156 @@ def test_trimmed_error_adds_each_seeds_deviation_from_the_nominal_residue_to_run
     assert worst == pytest.approx(1.2e-12) and seed == 2
     worst, seed = loop.trimmed_error(+1.0e-12, [nominal, *seeds])
     assert worst == pytest.approx(1.5e-12) and seed == 1
+
+
+# cold acquisition
+
+def cold_trace(states, leave_after=None):
+    """A trace of the RTL's outputs by state name; the pins follow the sequencer's outputs in each state."""
+    pins = {"search": (0, 0, 1, 0, 0), "align": (0, 0, 1, 1, 1), "wait": (0, 0, 1, 1, 0),
+            "acquire": (1, 1, 0, 1, 0)}
+    trace = {name: [] for name in ("state", "band", "trim", "wide", "pump_en", "preset", "inj_en", "align",
+                                   "bias_en")}
+    for k, state in enumerate(states):
+        pump_en, wide, preset, inj_en, align = pins[state]
+        trace["state"].append(checks.state_code("align" if state == "wait" else state))
+        trace["band"].append(13 if state != "search" else 14)
+        trace["trim"].append(32)
+        for name, value in (("wide", wide), ("pump_en", pump_en), ("preset", preset), ("inj_en", inj_en),
+                            ("align", align), ("bias_en", 1)):
+            trace[name].append(value)
+    return trace
+
+
+def test_rtl_pins_follow_the_trace_to_acquire_and_hold_it():
+    # Acquire left after two cycles in the model's run: the RTL holds its levels while it stays there
+    states = ["search"] * 5 + ["align"] * 2 + ["wait"] * 2 + ["acquire"] * 2 + ["search"] * 20
+    cycles = loop.rtl_pins(cold_trace(states))
+    assert len(cycles) == loop.COLD_FREE + 4 + loop.COLD_ACQUIRE
+    assert [c["state"] for c in cycles[:loop.COLD_FREE + 5]] == ["search"] * loop.COLD_FREE + ["align"] * 4 + ["acquire"]
+    assert [c["align"] for c in cycles[:loop.COLD_FREE + 4]] == [0] * loop.COLD_FREE + [1, 1, 0, 0]
+    assert all(c["state"] == "acquire" and c["pump_en"] == 1 and c["wide"] == 1 for c in cycles[loop.COLD_FREE + 4:])
+    assert cycles[0]["band"] == 14 and cycles[-1]["band"] == 13
+
+    # an earlier pump: two cycles of Align, Acquire at once
+    cycles = loop.rtl_pins(cold_trace(["search"] * 5 + ["align"] * 2 + ["acquire"] * 30))
+    assert len(cycles) == loop.COLD_FREE + 2 + loop.COLD_ACQUIRE
+    assert cycles[loop.COLD_FREE + 2]["pump_en"] == 1
+
+
+def test_rtl_pins_fail_without_align_acquire_or_a_free_ring_ahead():
+    for states in (["search"] * 10, ["search"] * 5 + ["align"] * 4 + ["search"] * 5, ["align"] * 4 + ["acquire"] * 20):
+        with pytest.raises(bench.BenchError):
+            loop.rtl_pins(cold_trace(states))
+
+
+def test_cold_levels_change_a_logic_delay_after_each_reference_edge():
+    states = ["search"] * 5 + ["align"] * 2 + ["wait"] * 2 + ["acquire"] * 20
+    levels = loop.cold_levels(loop.rtl_pins(cold_trace(states)))
+    edge = [loop.FIRST_EDGE + k * loop.T_REF + loop.LOGIC_DELAY for k in range(8)]
+    free = loop.COLD_FREE
+    # parked for the operating point, then released with injection off by the first reference edge
+    assert levels["ALIGN"] == [(0.0, 1), (loop.COLD_PARK_OFF, 0), (edge[free], 1), (edge[free + 2], 0)]
+    assert levels["INJ_EN"] == [(0.0, 1), (loop.COLD_PARK_OFF + loop.EDGE, 0), (edge[free], 1)]
+    assert levels["PUMP_EN"] == [(0.0, 0), (edge[free + 4], 1)]
+    assert levels["PRESET"] == [(0.0, 1), (edge[free + 4], 0)]
+    # band 14 under trial in Band search, 13 from Align on
+    assert levels["BAND0"] == [(0.0, 0), (edge[free], 1)] and levels["BAND1"] == [(0.0, 1), (edge[free], 0)]
+    assert levels["BAND2"] == [(0.0, 1)] and levels["BAND4"] == [(0.0, 0)]
+
+
+def start(leads_ps, line_hz=3.2e9, inj_en=None):
+    count = len(leads_ps)
+    return {"trace": {"error_ps": [-lead for lead in leads_ps], "line_hz": [line_hz] * count,
+                      "inj_en": inj_en or [1] * count}}
+
+
+def test_cold_leads_take_the_worst_lead_and_the_least_margin_over_starts_in_either_order():
+    params = model.MacroParameters(residue_s=1e-12)
+    fast = start([20.0, 99.0, 5.0], line_hz=4.0e9)
+    slow = start([60.0, -30.0], inj_en=[1, 1])
+    uninjected = start([400.0], inj_en=[0])
+    for order in ([fast, slow, uninjected], [uninjected, slow, fast]):
+        lead, margin = loop.cold_leads(params, order)
+        # the PFD sees the feedback 1 ps later, so a 99 ps lead at CK0 is 98 ps there, against 125 ps high
+        assert lead == pytest.approx(98e-12)
+        assert margin == pytest.approx(125e-12 - 98e-12)
+    with pytest.raises(bench.BenchError):
+        loop.cold_leads(params, [uninjected])
+
+
+def pulse_train(t, pulses, edge=10e-12):
+    """0 to 0.7 V pulses (start, width at half swing) on the time base t."""
+    corners_t, corners_v = [t[0]], [0.0]
+    for start, width in pulses:
+        corners_t += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+        corners_v += [0.0, 0.7, 0.7, 0.0]
+    return np.interp(t, corners_t + [t[-1]], corners_v + [0.0])
+
+
+def cold_record(leads, cycles=6):
+    """A run whose feedback edge, passed by a window, leads each cycle's reference edge at the PFD by
+    leads[k] (None: no window in that cycle)."""
+    rises = loop.ref_edges(cycles)
+    t = np.arange(0, loop.FIRST_EDGE + cycles * loop.T_REF, 0.5e-12)
+    refi = [(rise + 50e-12, loop.T_REF / 2) for rise in rises]
+    fb = [(rise + 50e-12 - lead, 156e-12) for rise, lead in zip(rises, leads) if lead is not None]
+    windows = [(start - 100e-12, 160e-12) for start, _ in fb]
+    ref_node, fb_node = loop.probe_nodes()
+    data = {"time": t, ref_node: pulse_train(t, refi), fb_node: pulse_train(t, fb),
+            "v(xdut.fben)": pulse_train(t, windows)}
+    return {"data": data, "rises": rises}
+
+
+def test_compared_pairs_take_the_window_edge_against_the_nearest_reference_edge():
+    leads = [None, None, 30e-12, -20e-12, 600e-12, -700e-12]
+    for order in (leads, [None, None] + leads[:1:-1]):
+        pairs = loop.compared_pairs({"vdd": 0.7}, cold_record(order))
+        assert pairs[:2] == [None, None]
+        for pair, lead in zip(pairs[2:], order[2:]):
+            assert pair[0] == pytest.approx(lead, abs=0.1e-12) and pair[1] == pytest.approx(156e-12, abs=0.1e-12)
+
+
+def test_compared_pairs_leave_out_a_window_beyond_the_last_cycle():
+    record = cold_record([None, 10e-12, 10e-12])
+    # a window edge 1.9 ns after the last reference edge belongs to the next one, which is off the record
+    record["rises"] = record["rises"][:2]
+    pairs = loop.compared_pairs({"vdd": 0.7}, record)
+    assert pairs[0] is None and pairs[1][0] == pytest.approx(10e-12, abs=0.1e-12) and len(pairs) == 2
+
+
+def test_per_cycle_sums_pulses_by_the_nearest_reference_edge():
+    rises = loop.ref_edges(3)
+    starts = [rises[0] + 60e-12, rises[1] - 400e-12, rises[1] + 60e-12, rises[2] + 1.3e-9]
+    widths = [1.29e-9, 320e-12, 30e-12, 50e-12]
+    found = loop.per_cycle(rises, starts, widths)
+    # the last one starts after the middle of the last cycle and is left out
+    np.testing.assert_allclose(found, [1.29e-9, 350e-12, 0.0])
+    np.testing.assert_allclose(loop.per_cycle(rises, starts[::-1], widths[::-1]), found)
+    np.testing.assert_allclose(loop.per_cycle(rises, [], []), [0.0, 0.0, 0.0])
+
+
+def test_cold_figures_count_rail_cycles_and_pumping_without_a_window(monkeypatch):
+    monkeypatch.setattr(loop, "COLD_ACQUIRE", 3)
+    count = 6
+    record = cold_record([None, None, None, 10e-12, 12e-12, 8e-12], count)
+    t = record["data"]["time"]
+    stop = loop.FIRST_EDGE + count * loop.T_REF
+    # VCLO high through the read of cycle 4 alone, VCHI never
+    low = pulse_train(t, [(loop.FIRST_EDGE + 4.5 * loop.T_REF, 1.2e-9)])
+    record["data"].update({"v(vctrl)": np.full(t.size, 0.35), "v(vclo)": low, "v(vchi)": 0 * t,
+                           "v(outwin)": 0 * t, "v(early)": 0 * t, "v(xdut.up)": 0 * t, "v(xdut.dn)": 0 * t})
+    record.update({"stop": stop, "vmid": 0.35, "devices": 808, "points": 1000, "elapsed": 1.0})
+    states = ["search", "align", "align", "acquire", "acquire", "acquire"]
+    cycles = [{"state": state, "band": 13, "trim": 32, "wide": int(state == "acquire"), "preset": 0,
+               "inj_en": 1, "align": 0, "bias_en": 1, "pump_en": int(state == "acquire" or k == 2)}
+              for k, state in enumerate(states)]
+    lines = dict(line.split(" = ") for line in loop.cold_figures({"vdd": 0.7}, record, cycles) if " = " in line)
+    # cycle 2 pumps with no window; cycle 4 of Acquire reads VCLO
+    assert (lines["cold_rail_cycles"], lines["cold_unwindowed_cycles"]) == ("1", "1")
+    assert lines["cold_acquire_first_cycle"] == "3" and float(lines["cold_lead_worst_ps"]) == pytest.approx(12, abs=0.1)
+    assert lines["cost_c"] == "808000"
+
+    cycles[3]["state"] = "align"
+    with pytest.raises(bench.BenchError):
+        loop.cold_figures({"vdd": 0.7}, record, cycles)

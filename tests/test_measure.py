@@ -87,6 +87,48 @@ def test_crossings_reject_bad_input():
         measure.crossings(t, t[:3], 0.5)
 
 
+def pulse_wave(pulses, stop, edge=20e-12, step=0.7e-12):
+    """0 to 0.7 V pulses (start, width at half swing) sampled off their edges."""
+    corners_t, corners_v = [0.0], [0.0]
+    for start, width in pulses:
+        corners_t += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+        corners_v += [0.0, 0.7, 0.7, 0.0]
+    t = np.arange(0, stop, step)
+    return t, np.interp(t, corners_t + [stop], corners_v + [0.0])
+
+
+def test_pulses_give_each_stretch_above_the_level():
+    t, v = pulse_wave([(0.3e-9, 54e-12), (2.8e-9, 1.29e-9), (4.9e-9, 0.5e-9)], 5.1e-9)
+    starts, widths = measure.pulses(t, v, 0.35)
+    np.testing.assert_allclose(starts, [0.3e-9, 2.8e-9, 4.9e-9], atol=1e-15)
+    # the last one is still high at the end of the record
+    np.testing.assert_allclose(widths, [54e-12, 1.29e-9, t[-1] - 4.9e-9], atol=1e-15)
+    # one high at the start of the record is left out
+    starts, widths = measure.pulses(t[500:], v[500:], 0.35)
+    assert t[500] > 0.3e-9 and t[500] < 2.8e-9
+    np.testing.assert_allclose(starts, [2.8e-9, 4.9e-9], atol=1e-15)
+    inverted = measure.pulses(t, 0.7 - v, 0.35)[0]
+    assert inverted[0] == pytest.approx(0.3e-9 + 54e-12, abs=1e-15)
+
+
+def test_pulses_reject_garbled_input():
+    t, v = pulse_wave([(0.3e-9, 54e-12)], 1e-9)
+    v[10] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.pulses(t, v, 0.35)
+    with pytest.raises(ValueError, match="differ in shape"):
+        measure.pulses(t, v[:-1], 0.35)
+
+
+def test_nearest_index_takes_the_nearer_edge_on_either_side():
+    edges = [1e-9, 3.5e-9, 6e-9]
+    found = measure.nearest_index(edges, [0.0, 2.2e-9, 2.3e-9, 3.4e-9, 5.0e-9, 9e-9])
+    assert list(found) == [0, 0, 1, 1, 2, 2]
+    assert list(measure.nearest_index(edges[::-1][:1], [0.0, 9e-9])) == [0, 0]
+    with pytest.raises(ValueError):
+        measure.nearest_index([], [1e-9])
+
+
 def test_periods_need_two_edges():
     with pytest.raises(ValueError, match="1 edge"):
         measure.periods([1e-9])

@@ -39,10 +39,12 @@ def run(macro, cycles, **outputs):
 
 
 def start_injected(macro, wide=0, trim=32):
-    # align for two cycles, then the release edge injects without a comparison
+    # align for two cycles, then the release edge injects without a comparison, and the pump waits for the
+    # divider's first window a cycle later, as the sequencer drives them
     run(macro, 2, align=1, inj_en=1)
-    release = run(macro, 1, inj_en=1, pump_en=1, wide=wide, trim=trim)[0]
+    release = run(macro, 1, inj_en=1, wide=wide, trim=trim)[0]
     assert release.injected and release.early == 0 and release.outwin == 0
+    run(macro, 1, inj_en=1, wide=wide, trim=trim)
     return release
 
 
@@ -238,13 +240,50 @@ def test_outwin_and_early_sides():
         assert (out.early, out.outwin) == (early, outwin), phase
 
 
-def test_pfd_detects_frequency_off_the_window():
-    # a ring near twice the target must slow down, one near half must speed up
-    for scale, direction in ((1.9, 1), (0.6, -1)):
+def test_pfd_off_the_window_speeds_a_slow_ring_and_a_fast_one():
+    # a ring near half the target speeds up; one near twice it leads by more than FBI's high time, so its
+    # DN is cut short and UP runs until REFI falls, and it speeds up as well, to the rail
+    for scale in (0.6, 1.9):
         macro = model.Macro(quiet_parameters(), divider_phase=3.0)
         macro.freq_scale = scale
         outputs = run(macro, 20, inj_en=1, pump_en=1)
-        assert direction * (outputs[-1].vctrl - 0.35) > 0.05
+        assert outputs[-1].vctrl < 0.30
+    assert outputs[-1].vclo == 1
+
+
+@pytest.mark.parametrize("lead, first", [(100e-12, 100e-12), (200e-12, 156.25e-12)])
+def test_dn_lasts_at_most_fbi_high_time(lead, first):
+    # the window edge leads the reference edge by lead, outside the select window beyond 90 ps
+    macro = model.Macro(quiet_parameters(), divider_phase=lead / T_LINE - 8.0)
+    out = run(macro, 1, inj_en=1, pump_en=1)[0]
+    assert out.phase_error_s == pytest.approx(-lead, rel=1e-9)
+    assert out.vctrl - 0.35 == pytest.approx(80e-6 * first / 1e-12, rel=1e-6)
+
+
+def test_lead_beyond_fbi_high_time_pumps_up_until_refi_falls():
+    macro = model.Macro(quiet_parameters(), divider_phase=200e-12 / T_LINE - 8.0)
+    first, second, *later = run(macro, 4, inj_en=1, pump_en=1)
+    # the UP set at the first reference edge ends with REFI, 1.25 ns later, ahead of the next window edge,
+    # so the ring speeds up and the lead grows
+    assert second.vctrl - first.vctrl < -80e-6 * 1.25e-9 / 1e-12 + 80e-6 * 160e-12 / 1e-12
+    assert later[-1].phase_error_s < first.phase_error_s
+
+
+def test_pump_enabled_before_the_first_window_takes_refi_high_time():
+    # with the pump on from the edge that ends Align, the reference edges at that edge and at the release
+    # find FBEN low, and each sets UP for REFI's high time
+    macro = model.Macro(quiet_parameters())
+    run(macro, 2, align=1, inj_en=1)
+    release, after = run(macro, 2, inj_en=1, pump_en=1)
+    assert release.injected
+    assert 0.35 - release.vctrl == pytest.approx(80e-6 * 1.25e-9 / 1e-12, rel=1e-6)
+    assert release.vctrl - after.vctrl > 0.08
+
+    # with the pump waiting for the window, the same start leaves VCTRL where it was
+    macro = model.Macro(quiet_parameters())
+    start_injected(macro)
+    outputs = run(macro, 3, inj_en=1, pump_en=1)
+    assert all(abs(o.vctrl - 0.35) < 1e-6 for o in outputs)
 
 
 def test_window_comparators_preset_and_bias():

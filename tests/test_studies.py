@@ -148,7 +148,8 @@ def test_model_runs_follow_the_block_runs(tmp_path, monkeypatch):
 def test_crossings_list_the_loop_rows_after_the_blocks(tmp_path):
     names = [line.split()[0] for line in studies.crossings(crossing_runs(tmp_path, {})).splitlines()
              if line.split()[-1:] in (["none"], ["missed"])]
-    assert names.index("bias_window") < names.index("cold_lock") and names[-1] in ("cold_failures", "step_failures")
+    assert names.index("bias_window") < names.index("cold_lock")
+    assert names[-1] in ("cold_failures", "step_failures", "cold_lead_margin")
 
 
 def test_memory_study_covers_every_end_of_each_range():

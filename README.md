@@ -28,9 +28,10 @@ REF_IN -> refbuf ---------+--> [injmux A] -> dcell1 -> dcell2 -+-> [injmux B] ->
 This release holds the analog macro as a transistor design with the repairs of the design review,
 the SystemVerilog logic (rtl/) that calibrates it, and the sampled loop model (heimux/model.py)
 fitted at each corner from the block benches. The logic runs in cocotb around the model for cold
-start, band search and trim; the transistor loop runs start in lock from the codes the logic
+start, band search and trim. Two transistor loop runs start in lock from the codes the logic
 reached, with the logic's outputs driven by the testbench through kit inverters, and show from
-their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes.
+their own OUTWIN, EARLY, VCLO and VCHI that the logic would hold those codes. A third takes the
+macro from a free-running ring through Align into Acquire, its pins driven as the RTL drives them.
 
 ## Results
 
@@ -198,7 +199,7 @@ The project needs, on the PATH:
 |---|---|
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the logic |
 | `make model` | runs the block decks and the memory bench's runs at tt, fits the model, runs the logic's cold starts around it, and prints the model's figures with those of the cpump, phsampler, bias and injmux decks, whose rows it carries (about 15 min) |
-| `make loop` | the same, then transistor run A, run B at the code that nulls run A's balance at the sampler, and the 20 residue seeds beside them at tt (about 30 min) |
+| `make loop` | the same, then transistor run A, run B at the code that nulls run A's balance at the sampler, and beside them the 20 residue seeds and run C, the cold acquisition, at tt (about 40 min) |
 | `make logic` | runs the logic bench (cocotb and Icarus around the model at design values) |
 | `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints the flow bench's figures (about 6 min on 2 threads) |
 | `make layout` | the same, then redraws doc/logic_layout.png from the routed logic |
