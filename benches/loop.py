@@ -165,8 +165,8 @@ def instance_lines():
     return lines
 
 
-def run_ngspice(folder, deck_text, final_time):
-    data, elapsed, text = ngspice.run(folder, deck_text, final_time)
+def run_ngspice(folder, deck_text, final_time, nice=None):
+    data, elapsed, text = ngspice.run(folder, deck_text, final_time, nice)
     return data, elapsed, ngspice.accepted_points(text)
 
 
@@ -615,7 +615,7 @@ def cold_run(env, cycles):
     if vmid is None:
         fail("the settling run holds no VMID")
     deck, rises, stop = cold_deck(env, cycles, snapshot, vmid, env["max_step"])
-    data, elapsed, points = run_ngspice(env["dir"] / "run_c", deck, stop)
+    data, elapsed, points = run_ngspice(env["dir"] / "run_c", deck, stop, COLD_NICE)
     libraries = [env["netlist"], ROOT / "spice" / "dline.sp", ROOT / "spice" / "heimux_analog.sp"]
     return {"data": data, "elapsed": elapsed, "points": points, "rises": rises, "stop": stop, "deck": deck,
             "name": "c", "vmid": vmid, "devices": netlist.count_devices(deck, libraries)}
@@ -1073,6 +1073,10 @@ def trimmed_error(static_b, results):
 # waiting for a free slot). Where it is not allowed the bench runs at nice 0 and says so; no figure depends on
 # it. The residue seeds, which nothing waits for, run ten steps below it.
 CHAIN_PRIORITY = -15
+# Run C, beside the chain, runs fifteen steps below it, at the level of the block decks of the other benches: at
+# the chain's level the three corners' runs C left the div8 decks without a core until their 30-minute limit in a
+# clean-clone CI run (Design failures, Pump on before the divider's first window).
+COLD_NICE = 15
 # The cpump deck (about 640 core-seconds) and the line deck with the memory runs after it (about 600) are the
 # block decks' two chains. In the clean-clone CI run of commit e8a0ffc the cpump deck of the loop bench at ff
 # took 1293 s, sharing the cores with every block deck of the three loop benches at the same priority, so the

@@ -1556,6 +1556,15 @@ Pump on before the divider's first window
    and the model bench's cold starts put the window edge at most 63 ps ahead of the reference edge
    at the PFD, 89 ps or more inside FBI's high time at every corner (``cold_lead_margin``).
 
+   In the first clean-clone CI run with run C (commit 013c481, 4430 s), the three runs C ran at the
+   loop chains' priority for about 1,000 core-seconds each. The runs of the spec check that
+   finished took 21,136 core-seconds, and those that were cut off took about 10,000 in the CI run
+   of the release before, so the spec check held about 31,000 core-seconds of work, more than 8
+   cores give in 60 minutes on this machine. The div8 decks had no core until their 30-minute
+   limit, the model, duty and quad benches had not finished at 60 minutes, and every row of those
+   benches had no figure. Run C now runs at nice 0, with the block decks of the other benches, and
+   those benches, the line and noise benches may take 90 minutes (the div8 deck 60).
+
 Jitter estimate
 ---------------
 
