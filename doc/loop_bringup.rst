@@ -180,8 +180,9 @@ The bench prints, for every cycle, the state and the pins, VCTRL, VCLO and VCHI 
 them, OUTWIN, how long UP and DN were high, and the feedback edge that FBEN passed against its
 reference edge at the PFD with how long that edge stayed high. ``cold_rail_cycles`` counts the
 cycles of Acquire with VCLO or VCHI, on any of which the logic would end Acquire as a failed round,
-and ``cold_unwindowed_cycles`` the cycles with the pump on and no window from div8. At tt a run is
-808 devices for about 39,500 accepted time points, 32 million device-points.
+and ``cold_unwindowed_cycles`` the cycles with the pump on and no window from div8. A run is 808
+devices for 34,800 (ss) to 43,900 (ff) accepted time points, 28.1 to 35.5 million device-points, in
+the clean-clone CI run of commit 47b5ecc. It runs at nice 0, below runs A and B.
 
 Line memory
 -----------

@@ -36,11 +36,12 @@ macro from a free-running ring through Align into Acquire, its pins driven as th
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/heimux.toml` of this release's CI on a
-clean clone, and names the bench that made it: commit 073dbde, `.ci/run` with an empty HOME on 8
-cores, 4603 s in all (spec check 3580 s, four planted faults 983 s, every fault caught), SIGNOFF
+clean clone, and names the bench that made it: commit 47b5ecc, `.ci/run` with an empty HOME on 8
+cores, 4046 s in all (spec check 3311 s, four planted faults 707 s, every fault caught), SIGNOFF
 OPEN, with the two failing rows (pump_charge at ff, model_offset at ss) on signoff/pending. Every
-figure that the run of commit e8a0ffc also printed is the same in both runs. doc/datasheet.rst is generated from an earlier release's run and has
-not been regenerated for this one. "Schematic" is a transistor simulation of the pre-layout netlists of
+figure that the run of commit 073dbde also printed is the same in both runs, but for the cold
+start, two cycles longer, and the logic's layout. doc/datasheet.rst and its plots are generated from
+this run. "Schematic" is a transistor simulation of the pre-layout netlists of
 spice/ with stated wire loads (no layout is extracted); "model" is the sampled loop model fitted at
 that corner from the block decks' own runs inside the bench that prints it (`benches/loop.py`).
 Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
@@ -53,7 +54,11 @@ Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 | Static phase error, untrimmed (run A, 2x, mid code) | 0.49 ps | 0.94 ps | 0.02 ps | schematic, loop bench run A |
 | Static phase error after trim (worst over 20 seeds of run B plus the seed's residue less the nominal one; run B alone) | 1.30 ps (0.94) | 1.07 ps (0.66) | 1.57 ps (1.31) | schematic, loop bench run B and residue seeds |
 | Line memory γ | 0.041 | 0.021 | 0.042 | schematic, memory runs in the model bench |
-| Cold start to the end of Locked, worst of 32 starts | 0.735 µs | 0.7325 µs | 0.7375 µs | model with the RTL, model bench |
+| Cold start to the end of Locked, worst of 32 starts | 0.7375 µs | 0.735 µs | 0.74 µs | model with the RTL, model bench |
+| Cold acquisition from a free ring through Align into 14 cycles of Acquire: cycles of Acquire with VCLO or VCHI, cycles pumped without a window | 0, 0 | 0, 0 | 0, 0 | schematic, loop bench run C |
+| VCTRL at the first window and after the 14th cycle of Acquire | 0.3515 and 0.3432 V | 0.3346 and 0.3543 V | 0.3689 and 0.3592 V | schematic, loop bench run C |
+| Largest lead of the window's feedback edge over the reference edge at the PFD, and the edge's high time less that lead | -0.52 ps, 164.4 ps | 49.8 ps, 166.3 ps | 0.09 ps, 162.5 ps | schematic, loop bench run C |
+| The same over the 32 cold starts, FBI's high time taken as half a line period | 59.9 ps, 92.6 ps | 62.9 ps, 89.4 ps | 47.5 ps, 105.8 ps | model with the RTL, model bench |
 | Narrow bandwidth | 7.58 MHz | 5.73 MHz | 8.05 MHz | model, model bench |
 | Wide bandwidth | 15.89 MHz | 11.61 MHz | 16.37 MHz | model, model bench |
 | Bandwidth ratio | 2.10 | 2.03 | 2.03 | model, model bench |
@@ -69,16 +74,21 @@ Corners: tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C.
 | Duty-cycle error, worst of 20 seeds (without mismatch) | 0.90% (0.16%) | 0.72% (0.04%) | 0.95% (0.21%) | schematic, duty bench |
 | Residue that trim cannot see, worst of 20 seeds | 0.47 ps | 0.56 ps | 0.34 ps | schematic, loop bench residue seeds |
 | Devices × accepted time points, runs A and B | 25.0 and 25.0 million | 21.9 and 21.8 million | 28.1 and 28.0 million | schematic, loop bench, 15 cycles a run at a 1.5 ps step |
+| Devices × accepted time points, run C | 31.9 million | 28.1 million | 35.5 million | schematic, loop bench, 19 cycles at a 1.5 ps step |
 | Charge per comparison against Icp times the error | 4.58% | 3.91% | 7.30% | schematic, cpump deck in the model bench |
-| Logic routed: violations, setup and hold slack | 0, 165.1 ps, 23.7 ps |  |  | layout of the logic, flow bench |
-| Power of the logic | 0.31 mW |  |  | layout of the logic, flow bench |
+| Logic routed: violations, setup and hold slack | 0, 118.2 ps, 28.1 ps |  |  | layout of the logic, flow bench |
+| Power of the logic | 0.51 mW |  |  | layout of the logic, flow bench |
 | Lowest and highest frequency | 1.47 and 5.76 GHz | 1.07 and 4.60 GHz | 2.01 and 7.01 GHz | schematic, line bench |
 | Least overlap of adjacent bands | 64.2% | 68.1% | 58.3% | schematic, line bench |
 | Line gain spread at the lock band | 10.8% | 11.3% | 10.7% | schematic, line bench |
 | Worst carry step of the band code less one mean step | 0.58 LSB | 0.83 LSB | 0.51 LSB | schematic, dcell bench |
 
 Run A runs at mid code and 2x; run B runs after it at 1x, at the code that nulls run A's balance at
-the sampler as the logic's trim search would on the macro, and starts near its own balance. The static
+the sampler as the logic's trim search would on the macro, and starts near its own balance. Run C
+starts with the ring running free in the last cycle of Band search, at the band the logic reached,
+with the bias settled and VCTRL at VMID, and drives every pin as the RTL does in the model's nominal
+cold start: two cycles of ALIGN, two more with the pump off while div8 is released and opens its
+first window, and then Acquire at 2x (Loop bring-up, Cold acquisition). The static
 errors are the levels that each run's per-cycle errors settle to after its reference step, read with
 the loop's own dynamics (β from the run's VCTRL and the line's memory γ). The trimmed error is the worst
 over 20 residue seeds of run B's error plus the seed's residue less that of the same copies without
@@ -93,68 +103,72 @@ the line, .noise at the line's bias points and its own fit of the loop model (Ji
 is an estimate from the schematic with BSIM-CMG's default noise parameters and a noiseless reference
 generator, not a measurement. The logic's figures come from the stock OpenROAD flow on asap7, whose
 slow and fast libraries (0.63 V at 100 C, 0.77 V at 0 C) are the kit's own and not the analog
-corners. The figures that miss their limits, and every row not built yet, are on signoff/pending.
+corners. Its power is the flow's vectorless estimate: the sequencer's longer Align took the logic
+from 2,030 to 2,086 cells and the estimate from 0.31 to 0.51 mW, nearly all of it in the switching of
+combinational cells (flow bench runs of commits 3a92478 and 47b5ecc). The figures that miss their limits, and every row not built yet, are on signoff/pending.
 
 ## Bench costs
 
-Every bench run of the clean-clone CI run of commit 073dbde, in the order they started, with its cost
+Every bench run of the clean-clone CI run of commit 47b5ecc, in the order they started, with its cost
 from the run's own log (the `cost_core_s` line that each deck, command bench and the logic bench
-prints). That run took 4603 s in all, over the 60 minutes that CI allows: the spec check 3580 s and
-the planted faults 983 s. The same runs cost 26 to 34% more CPU time than in the run of commit
-e8a0ffc (3961 s) for the same count of Newton iterations (run A at tt 737 against 549 s for 128,764
-iterations), so the machine gave less per core that day. The loop bench's chain at ff ended at
-2970 s; the model, line, duty and quad benches, below it in priority, ended after it. `make costs`
-prints the same table for any recorded run.
+prints). That run took 4046 s in all, over the 60 minutes that CI allows: the spec check 3311 s and
+the planted faults 707 s. Run C, the cold acquisition, adds about 1,000 core-seconds to the loop
+bench at each corner and runs at nice 0 beside the loop's chains. The spec check's 26,184
+core-seconds fill 8 cores for 55 minutes, so the benches that wait for cores (model, duty, quad,
+line and noise) may take 90 minutes. In the first CI run with run C, at the chains' priority on a
+slower day, the div8 decks and the model, duty and quad benches ran past their time limits (Design
+failures, Pump on before the divider's first window). The loop bench's chain at ff ended at 3198 s,
+and the duty bench at ff ended last. `make costs` prints the same table for any recorded run.
 
 <!-- cost table: begin -->
-Written by `python3 -m heimux.costs` from the clean-clone CI run of commit 073dbde (4603 s). Start and end are seconds from the first bench run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.
+Written by `python3 -m heimux.costs` from the clean-clone CI run of commit 47b5ecc (4046 s). Start and end are seconds from the first bench run's start; the cost is the CPU time of the run's simulators and scripts, in core-seconds.
 
 | Part | Bench | Corner | Start, s | End, s | Cost, core-s |
 |---|---|---|---|---|---|
-| spec | flow | tt | 0 | 412 | 625 |
-| spec | logic | tt | 0 | 878 | 42 |
-| spec | line | tt | 0 | 2620 | 491 |
-| spec | dcell | tt | 0 | 947 | 58 |
-| spec | quad | ss | 0 | 3396 | 658 |
-| spec | line | ss | 0 | 2724 | 563 |
-| spec | dcell | ss | 0 | 952 | 60 |
-| spec | line | ff | 0 | 2642 | 501 |
-| spec | dcell | ff | 0 | 946 | 58 |
-| spec | duty | ff | 0 | 3580 | 1008 |
-| spec | refbuf | tt | 0 | 158 | 7 |
-| spec | duty | ss | 0 | 3396 | 666 |
-| spec | duty | tt | 0 | 3504 | 843 |
-| spec | model | ff | 0 | 3438 | 2041 |
-| spec | model | tt | 0 | 3437 | 1950 |
-| spec | noise | tt | 0 | 2993 | 2851 |
-| spec | loop | tt | 0 | 2501 | 4046 |
-| spec | loop | ff | 0 | 2970 | 4505 |
-| spec | model | ss | 0 | 3488 | 1972 |
-| spec | loop | ss | 0 | 2347 | 3821 |
-| spec | refbuf | ss | 158 | 339 | 6 |
-| spec | refbuf | ff | 339 | 499 | 6 |
-| spec | qbuf | tt | 413 | 728 | 11 |
-| spec | qbuf | ss | 499 | 807 | 11 |
-| spec | qbuf | ff | 728 | 857 | 11 |
-| spec | div8 | tt | 807 | 2209 | 255 |
-| spec | div8 | ss | 857 | 2196 | 243 |
-| spec | div8 | ff | 880 | 2277 | 261 |
-| spec | pfd | tt | 946 | 1383 | 59 |
-| spec | pfd | ss | 947 | 1322 | 51 |
-| spec | pfd | ff | 952 | 1471 | 64 |
-| spec | vcwin | tt | 1322 | 1743 | 56 |
-| spec | vcwin | ss | 1383 | 1762 | 55 |
-| spec | vcwin | ff | 1471 | 1783 | 51 |
-| fault wide_leg_tied_off | model | ff | 3581 | 4541 | 1768 |
-| fault wide_leg_tied_off | model | ss | 3581 | 4562 | 1694 |
-| fault wide_leg_tied_off | model | tt | 3581 | 4521 | 1740 |
-| fault sdc_period_ns | flow | tt | 3581 | 4143 | 891 |
-| fault band_bit | dcell | ss | 3582 | 3671 | 54 |
-| fault band_bit | dcell | tt | 3582 | 3673 | 55 |
-| fault band_bit | dcell | ff | 3582 | 3672 | 53 |
-| fault band_search_direction | logic | tt | 3582 | 3683 | 60 |
+| spec | logic | tt | 0 | 719 | 37 |
+| spec | line | ff | 0 | 2562 | 463 |
+| spec | line | tt | 0 | 2551 | 456 |
+| spec | dcell | tt | 0 | 787 | 51 |
+| spec | duty | ff | 0 | 3310 | 626 |
+| spec | refbuf | tt | 0 | 123 | 6 |
+| spec | duty | tt | 0 | 3274 | 550 |
+| spec | quad | ss | 0 | 3239 | 473 |
+| spec | dcell | ff | 0 | 788 | 50 |
+| spec | duty | ss | 0 | 3241 | 472 |
+| spec | flow | tt | 0 | 401 | 634 |
+| spec | line | ss | 0 | 2701 | 554 |
+| spec | dcell | ss | 0 | 831 | 53 |
+| spec | loop | ff | 0 | 3198 | 4877 |
+| spec | model | ff | 0 | 3253 | 1719 |
+| spec | loop | tt | 0 | 3047 | 4306 |
+| spec | model | tt | 0 | 3221 | 1630 |
+| spec | noise | tt | 0 | 2895 | 2630 |
+| spec | model | ss | 0 | 3281 | 1633 |
+| spec | loop | ss | 0 | 2915 | 3909 |
+| spec | refbuf | ss | 123 | 336 | 5 |
+| spec | refbuf | ff | 336 | 503 | 5 |
+| spec | qbuf | tt | 402 | 652 | 10 |
+| spec | qbuf | ss | 503 | 677 | 10 |
+| spec | qbuf | ff | 652 | 706 | 10 |
+| spec | div8 | tt | 677 | 2104 | 233 |
+| spec | div8 | ss | 706 | 2076 | 222 |
+| spec | div8 | ff | 721 | 2134 | 234 |
+| spec | pfd | tt | 787 | 1264 | 50 |
+| spec | pfd | ss | 788 | 1225 | 47 |
+| spec | pfd | ff | 831 | 1370 | 56 |
+| spec | vcwin | tt | 1225 | 1621 | 57 |
+| spec | vcwin | ss | 1264 | 1649 | 58 |
+| spec | vcwin | ff | 1370 | 1697 | 56 |
+| fault sdc_period_ns | flow | tt | 3311 | 3816 | 824 |
+| fault band_search_direction | logic | tt | 3311 | 3371 | 39 |
+| fault band_bit | dcell | tt | 3311 | 3373 | 42 |
+| fault band_bit | dcell | ff | 3311 | 3373 | 41 |
+| fault band_bit | dcell | ss | 3311 | 3374 | 42 |
+| fault wide_leg_tied_off | model | ss | 3311 | 4017 | 1349 |
+| fault wide_leg_tied_off | model | tt | 3311 | 3978 | 1340 |
+| fault wide_leg_tied_off | model | ff | 3311 | 3994 | 1408 |
 
-Total 34223 core-seconds (27907 in the spec check), over 4562 s.
+Total 31269 core-seconds (26184 in the spec check), over 4017 s.
 <!-- cost table: end -->
 
 ## Release state
