@@ -379,11 +379,12 @@ def segment(run, start_cycle, stop_cycle):
     return run["errors"][chosen]
 
 
-def logic_view(env, run):
-    """OUTWIN, EARLY, VCLO and VCHI as the logic's flops would take them, one per reference cycle."""
+def logic_view(env, run, ends=None):
+    """OUTWIN, EARLY, VCLO and VCHI as the logic's flops would take them, one per reference cycle, each
+    cycle ending at the next reference edge or at ends."""
     data = run["data"]
     # the sampler retimes on the falling edge of CKREF, so its outputs are read just ahead of the next rise
-    times = run["rises"][1:] - 0.1e-9
+    times = (run["rises"][1:] if ends is None else ends) - 0.1e-9
     return {name: measure.logic_levels(data["time"], data[name], times, env["vdd"]) for name in LOGIC_INPUTS}
 
 
@@ -661,9 +662,9 @@ def cold_figures(env, run, cycles):
     pumped cycles without a window, and the largest lead of a window edge."""
     data, rises, vdd = run["data"], run["rises"], env["vdd"]
     t = data["time"]
-    reads = np.append(rises[1:], run["stop"]) - 0.1e-9
-    vctrl = np.interp(reads, t, data["v(vctrl)"])
-    logic = {name: measure.logic_levels(t, data[name], reads, vdd) for name in LOGIC_INPUTS}
+    ends = np.append(rises[1:], run["stop"])
+    vctrl = np.interp(ends - 0.1e-9, t, data["v(vctrl)"])
+    logic = logic_view(env, run, ends)
     up = per_cycle(rises, *measure.pulses(t, data["v(xdut.up)"], vdd / 2))
     dn = per_cycle(rises, *measure.pulses(t, data["v(xdut.dn)"], vdd / 2))
     pairs = compared_pairs(env, run)

@@ -40,9 +40,9 @@ def nearest_index(edges, times):
     times = np.asarray(times, dtype=float)
     if edges.size == 0:
         raise ValueError("no edge to take the nearest of")
-    index = np.clip(np.searchsorted(edges, times), 1, max(edges.size - 1, 1))
     if edges.size == 1:
         return np.zeros(times.size, dtype=int)
+    index = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
     before, after = edges[index - 1], edges[index]
     return np.where(times - before <= after - times, index - 1, index)
 
@@ -407,10 +407,7 @@ def nearest_leads(first, second, limit=None):
         raise ValueError(f"{first.size} and {second.size} edges, at least 1 and 2 are needed")
     if limit is None:
         limit = np.median(np.diff(second)) / 2
-    index = np.clip(np.searchsorted(second, first), 1, second.size - 1)
-    before, after = second[index - 1], second[index]
-    nearest = np.where(first - before <= after - first, before, after)
-    leads = nearest - first
+    leads = second[nearest_index(second, first)] - first
     far = np.abs(leads) > limit
     if np.any(far):
         k = int(np.argmax(far))
